@@ -1,0 +1,318 @@
+#!/usr/bin/env python3
+"""Bench `loop`: the whole PLL on transistors at the corner, locked at the nominal carrier.
+
+Steps (issue 2; design review R10):
+ 1. the ring's bands at the corner (transistors, bench/osc.py's measure): f at VT 0.6 V in
+    every band, then f(VT) over the window in the band picked for the carrier;
+ 2. the pump's current at the corner (transistors, bench/detpump.py's icp);
+ 3. the behavioural loop (bench/behav.py) with those curves, run to a locked state: it gives
+    VT and the filter's capacitor voltages;
+ 4. a short transistor pre-run from that state with the reference held low, to find the first
+    divided edge, so that the reference can start in phase with it;
+ 5. the whole transistor deck (spice/sculptspread.spice, every leaf on transistors) with the
+    modulator (rtl/mash2.sv) in d_cosim through Verilator, from that state.
+Figures:
+  locked     1 only if, over the last 32 reference cycles, the divided frequency is within
+             100 ppm of 100 MHz and the 32-cycle running mean of the reference-to-divider edge
+             error stays within 100 ps of its final value; else 0. The divided frequency is
+             the ring's mean frequency over those cycles (crossings of the ring's output)
+             over the programmed ratio: the divided edges themselves carry the modulator's
+             +-1 ring period, which over 32 cycles is thousands of ppm.
+  power_mw   both supplies, averaged over the last 32 reference cycles, output buffer loaded
+  run_s      this bench's own run time (design review R10: within 40 minutes on CI)
+"""
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicelib as sl  # noqa: E402
+import behav  # noqa: E402
+
+T0 = time.time()
+FREF = 100e6
+N_RATIO = 29.6                  # 2.960 GHz carrier, spreading off
+F_TARGET = N_RATIO * FREF
+FREQ_WORD = int(round(N_RATIO * 2**20))      # 5.20 fixed point
+STEPS_PER_CYCLE = 50            # kit notes: trap, 50 points a cycle for frequency
+T_RUN = 0.72e-6                 # transistor run: ~30 ns start, ~60 ns to settle, 64 cycles judged
+N_JUDGE = 32
+T_KICK = 2e-9                   # the ring's start-up kick, after the supplies' 1 ns ramp
+CELLS = ["pfd", "cp_sw", "cp_core", "lpf", "bias", "vco_cell", "ef", "outbuf",
+         "div23_cml", "cml2cmos", "div23_tspc", "p_latch"]
+ROOT = sl.ROOT
+LEVELS = ["spice/cp.spice", "spice/ring.spice", "spice/divider.spice", "spice/sculptspread.spice"]
+
+# Codes held by the bench while the logic is not built: mid filter code, unit trim,
+# default reset delay.
+RCODE = "1000"
+TRIM = "1000"
+DLY = "011"
+
+
+def bits(word, names):
+    return {n: int(b) for n, b in zip(names, word)}
+
+
+def includes(hdr, net):
+    lines = [f".include {hdr}", f".include {net}"]
+    lines += [f".include {ROOT / p}" for p in LEVELS]
+    return "\n".join(lines)
+
+
+def ring_curve(wd, hdr, net):
+    import osc
+    bands = list(range(16))
+    f_mid = osc.measure(wd, hdr, net, [(b, 0.6) for b in bands])
+    band = min(bands, key=lambda b: abs(f_mid[b] - F_TARGET))
+    vts = [0.25, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85, 0.95]
+    f = osc.measure(wd, hdr, net, [(band, v) for v in vts])
+    return band, list(zip(vts, f)), f_mid
+
+
+def pump_current(wd, hdr, net):
+    import detpump
+    return detpump.icp(wd, hdr, net)
+
+
+def behavioural_lock(wd, c, curve, icp, ibleed):
+    """Run the behavioural loop from VT = 0.6 V; return its final VT1 (pump node) and VT."""
+    f0 = F_TARGET
+    deck = f"""* behavioural loop, corner {c['name']}
+.param vdd={c['vdd']}
+VREF refs 0 sin(0 1 {FREF:.6e} 2e-9)
+{behav.vco(curve, f0, vt='VTR', out='PH')}
+Bdivs divs 0 V = sin(2*pi*({f0:.9e}*time + v(PH)) / {N_RATIO:.9f})
+{behav.pfd_pump('refs', 'divs', 'VT1', icp, ibleed)}
+{behav.lpf('VT1', 'VTR')}
+.ic v(VT1)=0.6 v(N1b)=0.6 v(VTR)=0.6 v(PH)=0
+.control
+set num_threads=1
+tran 20p 4u 0 20p uic
+meas tran vt1_end avg v(VT1) from=3.5u to=4u
+meas tran vtr_end avg v(VTR) from=3.5u to=4u
+meas tran n1_end avg v(N1b) from=3.5u to=4u
+meas tran ph_a find v(PH) at=2u
+meas tran ph_b find v(PH) at=4u
+.endc
+.end
+"""
+    out = sl.run(wd, "behav_loop", deck)
+    m = sl.measures(out, ["vt1_end", "vtr_end", "n1_end", "ph_a", "ph_b"])
+    m["ph_slope"] = (m["ph_b"] - m["ph_a"]) / 2e-6
+    if abs(m["ph_slope"]) > 1e-5 * F_TARGET:   # off the carrier by over 10 ppm: not locked
+        raise sl.BenchError(f"behavioural loop did not lock: f error {m['ph_slope']:.3g} Hz")
+    return m
+
+
+def top_deck(c, inc, band, state, tstop, ref_delay, cosim, t_release=1.0):
+    """The whole deck: the IP (levels and cells in `inc`), its supplies, load and stimuli."""
+    vdd, vcc = c["vdd"], c["vcc"]
+    controls = {**bits(f"{band:04b}", ["B3", "B2", "B1", "B0"]),
+                **bits(TRIM, ["TRIM3", "TRIM2", "TRIM1", "TRIM0"]),
+                **bits(RCODE, ["RCODE3", "RCODE2", "RCODE1", "RCODE0"]),
+                **bits(DLY, ["DLY2", "DLY1", "DLY0"]), "PRESET": 0, "EN": 1}
+    # band code: the ring's B bits switch capacitors in (1 = lower f); band index 0 = top
+    src = "\n".join(f"V{k} {k} 0 pwl(0 0 1n {vdd * v})" for k, v in controls.items())
+    tstep = 1.0 / (F_TARGET * STEPS_PER_CYCLE)
+    # REF: an optional lone early edge (t_clear, to meet the divider's power-up edge), then
+    # the 100 MHz train from ref_delay (none: held low); two sources in series
+    t_clear, t_train = ref_delay
+    if t_clear is None:
+        ref = "VREF1 REF refm 0"
+    else:
+        ref = f"VREF1 REF refm pwl(0 0 {t_clear:.6e} 0 {t_clear + 20e-12:.6e} {vdd} " \
+              f"{t_clear + 0.5e-9:.6e} {vdd} {t_clear + 0.52e-9:.6e} 0)"
+    if t_train is None:
+        ref += "\nVREF2 refm 0 0"
+    else:
+        ref += (f"\nVREF2 refm 0 pulse(0 {vdd} {t_train:.6e} 20p 20p {0.5 / FREF - 20e-12:.6e} "
+                f"{1 / FREF:.6e})")
+    if cosim:
+        fw = " ".join("hi" if b == "1" else "lo" for b in f"{FREQ_WORD:025b}")
+        mod = f"""* the modulator: rtl/mash2.sv through d_cosim (Verilator), clocked by DIV;
+* reset released at 0.25 ns, before the first divided edge
+Vrst rsta 0 pwl(0 0 0.2n 0 0.25n {vdd})
+Adiv [DIV rsta] [divd rstd] adc_div
+.model adc_div adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=1p fall_delay=1p)
+Ahi hi tie_hi
+Alo lo tie_lo
+.model tie_hi d_pullup(load=1f)
+.model tie_lo d_pulldown(load=1f)
+Amash [rstd divd {fw}] [pd3 pd2 pd1 pd0] mash
+.model mash d_cosim(simulation="{cosim}" delay=0.1n)
+Ap [pd3 pd2 pd1 pd0] [P_IN3 P_IN2 P_IN1 P_IN0] dac_p
+.model dac_p dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+"""
+    else:
+        mod = "\n".join(f"VP{i} P_IN{i} 0 0" for i in range(4))
+    # The filter's three nodes are held at the behavioural loop's locked voltages by ideal
+    # sources through bench switches until t_release (just before the reference starts),
+    # then let go (off: 1 TOhm): the state the transistor loop starts from.
+    hctl = f"pwl(0 1 {t_release:.6e} 1 {t_release + 10e-12:.6e} 0)" if t_release < tstop else "1"
+    ics = f"""Vhctl hctl 0 {hctl}
+.model hold_sw sw(vt=0.5 vh=0.1 ron=100 roff=1e12)
+Vh_vt h_vt 0 {state['vt1_end']:.5f}
+Vh_n1 h_n1 0 {state['n1_end']:.5f}
+Vh_vtr h_vtr 0 {state['vtr_end']:.5f}
+Sh_vt xtop.vt h_vt hctl 0 hold_sw
+Sh_n1 xtop.xcp.xlpf.n1 h_n1 hctl 0 hold_sw
+Sh_vtr xtop.vtr h_vtr hctl 0 hold_sw
+.ic v(xtop.vt)={state['vt1_end']:.5f} v(xtop.xcp.xlpf.n1)={state['n1_end']:.5f} v(xtop.vtr)={state['vtr_end']:.5f}"""
+    save = "save v(ref) v(div) v(xtop.vtr) v(ckoutp) v(ckoutn) i(vdd) i(vcc)"
+    return f"""* sculptspread: whole transistor loop, corner {c['name']}
+{inc}
+* supplies ramp up in 1 ns from an all-zero start (uic); the filter starts at its locked
+* voltages (.ic) and the ring is kicked at 2 ns
+VDD vdd 0 pwl(0 0 1n {vdd})
+VCC vcc 0 pwl(0 0 1n {vcc})
+Ikick 0 xtop.p0 pulse(0 0.5m {T_KICK:.3e} 10p 10p 30p 1)
+{ref}
+{src}
+{mod}
+Xtop REF EN B3 B2 B1 B0 TRIM3 TRIM2 TRIM1 TRIM0 RCODE3 RCODE2 RCODE1 RCODE0
++ DLY2 DLY1 DLY0 PRESET P_IN3 P_IN2 P_IN1 P_IN0 DIV CKOUTP CKOUTN VTX vdd vcc 0 sculptspread
+* output buffer's load: serializer input 2 x 60 fF at the end of a 200 um line (pi model)
+Cl1p CKOUTP 0 20f
+Rlp CKOUTP ckp_far 10
+Cl2p ckp_far 0 80f
+Cl1n CKOUTN 0 20f
+Rln CKOUTN ckn_far 10
+Cl2n ckn_far 0 80f
+{ics}
+.options method=trap klu
+.control
+set num_threads=1
+{save}
+tran {tstep:.4e} {tstop:.4e} 0 {tstep:.4e} uic
+wrdata loop_wave.txt v(ref) v(div) v(ckoutp) v(ckoutn) i(vdd) i(vcc) v(xtop.vtr)
+.endc
+.end
+"""
+
+
+def edges(t, v, level, rising=True):
+    s = v - level
+    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else \
+        np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
+    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
+
+
+def judge(t, ref, div, outp, outn, ivdd, ivcc, vt, c, n_judge=N_JUDGE):
+    tr = edges(t, ref, 0.5 * c["vdd"])
+    td = edges(t, div, 0.5 * c["vdd"])
+    if len(tr) < 2 * n_judge + 2 or len(td) < 2 * n_judge + 2:
+        raise sl.BenchError(f"too few edges: {len(tr)} reference, {len(td)} divided")
+    # pair each reference edge with the nearest divided edge
+    err = np.array([td[np.argmin(np.abs(td - x))] - x for x in tr])
+    run = np.convolve(err, np.ones(n_judge) / n_judge, mode="valid")
+    last = run[-n_judge:]
+    steady = last[-1]
+    t_a, t_b = tr[-n_judge - 1], tr[-1]
+    win = (t >= t_a) & (t <= t_b)
+    xo = edges(t[win], outp[win] - outn[win], 0.0)
+    f_ring = (len(xo) - 1) / (xo[-1] - xo[0])
+    f_div = f_ring / N_RATIO
+    ppm = (f_div / FREF - 1) * 1e6
+    dev_ps = np.max(np.abs(last - steady)) * 1e12
+    locked = int(abs(ppm) <= 100 and dev_ps <= 100)
+    p = -(np.trapz(ivdd[win], t[win]) * c["vdd"] + np.trapz(ivcc[win], t[win]) * c["vcc"]) \
+        / (t[win][-1] - t[win][0])
+    return dict(locked=locked, ppm=ppm, dev_ps=dev_ps, err_ps=steady * 1e12, f_ring=f_ring,
+                power_mw=p * 1e3, vt=float(np.mean(vt[win])), err=err, tr=tr, run=run)
+
+
+def run_loop(c, wd, inc, band, curve, icp, cosim, t_run, n_judge):
+    """Behavioural lock, pre-runs and the main run of the deck that `inc` includes; judged."""
+    state = behavioural_lock(wd, c, curve, icp, 0.0425 * icp)
+    sl.figure("vt_behav_v", state["vtr_end"])
+    # Pre-runs (design review R10: start the transistor deck in lock, not from acquisition).
+    # The deck starts from zero (uic) with the filter at the behavioural loop's voltages.
+    # A: reference held low, 4 ns: the divider may give a rising edge while the supplies
+    #    ramp; the reference's lone edge t_clear meets it, so the detector is left clear.
+    # B: with that edge, 40 ns, filter held (below).
+    # The runs are the same circuit as the main run up to t_div - 0.425 ns, where the
+    # reference train starts, leading the divider by the bleed's offset (4.25% of a period).
+    sl.run(wd, "pre_a", top_deck(c, inc, band, state, 4e-9, (None, None), None))
+    tw, (ref, div, *_r) = sl.read_wrdata(wd / "loop_wave.txt")
+    tj = edges(tw, div, 0.5 * c["vdd"])
+    tj = tj[tj < T_KICK]
+    t_clear = float(tj[-1]) if len(tj) else None
+    # B then measures the ring's frequency in the whole deck with the filter held (its loads
+    # differ from the osc bench's), and the held voltages move by the frequency error over the
+    # local Kv for the main run; the divided edge moves by a share of a ring period, which the
+    # loop takes out long before the judged cycles.
+    vts, fs = zip(*curve)
+    sl.run(wd, "pre_b", top_deck(c, inc, band, state, 40e-9, (t_clear, None), cosim))
+    tw, (ref, div, op, on, *_r) = sl.read_wrdata(wd / "loop_wave.txt")
+    win = tw > 15e-9
+    xo = edges(tw[win], op[win] - on[win], 0.0)
+    if len(xo) < 20:
+        raise sl.BenchError(f"pre_b: the ring is not running ({len(xo)} cycles)")
+    f_held = (len(xo) - 1) / (xo[-1] - xo[0])
+    kv = float(np.interp(state["vtr_end"], vts, np.gradient(fs, vts)))
+    print(f"pre_b: ring at {f_held / 1e9:.4f} GHz with VT held at {state['vtr_end']:.4f} V, "
+          f"Kv {kv / 1e6:.0f} MHz/V", file=sys.stderr, flush=True)
+    dv = (F_TARGET - f_held) / kv
+    state = {k: (v + dv if k in ("vt1_end", "vtr_end", "n1_end") else v) for k, v in state.items()}
+    sl.figure("vt_start_v", state["vtr_end"])
+    td = edges(tw, div, 0.5 * c["vdd"])
+    td = td[td > T_KICK + 1e-9]
+    if len(td) < 1:
+        raise sl.BenchError("pre-run B: no divided edge of the running ring in 40 ns")
+    t_train = float(td[0]) - 0.0425 / FREF
+    sl.figure("ref_start_ns", t_train * 1e9)
+    ref_delay = (t_clear, t_train)
+    t_release = t_train - 0.5e-9
+    out = sl.run(wd, "loop", top_deck(c, inc, band, state, t_run, ref_delay, cosim,
+                                      t_release),
+                 timeout=100 * 60)
+    t, (ref, div, op, on, ivdd, ivcc, vt) = sl.read_wrdata(wd / "loop_wave.txt")
+    r = judge(t, ref, div, op, on, ivdd, ivcc, vt, c, n_judge)
+    np.savetxt(wd / "loop_err.txt", np.c_[r["tr"], r["err"]], header="t_ref_s err_s")
+    return r
+
+
+def main():
+    import argparse
+    global N_RATIO, F_TARGET, FREQ_WORD, T_RUN
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--ratio", type=float, default=N_RATIO, help="mean ratio (development runs)")
+    ap.add_argument("--tstop", type=float, default=T_RUN, help="transistor run length, s")
+    a = ap.parse_args()
+    N_RATIO, T_RUN = a.ratio, a.tstop
+    F_TARGET = N_RATIO * FREF
+    FREQ_WORD = int(round(N_RATIO * 2**20))
+    c = sl.corner()
+    wd = sl.workdir("loop")
+    hdr = sl.header(wd)
+    net = sl.netlist(wd, CELLS)
+    cosim = ROOT / "build" / "cosim" / "cosim_top.so"
+    if not cosim.exists():
+        raise sl.BenchError(f"{cosim} is missing: run make cosim")
+    with ThreadPoolExecutor(2) as ex:
+        fr = ex.submit(ring_curve, wd, hdr, net)
+        fp = ex.submit(pump_current, wd, hdr, net)
+        band, curve, f_mid = fr.result()
+        icp = fp.result()
+    print(f"band = {band}")
+    sl.figure("icp_ua", icp * 1e6)
+    fs = [f for _, f in curve]
+    if not min(fs) < F_TARGET < max(fs):
+        raise sl.BenchError(f"band {band} does not reach {F_TARGET / 1e9} GHz: {curve}")
+    r = run_loop(c, wd, includes(hdr, net), band, curve, icp, cosim, T_RUN, N_JUDGE)
+    sl.figure("f_ring_ghz", r["f_ring"] / 1e9)
+    sl.figure("div_ppm", r["ppm"])
+    sl.figure("err_mean_ps", r["err_ps"])
+    sl.figure("err_dev_ps", r["dev_ps"])
+    sl.figure("vt_v", r["vt"])
+    sl.figure("power_mw", r["power_mw"])
+    sl.figure("locked", r["locked"], "{:d}")
+    sl.figure("run_s", time.time() - T0, "{:.0f}")
+
+
+if __name__ == "__main__":
+    sl.main(main)

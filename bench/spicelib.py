@@ -1,0 +1,160 @@
+"""Shared helpers for the project's command benches.
+
+A bench runs plain ngspice decks. Under `signoff run`/`signoff sim` the corner's model header
+and the cells' netlist come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the bench works in
+$SIGNOFF_DIR. Run by hand (python3 bench/X.py --corner tt) it writes its own header for the
+corner, uses build/netlist/*.spice, and works in build/work/X/CORNER.
+
+Every failure is loud: an ngspice error, a missing measurement or an unparsed value raises
+BenchError, and the bench exits non-zero.
+"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
+
+# The five corners of the specification (lock/signoff/sculptspread.limits.toml).
+CORNERS = {
+    "tt": dict(process="tt", vdd=1.2, vcc=1.5, temp=27, rch="typ"),
+    "ss_hot": dict(process="ss", vdd=1.14, vcc=1.425, temp=125, rch="wcs"),
+    "ff_cold": dict(process="ff", vdd=1.26, vcc=1.575, temp=-40, rch="bcs"),
+    "ss_cold": dict(process="ss", vdd=1.14, vcc=1.425, temp=-40, rch="wcs"),
+    "ff_hot": dict(process="ff", vdd=1.26, vcc=1.575, temp=125, rch="bcs"),
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def corner():
+    """The corner's supplies and temperature, from signoff's environment or the table."""
+    c = dict(CORNERS[corner_name()])
+    if "SIGNOFF_VDD" in os.environ:
+        c["vdd"] = float(os.environ["SIGNOFF_VDD"])
+        c["temp"] = float(os.environ["SIGNOFF_TEMP"])
+        c["vcc"] = float(os.environ["SIGNOFF_VCC"])
+    c["name"] = corner_name()
+    return c
+
+
+def workdir(bench):
+    d = os.environ.get("SIGNOFF_DIR")
+    p = Path(d) if d else ROOT / "build" / "work" / bench / corner_name()
+    p.mkdir(parents=True, exist_ok=True)
+    return p
+
+
+def header(wd):
+    """Path of the corner's model header: signoff's, or one written here for a hand run."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return os.environ["SIGNOFF_HEADER"]
+    c = CORNERS[corner_name()]
+    p = c["process"]
+    r = c["rch"]
+    dio = {"typ": "tt", "wcs": "ss", "bcs": "ff"}[r]
+    text = (f"* {corner_name()} (hand run)\n"
+            f".lib {MODELS}/cornerMOSlv.lib mos_{p}\n"
+            f".lib {MODELS}/cornerMOShv.lib mos_{p}\n"
+            f".lib {MODELS}/cornerRES.lib res_{r}\n"
+            f".lib {MODELS}/cornerCAP.lib cap_{r}\n"
+            f".lib {MODELS}/cornerHBT.lib hbt_{r}\n"
+            f".lib {MODELS}/cornerDIO.lib dio_{dio}\n"
+            f".temp {c['temp']}\n.param vdd={c['vdd']}\n.param vcc={c['vcc']}\n")
+    h = Path(wd) / "header.spice"
+    h.write_text(text)
+    return str(h)
+
+
+def netlist(wd, cells):
+    """Path of the cells' netlist: signoff's, or the xschem netlists of `cells` joined."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return os.environ["SIGNOFF_NETLIST"]
+    parts = []
+    for c in cells:
+        f = ROOT / "build" / "netlist" / f"{c}.spice"
+        if not f.exists():
+            raise BenchError(f"{f} is missing: run make netlist")
+        parts.append(f.read_text())
+    p = Path(wd) / "cells.spice"
+    p.write_text("\n".join(parts))
+    return str(p)
+
+
+def spiceinit(wd):
+    src = Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    shutil.copy(src, Path(wd) / ".spiceinit")
+
+
+ERROR_PAT = re.compile(r"(^\s*error|Error:|ERROR|no such vector|could not find|"
+                       r"doAnalyses: |Timestep too small|singular matrix|"
+                       r"simulation\(s\) aborted|fails|failed)", re.I | re.M)
+
+
+def run(wd, name, deck, timeout=3600, allow=()):
+    """Write deck NAME.sp in wd, run ngspice in batch mode there, return its output.
+
+    Raises BenchError on a non-zero exit, a time-out or an error line in the output
+    (lines matching a pattern in `allow` are let through)."""
+    wd = Path(wd)
+    spiceinit(wd)
+    sp = wd / f"{name}.sp"
+    sp.write_text(deck)
+    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        r = subprocess.run(["ngspice", "-b", sp.name], cwd=wd, env=env, capture_output=True,
+                           text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice timed out after {timeout} s")
+    out = r.stdout + r.stderr
+    (wd / f"{name}.log").write_text(out)
+    if r.returncode != 0:
+        raise BenchError(f"{name}: ngspice exit {r.returncode}; see {wd / (name + '.log')}")
+    for m in ERROR_PAT.finditer(out):
+        line = out[out.rfind("\n", 0, m.start()) + 1: out.find("\n", m.start())]
+        if any(re.search(a, line) for a in allow):
+            continue
+        raise BenchError(f"{name}: ngspice said: {line.strip()} (see {wd / (name + '.log')})")
+    return out
+
+
+def measures(out, names):
+    """Values of `name = value` lines that ngspice's meas/print/echo wrote; each must be there."""
+    vals = {}
+    for n in names:
+        m = re.findall(rf"^\s*{re.escape(n)}\s*=\s*([-+0-9.eE]+)", out, re.M | re.I)
+        if not m:
+            raise BenchError(f"measurement {n} missing or failed")
+        vals[n] = float(m[-1])
+    return vals
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file (pairs of time, value): returns (t, [v1, v2, ...])."""
+    import numpy as np
+    a = np.loadtxt(path)
+    if a.ndim != 2 or a.shape[0] < 2:
+        raise BenchError(f"{path}: no data")
+    return a[:, 0], [a[:, 2 * i + 1] for i in range(a.shape[1] // 2)]
+
+
+def figure(name, value, fmt="{:.6g}"):
+    print(f"{name} = " + fmt.format(value), flush=True)
+
+
+def main(fn):
+    try:
+        fn()
+    except BenchError as e:
+        print(f"bench error: {e}", file=sys.stderr, flush=True)
+        sys.exit(1)

@@ -1,0 +1,35 @@
+* divider: programmable divider 16 + 8 P3 + 4 P2 + 2 P1 + P0 (27..31 for P = 11..15, 16 for P = 0).
+* Chain of 2/3 cells (Vaucher): cells 1 and 2 in MOS CML (div23_cml), cml2cmos, cells 3 and 4
+* in TSPC (div23_tspc); p_latch holds the word. The CML cells take the modulus in the clock
+* period after their OUT high period (MO = MI and not OUT) and swallow by holding OUT high, so
+* cell 2's MO has two input periods to reach cell 1 (notes/div-cml-p0.md); each cell still
+* adds one input period per DIV period when its P is 1. CKP/CKN: the ring's followers, AC-coupled,
+* common mode ~0.9 V, >= 0.3 V differential peak-to-peak. DIV = MO of cell 4 (CMOS): its rising
+* edge starts each division cycle; p_latch loads P_IN on the same edge, and the word loaded
+* there sets the period that follows. Cell 2's clock is cell 1's CML output, DC-coupled (its
+* common mode, ~0.9 V, is the clock level the CML latches need).
+* Wire loads: explicit capacitors at ~0.2 fF/um of estimated route (an estimate until layout).
+.subckt divider CKP CKN P_IN3 P_IN2 P_IN1 P_IN0 DIV IT_CML VDD VSS
+XP P_IN3 P_IN2 P_IN1 P_IN0 DIV P3 P2 P1 P0 VDD VSS p_latch
+XD1 CKP CKN MO2P MO2N P0 O1P O1N MO1P MO1N IT_CML VDD VSS div23_cml
+XD2 O1P O1N MO3 MO3B P1 O2P O2N MO2P MO2N IT_CML VDD VSS div23_cml
+XC O2P O2N CK3 VDD VSS cml2cmos
+XD3 CK3 DIV P2 CK4 MO3 VDD VSS MO3B div23_tspc
+XD4 CK4 VDD P3 O4 DIV VDD VSS MO4B div23_tspc
+* wire loads
+CW1P O1P VSS 6f ; cell 1 to cell 2 clock, ~30 um
+CW1N O1N VSS 6f ; cell 1 to cell 2 clock, ~30 um
+CW2P MO2P VSS 4f ; cell 2 modulus back to cell 1, ~20 um
+CW2N MO2N VSS 4f ; cell 2 modulus back to cell 1, ~20 um
+CW3P O2P VSS 4f ; cell 2 to the converter, ~20 um
+CW3N O2N VSS 4f ; cell 2 to the converter, ~20 um
+CW4 CK3 VSS 6f ; converter to cell 3, ~30 um
+CW5 MO3 VSS 10f ; cell 3 modulus to cell 2, ~50 um
+CW6 MO3B VSS 10f ; cell 3 modulus complement to cell 2, ~50 um
+CW7 CK4 VSS 4f ; cell 3 to cell 4, ~20 um
+CW9 DIV VSS 24f ; DIV to p_latch, cell 3 and out of the block to the detector and logic, ~100 um
+CWP3 P3 VSS 6f ; p_latch to cell 4, ~30 um
+CWP2 P2 VSS 8f ; p_latch to cell 3, ~40 um
+CWP1 P1 VSS 10f ; p_latch to cell 2, ~50 um
+CWP0 P0 VSS 12f ; p_latch to cell 1, ~60 um
+.ends divider

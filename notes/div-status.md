@@ -1,0 +1,26 @@
+# divider: status (helpers div and div2, first cut)
+
+All figures are from the schematic (xschem/src leaf sources, not yet netlisted by xschem: the
+lead's `make netlist` still holds the previous div23_cml), hand runs at tt, build/work/div.
+
+- Fixed: words with P0 = 1 came out one input period short (notes/div-cml-p0.md): cell 1's
+  modulus gate missed cell 2's MO by timing and by VREF level. div23_cml now takes MI and
+  not OUT (two input periods for MI) and VREF sits at ~0.92 V.
+- bench/div.py, drive (a) (3.0 GHz sine, 0.9 V common mode, 0.3 V differential peak-to-peak),
+  register delays 0.2, 1.0, 2.0, 3.0 ns, 15 checked periods each, every ratio 27..31 and 16
+  after a word with P0 = 0 and one with P0 = 1: errors 0 of 60 periods, f_in 3.000 GHz,
+  divider power 5.43 to 5.46 mW (VDD current over the checked periods). Run: SIGNOFF_NETLIST
+  = build/work/div/net/cells_src.spice (the leaf sources joined with the ring's xschem
+  netlists), SIGNOFF_CORNER=tt python3 bench/div.py, ~3 min a deck, two at once.
+- Drive (b) (the ring, code 0000, VT 0.85 V): see the report of this run (DRIVE_B below).
+- Clock input CKP/CKN: common mode 0.9 V (the CML latches need ~0.9 V: lower starves the tail
+  mirrors, notes/div-cml-stack.md). The cell divides with 0.3 V pp at 3.0 and 3.9 GHz, tt
+  (probe decks, build/work/div/p2). At ff_cold, 4.5 GHz, 0.3 V pp it does not divide cleanly
+  (notes/div-cml-fast.md, open).
+- Cell 2's clock is cell 1's output, DC-coupled (~0.65 to 1.15 V at 3 GHz: slow, it carries
+  cell 2's clock pairs).
+- IT_CML: unit sg13_lv_nmos w=2u l=0.5u at 100 uA (gate ~0.68 V at tt); each latch tail m=6,
+  ~0.45 mA (tail node ~0.2 V, triode); VREF replica m=2 (0.2 mA).
+- DIV = cell 4's MO (CMOS); p_latch loads on its rising edge; the word loaded at DIV edge k
+  sets the period k to k + 1 (notes/div-load-edge.md).
+- Not run: ss_hot, ff_cold, ss_cold, ff_hot benches; the xschem netlist of the new div23_cml.
