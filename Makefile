@@ -44,9 +44,9 @@ rtl:
 	$(PYTHON) bench/rtl.py
 
 # the swap sequence (development): the divider's behavioural stand-in through d_cosim
-build/cosim_beh/div_beh.so: bench/behav/div_beh.sv
+build/cosim_beh/div_beh.so: bench/behav/div_beh.sv rtl/mash2.sv
 	rm -rf build/cosim_beh && mkdir -p build/cosim_beh
-	cd build/cosim_beh && ngspice -- vlnggen -Wall $(CURDIR)/bench/behav/div_beh.sv \
+	cd build/cosim_beh && ngspice -- vlnggen -Wall $(CURDIR)/bench/behav/div_beh.sv $(CURDIR)/rtl/mash2.sv \
 	  --top-module div_beh > vlnggen.log 2>&1 && mv .so div_beh.so \
 	  || { cat vlnggen.log; echo "vlnggen built no library"; exit 1; }
 

@@ -163,19 +163,31 @@ IVCC VCC VSS {i_vcc:.4e}
 """
 
 
-def divider_standin(lib):
-    return f"""* stand-in for divider: a counter of the clock's rising edges in d_cosim
-* (bench/behav/div_beh.sv): DIV rises every 16 + P clock cycles, P taken at DIV's edge
+def divider_standin(lib, freq_word, vdd=1.2):
+    """The divider and the modulator in one d_cosim library (bench/behav/div_beh.sv): a
+    counter of the clock's rising edges, DIV rising every 16 + P of them. The deck then has
+    no modulator of its own, and P_IN is left to the deck's ties."""
+    fw = " ".join("hi" if b == "1" else "lo" for b in f"{freq_word:025b}")
+    return f"""* stand-in for divider: counter and modulator in d_cosim (bench/behav/div_beh.sv)
 .subckt divider CKP CKN P_IN3 P_IN2 P_IN1 P_IN0 DIV IT_CML VDD VSS
 BCK ckd VSS V = v(CKP) - v(CKN)
+Vrst rsta VSS pwl(0 0 0.2n 0 0.25n {vdd})
 Ack [ckd] [ck] div_adc0
 .model div_adc0 adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
-Ap [P_IN3 P_IN2 P_IN1 P_IN0] [p3 p2 p1 p0] div_adc
+Arst [rsta] [rstd] div_adc
 .model div_adc adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
-Adiv [ck p3 p2 p1 p0] [dv] div_beh
+Ahi hi div_hi
+Alo lo div_lo
+.model div_hi d_pullup(load=1f)
+.model div_lo d_pulldown(load=1f)
+Adiv [rstd ck {fw}] [dv] div_beh
 .model div_beh d_cosim(simulation="{lib}" delay=20p)
 Aout [dv] [DIV] div_dac
-.model div_dac dac_bridge(out_low=0 out_high=1.2 t_rise=20p t_fall=20p)
+.model div_dac dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
+RP3 P_IN3 VSS 1meg
+RP2 P_IN2 VSS 1meg
+RP1 P_IN1 VSS 1meg
+RP0 P_IN0 VSS 1meg
 .ends divider
 """
 

@@ -325,11 +325,11 @@ def main():
     offsets = list(np.linspace(-SPAN_PS, SPAN_PS, n))
     half = n // 2
     # two ngspice runs at a time at most
-    with ThreadPoolExecutor(max_workers=2) as ex:
+    with ThreadPoolExecutor(max_workers=sl.JOBS) as ex:
         fa = ex.submit(_charges, wd, hdr, net, offsets[:half + 1], "charge_a")
         fb = ex.submit(_charges, wd, hdr, net, offsets[half:], "charge_b")
         qa, qb = fa.result(), fb.result()
-    with ThreadPoolExecutor(max_workers=2) as ex:
+    with ThreadPoolExecutor(max_workers=sl.JOBS) as ex:
         fdc = ex.submit(_pump_dc, wd, hdr, net)
         fbl = ex.submit(_blind, wd, hdr, net)
         vt, ib, iup, idn, vb = fdc.result()

@@ -3,7 +3,8 @@
 The transistor divider (spice/divider.spice and its leaf cells) is driven (a) by a 3.0 GHz
 differential sine at the followers' common mode and (b) by the ring (spice/ring.spice) at
 its top band (code 0000, VT 0.85 V). Its ratio word comes from a register (XSPICE d_state)
-clocked by the real DIV through a delay of 0.2, 1.0, 2.0 or 3.0 ns, stepping through a
+clocked by the real DIV through a delay of 0.2, 1.0, 2.0 or 3.0 ns (the ring drive: 0.2 and
+3.0 ns, as its decks take 13 minutes), stepping through a
 seeded random sequence of 27..31 and 16 in which every ratio follows a word with P0 = 0 and a
 word with P0 = 1 (the MASH toggles P0 often; cell 1 applies P0); the bench fails if a run
 checks fewer such pairs. Each period between DIV rising edges (read from
@@ -23,7 +24,8 @@ import spicelib as sl  # noqa: E402
 
 CELLS = ["div23_cml", "cml2cmos", "div23_tspc", "p_latch"]
 RING_CELLS = ["vco_cell", "ef"]
-DELAYS_NS = [0.2, 1.0, 2.0, 3.0]
+DELAYS_NS = {"a": [0.2, 1.0, 2.0, 3.0],   # the 3.0 GHz drive: the whole 0.2 to 3 ns sweep
+             "b": [0.2, 3.0]}             # the ring's top band (13 min a deck): the sweep's ends
 WORDS = 15            # words per run: up to two start-up periods, then 13 checked (12 pairs)
 SKIP = 1              # periods from the first DIV edge left unchecked (start-up)
 T_RESET = 2e-9        # VDD ramps 0..1 ns; DIV edges before T_RESET are power-up glitches
@@ -32,7 +34,8 @@ RATIOS = [27, 28, 29, 30, 31, 16]
 VCM = 0.9             # followers' common mode (notes/div-status.md)
 SWING = 0.30          # differential peak-to-peak at the divider input, the low end of the plan
 F_A = 3.0e9
-F_MIN = {"a": F_A, "b": 2.8e9}   # lowest input frequency a drive gives: sets the run's length
+F_MIN = {"a": F_A, "b": 3.2e9}   # lowest input frequency a drive gives: sets the run's length
+                                 # (the top band at VT 0.85 V: 3.89 GHz at tt, 3.47 at ss_cold)
 PTS = 50              # time points a cycle of the input
 
 
@@ -193,10 +196,10 @@ def main():
     for drive in drives:
         if drive == "b" and not ring.exists():
             continue
-        for k, dl in enumerate(DELAYS_NS):
+        for k, dl in enumerate(DELAYS_NS[drive]):
             tag = f"div_{drive}_{int(dl * 1000)}ps"
             jobs.append((drive, tag, deck(wd, hdr, nets, drive, dl, sequence(k), tag)))
-    with cf.ThreadPoolExecutor(max_workers=2) as ex:
+    with cf.ThreadPoolExecutor(max_workers=sl.JOBS) as ex:
         # ngspice notes a failed gmin homotopy before it falls back to source stepping; any
         # other failure (op, transient, time step) still raises.
         futs = {ex.submit(sl.run, wd, tag, text, 1800, (r"Dynamic gmin stepping failed",)):

@@ -293,7 +293,7 @@ def main():
     cosim = ROOT / "build" / "cosim" / "cosim_top.so"
     if not cosim.exists():
         raise sl.BenchError(f"{cosim} is missing: run make cosim")
-    with ThreadPoolExecutor(2) as ex:
+    with ThreadPoolExecutor(sl.JOBS) as ex:
         fr = ex.submit(ring_curve, wd, hdr, net)
         fp = ex.submit(pump_current, wd, hdr, net)
         band, curve, f_mid = fr.result()

@@ -179,7 +179,7 @@ def run_points(wd, hdr, net, points, tag, c):
         out = sl.run(wd, name, deck(hdr, net, pts, c), timeout=1800)
         return pts, parse(out, pts)
 
-    with ThreadPoolExecutor(max_workers=2) as ex:
+    with ThreadPoolExecutor(max_workers=sl.JOBS) as ex:
         for pts, vals in ex.map(one, jobs):
             for p, v in zip(pts, vals):
                 results[p] = v

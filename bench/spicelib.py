@@ -29,6 +29,11 @@ CORNERS = {
 }
 
 
+# ngspice runs a bench keeps going at once: one under signoff, which hands each bench run one
+# core of the machine (it runs up to one bench run a core), two in a hand run.
+JOBS = 1 if os.environ.get("SIGNOFF_DIR") else 2
+
+
 class BenchError(RuntimeError):
     pass
 

@@ -8,7 +8,7 @@ Each step runs bench/loop.py's flow (behavioural lock, pre-runs, main run) on a 
 which the blocks not yet swapped are the stand-ins of bench/behav.py, and prints one line
 `STEP: locked = 0|1 ...`. The judge is the loop bench's, over 16 reference cycles (the loop
 bench judges 32): a swap step checks that the loop stays locked, at a third of the cost.
-Steps run two at a time. A development script (make swaps); signoff does not run it.
+Steps run four at a time. A development script (make swaps); signoff does not run it.
 """
 import sys
 import time
@@ -22,15 +22,19 @@ import loop  # noqa: E402
 
 ROOT = sl.ROOT
 BEH_LIB = ROOT / "build" / "cosim_beh" / "div_beh.so"
-T_SWAP = 0.42e-6
+T_SWAP = 0.40e-6
 N_SWAP = 16
+JOBS = 4                # steps run side by side (one ngspice each)
 # (step, transistor blocks after it); each step adds one block to the one before
 # Step 0 is the behavioural loop of bench/behav.py (bench/loop.py's behavioural_lock): with
 # both the detector's and the ring's stand-ins in the whole deck, ngspice stops at its first
 # time point (XSPICE and B-sources in one loop; notes/loop-swaps.md), so the detector is
 # swapped first.
 ORDER = ["pfd", "lpf", "bias", "cp_core", "cp_sw", "divider", "ring", "outbuf"]
-STEPS = [("behavioural", None)] + [(f"+{b}", ORDER[:i + 1]) for i, b in enumerate(ORDER)]
+# the last step (all transistors) is the loop bench itself; swaps.py stops before it
+LAST = "ring"
+STEPS = [("behavioural", None)] + [(f"+{b}", ORDER[:i + 1]) for i, b in enumerate(ORDER)
+                                   if i <= ORDER.index(LAST)]
 LEAVES = {"divider": ["div23_cml", "cml2cmos", "div23_tspc", "p_latch"],
           "ring": ["vco_cell", "ef"]}
 
@@ -40,7 +44,8 @@ def deck_includes(wd, hdr, tr, curve, icp):
     standins = {
         "lpf": behav.lpf_standin(), "bias": behav.bias_standin(), "pfd": behav.pfd_standin(),
         "cp_core": behav.cp_core_standin(icp), "cp_sw": behav.cp_sw_standin(),
-        "ring": behav.ring_standin(curve, loop.F_TARGET), "divider": behav.divider_standin(BEH_LIB),
+        "ring": behav.ring_standin(curve, loop.F_TARGET),
+        "divider": behav.divider_standin(BEH_LIB, loop.FREQ_WORD),
         "outbuf": behav.outbuf_standin()}
     text = []
     for b in ORDER:
@@ -67,8 +72,9 @@ def one(step, tr, c, hdr, band, curve, icp, cosim):
         except sl.BenchError as e:
             return f"{step}: failed: {e}"
     try:
+        # with the divider's stand-in, the modulator is inside it: the deck gets none
         r = loop.run_loop(c, wd, deck_includes(wd, hdr, tr, curve, icp), band, curve, icp,
-                          cosim, T_SWAP, N_SWAP)
+                          cosim if "divider" in tr else None, T_SWAP, N_SWAP)
         return (f"{step}: locked = {r['locked']}, div_ppm = {r['ppm']:.1f}, "
                 f"err_mean_ps = {r['err_ps']:.1f}, err_dev_ps = {r['dev_ps']:.1f}, "
                 f"vt_v = {r['vt']:.3f}, power_mw = {r['power_mw']:.1f}, "
@@ -93,7 +99,7 @@ def main():
     icp = loop.pump_current(wd, hdr, net)
     print(f"band {band}, Icp {icp * 1e6:.1f} uA; ring curve {curve}", flush=True)
     steps = [s for s in STEPS if not want or s[0].lstrip("+") in want]
-    with ThreadPoolExecutor(2) as ex:
+    with ThreadPoolExecutor(JOBS) as ex:
         futs = [ex.submit(one, s, tr, c, hdr, band, curve, icp, cosim) for s, tr in steps]
         lines = [f.result() for f in futs]
     for ln in lines:

@@ -12,7 +12,12 @@ lead's `make netlist` still holds the previous div23_cml), hand runs at tt, buil
   divider power 5.43 to 5.46 mW (VDD current over the checked periods). Run: SIGNOFF_NETLIST
   = build/work/div/net/cells_src.spice (the leaf sources joined with the ring's xschem
   netlists), SIGNOFF_CORNER=tt python3 bench/div.py, ~3 min a deck, two at once.
-- Drive (b) (the ring, code 0000, VT 0.85 V): see the report of this run (DRIVE_B below).
+- Drive (b) (the ring, code 0000, VT 0.85 V, tt): 3.92 GHz, 0.31 V differential
+  peak-to-peak at CKP/CKN (the cell's minimum today is 0.3 V: no margin). Words 27 and 31
+  (P1 = P0 = 1) count one input period long: 12 errors of 21 periods (0.2 ns), 5 of 27
+  (1.0 ns); the 2.0 and 3.0 ns decks did not finish (time box). Open: notes/div-cml-p1p0.md.
+  A drive (b) deck takes ~13 min (the ring's HBTs, 4.4 ps steps over ~170 ns): a corner of
+  the bench takes ~33 min with two at once, far over the ~3 min asked.
 - Clock input CKP/CKN: common mode 0.9 V (the CML latches need ~0.9 V: lower starves the tail
   mirrors, notes/div-cml-stack.md). The cell divides with 0.3 V pp at 3.0 and 3.9 GHz, tt
   (probe decks, build/work/div/p2). At ff_cold, 4.5 GHz, 0.3 V pp it does not divide cleanly

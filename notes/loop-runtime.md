@@ -1,0 +1,22 @@
+# loop: the transistor loop's run time (design review R10)
+
+Runs: build/work/loop/tt (4 ns decks with `rusage all`), build/work/lt_n30/tt (0.12 us main
+run at ratio 30), 2026-12-20, tt, schematic.
+
+- The whole deck has about 850 PSP MOS devices, 12 npn13G2 and some 120 rsil/rppd/cap_cmim
+  instances: lpf 264 MOS (three 16-tap strings with a 4-to-16 decoder), pfd 156, cp_core
+  88, p_latch 68, the two TSPC cells 96, the two CML cells 72, the ring 60 and bias 19.
+- `rusage all` on a 4 ns deck: 639 time points, 1997 iterations, 21.8 s of 26.7 s in loading
+  the devices, 2.9 s factoring: about 11 ms an iteration and 35 ms a time point on one
+  thread. KLU saved 10% (kept: the kit notes' warning is about .noise, which this deck does
+  not run). The 0.12 us main run took 965 s with four other ngspice runs on the machine
+  (54 ms a point).
+- At 50 points a ring period (the kit notes' rule) 0.72 us is ~107,000 points: 60 to 95
+  minutes, over the plan's 40 (R10). The plan counted ~300 devices at a few ms a point.
+- Cause: the first cut's static logic (the filter's decoder and tap switches, the
+  detector's delay-code gates, the pump's trim switches) is evaluated at every time point
+  like the ring. The run is kept as short as the lock figure allows: the pre-runs start it in
+  phase and at the right frequency, and it judges 64 reference cycles (32 running means of 32).
+- Open: R10 stays on the pending list. Ways on, for a later issue: a filter switch
+  structure with fewer devices (the decoder is 160 of the 264), and the loop bench of the plan
+  started from the model's state once the model exists.
