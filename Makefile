@@ -25,6 +25,7 @@ xschem/%.sch: xschem/src/%.spice tools/xsch.py
 	$(PYTHON) tools/xsch.py $< xschem/
 
 netlist: $(NETS)
+	$(PYTHON) tools/check_netlists.py
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \

@@ -38,9 +38,12 @@ N_RATIO = 29.6                  # 2.960 GHz carrier, spreading off
 F_TARGET = N_RATIO * FREF
 FREQ_WORD = int(round(N_RATIO * 2**20))      # 5.20 fixed point
 STEPS_PER_CYCLE = 50            # kit notes: trap, 50 points a cycle for frequency
-T_RUN = 0.72e-6                 # transistor run: ~30 ns start, ~60 ns to settle, 64 cycles judged
+T_JUDGED = 0.69e-6              # after the reference starts: ~5 cycles to settle, 64 judged
 N_JUDGE = 32
-T_KICK = 2e-9                   # the ring's start-up kick, after the supplies' 1 ns ramp
+T_KICK = 5e-9                   # the ring's start-up kick, once the supplies and the bias are up
+T_SETTLE = 60e-9                # the ring's frequency settles (thermal, ~30 ns; notes/loop-startup.md)
+T_REF_MIN = 75e-9               # the reference starts at the first divided edge after this
+T_PRE = 95e-9                   # pre-run B's length
 CELLS = ["pfd", "cp_sw", "cp_core", "lpf", "bias", "vco_cell", "ef", "outbuf",
          "div23_cml", "cml2cmos", "div23_tspc", "p_latch"]
 ROOT = sl.ROOT
@@ -64,10 +67,21 @@ def includes(hdr, net):
 
 
 def ring_curve(wd, hdr, net):
+    """The band for the carrier, by a binary search of f at VT 0.6 V (f falls as the code
+    rises), and f(VT) in that band."""
     import osc
-    bands = list(range(16))
-    f_mid = osc.measure(wd, hdr, net, [(b, 0.6) for b in bands])
-    band = min(bands, key=lambda b: abs(f_mid[b] - F_TARGET))
+    f_mid = {}
+
+    def f_at(b):
+        if b not in f_mid:
+            f_mid[b] = osc.measure(wd, hdr, net, [(b, 0.6)])[0]
+        return f_mid[b]
+
+    lo, hi = 0, 15
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        lo, hi = (mid, hi) if f_at(mid) > F_TARGET else (lo, mid)
+    band = min((lo, hi), key=lambda b: abs(f_at(b) - F_TARGET))
     vts = [0.25, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85, 0.95]
     f = osc.measure(wd, hdr, net, [(band, v) for v in vts])
     return band, list(zip(vts, f)), f_mid
@@ -108,7 +122,7 @@ meas tran ph_b find v(PH) at=4u
     return m
 
 
-def top_deck(c, inc, band, state, tstop, ref_delay, cosim, t_release=1.0):
+def top_deck(c, inc, band, state, tstop, ref_delay, cosim, t_release=1.0, dv=0.0):
     """The whole deck: the IP (levels and cells in `inc`), its supplies, load and stimuli."""
     vdd, vcc = c["vdd"], c["vcc"]
     controls = {**bits(f"{band:04b}", ["B3", "B2", "B1", "B0"]),
@@ -153,11 +167,18 @@ Ap [pd3 pd2 pd1 pd0] [P_IN3 P_IN2 P_IN1 P_IN0] dac_p
     # sources through bench switches until t_release (just before the reference starts),
     # then let go (off: 1 TOhm): the state the transistor loop starts from.
     hctl = f"pwl(0 1 {t_release:.6e} 1 {t_release + 10e-12:.6e} 0)" if t_release < tstop else "1"
+
+    def held(v):
+        # the held voltage, moved by dv at T_SETTLE (the frequency error pre-run B measured)
+        if dv == 0.0:
+            return f"{v:.5f}"
+        return f"pwl(0 {v:.5f} {T_SETTLE:.4e} {v:.5f} {T_SETTLE + 1e-9:.4e} {v + dv:.5f})"
+
     ics = f"""Vhctl hctl 0 {hctl}
 .model hold_sw sw(vt=0.5 vh=0.1 ron=100 roff=1e12)
-Vh_vt h_vt 0 {state['vt1_end']:.5f}
-Vh_n1 h_n1 0 {state['n1_end']:.5f}
-Vh_vtr h_vtr 0 {state['vtr_end']:.5f}
+Vh_vt h_vt 0 {held(state['vt1_end'])}
+Vh_n1 h_n1 0 {held(state['n1_end'])}
+Vh_vtr h_vtr 0 {held(state['vtr_end'])}
 Sh_vt xtop.vt h_vt hctl 0 hold_sw
 Sh_n1 xtop.xcp.xlpf.n1 h_n1 hctl 0 hold_sw
 Sh_vtr xtop.vtr h_vtr hctl 0 hold_sw
@@ -166,10 +187,11 @@ Sh_vtr xtop.vtr h_vtr hctl 0 hold_sw
     return f"""* sculptspread: whole transistor loop, corner {c['name']}
 {inc}
 * supplies ramp up in 1 ns from an all-zero start (uic); the filter starts at its locked
-* voltages (.ic) and the ring is kicked at 2 ns
+* voltages (held, below) and the ring is kicked (50 fC a side) once the bias is up
 VDD vdd 0 pwl(0 0 1n {vdd})
 VCC vcc 0 pwl(0 0 1n {vcc})
-Ikick 0 xtop.p0 pulse(0 0.5m {T_KICK:.3e} 10p 10p 30p 1)
+Ikickp 0 xtop.p0 pulse(0 1m {T_KICK:.3e} 10p 10p 50p 1)
+Ikickn xtop.n0 0 pulse(0 1m {T_KICK:.3e} 10p 10p 50p 1)
 {ref}
 {src}
 {mod}
@@ -246,9 +268,9 @@ def run_loop(c, wd, inc, band, curve, icp, cosim, t_run, n_judge):
     # local Kv for the main run; the divided edge moves by a share of a ring period, which the
     # loop takes out long before the judged cycles.
     vts, fs = zip(*curve)
-    sl.run(wd, "pre_b", top_deck(c, inc, band, state, 40e-9, (t_clear, None), cosim))
+    sl.run(wd, "pre_b", top_deck(c, inc, band, state, T_PRE, (t_clear, None), cosim))
     tw, (ref, div, op, on, *_r) = sl.read_wrdata(wd / "loop_wave.txt")
-    win = tw > 15e-9
+    win = tw > T_SETTLE
     xo = edges(tw[win], op[win] - on[win], 0.0)
     if len(xo) < 20:
         raise sl.BenchError(f"pre_b: the ring is not running ({len(xo)} cycles)")
@@ -257,18 +279,17 @@ def run_loop(c, wd, inc, band, curve, icp, cosim, t_run, n_judge):
     print(f"pre_b: ring at {f_held / 1e9:.4f} GHz with VT held at {state['vtr_end']:.4f} V, "
           f"Kv {kv / 1e6:.0f} MHz/V", file=sys.stderr, flush=True)
     dv = (F_TARGET - f_held) / kv
-    state = {k: (v + dv if k in ("vt1_end", "vtr_end", "n1_end") else v) for k, v in state.items()}
-    sl.figure("vt_start_v", state["vtr_end"])
+    sl.figure("vt_start_v", state["vtr_end"] + dv)
     td = edges(tw, div, 0.5 * c["vdd"])
-    td = td[td > T_KICK + 1e-9]
+    td = td[td > T_REF_MIN]
     if len(td) < 1:
-        raise sl.BenchError("pre-run B: no divided edge of the running ring in 40 ns")
+        raise sl.BenchError(f"pre-run B: no divided edge after {T_REF_MIN * 1e9:.0f} ns")
     t_train = float(td[0]) - 0.0425 / FREF
     sl.figure("ref_start_ns", t_train * 1e9)
     ref_delay = (t_clear, t_train)
     t_release = t_train - 0.5e-9
-    out = sl.run(wd, "loop", top_deck(c, inc, band, state, t_run, ref_delay, cosim,
-                                      t_release),
+    out = sl.run(wd, "loop", top_deck(c, inc, band, state, t_train + t_run, ref_delay, cosim,
+                                      t_release, dv),
                  timeout=100 * 60)
     t, (ref, div, op, on, ivdd, ivcc, vt) = sl.read_wrdata(wd / "loop_wave.txt")
     r = judge(t, ref, div, op, on, ivdd, ivcc, vt, c, n_judge)
@@ -278,12 +299,13 @@ def run_loop(c, wd, inc, band, curve, icp, cosim, t_run, n_judge):
 
 def main():
     import argparse
-    global N_RATIO, F_TARGET, FREQ_WORD, T_RUN
+    global N_RATIO, F_TARGET, FREQ_WORD, T_JUDGED
     ap = argparse.ArgumentParser()
     ap.add_argument("--ratio", type=float, default=N_RATIO, help="mean ratio (development runs)")
-    ap.add_argument("--tstop", type=float, default=T_RUN, help="transistor run length, s")
+    ap.add_argument("--tjudged", type=float, default=T_JUDGED,
+                    help="run length after the reference starts, s")
     a = ap.parse_args()
-    N_RATIO, T_RUN = a.ratio, a.tstop
+    N_RATIO, T_JUDGED = a.ratio, a.tjudged
     F_TARGET = N_RATIO * FREF
     FREQ_WORD = int(round(N_RATIO * 2**20))
     c = sl.corner()
@@ -303,7 +325,7 @@ def main():
     fs = [f for _, f in curve]
     if not min(fs) < F_TARGET < max(fs):
         raise sl.BenchError(f"band {band} does not reach {F_TARGET / 1e9} GHz: {curve}")
-    r = run_loop(c, wd, includes(hdr, net), band, curve, icp, cosim, T_RUN, N_JUDGE)
+    r = run_loop(c, wd, includes(hdr, net), band, curve, icp, cosim, T_JUDGED, N_JUDGE)
     sl.figure("f_ring_ghz", r["f_ring"] / 1e9)
     sl.figure("div_ppm", r["ppm"])
     sl.figure("err_mean_ps", r["err_ps"])

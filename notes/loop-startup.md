@@ -29,3 +29,14 @@ build/work/lt_n30/tt (2026-12-20).
    the behavioural loop's VT (its loads in the whole deck differ from the osc bench's) and
    the edge error rose from 0.415 to 0.566 ns before the loop pulled it back; the correction
    from pre-run B takes that out.
+5. **The ring's frequency settles for ~60 ns after start-up.** With VT held at 0.6246 V the
+   ring in the whole deck ran 2.912 GHz at 20 ns, 2.949 at 40, 2.960 at 60 and 2.967 at 90 ns
+   (10 ns windows; a scratch copy of pre-run B run to 100 ns, tt), a decay of about
+   30 ns, while its amplitude grew only from 0.79 to 0.81 V: a slow start-up transient of the
+   HBT stages (self-heating is the likely cause; not separated). The first cut of pre-run B
+   timed the ring from 15 to 40 ns and moved VT by +0.11 V, which would have started the main
+   run 0.8% fast. Fix: the ring's start-up kick comes at 5 ns, differential, once the bias is
+   up (a kick at 2 ns died before the tails were on: the ring then started from numerical
+   noise at ~14 ns); pre-run B runs to 95 ns and times the ring from 60 ns; the held voltages
+   move by the frequency error at 60 ns; the reference starts at the first divided edge after
+   75 ns.
