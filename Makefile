@@ -17,7 +17,7 @@ LEAVES  := $(patsubst xschem/src/%.spice,%,$(wildcard xschem/src/*.spice))
 SCH     := $(LEAVES:%=xschem/%.sch)
 NETS    := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics cosim rtl swaps run test plots clean
+.PHONY: all netlist schematics cosim rtl loop swaps run test plots clean
 all: netlist cosim
 
 schematics: $(SCH)
@@ -43,6 +43,10 @@ build/cosim/cosim_top.so: rtl/mash2.sv rtl/cosim_top.sv
 
 rtl:
 	$(PYTHON) bench/rtl.py
+
+# the whole transistor loop at tt (not in the signoff configuration yet: too long for CI)
+loop: netlist cosim
+	SIGNOFF_CORNER=tt $(PYTHON) bench/loop.py
 
 # the swap sequence (development): the divider's behavioural stand-in through d_cosim
 build/cosim_beh/div_beh.so: bench/behav/div_beh.sv rtl/mash2.sv

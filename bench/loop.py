@@ -216,6 +216,11 @@ wrdata loop_wave.txt v(ref) v(div) v(ckoutp) v(ckoutn) i(vdd) i(vcc) v(xtop.vtr)
 """
 
 
+def _trapezoid(y, x):
+    """The integral of y over x (numpy 2 names it trapezoid, numpy 1 trapz)."""
+    return (np.trapezoid if hasattr(np, "trapezoid") else np.trapz)(y, x)
+
+
 def edges(t, v, level, rising=True):
     s = v - level
     idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else \
@@ -241,7 +246,7 @@ def judge(t, ref, div, outp, outn, ivdd, ivcc, vt, c, n_judge=N_JUDGE):
     ppm = (f_div / FREF - 1) * 1e6
     dev_ps = np.max(np.abs(last - steady)) * 1e12
     locked = int(abs(ppm) <= 100 and dev_ps <= 100)
-    p = -(np.trapz(ivdd[win], t[win]) * c["vdd"] + np.trapz(ivcc[win], t[win]) * c["vcc"]) \
+    p = -(_trapezoid(ivdd[win], t[win]) * c["vdd"] + _trapezoid(ivcc[win], t[win]) * c["vcc"]) \
         / (t[win][-1] - t[win][0])
     return dict(locked=locked, ppm=ppm, dev_ps=dev_ps, err_ps=steady * 1e12, f_ring=f_ring,
                 power_mw=p * 1e3, vt=float(np.mean(vt[win])), err=err, tr=tr, run=run)

@@ -47,11 +47,70 @@ which is what the benches and `signoff` simulate.
 
 ## Results
 
-RESULTS_TABLE
+Every row of the specification (`signoff/sculptspread.limits.toml`), judged by `signoff run
+signoff/sculptspread.toml` at the five corners unless it names fewer. RUN_NAME. Every figure
+below is from the schematic (transistor-level simulation of the xschem netlists; nothing is
+drawn or extracted yet) unless it says otherwise; "worst" is over the corners the row names.
+
+| row | limit | figure | result | from |
+|---|---|---|---|---|
+| range_low | osc.f_low_ghz <= 2.80 GHz | worst 2.626 GHz (ff_cold); tt 2.149 | met | schematic, bench osc |
+| range_high | osc.f_high_ghz >= 3.00 GHz | worst 3.190 GHz (ss_hot); tt 3.891 | met | schematic, bench osc |
+| band_overlap | osc.overlap_min >= 0.334 | worst 0.456 (ss_cold); tt 0.492 | met | schematic, bench osc |
+| dead_zone | detpump.dead_zone_ps <= 30 ps | 0 ps at tt (bench/detpump.py, hand run, not in the configuration) | pending: judged after extraction; not drawn | schematic |
+| bw_low, bw_high, peaking | 3.0 to 5.0 MHz, <= 2.0 dB | - | pending: the model is not built | - |
+| cold_lock | model.lock_us <= 15 us | - | pending: model and band search not built | - |
+| phase_step | model.step_err_ps <= 20 ps | - | pending: model not built | - |
+| spread_depth | model.spread_pct 0.45 to 0.55% | - | pending: model and tri_gen not built | - |
+| random_jitter | model.rj_ps <= 15 ps rms | - | pending: model and budget not built | - |
+| power | loop.power_mw <= 180 mW, tt | POWER_RESULT | POWER_STATUS | schematic, bench loop |
+| transistor_lock | loop.locked >= 1, tt | LOCK_RESULT | LOCK_STATUS | schematic, bench loop (mash2 in d_cosim) |
+| model_tracking | loop.track_err_pct <= 20%, tt | - | pending: model not built | - |
+| divider | div.errors <= 0 | DIV_ROW_RESULT | DIV_ROW_STATUS | schematic, bench div |
+| rtl | rtl.failures <= 0 | 0 failures of 50 checks | met | RTL bench (Verilator, Yosys, d_cosim) |
+| flow_setup, flow_hold, flow_drc | slack >= 0 ns, 0 DRC errors | - | pending: the flow is not built | - |
+| rj_stretch (stretch) | model.rj_ps <= 13 ps | - | not measured (model) | - |
+| ref_spur (stretch) | detpump.spur_dbc <= -35 dBc | - | not measured | - |
+
+LOOP_DETAIL
+
+![Lock transient](doc/lock_transient.png)
+
+LOCK_PNG_CAPTION
+
+## Bring-up: the loop closed on behavioural blocks, then swapped one block at a time
+
+`make swaps` (`bench/swaps.py`) closes the loop on the stand-ins of `bench/behav.py` (an ideal
+tri-state detector, ideal pump sources and switches, an ideal RC filter, ideal bias sources, a
+counter for the divider with the modulator inside, a phase-integrating ring fitted to the
+osc bench's curve, a linear output buffer), then swaps in the transistor blocks one at a time
+in the order below, each run judged like the loop bench but over 16 reference cycles. The last
+step, every block on transistors, is the loop bench itself.
+
+SWAPS_TABLE
 
 ## Review table
 
-REVIEW_TABLE
+Each finding of the design review (`../shared/design-review.md`) with the test or run that
+answers it, and where it stands after this cut. "Schematic" figures are transistor-level
+simulations of the xschem netlists, no layout.
+
+| finding | test or run | result now |
+|---|---|---|
+| R1 filter time constants across corners | RC calibration (rccal, rc_cal) and the model's five-corner bandwidth, peaking and step runs | not built yet: the filter's R1, R3 and R_rep are switched rsil strings (16 taps, 7% geometric steps, `xschem/src/lpf.spice`) held at the mid code; pending `R1` |
+| R2 Kvco spread and the band plan | bench osc at five corners (kv_ratio, overlap_min); the model's bandwidth rows | three varactor segments in vco_cell; osc (signoff run, schematic): overlap_min 0.456 to 0.508, kv_ratio 1.13 to 1.26 at four corners but 2.15 at ff_hot, Kv 228 to 735 MHz/V from band 15 to band 0 at tt; pending `R2` |
+| R3 band search resolution | RTL bench of band_search; the model's cold lock across band boundaries | not built yet; pending `R3` |
+| R4 the phase step is large-signal | the model's step with fitted I_UP(VT), I_DN(VT); loop.track_err_pct | the pump holds 125.5 uA at VT 0.95 V and 124.6 uA at 0.25 V (bench/detpump.py, hand run, tt, schematic); the model is not built yet; pending `R4` |
+| R5 cycle slip near +2 pi | detpump blind_ps at five corners; the model's step at 8 modulator states | open: bleed 4.55% of Icp, but blind time 370 ps and overlap 503 ps at tt (bench/detpump.py, hand run, schematic) against 150 ps; pending `R5` |
+| R6 ratio bits against the cells' sampling | div bench: P from a flop on the real DIV through 0.2 to 3 ns | p_latch loads at the divided edge (cell 4's modulus pulse; the whole word is loaded at once, `notes/div-load-edge.md`); DIV_RESULT |
+| R7 drift and writes while locked | the model's drift and FREQ-write runs; RTL: DIV at 100.3 MHz | not built yet (pmon, vtmon, lock_det); pending `R7` |
+| R8 FREQ clamp | RTL writes at and beyond both bounds | not built yet (regs); pending `R8` |
+| R9 the divider at the search's top band | div bench driven by the ring at its top band, five corners | DIV_TOP_RESULT |
+| R10 the transistor loop's CI time | bench loop's own run time | LOOP_TIME_RESULT |
+| R11 jitter budget | model.rj_ps at five corners, by source | not built yet; pending `R11` |
+
+The cases of the second review (issue 4) are in `doc/design_review.rst`; none of their parts
+is built yet but the divider's side of case 4 (pending `review2-1` to `review2-4`).
 
 ## Using it
 
@@ -59,10 +118,17 @@ Two commands, on a fresh machine of the project's kind (the chip tools image: ng
 xschem, Verilator, the IHP SG13G2 kit under PDK_ROOT, and `signoff`):
 
     bash tools/setup.sh && make run     # the main job: netlists, the modulator's library, signoff run
-    bash .ci/run                        # the tests: set-up, `make test`, then the pending list
+    bash tools/setup.sh && make test    # the tests: the same run, judged
 
-`make test` passes when `signoff` ends in SIGNOFF PASS or SIGNOFF OPEN (every failure is on
-the pending list) and fails otherwise.
+`tools/setup.sh` installs what the image may lack (make, patch, numpy, matplotlib) and fails on
+a missing tool of the image (ngspice, xschem, Verilator, Yosys, signoff, the kit). `make test`
+passes when `signoff` ends in SIGNOFF PASS or SIGNOFF OPEN (every failure is on the pending
+list) and fails otherwise. CI (`.ci/run`) runs the second command and then prints
+`signoff/pending`. A whole run takes about 100 minutes on 8 cores, most of it bench loop.
+
+Other targets: `make rtl` (the RTL bench alone), `make swaps` (the swap sequence, below),
+`make plots RUN=<a loop run's folder> LABEL="<the run>"` (the lock transient PNG), and each
+bench by hand: `SIGNOFF_CORNER=tt python3 bench/osc.py` (osc, div, detpump, loop, rtl).
 
 ### signoff
 
