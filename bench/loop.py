@@ -2,15 +2,17 @@
 """Bench `loop`: the whole PLL on transistors at the corner, locked at the nominal carrier.
 
 Steps (issue 2; design review R10):
- 1. the ring's bands at the corner (transistors, bench/osc.py's measure): f at VT 0.6 V in
-    every band, then f(VT) over the window in the band picked for the carrier;
+ 1. the ring's bands at the corner (transistors, bench/osc.py's measure): a binary search of
+    f at VT 0.6 V over the bands, then f(VT) from 0.25 to 0.95 V in the band picked;
  2. the pump's current at the corner (transistors, bench/detpump.py's icp);
  3. the behavioural loop (bench/behav.py) with those curves, run to a locked state: it gives
     VT and the filter's capacitor voltages;
- 4. a short transistor pre-run from that state with the reference held low, to find the first
-    divided edge, so that the reference can start in phase with it;
+ 4. two short transistor pre-runs from that state with the filter held (run_loop below): the
+    divider's power-up edge, the ring's settled frequency and its first divided edge after
+    75 ns, so that the reference starts in phase and VT at the right frequency;
  5. the whole transistor deck (spice/sculptspread.spice, every leaf on transistors) with the
-    modulator (rtl/mash2.sv) in d_cosim through Verilator, from that state.
+    modulator (rtl/mash2.sv) in d_cosim through Verilator, from that state, 0.69 us after the
+    reference starts.
 Figures:
   locked     1 only if, over the last 32 reference cycles, the divided frequency is within
              100 ppm of 100 MHz and the 32-cycle running mean of the reference-to-divider edge
@@ -41,7 +43,7 @@ STEPS_PER_CYCLE = 50            # kit notes: trap, 50 points a cycle for frequen
 T_JUDGED = 0.69e-6              # after the reference starts: ~5 cycles to settle, 64 judged
 N_JUDGE = 32
 T_KICK = 5e-9                   # the ring's start-up kick, once the supplies and the bias are up
-T_SETTLE = 60e-9                # the ring's frequency settles (thermal, ~30 ns; notes/loop-startup.md)
+T_SETTLE = 60e-9                # the ring's frequency has settled (a ~30 ns drift; notes/loop-startup.md)
 T_REF_MIN = 75e-9               # the reference starts at the first divided edge after this
 T_PRE = 95e-9                   # pre-run B's length
 CELLS = ["pfd", "cp_sw", "cp_core", "lpf", "bias", "vco_cell", "ef", "outbuf",

@@ -5,16 +5,17 @@ link on IHP SG13G2: a fractional-N charge-pump PLL that multiplies a 100 MHz ref
 carrier of 2.815 to 2.990 GHz (nominally 2.960 GHz) and, when spreading, moves it down by 0.5%
 in a triangle near 31.5 kHz. The loop is a precharged CMOS phase-frequency detector (DOWN
 resets UP, 3-bit reset delay), a cascode charge pump with a bleed, a passive third-order filter
-with RC calibration, a four-stage npn13G2 ring with 16 switched-capacitor bands and a fine
+with RC calibration (planned), a four-stage npn13G2 ring with 16 switched-capacitor bands and a fine
 tuning port, a divider of four 2/3 cells (two MOS CML, two TSPC) with a ratio latch, a
 beta-multiplier bias and an HBT CML output buffer; a MASH-2 modulator and the control logic
 are synthesisable SystemVerilog. The specification is `../shared/specification.md` (locked
 rows: `signoff/sculptspread.limits.toml`), the plan `../shared/architecture.md`.
 
-This is the first end-to-end cut (issue 2): every analog block is a first-cut transistor
-circuit, the modulator is written and co-simulated, and the whole loop is run on transistors
-at the typical corner. The control logic, the behavioural model, the layout and the flow come
-with later issues; the pending list says what is not met or not built.
+This is the first end-to-end cut (issue 2), still in progress: every analog block is a
+first-cut transistor circuit, the modulator is written and co-simulated, and the whole
+transistor loop has a bench (bench loop) whose run does not yet fit CI's time, so it has given
+no lock or power figure yet. The control logic, the behavioural model, the layout and the flow
+come with later issues; `signoff/pending` says what is not met or not built.
 
 ## Block diagram
 
@@ -48,7 +49,7 @@ which is what the benches and `signoff` simulate.
 ## Results
 
 Every row of the specification (`signoff/sculptspread.limits.toml`), judged by `signoff run
-signoff/sculptspread.toml` at the five corners unless it names fewer. RUN_NAME. Every figure
+signoff/sculptspread.toml` at the five corners unless it names fewer. Figures come from `signoff run` in `.ci/run` on a clean clone (commit e176dba, 2026-12-20: bench osc at five corners, bench rtl) and from hand runs where a row says so. Every figure
 below is from the schematic (transistor-level simulation of the xschem netlists; nothing is
 drawn or extracted yet) unless it says otherwise; "worst" is over the corners the row names.
 
@@ -63,20 +64,22 @@ drawn or extracted yet) unless it says otherwise; "worst" is over the corners th
 | phase_step | model.step_err_ps <= 20 ps | - | pending: model not built | - |
 | spread_depth | model.spread_pct 0.45 to 0.55% | - | pending: model and tri_gen not built | - |
 | random_jitter | model.rj_ps <= 15 ps rms | - | pending: model and budget not built | - |
-| power | loop.power_mw <= 180 mW, tt | POWER_RESULT | POWER_STATUS | schematic, bench loop |
-| transistor_lock | loop.locked >= 1, tt | LOCK_RESULT | LOCK_STATUS | schematic, bench loop (mash2 in d_cosim) |
+| power | loop.power_mw <= 180 mW, tt | not measured: bench loop's CI run was stopped at its 110-minute limit | pending (R10) | schematic, bench loop |
+| transistor_lock | loop.locked >= 1, tt | not measured: as power | pending (R10) | schematic, bench loop (mash2 in d_cosim) |
 | model_tracking | loop.track_err_pct <= 20%, tt | - | pending: model not built | - |
-| divider | div.errors <= 0 | DIV_ROW_RESULT | DIV_ROW_STATUS | schematic, bench div |
+| divider | div.errors <= 0 | tt: 14 wrong periods of 99 (0 of 60 at 3.0 GHz; 14 of 39 from the ring's top band, 3.92 GHz: words 27 and 31 one long), hand run `python3 bench/div.py`; other corners in CI | pending | schematic, bench div |
 | rtl | rtl.failures <= 0 | 0 failures of 50 checks | met | RTL bench (Verilator, Yosys, d_cosim) |
 | flow_setup, flow_hold, flow_drc | slack >= 0 ns, 0 DRC errors | - | pending: the flow is not built | - |
 | rj_stretch (stretch) | model.rj_ps <= 13 ps | - | not measured (model) | - |
 | ref_spur (stretch) | detpump.spur_dbc <= -35 dBc | - | not measured | - |
 
-LOOP_DETAIL
-
-![Lock transient](doc/lock_transient.png)
-
-LOCK_PNG_CAPTION
+The whole loop on transistors (bench loop: every leaf on transistors, mash2 in d_cosim
+through Verilator, N = 29.6) has not yet given a figure: its CI run was stopped at the bench's
+110-minute limit during the 0.77 us main run (notes/loop-runtime.md), so the bench is out of
+the signoff configuration until it fits (`make loop` runs it by hand). There is no lock
+transient plot yet. A 0.12 us development run at ratio 30 (build/work/lt_n30, tt, schematic)
+tracked: the edge error went 0.415, 0.536, 0.566, then back to 0.406 ns over ten reference
+cycles with VT near 0.707 V, the ring having started 1.2% slow; see notes/loop-startup.md.
 
 ## Bring-up: the loop closed on behavioural blocks, then swapped one block at a time
 
@@ -87,7 +90,10 @@ osc bench's curve, a linear output buffer), then swaps in the transistor blocks 
 in the order below, each run judged like the loop bench but over 16 reference cycles. The last
 step, every block on transistors, is the loop bench itself.
 
-SWAPS_TABLE
+The first runs of the sequence (tt, schematic, 0.40 us after the reference starts) did not
+meet the lock figure at any step; the table and what the waveforms show are in
+`notes/loop-swaps.md`. The behavioural loop itself locks (phase slope below 10 ppm over its
+last 2 us).
 
 ## Review table
 
@@ -102,11 +108,11 @@ simulations of the xschem netlists, no layout.
 | R3 band search resolution | RTL bench of band_search; the model's cold lock across band boundaries | not built yet; pending `R3` |
 | R4 the phase step is large-signal | the model's step with fitted I_UP(VT), I_DN(VT); loop.track_err_pct | the pump holds 125.5 uA at VT 0.95 V and 124.6 uA at 0.25 V (bench/detpump.py, hand run, tt, schematic); the model is not built yet; pending `R4` |
 | R5 cycle slip near +2 pi | detpump blind_ps at five corners; the model's step at 8 modulator states | open: bleed 4.55% of Icp, but blind time 370 ps and overlap 503 ps at tt (bench/detpump.py, hand run, schematic) against 150 ps; pending `R5` |
-| R6 ratio bits against the cells' sampling | div bench: P from a flop on the real DIV through 0.2 to 3 ns | p_latch loads at the divided edge (cell 4's modulus pulse; the whole word is loaded at once, `notes/div-load-edge.md`); DIV_RESULT |
+| R6 ratio bits against the cells' sampling | div bench: P from a flop on the real DIV through 0.2 to 3 ns | p_latch loads the whole word at the divided edge (cell 4's modulus pulse, `notes/div-load-edge.md`); 0 wrong periods of 60 at 3.0 GHz over delays 0.2, 1.0, 2.0, 3.0 ns (hand run, tt); pending `R6` with R9 |
 | R7 drift and writes while locked | the model's drift and FREQ-write runs; RTL: DIV at 100.3 MHz | not built yet (pmon, vtmon, lock_det); pending `R7` |
 | R8 FREQ clamp | RTL writes at and beyond both bounds | not built yet (regs); pending `R8` |
-| R9 the divider at the search's top band | div bench driven by the ring at its top band, five corners | DIV_TOP_RESULT |
-| R10 the transistor loop's CI time | bench loop's own run time | LOOP_TIME_RESULT |
+| R9 the divider at the search's top band | div bench driven by the ring at its top band, five corners | open: 14 wrong periods of 39 at tt from the ring's top band (3.92 GHz), words 27 and 31 one long (hand run); the first cell misses edges at ff_cold's 4.7 GHz (probe decks, `notes/div-cml-fast.md`); pending `R9` |
+| R10 the transistor loop's CI time | bench loop's own run time | open: over 110 minutes in CI (stopped); pending `R10` |
 | R11 jitter budget | model.rj_ps at five corners, by source | not built yet; pending `R11` |
 
 The cases of the second review (issue 4) are in `doc/design_review.rst`; none of their parts
@@ -124,7 +130,8 @@ xschem, Verilator, the IHP SG13G2 kit under PDK_ROOT, and `signoff`):
 a missing tool of the image (ngspice, xschem, Verilator, Yosys, signoff, the kit). `make test`
 passes when `signoff` ends in SIGNOFF PASS or SIGNOFF OPEN (every failure is on the pending
 list) and fails otherwise. CI (`.ci/run`) runs the second command and then prints
-`signoff/pending`. A whole run takes about 100 minutes on 8 cores, most of it bench loop.
+`signoff/pending`. A whole run takes about 40 minutes on 8 cores, most of it bench div's
+ring-driven decks.
 
 Other targets: `make rtl` (the RTL bench alone), `make swaps` (the swap sequence, below),
 `make plots RUN=<a loop run's folder> LABEL="<the run>"` (the lock transient PNG), and each

@@ -20,3 +20,17 @@ run at ratio 30), 2026-12-20, tt, schematic.
 - Open: R10 stays on the pending list. Ways on, for a later issue: a filter switch
   structure with fewer devices (the decoder is 160 of the 264), and the loop bench of the plan
   started from the model's state once the model exists.
+
+## The CI run of 2026-12-20 (clean clone, `.ci/run`, commit "Loop bench: start the reference after the ring has settled")
+
+Bench loop measured the ring and pump (band 6, Icp 128.0 uA), ran the behavioural loop
+(VT 0.6246 V) and the pre-runs (the ring at 2.9635 GHz with VT held, VT moved to 0.6169 V,
+the reference from 77.9 ns), then started the 0.77 us main run at about 17:19. Signoff stopped
+the bench at its 110-minute limit (18:50) before the main run ended: no figure of power or
+lock. Six to twelve other ngspice runs (the div and osc corners, and the swap sequence run by
+hand) shared the machine's 8 cores for the first hour. Consequence: the bench is taken out of
+the signoff configuration until its run fits CI's 120 minutes with room (pending rows power,
+transistor_lock, model_tracking, R10); it runs by hand with `make loop`.
+Ways to fit, none tried yet: one ngspice session for pre-run B and the main run (stop, alter
+the reference and the hold, resume), a shorter hold before the reference starts, and fewer
+static devices in the filter's and the detector's code logic.

@@ -15,3 +15,31 @@ bench/behav/div_beh.sv. Runs: build/work/swaps/*/tt, build/work/bis/*/tt (2026-1
   pushed into a node with both switches open at t = 0 (VDD still 0): 128 V, no first time
   point. Fix: the stand-in's currents follow VDD as it ramps, and 1 MOhm from each source to
   DUMP (no current once steered, as DUMP follows VT).
+
+## The first swap runs (2026-12-20, tt, schematic; `bench/swaps.py`, 0.40 us after the reference starts)
+
+The runs of steps +pfd, +lpf, +bias, +cp_core, +cp_sw, +divider and +ring finished their
+simulations, but bench/swaps.py then stopped on `np.trapz`, which the machine's numpy 2.4
+no longer has (fixed: bench/loop.py integrates with `trapezoid`). Their waveforms were judged
+again afterwards by bench/loop.py's judge over 16 cycles, with no new simulation:
+
+| step | locked | div_ppm | 16-cycle mean error (ps) | its spread (ps) | VT at the end (V) |
+|---|---|---|---|---|---|
+| behavioural | 1 (its own deck: phase slope below 10 ppm over 2 us) | - | - | - | 0.625 |
+| +pfd | 0 | 6597 | 1844 | 765 | 0.666 |
+| +lpf | 0 | 7592 | 2018 | 989 | 0.673 |
+| +bias | 0 | 7592 | 2018 | 989 | 0.673 |
+| +cp_core | 0 | -3167 | 932 | 337 | 0.605 |
+| +cp_sw | 0 | 1352 | 390 | 135 | 0.633 |
+| +divider | 0 | 1487 | 370 | 148 | 0.634 |
+| +ring | 0 | -1034 | 153 | 116 | 0.534 |
+
+No step met the lock figure within 0.40 us, so "the loop stays locked at each swap" is not
+shown yet. Seen in the waveforms: with the transistor detector and the stand-in pump (steps
++pfd to +bias) the first reference edges drive VT down to -0.33 V before the loop pulls back
+(the detector's 503 ps overlap into ideal switches and sources); from +cp_sw on, the edge
+error moves by about one ring period (0.34 ns) from edge to edge, the modulator's doing, and
+its 16-cycle mean is still moving at the end: the filter's slow tail (R1 C1 = 270 ns) has not
+died out, and at +ring VT was still falling (0.56 to 0.53 V) as the ring's start-up drift went
+on. Open: longer swap runs (about 1 us after the reference starts) and a look at the +pfd
+start-up; the steps' runs take 30 to 50 minutes each.
