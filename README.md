@@ -49,7 +49,7 @@ which is what the benches and `signoff` simulate.
 ## Results
 
 Every row of the specification (`signoff/sculptspread.limits.toml`), judged by `signoff run
-signoff/sculptspread.toml` at the five corners unless it names fewer. Figures come from `signoff run` in `.ci/run` on a clean clone (commit e176dba, 2026-12-20: bench osc at five corners, bench rtl) and from hand runs where a row says so. Every figure
+signoff/sculptspread.toml` at the five corners unless it names fewer. Figures come from `signoff run` in `.ci/run` on a clean clone (commit 304626d, 2026-12-20: bench osc at five corners, bench rtl; bench div was stopped there by its then 15-minute limit) and from hand runs where a row says so. Every figure
 below is from the schematic (transistor-level simulation of the xschem netlists; nothing is
 drawn or extracted yet) unless it says otherwise; "worst" is over the corners the row names.
 
