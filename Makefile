@@ -44,7 +44,7 @@ build/cosim/cosim_top.so: rtl/mash2.sv rtl/cosim_top.sv
 rtl:
 	$(PYTHON) bench/rtl.py
 
-# the whole transistor loop at tt (not in the signoff configuration yet: too long for CI)
+# the whole transistor loop at tt by hand (signoff runs it as bench loop)
 loop: netlist cosim
 	SIGNOFF_CORNER=tt $(PYTHON) bench/loop.py
 

@@ -84,15 +84,16 @@ XMB IT_BUF IT_BUF VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 """
 
 
-def lpf_standin(r1=9e3, c1=30e-12, c2=1.0e-12, r3=2e3, c3=1.0e-12):
-    return f"""* stand-in for lpf: ideal R1 C1, C2, R3 C3 (the plan's values at the mid code), R_rep = R1
+def lpf_standin(r1=9e3, c1=30e-12, c2=1.0e-12, r3=2e3, c3=1.0e-12, rrep=8841):
+    return f"""* stand-in for lpf: ideal R1 C1, C2, R3 C3 (the plan's values at the mid code), R_rep as the
+* cell's (8841 Ohm at tt)
 .subckt lpf VT RCODE3 RCODE2 RCODE1 RCODE0 RREP VDD VSS VTR
 R1 VT N1 {r1:.6g}
 C1 N1 VSS {c1:.6g}
 C2 VT VSS {c2:.6g}
 R3 VT VTR {r3:.6g}
 C3 VTR VSS {c3:.6g}
-RREP RREP VSS {r1:.6g}
+RREP RREP VSS {rrep:.6g}
 .ends lpf
 """
 

@@ -14,6 +14,10 @@ Figures (printed as `name = value`):
   decks run side by side); dead_zone_ps is the widest interval around 0 where the slope of
   charge against time offset is below Icp / 2.
 - gain_min_ua, gain_max_ua: the smallest and largest slope over the sweep (A, charge/time).
+- gain_ratio_up, gain_ratio_dn: the least-squares slope of charge against offset over
+  GAIN_FIT_PS (20 to 100 ps) of REF leading (UP side, offsets +20 to +100 ps) and of DIV
+  leading (DN side, -100 to -20 ps), each over Icp: 1 when the net charge is Icp times the
+  phase difference on that side of zero.
 - overlap_ps: time UP and DN are both high (0.6 V crossings) for simultaneous edges.
 - blind_ps: after the lagging edge, the shortest delay at which a new edge of the leading
   input is still registered (the output stays high until the next edge of the other input),
@@ -34,6 +38,7 @@ import spicelib as sl  # noqa: E402
 CELLS = ["pfd", "cp_sw", "cp_core", "lpf", "bias"]
 STEP_PS = 2.0          # offset grid of the charge sweep (the figure's definition)
 SPAN_PS = 100.0
+GAIN_FIT_PS = (20.0, 100.0)   # |offset| range of the gain-ratio fits, one output leading
 BLIND_STEP_PS = 10.0
 BLIND_MAX_PS = 500.0
 T_REF = 10e-9          # 100 MHz reference
@@ -315,6 +320,21 @@ def dead_zone(offsets_ps, q, icp_a):
     return (x[hi + 1] - x[lo]) * 1e12, slope
 
 
+def gain_ratios(offsets_ps, q, icp_a):
+    """(UP side, DN side): slope of charge against offset over GAIN_FIT_PS each side, / Icp."""
+    x = np.asarray(offsets_ps)
+    q = np.asarray(q)
+    lo, hi = GAIN_FIT_PS
+    out = []
+    for sign in (1.0, -1.0):
+        m = (sign * x >= lo - 1e-9) & (sign * x <= hi + 1e-9)
+        if m.sum() < 3:
+            raise sl.BenchError(f"gain fit: {m.sum()} points in {lo} to {hi} ps")
+        slope = np.polyfit(x[m] * 1e-12, q[m], 1)[0]
+        out.append(float(slope / icp_a))
+    return out[0], out[1]
+
+
 def main():
     t_start = time.time()
     c = sl.corner()
@@ -343,6 +363,7 @@ def main():
     lo_u, hi_u = _window(vt, iup, i_up0)
     lo_d, hi_d = _window(vt, idn, i_dn0)
     dz, slope = dead_zone(offsets, q, icp_a)
+    ratio_up, ratio_dn = gain_ratios(offsets, q, icp_a)
     np.savetxt(Path(wd) / "charge.txt", np.column_stack([offsets, q]),
                header="offset_ps charge_C (DIV - REF; VT held at 0.6 V)")
     np.savetxt(Path(wd) / "pump_dc.txt", np.column_stack([vt, iup, idn, ib]),
@@ -359,6 +380,8 @@ def main():
     sl.figure("dead_zone_ps", dz)
     sl.figure("gain_min_ua", float(slope.min()) * 1e6)
     sl.figure("gain_max_ua", float(slope.max()) * 1e6)
+    sl.figure("gain_ratio_up", ratio_up)
+    sl.figure("gain_ratio_dn", ratio_dn)
     sl.figure("q0_fc", float(np.interp(0.0, offsets, q)) * 1e15)
     sl.figure("overlap_ps", overlap * 1e12)
     sl.figure("blind_ps", blind)

@@ -157,9 +157,20 @@ def figure(name, value, fmt="{:.6g}"):
     print(f"{name} = " + fmt.format(value), flush=True)
 
 
+def cpu_seconds():
+    """CPU time (user + system) of this bench and every ngspice it ran and waited for."""
+    import resource
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
 def main(fn):
+    """Run a bench's main; print its CPU seconds (`cpu_s`, CI's core budget) when it ends."""
     try:
         fn()
     except BenchError as e:
         print(f"bench error: {e}", file=sys.stderr, flush=True)
+        print(f"cpu_s = {cpu_seconds():.0f} (bench failed)", file=sys.stderr, flush=True)
         sys.exit(1)
+    figure("cpu_s", cpu_seconds(), "{:.0f}")

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """The swap sequence: the loop closed on behavioural blocks, then each block swapped for its
-transistors one at a time (architecture.md, order of work 1; issue 2, step 4).
+transistors one at a time (the plan's order of work, step 1).
 
     python3 bench/swaps.py [STEP ...]     (corner from $SIGNOFF_CORNER, tt by default)
 
@@ -61,7 +61,7 @@ def deck_includes(wd, hdr, tr, curve, icp):
     return "\n".join(parts + text)
 
 
-def one(step, tr, c, hdr, band, curve, icp, cosim):
+def one(step, tr, c, hdr, band, curve, icp, cosim, pg):
     wd = sl.workdir(f"swaps/{step.lstrip('+')}")
     t0 = time.time()
     if tr is None:
@@ -74,7 +74,7 @@ def one(step, tr, c, hdr, band, curve, icp, cosim):
     try:
         # with the divider's stand-in, the modulator is inside it: the deck gets none
         r = loop.run_loop(c, wd, deck_includes(wd, hdr, tr, curve, icp), band, curve, icp,
-                          cosim if "divider" in tr else None, T_SWAP, N_SWAP)
+                          cosim if "divider" in tr else None, T_SWAP, N_SWAP, pg)
         return (f"{step}: locked = {r['locked']}, div_ppm = {r['ppm']:.1f}, "
                 f"err_mean_ps = {r['err_ps']:.1f}, err_dev_ps = {r['dev_ps']:.1f}, "
                 f"vt_v = {r['vt']:.3f}, power_mw = {r['power_mw']:.1f}, "
@@ -97,10 +97,11 @@ def main():
             raise sl.BenchError(f"{lib} is missing: run make swaps")
     band, curve, _ = loop.ring_curve(wd, hdr, net)
     icp = loop.pump_current(wd, hdr, net)
+    pg = loop.pump_gate(wd, hdr, net, c)    # held in the steps with cp_core on transistors
     print(f"band {band}, Icp {icp * 1e6:.1f} uA; ring curve {curve}", flush=True)
     steps = [s for s in STEPS if not want or s[0].lstrip("+") in want]
     with ThreadPoolExecutor(JOBS) as ex:
-        futs = [ex.submit(one, s, tr, c, hdr, band, curve, icp, cosim) for s, tr in steps]
+        futs = [ex.submit(one, s, tr, c, hdr, band, curve, icp, cosim, pg) for s, tr in steps]
         lines = [f.result() for f in futs]
     for ln in lines:
         print(ln, flush=True)

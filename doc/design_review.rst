@@ -1,11 +1,11 @@
 Design review: cases from the second review
 ===========================================
 
-The second review of the plan (issue 4) read the plan and the specification without
+The second review of the plan read the plan and the specification without
 simulating. Each case below held for the plan as written (architecture.md, sections 2 and 4)
 when it was read against it; each is stated here in the project's words, with the rule that the
 part must follow and where the case stands. A case whose part is not built yet is also a row
-of ``signoff/pending`` (key ``review2-N``), and comes with the part's issue.
+of ``signoff/pending`` (key ``review2-N``), until the part is built.
 
 1. A phase step makes the sequencer drop lock
 ---------------------------------------------
@@ -19,7 +19,7 @@ Rule for seq and lock_det: a loss, count error or drift flag sends the sequencer
 SEARCH only when it persists for longer than 2 us; the phase-step figure is taken with AUTO on,
 and the bench fails if a search starts during it.
 
-Status: not built yet (seq, lock_det, pmon and vtmon come with the logic's issue).
+Status: not built yet (seq, lock_det, pmon and vtmon are not built yet).
 
 2. A frequency write before lock leaves the sequencer in WAIT_LOCK
 -----------------------------------------------------------------
@@ -31,7 +31,7 @@ has no time-out. The loop rails and stays unlocked until disabled.
 Rule for seq: with AUTO on, a FREQ or SSC write in any state from SEARCH onwards restarts
 SEARCH; WAIT_LOCK has a time-out that returns to SEARCH. The RTL bench writes in every state.
 
-Status: not built yet (seq comes with the logic's issue).
+Status: not built yet (seq is not built yet).
 
 3. The RC calibration runs once, and the filter drifts as the chip warms
 ------------------------------------------------------------------------
@@ -44,7 +44,7 @@ Rule for rc_cal and seq: the replica is timed again while locked and RCODE moves
 time; the model runs a phase step calibrated at one temperature extreme and stepped at the
 other.
 
-Status: not built yet (rccal, rc_cal and the model come with later issues).
+Status: not built yet (rccal, rc_cal and the model).
 
 4. The logic's timing sign-off is not tied to what the divider and search need
 -----------------------------------------------------------------------------
@@ -59,4 +59,4 @@ ring's top-band frequency over 16 (bench osc's f_top_ghz).
 
 Status: the divider side is built: the div bench sweeps the word's delay from 0.2 to 3 ns
 after the real DIV (its result is in the README's table). The flow side is not built yet
-(the flow comes with the logic's issue).
+(the logic's flow is not built yet).

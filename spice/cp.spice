@@ -16,5 +16,5 @@ CWIUP IUP VSS 10f ; 50 um, cascode bank to switches
 CWIDN IDN VSS 10f ; 50 um
 CWDUMP DUMP VSS 10f ; 50 um, buffer to switches
 CWVT VT VSS 40f ; 200 um, switches to the filter's C2 corner
-CWRREP RREP VSS 40f ; 200 um, cp_core to the replica string in lpf
+CWRREP RREP VSS 40f ; 200 um, cp_core to the replica resistor in lpf
 .ends cp

@@ -29,3 +29,5 @@ lead's `make netlist` still holds the previous div23_cml), hand runs at tt, buil
 - DIV = cell 4's MO (CMOS); p_latch loads on its rising edge; the word loaded at DIV edge k
   sets the period k to k + 1 (notes/div-load-edge.md).
 - Not run: ss_hot, ff_cold, ss_cold, ff_hot benches; the xschem netlist of the new div23_cml.
+- Bench div is now one deck a drive with the register delay swept inside it; its CPU time
+  and the tt and ss_cold runs: notes/div-one-deck.md.

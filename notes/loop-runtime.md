@@ -3,7 +3,8 @@
 Runs: build/work/loop/tt (4 ns decks with `rusage all`), build/work/lt_n30/tt (0.12 us main
 run at ratio 30), 2026-12-20, tt, schematic.
 
-- The whole deck has about 850 PSP MOS devices, 12 npn13G2 and some 120 rsil/rppd/cap_cmim
+- (First cut; the filter is now 4 MOS, notes/lpf-bank.md, and the section at the end gives
+  the deck as it is now.) The whole deck had about 850 PSP MOS devices, 12 npn13G2 and some 120 rsil/rppd/cap_cmim
   instances: lpf 264 MOS (three 16-tap strings with a 4-to-16 decoder), pfd 156, cp_core
   88, p_latch 68, the two TSPC cells 96, the two CML cells 72, the ring 60 and bias 19.
 - `rusage all` on a 4 ns deck: 639 time points, 1997 iterations, 21.8 s of 26.7 s in loading
@@ -17,7 +18,7 @@ run at ratio 30), 2026-12-20, tt, schematic.
   detector's delay-code gates, the pump's trim switches) is evaluated at every time point
   like the ring. The run is kept as short as the lock figure allows: the pre-runs start it in
   phase and at the right frequency, and it judges 64 reference cycles (32 running means of 32).
-- Open: R10 stays on the pending list. Ways on, for a later issue: a filter switch
+- Open: R10 stays on the pending list. Ways on: a filter switch
   structure with fewer devices (the decoder is 160 of the 264), and the loop bench of the plan
   started from the model's state once the model exists.
 

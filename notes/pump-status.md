@@ -30,7 +30,8 @@ VTR = ring's tuning node after R3, C3). No other change.
 Mappings:
 - TRIM: Icp / Icp(7.5) = (36 + TRIM) / (51 - TRIM): 0.706 x at 0000, 1.023 x at 1000,
   1.417 x at 1111 (within 0.3% of 2^((TRIM - 7.5) / 15)); bleed scales with it.
-- RCODE: R = R_nom x 1.07^(RCODE - 8) for R1 (9 kOhm), R3 (2 kOhm) and R_rep (= R1).
+- RCODE: C1 = (9 + 2 RCODE) x 1.2 pF at tt (10.8 to 46.8 pF, 30 pF at 1000); R1 9 kOhm, R3 2 kOhm
+  and R_rep 8841 Ohm are fixed rsil (notes/lpf-bank.md).
 - DLY: reset delay = input pair + 3 TG + DLY x one inverter pair (~50 ps a step at tt).
 
 Known open problems: blind time and overlap (notes/pump-pfd-speed.md); R3 moves ~-22%
