@@ -42,9 +42,10 @@ exactly once (the MASH toggles P0 often; cell 1 applies P0); the bench fails if 
 fewer such pairs, or fewer than three words at some delay. Each period between DIV rising
 edges (read from the continuous waveform, wrdata) is compared with the word p_latch loaded
 at the edge that starts it (P_IN just before that edge); the first period after the reset is
-start-up and not judged. A digital count of DIV edges stops the run (ngspice `stop when`) at
-the edge that ends the last word's period; the run's length limit is set by the lowest input
-frequency a drive gives.
+start-up and not judged. The run's length is set by the lowest input frequency a drive gives;
+a digital count of DIV edges raises DONE at the edge that ends the last word's period, and
+the periods after it are not judged (a `stop when` on DONE ended the run with ngspice's
+"Too many iterations without convergence" at ss_hot and ff_cold: notes/div-one-deck.md).
 
 Prints errors, periods (and _a, _b), f_in_ghz, div_mw, delay_min_ns and delay_max_ns (the
 shortest and longest measured write delays); to stderr each deck's time points and CPU ms a
@@ -207,7 +208,7 @@ ASV [{sels} DONED] [{svs} DONE] dacs
 
 def deck(wd, hdr, nets, drive, words, tag):
     # length limit: every word at the drive's lowest frequency, two words more for power-up
-    # and start-up; the run stops earlier, at DONE
+    # and start-up
     tstop = (sum(words) + 2 * max(words)) / F_MIN[drive] + T_RESET[drive]
     inc = "\n".join(f".include {n}" for n in nets)
     if drive == "a":
@@ -239,9 +240,8 @@ XDIV CKP CKN PI3 PI2 PI1 PI0 DIV IT_CML VDD 0 divider
 set num_threads=1
 option method=trap
 save v(DIV) v(CKP) v(CKN) v(PI3) v(PI2) v(PI1) v(PI0) i(VDD) {svs} v(DONE)
-stop when v(DONE) > 0.5
 tran {step:.4g} {tstop:.4g} 0 {step:.4g}
-wrdata {tag}.dat v(DIV) v(CKP) v(CKN) v(PI3) v(PI2) v(PI1) v(PI0) i(VDD) {svs}
+wrdata {tag}.dat v(DIV) v(CKP) v(CKN) v(PI3) v(PI2) v(PI1) v(PI0) i(VDD) {svs} v(DONE)
 rusage all
 .endc
 .end
@@ -269,9 +269,15 @@ def last_change(t, pins, level, t0, t1):
 def check(wd, tag, vdd, t_reset):
     t, cols = sl.read_wrdata(Path(wd) / f"{tag}.dat")
     div, ck, cm = cols[0], cols[1] - cols[2], (cols[1] + cols[2]) / 2
-    pins, idd, svs = cols[3:7], cols[7], cols[8:]
+    pins, idd, svs, done = cols[3:7], cols[7], cols[8:-1], cols[-1]
     edges = crossings(t, div, vdd / 2)
     edges = edges[edges > t_reset]
+    # DONE rises just after the DIV edge that ends the last word's period: judge up to it
+    t_done = crossings(t, done, 0.5)
+    if len(t_done) < 1:
+        raise sl.BenchError(f"{tag}: DONE never rose: the run did not reach the end of its "
+                            f"words ({len(edges)} DIV edges)")
+    edges = edges[edges < t_done[0]]
     ckx = crossings(t, ck, 0.0)
     if len(edges) < SKIP + 2 or len(ckx) < 10:
         raise sl.BenchError(f"{tag}: DIV has {len(edges)} rising edges, the input "
@@ -361,9 +367,9 @@ def main():
         tag = f"div_{drive}"
         jobs.append((drive, tag, deck(wd, hdr, nets, drive, sequence(k), tag)))
     with cf.ThreadPoolExecutor(max_workers=sl.JOBS) as ex:
-        # ngspice notes a failed gmin homotopy before it falls back to source stepping, and
-        # `stop when` pauses the transient at DONE; any other failure still raises.
-        allow = (r"Dynamic gmin stepping failed", r"doAnalyses: pause requested")
+        # ngspice notes a failed gmin homotopy before it falls back to source stepping; any
+        # other failure still raises.
+        allow = (r"Dynamic gmin stepping failed",)
         futs = {ex.submit(sl.run, wd, tag, text, 3600, allow): tag for _, tag, text in jobs}
         outs = {}
         for f in cf.as_completed(futs):

@@ -85,11 +85,12 @@ transistors, mash2 in d_cosim through Verilator, N = 29.6, spreading off), hand 
 ![lock transient](doc/lock_transient.png)
 
 The run starts from the behavioural loop's locked filter voltages, moved by the frequency
-error that a 95 ns pre-run of the same deck measures, with the pump's reference gate held at
-its operating point, and the reference train 0.425 ns ahead of a divided edge (about 100 ps
-from the detector's measured zero-charge offset); it then runs 0.69 us on transistors alone
-and is judged over its last 64 reference cycles (notes/loop-startup.md,
-notes/loop-start-state.md, notes/pump-startup.md).
+error that a 125 ns pre-run of the same deck measures (the ring timed from 90 to 125 ns), with
+the pump's reference gate held at its operating point until the release, the detector
+cleared by a lone reference edge, and the reference train leading a divided edge by the
+detector's measured zero-charge offset (529 ps at tt, a DC-held charge deck); it then runs
+0.69 us on transistors alone and is judged over its last 64 reference cycles
+(notes/loop-startup.md, notes/loop-start-state.md, notes/pump-startup.md).
 
 ## Bring-up: the loop closed on behavioural blocks, then swapped one block at a time
 
@@ -134,7 +135,7 @@ netlists, no layout.
 | T7 the whole deck is slow | bench loop prints its MOS count, points, ms a point and run time | the deck has 490 MOS (846 in the first cut): the filter 4 (was 264), the detector 60 (was 156); the main run's 158,222 points at 14.6 ms a point (hand run, tt), against 35 ms a point for 846 MOS in the first cut |
 | T8 varactor overstress | osc: largest gate-to-channel voltage of the sg13_lv devices on VCC nets | not done; pending `T8` |
 | V4 the two-run path | ten transistor cycles against the behavioural loop | not built (the corners other than tt); pending `V4` and `corner_lock` |
-| V5 the transistor runs in CI | one whole run at tt from a ~100 ps start error | bench loop as above: 0.69 us after a start ~100 ps from the detector's zero-charge offset; started from the behavioural loop's state, the model not being built; pending `V5` |
+| V5 the transistor runs in CI | one whole run at tt from a ~100 ps start error | bench loop as above: 0.69 us, started at the detector's zero-charge offset from the behavioural loop's state (a hand run started 100 ps from it had not settled to 100 ppm in 0.69 us); the model and the ~100 ps step comparison are not built; pending `V5` |
 
 ## Using it
 

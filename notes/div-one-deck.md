@@ -53,3 +53,15 @@ Results of those runs (schematic):
   not this bench).
 
 Not run: ss_hot, ff_cold, ff_hot; the bench under `signoff run`.
+
+## `stop when` ended two corners' decks with an error (CI run of 2026-12-20)
+
+Run: `signoff run` in `.ci/run` on a clean clone of the commit that made bench div one deck a
+drive. At ss_hot (ring drive) and ff_cold (3.0 GHz drive) ngspice met the `stop when v(DONE)
+> 0.5` condition and then printed "doAnalyses: Too many iterations without convergence"
+instead of "pause requested", so the bench stopped with an error although the waveform up
+to DONE was whole (div_a at ff_cold: 19,427 rows to 128.5 ns). Cause not found inside
+ngspice; the two corners' decks met the condition in the middle of a time step's
+iterations. Fix: no `stop when`; each deck runs to its length limit, DONE is written with the
+waveform, and the check judges the DIV edges before DONE's rise (the bench fails if DONE never
+rises). The cost is the rest of the limit (up to ~20% more points a deck).

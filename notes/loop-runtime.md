@@ -35,3 +35,23 @@ transistor_lock, model_tracking, R10); it runs by hand with `make loop`.
 Ways to fit, none tried yet: one ngspice session for pre-run B and the main run (stop, alter
 the reference and the hold, resume), a shorter hold before the reference starts, and fewer
 static devices in the filter's and the detector's code logic.
+
+## The deck now (490 MOS) and bench loop back in the configuration
+
+Runs: hand runs of `SIGNOFF_CORNER=tt python3 bench/loop.py` (build/work/loop/tt, copied to
+scratch folders), 2026-12-20, tt, schematic, the machine shared with two to four other
+ngspice runs.
+
+- The filter is now 4 MOS (fixed resistors, a bottom-plate-switched C1 bank:
+  notes/lpf-bank.md) and the detector 60 (one reset event, delay code by switched load:
+  notes/pfd-one-event.md): 490 MOS and 18 HBTs in the whole deck (the bench counts them).
+- Main run with the first-cut detector (586 MOS): 158,291 points, 4.0 iterations a point,
+  15.1 ms a point, 2396 s; with the new detector (490 MOS): 158,222 to 158,224 points,
+  14.1 to 14.6 ms a point, 2226 to 2315 s; the bench 2544 to 2673 s. The cost a point did
+  not fall with the count as the first cut's figure suggested (35 ms for 846 MOS was taken
+  with other runs on the machine): the ring, the followers and the CML cells, which run at
+  every point, dominate now.
+- The points are ~40% more than 50 a ring period over the run (114,000): the reference's,
+  the modulator's and the ratio word's breakpoints.
+- Bench loop is in the configuration again, with `minutes = 75`; it stays over the 40 minutes
+  of R10 (pending `R10`).
