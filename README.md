@@ -13,7 +13,8 @@ modulator and the control logic are synthesisable SystemVerilog. The specificati
 "sculptspread: specification" (its rows, locked: `signoff/sculptspread.limits.toml`).
 
 State of the work: every analog block is a first-cut transistor circuit, the modulator is
-written and co-simulated, and the whole loop on transistors runs in CI at tt (bench loop).
+written and co-simulated, and the whole loop on transistors locks in CI at tt (bench loop,
+every leaf on transistors, the modulator in d_cosim).
 The control logic, the monitors, the behavioural model, the layout and the flow are not built
 yet; `signoff/pending` lists every figure not met and every part not built.
 
@@ -59,9 +60,9 @@ clean clone of commit C; "hand run" is the bench run alone at that corner (2026-
 
 | row | limit | figure | result | from |
 |---|---|---|---|---|
-| range_low | osc.f_low_ghz <= 2.80 GHz | worst 2.626 GHz (ff_cold); tt 2.149 | met | schematic; CI of 304626d (the ring is unchanged since) |
-| range_high | osc.f_high_ghz >= 3.00 GHz | worst 3.190 GHz (ss_hot); tt 3.891 | met | schematic; CI of 304626d |
-| band_overlap | osc.overlap_min >= 0.334 | worst 0.456 (ss_cold); tt 0.492 | met | schematic; CI of 304626d |
+| range_low | osc.f_low_ghz <= 2.80 GHz | worst 2.626 GHz (ff_cold); tt 2.149 | met | schematic; CI of 42489fb |
+| range_high | osc.f_high_ghz >= 3.00 GHz | worst 3.190 GHz (ss_hot); tt 3.891 | met | schematic; CI of 42489fb |
+| band_overlap | osc.overlap_min >= 0.334 | worst 0.456 (ss_cold); tt 0.492 | met | schematic; CI of 42489fb |
 | dead_zone | detpump.dead_zone_ps <= 30 ps | 0 ps at tt, 2 ps at ss_cold (hand runs of bench/detpump.py; not in the configuration) | pending: judged after extraction; not drawn | schematic |
 | dead_zone_mismatch | detpump.dead_zone_ps <= 30 ps, 10 samples, tt | - | pending: not drawn; detpump not in the configuration | - |
 | bw_low, bw_high, peaking | 3.0 to 5.0 MHz, <= 2.0 dB | - | pending: the model is not built | - |
@@ -69,18 +70,19 @@ clean clone of commit C; "hand run" is the bench run alone at that corner (2026-
 | phase_step | model.step_err_ps <= 20 ps | - | pending: model not built | - |
 | spread_depth | model.spread_pct 0.45 to 0.55% | - | pending: model and tri_gen not built | - |
 | random_jitter | model.rj_ps <= 15 ps rms | - | pending: model and budget not built | - |
-| power | loop.power_mw <= 180 mW, tt | 36.6 mW at tt (hand run of bench/loop.py) | met | schematic, bench loop |
-| transistor_lock | loop.locked >= 1, tt | 0 at tt: the 32-cycle mean edge error within 89 ps of its final value, but the ring 159 ppm off (hand run of bench/loop.py, 0.69 us) | pending | schematic, bench loop (mash2 in d_cosim) |
-| corner_lock | loop.locked >= 1, five corners | tt as transistor_lock; the other corners: no figure (the two-run path is not built) | pending | schematic, bench loop |
+| power | loop.power_mw <= 180 mW, tt | 36.6 mW (both supplies, output buffer loaded, last 32 reference cycles) | met | schematic, bench loop; CI of 42489fb |
+| transistor_lock | loop.locked >= 1, tt | 1: ring 0.35 ppm from 29.6 x 100 MHz, 32-cycle mean edge error within 36.7 ps of its final 502 ps over the last 32 cycles | met | schematic, bench loop (every leaf on transistors, mash2 in d_cosim); CI of 42489fb |
+| corner_lock | loop.locked >= 1, five corners | tt 1 (as transistor_lock); the other corners: no figure, the bench stops with an error (the two-run path is not built) | pending | schematic, bench loop; CI of 42489fb |
 | model_tracking | loop.track_err_pct <= 20%, tt | - | pending: model not built | - |
-| divider | div.errors <= 0 | tt: 4 wrong periods of 26 (0 of 13 from 3.0 GHz; 4 of 13 from the ring's top band, 3.923 GHz: words 27 and 31 one input period long); ss_cold: no DIV edge, cml2cmos's output held between 1.03 and 1.15 V (bench error) (hand runs of bench/div.py) | pending | schematic, bench div |
-| rtl | rtl.failures <= 0 | 0 failures of 50 checks | met | RTL bench (Verilator, Yosys, d_cosim); `signoff sim`, 2026-12-20 |
+| divider | div.errors <= 0 | tt 4 wrong periods of 26 (0 of 13 from 3.0 GHz; 4 of 13 from the ring's top band, 3.923 GHz: words 27 and 31 one input period long); ff_cold 13 of 26 (all 13 from the top band, 4.748 GHz); ss_cold and ff_hot: no DIV edge from either drive (bench error) | pending | schematic, bench div; tt, ss_cold, ff_hot: CI of 42489fb; ff_cold: hand run of the bench as now (CI of 42489fb stopped there, and at ss_hot, on an ngspice message at `stop when`, since removed: `notes/div-one-deck.md`) |
+| rtl | rtl.failures <= 0 | 0 failures of 50 checks | met | RTL bench (Verilator, Yosys, d_cosim); CI of 42489fb |
 | flow_setup, flow_hold, flow_drc | slack >= 0 ns, 0 DRC errors | - | pending: the flow is not built | - |
 | rj_stretch (stretch) | model.rj_ps <= 13 ps | - | not measured (model) | - |
 | ref_spur (stretch) | detpump.spur_dbc <= -35 dBc | - | not measured | - |
 
 The lock transient of the whole loop on transistors (bench loop at tt: every leaf on
-transistors, mash2 in d_cosim through Verilator, N = 29.6, spreading off), hand run of bench/loop.py at tt (2026-12-20; schematic):
+transistors, mash2 in d_cosim through Verilator, N = 29.6, spreading off), from the CI of
+42489fb (schematic):
 
 ![lock transient](doc/lock_transient.png)
 
@@ -123,8 +125,8 @@ netlists, no layout.
 | R6 ratio bits against the cells' sampling | div bench: P from a flop on the real DIV through delays 0.2 to 3 ns, swept word by word in one deck a drive | p_latch loads the whole word at the divided edge (`notes/div-load-edge.md`); bench div (hand run at tt): 0 wrong periods of 13 from 3.0 GHz at tt with the word written 0.2 to 3.0 ns after DIV; pending `R6` with R9 |
 | R7 drift and writes while locked | the model's drift and FREQ-write runs; RTL: DIV at 100.3 MHz | not built yet (pmon, vtmon, lock_det); pending `R7` |
 | R8 FREQ clamp | RTL writes at and beyond both bounds | not built yet (regs); pending `R8` |
-| R9 the divider at the search's top band | div bench driven by the ring at its top band, five corners | open: 4 wrong periods of 13 at tt from the top band (3.923 GHz), words 27 and 31; no DIV edge at ss_cold, cml2cmos's output held between 1.03 and 1.15 V (hand runs of bench/div.py); at ff_cold's 4.7 GHz the first cell misses edges (probe decks, `notes/div-cml-fast.md`); pending `R9` |
-| R10 the transistor loop's CI time | bench loop's own run time, points and ms a point | bench loop at tt: 2673 s (hand run; main run 158,222 points at 14.6 ms a point), over the 40 minutes set; pending `R10` |
+| R9 the divider at the search's top band | div bench driven by the ring at its top band, five corners | open: 4 wrong periods of 13 at tt from the top band (3.923 GHz), words 27 and 31; 13 of 13 at ff_cold (4.748 GHz; hand run); no DIV edge at ss_cold and ff_hot (CI of 42489fb), at ss_cold cml2cmos's output held between 1.03 and 1.15 V; pending `R9` |
+| R10 the transistor loop's CI time | bench loop's own run time, points and ms a point | bench loop at tt: 2849 s, 2786 CPU seconds (CI of 42489fb; main run 164,413 points at 14.6 ms a point), inside CI's time but over the 40 minutes set; pending `R10` |
 | R11 jitter budget | model.rj_ps at five corners, by source | not built yet; pending `R11` |
 | T1 bias tracks mobility | osc and div with the bias cell in their decks, swings at five corners | not done: osc and div still feed IT and VCM from ideal sources; pending `T1` |
 | T2, V2 follower coupling caps | div amplitude at cell 1's gates, five corners | not done; pending `T2`, `V2` |
@@ -132,7 +134,7 @@ netlists, no layout.
 | T4, V1 detector gain doubles near lock | detpump gain_ratio each side | fixed in pfd: one reset event; gain_ratio_up 1.04, gain_ratio_dn 1.06 at tt, 1.06 and 1.10 at ss_cold (bench/detpump.py, hand runs, schematic); the detector's charge is linear from -600 to +900 ps, 128.7 uA slope, zero at +530 ps (scratch sweep of detpump's charge deck, tt); blind time at ss_cold open (R5); pending `T4` until five corners run in the configuration |
 | T5, V3 filter switches at mid-rail | bench lpf: spread of R1 C1 over VT 0.25 to 0.95 V at five corners; extreme node voltages of a 0.9-period step | no switch in any resistor; R1 C1 moves 0.0002% over VT at tt, ss_hot and ff_cold (bench lpf, hand runs); the step's node voltages are not simulated yet; pending `V3` |
 | T6 pump switches too resistive | detpump's I_UP(VT), I_DN(VT) at the trim top, five corners | not done; pending `T6` |
-| T7 the whole deck is slow | bench loop prints its MOS count, points, ms a point and run time | the deck has 490 MOS (846 in the first cut): the filter 4 (was 264), the detector 60 (was 156); the main run's 158,222 points at 14.6 ms a point (hand run, tt), against 35 ms a point for 846 MOS in the first cut |
+| T7 the whole deck is slow | bench loop prints its MOS count, points, ms a point and run time | the deck has 490 MOS (846 in the first cut): the filter 4 (was 264), the detector 60 (was 156); the main run's 164,413 points at 14.6 ms a point (CI of 42489fb, tt), against 35 ms a point for 846 MOS in the first cut (`notes/loop-runtime.md`); met, but R10's time is not |
 | T8 varactor overstress | osc: largest gate-to-channel voltage of the sg13_lv devices on VCC nets | not done; pending `T8` |
 | V4 the two-run path | ten transistor cycles against the behavioural loop | not built (the corners other than tt); pending `V4` and `corner_lock` |
 | V5 the transistor runs in CI | one whole run at tt from a ~100 ps start error | bench loop as above: 0.69 us, started at the detector's zero-charge offset from the behavioural loop's state (a hand run started 100 ps from it had not settled to 100 ppm in 0.69 us); the model and the ~100 ps step comparison are not built; pending `V5` |
@@ -149,7 +151,9 @@ xschem, Verilator, the IHP SG13G2 kit under PDK_ROOT, and `signoff`):
 a missing tool of the image (ngspice, xschem, Verilator, Yosys, signoff, the kit). `make test`
 passes when `signoff` ends in SIGNOFF PASS or SIGNOFF OPEN (every failure is on the pending
 list) and fails otherwise. CI (`.ci/run`) runs the second command and then prints
-`signoff/pending`. Bench loop at tt is the longest run, about 45 minutes; every bench prints its CPU seconds.
+`signoff/pending`. Bench loop at tt is the longest run, about 48 minutes; the CI of 42489fb took about 53
+minutes on 8 cores and 122 CPU minutes in its benches (the sum of their `cpu_s`: loop 46,
+div 40, osc 35, rtl 0.6); bench div now runs each deck to its length, about 25% more.
 
 Other targets: `make rtl` (the RTL bench alone), `make loop` (bench loop at tt by hand),
 `make swaps` (the swap sequence), `make plots RUN=<a loop run's folder> LABEL="<the run>"`

@@ -55,3 +55,6 @@ ngspice runs.
   the modulator's and the ratio word's breakpoints.
 - Bench loop is in the configuration again, with `minutes = 75`; it stays over the 40 minutes
   of R10 (pending `R10`).
+- CI of 42489fb (`signoff run` on a clean clone, 8 cores, the other benches beside it):
+  bench loop 2849 s, 2786 CPU seconds; the main run 164,413 points at 14.6 ms a point
+  (2406 s); locked = 1, power 36.6 mW.

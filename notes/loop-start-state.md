@@ -16,3 +16,15 @@ scratch folders) and a 160 ns copy of the main deck saving the detector and pump
    (the filter still held), so the detector is clear and the train's first edge pairs with
    the next divided edge.
 3. With both fixed, the pump was still idle at the start: notes/pump-startup.md.
+
+## The runs (bench/loop.py at tt, schematic, 0.69 us after the reference starts)
+
+| run | start | locked | ring against 29.6 x 100 MHz | 32-cycle mean: final, largest distance from it |
+|---|---|---|---|---|
+| hand run, both faults above and the idle pump | 0.425 ns lead, DN stale | 0 | -498 ppm | 523 ps, 354 ps |
+| hand run, both fixed, PG held | 0.425 ns lead (100 ps short of the zero-charge offset) | 0 | -159 ppm | 494 ps, 89 ps (still in the slow tail) |
+| CI of 42489fb (`signoff run`), reference from 105 ns | 529 ps lead, the measured zero-charge offset | 1 | +0.35 ppm | 502 ps, 36.7 ps |
+
+The detector's zero-charge offset (529 ps at tt) is the bleed's 425 ps plus ~100 ps of the
+pump's own imbalance (-67 fC a cycle at zero offset, bench/detpump.py): started at the bleed's
+offset, the loop spent the whole run in the tail set by the zero (R1 C1 = 270 ns).
