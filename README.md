@@ -74,7 +74,7 @@ clean clone of commit C; "hand run" is the bench run alone at that corner (2026-
 | transistor_lock | loop.locked >= 1, tt | 1: ring 0.35 ppm from 29.6 x 100 MHz, 32-cycle mean edge error within 36.7 ps of its final 502 ps over the last 32 cycles | met | schematic, bench loop (every leaf on transistors, mash2 in d_cosim); CI of 42489fb |
 | corner_lock | loop.locked >= 1, five corners | tt 1 (as transistor_lock); the other corners: no figure, the bench stops with an error (the two-run path is not built) | pending | schematic, bench loop; CI of 42489fb |
 | model_tracking | loop.track_err_pct <= 20%, tt | - | pending: model not built | - |
-| divider | div.errors <= 0 | tt 4 wrong periods of 26 (0 of 13 from 3.0 GHz; 4 of 13 from the ring's top band, 3.923 GHz: words 27 and 31 one input period long); ff_cold 13 of 26 (all 13 from the top band, 4.748 GHz); ss_cold and ff_hot: no DIV edge from either drive (bench error) | pending | schematic, bench div; tt, ss_cold, ff_hot: CI of 42489fb; ff_cold: hand run of the bench as now (CI of 42489fb stopped there, and at ss_hot, on an ngspice message at `stop when`, since removed: `notes/div-one-deck.md`) |
+| divider | div.errors <= 0 | tt 4 wrong periods of 26 (0 of 13 from 3.0 GHz; 4 of 13 from the ring's top band, 3.923 GHz: words 27 and 31 one input period long); ss_hot 0 of 26 (top band 3.214 GHz); ff_cold 13 of 26 (all 13 from the top band, 4.748 GHz); ss_cold and ff_hot: no DIV edge from either drive (bench error) | pending | schematic, bench div; CI of bc3b6da |
 | rtl | rtl.failures <= 0 | 0 failures of 50 checks | met | RTL bench (Verilator, Yosys, d_cosim); CI of 42489fb |
 | flow_setup, flow_hold, flow_drc | slack >= 0 ns, 0 DRC errors | - | pending: the flow is not built | - |
 | rj_stretch (stretch) | model.rj_ps <= 13 ps | - | not measured (model) | - |
@@ -122,10 +122,10 @@ netlists, no layout.
 | R3 band search resolution | RTL bench of band_search; the model's cold lock across band boundaries | not built yet; pending `R3` |
 | R4 the phase step is large-signal | the model's step with fitted I_UP(VT), I_DN(VT); loop.track_err_pct | the pump holds 125.5 uA at VT 0.95 V and 124.6 uA at 0.25 V (bench/detpump.py, hand run, tt, schematic, first-cut filter); the model is not built yet; pending `R4` |
 | R5 cycle slip near +2 pi | detpump blind_ps at five corners; the model's step at 8 modulator states | the detector now ends both outputs on one reset event: blind time 120 ps at tt and 200 ps at ss_cold, overlap 159 and 211 ps (bench/detpump.py, hand runs, schematic; `notes/pfd-one-event.md`), against 150 ps at the slowest corner; bleed 4.26% of Icp; open at ss_cold; pending `R5` |
-| R6 ratio bits against the cells' sampling | div bench: P from a flop on the real DIV through delays 0.2 to 3 ns, swept word by word in one deck a drive | p_latch loads the whole word at the divided edge (`notes/div-load-edge.md`); bench div (hand run at tt): 0 wrong periods of 13 from 3.0 GHz at tt with the word written 0.2 to 3.0 ns after DIV; pending `R6` with R9 |
+| R6 ratio bits against the cells' sampling | div bench: P from a flop on the real DIV through delays 0.2 to 3 ns, swept word by word in one deck a drive | p_latch loads the whole word at the divided edge (`notes/div-load-edge.md`); bench div (CI of bc3b6da): 0 wrong periods of 13 from 3.0 GHz at tt, ss_hot and ff_cold with the word written 0.2 to 3.0 ns after DIV; no edge at ss_cold and ff_hot; pending `R6` with R9 |
 | R7 drift and writes while locked | the model's drift and FREQ-write runs; RTL: DIV at 100.3 MHz | not built yet (pmon, vtmon, lock_det); pending `R7` |
 | R8 FREQ clamp | RTL writes at and beyond both bounds | not built yet (regs); pending `R8` |
-| R9 the divider at the search's top band | div bench driven by the ring at its top band, five corners | open: 4 wrong periods of 13 at tt from the top band (3.923 GHz), words 27 and 31; 13 of 13 at ff_cold (4.748 GHz; hand run); no DIV edge at ss_cold and ff_hot (CI of 42489fb), at ss_cold cml2cmos's output held between 1.03 and 1.15 V; pending `R9` |
+| R9 the divider at the search's top band | div bench driven by the ring at its top band, five corners | open: from the top band 4 wrong periods of 13 at tt (3.923 GHz, words 27 and 31), 0 at ss_hot (3.214 GHz), 13 of 13 at ff_cold (4.748 GHz); no DIV edge at ss_cold and ff_hot, at ss_cold cml2cmos's output held between 1.03 and 1.15 V (CI of bc3b6da; the converter's level from a probe deck, `notes/div-one-deck.md`); pending `R9` |
 | R10 the transistor loop's CI time | bench loop's own run time, points and ms a point | bench loop at tt: 2849 s, 2786 CPU seconds (CI of 42489fb; main run 164,413 points at 14.6 ms a point), inside CI's time but over the 40 minutes set; pending `R10` |
 | R11 jitter budget | model.rj_ps at five corners, by source | not built yet; pending `R11` |
 | T1 bias tracks mobility | osc and div with the bias cell in their decks, swings at five corners | not done: osc and div still feed IT and VCM from ideal sources; pending `T1` |
@@ -151,9 +151,9 @@ xschem, Verilator, the IHP SG13G2 kit under PDK_ROOT, and `signoff`):
 a missing tool of the image (ngspice, xschem, Verilator, Yosys, signoff, the kit). `make test`
 passes when `signoff` ends in SIGNOFF PASS or SIGNOFF OPEN (every failure is on the pending
 list) and fails otherwise. CI (`.ci/run`) runs the second command and then prints
-`signoff/pending`. Bench loop at tt is the longest run, about 48 minutes; the CI of 42489fb took about 53
-minutes on 8 cores and 122 CPU minutes in its benches (the sum of their `cpu_s`: loop 46,
-div 40, osc 35, rtl 0.6); bench div now runs each deck to its length, about 25% more.
+`signoff/pending`. Bench loop at tt is the longest run, about 48 minutes. The CI of
+bc3b6da took about 54 minutes on 8 cores and 128 CPU minutes in its benches (the sum of their
+`cpu_s`: loop 48, div 42, osc 38, rtl 0.5), against CI's 120 minutes and 200 CPU minutes.
 
 Other targets: `make rtl` (the RTL bench alone), `make loop` (bench loop at tt by hand),
 `make swaps` (the swap sequence), `make plots RUN=<a loop run's folder> LABEL="<the run>"`
