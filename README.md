@@ -100,12 +100,15 @@ detector's measured zero-charge offset (529 ps at tt, a DC-held charge deck); it
 tri-state detector, ideal pump sources and switches, an ideal RC filter, ideal bias sources, a
 counter for the divider with the modulator inside, a phase-integrating ring fitted to the
 osc bench's curve, a linear output buffer), then swaps in the transistor blocks one at a time,
-each run judged like the loop bench but over 16 reference cycles. The last step, every block
-on transistors, is the loop bench itself. The first runs of the sequence (tt, schematic, 0.40 us after the reference starts; the
-table and what the waveforms show are in `notes/loop-swaps.md`) met the lock figure at no
-step. They were made before the faults of the start state (`notes/loop-start-state.md`,
-`notes/pump-startup.md`) were found, which their decks share, and have not been run again
-since; the behavioural loop itself locks (phase slope below 10 ppm over its last 2 us).
+each run judged like the loop bench but over 16 reference cycles.
+
+The sequence run again with the start state mended (2026-12-21, tt, schematic, 0.40 us, 16
+cycles; the table is in `notes/loop-swaps.md`): the behavioural loop, +pfd, +lpf, +bias, +cp_sw and
++divider locked; +cp_core (transistor core with stand-in switches: -1034 ppm) and +ring
+(every block but the output buffer: -272 ppm, started ~100 ps off the detector's zero-charge
+offset with the ring 1.1% above the osc bench's curve) did not, and stay listed as misses. The
++bias step cannot fail while every consumer of the bias is a stand-in. The last step, every
+block on transistors, is bench loop, which locks.
 
 ## Review table
 
