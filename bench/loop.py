@@ -120,23 +120,18 @@ def zero_offset(wd, hdr, net, icp):
 
 
 def pump_gate(wd, hdr, net, c):
-    """The pump's reference gate PG (cp_core) at its DC operating point at the corner (bias,
-    filter and cp_core; switches off; VT 0.6 V), for the hold below."""
+    """The pump's reference gate PG (cp_core) at its DC operating point at the corner, for the
+    hold below: bench detpump's pump core (bias, filter, cp_core, its codes as this bench's)
+    with the switches off and VT at 0.6 V."""
+    import detpump
+    if (TRIM, RCODE, DLY) != ("1000", "1000", "011"):
+        raise sl.BenchError("pump_gate: detpump's pump core holds TRIM 1000, RCODE 1000, DLY 011")
     vdd = c["vdd"]
-    codes = {**bits(TRIM, ["TRIM3", "TRIM2", "TRIM1", "TRIM0"]),
-             **bits(RCODE, ["RCODE3", "RCODE2", "RCODE1", "RCODE0"]), "PRESET": 0, "EN": 1}
-    src = "\n".join(f"V{k} {k} 0 {vdd * v}" for k, v in codes.items())
     deck = f"""* loop: the pump's reference gate PG at its operating point, corner {c['name']}
 .include {hdr}
 .include {net}
-VDD vdd 0 {vdd}
-VCC vcc 0 {c['vcc']}
-{src}
-VT vt 0 0.6
-XB EN ITR ITC ITB VMID VCM vdd vcc 0 bias
-XL vt RCODE3 RCODE2 RCODE1 RCODE0 RREP vdd 0 vtr lpf
-XC VMID RREP TRIM3 TRIM2 TRIM1 TRIM0 PRESET vt DUMP IUP IDN vdd 0 cp_core
-XS 0 vdd 0 vdd vt DUMP IUP IDN vdd 0 cp_sw
+{detpump._pump_core(vdd)}XS 0 VDD 0 VDD VT DUMP IUP IDN VDD 0 cp_sw
+VT VT 0 0.6
 .control
 set num_threads=1
 op

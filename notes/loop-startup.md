@@ -40,3 +40,10 @@ build/work/lt_n30/tt (2026-12-20).
    noise at ~14 ns); pre-run B runs to 95 ns and times the ring from 60 ns; the held voltages
    move by the frequency error at 60 ns; the reference starts at the first divided edge after
    75 ns.
+6. **The drift goes on after 60 ns.** Scratch copies of pre-run B run to 150 ns (tt, VT held
+   at 0.6246 V, 2026-12-20) timed the ring at 2.958 GHz at 55 to 65 ns, 2.966 at 85 to 95,
+   2.970 at 125 to 135 and 2.971 at 145 to 155 ns: +0.25% after the old reference start. The
+   same deck with the varactor bias nodes (VGB, VGC and the AC-coupled gates) held at their DC
+   values until 8 ns reached 2.988 GHz by 35 ns and then fell to 2.973 GHz at 150 ns: a second
+   slow term, not found, so the hold was not kept. Fix: pre-run B times the ring from 90 to
+   125 ns and the reference starts at the first divided edge after 105 ns.
