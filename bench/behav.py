@@ -1,7 +1,7 @@
 """The behavioural loop: ngspice decks of the PLL's blocks in their simplest honest form.
 
 Used by bench/loop.py to bring the loop to a locked state before the transistor deck runs,
-and by bench/swaps.py as the stand-ins of the swap sequence (architecture.md, order of work 1).
+and by bench/swaps.py as the stand-ins of the swap sequence (the plan, "sculptspread: architecture", section 6, step 1).
 
 Equations:
   ring      dphi/dt = f(VT) - f0 (phase deviation in cycles on a 1 F capacitor), with f(VT)

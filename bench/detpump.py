@@ -1,29 +1,88 @@
-"""detpump: detector-pump bench (cells pfd, cp_sw, cp_core, lpf, bias).
+"""detpump: detector-pump bench (cells pfd, cp_sw, cp_core, lpf, bias; vco_cell and ef for
+the ring's gain).
 
-Run: python3 bench/detpump.py (SIGNOFF_CORNER=tt by default), or through signoff.
-Everything below is simulated in this run, at the corner of the header; nothing is cached.
+Run: python3 bench/detpump.py (SIGNOFF_CORNER=tt by default), or through signoff
+(`signoff sim signoff/sculptspread.toml detpump --corner tt`). Everything below is simulated in
+this run, at the corner of the header; nothing is cached. Every figure is from the netlists the
+run reads (schematic until the detector and switches are extracted).
+
+REF and DIV reach the detector as they do in the IP: each from a kit cell (sg13g2_buf_2, the
+kit's own transistors) driven by a source with 100 ps edges, with 10 fF of route on its
+output, so the detector sees the edges and the source impedance of a real gate. The offset
+DIV - REF is that of the two sources' edges (the two buffers are twins).
+
+Charge decks: the pump drives VT held at 0.6 V by a source; the source's current is integrated
+inside the simulation (a current-controlled source into a 1 pF capacitor, so 1 mV is 1 fC, each
+step integrated by the same method as the circuit), and a cycle's net charge is the integral
+over one 10 ns window from 1 ns before the cycle's reference edge. Settings: trap, reltol 1e-4,
+steps of at most 50 ps (notes/pump-charge-accuracy.md: in scratch decks, steps of 20 ps gave
+the same slopes within 0.02 fC a 10 ps interval, and the default reltol moved them by 0.4 fC).
+Every deck with the detector gives Newton the idle state as its start (.nodeset of the storage
+nodes SU and SD at VDD; the operating point is still solved).
 
 Figures (printed as `name = value`):
-- icp_ua: mean of I_UP and I_DN at VT = 0.6 V (DC, switches held), TRIM = 1000, RCODE = 1000.
-- iup_ua, idn_ua, bleed_ua: the UP source, the DN sink and the bleed at VT = 0.6 V.
-- window_lo_v, window_hi_v: VT range where I_UP and I_DN both stay within 10% of their
-  value at 0.6 V (the osc bench's definition of the pump's window).
-- vmid_v, vcm_v: the bias cell's outputs at the corner (bias enabled).
-- dead_zone_ps: with VT held at 0.6 V by a source, the net charge per reference cycle is taken
-  for DIV - REF from -100 to +100 ps in STEP_PS steps (one reference cycle per point, in two
-  decks run side by side); dead_zone_ps is the widest interval around 0 where the slope of
-  charge against time offset is below Icp / 2.
-- gain_min_ua, gain_max_ua: the smallest and largest slope over the sweep (A, charge/time).
+- icp_ua, iup_ua, idn_ua, bleed_ua, bleed_pct: DC, VT = 0.6 V, switches held, TRIM = 1000,
+  RCODE = 1000 (I_UP the UP source into VT, I_DN the DN sink, each without the bleed).
+- window_lo_v, window_hi_v: VT range where I_UP and I_DN both stay within 10% of their value
+  at 0.6 V (the osc bench's definition of the pump's window).
+- iup_top_ua, idn_top_ua: the same at the trim top (TRIM = 1111), VT = 0.6 V;
+  iup_top_min_pct, idn_top_min_pct: at the trim top, the worst drop below the 0.6 V value
+  over VT 0.25 to 0.95 V, in percent (the switches' and sources' headroom).
+- vmid_v, vcm_v: the bias cell's outputs.
+- dead_zone_ps: net charge per reference cycle against DIV - REF on the grid OFFSETS (5 ps
+  steps within +-30 ps; 40, 60 and 100 ps beyond); the widest interval around 0 where the
+  slope of charge against offset is below Icp / 2. The grid must be above the charge noise:
+  the dead zone is taken on the finest of the 5, 10, 20 and 100 ps sub-grids whose step keeps
+  charge_noise_fc <= Icp x step / 4 (the noise moves no slope by more than Icp / 4); a grid
+  coarser than 10 ps decides only a dead zone it finds, so a zero there, or no such grid, is a
+  bench error (undecided).
+- charge_noise_fc: the spread (max - min) of the net charge of NOISE_SHIFTS cycles that are
+  identical but for their place in time (both edges moved together by 0 to 17 ps, so the
+  simulator's steps fall differently on each), offset 0, right after one warm-up cycle (so a
+  first cycle not yet settled shows here too).
+- offset_step_ps: the step of the grid the dead zone was taken on (5 ps unless the noise
+  forbids it).
+- gain_min_ua, gain_max_ua: the smallest and largest slope between neighbouring grid points.
 - gain_ratio_up, gain_ratio_dn: the least-squares slope of charge against offset over
-  GAIN_FIT_PS (20 to 100 ps) of REF leading (UP side, offsets +20 to +100 ps) and of DIV
-  leading (DN side, -100 to -20 ps), each over Icp: 1 when the net charge is Icp times the
-  phase difference on that side of zero.
-- overlap_ps: time UP and DN are both high (0.6 V crossings) for simultaneous edges.
+  GAIN_FIT_PS (20 to 100 ps) of REF leading (UP side) and of DIV leading (DN side), over Icp.
+- q0_fc: the net charge at offset 0 (bleed included).
+- lock_offset_ps: the offset where the net charge is zero (straight line through the charge
+  at LOCK_FIT_PS, 350 and 650 ps): where the loop settles, the bleed's offset; not found when
+  the charge does not rise with the offset or the zero lies outside one reference period.
+- overlap_ps: time UP and DN are both above VDD/2 for simultaneous edges.
 - blind_ps: after the lagging edge, the shortest delay at which a new edge of the leading
-  input is still registered (the output stays high until the next edge of the other input),
-  swept in BLIND_STEP_PS steps, worst of the UP and DN sides.
-Not done here yet: spur_dbc (needs the ring's gain from the osc bench: not printed).
+  input is still registered (its output still high 0.8 ns later), worst of the UP and DN
+  sides; searched on a 50 ps grid from 0 to 400 ps, then in 10 ps steps inside the bracket
+  (so the figure is at most 10 ps above the true one). Inputs are high for 1 ns in this deck;
+  the leading input is low for 0.9 ns or more before its second edge.
+- kv_band, kv_mhz_v: the ring's gain from the same run (spice/ring.spice through
+  bench/osc.py's measure, cells vco_cell and ef): the band nearest the 2.96 GHz carrier at
+  VT 0.6 V (band 5 timed at 0.6 V and the band plan's f = F0 / (1 + 0.0455 b) fitted to it),
+  then Kv = (f(0.65 V) - f(0.55 V)) / 0.1 V in that band.
+- ripple_uv: the amplitude of the fref component of VTR (the ring's tuning node, after R3 C3)
+  with the whole filter free, REF and DIV at lock_offset_ps, over SPUR_CYCLES cycles after
+  SPUR_WARM (a least-squares fit of offset, straight-line drift and 8 harmonics), TRIM 1000;
+  the ring's varactor load on VTR is not in this deck (C3 of the cell alone).
+- spur_dbc: 20 log10(Kv A / (2 fref)) with A = ripple: the reference spur (narrow-band FM).
+  Negative, so the configuration's as_printed lists it.
+- blind_found, spur_found: 1 when blind_ps (and overlap_ps), and lock_offset_ps, ripple_uv and
+  spur_dbc, were measured; 0 when the blind search registered no edge up to 400 ps, or the
+  charge did not rise with the offset (no zero to lock at), in which case those figures are
+  not printed and a line says why (the planted fault tests/faults/pfd_own_reset.patch gives
+  both 0, with dead_zone_ps = 200 on the 100 ps grid, at tt).
+- run_s: wall time; cpu_s (spicelib) the CPU time of the bench and every ngspice it ran.
+
+Mismatch samples: signoff sets SIGNOFF_SEED to the sample's seed (1 or more) in a sample run
+and to an empty string otherwise (read in signoff's bench runner); in a sample run its header
+loads the kit's _mismatch model sections. In a sample run the bench does only what
+dead_zone_ps needs: three operating points of the pump for Icp (VT = 0.6 V) and one charge
+deck over the grid within SAMPLE_SPAN_PS (+-30 ps) with three of the noise cycles (dead_zone_ps, charge_noise_fc, offset_step_ps, icp_ua); no
+gain, blind, ring or spur figure is printed in a sample run. The DC deck and the charge deck
+are separate ngspice runs at the same seed; bias, lpf and cp_core come first in both, which
+should give them the same draws, but that is not checked here (Icp only sets the Icp / 2
+threshold and the noise gate).
 """
+import math
 import os
 import sys
 import time
@@ -36,30 +95,40 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicelib as sl  # noqa: E402
 
 CELLS = ["pfd", "cp_sw", "cp_core", "lpf", "bias"]
-STEP_PS = 2.0          # offset grid of the charge sweep (the figure's definition)
-SPAN_PS = 100.0
+RING_CELLS = ["vco_cell", "ef"]
+STDCELL = f"{sl.PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OFFSETS = [-100.0, -60.0, -40.0] + [float(x) for x in range(-30, 31, 5)] + [40.0, 60.0, 100.0]
+SAMPLE_SPAN_PS = 30.0
+SAMPLE_OFFSETS = [x for x in OFFSETS if abs(x) <= SAMPLE_SPAN_PS]
+NOISE_SHIFTS = [0.0, 5.3, 11.1, 17.3]      # ps: identical cycles (offset 0) moved in time
+SAMPLE_NOISE_SHIFTS = NOISE_SHIFTS[:3]     # a mismatch sample run takes three
 GAIN_FIT_PS = (20.0, 100.0)   # |offset| range of the gain-ratio fits, one output leading
-BLIND_STEP_PS = 10.0
-BLIND_MAX_PS = 500.0
+LOCK_FIT_PS = [350.0, 650.0]
+NOISE_GATE = 0.25             # charge_noise must stay below NOISE_GATE x Icp x the grid's step
+GRID_STEPS = [5.0, 10.0, 20.0, 100.0]   # grids (ps) the dead zone may be taken on, finest first
+DZ_RESOLVE_PS = 10.0          # coarsest grid on which a dead zone of 0 is believed (30 ps row)
+BLIND_COARSE = [float(x) for x in range(0, 401, 50)]
+BLIND_FINE_PS = 10.0
 T_REF = 10e-9          # 100 MHz reference
+F_REF = 1 / T_REF
 VT_HOLD = 0.6
-EDGE = 30e-12          # input edges, 10-90 about 24 ps
+VT_TOP_WINDOW = (0.25, 0.95)
+SRC_EDGE = 100e-12     # 0-100% edge of the sources that drive the kit buffers
+C_ROUTE = "10f"        # REF and DIV route, buffer to detector (~50 um)
+WARM = 1               # cycles before the first measured one (the noise cycles follow it
+                       # in one deck, so a first cycle not yet settled shows as noise)
+TRAN = "tran 2p {tstop:.6e} 0 50p"
+OPTIONS = ".options method=trap reltol=1e-4"
+F_CARRIER = 2.96e9
+BAND_PROBE = 5
+BAND_K = 0.0455        # the band plan's f = F0 / (1 + K b) (bench/osc.py)
+KV_VT = (0.55, 0.65)
+SPUR_WARM, SPUR_CYCLES = 2, 3
 
 
-def cells_netlist(wd):
-    """The cells' netlist: signoff's, build/netlist (once tools/xsch.py exists), else the
-    annotated sources in xschem/src (the interim route named in the task)."""
-    if os.environ.get("SIGNOFF_NETLIST") or (sl.ROOT / "tools" / "xsch.py").exists():
-        return sl.netlist(wd, CELLS)
-    parts = []
-    for c in CELLS:
-        f = sl.ROOT / "xschem" / "src" / f"{c}.spice"
-        if not f.exists():
-            raise sl.BenchError(f"{f} is missing")
-        parts.append(f.read_text())
-    p = Path(wd) / "cells.spice"
-    p.write_text("\n".join(parts))
-    return str(p)
+def is_sample():
+    """True in a mismatch sample run: signoff sets SIGNOFF_SEED to the seed (empty otherwise)."""
+    return bool(os.environ.get("SIGNOFF_SEED", "").strip())
 
 
 def _supplies(vdd):
@@ -83,11 +152,78 @@ def _pump_core(vdd):
             "XC VMID RREP TRIM3 TRIM2 TRIM1 TRIM0 PRESET VT DUMP IUP IDN VDD 0 cp_core\n")
 
 
+# ---------------------------------------------------------------- REF and DIV through kit cells
+def pwl(edges, vdd, high=2e-9, edge=SRC_EDGE):
+    """PWL text of rising edges at `edges` (s), each high for `high`, ramps of `edge`."""
+    pts = [(0.0, 0.0)]
+    for t in edges:
+        pts += [(t, 0.0), (t + edge, vdd), (t + high, vdd), (t + high + edge, 0.0)]
+    ts = [p[0] for p in pts]
+    if any(b <= a for a, b in zip(ts[1:], ts[2:])):
+        raise sl.BenchError("PWL: edges overlap")
+    return " ".join(f"{t:.6e} {v}" for t, v in pts)
+
+
+class NotFound(sl.BenchError):
+    """A measurement the simulation ran for but whose answer lies outside what was swept (no
+    registered edge within the blind search, no zero of the charge): printed as such."""
+
+
+OP_FALLBACK = (r"Dynamic gmin stepping failed", r"True gmin stepping failed",
+               r"source stepping failed")
+
+
+def run_tran(wd, name, deck):
+    """Run a transient deck. ngspice's operating point may fall back to its transient op after
+    gmin and source stepping fail (seen with some mismatch samples): that is accepted only when
+    ngspice then says the transient op finished successfully, and it is said on stdout; every
+    other error line still fails the run. The deck's first cycles (a warm-up, then the noise
+    cycles) follow from whatever state that op found, so a wrong start shows as noise."""
+    out = sl.run(wd, name, deck, allow=OP_FALLBACK)
+    if any(w.lower() in out.lower() for w in OP_FALLBACK):
+        if "transient op finished successfully" not in out.lower():
+            raise sl.BenchError(f"{name}: no operating point (gmin and source stepping failed "
+                                "and no transient op finished)")
+        print(f"# {name}: operating point from ngspice's transient op (gmin and source "
+              "stepping failed)", flush=True)
+    return out
+
+
+def _idle(vdd):
+    """Newton's start for the detector's operating point: idle, both storage nodes high and
+    the outputs off (a hint only; the operating point is solved, not forced)."""
+    return f".nodeset v(xp.su)={vdd} v(xp.sd)={vdd}\n"
+
+
+def _drivers(ref, div, vdd, high=2e-9):
+    """REF and DIV from twin kit buffers fed by sources (the buffers' delay is in both)."""
+    return (f".include {STDCELL}\n"
+            f"VREFS REFS 0 PWL({pwl(ref, vdd, high)})\n"
+            f"VDIVS DIVS 0 PWL({pwl(div, vdd, high)})\n"
+            "XDRR REF REFS VDD 0 sg13g2_buf_2\n"
+            "XDRD DIV DIVS VDD 0 sg13g2_buf_2\n"
+            f"CRREF REF 0 {C_ROUTE}\nCRDIV DIV 0 {C_ROUTE}\n")
+
+
+# ---------------------------------------------------------------- DC: pump currents against VT
 def _dc_deck(hdr, net, vdd):
     sw = ("XS UPG UPBG DNG DNBG VT DUMP IUP IDN VDD 0 cp_sw\n"
           "VUPG UPG 0 0\nVUPBG UPBG 0 {v}\nVDNG DNG 0 0\nVDNBG DNBG 0 {v}\n").format(v=vdd)
     n = int(round(vdd / 0.025))
-    return f"""* detpump: pump currents against VT (DC, switches held)
+    sweep = f"dc VT 0 {vdd} {vdd / n}"
+    runs = []
+    for tag, trim in (("", None), ("_top", vdd)):
+        if trim is not None:
+            runs += [f"alter VTR{k} dc = {trim}" for k in range(4)]
+        runs += [
+            "alter VUPG 0", f"alter VUPBG {vdd}", "alter VDNG 0", f"alter VDNBG {vdd}",
+            sweep, f"wrdata dc_off{tag}.dat i(VT)",
+            f"alter VUPG {vdd}", "alter VUPBG 0",
+            sweep, f"wrdata dc_up{tag}.dat i(VT)",
+            "alter VUPG 0", f"alter VUPBG {vdd}", f"alter VDNG {vdd}", "alter VDNBG 0",
+            sweep, f"wrdata dc_dn{tag}.dat i(VT)"]
+    body = "\n".join(runs)
+    return f"""* detpump: pump currents against VT (DC, switches held), TRIM 1000 then 1111
 .include {hdr}
 .include {net}
 {_pump_core(vdd)}{sw}VT VT 0 {VT_HOLD}
@@ -95,18 +231,7 @@ def _dc_deck(hdr, net, vdd):
 set num_threads=1
 op
 print v(vmid) v(vcm) v(rrep)
-dc VT 0 {vdd} {vdd / n}
-wrdata dc_off.dat i(VT)
-alter VUPG {vdd}
-alter VUPBG 0
-dc VT 0 {vdd} {vdd / n}
-wrdata dc_up.dat i(VT)
-alter VUPG 0
-alter VUPBG {vdd}
-alter VDNG {vdd}
-alter VDNBG 0
-dc VT 0 {vdd} {vdd / n}
-wrdata dc_dn.dat i(VT)
+{body}
 .endc
 .end
 """
@@ -119,42 +244,74 @@ def _read_dc(path):
     return a[:, 0], a[:, 1]
 
 
-def pump_currents(wd, hdr, net):
-    """DC currents of the pump against VT from 0 to VDD, switches held.
-
-    Returns (VT list, I_UP, I_DN) in V and A: I_UP the UP source into VT, I_DN the DN sink
-    out of VT, each without the bleed (the bleed is always on; see bleed_current)."""
-    vt, _, iup, idn, _ = _pump_dc(wd, hdr, net)
-    return list(vt), list(iup), list(idn)
-
-
-def bleed_current(wd, hdr, net):
-    """(VT list, I_bleed) in V and A: the bleed sink out of VT, switches off."""
-    vt, ib, _, _, _ = _pump_dc(wd, hdr, net)
-    return list(vt), list(ib)
-
-
 def _pump_dc(wd, hdr, net):
+    """(VT, I_bleed, I_UP, I_DN, {v(vmid), v(vcm)}, I_UP top, I_DN top); currents in A."""
     vdd = sl.corner()["vdd"]
     out = sl.run(wd, "pump_dc", _dc_deck(hdr, net, vdd))
     v = sl.measures(out, ["v(vmid)", "v(vcm)"])
-    # i(VT) is the current into the source's + node from the circuit = current into VT node.
-    vt, i_off = _read_dc(Path(wd) / "dc_off.dat")
-    _, i_up = _read_dc(Path(wd) / "dc_up.dat")
-    _, i_dn = _read_dc(Path(wd) / "dc_dn.dat")
-    ibleed = -i_off
-    iup = i_up - i_off
-    idn = -(i_dn - i_off)
-    return vt, ibleed, iup, idn, v
+    res = {}
+    for tag in ("", "_top"):
+        # i(VT) is the current into the source's + node from the circuit = current into VT.
+        vt, i_off = _read_dc(Path(wd) / f"dc_off{tag}.dat")
+        _, i_up = _read_dc(Path(wd) / f"dc_up{tag}.dat")
+        _, i_dn = _read_dc(Path(wd) / f"dc_dn{tag}.dat")
+        res[tag] = (vt, -i_off, i_up - i_off, -(i_dn - i_off))
+    vt, ib, iup, idn = res[""]
+    _, _, iup_t, idn_t = res["_top"]
+    return vt, ib, iup, idn, v, iup_t, idn_t
+
+
+def _op_deck(hdr, net, vdd):
+    sw = ("XS UPG UPBG DNG DNBG VT DUMP IUP IDN VDD 0 cp_sw\n"
+          "VUPG UPG 0 0\nVUPBG UPBG 0 {v}\nVDNG DNG 0 0\nVDNBG DNBG 0 {v}\n").format(v=vdd)
+    return f"""* detpump: pump currents at VT = {VT_HOLD} V (three operating points)
+.include {hdr}
+.include {net}
+{_pump_core(vdd)}{sw}VT VT 0 {VT_HOLD}
+.control
+set num_threads=1
+set numdgt=12
+op
+let i_off = i(VT)
+print i_off
+alter VUPG {vdd}
+alter VUPBG 0
+op
+let i_upon = i(VT)
+print i_upon
+alter VUPG 0
+alter VUPBG {vdd}
+alter VDNG {vdd}
+alter VDNBG 0
+op
+let i_dnon = i(VT)
+print i_dnon
+.endc
+.end
+"""
+
+
+def icp_op(wd, hdr, net):
+    """(I_UP, I_DN) in A at VT = 0.6 V, TRIM 1000, each without the bleed (sample runs)."""
+    vdd = sl.corner()["vdd"]
+    out = sl.run(wd, "pump_op", _op_deck(hdr, net, vdd))
+    v = sl.measures(out, ["i_off", "i_upon", "i_dnon"])
+    return v["i_upon"] - v["i_off"], -(v["i_dnon"] - v["i_off"])
+
+
+def pump_currents(wd, hdr, net):
+    """(VT list, I_UP, I_DN) in V and A at TRIM 1000, each without the bleed."""
+    vt, _, iup, idn, _, _, _ = _pump_dc(wd, hdr, net)
+    return list(vt), list(iup), list(idn)
 
 
 def icp(wd, hdr, net):
-    """Icp (A): mean of I_UP and I_DN at VT = 0.6 V."""
+    """Icp (A): mean of I_UP and I_DN at VT = 0.6 V, TRIM 1000."""
     vt, iup, idn = pump_currents(wd, hdr, net)
     return 0.5 * (np.interp(VT_HOLD, vt, iup) + np.interp(VT_HOLD, vt, idn))
 
 
-def _window(vt, i, i0):
+def window(vt, i, i0):
     """VT range around 0.6 V where |i - i0| <= 10% of i0."""
     vt = np.asarray(vt)
     ok = np.abs(np.asarray(i) - i0) <= 0.1 * abs(i0)
@@ -170,161 +327,174 @@ def _window(vt, i, i0):
     return vt[lo], vt[hi]
 
 
-def _pwl(edges, vdd, high=2e-9):
-    """PWL of rising edges at `edges`, each high for `high`."""
-    pts = [(0.0, 0.0)]
-    for t in edges:
-        pts += [(t, 0.0), (t + EDGE, vdd), (t + high, vdd), (t + high + EDGE, 0.0)]
-    return " ".join(f"{t:.6e} {v}" for t, v in pts)
+def worst_drop_pct(vt, i, lo=VT_TOP_WINDOW[0], hi=VT_TOP_WINDOW[1], v0=VT_HOLD):
+    """Largest fall of i below its value at v0 over lo..hi, in percent of that value (0 if
+    it never falls below). The sweep must cover lo..hi."""
+    vt = np.asarray(vt, float)
+    i = np.asarray(i, float)
+    if len(vt) < 3 or vt.min() > lo + 1e-9 or vt.max() < hi - 1e-9:
+        raise sl.BenchError(f"current sweep does not cover {lo} to {hi} V")
+    i0 = float(np.interp(v0, vt, i))
+    if i0 <= 0:
+        raise sl.BenchError(f"current at {v0} V is not positive ({i0:.3g} A)")
+    grid = np.linspace(lo, hi, 141)
+    ig = np.interp(grid, vt, i)
+    return max(0.0, 100.0 * (1.0 - ig.min() / i0))
 
 
-def _charge_deck(hdr, net, vdd, offsets, name):
-    warm = 2
-    ref = [(k + 1) * T_REF for k in range(warm + len(offsets))]
-    div = [t + (0.0 if k < warm else offsets[k - warm] * 1e-12) for k, t in enumerate(ref)]
-    tstop = ref[-1] + T_REF
+# ---------------------------------------------------------------- charge per cycle
+def cycle_plan(offsets, shifts=None):
+    """Source edge times for a charge deck: WARM cycles at offset 0, then one per offset.
+    Returns (REF edges, DIV edges, window starts of the measured cycles)."""
+    shifts = list(shifts) if shifts is not None else [0.0] * len(offsets)
+    if len(shifts) != len(offsets):
+        raise sl.BenchError("cycle_plan: one shift per offset")
+    ref, div, starts = [], [], []
+    for k in range(WARM + len(offsets)):
+        t0 = (k + 1) * T_REF
+        if k < WARM:
+            ref.append(t0)
+            div.append(t0)
+            continue
+        sh = shifts[k - WARM] * 1e-12
+        ref.append(t0 + sh)
+        div.append(t0 + sh + offsets[k - WARM] * 1e-12)
+        starts.append(t0 - 1e-9)
+    return ref, div, starts
+
+
+def _charge_deck(hdr, net, vdd, offsets, name, shifts=None):
+    ref, div, starts = cycle_plan(offsets, shifts)
+    tstop = starts[-1] + T_REF + 0.1e-9
     return f"""* detpump: charge per reference cycle, VT held at {VT_HOLD} V
 .include {hdr}
 .include {net}
 {_pump_core(vdd)}VT VT 0 {VT_HOLD}
-VREF REF 0 PWL({_pwl(ref, vdd)})
-VDIV DIV 0 PWL({_pwl(div, vdd)})
-XP REF DIV DLY2 DLY1 DLY0 UP UPB DN DNB VDD 0 pfd
-XS UP UPB DN DNB VT DUMP IUP IDN VDD 0 cp_sw
-.options method=trap
+* the source's current integrated in the simulation: 1 mV on QI is 1 fC into VT
+FQ 0 QI VT 1
+CQ QI 0 1p
+.ic v(qi)=0
+{_drivers(ref, div, vdd)}XP REF DIV DLY2 DLY1 DLY0 UP UPB DN DNB VDD 0 pfd
+{_idle(vdd)}XS UP UPB DN DNB VT DUMP IUP IDN VDD 0 cp_sw
+{OPTIONS}
 .control
 set num_threads=1
-tran 5p {tstop:.6e} 0 20p
-wrdata {name}.dat i(VT)
+set numdgt=12
+{TRAN.format(tstop=tstop)}
+wrdata {name}.dat v(qi)
 .endc
 .end
-""", ref[warm:]
+""", starts
 
 
-def _charges(wd, hdr, net, offsets, name):
+def cycle_charges(t, qv, starts, period=T_REF):
+    """Net charge (C) of each window [s, s + period) from the integrator's voltage qv (V,
+    1 V = 1 pC), read by interpolation at the window edges."""
+    t = np.asarray(t, float)
+    qv = np.asarray(qv, float)
+    if len(t) < 2 or len(t) != len(qv) or np.any(np.diff(t) < 0):
+        raise sl.BenchError("charge record: no data or time not increasing")
+    out = []
+    for s in starts:
+        e = s + period
+        if s < t[0] or e > t[-1]:
+            raise sl.BenchError(f"charge record: window {s:.4e} to {e:.4e} outside the run")
+        out.append((np.interp(e, t, qv) - np.interp(s, t, qv)) * 1e-12)
+    return np.array(out)
+
+
+def _charges(wd, hdr, net, offsets, name, shifts=None):
+    """Net charge (C) into VT held at 0.6 V of one reference cycle at each offset (ps)."""
     vdd = sl.corner()["vdd"]
-    deck, starts = _charge_deck(hdr, net, vdd, offsets, name)
-    sl.run(wd, name, deck)
-    a = np.loadtxt(Path(wd) / f"{name}.dat")
-    t, i = a[:, 0], a[:, 1]
-    q = []
-    for t0 in starts:
-        # one reference cycle, from 1 ns before the edge (everything settled) to 9 ns after
-        lo, hi = t0 - 1e-9, t0 - 1e-9 + T_REF
-        m = (t >= lo) & (t <= hi)
-        if m.sum() < 20:
-            raise sl.BenchError(f"{name}: too few points in the cycle at {t0:.3e}")
-        q.append(np.trapezoid(i[m], t[m]) if hasattr(np, "trapezoid") else np.trapz(i[m], t[m]))
-    return np.array(q)
+    deck, starts = _charge_deck(hdr, net, vdd, list(offsets), name, shifts)
+    run_tran(wd, name, deck)
+    t, (qv,) = sl.read_wrdata(Path(wd) / f"{name}.dat")
+    return cycle_charges(t, qv, starts)
 
 
-def _blind_deck(hdr, net, vdd, deltas):
-    """Blocks of 6 ns: UP side (REF leads, DIV at +2 ns, REF again at +2 ns + d, both at
-    +4 ns), then the DN side with REF and DIV swapped; first a block with simultaneous
-    edges for the overlap."""
-    blk = 6e-9
-    ref, div = [1e-9], [1e-9]
-    t = 1e-9 + blk
-    ublocks, dblocks = [], []
-    # each block closes with simultaneous edges at +4 ns, so it ends with both outputs low
-    # whether or not the second leading edge was registered
-    for d in deltas:
-        ref += [t, t + 2e-9 + d * 1e-12, t + 4e-9]
-        div += [t + 2e-9, t + 4e-9]
-        ublocks.append(t)
-        t += blk
-    for d in deltas:
-        div += [t, t + 2e-9 + d * 1e-12, t + 4e-9]
-        ref += [t + 2e-9, t + 4e-9]
-        dblocks.append(t)
-        t += blk
-    deck = f"""* detpump: overlap and blind time
-.include {hdr}
-.include {net}
-{_supplies(vdd)}{_codes().format(v=vdd)}VREF REF 0 PWL({_pwl(ref, vdd, high=0.5e-9)})
-VDIV DIV 0 PWL({_pwl(div, vdd, high=0.5e-9)})
-XP REF DIV DLY2 DLY1 DLY0 UP UPB DN DNB VDD 0 pfd
-XS UP UPB DN DNB VTX DUMPX IUPX IDNX VDD 0 cp_sw
-VVTX VTX 0 {VT_HOLD}
-VDMX DUMPX 0 {VT_HOLD}
-VIUX IUPX 0 {VT_HOLD + 0.1}
-VIDX IDNX 0 {VT_HOLD - 0.1}
-.options method=trap
-.control
-set num_threads=1
-tran 2p {t:.6e} 0 10p
-wrdata blind.dat v(UP) v(DN)
-.endc
-.end
-"""
-    return deck, ublocks, dblocks
+def charge_noise(q):
+    """Spread (max - min, C) of the charges of identical cycles; needs at least 3."""
+    q = np.asarray(q, float)
+    if len(q) < 3 or not np.all(np.isfinite(q)):
+        raise sl.BenchError("charge noise: fewer than 3 cycles or a non-finite charge")
+    return float(q.max() - q.min())
 
 
-def _crossings(t, v, level, rising):
-    s = np.sign(v - level)
-    idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else \
-        np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+def grid_ok(noise_c, icp_a, step_ps, gate=NOISE_GATE):
+    """True when a grid of step_ps is coarse enough for the charge noise: the noise can move
+    a slope on it by at most gate x Icp."""
+    if icp_a <= 0 or not math.isfinite(noise_c):
+        raise sl.BenchError("grid check: Icp not positive or the noise not finite")
+    return noise_c <= gate * icp_a * step_ps * 1e-12
 
 
-def _blind(wd, hdr, net):
-    vdd = sl.corner()["vdd"]
-    deltas = list(np.arange(0.0, BLIND_MAX_PS + 0.5 * BLIND_STEP_PS, BLIND_STEP_PS))
-    deck, ub, db = _blind_deck(hdr, net, vdd, deltas)
-    sl.run(wd, "blind", deck)
-    t, (up, dn) = sl.read_wrdata(Path(wd) / "blind.dat")
-    h = vdd / 2
-    # overlap, first block (edges at 1 ns)
-    m = t < 3e-9
-    ur, uf = _crossings(t[m], up[m], h, True), _crossings(t[m], up[m], h, False)
-    dr, df = _crossings(t[m], dn[m], h, True), _crossings(t[m], dn[m], h, False)
-    if not (len(ur) and len(uf) and len(dr) and len(df)):
-        raise sl.BenchError("overlap: UP or DN did not pulse for simultaneous edges")
-    overlap = min(uf[0], df[0]) - max(ur[0], dr[0])
+def subgrid(offsets_ps, step_ps):
+    """The offsets that are whole multiples of step_ps (0 among them)."""
+    return [x for x in offsets_ps if abs(x / step_ps - round(x / step_ps)) < 1e-9]
 
-    def first_ok(blocks, sig):
-        ok = []
-        for t0, d in zip(blocks, deltas):
-            # registered: the output is still high 1.2 ns after the block's second leading
-            # edge (a lost edge leaves a pulse of about the reset loop, ~0.5 ns at tt)
-            ok.append(np.interp(t0 + 2e-9 + d * 1e-12 + 1.2e-9, t, sig) > h)
-        ok = np.array(ok)
-        if not ok[-1]:
-            raise sl.BenchError(f"blind time above {BLIND_MAX_PS} ps")
-        k = len(ok) - 1
-        while k > 0 and ok[k - 1]:
-            k -= 1
-        return deltas[k]
-    return overlap, max(first_ok(ub, up), first_ok(db, dn))
+
+def dead_zone_on_grid(offsets_ps, q, icp_a, noise_c, steps=GRID_STEPS, resolve=DZ_RESOLVE_PS):
+    """(dead zone ps, step ps, slopes A) on the finest grid of `steps` that the charge noise
+    allows (grid_ok). A grid coarser than `resolve` decides only a dead zone it finds (a zero
+    there could hide a narrower one), so a zero on it, or no allowed grid, raises
+    (undecided)."""
+    x = np.asarray(offsets_ps, float)
+    q = np.asarray(q, float)
+    for step in steps:
+        if not grid_ok(noise_c, icp_a, step):
+            continue
+        keep = [k for k, v in enumerate(x) if v in subgrid(list(x), step)]
+        dz, slope = dead_zone(x[keep], q[keep], icp_a)
+        if step <= resolve or dz > 0:
+            return dz, step, slope
+        break
+    raise sl.BenchError(
+        f"dead zone undecided: charge noise {noise_c * 1e15:.3f} fC allows no grid that "
+        f"resolves it ({gate_text(icp_a)})")
+
+
+def gate_text(icp_a, steps=GRID_STEPS, gate=NOISE_GATE):
+    return ", ".join(f"{st:g} ps needs {gate * icp_a * st * 1e3:.3f} fC or less" for st in steps)
 
 
 def dead_zone(offsets_ps, q, icp_a):
-    """Widest interval around 0 where dQ/dt is below Icp / 2 (ps), slope list (A)."""
-    x = np.asarray(offsets_ps) * 1e-12
-    slope = np.diff(q) / np.diff(x)
-    mid = 0.5 * (x[1:] + x[:-1])
+    """Widest interval (ps) around 0 where dQ/dt is below Icp / 2, and the slopes (A).
+
+    The intervals are those between neighbouring offsets (sorted, distinct, 0 among them or
+    inside the span). The zone grows from the interval(s) that hold or border 0."""
+    x = np.asarray(offsets_ps, float)
+    q = np.asarray(q, float)
+    if len(x) != len(q) or len(x) < 3:
+        raise sl.BenchError("dead zone: offsets and charges differ in length or are too few")
+    if np.any(np.diff(x) <= 0):
+        raise sl.BenchError("dead zone: offsets must rise")
+    if not x[0] < 0 < x[-1]:
+        raise sl.BenchError("dead zone: the offsets do not span 0")
+    if icp_a <= 0 or not np.all(np.isfinite(q)):
+        raise sl.BenchError("dead zone: Icp not positive or a charge not finite")
+    slope = np.diff(q) / (np.diff(x) * 1e-12)
     low = slope < 0.5 * icp_a
-    # intervals touching 0: the slope segments whose span contains or borders 0
-    k0 = int(np.argmin(np.abs(mid)))
-    if not low[k0]:
-        # also check the neighbour on the other side of 0
-        if not (k0 + 1 < len(low) and low[k0 + 1] and mid[k0] < 0) and \
-           not (k0 > 0 and low[k0 - 1] and mid[k0] > 0):
-            return 0.0, slope
-        k0 = k0 + 1 if mid[k0] < 0 else k0 - 1
-    lo = hi = k0
+    # intervals touching 0: [x_k, x_k+1] with x_k <= 0 <= x_k+1
+    touch = [k for k in range(len(slope)) if x[k] <= 0 <= x[k + 1]]
+    seeds = [k for k in touch if low[k]]
+    if not seeds:
+        return 0.0, slope
+    lo, hi = min(seeds), max(seeds)
     while lo > 0 and low[lo - 1]:
         lo -= 1
     while hi < len(low) - 1 and low[hi + 1]:
         hi += 1
-    return (x[hi + 1] - x[lo]) * 1e12, slope
+    return float(x[hi + 1] - x[lo]), slope
 
 
-def gain_ratios(offsets_ps, q, icp_a):
-    """(UP side, DN side): slope of charge against offset over GAIN_FIT_PS each side, / Icp."""
-    x = np.asarray(offsets_ps)
-    q = np.asarray(q)
-    lo, hi = GAIN_FIT_PS
+def gain_ratios(offsets_ps, q, icp_a, fit=GAIN_FIT_PS):
+    """(UP side, DN side): slope of charge against offset over `fit` each side, over Icp.
+    UP side: offsets +fit (REF leads, DIV later); DN side: -fit."""
+    x = np.asarray(offsets_ps, float)
+    q = np.asarray(q, float)
+    if len(x) != len(q) or icp_a <= 0:
+        raise sl.BenchError("gain fit: offsets and charges differ in length or Icp <= 0")
+    lo, hi = fit
     out = []
     for sign in (1.0, -1.0):
         m = (sign * x >= lo - 1e-9) & (sign * x <= hi + 1e-9)
@@ -335,60 +505,366 @@ def gain_ratios(offsets_ps, q, icp_a):
     return out[0], out[1]
 
 
+def zero_offset(offsets_ps, q):
+    """Offset (ps) where a straight line through (offset, charge) crosses zero charge."""
+    x = np.asarray(offsets_ps, float)
+    q = np.asarray(q, float)
+    if len(x) < 2 or len(x) != len(q):
+        raise sl.BenchError("zero offset: fewer than 2 points")
+    slope, q0 = np.polyfit(x, q, 1)
+    if slope <= 0:
+        raise NotFound(f"zero offset: charge does not rise with the offset ({slope:.3g})")
+    t0 = float(-q0 / slope)
+    if not 0.0 < t0 < T_REF * 1e12:
+        raise NotFound(f"zero offset: {t0:.4g} ps is outside one reference period")
+    return t0
+
+
+# ---------------------------------------------------------------- overlap and blind time
+BLOCK = 6e-9           # blind deck: one block per delay
+LAG = 2.0e-9           # the lagging edge, after the block's first leading edge
+CLOSE = 4.0e-9         # both inputs together: every block ends with both outputs low
+PULSE_HIGH = 1.0e-9    # input high time in the blind deck: the detector sets a side whose
+                       # edge came during the reset only if that input is still high when the
+                       # reset ends (a 0.3 ns high time lost such edges at tt, 270 ps "blind");
+                       # the reference is high for 5 ns. The leading input is low for 0.9 ns
+                       # or more before its second edge.
+KEPT_AFTER = 0.8e-9    # a registered edge keeps its output high this long after the edge
+LOW_MIN = 0.4e-9       # least low time before the closing edges (the arm node's precharge)
+
+
+def blind_plan(deltas):
+    """Source edges and block starts: first a block of simultaneous edges (overlap), then for
+    each delta an UP-side block (REF at t, DIV at t + LAG, REF again at t + LAG + delta, both
+    at t + CLOSE), then the DN side with REF and DIV swapped."""
+    if any(d < 0 or d * 1e-12 + LAG + max(KEPT_AFTER, PULSE_HIGH + SRC_EDGE + LOW_MIN) > CLOSE
+           for d in deltas):
+        raise sl.BenchError("blind plan: a delay runs into the block's closing edges")
+    ref, div = [1e-9], [1e-9]
+    t = 1e-9 + BLOCK
+    ub, db = [], []
+    for d in deltas:
+        ref += [t, t + LAG + d * 1e-12, t + CLOSE]
+        div += [t + LAG, t + CLOSE]
+        ub.append(t)
+        t += BLOCK
+    for d in deltas:
+        div += [t, t + LAG + d * 1e-12, t + CLOSE]
+        ref += [t + LAG, t + CLOSE]
+        db.append(t)
+        t += BLOCK
+    return sorted(ref), sorted(div), ub, db, t
+
+
+def _blind_deck(hdr, net, vdd, deltas, name):
+    ref, div, ub, db, tstop = blind_plan(deltas)
+    deck = f"""* detpump: overlap and blind time
+.include {hdr}
+.include {net}
+{_supplies(vdd)}{_codes().format(v=vdd)}{_drivers(ref, div, vdd, high=PULSE_HIGH)}XP REF DIV DLY2 DLY1 DLY0 UP UPB DN DNB VDD 0 pfd
+{_idle(vdd)}XS UP UPB DN DNB VTX DUMPX IUPX IDNX VDD 0 cp_sw
+VVTX VTX 0 {VT_HOLD}
+VDMX DUMPX 0 {VT_HOLD}
+VIUX IUPX 0 {VT_HOLD + 0.1}
+VIDX IDNX 0 {VT_HOLD - 0.1}
+.options method=trap
+.control
+set num_threads=1
+tran 2p {tstop:.6e} 0 30p
+wrdata {name}.dat v(UP) v(DN)
+.endc
+.end
+"""
+    return deck, ub, db
+
+
+def crossings(t, v, level, rising):
+    """Times where v crosses level (linear interpolation), rising or falling."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    s = np.sign(v - level)
+    idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else \
+        np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
+    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def overlap(t, up, dn, level, t_end):
+    """Time both UP and DN are above level, for their first pulses before t_end."""
+    t = np.asarray(t, float)
+    m = t < t_end
+    ur, uf = crossings(t[m], np.asarray(up)[m], level, True), \
+        crossings(t[m], np.asarray(up)[m], level, False)
+    dr, df = crossings(t[m], np.asarray(dn)[m], level, True), \
+        crossings(t[m], np.asarray(dn)[m], level, False)
+    if not (len(ur) and len(uf) and len(dr) and len(df)):
+        raise sl.BenchError("overlap: UP or DN did not pulse for simultaneous edges")
+    if uf[0] < ur[0] or df[0] < dr[0]:
+        raise sl.BenchError("overlap: an output fell before it rose")
+    return max(0.0, float(min(uf[0], df[0]) - max(ur[0], dr[0])))
+
+
+def registered(t, sig, blocks, deltas, level):
+    """For each block: the output still above level KEPT_AFTER after the second leading edge
+    (a lost edge leaves only the reset loop's short pulse)."""
+    return [bool(np.interp(t0 + LAG + d * 1e-12 + KEPT_AFTER, t, sig) > level)
+            for t0, d in zip(blocks, deltas)]
+
+
+def first_registered(deltas, ok):
+    """The smallest delta from which every larger one is registered (the blind time); raises
+    when the largest is not registered."""
+    if len(deltas) != len(ok) or not len(ok):
+        raise sl.BenchError("blind: no blocks")
+    if not ok[-1]:
+        raise NotFound(f"blind time above {deltas[-1]} ps")
+    k = len(ok) - 1
+    while k > 0 and ok[k - 1]:
+        k -= 1
+    return float(deltas[k])
+
+
+def _blind_run(wd, hdr, net, deltas, name):
+    vdd = sl.corner()["vdd"]
+    deck, ub, db = _blind_deck(hdr, net, vdd, deltas, name)
+    run_tran(wd, name, deck)
+    t, (up, dn) = sl.read_wrdata(Path(wd) / f"{name}.dat")
+    h = vdd / 2
+    return (t, up, dn, h, first_registered(deltas, registered(t, up, ub, deltas, h)),
+            first_registered(deltas, registered(t, dn, db, deltas, h)))
+
+
+def blind_and_overlap(wd, hdr, net):
+    """(overlap s, blind ps): coarse search, then fine steps below the coarse answer."""
+    t, up, dn, h, bu, bd = _blind_run(wd, hdr, net, BLIND_COARSE, "blind_a")
+    ov = overlap(t, up, dn, h, 3e-9)
+    step = BLIND_COARSE[1] - BLIND_COARSE[0]
+    fine = sorted({max(0.0, b - step + k * BLIND_FINE_PS) for b in (bu, bd)
+                   for k in range(1, int(step / BLIND_FINE_PS) + 1)})
+    if max(bu, bd) == 0.0:
+        return ov, 0.0
+    # one deck for both sides' brackets: each side judged on its own bracket
+    vdd = sl.corner()["vdd"]
+    deck, ub, db = _blind_deck(hdr, net, vdd, fine, "blind_b")
+    run_tran(wd, "blind_b", deck)
+    t2, (up2, dn2) = sl.read_wrdata(Path(wd) / "blind_b.dat")
+    res = []
+    for b, sig, blocks in ((bu, up2, ub), (bd, dn2, db)):
+        sel = [(d, blk) for d, blk in zip(fine, blocks) if b - step < d <= b]
+        if not sel:
+            res.append(b)
+            continue
+        ds = [d for d, _ in sel] + [b]
+        ok = registered(t2, sig, [blk for _, blk in sel], [d for d, _ in sel], h) + [True]
+        res.append(first_registered(ds, ok))
+    return ov, max(res)
+
+
+# ---------------------------------------------------------------- ring gain and spur
+def nearest_band(f_probe, band_probe=BAND_PROBE, target=F_CARRIER, k=BAND_K):
+    """The band nearest `target` from one band's f at 0.6 V, by the plan f = F0 / (1 + k b)."""
+    if f_probe <= 0:
+        raise sl.BenchError("band probe: no frequency")
+    f0 = f_probe * (1 + k * band_probe)
+    b = (f0 / target - 1) / k
+    return int(min(15, max(0, round(b))))
+
+
+def kv(f_lo, f_hi, vt=KV_VT):
+    """Kv (Hz/V) from f at the two VT points; must be positive."""
+    g = (f_hi - f_lo) / (vt[1] - vt[0])
+    if not g > 0:
+        raise sl.BenchError(f"Kv not positive: {f_lo:.6g} to {f_hi:.6g} Hz")
+    return g
+
+
+def ring_kv(wd, hdr, net):
+    """(band, Kv Hz/V) of the ring at the corner (bench/osc.py's measure)."""
+    import osc
+    f5 = osc.measure(wd, hdr, net, [(BAND_PROBE, VT_HOLD)])[0]
+    b = nearest_band(f5)
+    f = osc.measure(wd, hdr, net, [(b, KV_VT[0]), (b, KV_VT[1])])
+    return b, kv(f[0], f[1])
+
+
+def fundamental(t, v, f, t0, n, harmonics=8):
+    """Amplitude (peak) of the component at f of v over n whole periods from t0: a least-
+    squares fit of an offset, a straight-line drift and the first `harmonics` harmonics of f
+    (jointly, so the drift takes none of the fundamental), on a uniform resampling."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    t1 = t0 + n / f
+    if n < 1 or len(t) < 2 or t0 < t[0] or t1 > t[-1]:
+        raise sl.BenchError("ripple window outside the run")
+    m = 128 * n
+    g = t0 + (np.arange(m) + 0.5) * (t1 - t0) / m
+    vg = np.interp(g, t, v)
+    if not np.all(np.isfinite(vg)):
+        raise sl.BenchError("ripple: a value is not finite")
+    x = (g - t0) * f
+    cols = [np.ones(m), x]
+    for k in range(1, harmonics + 1):
+        cols += [np.cos(2 * np.pi * k * x), np.sin(2 * np.pi * k * x)]
+    coef = np.linalg.lstsq(np.column_stack(cols), vg, rcond=None)[0]
+    return float(math.hypot(coef[2], coef[3]))
+
+
+def spur_dbc(kv_hz_v, ripple_v, fref=F_REF):
+    """20 log10(Kv A / (2 fref)): the reference sideband of narrow-band FM."""
+    if kv_hz_v <= 0 or ripple_v <= 0:
+        raise sl.BenchError("spur: Kv and the ripple must be positive")
+    return 20 * math.log10(kv_hz_v * ripple_v / (2 * fref))
+
+
+def _spur_deck(hdr, net, vdd, offset_ps):
+    n = SPUR_WARM + SPUR_CYCLES
+    ref = [(k + 1) * T_REF for k in range(n + 1)]
+    div = [t + offset_ps * 1e-12 for t in ref]
+    tstop = ref[-1] + 0.2e-9
+    return f"""* detpump: VTR ripple at the locked offset, filter free
+.include {hdr}
+.include {net}
+{_supplies(vdd)}{_codes().format(v=vdd)}XB EN ITR ITC ITB VMID VCM VDD VCC 0 bias
+XC VMID RREP TRIM3 TRIM2 TRIM1 TRIM0 PRESET VT DUMP IUP IDN VDD 0 cp_core
+XL VT RC3 RC2 RC1 RC0 RREP VDD 0 VTR lpf
+{_drivers(ref, div, vdd)}XP REF DIV DLY2 DLY1 DLY0 UP UPB DN DNB VDD 0 pfd
+XS UP UPB DN DNB VT DUMP IUP IDN VDD 0 cp_sw
+.ic v(vt)={VT_HOLD} v(xl.n1)={VT_HOLD} v(vtr)={VT_HOLD}
+{OPTIONS}
+.control
+set num_threads=1
+set numdgt=12
+{TRAN.format(tstop=tstop)}
+wrdata spur.dat v(vtr)
+.endc
+.end
+"""
+
+
+def ripple(wd, hdr, net, offset_ps):
+    vdd = sl.corner()["vdd"]
+    run_tran(wd, "spur", _spur_deck(hdr, net, vdd, offset_ps))
+    t, (v,) = sl.read_wrdata(Path(wd) / "spur.dat")
+    t0 = (SPUR_WARM + 1) * T_REF - 1e-9
+    return fundamental(t, v, F_REF, t0, SPUR_CYCLES)
+
+
+# ---------------------------------------------------------------- main
+def _has_cells(net, names):
+    text = Path(net).read_text().lower()
+    return [n for n in names if f".subckt {n} " not in text]
+
+
 def main():
     t_start = time.time()
     c = sl.corner()
     wd = sl.workdir("detpump")
     hdr = sl.header(wd)
-    net = cells_netlist(wd)
-    n = int(round(2 * SPAN_PS / STEP_PS)) + 1
-    offsets = list(np.linspace(-SPAN_PS, SPAN_PS, n))
-    half = n // 2
-    # two ngspice runs at a time at most
+    sample = is_sample()
+    net = sl.netlist(wd, CELLS if sample else CELLS + RING_CELLS)
+    missing = _has_cells(net, CELLS if sample else CELLS + RING_CELLS)
+    if missing:
+        raise sl.BenchError(f"the netlist has no {', '.join(missing)}: the bench's cell list "
+                            "must name pfd, cp_sw, cp_core, lpf, bias, vco_cell and ef")
+    shifts_a = NOISE_SHIFTS + [0.0] * len([x for x in OFFSETS if x <= 0])
+    shifts_n = SAMPLE_NOISE_SHIFTS if sample else NOISE_SHIFTS
     with ThreadPoolExecutor(max_workers=sl.JOBS) as ex:
-        fa = ex.submit(_charges, wd, hdr, net, offsets[:half + 1], "charge_a")
-        fb = ex.submit(_charges, wd, hdr, net, offsets[half:], "charge_b")
-        qa, qb = fa.result(), fb.result()
-    with ThreadPoolExecutor(max_workers=sl.JOBS) as ex:
-        fdc = ex.submit(_pump_dc, wd, hdr, net)
-        fbl = ex.submit(_blind, wd, hdr, net)
-        vt, ib, iup, idn, vb = fdc.result()
-        overlap, blind = fbl.result()
-    # the shared middle point is in both halves: keep one
-    q = np.concatenate([qa, qb[1:]])
-    i_up0 = float(np.interp(VT_HOLD, vt, iup))
-    i_dn0 = float(np.interp(VT_HOLD, vt, idn))
-    i_b0 = float(np.interp(VT_HOLD, vt, ib))
+        fdc = ex.submit(icp_op if sample else _pump_dc, wd, hdr, net)
+        if sample:
+            offs = SAMPLE_OFFSETS
+            fqa = ex.submit(_charges, wd, hdr, net, [0.0] * len(shifts_n) + offs,
+                            "charge_s", shifts_n + [0.0] * len(offs))
+        else:
+            offs = OFFSETS
+            neg = [x for x in OFFSETS if x <= 0]
+            pos = [x for x in OFFSETS if x >= 0] + LOCK_FIT_PS
+            fqa = ex.submit(_charges, wd, hdr, net, [0.0] * len(NOISE_SHIFTS) + neg,
+                            "charge_a", shifts_a)
+            fqb = ex.submit(_charges, wd, hdr, net, pos, "charge_b")
+            fbl = ex.submit(blind_and_overlap, wd, hdr, net)
+            fkv = ex.submit(ring_kv, wd, hdr, net)
+        if sample:
+            i_up0, i_dn0 = fdc.result()
+        else:
+            vt, ib, iup, idn, vb, iup_t, idn_t = fdc.result()
+            i_up0 = float(np.interp(VT_HOLD, vt, iup))
+            i_dn0 = float(np.interp(VT_HOLD, vt, idn))
+        qa = fqa.result()
+        qn = qa[:len(shifts_n)]
+        if sample:
+            q = qa[len(shifts_n):]
+        else:
+            qb = fqb.result()
+            nb = len([x for x in OFFSETS if x >= 0])
+            q_lock = qb[nb:]
+            # offset 0 is in both halves: keep deck a's
+            q = np.concatenate([qa[len(NOISE_SHIFTS):], qb[1:nb]])
+            try:
+                t_lock = zero_offset(LOCK_FIT_PS, q_lock)
+                fsp = ex.submit(ripple, wd, hdr, net, t_lock)
+            except NotFound as e:
+                t_lock, fsp, lock_msg = None, None, str(e)
     icp_a = 0.5 * (i_up0 + i_dn0)
-    lo_u, hi_u = _window(vt, iup, i_up0)
-    lo_d, hi_d = _window(vt, idn, i_dn0)
-    dz, slope = dead_zone(offsets, q, icp_a)
-    ratio_up, ratio_dn = gain_ratios(offsets, q, icp_a)
-    np.savetxt(Path(wd) / "charge.txt", np.column_stack([offsets, q]),
+    noise = charge_noise(qn)
+    dz, step, slope = dead_zone_on_grid(offs, q, icp_a, noise)
+    np.savetxt(Path(wd) / "charge.txt", np.column_stack([offs, q]),
                header="offset_ps charge_C (DIV - REF; VT held at 0.6 V)")
-    np.savetxt(Path(wd) / "pump_dc.txt", np.column_stack([vt, iup, idn, ib]),
-               header="VT_V I_UP_A I_DN_A I_bleed_A")
     sl.figure("icp_ua", icp_a * 1e6)
+    sl.figure("dead_zone_ps", dz)
+    sl.figure("charge_noise_fc", noise * 1e15)
+    sl.figure("offset_step_ps", step)
+    if sample:
+        sl.figure("run_s", time.time() - t_start)
+        print(f"# corner {c['name']} mismatch sample {os.environ.get('SIGNOFF_SEED')}: "
+              "dead zone only", flush=True)
+        return
+    i_b0 = float(np.interp(VT_HOLD, vt, ib))
+    lo_u, hi_u = window(vt, iup, i_up0)
+    lo_d, hi_d = window(vt, idn, i_dn0)
+    ratio_up, ratio_dn = gain_ratios(offs, q, icp_a)
+    try:
+        overlap_s, blind = fbl.result()
+        blind_msg = None
+    except NotFound as e:
+        overlap_s, blind, blind_msg = None, None, str(e)
+    band, kv_hz = fkv.result()
+    a = fsp.result() if fsp is not None else None
+    np.savetxt(Path(wd) / "pump_dc.txt", np.column_stack([vt, iup, idn, ib, iup_t, idn_t]),
+               header="VT_V I_UP_A I_DN_A I_bleed_A I_UP_top_A I_DN_top_A")
     sl.figure("iup_ua", i_up0 * 1e6)
     sl.figure("idn_ua", i_dn0 * 1e6)
     sl.figure("bleed_ua", i_b0 * 1e6)
     sl.figure("bleed_pct", 100 * i_b0 / icp_a)
     sl.figure("window_lo_v", max(lo_u, lo_d))
     sl.figure("window_hi_v", min(hi_u, hi_d))
+    sl.figure("iup_top_ua", float(np.interp(VT_HOLD, vt, iup_t)) * 1e6)
+    sl.figure("idn_top_ua", float(np.interp(VT_HOLD, vt, idn_t)) * 1e6)
+    sl.figure("iup_top_min_pct", worst_drop_pct(vt, iup_t))
+    sl.figure("idn_top_min_pct", worst_drop_pct(vt, idn_t))
     sl.figure("vmid_v", vb["v(vmid)"])
     sl.figure("vcm_v", vb["v(vcm)"])
-    sl.figure("dead_zone_ps", dz)
     sl.figure("gain_min_ua", float(slope.min()) * 1e6)
     sl.figure("gain_max_ua", float(slope.max()) * 1e6)
     sl.figure("gain_ratio_up", ratio_up)
     sl.figure("gain_ratio_dn", ratio_dn)
-    sl.figure("q0_fc", float(np.interp(0.0, offsets, q)) * 1e15)
-    sl.figure("overlap_ps", overlap * 1e12)
-    sl.figure("blind_ps", blind)
-    sl.figure("offset_step_ps", STEP_PS)
+    sl.figure("q0_fc", float(np.interp(0.0, offs, q)) * 1e15)
+    sl.figure("kv_band", band, "{:d}")
+    sl.figure("kv_mhz_v", kv_hz / 1e6)
+    if blind_msg is None:
+        sl.figure("overlap_ps", overlap_s * 1e12)
+        sl.figure("blind_ps", blind)
+    else:
+        print(f"# overlap_ps and blind_ps not printed: {blind_msg}", flush=True)
+    sl.figure("blind_found", int(blind_msg is None), "{:d}")
+    if a is not None:
+        sl.figure("lock_offset_ps", t_lock)
+        sl.figure("ripple_uv", a * 1e6)
+        sl.figure("spur_dbc", spur_dbc(kv_hz, a))
+    else:
+        print(f"# lock_offset_ps, ripple_uv and spur_dbc not printed: {lock_msg}", flush=True)
+    sl.figure("spur_found", int(a is not None), "{:d}")
     sl.figure("run_s", time.time() - t_start)
-    print(f"# corner {c['name']}: schematic (xschem/src or build/netlist), not extracted; "
-          "spur_dbc not computed in this bench yet", flush=True)
+    print(f"# corner {c['name']}: figures from the netlists this run read (schematic until "
+          "extraction); charge per offset in charge.txt", flush=True)
 
 
 if __name__ == "__main__":

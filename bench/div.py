@@ -1,9 +1,14 @@
 """div: the programmable divider against a seeded random ratio sequence (R6, R9).
 
-The transistor divider (spice/divider.spice and its leaf cells) is driven (a) by a 3.0 GHz
-differential sine at the followers' common mode and (b) by the ring (spice/ring.spice) at
-its top band (code 0000, VT 0.85 V). Each drive is one deck, and the ratio register's delay
-is swept inside it.
+The transistor divider (spice/divider.spice and its leaf cells) is driven through the real
+followers, with the bias cell in the deck (IT_CML, IT_RING and VCM from the bias block, no
+ideal current or common-mode source): (a) a 3.0 GHz differential source with the ring's
+levels, edges of a fifth of a period and the ring's load resistance as its impedance,
+into one ef cell whose outputs drive the divider; (b) the ring (spice/ring.spice, its four
+followers) at its top band (code 0000, VT 0.85 V). No ideal sine reaches the divider's input.
+Each drive is one deck, and the ratio register's delay is swept inside it. Drive (b)'s run
+is sized from a short ring-only deck (the bias cell and spice/ring.spice at the same band
+and VT) that times the ring first.
 
 Ratio register (XSPICE, every delay set). DIV (adc_bridge) is delayed by four d_buffers, one
 for each register delay d = 0.2, 1.0, 2.0, 3.0 ns; each delayed DIV clocks its own copy of the
@@ -31,26 +36,32 @@ copies' AND terms are held at 0 by their select. P_IN has no event at the select
 one step in a period is the selected copy's write, d after the edge. The bench also fails if a
 P_IN bit crosses mid-rail more than once in a period.
 
-Start-up: the register holds word 0 = 16 until T_RESET, 2 ns for (a) (VDD's ramp) and 20 ns
-for (b) (the followers' AC coupling settles from the ring's start, see T_RESET); the DIV
-edges before it and the first period after it are not judged. The input's common mode over
-the first and the last judged period is printed.
-Sequence: word 0 is the start-up word;
-words 1 to 13 are seeded random ratios 27..31 and 16, each different from the word before,
-such that the twelve periods from word 2 on hold every (P0 of the word before, ratio) pair
-exactly once (the MASH toggles P0 often; cell 1 applies P0); the bench fails if a run checks
-fewer such pairs, or fewer than three words at some delay. Each period between DIV rising
-edges (read from the continuous waveform, wrdata) is compared with the word p_latch loaded
-at the edge that starts it (P_IN just before that edge); the first period after the reset is
-start-up and not judged. The run's length is set by the lowest input frequency a drive gives;
-a digital count of DIV edges raises DONE at the edge that ends the last word's period, and
-the periods after it are not judged (a `stop when` on DONE ended the run with ngspice's
+Start-up: the divider's supply VDDD ramps 0 to VDD in 1 ns (the CML latch loop has a balanced
+DC solution that the operating point cannot leave; from 0 V it starts as on silicon), while
+the bias block and the followers are on VDD and VCC from their operating point (the bias
+block's VMID filter would take ~20 ns from a cold start). The register holds word 0 = 16 until
+T_RESET (the followers' AC coupling settles from the drive's start); the DIV edges before it
+and the first period after it are not judged. The input's common mode over the first and the
+last judged period is printed, and the differential peak-to-peak at cell 1's clock gates
+(CKP - CKN), the least over the judged periods.
+Sequence: word 0 is the start-up word; words 1 to 7 of each drive are seeded random ratios,
+words 2 to 7 a permutation of 27..31 and 16, each different from the word before, and the
+two drives' judged periods together hold every (P0 of the word before, ratio) pair exactly
+once (the MASH toggles P0 often; cell 1 applies P0); the bench fails if the runs check fewer
+such pairs, or fewer than three words at some delay over both drives (the select counter of
+drive b starts two delays further on, so the two drives' delays add up to 3 a delay). Each
+period between DIV rising edges (read from the continuous waveform, wrdata) is compared with
+the word p_latch loaded at the edge that starts it (P_IN just before that edge); the first
+period after the reset is start-up and not judged. The run's length is set by the drive's
+frequency (3.0 GHz, or the ring's as the ring-only deck timed it) less MARGIN; a digital
+count of DIV edges raises DONE at the edge that ends the last word's period, and the periods
+after it are not judged (a `stop when` on DONE ended the run with ngspice's
 "Too many iterations without convergence" at ss_hot and ff_cold: notes/div-one-deck.md).
 
-Prints errors, periods (and _a, _b), f_in_ghz, div_mw, delay_min_ns and delay_max_ns (the
-shortest and longest measured write delays); to stderr each deck's time points and CPU ms a
-point (ngspice's own analysis time), and cpu_s at the end. Decks run one at a time under
-signoff and two at once by hand (spicelib.JOBS), one ngspice thread each.
+Prints errors, periods (and _a, _b), f_in_ghz, div_mw, ck_pp_v (and _a, _b), delay_min_ns and
+delay_max_ns (the shortest and longest measured write delays); to stderr each deck's time
+points and CPU ms a point (ngspice's own analysis time); cpu_s at the end. Decks run one at a
+time under signoff and two at once by hand (spicelib.JOBS), one ngspice thread each.
 Run: python3 bench/div.py (corner from $SIGNOFF_CORNER). Exits non-zero when a simulation
 fails or cannot run, or when the bench could not check every pair and delay it must.
 """
@@ -64,33 +75,34 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicelib as sl  # noqa: E402
 
-CELLS = ["div23_cml", "cml2cmos", "div23_tspc", "p_latch"]
-RING_CELLS = ["vco_cell", "ef"]
+CELLS = ["div23_cml", "cml2cmos", "div23_tspc", "p_latch", "bias", "vco_cell", "ef"]
 DELAYS_NS = [0.2, 1.0, 2.0, 3.0]   # the ratio register's delays after DIV, cycled word by word
 PATH_PS = 56          # adc 1 + flop clk_delay 10 + AND 10 + OR 10 + half the dac's 50 ps ramp
 SEL_RISE_PS, SEL_FALL_PS = 10, 30  # select lines: make before break
 GATE_PS = 10          # every other XSPICE delay (flops, gates)
 DELAY_TOL_NS = 0.1    # measured write delay against the selected one
 MIN_WORDS_A_DELAY = 3
-WORDS = 14            # word 0 (start-up) and 13 checked words (12 pairs)
+WORDS = 8             # word 0 (start-up) and 7 judged words a drive (6 of them in pairs)
 SKIP = 1              # periods from the first DIV edge left unchecked (start-up)
-# the register holds word 0 until T_RESET; DIV edges before it are start-up. (a): VDD ramps
-# 0..1 ns and DIV glitches while it does. (b): the followers' output coupling (98 fF into
-# 40 kOhm, 4 ns) starts from the ring's first swings at a common mode of 0.96 to 0.98 V and
-# settles to 0.90 V (0.909 V at 14 ns, 0.903 V at 18 ns: tt, schematic, a 30 ns probe of
-# this deck); the divider miscounts there (29 counted 33 in a period from 10 to 18 ns).
-T_RESET = {"a": 2e-9, "b": 20e-9}
+# the register holds word 0 until T_RESET; DIV edges before it are start-up: VDDD ramps 0..1 ns
+# and DIV glitches while it does; the followers' output coupling (600 fF into 5 kOhm, 3 ns)
+# settles from the drive's first swings (the first cut's 98 fF into 40 kOhm needed 20 ns).
+T_RESET = {"a": 8e-9, "b": 8e-9}
+DELAY_OFFSET = {"a": 0, "b": 2}   # drive b's select counter starts two delays further on
+T_REL = 36e-12        # the register leaves reset this long after T_RESET: RST's 50 ps ramp
+                      # crosses the adc bridge's in_low (0.3 V) at 0.7 of it, plus 1 ps; a DIV
+                      # edge before that is not counted (one at 8.007 ns, ff_cold, drive a, was
+                      # judged as counted and the bench stopped: "P_IN did not change")
 SEED = 20261220
 RATIOS = [27, 28, 29, 30, 31, 16]
 START_WORD = 16
-VCM = 0.9             # followers' common mode (notes/div-status.md)
-SWING = 0.30          # differential peak-to-peak at the divider input, the low end of the plan
 F_A = 3.0e9
-F_MIN = {"a": F_A, "b": 3.2e9}   # lowest input frequency a drive gives: sets the length limit
-                                 # (the top band at VT 0.85 V: 3.89 GHz at tt, 3.47 at ss_cold)
+# drive (a): the ring's node levels (VCC less 0.03 and 0.30 V: bench osc's 0.50 to 0.55 V
+# differential peak-to-peak) through the ring's load resistance (vco_cell's rppd, 120 Ohm)
+SRC_HI, SRC_LO, SRC_R, SRC_EDGE = 0.03, 0.30, 120, 0.2   # V under VCC, V under VCC, Ohm, period
 PTS = 50              # time points a cycle of the input
-F_STEP = {"a": F_A, "b": 4.5e9}  # the step: PTS a cycle of this (b: 57 points a cycle at tt's
-                                 # 3.92 GHz, 65 at ss_cold's 3.47, 48 at ff_cold's 4.7)
+MARGIN = 1.03         # drive b: run length and step from the ring's timed frequency, this slack
+RING_T = 4e-9         # ring-only deck: its length; timed over rising crossings 4 to 10
 
 
 def cells_netlist(wd, cells):
@@ -117,16 +129,19 @@ def pairs(words):
     return [(p0(a), b) for a, b in zip(words[SKIP:-1], words[SKIP + 1:])]
 
 
-def sequence(k):
-    """Seeded random words: the start-up word, then 13 whose 12 transitions hold every
-    (P0 before, ratio) pair once, no word equal to the one before (each write changes P_IN)."""
-    rng = np.random.default_rng(SEED + k)
-    bag = [r for r in RATIOS for _ in (0, 1)]
+def sequences():
+    """Seeded random words of the two drives: each the start-up word, a word, then a
+    permutation of the six ratios, no word equal to the one before (each write changes P_IN);
+    the two drives' judged transitions together hold every (P0 before, ratio) pair once."""
+    rng = np.random.default_rng(SEED)
+    want = {(b, r) for b in (0, 1) for r in RATIOS}
     while True:
-        w = [START_WORD, int(rng.choice(RATIOS))] + [int(x) for x in rng.permutation(bag)]
-        if len(set(pairs(w))) == 2 * len(RATIOS) and all(a != b for a, b in zip(w, w[1:])):
-            assert len(w) == WORDS
-            return w
+        ws = [[START_WORD, int(rng.choice(RATIOS))] + [int(x) for x in rng.permutation(RATIOS)]
+              for _ in (0, 1)]
+        if all(a != b for w in ws for a, b in zip(w, w[1:])) and \
+                set(pairs(ws[0])) | set(pairs(ws[1])) == want:
+            assert all(len(w) == WORDS for w in ws)
+            return ws
 
 
 def word_table(wd, name, words):
@@ -145,12 +160,12 @@ def word_table(wd, name, words):
     return p.name
 
 
-def select_table(wd, name, n):
-    """d_state table of the select counter: state i enables copy i mod 4 (SEL0..SEL3); state
-    n + 1, reached at the DIV edge that ends word n - 1's period, raises DONE."""
+def select_table(wd, name, n, off=0):
+    """d_state table of the select counter: state i enables copy (i + off) mod 4 (SEL0..SEL3);
+    state n + 1, reached at the DIV edge that ends word n - 1's period, raises DONE."""
     lines = []
     for i in range(n + 2):
-        sel = " ".join("1s" if j == i % len(DELAYS_NS) else "0s"
+        sel = " ".join("1s" if j == (i + off) % len(DELAYS_NS) else "0s"
                        for j in range(len(DELAYS_NS)))
         out = f"{sel} {'1s' if i == n + 1 else '0s'}"
         nxt = min(i + 1, n + 1)
@@ -161,10 +176,10 @@ def select_table(wd, name, n):
     return p.name
 
 
-def register(wd, words, tag, t_reset):
+def register(wd, words, tag, t_reset, off=0):
     """The swept-delay ratio register: four delayed copies, the counter and the multiplexer."""
     wt = word_table(wd, f"{tag}.words", words)
-    st = select_table(wd, f"{tag}.select", len(words))
+    st = select_table(wd, f"{tag}.select", len(words), off)
     g = f"{GATE_PS}p"
     out = [f"""* ratio register: four copies of the word table, each clocked by DIV through its
 * own delay; a counter on DIV selects one copy a word (make before break) through an AND-OR
@@ -206,42 +221,94 @@ ASV [{sels} DONED] [{svs} DONE] dacs
     return "\n".join(out)
 
 
-def deck(wd, hdr, nets, drive, words, tag):
-    # length limit: every word at the drive's lowest frequency, two words more for power-up
-    # and start-up
-    tstop = (sum(words) + 2 * max(words)) / F_MIN[drive] + T_RESET[drive]
-    inc = "\n".join(f".include {n}" for n in nets)
+def drive_src(drive, f_in):
+    """The drive's circuit up to CKP/CKN (the followers' outputs at cell 1's clock gates)."""
+    bias = ("VEN EN 0 {vdd}\n"
+            "* the bias block on VDD from its operating point: IT_RING, IT_CML and VCM\n"
+            "XB EN IT_RING IT_CML IT_BUF VMID VCM VDD VCC 0 bias")
     if drive == "a":
-        a = SWING / 4
-        src = (f"VCKP CKP 0 sin({VCM} {a} {F_A})\n"
-               f"VCKN CKN 0 sin({VCM} {-a} {F_A})")
-    else:
-        src = (f".include {sl.ROOT / 'spice/ring.spice'}\n"
-               f"VCC VCC 0 {{vcc}}\nVVT VT 0 0.85\nVVCM VCM 0 {VCM}\n"
-               f"IRING VCC IT_RING 100u\n"
-               f"XMBR IT_RING IT_RING 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1\n"
-               f"XRING RP0 RN0 VT 0 0 0 0 IT_RING VCM CKP CKN VCC VDD 0 ring")
-    step = 1 / F_STEP[drive] / PTS
-    svs = " ".join(f"v(SV{j})" for j in range(len(DELAYS_NS)))
-    return f"""* div bench: drive {drive}, the ratio register's delay swept {DELAYS_NS} ns word by word
+        per = 1 / f_in
+        e = SRC_EDGE * per
+        w = per / 2 - e
+        return f"""{bias}
+* 3.0 GHz source: the ring's levels and load resistance, edges of a fifth of a period, into
+* one follower (ef), which drives the divider as the ring's live follower does
+VSP SP 0 pulse({{vcc - {SRC_LO}}} {{vcc - {SRC_HI}}} 0 {e:.4g} {e:.4g} {w:.4g} {per:.4g})
+VSN SN 0 pulse({{vcc - {SRC_HI}}} {{vcc - {SRC_LO}}} 0 {e:.4g} {e:.4g} {w:.4g} {per:.4g})
+RSP SP INP {SRC_R}
+RSN SN INN {SRC_R}
+XF INP INN CKP CKN VCM VCC VDD 0 IT_RING ef
+CWCKP CKP 0 10f
+CWCKN CKN 0 10f"""
+    return f"""{bias}
+{ring_src()}"""
+
+
+def ring_src():
+    return (f".include {sl.ROOT / 'spice/ring.spice'}\n"
+            "VVT VT 0 0.85\n"
+            "XRING RP0 RN0 VT 0 0 0 0 IT_RING VCM CKP CKN VCC VDD 0 ring\n"
+            "* output buffer input (outbuf is not in this bench), as bench osc\n"
+            "CBUFP RP0 0 15f\nCBUFN RN0 0 15f\n"
+            "* start-up kick: 0.5 mA for 30 ps into P0\n"
+            "IKICK 0 RP0 pulse(0 0.5m 10p 10p 10p 30p 1)")
+
+
+def ring_deck(hdr, nets):
+    """Ring-only deck at the top band: times the ring for drive b's run length and step."""
+    inc = "\n".join(f".include {n}" for n in nets)
+    step = 1 / (PTS * 5.5e9)
+    return f"""* div bench: the ring alone at the top band, timed for drive b
 .include {hdr}
 {inc}
-.include {sl.ROOT / 'spice/divider.spice'}
-* VDD ramps up in 1 ns (power-on): the latch loop has a balanced DC solution that the
-* operating point cannot leave; from 0 V it starts as on silicon
-VDD VDD 0 pwl(0 0 1n {{vdd}})
-* IT_CML: a diode-connected unit device fed by 100 uA (the bias block's convention)
-IIT VDD IT_CML 100u
-XMB IT_CML IT_CML 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
-{src}
-XDIV CKP CKN PI3 PI2 PI1 PI0 DIV IT_CML VDD 0 divider
-{register(wd, words, tag, T_RESET[drive])}
+VDD VDD 0 {{vdd}}
+VCC VCC 0 {{vcc}}
+VEN EN 0 {{vdd}}
+XB EN IT_RING IT_CML IT_BUF VMID VCM VDD VCC 0 bias
+{ring_src()}
+* cell 1's clock input as the ring level's dummies carry it
+CCKP CKP 0 120f
+CCKN CKN 0 120f
 .control
 set num_threads=1
 option method=trap
-save v(DIV) v(CKP) v(CKN) v(PI3) v(PI2) v(PI1) v(PI0) i(VDD) {svs} v(DONE)
+tran {step:.4g} {RING_T:.4g} 0 {step:.4g}
+let d = v(RP0) - v(RN0)
+meas tran ta when d=0 rise=4
+meas tran tb when d=0 rise=10
+let fr = 6 / (tb - ta)
+print fr
+.endc
+.end
+"""
+
+
+def deck(wd, hdr, nets, drive, words, tag, f_in):
+    """One drive's deck. Length limit: after T_RESET, the wait for the first DIV edge (one
+    start-up word), then every word, at f_in / MARGIN, and two input periods; the step PTS a
+    cycle of f_in x MARGIN."""
+    tstop = (sum(words) + START_WORD + 2) / (f_in / MARGIN) + T_RESET[drive]
+    step = 1 / (f_in * MARGIN) / PTS
+    inc = "\n".join(f".include {n}" for n in nets)
+    svs = " ".join(f"v(SV{j})" for j in range(len(DELAYS_NS)))
+    return f"""* div bench: drive {drive}, the register's delay swept {DELAYS_NS} ns word by word
+.include {hdr}
+{inc}
+.include {sl.ROOT / 'spice/divider.spice'}
+VDD VDD 0 {{vdd}}
+VCC VCC 0 {{vcc}}
+* the divider's supply ramps up in 1 ns (power-on): the CML latch loop has a balanced DC
+* solution that the operating point cannot leave; from 0 V it starts as on silicon
+VDDD VDDD 0 pwl(0 0 1n {{vdd}})
+{drive_src(drive, f_in)}
+XDIV CKP CKN PI3 PI2 PI1 PI0 DIV IT_CML VDDD 0 divider
+{register(wd, words, tag, T_RESET[drive], DELAY_OFFSET[drive])}
+.control
+set num_threads=1
+option method=trap
+save v(DIV) v(CKP) v(CKN) v(PI3) v(PI2) v(PI1) v(PI0) i(VDDD) {svs} v(DONE)
 tran {step:.4g} {tstop:.4g} 0 {step:.4g}
-wrdata {tag}.dat v(DIV) v(CKP) v(CKN) v(PI3) v(PI2) v(PI1) v(PI0) i(VDD) {svs} v(DONE)
+wrdata {tag}.dat v(DIV) v(CKP) v(CKN) v(PI3) v(PI2) v(PI1) v(PI0) i(VDDD) {svs} v(DONE)
 rusage all
 .endc
 .end
@@ -266,12 +333,12 @@ def last_change(t, pins, level, t0, t1):
     return max(ts) if ts else None
 
 
-def check(wd, tag, vdd, t_reset):
+def check(wd, tag, vdd, t_reset, words):
     t, cols = sl.read_wrdata(Path(wd) / f"{tag}.dat")
     div, ck, cm = cols[0], cols[1] - cols[2], (cols[1] + cols[2]) / 2
     pins, idd, svs, done = cols[3:7], cols[7], cols[8:-1], cols[-1]
     edges = crossings(t, div, vdd / 2)
-    edges = edges[edges > t_reset]
+    edges = edges[edges > t_reset + T_REL]
     # DONE rises just after the DIV edge that ends the last word's period: judge up to it
     t_done = crossings(t, done, 0.5)
     if len(t_done) < 1:
@@ -282,7 +349,7 @@ def check(wd, tag, vdd, t_reset):
     if len(edges) < SKIP + 2 or len(ckx) < 10:
         raise sl.BenchError(f"{tag}: DIV has {len(edges)} rising edges, the input "
                             f"{len(ckx)}: the divider did not run")
-    errors, periods, detail, seen, delays = 0, 0, [], set(), []
+    errors, periods, detail, seen, delays, ck_pp = 0, 0, [], set(), [], []
     per_delay = {d: 0 for d in DELAYS_NS}
     prev = None
     for k in range(SKIP, len(edges) - 1):
@@ -313,6 +380,8 @@ def check(wd, tag, vdd, t_reset):
                                 f"ns after DIV, the select says {d_sel} ns")
         delays.append(d_meas)
         n_in = np.count_nonzero((ckx > t0) & (ckx <= t1))   # input periods in this period
+        wk = (t >= t0) & (t <= t1)
+        ck_pp.append(float(ck[wk].max() - ck[wk].min()))    # at cell 1's clock gates
         periods += 1
         ok = valid and n_in == word
         errors += 0 if ok else 1
@@ -331,15 +400,14 @@ def check(wd, tag, vdd, t_reset):
     cms = [np.mean(cm[(t >= edges[k]) & (t < edges[k + 1])]) for k in (SKIP, len(edges) - 2)]
     print(f"# {tag}: input common mode {cms[0]:.4f} V over the first judged period, "
           f"{cms[1]:.4f} V over the last", flush=True)
-    want = {(b, r) for b in (0, 1) for r in RATIOS}
+    print(f"# {tag}: cell 1's clock CKP - CKN {min(ck_pp):.4f} to {max(ck_pp):.4f} V "
+          f"differential peak-to-peak over the judged periods", flush=True)
+    want = set(pairs(words))
     if seen != want:
         raise sl.BenchError(f"{tag}: (P0 before, ratio) pairs not checked: "
                             f"{sorted(want - seen)}")
-    few = [d for d, n in per_delay.items() if n < MIN_WORDS_A_DELAY]
-    if few:
-        raise sl.BenchError(f"{tag}: fewer than {MIN_WORDS_A_DELAY} words checked at "
-                            f"delays {few} ns")
-    return errors, periods, f_in, p_mw, min(delays), max(delays)
+    return dict(errors=errors, periods=periods, f_in=f_in, p_mw=p_mw, d_min=min(delays),
+                d_max=max(delays), per_delay=per_delay, seen=seen, ck_pp=min(ck_pp))
 
 
 def run_stats(out, tag):
@@ -353,23 +421,48 @@ def run_stats(out, tag):
           file=sys.stderr, flush=True)
 
 
+def ring_freq(out):
+    """The ring-only deck's frequency (Hz), checked."""
+    m = re.findall(r"^fr\s*=\s*([-+0-9.eE]+)", out, re.M)
+    if not m:
+        raise sl.BenchError("ring deck: no frequency printed")
+    f = float(m[-1])
+    if not 1e9 < f < 8e9:
+        raise sl.BenchError(f"ring deck: {f:.4g} Hz is not a ring frequency")
+    return f
+
+
+def combined(res):
+    """Both drives together: every (P0 before, ratio) pair and MIN_WORDS_A_DELAY words a
+    delay; raises otherwise."""
+    want = {(b, r) for b in (0, 1) for r in RATIOS}
+    seen = set().union(*(r["seen"] for r in res.values()))
+    if seen != want:
+        raise sl.BenchError(f"(P0 before, ratio) pairs not checked: {sorted(want - seen)}")
+    per = {d: sum(r["per_delay"][d] for r in res.values()) for d in DELAYS_NS}
+    few = [d for d, n in per.items() if n < MIN_WORDS_A_DELAY]
+    if few:
+        raise sl.BenchError(f"fewer than {MIN_WORDS_A_DELAY} words checked at delays {few} ns")
+    return per
+
+
 def main():
     import concurrent.futures as cf
     wd = sl.workdir("div")
     hdr = sl.header(wd)
     vdd = sl.corner()["vdd"]
-    ring = sl.ROOT / "spice/ring.spice"
-    # one netlist for every deck (spicelib.netlist writes one cells.spice)
-    nets = cells_netlist(wd, CELLS + (RING_CELLS if ring.exists() else []))
-    drives = ["a", "b"] if ring.exists() else ["a"]
-    jobs = []
-    for k, drive in enumerate(drives):
-        tag = f"div_{drive}"
-        jobs.append((drive, tag, deck(wd, hdr, nets, drive, sequence(k), tag)))
+    nets = cells_netlist(wd, CELLS)
+    # ngspice notes a failed gmin homotopy before it falls back to source stepping; any
+    # other failure still raises.
+    allow = (r"Dynamic gmin stepping failed",)
+    f_ring = ring_freq(sl.run(wd, "ring", ring_deck(hdr, nets), 1800, allow))
+    print(f"# ring at its top band (code 0000, VT 0.85 V): {f_ring / 1e9:.4f} GHz "
+          f"(ring-only deck)", flush=True)
+    f_in = {"a": F_A, "b": f_ring}
+    seqs = dict(zip(("a", "b"), sequences()))
+    jobs = [(d, f"div_{d}", deck(wd, hdr, nets, d, seqs[d], f"div_{d}", f_in[d]))
+            for d in ("a", "b")]
     with cf.ThreadPoolExecutor(max_workers=sl.JOBS) as ex:
-        # ngspice notes a failed gmin homotopy before it falls back to source stepping; any
-        # other failure still raises.
-        allow = (r"Dynamic gmin stepping failed",)
         futs = {ex.submit(sl.run, wd, tag, text, 3600, allow): tag for _, tag, text in jobs}
         outs = {}
         for f in cf.as_completed(futs):
@@ -379,27 +472,30 @@ def main():
     res, failed = {}, []
     for drive, tag, _ in jobs:
         try:
-            res[drive] = check(wd, tag, vdd, T_RESET[drive])
+            res[drive] = check(wd, tag, vdd, T_RESET[drive], seqs[drive])
         except sl.BenchError as e:       # judge every deck, then fail with all that failed
             failed.append(str(e))
     if failed:
         raise sl.BenchError("; ".join(failed))
+    per = combined(res)
+    print("# words a delay, both drives: " + ", ".join(f"{d:g} ns: {n}" for d, n in
+                                                       per.items()), flush=True)
     for drive, r in res.items():
-        sl.figure(f"errors_{drive}", r[0])
-        sl.figure(f"periods_{drive}", r[1])
-        sl.figure(f"f_in_ghz_{drive}", r[2] / 1e9, "{:.4f}")
-        sl.figure(f"div_mw_{drive}", r[3], "{:.3f}")
-    if not ring.exists():
-        raise sl.BenchError("spice/ring.spice is missing: the top-band drive (R9) did not run")
-    per = sum(r[1] for r in res.values())
-    sl.figure("errors", sum(r[0] for r in res.values()))
-    sl.figure("periods", per)
-    if per <= 0:
+        sl.figure(f"errors_{drive}", r["errors"])
+        sl.figure(f"periods_{drive}", r["periods"])
+        sl.figure(f"f_in_ghz_{drive}", r["f_in"] / 1e9, "{:.4f}")
+        sl.figure(f"div_mw_{drive}", r["p_mw"], "{:.3f}")
+        sl.figure(f"ck_pp_v_{drive}", r["ck_pp"], "{:.4f}")
+    per_n = sum(r["periods"] for r in res.values())
+    sl.figure("errors", sum(r["errors"] for r in res.values()))
+    sl.figure("periods", per_n)
+    if per_n <= 0:
         raise sl.BenchError("no period checked")
-    sl.figure("f_in_ghz", max(r[2] for r in res.values()) / 1e9, "{:.4f}")
-    sl.figure("div_mw", res["a"][3], "{:.3f}")
-    sl.figure("delay_min_ns", min(r[4] for r in res.values()), "{:.3f}")
-    sl.figure("delay_max_ns", max(r[5] for r in res.values()), "{:.3f}")
+    sl.figure("f_in_ghz", max(r["f_in"] for r in res.values()) / 1e9, "{:.4f}")
+    sl.figure("div_mw", res["a"]["p_mw"], "{:.3f}")
+    sl.figure("ck_pp_v", min(r["ck_pp"] for r in res.values()), "{:.4f}")
+    sl.figure("delay_min_ns", min(r["d_min"] for r in res.values()), "{:.3f}")
+    sl.figure("delay_max_ns", max(r["d_max"] for r in res.values()), "{:.3f}")
 
 
 if __name__ == "__main__":

@@ -15,8 +15,16 @@ Steps (design review R10, T7):
     offset from it and VT at the right frequency;
  5. the whole transistor deck (spice/sculptspread.spice, every leaf on transistors) with the
     modulator (rtl/mash2.sv) in d_cosim through Verilator, from that state, 0.69 us after the
-    reference starts. Away from tt the bench stops with an error: the two-run path the
-    corners need is not built yet.
+    reference starts.
+Away from tt, where one whole run would take over 30 minutes, steps 1 and 2 as above, then
+the two-run path (design review V4; the functions below run_loop say how): run 1 settles the
+loop with the detector, pump, filter and bias on transistors and the ring and divider
+behavioural (fitted at the corner: the ring's curve of step 1, the divider a function of the
+ring's phase); run 2 is the whole transistor deck started in lock from run 1's state for ten
+reference cycles; run 3 is run 1's deck over the same ten cycles from the same state with
+run 2's own ratio sequence. locked = 1 only if run 1 settled, every cycle of run 2 has its
+ratio's count of ring periods and a net pump charge of the sign its edge error asks, and runs
+2 and 3 agree (the ring's mean frequency within 0.5%, the net charge per cycle within 20% rms).
 Figures:
   locked     1 only if, over the last 32 reference cycles, the divided frequency is within
              100 ppm of 100 MHz and the 32-cycle running mean of the reference-to-divider edge
@@ -29,6 +37,11 @@ Figures:
              run's cost (design review T7)
   run_s      this bench's own run time (design review R10: within 40 minutes on CI), and
              cpu_s its CPU seconds with its ngspice runs'
+  away from tt: settle_ppm, settle_dev_ps, settle_err_ps, settle_vt_v, settle_locked (run 1,
+             judged as above on the behavioural ring's phase); cycles_count_errors,
+             cycles_sign_judged, cycles_sign_errors (run 2), cycles_ring_agree_pct,
+             cycles_charge_agree_pct, cycles_q_rms_fc (run 2 against run 3); each run's
+             NAME_points, NAME_run_s and NAME_ms_a_point (settle, cycles_t, cycles_b); locked
 """
 import re
 import sys
@@ -176,8 +189,9 @@ meas tran ph_b find v(PH) at=4u
     return m
 
 
-def top_deck(c, inc, band, state, tstop, ref_delay, cosim, t_release=1.0, dv=0.0):
-    """The whole deck: the IP (levels and cells in `inc`), its supplies, load and stimuli."""
+def top_deck(c, inc, band, state, tstop, ref_delay, cosim, t_release=1.0, dv=0.0, extra=()):
+    """The whole deck: the IP (levels and cells in `inc`), its supplies, load and stimuli.
+    `extra`: more vectors written after the usual seven (the two-run path's ten cycles)."""
     vdd, vcc = c["vdd"], c["vcc"]
     controls = {**bits(f"{band:04b}", ["B3", "B2", "B1", "B0"]),
                 **bits(TRIM, ["TRIM3", "TRIM2", "TRIM1", "TRIM0"]),
@@ -198,7 +212,32 @@ def top_deck(c, inc, band, state, tstop, ref_delay, cosim, t_release=1.0, dv=0.0
             pts += [f"{tc:.6e} 0", f"{tc + 20e-12:.6e} {vdd}", f"{tc + 0.5e-9:.6e} {vdd}",
                     f"{tc + 0.52e-9:.6e} 0"]
         ref = f"VREF1 REF refm pwl({' '.join(pts)})"
-    if t_train is None:
+    trigger = isinstance(t_train, tuple)
+    if trigger:
+        # the two-run path: the train starts d0 after the first divided edge after t_arm, whose
+        # time a flip-flop and a 1 F integrator capture (TH, in seconds as volts); a lone
+        # reference edge 1 ns after that divided edge clears the detector, the filter and the
+        # pump's gate are let go 0.5 ns before the train; edges through 1 kOhm into 20 fF
+        _, t_arm, d0 = t_train
+        ref += f"""
+Vtarm tarmn 0 pwl(0 {vdd} {t_arm:.6e} {vdd} {t_arm + 10e-12:.6e} 0)
+Atrg [DIV tarmn] [tdiv trst] adc_trg
+.model adc_trg adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=1p fall_delay=1p)
+Atone tone trg_hi
+.model trg_hi d_pullup(load=1f)
+Atnul tnul trg_lo
+.model trg_lo d_pulldown(load=1f)
+Atff tone tdiv tnul trst tgo tgob trg_ff
+.model trg_ff d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
+Atda [tgo] [goa] trg_dac
+.model trg_dac dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)
+Bth 0 th I = 1 - v(goa)
+Cth th 0 1
+Bref refb0 0 V = (v(goa) > 0.5 && ((time > v(th) + 1e-9 && time < v(th) + 1.5e-9) || (time > v(th) + {d0:.6e} - 1e-12 && sin(2*pi*{FREF:.6e}*(time - v(th) - {d0:.6e}) + 1e-9) > 0))) ? {vdd} : 0
+Rrefb refb0 refb 1k
+Crefb refb 0 20f
+EREF2 refm 0 refb 0 1"""
+    elif t_train is None:
         ref += "\nVREF2 refm 0 0"
     else:
         ref += (f"\nVREF2 refm 0 pulse(0 {vdd} {t_train:.6e} 20p 20p {0.5 / FREF - 20e-12:.6e} "
@@ -225,6 +264,10 @@ Ap [pd3 pd2 pd1 pd0] [P_IN3 P_IN2 P_IN1 P_IN0] dac_p
     # sources through bench switches until t_release (just before the reference starts),
     # then let go (off: 1 TOhm): the state the transistor loop starts from.
     hctl = f"pwl(0 1 {t_release:.6e} 1 {t_release + 10e-12:.6e} 0)" if t_release < tstop else "1"
+    if trigger:
+        hctl_src = f"Bhctl hctl 0 V = (v(goa) > 0.5 && time > v(th) + {d0 - 0.5e-9:.6e}) ? 0 : 1"
+    else:
+        hctl_src = f"Vhctl hctl 0 {hctl}"
 
     def held(v):
         # the held voltage, moved by dv at T_SETTLE (the frequency error pre-run B measured)
@@ -232,7 +275,7 @@ Ap [pd3 pd2 pd1 pd0] [P_IN3 P_IN2 P_IN1 P_IN0] dac_p
             return f"{v:.5f}"
         return f"pwl(0 {v:.5f} {T_SETTLE:.4e} {v:.5f} {T_SETTLE + 1e-9:.4e} {v + dv:.5f})"
 
-    ics = f"""Vhctl hctl 0 {hctl}
+    ics = f"""{hctl_src}
 .model hold_sw sw(vt=0.5 vh=0.1 ron=100 roff=1e12)
 Vh_vt h_vt 0 {held(state['vt1_end'])}
 Vh_n1 h_n1 0 {held(state['n1_end'])}
@@ -245,7 +288,9 @@ Sh_vtr xtop.vtr h_vtr hctl 0 hold_sw
 Vh_pg h_pg 0 {state['pg']:.5f}
 Sh_pg xtop.xcp.xcore.pg h_pg hctl 0 hold_sw
 .ic v(vtx)={state['vt1_end']:.5f} v(xtop.xcp.xlpf.n1)={state['n1_end']:.5f} v(xtop.vtr)={state['vtr_end']:.5f}"""
-    save = "save v(ref) v(div) v(xtop.vtr) v(ckoutp) v(ckoutn) i(vdd) i(vcc)"
+    if trigger:
+        ics += " v(th)=0"
+    save = "save v(ref) v(div) v(xtop.vtr) v(ckoutp) v(ckoutn) i(vdd) i(vcc) " + " ".join(extra)
     return f"""* sculptspread: whole transistor loop, corner {c['name']}
 {inc}
 * supplies ramp up in 1 ns from an all-zero start (uic); the filter starts at its locked
@@ -273,7 +318,7 @@ set num_threads=1
 {save}
 tran {tstep:.4e} {tstop:.4e} 0 {tstep:.4e} uic
 rusage tranpoints traniter trantime
-wrdata loop_wave.txt v(ref) v(div) v(ckoutp) v(ckoutn) i(vdd) i(vcc) v(xtop.vtr)
+wrdata loop_wave.txt v(ref) v(div) v(ckoutp) v(ckoutn) i(vdd) i(vcc) v(xtop.vtr) {" ".join(extra)}
 .endc
 .end
 """
@@ -361,13 +406,21 @@ def device_count(paths, top="sculptspread"):
     return count(top)
 
 
-def run_loop(c, wd, inc, band, curve, icp, cosim, t_run, n_judge, pg, t_lead=0.0425 / FREF):
+def run_loop(c, wd, inc, band, curve, icp, cosim, t_run, n_judge, pg, t_lead=0.0425 / FREF,
+             state=None, correct_f=True, extra=(), trigger=False):
     """Behavioural lock, pre-runs and the main run of the deck that `inc` includes; judged.
     `pg`: the pump's reference gate at its operating point (pump_gate), held until release;
-    `t_lead`: how far the reference train's first edge leads the divided edge."""
-    state = behavioural_lock(wd, c, curve, icp, 0.0425 * icp)
+    `t_lead`: how far the reference train's first edge leads the divided edge.
+    The two-run path (corners other than tt) passes `state` (its settling run's filter
+    voltages), correct_f=False (the held voltages are not moved by the ring's frequency
+    error: the ten cycles must show that error) and `extra` vectors, and gets the main run's
+    waveforms back unjudged. With `trigger` there is no pre-run B: the main run starts its
+    reference train itself, T_REF - t_lead after its first divided edge after T_REF_MIN (the
+    held voltages are not moved), and returns (t_train, t, waveforms)."""
+    if state is None:
+        state = behavioural_lock(wd, c, curve, icp, 0.0425 * icp)
+        sl.figure("vt_behav_v", state["vtr_end"])
     state["pg"] = pg
-    sl.figure("vt_behav_v", state["vtr_end"])
     # Pre-runs (design review R10: start the transistor deck in lock, not from acquisition).
     # The deck starts from zero (uic) with the filter at the behavioural loop's voltages.
     # A: reference held low, 4 ns: the divider may give a rising edge while the supplies
@@ -383,6 +436,32 @@ def run_loop(c, wd, inc, band, curve, icp, cosim, t_run, n_judge, pg, t_lead=0.0
     tj = edges(tw, div, 0.5 * c["vdd"])
     tj = tj[tj < T_KICK]
     clears = [float(tj[-1])] if len(tj) else []
+    if trigger:
+        d0 = 1 / FREF - t_lead
+        ex = list(extra) + ["v(th)"]
+        out = sl.run(wd, "loop", top_deck(c, inc, band, state, T_REF_MIN + 12e-9 + d0 + t_run,
+                                          (clears, ("trigger", T_REF_MIN, d0)), cosim,
+                                          extra=ex), timeout=100 * 60)
+        run_stats(out, "cycles_t")
+        t, waves = sl.read_wrdata(wd / "loop_wave.txt")
+        if len(waves) != 7 + len(ex):
+            raise sl.BenchError(f"loop: {len(waves)} vectors written, {7 + len(ex)} asked")
+        th = waves.pop()
+        if not T_REF_MIN < th[-1] < T_REF_MIN + 12e-9:
+            raise sl.BenchError(f"loop: no divided edge captured after {T_REF_MIN * 1e9:.0f} ns")
+        t_train = float(th[-1]) + d0
+        # the ring of the whole deck with VT held, against the curve the behavioural ring
+        # uses: T_SETTLE to 1 ns before the filter is let go
+        win = (t > T_SETTLE) & (t < t_train - 1.5e-9)
+        xo = edges(t[win], waves[2][win] - waves[3][win], 0.0)
+        if len(xo) < 20:
+            raise sl.BenchError(f"loop: the ring is not running ({len(xo)} cycles held)")
+        f_held = (len(xo) - 1) / (xo[-1] - xo[0])
+        vts, fs = zip(*curve)
+        f_curve = float(np.interp(state["vtr_end"], vts, fs))
+        sl.figure("ring_held_ghz", f_held / 1e9)
+        sl.figure("ring_vs_curve_pct", (f_held / f_curve - 1) * 100)
+        return t_train, t, waves
     # B then measures the ring's frequency in the whole deck with the filter held (its loads
     # differ from the osc bench's), and the held voltages move by the frequency error over the
     # local Kv for the main run; the divided edge moves by a share of a ring period, which the
@@ -398,7 +477,8 @@ def run_loop(c, wd, inc, band, curve, icp, cosim, t_run, n_judge, pg, t_lead=0.0
     kv = float(np.interp(state["vtr_end"], vts, np.gradient(fs, vts)))
     print(f"pre_b: ring at {f_held / 1e9:.4f} GHz with VT held at {state['vtr_end']:.4f} V, "
           f"Kv {kv / 1e6:.0f} MHz/V", file=sys.stderr, flush=True)
-    dv = (F_TARGET - f_held) / kv
+    dv = (F_TARGET - f_held) / kv if correct_f else 0.0
+    sl.figure("ring_held_ghz", f_held / 1e9)
     sl.figure("vt_start_v", state["vtr_end"] + dv)
     tw_div = edges(tw, div, 0.5 * c["vdd"])
     td = tw_div[tw_div > T_REF_MIN]
@@ -413,7 +493,7 @@ def run_loop(c, wd, inc, band, curve, icp, cosim, t_run, n_judge, pg, t_lead=0.0
     ref_delay = (clears + [t_prev + 1e-9], t_train)
     t_release = t_train - 0.5e-9
     out = sl.run(wd, "loop", top_deck(c, inc, band, state, t_train + t_run, ref_delay, cosim,
-                                      t_release, dv),
+                                      t_release, dv, extra),
                  timeout=100 * 60)
     # the run's cost (design review T7, R10): time points, iterations, ms a point
     st = {k: re.findall(rf"{k}\s*=\s*([0-9.eE+-]+)", out) for k in
@@ -425,10 +505,276 @@ def run_loop(c, wd, inc, band, curve, icp, cosim, t_run, n_judge, pg, t_lead=0.0
     sl.figure("iterations", its, "{:.0f}")
     sl.figure("main_run_s", secs, "{:.0f}")
     sl.figure("ms_a_point", 1e3 * secs / pts, "{:.2f}")
+    if extra:
+        t, waves = sl.read_wrdata(wd / "loop_wave.txt")
+        if len(waves) != 7 + len(extra):
+            raise sl.BenchError(f"loop: {len(waves)} vectors written, {7 + len(extra)} asked")
+        return t_train, t, waves
     t, (ref, div, op, on, ivdd, ivcc, vt) = sl.read_wrdata(wd / "loop_wave.txt")
     r = judge(t, ref, div, op, on, ivdd, ivcc, vt, c, t_train, n_judge)
     np.savetxt(wd / "loop_err.txt", np.c_[r["tr"], r["err"]], header="t_ref_s err_s")
     return r
+
+
+
+# ---- the two-run path: corners other than tt (row corner_lock; design review V4, V5) ----
+#
+# Run 1, settling: the detector, pump, filter and bias on transistors (spice/cp.spice and
+# its leaves), the ring and the divider behavioural: the ring a phase integrator on the
+# ring's curve f(VT) measured at this corner (ring_curve), the divider a function of that
+# phase, so the deck has no carrier-rate waveform and its time points follow the reference's
+# events. It runs from the behavioural loop's state until the loop has settled, and hands on
+# its filter voltages and its edge error.
+# Run 2, ten cycles: the whole transistor deck from that state (run_loop, the held voltages
+# not moved), the reference leading the divided edge by the handed error, eleven cycles.
+# Run 3, the same ten cycles behavioural: run 1's deck from the same state, with the divided
+# edges at the ring's phase crossing the cumulative counts of run 2's own ratio sequence.
+# Judged: every cycle of run 2 has the ratio's count of ring periods and a net pump charge
+# of the right sign, and runs 2 and 3 agree: the ring's mean frequency over the ten cycles
+# (the edge error's growth) within 0.5%, the net charge per cycle within 20% rms.
+
+T_SETTLE_RUN = 1.0e-6      # run 1 after its reference starts (about five 4.6 MHz time constants)
+N_CYCLES = 10
+AGREE_F_PCT = 0.5
+AGREE_Q_PCT = 20.0
+SIGN_MARGIN = 20e-12       # cycles whose error is this close to the zero-charge offset are not
+                           # judged for the charge's sign (the MASH's own step is ~340 ps)
+# the filter's capacitors at the code the bench holds (RCODE 1000: C1 30 pF, C2 1 pF, C3 1 pF,
+# the lpf cell's values at tt); the net charge of a cycle is taken as sum C dV over them in
+# both runs alike, so the comparison does not depend on the corner's capacitor spread
+C_FILTER = {"n1": 30e-12, "vt": 1.0e-12, "vtr": 1.0e-12}
+T_CLEAR_DIV = 32.5e-9      # run 1/3: the divided edge before the train, met by a lone reference edge
+T_FIRST_DIV = 42.5e-9      # run 1/3: the first divided edge of the train
+
+
+def behav_cp_deck(c, hdr, net, curve, state, t_lead, t_stop, divider, name, extra_save=""):
+    """Runs 1 and 3: transistor detector, pump, filter and bias; behavioural ring and divider.
+    `divider` is the B-source expression of DIV's level in terms of the ring's phase PHI (in
+    ring cycles since the first divided edge of the train, T_FIRST_DIV). Before the filter
+    is let go (0.5 ns before the train) the ring's phase runs at exactly f0, so the divided
+    edges before it are at known times: one at T_CLEAR_DIV, met by a lone reference edge 1 ns
+    later, which leaves the detector clear."""
+    vdd, vcc = c["vdd"], c["vcc"]
+    controls = {**bits(TRIM, ["TRIM3", "TRIM2", "TRIM1", "TRIM0"]),
+                **bits(RCODE, ["RCODE3", "RCODE2", "RCODE1", "RCODE0"]),
+                **bits(DLY, ["DLY2", "DLY1", "DLY0"]), "PRESET": 0, "EN": 1}
+    src = "\n".join(f"V{k} {k} 0 pwl(0 0 1n {vdd * v})" for k, v in controls.items())
+    t_train = T_FIRST_DIV - t_lead
+    t_release = t_train - 0.5e-9
+    tc = T_CLEAR_DIV + 1e-9
+    f0 = F_TARGET
+    return f"""* loop, two-run path ({name}): transistor detector, pump, filter and bias; ring and
+* divider behavioural; corner {c['name']}
+.include {hdr}
+.include {net}
+.include {ROOT / 'spice' / 'cp.spice'}
+VDD vdd 0 pwl(0 0 1n {vdd})
+VCC vcc 0 pwl(0 0 1n {vcc})
+{src}
+Xbias EN IT_RING IT_CML IT_BUF VMID VCM vdd vcc 0 bias
+Xcp REF DIV DLY2 DLY1 DLY0 TRIM3 TRIM2 TRIM1 TRIM0 PRESET RCODE3 RCODE2 RCODE1 RCODE0
++ VMID VT vdd 0 VTR cp
+* ring: dphi/dt = f(VTR) - f0 from the filter's release (phi in cycles on a 1 F capacitor);
+* f(VTR) the ring's curve measured at this corner; the ring's phase in cycles since the
+* train's first divided edge is PHI = f0 (t - T_FIRST_DIV) + phi
+Bvco 0 PH I = (time > {t_release:.6e} ? pwl(v(VTR), {behav.pwl_table(curve)}) - {f0:.9e} : 0)
+Cvco PH 0 1
+Bphi PHI 0 V = {f0:.9e} * (time - {T_FIRST_DIV:.6e}) + v(PH)
+* divider: DIV's level as a function of the ring's phase, through the divider's output
+* resistance into its route (20 fF, as the whole deck's DIV net): edges of ~40 ps
+Bdiv DIVB 0 V = {vdd} * ({divider})
+Rdiv DIVB DIV 1k
+Cw_div DIV 0 20f
+* reference: a lone edge after the divided edge at T_CLEAR_DIV, then the 100 MHz train
+VREF1 REF refm pwl(0 0 {tc:.6e} 0 {tc + 20e-12:.6e} {vdd} {tc + 0.5e-9:.6e} {vdd} {tc + 0.52e-9:.6e} 0)
+VREF2 refm 0 pulse(0 {vdd} {t_train:.6e} 20p 20p {0.5 / FREF - 20e-12:.6e} {1 / FREF:.6e})
+* the filter's nodes and the pump's reference gate held at the handed state until release
+Vhctl hctl 0 pwl(0 1 {t_release:.6e} 1 {t_release + 10e-12:.6e} 0)
+.model hold_sw sw(vt=0.5 vh=0.1 ron=100 roff=1e12)
+Vh_vt h_vt 0 {state['vt1_end']:.5f}
+Vh_n1 h_n1 0 {state['n1_end']:.5f}
+Vh_vtr h_vtr 0 {state['vtr_end']:.5f}
+Vh_pg h_pg 0 {state['pg']:.5f}
+Sh_vt VT h_vt hctl 0 hold_sw
+Sh_n1 xcp.xlpf.n1 h_n1 hctl 0 hold_sw
+Sh_vtr VTR h_vtr hctl 0 hold_sw
+Sh_pg xcp.xcore.pg h_pg hctl 0 hold_sw
+.ic v(VT)={state['vt1_end']:.5f} v(xcp.xlpf.n1)={state['n1_end']:.5f} v(VTR)={state['vtr_end']:.5f} v(PH)=0
+.options method=trap klu
+.control
+set num_threads=1
+save v(ref) v(div) v(PH) v(VT) v(xcp.xlpf.n1) v(VTR) {extra_save}
+tran 5p {t_stop:.6e} 0 100p uic
+rusage tranpoints trantime
+wrdata {name}_wave.txt v(ref) v(div) v(PH) v(VT) v(xcp.xlpf.n1) v(VTR)
+.endc
+.end
+"""
+
+
+def run_stats(out, name):
+    """A run's time points, CPU time and ms a point, printed as NAME_points, NAME_run_s,
+    NAME_ms_a_point (each figure names its run)."""
+    pts = re.findall(r"Transient timepoints\s*=\s*([0-9.eE+-]+)", out)
+    secs = re.findall(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", out)
+    if not pts or not secs:
+        raise sl.BenchError(f"{name}: ngspice printed no run statistics (rusage)")
+    p, s = float(pts[-1]), float(secs[-1])
+    sl.figure(f"{name}_points", p, "{:.0f}")
+    sl.figure(f"{name}_run_s", s, "{:.0f}")
+    sl.figure(f"{name}_ms_a_point", 1e3 * s / p, "{:.2f}")
+
+
+def pair_edges(tr, td):
+    """Pair the first reference edge with the nearest divided edge, then edge k with edge k
+    (a lost or extra divided edge shows as a one-period jump). Returns (tr, td) of equal
+    length."""
+    if len(tr) < 2 or len(td) < 2:
+        raise sl.BenchError(f"too few edges to pair: {len(tr)} reference, {len(td)} divided")
+    k0 = int(np.argmin(np.abs(td - tr[0])))
+    n = min(len(tr), len(td) - k0)
+    return tr[:n], td[k0:k0 + n]
+
+
+def settle_run(c, wd, hdr, net, curve, state, t_lead):
+    """Run 1. Returns the filter's voltages and the edge error at its end, and its own lock
+    judge: over the last 32 cycles the ring's mean frequency (from its phase) within 100 ppm
+    of the carrier and the 32-cycle mean error within 100 ps of its final value."""
+    n = N_RATIO
+    # continuous divider at the mean ratio: DIV rises as PHI / N crosses an integer
+    divider = f"sin(2*pi*v(PHI)/{n:.9f} + 1e-9) > 0 ? 1 : 0"
+    t_stop = T_FIRST_DIV - t_lead + T_SETTLE_RUN
+    out = sl.run(wd, "settle", behav_cp_deck(c, hdr, net, curve, state, t_lead, t_stop, divider,
+                                             "settle"))
+    run_stats(out, "settle")
+    t, (ref, div, ph, vt, n1, vtr) = sl.read_wrdata(wd / "settle_wave.txt")
+    tr = edges(t, ref, 0.5 * c["vdd"])
+    tr = tr[tr > T_FIRST_DIV - t_lead - 1e-9]
+    tr, td = pair_edges(tr, edges(t, div, 0.5 * c["vdd"]))
+    if len(tr) < 2 * N_JUDGE + 2:
+        raise sl.BenchError(f"settle: {len(tr)} paired edges, {2 * N_JUDGE + 2} needed")
+    err = td - tr
+    run = np.convolve(err, np.ones(N_JUDGE) / N_JUDGE, mode="valid")
+    last = run[-N_JUDGE:]
+    dev_ps = float(np.max(np.abs(last - last[-1]))) * 1e12
+    t_a, t_b = tr[-N_JUDGE - 1], tr[-1]
+    f_mean = F_TARGET + (np.interp(t_b, t, ph) - np.interp(t_a, t, ph)) / (t_b - t_a)
+    ppm = (f_mean / F_TARGET - 1) * 1e6
+    # the handed state: the filter just before the last reference edge, and that cycle's error
+    ts = min(tr[-1], td[-1]) - 0.3e-9
+    hand = {"vt1_end": float(np.interp(ts, t, vt)), "n1_end": float(np.interp(ts, t, n1)),
+            "vtr_end": float(np.interp(ts, t, vtr)), "err": float(err[-1])}
+    locked = int(abs(ppm) <= 100 and dev_ps <= 100)
+    sl.figure("settle_ppm", ppm)
+    sl.figure("settle_dev_ps", dev_ps)
+    sl.figure("settle_err_ps", err[-1] * 1e12)
+    sl.figure("settle_vt_v", hand["vtr_end"])
+    sl.figure("settle_locked", locked, "{:d}")
+    return locked, hand
+
+
+def cycles_measure(t, ref, div, ring, nodes, c, t_train, t_zero, p_word=None):
+    """The ten judged cycles of a run: paired edges, each divided period's count of ring
+    periods (from the ring's waveform, when given), each cycle's net charge into the filter
+    (sum C dV, sampled 0.3 ns before the earlier edge of each pair) and its edge error."""
+    tr = edges(t, ref, 0.5 * c["vdd"])
+    tr = tr[tr > t_train - 1e-9]
+    tr, td = pair_edges(tr, edges(t, div, 0.5 * c["vdd"]))
+    if len(tr) < N_CYCLES + 1:
+        raise sl.BenchError(f"ten cycles: {len(tr)} paired edges, {N_CYCLES + 1} needed")
+    tr, td = tr[:N_CYCLES + 1], td[:N_CYCLES + 1]
+    ts = np.minimum(tr, td) - 0.3e-9
+    q = sum(C_FILTER[k] * np.interp(ts, t, v) for k, v in nodes.items())
+    r = {"tr": tr, "td": td, "err": td - tr, "q": np.diff(q), "t_zero": t_zero}
+    if ring is not None:
+        xo = edges(t, ring, 0.0)
+        counts = []
+        for a, b in zip(td[:-1], td[1:]):
+            inside = xo[(xo > a - 1e-9) & (xo < b + 1e-9)]
+            if len(inside) < 10:
+                raise sl.BenchError("ten cycles: the ring's waveform has too few crossings")
+            period = (inside[-1] - inside[0]) / (len(inside) - 1)
+            counts.append(int(round((b - a) / period)))
+        r["counts"] = np.array(counts)
+    if p_word is not None:
+        r["ratios"] = 16 + np.array([p_word(x - 50e-12) for x in td[:-1]])
+    return r
+
+
+def two_run(c, wd, hdr, net, band, curve, icp, pg, t_zero, cosim):
+    """Runs 1 to 3 and the judge; prints the figures and returns locked."""
+    state = behavioural_lock(wd, c, curve, icp, 0.0425 * icp)
+    state["pg"] = pg
+    sl.figure("vt_behav_v", state["vtr_end"])
+    locked_1, hand = settle_run(c, wd, hdr, net, curve, state, t_zero)
+    hand["pg"] = pg
+    t_lead = hand["err"]
+    # run 2: the whole transistor deck for eleven cycles from the handed state
+    extra = ["v(p_in3)", "v(p_in2)", "v(p_in1)", "v(p_in0)", "v(vtx)", "v(xtop.xcp.xlpf.n1)"]
+    t_train, t, w = run_loop(c, wd, includes(hdr, net), band, curve, icp, cosim,
+                             (N_CYCLES + 1.5) / FREF, N_JUDGE, pg, t_lead, state=dict(hand),
+                             correct_f=False, extra=extra, trigger=True)
+    ref, div, op, on, ivdd, ivcc, vtr, p3, p2, p1, p0, vt, n1 = w
+    half = 0.5 * c["vdd"]
+
+    def p_word(x):
+        return sum(int(np.interp(x, t, v) > half) << k for k, v in zip((3, 2, 1, 0), (p3, p2, p1, p0)))
+
+    r2 = cycles_measure(t, ref, div, op - on, {"n1": n1, "vt": vt, "vtr": vtr}, c, t_train,
+                        t_zero, p_word)
+    # run 3: the same cycles behavioural, the divided edges at the cumulative counts of run 2
+    ratios = r2["ratios"]
+    marks = np.concatenate([[0.0], np.cumsum(ratios)])
+    eps = 0.02                                  # a ring cycle: edges of ~7 ps
+    # two edges before the train at run 1's times (PHI = -2N and -N: 22.5 and 32.5 ns), the
+    # second met by the lone reference edge, so the detector starts clear as in run 1
+    pts = [(-1e3, 0.0)]
+    for m in (-2 * N_RATIO, -N_RATIO):
+        pts += [(m - eps, 0.0), (m + eps, 1.0), (m + 14 - eps, 1.0), (m + 14 + eps, 0.0)]
+    for k, m in enumerate(marks):
+        hi_end = m + (ratios[k] / 2 if k < len(ratios) else 8)
+        pts += [(m - eps, 0.0), (m + eps, 1.0), (hi_end - eps, 1.0), (hi_end + eps, 0.0)]
+    pts.append((marks[-1] + 1e3, 0.0))
+    divider = "pwl(v(PHI), " + ", ".join(f"{x:.4f}, {y:.0f}" for x, y in pts) + ")"
+    # the same state: the filter's handed voltages and run 2's first edge error
+    e0 = float(r2["err"][0])
+    t_stop = T_FIRST_DIV - e0 + (N_CYCLES + 1.5) / FREF
+    out = sl.run(wd, "cycles_b", behav_cp_deck(c, hdr, net, curve, hand, e0, t_stop,
+                                               divider, "cycles_b"))
+    run_stats(out, "cycles_b")
+    tb, (refb, divb, phb, vtb, n1b, vtrb) = sl.read_wrdata(wd / "cycles_b_wave.txt")
+    r3 = cycles_measure(tb, refb, divb, None, {"n1": n1b, "vt": vtb, "vtr": vtrb}, c,
+                        T_FIRST_DIV - e0, t_zero)
+    sl.figure("cycles_first_err_ps", e0 * 1e12)
+    sl.figure("cycles_first_err_b_ps", float(r3["err"][0]) * 1e12)
+    return judge_cycles(r2, r3, locked_1)
+
+
+def judge_cycles(r2, r3, locked_1):
+    """The two-run path's judge (row corner_lock): run 1 settled; in run 2 every cycle's count
+    equals its ratio and every cycle's net charge has the sign of its error less the
+    zero-charge offset (cycles within SIGN_MARGIN of it not judged); runs 2 and 3 agree on
+    the ring's mean frequency over the ten cycles (within AGREE_F_PCT) and on the net
+    charge per cycle (rms difference within AGREE_Q_PCT of run 3's rms)."""
+    count_errors = int(np.sum(r2["counts"] != r2["ratios"]))
+    dev = r2["err"][:-1] - r2["t_zero"]
+    judged = np.abs(dev) > SIGN_MARGIN
+    sign_errors = int(np.sum(np.sign(r2["q"][judged]) != np.sign(dev[judged])))
+    f2 = np.sum(r2["ratios"]) / (r2["td"][-1] - r2["td"][0])
+    f3 = np.sum(r2["ratios"]) / (r3["td"][-1] - r3["td"][0])
+    ring_pct = (f2 / f3 - 1) * 100
+    q_rms = float(np.sqrt(np.mean(r3["q"] ** 2)))
+    if q_rms <= 0:
+        raise sl.BenchError("ten cycles: the behavioural run put no charge into the filter")
+    q_pct = float(np.sqrt(np.mean((r2["q"] - r3["q"]) ** 2))) / q_rms * 100
+    sl.figure("cycles_count_errors", count_errors, "{:d}")
+    sl.figure("cycles_sign_judged", int(np.sum(judged)), "{:d}")
+    sl.figure("cycles_sign_errors", sign_errors, "{:d}")
+    sl.figure("cycles_ring_agree_pct", ring_pct)
+    sl.figure("cycles_charge_agree_pct", q_pct)
+    sl.figure("cycles_q_rms_fc", q_rms * 1e15)
+    return int(locked_1 == 1 and count_errors == 0 and sign_errors == 0
+               and abs(ring_pct) <= AGREE_F_PCT and q_pct <= AGREE_Q_PCT)
 
 
 def main():
@@ -443,12 +789,6 @@ def main():
     F_TARGET = N_RATIO * FREF
     FREQ_WORD = int(round(N_RATIO * 2**20))
     c = sl.corner()
-    if c["name"] != "tt":
-        # corner_lock away from tt needs the two-run path (a behavioural settling run fitted at
-        # the corner, then ten cycles on transistors against the behavioural loop), which
-        # needs the model; it is not built yet, and one whole run here would take over an hour
-        raise sl.BenchError(f"{c['name']}: the two-run path for corners other than tt is not "
-                            "built yet; only tt has the whole transistor run")
     wd = sl.workdir("loop")
     hdr = sl.header(wd)
     net = sl.netlist(wd, CELLS)
@@ -472,6 +812,11 @@ def main():
     sl.figure("pump_pg_v", pg)
     t_eq = zero_offset(wd, hdr, net, icp)
     sl.figure("zero_offset_ps", t_eq * 1e12)
+    if c["name"] != "tt":
+        # one whole run would take over 30 minutes here: the two-run path
+        sl.figure("locked", two_run(c, wd, hdr, net, band, curve, icp, pg, t_eq, cosim), "{:d}")
+        sl.figure("run_s", time.time() - T0, "{:.0f}")
+        return
     r = run_loop(c, wd, includes(hdr, net), band, curve, icp, cosim, T_JUDGED, N_JUDGE, pg, t_eq)
     sl.figure("f_ring_ghz", r["f_ring"] / 1e9)
     sl.figure("div_ppm", r["ppm"])

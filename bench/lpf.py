@@ -1,7 +1,10 @@
-"""lpf: the loop filter's bench (cell lpf alone; AC and DC analyses, no transient).
+"""lpf: the loop filter's bench (cell lpf; AC and DC analyses, and one step transient with the
+pump cells cp_core, cp_sw and bias).
 
-Run: python3 bench/lpf.py (SIGNOFF_CORNER=tt by default), or through signoff. Everything below
-is simulated in this run, at the corner of the header; nothing is cached.
+Run by hand: python3 bench/lpf.py (SIGNOFF_CORNER=tt by default; build/netlist/*.spice from
+`make netlist`). No row of the specification reads a figure of this bench, so it is not in the
+sign-off configuration: it stays a hand-run bench. Everything below is simulated in this run, at
+the corner of the header; nothing is cached.
 
 The deck drives VT with an AC source and VTR with the same AC source at the same DC level, so
 R3 carries no current and the current into VT is C2's and the R1 C1 branch's alone. With
@@ -29,6 +32,16 @@ Figures (printed as `name = value`):
 - off_return_khz: at code 0000, the frequency below which the off segments' capacitance
   comes back through the switches' leakage (C1 halfway from its 0000 to its 1111 value);
   not printed (a note says so) if it does not come back within the sweep (down to 1 mHz).
+- step_*: a 0.9-period step's charge: the pump (cells bias, cp_core, cp_sw, TRIM = 1111, the
+  trim top, the largest Icp) drives the whole filter at the corner's cal_code through its UP
+  switch (or its DN switch) held on for 0.9 x 10 ns, from every node at 0.6 V, then both
+  switches off; transient to STEP_T. Printed: step_up_vt_max_v, step_dn_vt_min_v (VT, the
+  pump node), step_up_n1_max_v, step_dn_n1_min_v (N1, C1's top plate), step_up_vtr_max_v,
+  step_dn_vtr_min_v (VTR, the ring's tuning node), step_bp_min_v and step_bp_max_v (the
+  lowest and highest voltage on any C1 bank bottom plate, on or off, over both steps), and
+  step_up_q_pc, step_dn_q_pc (the charge in the filter 0.5 ns after the switch opens, from
+  C1, C2 and C3's voltages: the pump's charge, less what clipping at the rails cost, less the
+  always-on bleed's ~5% over those 10.5 ns; the DN step's is negative).
 """
 import math
 import sys
@@ -40,6 +53,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicelib as sl  # noqa: E402
 
 CELLS = ["lpf"]
+STEP_CELLS = ["lpf", "cp_core", "cp_sw", "bias"]
+STEP_ON = 9e-9                     # 0.9 of the 10 ns reference period
+STEP_T = 60e-9
 R1_NOM, C1_NOM = 9e3, 30e-12
 TAU_NOM = R1_NOM * C1_NOM          # 270 ns, the plan's R1 C1
 MID = 8                            # RCODE = 1000
@@ -147,12 +163,84 @@ def analyse(f, h, yin):
     return 1 / (2 * np.pi * fz), r1, c1, fz, c2, yn1
 
 
+def step_deck(hdr, net, vdd, vcc, code, side):
+    """The pump at the trim top drives the filter (code `code`) through one switch for
+    STEP_ON; side 'up' or 'dn'."""
+    b3, b2, b1, b0 = bits(code, vdd)
+    on = f"PULSE(0 {vdd} 1n 20p 20p {STEP_ON:.4e} 1)"
+    up, upb = (on, f"PULSE({vdd} 0 1n 20p 20p {STEP_ON:.4e} 1)") if side == "up" else \
+        ("0", f"{vdd}")
+    dn, dnb = (on, f"PULSE({vdd} 0 1n 20p 20p {STEP_ON:.4e} 1)") if side == "dn" else \
+        ("0", f"{vdd}")
+    return f"""* lpf: a 0.9-period step's charge from the pump into the filter ({side})
+.include {hdr}
+.include {net}
+VDD VDD 0 {vdd}
+VCC VCC 0 {vcc}
+VEN EN 0 {vdd}
+VTR3 TRIM3 0 {vdd}
+VTR2 TRIM2 0 {vdd}
+VTR1 TRIM1 0 {vdd}
+VTR0 TRIM0 0 {vdd}
+VPRE PRESET 0 0
+VRC3 RC3 0 {b3}
+VRC2 RC2 0 {b2}
+VRC1 RC1 0 {b1}
+VRC0 RC0 0 {b0}
+XB EN ITR ITC ITB VMID VCM VDD VCC 0 bias
+XC VMID RREP TRIM3 TRIM2 TRIM1 TRIM0 PRESET VT DUMP IUP IDN VDD 0 cp_core
+XS UPG UPBG DNG DNBG VT DUMP IUP IDN VDD 0 cp_sw
+XL VT RC3 RC2 RC1 RC0 RREP VDD 0 VTR lpf
+VUPG UPG 0 {up}
+VUPBG UPBG 0 {upb}
+VDNG DNG 0 {dn}
+VDNBG DNBG 0 {dnb}
+.ic v(vt)={VT0} v(xl.n1)={VT0} v(vtr)={VT0}
+.options method=trap
+.control
+set num_threads=1
+tran 5p {STEP_T:.4e} 0 50p
+wrdata step_{side}.dat v(vt) v(xl.n1) v(vtr) v(xl.bp0) v(xl.bp1) v(xl.bp2) v(xl.bp3)
+.endc
+.end
+"""
+
+
+def extremes(cols, t, t_from=0.0):
+    """(min, max) of each column over t >= t_from."""
+    m = np.asarray(t) >= t_from
+    if m.sum() < 10:
+        raise sl.BenchError("step: too few points")
+    return [(float(np.min(np.asarray(v)[m])), float(np.max(np.asarray(v)[m]))) for v in cols]
+
+
+def step_charge(c1, c2, c3, v_end, v0=VT0):
+    """Charge (C) the pump left in the filter: C1, C2, C3 each from v0 to its end voltage."""
+    return sum(c * (v - v0) for c, v in zip((c1, c2, c3), v_end))
+
+
+def run_steps(wd, hdr, net, c, code):
+    text = Path(net).read_text().lower()
+    missing = [n for n in STEP_CELLS if f".subckt {n} " not in text]
+    if missing:
+        raise sl.BenchError(f"step: the netlist has no {', '.join(missing)} (a hand-run "
+                            "bench: build/netlist from make netlist)")
+    out = {}
+    for side in ("up", "dn"):
+        sl.run(wd, f"step_{side}", step_deck(hdr, net, c["vdd"], c["vcc"], code, side))
+        t, cols = sl.read_wrdata(Path(wd) / f"step_{side}.dat")
+        if len(cols) != 7:
+            raise sl.BenchError(f"step_{side}: {len(cols)} columns, 7 expected")
+        out[side] = (t, cols)
+    return out
+
+
 def main():
     c = sl.corner()
     vdd = c["vdd"]
     wd = sl.workdir("lpf")
     hdr = sl.header(wd)
-    net = sl.netlist(wd, CELLS)
+    net = sl.netlist(wd, STEP_CELLS)
     text, files = deck(hdr, net, vdd)
     out = sl.run(wd, "lpf_ac", text, timeout=600)
     dc = sl.measures(out, ["rrep_ohm", "r3_ohm"])
@@ -204,6 +292,21 @@ def main():
     sl.figure("r3_ohm", dc["r3_ohm"])
     sl.figure("rrep_ohm", dc["rrep_ohm"])
     sl.figure("seg_pole_mhz", 1e-6 / (2 * math.pi * tau_sw))
+    steps = run_steps(wd, hdr, net, c, best)
+    ext = {side: extremes(cols, t) for side, (t, cols) in steps.items()}
+    sl.figure("step_up_vt_max_v", ext["up"][0][1])
+    sl.figure("step_dn_vt_min_v", ext["dn"][0][0])
+    sl.figure("step_up_n1_max_v", ext["up"][1][1])
+    sl.figure("step_dn_n1_min_v", ext["dn"][1][0])
+    sl.figure("step_up_vtr_max_v", ext["up"][2][1])
+    sl.figure("step_dn_vtr_min_v", ext["dn"][2][0])
+    sl.figure("step_bp_min_v", min(e[0] for side in ext for e in ext[side][3:]))
+    sl.figure("step_bp_max_v", max(e[1] for side in ext for e in ext[side][3:]))
+    c1_best = res[(best, VT0)][6]
+    t_q = 1e-9 + STEP_ON + 0.5e-9
+    for side, (t, cols) in steps.items():
+        v_end = [float(np.interp(t_q, t, cols[k])) for k in (1, 0, 2)]
+        sl.figure(f"step_{side}_q_pc", step_charge(c1_best, c2, c3, v_end) * 1e12)
     if f_ret is not None:
         sl.figure("off_return_khz", f_ret * 1e-3)
     else:

@@ -55,7 +55,7 @@ def corner():
 
 def workdir(bench):
     d = os.environ.get("SIGNOFF_DIR")
-    p = Path(d) if d else ROOT / "build" / "work" / bench / corner_name()
+    p = Path(d).resolve() if d else ROOT / "build" / "work" / bench / corner_name()
     p.mkdir(parents=True, exist_ok=True)
     return p
 

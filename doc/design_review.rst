@@ -1,11 +1,205 @@
-Design review: cases from the second review
-===========================================
+Design review table
+===================
 
-The second review of the plan read the plan and the specification without
-simulating. Each case below held for the plan as written (architecture.md, sections 2 and 4)
-when it was read against it; each is stated here in the project's words, with the rule that the
-part must follow and where the case stands. A case whose part is not built yet is also a row
-of ``signoff/pending`` (key ``review2-N``), until the part is built.
+Every finding of the three design reviews of sculptspread, each with its failing case, its
+severity, its fix (or the reason for none), the test or run that covers it and its result
+now. The reviews are: the review of the plan (R1 to R11), the review of the first transistor
+cut (T1 to T8), the review of the revised plan (V1 to V5) and the second review's four cases
+(review2-1 to review2-4, stated in full below the table). A finding whose fix or test is not
+done is also a row of ``signoff/pending`` under its own key. Severity: *high*, a row of the
+specification fails or the loop loses lock at some corner; *medium*, a row's margin or a
+bench's power to fail is lost; *low*, cost or clarity.
+
+"Schematic" figures are transistor-level simulations of the xschem netlists (no layout);
+"model" figures come from the behavioural loop (bench ``model``); "CI of C" is ``signoff run``
+in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 6 22 20 20
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+
+   * - R1
+     - the filter's R1 C1 moves 0.61x to 1.64x over corners; a pump-current trim cannot hold peaking and settling
+     - high
+     - R1, R3, R_rep fixed rsil; C1 a 4-bit bottom-plate-switched bank set by RC calibration (rccal replica timed against REF, rc_cal); Icp = k VMID / R_rep
+     - bench lpf (best code at the corner); rccal and rc_cal; the model's bw, peaking and step rows at five corners
+     - C1 bank built (bench lpf, hand runs: best code within 0.24% at tt, 1.44% ss_hot, 3.92% ff_cold); rccal drawn (trip 1.017 to 1.020 x R1 C1 at code 1000, five corners, hand runs); rc_cal built (bench rtl); bw and peaking: see bw_low, bw_high, peaking in the README; open (pending R1 rows)
+   * - R2
+     - a Kvco spread of 200 to 450 MHz/V breaks overlap, coverage and bandwidth
+     - high
+     - three offset varactor segments, 16 bands at a 3.4% step, trim by band and in-band position
+     - bench osc: kv_ratio and overlap_min at five corners; the model's bw rows
+     - open: overlap_min 0.315 at ss_cold after T8 (0.432 to 0.602 elsewhere); kv_ratio 1.03 to 4.51 over the window's halves (bench osc, hand runs); pending R2
+   * - R3
+     - the band search can pick a band that cannot reach the carrier
+     - high
+     - count DIV/16 over 64 REF cycles with the modulator held, nearest band and its neighbour, target the spread's centre; vtmon recentres once
+     - bench rtl: targets across band boundaries; the model's cold lock at three carriers
+     - band search built; bench rtl: targets across the 6/7 and 7/8 boundaries in 0.1% steps and a sweep of 2.80 to 2.99 GHz, all the nearest band; the model's cold lock at three carriers 8.6 to 10.0 us at five corners (hand runs); cold lock across boundaries in the model not run; pending R3
+   * - R4
+     - the 0.9-period step is a slewing, large-signal event that an ideal-pump model misses
+     - high
+     - Kv ~500 MHz/V, pump window 0.25 to 0.95 V; the model uses the fitted I_UP(VT), I_DN(VT) and f(band, VT) over 0 to VDD
+     - the model's step rows (both signs, eight modulator states); loop.track_err_pct at tt
+     - the model uses the fitted I_UP(VT), I_DN(VT) and f(band, VT) over 0 to VDD; step_err_ps 15.7 to 27.7 ps over five corners (bench model, hand runs), over 20 at ff_cold, ss_cold, ff_hot; track_err_pct not built; pending phase_step, model_tracking
+   * - R5
+     - step plus bleed offset plus MASH excursion reaches the detector's blind time near +2 pi: a slip
+     - high
+     - bleed 4.25% of Icp; blind time <= 150 ps at the slowest corner; the model's detector takes the fitted blind time
+     - bench detpump: blind_ps at five corners; the model's step at eight modulator states, a slip failing
+     - open: blind_ps 120 (tt), 80 (ff_cold), 90 (ff_hot), 340 (ss_cold), 360 ps (ss_hot) (bench detpump, hand runs); no slip in the model's steps at any corner; pending R5
+   * - R6
+     - the ratio bits change while the 2/3 cells sample them: mixed words
+     - high
+     - p_latch loads the word at the divided edge, after cell 1 has sampled it
+     - bench div: P from a flop on the real DIV through delays 0.2 to 3 ns, word by word
+     - p_latch loads at the divided edge; bench div: 0 errors at tt, ss_cold, ff_cold with the word written 0.2 to 3 ns after DIV; ss_hot and ff_hot miscount (R9); pending R6
+   * - R7
+     - drift after calibration and writes while locked go unseen by a count-only lock detector
+     - high
+     - pmon's LATE flag makes lock_det phase-based; vtmon's HI/LO while locked sets DRIFT and re-runs the search; writes while locked go through the search
+     - bench rtl (drift, writes in every state, DIV at 100.3 MHz never locks); the model's drift runs
+     - lock_det and seq built; bench rtl: +2% drift no search, -5% sets DRIFT and searches after 2.65 us, DIV at 100.3 MHz never locks, writes in all nine states; pmon and vtmon drawn (bench monitors); the ring drifts -8.5 to -9.6% over temperature (osc); the model's drift runs not run; pending R7
+   * - R8
+     - the FREQ clamp lets N (1 - d) fall below 28.0
+     - medium
+     - clamp N <= 29.9 and N (1 - d) >= 28.0, STATUS.ERR and PSLVERR
+     - bench rtl: writes at, inside and beyond both bounds, spreading on and off
+     - regs built; bench rtl: writes at, inside and beyond both bounds, spreading on and off, PSLVERR and STATUS.ERR: pass (162 checks, 0 failures, hand run)
+   * - R9
+     - the divider must divide at every frequency the band search visits
+     - high
+     - cell 1 sized for the ring's top band at ff_cold (~4.7 GHz)
+     - bench div driven by the ring at its top band, five corners
+     - open: right from the top band at tt (3.88 GHz), ss_cold, ff_cold (4.88 GHz); 2 of 14 wrong at ss_hot, 7 of 14 at ff_hot (bench div, hand runs); pending R9, divider
+   * - R10
+     - the transistor loop run does not fit CI's time from a cold start
+     - medium
+     - start the transistor deck from the behavioural loop's state; fewer than ~500 MOS
+     - bench loop's own run time, points and ms a point
+     - open: bench loop at tt took 2849 s in the CI of 42489fb (490 MOS); the deck now has 538 MOS; pending R10
+   * - R11
+     - quantization jitter at 5 MHz and the worst corner leaves the stretch row no room
+     - medium
+     - bandwidth held to 4.4 to 4.8 MHz
+     - model.rj_ps at five corners, by source (model/budget.py)
+     - model/budget.py: rj 7.3 to 12.5 ps at four corners with the fitted loop (bench model, hand runs), MASH 7.9 ps, bias 1.9 to 3.8 ps; ff_hot's budget deck stopped; pending random_jitter, R11
+   * - T1
+     - the bias tracks mobility: IT 65.5 uA at ss_cold, 108.6 uA at ss_hot, and every swing with it
+     - high
+     - the beta multiplier stays as core and start-up; tail references V/R in the loads' resistor type (an OTA holds VMID across an rppd)
+     - osc and div with the bias cell in their decks, swings printed at five corners
+     - V/R tails built; osc and div run with the bias cell; swings 0.41 to 0.58 V pp (ring) and 0.34 to 0.45 V pp (cell 1's gates) over five corners (hand runs); pending T1 for the remaining spread
+   * - T2
+     - the followers' 98 fF coupling caps divide the divider's clock; dummies loaded unequally
+     - high
+     - coupling caps ~5x cell 1's clock-gate capacitance; dummy followers loaded like the live one
+     - bench div from the ring through the followers, five corners; amplitude at cell 1's gates
+     - ~600 fF coupling caps, 1.0 mA a side, dummies loaded like the live follower; div prints ck_pp_v 0.34 to 0.45 V pp at five corners (hand runs); done
+   * - T3
+     - the CML 2/3 cells are RC-limited at the top band; VREF's replica in saturation, the tails in triode
+     - high
+     - cell 1 at half the load and twice the tail; cell 2 half-scale; references biased as the tails
+     - the divider row at five corners from the ring's top band
+     - cell 1 two leaves in parallel, cell 2 half-scale: right from the top band at tt, ss_cold and ff_cold; VREF not yet like the tails; ss_hot and ff_hot miscount; pending T3
+   * - T4
+     - the detector's gain doubles near lock (edge pulse shorter than the reset loop); the blind time slips the step
+     - high
+     - each side's pulse ends on its own delayed output (one reset event); no series gates in the reset loop (code by switched load)
+     - bench detpump: gain_ratio each side, blind_ps, overlap_ps at five corners; the dead zone on a grid above the charge noise
+     - one reset event built; bench detpump at five corners: gain_ratio_dn 1.03 to 1.09, gain_ratio_up 1.07 to 1.17 (over 1.10 at four corners since the switches were widened), dead zone 0 ps on a grid above the printed charge noise, REF and DIV through kit buffers; pending T4
+   * - T5
+     - the filter's tap switches barely conduct at mid-rail at ss_cold: Icp R1 moves 0.89 to 1.12 with VT
+     - high
+     - R3 fixed; no switch in any resistor (C1 calibrated by a bottom-plate bank)
+     - bench lpf: the spread of R1 C1 over VT 0.25 to 0.95 V at five corners
+     - R3 fixed, no switch in any resistor; bench lpf: R1 C1 moves 0.0002% over VT 0.25 to 0.95 V at five corners (hand runs); done
+   * - T6
+     - the pump switches are too resistive for the headroom: I_UP 7.3% down at 0.95 V, ss_hot
+     - medium
+     - switches four to five times wider
+     - bench detpump: I_UP(VT), I_DN(VT) at the trim top, five corners
+     - switches 4.5x wider; bench detpump: I_UP drop at the trim top 0.6 to 2.9%, I_DN 2.7 to 5.0% at five corners (hand runs); done (the DN side's drop is the sink's headroom)
+   * - T7
+     - the whole deck is slow because of static logic (~850 MOS, 35 ms a point)
+     - medium
+     - binary segment switches, code by switched load: fewer than ~500 MOS
+     - bench loop prints its MOS count, points, ms a point and run time
+     - bench loop prints mos, points, ms_a_point, run time: 538 MOS now (490 in the CI of bc3b6da, 846 in the first cut), 14.6 ms a point at tt in CI; over the ~500 target again after the divider's cell 1 was doubled (T3)
+   * - T8
+     - segment A's varactor gates sit on the 1.5 V ring node while VT falls to 0 V: thin-oxide overstress
+     - high
+     - AC-couple every segment, gate bias <= 1.2 V
+     - bench osc: the largest gate-to-channel voltage of the sg13_lv devices on VCC nets over a run and a power-down
+     - all three segments AC-coupled, gate biases at most 0.76 VCC (1.20 V at ff); osc's vgc_max_v 1.18 to 1.33 V over a run and a power-down (hand runs); done, at the cost of overlap at ss_cold (R2)
+   * - V1
+     - two delay paths in the detector must agree within 3 ps, or a dead zone of 2 delta opens
+     - high
+     - both outputs fall on one event: each pulse ends on its own delayed output; equal loads on UP/UPB and DN/DNB
+     - bench detpump: gain_ratio each side, dead zone
+     - as T4: both outputs fall on one event; dead zone 0 ps at five corners and ten mismatch samples (schematic); the planted fault tests/faults/pfd_own_reset.patch (each side reset by its own output) gives 200 ps at tt
+   * - V2
+     - a doubled cell-1 tail undoes the coupling-cap fix (0.31 V pp at ss_cold)
+     - high
+     - coupling cap ~5x the redrawn cell 1's clock gates; follower current for that load at 4.7 GHz
+     - bench div prints the amplitude at cell 1's gates, five corners
+     - as T2: cap ~5x cell 1's ~120 fF clock gates, ck_pp_v printed at five corners; done
+   * - V3
+     - R1's switches have no place with rail-side gate drive
+     - high
+     - R1 and R_rep fixed, C1 a bottom-plate-switched bank
+     - bench lpf: spread of R1 C1 over VT; extreme node voltages of a 0.9-period step
+     - C1 bank with bottom-plate switches; bench lpf: a 0.9-period step drives VT to 0.96 to 1.22 V up and 0.02 to 0.17 V down, N1 +-50 mV, bottom plates down to -0.05 V at worst (five corners, hand runs); done
+   * - V4
+     - the two-run path passes a ring that would not lock (4% fast still shows the right count and sign)
+     - high
+     - the behavioural loop runs the same ten cycles from the same state and ratio sequence: ring frequency within 0.5%, net charge per cycle within 20%
+     - bench loop at ss_hot, ff_cold, ss_cold, ff_hot (row corner_lock)
+     - bench loop's two-run path at ss_hot, ff_cold, ss_cold, ff_hot (notes/loop-two-run.md): see corner_lock in the README; at ss_hot on the first cut's osc curve the ring was 1.13% off the fit and the charge 503% off (locked 0)
+   * - V5
+     - settling, lock, a step and 1.5 us after it do not fit CI on transistors
+     - medium
+     - at tt one run from the model's state with a ~100 ps error; the large step stays the model's row
+     - bench loop at tt: locked, points, ms a point, run time; track_err_pct
+     - bench loop at tt starts from the behavioural loop's state at the detector's zero-charge offset; the ~100 ps start and track_err_pct against the model are not built; pending V5, model_tracking
+   * - review2-1
+     - a phase step makes the sequencer drop lock and search again (4 us) while the step must settle in 1.5 us
+     - high
+     - loss, count error or drift act only when they last over 2 us
+     - bench rtl; the model's step with AUTO on fails on any search
+     - bench rtl: a 1.5 us loss burst gives no search, a held loss searches after 2.62 us, +-0.9-period steps start no search; the model's steps (AUTO on) start no search at five corners; fault tests/faults/seq_loss_at_once.patch caught by bench rtl (6 failures)
+   * - review2-2
+     - a FREQ write in WAIT_LOCK is not acted on; WAIT_LOCK has no time-out
+     - high
+     - a FREQ or SSC write from SEARCH on restarts the search; WAIT_LOCK times out
+     - bench rtl: writes in every state
+     - bench rtl: FREQ and SSC writes in all nine states, WAIT_LOCK's time-out with and without AUTO: pass
+   * - review2-3
+     - the RC calibration runs once and the filter drifts as the chip warms (34 ps at 1.5 us)
+     - high
+     - rc_cal repeats while locked, RCODE one code at a time; the model steps at the other temperature extreme
+     - bench rtl; make model-cal-step
+     - rc_cal re-times while locked and moves RCODE one code a step (bench rtl: 8 to 11); the model's step calibrated at ss_cold, stepped at ss_hot: 98.2 ps with the replica held cold (notes/model-cal-step.md), rc_cal's tracking not exercised in the model; pending review2-3
+   * - review2-4
+     - the logic's timing is not tied to what the divider and the search need
+     - medium
+     - the flow's constraints: P valid 0.2 to 3 ns after DIV; DIV-clocked search logic at the top band over 16
+     - bench div's delay sweep; bench flow
+     - the divider side: bench div's delay sweep; the constraints for the flow are in rtl/README.md; the flow is not built; pending review2-4
+
+The second review's cases
+=========================
+
+The second review of the plan read the plan and the specification without simulating. Each
+case below held for the plan as written when it was read against it; each is stated here in
+the project's words, with the rule that the part must follow.
 
 1. A phase step makes the sequencer drop lock
 ---------------------------------------------
@@ -19,10 +213,11 @@ Rule for seq and lock_det: a loss, count error or drift flag sends the sequencer
 SEARCH only when it persists for longer than 2 us; the phase-step figure is taken with AUTO on,
 and the bench fails if a search starts during it.
 
-Status: not built yet (seq, lock_det, pmon and vtmon are not built yet).
+Status: built in seq and lock_det (a loss, count error or drift acts only after 2.56 us); see
+the review table, row review2-1.
 
 2. A frequency write before lock leaves the sequencer in WAIT_LOCK
------------------------------------------------------------------
+------------------------------------------------------------------
 A FREQ write that moves the carrier by more than the band's reach (28.15 to 29.9: 175 MHz,
 0.35 V at 500 MHz/V) while the sequencer is in WAIT_LOCK is not acted on: the plan restarts
 the search on a write only while locked, loss and drift act only from LOCKED, and WAIT_LOCK
@@ -31,7 +226,8 @@ has no time-out. The loop rails and stays unlocked until disabled.
 Rule for seq: with AUTO on, a FREQ or SSC write in any state from SEARCH onwards restarts
 SEARCH; WAIT_LOCK has a time-out that returns to SEARCH. The RTL bench writes in every state.
 
-Status: not built yet (seq is not built yet).
+Status: built in seq (writes restart the search from SEARCH on; WAIT_LOCK times out after
+6 us); see the review table, row review2-2.
 
 3. The RC calibration runs once, and the filter drifts as the chip warms
 ------------------------------------------------------------------------
@@ -44,10 +240,12 @@ Rule for rc_cal and seq: the replica is timed again while locked and RCODE moves
 time; the model runs a phase step calibrated at one temperature extreme and stepped at the
 other.
 
-Status: not built yet (rccal, rc_cal and the model).
+Status: rc_cal re-times while locked, one code a step; the model's run calibrated at one
+extreme and stepped at the other is recorded (notes/model-cal-step.md); see the review table,
+row review2-3.
 
 4. The logic's timing sign-off is not tied to what the divider and search need
------------------------------------------------------------------------------
+------------------------------------------------------------------------------
 The div bench proves the divider for a ratio word arriving 0.2 to 3 ns after DIV; the flow's
 figures set no such bound, so a word arriving 8 ns after DIV passes timing and p_latch can load
 a mixed word. In the search, DIV runs at the ring's frequency over 16 (185 MHz on target, more
@@ -57,6 +255,5 @@ Rule for the flow's constraints: the ratio word is valid 0.2 to 3 ns after the D
 tree included (the window the div bench sweeps); DIV-clocked search logic is timed at the
 ring's top-band frequency over 16 (bench osc's f_top_ghz).
 
-Status: the divider side is built: the div bench sweeps the word's delay from 0.2 to 3 ns
-after the real DIV (its result is in the README's table). The flow side is not built yet
-(the logic's flow is not built yet).
+Status: the divider side is built (bench div's delay sweep); the constraints for the flow are
+written in rtl/README.md; the flow is not built yet; see the review table, row review2-4.

@@ -1,5 +1,5 @@
 * cp: detector, charge pump and loop filter (level above the leaf cells pfd, cp_sw, cp_core, lpf)
-* Ports as in architecture.md plus VTR (appended): VT is the pump node (C2), VTR the ring's
+* Ports as the plan ("sculptspread: architecture", section 2) gives, plus VTR (appended): VT is the pump node (C2), VTR the ring's
 * tuning node after R3 (C3). Leaf cells come from build/netlist/*.spice (the includer loads them).
 * Wire loads: ~0.2 fF/um of estimated route, one capacitor per routed net.
 .subckt cp REF DIV DLY2 DLY1 DLY0 TRIM3 TRIM2 TRIM1 TRIM0 PRESET RCODE3 RCODE2 RCODE1 RCODE0

@@ -1,8 +1,10 @@
 * ring: four vco_cell stages in a loop (one crossed pair), each loaded by an ef.
 * Hand-written level. Cells: vco_cell, ef (xschem leaves). VCC 1.5 V, VDD 1.2 V.
 * P0/N0: stage 0 outputs, to the output buffer. CKP/CKN: the live ef's outputs, to the
-* divider's first MOS CML cell. The other three ef copies load their stages alike; their
-* outputs carry a dummy of the divider input (CDM*, 5 fF each, stated, not drawn).
+* divider's first MOS CML cell. The other three ef copies load their stages alike; each of
+* their outputs carries the divider's input as a capacitor (CDM*: cell 1's clock-gate
+* capacitance a side, CGCK) plus the same route as CKP/CKN, so all four stages and
+* all four followers see one load.
 * Wire loads: 0.2 fF/um of estimated route on every ring net (CW*): each ring net runs
 * ~40 um (stage to stage across a 4-stage ring of ~35 um cells, plus the ef tap) = 8 fF;
 * P0/N0 also go ~60 um to the output buffer (12 fF more); CKP/CKN run ~50 um to the
@@ -17,13 +19,13 @@ XF0 P0 N0 CKP CKN VCM VCC VDD VSS IT_RING ef
 XF1 P1 N1 DP1 DN1 VCM VCC VDD VSS IT_RING ef
 XF2 P2 N2 DP2 DN2 VCM VCC VDD VSS IT_RING ef
 XF3 P3 N3 DP3 DN3 VCM VCC VDD VSS IT_RING ef
-* dummy divider inputs on the copies (5 fF: an estimate of the CML input gate plus its route)
-CDMP1 DP1 VSS 5f
-CDMN1 DN1 VSS 5f
-CDMP2 DP2 VSS 5f
-CDMN2 DN2 VSS 5f
-CDMP3 DP3 VSS 5f
-CDMN3 DN3 VSS 5f
+* dummy divider inputs on the copies: cell 1's clock gates a side (CGCK, 120 fF: two div23_cml in parallel) and the 50 um route
+CDMP1 DP1 VSS 130f ; CGCK 120 fF + 10 fF of route
+CDMN1 DN1 VSS 130f ; CGCK 120 fF + 10 fF of route
+CDMP2 DP2 VSS 130f ; CGCK 120 fF + 10 fF of route
+CDMN2 DN2 VSS 130f ; CGCK 120 fF + 10 fF of route
+CDMP3 DP3 VSS 130f ; CGCK 120 fF + 10 fF of route
+CDMN3 DN3 VSS 130f ; CGCK 120 fF + 10 fF of route
 * wire loads, 0.2 fF/um of estimated route
 CWP0 P0 VSS 20f ; 40 um in the ring + 60 um to the output buffer
 CWN0 N0 VSS 20f ; same as CWP0

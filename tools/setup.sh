@@ -12,7 +12,7 @@ python3 -c 'import numpy' 2>/dev/null || python3 -m pip install -q numpy
 python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
 # Tools that come with the machine's image, not from a registry: their absence is an error.
 missing=0
-for c in ngspice xschem verilator yosys signoff g++; do
+for c in ngspice xschem verilator yosys iverilog vvp openvaf signoff g++; do
   command -v "$c" >/dev/null || { echo "setup: $c is not on PATH"; missing=1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: no ihp-sg13g2 under PDK_ROOT"; missing=1; }

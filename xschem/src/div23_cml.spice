@@ -1,4 +1,7 @@
 * div23_cml: 2/3 cell of the programmable divider, MOS CML on VDD (1.2 V).
+* This is cell 2's scale; spice/divider.spice places cell 1 as two of these in parallel (half
+* the load resistance, twice the tails, twice the devices: the same swing and levels, and
+* cell 2's clock gates become half as heavy a load for cell 1's outputs), design review T3.
 * Four latches (Vaucher's cell, the gates folded into the latches), retimed so that the modulus
 * input has two clock periods to arrive (notes/div-cml-p0.md):
 *   L1 (transparent CK high): D = not OUT or Q4          -> Q1
@@ -14,7 +17,7 @@
 * (clock, data) over the tail: a 1.2 V supply leaves no room for series gating with this Vt
 * (~0.5 V). VREF sits near the middle of the outputs' real swing (~0.6 V to ~1.2 V): a slow OUT
 * (cell 1 drives cell 2's clock) reaches only ~0.7 V low, and a VREF at 0.8 V left it 50 mV of
-* margin. Clock common mode ~0.9 V (the ring's followers).
+* margin. Clock common mode ~0.9 V (the ring's followers, at VCM).
 * P (CMOS) steers L4's tail: P = 0 sends it into Q4P, Q4 stays 0 and the cell divides by 2.
 * Tails: unit sg13_lv_nmos w=2u l=0.5u carries 100 uA at gate IT (in saturation); m=6 would
 * give 0.6 mA, but a latch tail sits at ~0.2 V (clock at 0.9 V less two gate-source drops), in

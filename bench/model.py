@@ -1,0 +1,462 @@
+#!/usr/bin/env python3
+"""Bench `model`: every block measured on transistors at the corner, the behavioural loop
+fitted to them and run with the whole logic (architecture section 3, "Model"; section 4).
+
+    python3 bench/model.py                          (corner from $SIGNOFF_CORNER, tt default)
+    python3 bench/model.py --cal-step CAL STEP      (design review case 3: make model-cal-step)
+
+Steps, all in this run (nothing cached, nothing read from another bench's run):
+ 1. fit (model/fit.py): the ring's f(band, VT), the pump's I_UP(VT), I_DN(VT), bleed and trim
+    scale, the detector's overlap and blind time, the filter's R1, C1 bank, C2, R3, C3;
+ 2. the model's parts: ring.va and div_phase.va by OpenVAF, the logic (rtl/*.sv through
+    rtl/logic_cosim.sv) by Verilator (ngspice's vlnggen);
+ 3. a cold start at each carrier 2.815, 2.960, 2.990 GHz (FREQ written, then CTRL = EN, AUTO,
+    SSC_EN): rc_cal, the band search, the trim and lock detection are the RTL's own;
+    lock_us = the lock flag's last rise (after which it stays high to the run's end) less the
+    CTRL write, worst carrier; the lock flag is checked against the phase (every reference
+    edge from the rise on within a quarter period of its divided edge);
+ 4. the linear .ac deck (model/linear.py) at each carrier with the band, TRIM and RCODE the
+    logic chose and the VT at the lock flag's rise: bw_min_mhz, bw_max_mhz, peaking_db;
+ 5. the spread from the 2.960 GHz run, over one whole triangle period after lock: spread_pct,
+    tri_nonlin_pct, track_err_ps;
+ 6. the phase step at 2.960 GHz with CTRL = EN, AUTO (spreading off): sixteen 0.9-period
+    reference steps, alternately earlier and later (8 of each sign, each at its own modulator
+    state), 4 us apart from 14 us; step_err_ps as architecture section 4 defines it; a slip or
+    the sequencer leaving LOCKED (a search starting) fails the row: the figure is then printed
+    as at least 10000 ps (one reference period) and said so;
+ 7. rj_ps and its sources from model/budget.py with the loop at 2.960 GHz.
+
+The monitors rccal, vtmon and pmon come from their drawn cells through bench monitors'
+functions when the netlist holds them, else from the plan (model/fit.py monitors(); the run
+says which). Every printed figure comes from the model fitted in this run.
+"""
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import spicelib as sl  # noqa: E402
+import fit as fitm  # noqa: E402
+import linear  # noqa: E402
+import deck  # noqa: E402
+import measure  # noqa: E402
+
+CELLS = ["pfd", "cp_sw", "cp_core", "lpf", "bias", "vco_cell", "ef", "outbuf", "div23_cml",
+         "cml2cmos", "div23_tspc", "p_latch"]
+FREF = 100e6
+T_REF = 1 / FREF
+CARRIERS = [2.815e9, 2.960e9, 2.990e9]
+STEP_CARRIER = 2.960e9
+LOCK_LIMIT = 15e-6                 # the cold_lock row's bound: runs last 3 us beyond it
+T_RST = 40e-9                      # rst_n released
+REF_START = 1e-9                   # the first reference edge
+TMAX = 2e-9                        # largest time step (the divider bounds its own near edges)
+CTRL_SSC = 0x7                     # EN, AUTO, SSC_EN
+CTRL_AUTO = 0x3                    # EN, AUTO
+A_CTRL, A_FREQ = 0x00, 0x04
+HALF = 1587                        # the triangle's half-period in DIV cycles (SSC reset value)
+STEP_FRACTION = 0.9
+STEP_COUNT = 16                    # 8 of each sign, alternating
+STEP_T1 = 14e-6                    # the first step
+STEP_APART = 4e-6
+PRE_WIN = 1e-6                     # the step's pre-step mean
+SLIP_FIGURE_PS = 10000.0           # printed when a slip or a search fails the step row
+LOGIC_SRC = ["trim_pkg.sv", "sync2.sv", "rst_sync.sv", "cdc_cfg.sv", "regs.sv", "seq.sv",
+             "rc_cal.sv", "div_meter.sv", "band_search.sv", "cp_trim.sv", "lock_det.sv",
+             "ssc_calc.sv", "tri_gen.sv", "mash2.sv", "sculpt_logic.sv", "logic_cosim.sv"]
+S_LOCKED = 7
+
+
+def build(wd):
+    """OpenVAF for the two Verilog-A blocks, Verilator (vlnggen) for the logic."""
+    va = Path(wd) / "va"
+    va.mkdir(exist_ok=True)
+    for name in ("ring", "div_phase"):
+        r = subprocess.run(["openvaf", str(sl.ROOT / "model" / f"{name}.va"), "-o",
+                            str(va / f"{name}.osdi")], capture_output=True, text=True)
+        if r.returncode != 0 or not (va / f"{name}.osdi").exists():
+            raise sl.BenchError(f"openvaf {name}.va failed: {r.stdout[-500:]} {r.stderr[-500:]}")
+    cos = Path(wd) / "cosim_logic"
+    if cos.exists():
+        subprocess.run(["rm", "-rf", str(cos)], check=True)
+    cos.mkdir()
+    src = [str(sl.ROOT / "rtl" / f) for f in LOGIC_SRC]
+    for f in src:
+        if not Path(f).exists():
+            raise sl.BenchError(f"{f} is missing")
+    r = subprocess.run(["ngspice", "--", "vlnggen", "-Wall"] + src
+                       + ["--top-module", "logic_cosim"], cwd=cos, capture_output=True, text=True)
+    (cos / "vlnggen.log").write_text(r.stdout + r.stderr)
+    if not (cos / ".so").exists():
+        raise sl.BenchError(f"vlnggen built no library: see {cos / 'vlnggen.log'}")
+    (cos / ".so").rename(cos / "logic_cosim.so")
+    return va, cos / "logic_cosim.so"
+
+
+def fit_all(wd, hdr, net, c, code=None):
+    fit = {"ring": fitm.ring(wd, hdr, net, c)}
+    with ThreadPoolExecutor(max_workers=sl.JOBS) as ex:
+        fp = ex.submit(fitm.pump, wd, hdr, net, c)
+        fl = ex.submit(fitm.lpf, wd, hdr, net, c, code)
+        fd = ex.submit(fitm.detector, wd, hdr, net, c)
+        fit["pump"], fit["lpf"], fit["det"] = fp.result(), fl.result(), fd.result()
+    fit["mon"] = fitm.monitors(wd, hdr, net, c, fit["lpf"])
+    return fit
+
+
+def ref_edges(tstop, steps=()):
+    """Reference edges every T_REF from REF_START; steps: (time, shift) moves every edge from
+    that time on by the running sum of the shifts."""
+    edges, moved = [], []
+    k = 0
+    while True:
+        t0 = REF_START + k * T_REF
+        if t0 > tstop:
+            break
+        shift = sum(s for ts, s in steps if t0 >= ts)
+        edges.append(t0 + shift)
+        k += 1
+    return edges
+
+
+def logic_run(wd, fit, va, lib, vdd, name, fc, ctrl, tstop, steps=(), t_trip=None):
+    """One cold start with the logic. Returns a dict of the run's waveforms and times."""
+    edges = ref_edges(tstop, steps)
+    nominal = [REF_START + k * T_REF for k in range(len(edges))]
+    src = Path(wd) / f"{name}_apb.txt"
+    word = int(round(fc / FREF * 2**20))
+    taken = deck.apb_source(src, T_RST, [(A_FREQ, word), (A_CTRL, ctrl)], nominal)
+    run = dict(name=name, vdd=vdd, src=str(src), ref=str(Path(wd) / f"{name}_ref.txt"),
+               edges=edges, tstop=tstop, tmax=TMAX, t_trip=t_trip)
+    out = sl.run(wd, name, deck.logic_deck(fit, run, va, lib), timeout=3600)
+    for line in out.splitlines():
+        if "unrecognized parameter" in line or "Model issue" in line:
+            raise sl.BenchError(f"{name}: ngspice said: {line.strip()}")
+    a = np.loadtxt(Path(wd) / f"{name}.dat")
+    if a.ndim != 2 or a.shape[0] < 100 or a.shape[1] != 2 * len(deck.WRITTEN):
+        raise sl.BenchError(f"{name}: no data or wrong columns in {name}.dat")
+    col = {n: a[:, 2 * k + 1] for k, n in enumerate(deck.WRITTEN)}
+    bits = [col[f"b{k}"] > vdd / 2 for k in (3, 2, 1, 0)]
+    w = dict(t=a[:, 0], th=col["th"], vt=col["vtr"], pho=col["pho"], lock=col["locka"],
+             trim=col["trimv"], band=8 * bits[0] + 4 * bits[1] + 2 * bits[2] + bits[3],
+             nr=col["nr"], state=col["statev"], rcode=col["rcodev"], edges=np.array(edges),
+             t_enable=taken[1],
+             points=sl.measures(out, ["length(time)"])["length(time)"])
+    if w["t"][-1] < tstop * 0.999:
+        raise sl.BenchError(f"{name}: the run stopped at {w['t'][-1]:.4g} s")
+    try:
+        w["div"], _ = measure.div_edges(w["t"], w["th"])
+    except measure.MeasureError as err:
+        raise sl.BenchError(f"{name}: {err}")
+    return w
+
+
+def at(w, key, t):
+    return float(np.interp(t, w["t"], w[key]))
+
+
+def lock_figures(w):
+    """(lock time after the CTRL write s or None, phase check passed, t_lock)."""
+    t_lock = measure.lasting_rise(w["t"], w["lock"])
+    if t_lock is None:
+        return None, False, None
+    try:
+        k, e = measure.pair_by_count(w["edges"], w["div"], t_lock + 2 * T_REF)
+    except measure.MeasureError as err:
+        raise sl.BenchError(f"lock check: {err}")
+    after = w["edges"][k] >= t_lock
+    ok = bool(after.sum() > 10 and np.all(np.abs(e[after]) < T_REF / 4))
+    return t_lock - w["t_enable"], ok, t_lock
+
+
+def loop_values(fit, w, t_lock, fc):
+    """Band, TRIM, RCODE, VT at the lock flag's rise, and the small-signal loop there."""
+    band = int(round(at(w, "band", t_lock)))
+    trim = int(round(at(w, "trim", t_lock)))
+    rcode = int(round(at(w, "rcode", t_lock)))
+    vt0 = at(w, "vt", t_lock)
+    p, lp = fit["pump"], fit["lpf"]
+    i0 = 0.5 * (np.interp(vt0, p["vt"], p["iup"]) + np.interp(vt0, p["vt"], p["idn"]))
+    c1 = lp["c1_fix"] + sum(lp["c1_seg"][b] for b in range(4) if (rcode >> b) & 1)
+    return dict(fc=fc, n=fc / FREF, band=band, trim=trim, rcode=rcode, vt0=vt0,
+                kv=fitm.ring_kv(fit["ring"], band, vt0), icp=p["trim_scale"][trim] * i0,
+                r1=lp["r1"], c1=c1, c2=lp["c2"], r3=lp["r3"], c3=lp["c3"])
+
+
+def linear_figure(wd, name, s):
+    out = sl.run(wd, name, linear.deck(name, s["icp"], s["kv"], s["n"], s["r1"], s["c1"],
+                                       s["c2"], s["r3"], s["c3"]))
+    try:
+        return linear.parse(out, name)
+    except ValueError as e:
+        raise sl.BenchError(str(e))
+
+
+def spread_figures(w):
+    """(depth %, nonlinearity %, tracking error s) over one whole triangle period from the
+    first DIV edges after LOCKED; None when the run does not hold a whole period."""
+    in_lock = np.where(w["state"] > S_LOCKED - 0.5)[0]
+    if not len(in_lock):
+        return None
+    t7 = w["t"][in_lock[0]]
+    period = 2 * HALF * T_REF
+    t0 = t7 + 16 * T_REF                 # 32-cycle means lag by 16 cycles
+    if t0 + period > w["t"][-1] - 2 * T_REF:
+        return None
+    ends = w["edges"][(w["edges"] >= t0 - T_REF) & (w["edges"] <= t0 + period + T_REF)]
+    try:
+        f32 = measure.window_mean_freq(w["t"], w["pho"], ends, 32 * T_REF)
+        depth, nonlin = measure.spread(ends, f32, period, t0, 1)
+        k, e = measure.pair_by_count(w["edges"], w["div"], t7)
+        track = measure.track_error(w["edges"][k], e, t0, t0 + period)
+    except measure.MeasureError as err:
+        raise sl.BenchError(f"spread: {err}")
+    return depth, nonlin, track
+
+
+def step_figures(w):
+    """(largest step error s, slips, searches, per-step list) of the step run."""
+    t_first = STEP_T1
+    state_ok = w["state"][(w["t"] >= t_first - PRE_WIN - 0.5e-6)] > S_LOCKED - 0.5
+    searches = int(np.sum(np.diff(state_ok.astype(int)) < 0) + (0 if state_ok[0] else 1))
+    try:
+        k, e = measure.pair_by_count(w["edges"], w["div"], t_first - PRE_WIN - 0.3e-6)
+    except measure.MeasureError as err:
+        raise sl.BenchError(f"step: {err}")
+    ref = w["edges"][k]
+    nominal = REF_START + k * T_REF          # each kept edge's time before any step
+    res = []
+    for j in range(STEP_COUNT):
+        ts = STEP_T1 + j * STEP_APART
+        k_step = int(np.searchsorted(nominal, ts - 1e-12))
+        try:
+            fig, pre, final = measure.step_error(ref, e, k_step, ts)
+        except measure.MeasureError as err:
+            raise sl.BenchError(f"step {j}: {err}")
+        res.append((fig, pre, final, measure.slipped(final)))
+    return max(r[0] for r in res), sum(r[3] for r in res), searches, res
+
+
+def before_steps(w, key):
+    """(t, w[key]) up to the first step's pre-step window."""
+    m = w["t"] <= STEP_T1 - PRE_WIN - 0.5e-6
+    return w["t"][m], w[key][m]
+
+
+def locked_before_steps(w):
+    """The lock flag high, and the sequencer in LOCKED, from a rise before the first step's
+    pre-step window to that window."""
+    t, lock = before_steps(w, "lock")
+    _, state = before_steps(w, "state")
+    return measure.lasting_rise(t, lock) is not None and state[-1] > S_LOCKED - 0.5
+
+
+def step_steps():
+    """(time, shift): alternately 0.9 period earlier (+: the divided edge lags) and back."""
+    return [(STEP_T1 + j * STEP_APART, -STEP_FRACTION * T_REF if j % 2 == 0 else
+             STEP_FRACTION * T_REF) for j in range(STEP_COUNT)]
+
+
+def save_fit(fit, path):
+    """The fitted values as this run's record (written, never read back by the bench)."""
+    import json
+    f = {k: dict(v) for k, v in fit.items()}
+    f["ring"]["points"] = {f"{b} {v}": x for (b, v), x in fit["ring"]["points"].items()}
+    path.write_text(json.dumps(f, indent=1, default=float))
+
+
+def print_fit(fit, vdd):
+    r, p, lp, d = fit["ring"], fit["pump"], fit["lpf"], fit["det"]
+    print("# ring f (GHz) at VT = VDD/2 by band: " + " ".join(
+        f"{fitm.ring_f(r, b, vdd / 2) / 1e9:.4f}" for b in range(16)), flush=True)
+    print("# ring Kv (MHz/V), mean slope over VT 0.35 to 0.85 V, by band (rtl/trim_table.py's "
+          "Kv): " + " ".join(f"{(fitm.ring_f(r, b, 0.85) - fitm.ring_f(r, b, 0.35)) / 0.5e6:.0f}"
+                             for b in range(16)), flush=True)
+    print("# ring fit, check points (band, VT: error %): " + ", ".join(
+        f"{b} {v}: {e:+.3f}" for (b, v), e in zip(fitm.CHECK, r["check_err_pct"])), flush=True)
+    sl.figure("fit_ring_err_pct", max(abs(x) for x in r["check_err_pct"]), "{:.3f}")
+    sl.figure("fit_icp_ua", p["icp"] * 1e6, "{:.2f}")
+    sl.figure("fit_bleed_pct", 100 * p["bleed"] / p["icp"], "{:.2f}")
+    sl.figure("fit_overlap_ps", d["overlap"] * 1e12, "{:.1f}")
+    sl.figure("fit_blind_ps", d["blind"] * 1e12, "{:.0f}")
+    sl.figure("fit_r1c1_cal_ns", lp["r1"] * lp["c1"] * 1e9, "{:.1f}")
+    m = fit["mon"]
+    print("# monitors: " + ", ".join(f"{k} from its {'drawn cell' if v == 'cell' else 'plan'}"
+                                     for k, v in m["source"].items())
+          + f"; rccal trip {m['t_trip'] * 1e6:.4f} us, vtmon " + " ".join(
+              f"{k} {v:.3f}" for k, v in m["vtmon"].items())
+          + f" V, pmon {m['late_up'] * 1e9:.2f}/{m['late_dn'] * 1e9:.2f} ns", flush=True)
+    print(f"# filter: R1 {lp['r1']:.0f} Ohm, C1 {lp['c1_fix'] * 1e12:.2f} pF + segments "
+          + " ".join(f"{x * 1e12:.2f}" for x in lp["c1_seg"])
+          + f" pF, C2 {lp['c2'] * 1e12:.3f} pF, R3 {lp['r3']:.0f} Ohm, C3 {lp['c3'] * 1e12:.3f} pF;"
+          f" code nearest 270 ns: {lp['code']:04b}", flush=True)
+
+
+def main():
+    c = sl.corner()
+    vdd = c["vdd"]
+    wd = sl.workdir("model")
+    for old in list(wd.glob("*.dat")) + list(wd.glob("*_apb.txt")) + list(wd.glob("*_ref.txt")):
+        old.unlink()                  # nothing from an earlier run in this folder is read
+    hdr = sl.header(wd)
+    net = sl.netlist(wd, CELLS)
+    print(f"# model at {c['name']}: blocks on transistors (schematic netlists) through the "
+          f"corner's header, fitted in this run", flush=True)
+    va, lib = build(wd)
+    print(f"# cpu after the build: {sl.cpu_seconds():.0f} s", flush=True)
+    fit = fit_all(wd, hdr, net, c)
+    print_fit(fit, vdd)
+    save_fit(fit, Path(wd) / "fit.json")
+    print(f"# cpu after the fit: {sl.cpu_seconds():.0f} s", flush=True)
+
+    # cold starts at the three carriers (the 2.960 GHz run goes on for the spread), and the
+    # step run (a cold start too, with spreading off)
+    t_cold = LOCK_LIMIT + 3e-6
+    t_spread = LOCK_LIMIT + 2 * HALF * T_REF + 1e-6
+    steps = step_steps()
+    jobs = [(f"cold_{int(round(fc / 1e6))}", fc, CTRL_SSC,
+             t_spread if fc == STEP_CARRIER else t_cold, ()) for fc in CARRIERS]
+    jobs.append(("step", STEP_CARRIER, CTRL_AUTO, steps[-1][0] + 3.05e-6, steps))
+    with ThreadPoolExecutor(max_workers=sl.JOBS) as ex:
+        done = list(ex.map(lambda j: logic_run(wd, fit, va, lib, vdd, *j), jobs))
+    runs = dict(zip(CARRIERS, done[:3]))
+    ws = done[3]
+    print(f"# cpu after the behavioural runs: {sl.cpu_seconds():.0f} s", flush=True)
+    lock_worst, lock_fail = 0.0, []
+    setups = {}
+    for fc, w in runs.items():
+        tl, ok, t_lock = lock_figures(w)
+        if tl is None or not ok:
+            lock_fail.append(fc)
+            print(f"# cold start {fc / 1e9:.3f} GHz: "
+                  + ("no lasting lock in the run" if tl is None else
+                     f"lock flag at {tl * 1e6:.2f} us but the phase check failed"), flush=True)
+            continue
+        lock_worst = max(lock_worst, tl)
+        setups[fc] = s = loop_values(fit, w, t_lock, fc)
+        print(f"# cold start {fc / 1e9:.3f} GHz: lock {tl * 1e6:.2f} us after the CTRL write; "
+              f"band {s['band']}, TRIM {s['trim']:04b}, RCODE {s['rcode']:04b}, VT "
+              f"{s['vt0']:.3f} V, Kv {s['kv'] / 1e6:.0f} MHz/V, Icp {s['icp'] * 1e6:.1f} uA; "
+              f"{w['points']:.0f} points", flush=True)
+    if lock_fail:
+        print(f"# lock_us printed as the run's length after the write: no checked lock at "
+              + ", ".join(f"{f / 1e9:.3f}" for f in lock_fail) + " GHz", flush=True)
+        lock_worst = max(lock_worst, t_cold - T_RST)
+    sl.figure("lock_us", lock_worst * 1e6, "{:.3f}")
+
+    lin = []
+    for k, (fc, s) in enumerate(sorted(setups.items())):
+        bw, pk = linear_figure(wd, f"lin{k}", s)
+        lin.append((bw, pk))
+        print(f"# linear deck at {fc / 1e9:.3f} GHz: bandwidth {bw / 1e6:.3f} MHz, peaking "
+              f"{pk:.3f} dB", flush=True)
+    if len(lin) == len(CARRIERS):
+        sl.figure("bw_min_mhz", min(b for b, _ in lin) / 1e6, "{:.3f}")
+        sl.figure("bw_max_mhz", max(b for b, _ in lin) / 1e6, "{:.3f}")
+        sl.figure("peaking_db", max(k for _, k in lin), "{:.3f}")
+    else:
+        print("# bw_min_mhz, bw_max_mhz, peaking_db not printed: a carrier did not lock, so "
+              "the logic's band and trim there are unknown", flush=True)
+
+    w = runs[STEP_CARRIER]
+    sp = spread_figures(w) if STEP_CARRIER in setups else None
+    if sp is None:
+        print("# spread_pct, tri_nonlin_pct, track_err_ps not printed: the 2.960 GHz run holds "
+              "no whole triangle period after lock", flush=True)
+    else:
+        sl.figure("spread_pct", sp[0], "{:.4f}")
+        sl.figure("tri_nonlin_pct", sp[1], "{:.3f}")
+        sl.figure("track_err_ps", sp[2] * 1e12, "{:.2f}")
+
+    # the phase step, AUTO on, spreading off (run above)
+    if not locked_before_steps(ws):
+        print("# step: the loop was not locked before the first step", flush=True)
+        fig, slips, searches, res = SLIP_FIGURE_PS * 1e-12, 0, 1, []
+    else:
+        fig, slips, searches, res = step_figures(ws)
+    for j, (f, pre, final, slip) in enumerate(res):
+        print(f"# step {j} ({'earlier' if j % 2 == 0 else 'later'} by 0.9 period): "
+              f"{f * 1e12:.2f} ps (pre-step mean {pre * 1e12:.1f} ps, last mean "
+              f"{final * 1e12:+.2f} ps{', SLIP' if slip else ''})", flush=True)
+    sl.figure("step_slips", slips, "{:d}")
+    sl.figure("step_searches", searches, "{:d}")
+    if slips or searches:
+        print(f"# step_err_ps printed as at least {SLIP_FIGURE_PS:.0f} ps: {slips} slips, "
+              f"{searches} searches started", flush=True)
+        fig = max(fig, SLIP_FIGURE_PS * 1e-12)
+    sl.figure("step_err_ps", fig * 1e12, "{:.2f}")
+    print(f"# step run: {ws['points']:.0f} points", flush=True)
+
+    # random jitter: model/budget.py with the loop at the nominal carrier
+    if STEP_CARRIER not in setups:
+        raise sl.BenchError("rj: the nominal carrier did not lock; no loop to give the budget")
+    s = setups[STEP_CARRIER]
+    import budget
+    bd = Path(wd) / "budget"
+    bd.mkdir(exist_ok=True)
+    loop_vals = dict(Icp=float(s["icp"]), R1=float(s["r1"]), C1=float(s["c1"]),
+                     C2=float(s["c2"]), R3=float(s["r3"]), C3=float(s["c3"]),
+                     Kv=float(s["kv"]), N=float(s["n"]), f_ref=FREF, band=int(s["band"]),
+                     vt=float(s["vt0"]), trim=int(s["trim"]), rcode=int(s["rcode"]),
+                     overlap_s=float(fit["det"]["overlap"]), header=str(hdr), netlist=str(net))
+    try:
+        res_b = budget.budget(c, loop_vals, bd)
+    except Exception as err:          # any failure of the budget is the bench's failure
+        raise sl.BenchError(f"budget: {type(err).__name__}: {err}")
+    for k, v in res_b["by_source_ps"].items():
+        sl.figure(f"rj_{k}_ps", v, "{:.3f}")
+    print(f"# rj: {res_b['label']}", flush=True)
+    sl.figure("rj_ps", res_b["rj_ps"], "{:.3f}")
+
+
+def cal_step(cal_corner, step_corner):
+    """doc/design_review.rst case 3: rccal's replica timed at CAL's temperature (its R1 C1
+    there), the loop at STEP, and the phase step there with AUTO on (rc_cal's tracking while
+    locked sees the same replica time, so RCODE stays at CAL's code)."""
+    os.environ["SIGNOFF_CORNER"] = cal_corner
+    ca = sl.corner()
+    wda = Path(sl.workdir("model")) / f"cal_{cal_corner}_{step_corner}" / cal_corner
+    wda.mkdir(parents=True, exist_ok=True)
+    hdra = sl.header(wda)
+    net = sl.netlist(wda, CELLS)
+    lpa = fitm.lpf(wda, hdra, net, ca)
+    t_trip = fitm.RC_TRIP_RATIO * lpa["r1"] * lpa["c1_codes"][8]
+    os.environ["SIGNOFF_CORNER"] = step_corner
+    c = sl.corner()
+    vdd = c["vdd"]
+    wd = wda.parent / step_corner
+    wd.mkdir(parents=True, exist_ok=True)
+    hdr = sl.header(wd)
+    va, lib = build(wd)
+    fit = fit_all(wd, hdr, net, c)
+    print(f"# replica timed at {cal_corner}: trip {t_trip * 1e6:.4f} us (code there "
+          f"{lpa['code']:04b}); at {step_corner} the code nearest 270 ns is "
+          f"{fit['lpf']['code']:04b}", flush=True)
+    steps = step_steps()
+    ws = logic_run(wd, fit, va, lib, vdd, "step", STEP_CARRIER, CTRL_AUTO,
+                   steps[-1][0] + 3.05e-6, steps=steps, t_trip=t_trip)
+    if not locked_before_steps(ws):
+        raise sl.BenchError("cal-step: the loop was not locked before the first step")
+    t_lock = measure.lasting_rise(*before_steps(ws, "lock"))
+    s = loop_values(fit, ws, t_lock, STEP_CARRIER)
+    bw, pk = linear_figure(wd, "lin_cal", s)
+    print(f"# {step_corner}: RCODE {s['rcode']:04b}, R1 C1 {s['r1'] * s['c1'] * 1e9:.1f} ns, "
+          f"TRIM {s['trim']:04b}, bandwidth {bw / 1e6:.3f} MHz, peaking {pk:.3f} dB", flush=True)
+    fig, slips, searches, res = step_figures(ws)
+    for j, (f, pre, final, slip) in enumerate(res):
+        print(f"# step {j}: {f * 1e12:.2f} ps{', SLIP' if slip else ''}", flush=True)
+    sl.figure("cal_step_slips", slips, "{:d}")
+    sl.figure("cal_step_searches", searches, "{:d}")
+    sl.figure("cal_step_err_ps", fig * 1e12, "{:.2f}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) == 4 and sys.argv[1] == "--cal-step":
+        sl.main(lambda: cal_step(sys.argv[2], sys.argv[3]))
+    else:
+        sl.main(main)

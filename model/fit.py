@@ -1,0 +1,359 @@
+"""fit: every block of the loop measured on transistors at the corner, in this run.
+
+Each function runs plain ngspice decks through the corner's header and the cells' netlist
+(bench/spicelib.py) and returns the values the behavioural model takes; nothing is cached or
+read from another bench's run. The names of the returned values are the model's parameters,
+and each says the measure it came from.
+
+  ring(...)    f(band, VT): bands 0 and 15 on a 9-point VT grid from 0 to VDD, every other
+               band at VT = VDD/2, band 5 at 0.35 V and band 10 at 0.85 V as a check of the
+               fitted form 1/f = (1 - w_b) T0(VT) + w_b T15(VT) (model/ring.va)
+  pump(...)    I_UP(VT), I_DN(VT), I_bleed(VT) over 0 to VDD at TRIM = 1000 (DC, switches
+               held), and each TRIM code's current over TRIM = 1000's at VT = VDD/2
+  detector(..) overlap (both outputs high for simultaneous edges) and blind time (the
+               shortest delay after the lagging edge at which a new leading edge still
+               counts), by bench detpump's own decks and measurement
+  lpf(...)     R1 C1 at each RCODE (VT = VDD/2), the code nearest 270 ns, and at that code
+               R1, C1, C2, C3; R3 and R_rep (DC); C1's fixed part and each bit's segment
+"""
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+import spicelib as sl  # noqa: E402
+import detpump  # noqa: E402
+import lpf as lpfbench  # noqa: E402
+
+RING = ROOT / "spice" / "ring.spice"
+GRID = 9                       # VT grid points, 0 to VDD (ring.va)
+CHECK = [(5, 0.35), (10, 0.85)]
+# ring decks: each point one transient from its operating point, kicked at t = 0; rising
+# crossings 3, 5 and 7 of P0 - N0 counted from one fast period after the kick (the kick
+# itself crosses zero up to three times in its first 0.2 ns: band 15 at VT 0.75 V, tt), so
+# the first is about four cycles after the kick (the period settles to 0.1% within 4 cycles:
+# bench osc's note); the two 2-cycle windows must agree to SETTLE_TOL
+RISE = (3, 5, 7)
+SETTLE_TOL = 0.003
+PTS_CYCLE = 40                 # at 1.35 x the nominal f: > 50 a cycle at the nominal f
+F0, K = 3.70e9, 0.0455         # nominal f(b) = F0 / (1 + K b) at tt, VT 0.6 V (bench osc)
+CBUF = "15f"                   # the output buffer's input on P0/N0, as bench osc
+VCM = 0.9
+TAU_CAL = 270e-9               # R1 C1 that RC calibration aims at (architecture: 9 kOhm 30 pF)
+
+
+def _f_nom(band):
+    return F0 / (1 + K * band)
+
+
+def _bits(word, vdd):
+    return [vdd if (word >> k) & 1 else 0.0 for k in (3, 2, 1, 0)]
+
+
+def _ring_deck(hdr, net, points, c):
+    b3, b2, b1, b0 = _bits(points[0][0], c["vdd"])
+    lines = [
+        "* model fit: ring f(band, VT) (model/fit.py)",
+        f".include {hdr}", f".include {net}", f".include {RING}",
+        ".option method=trap",
+        f"VCC vcc 0 {c['vcc']}", f"VDD vdd 0 {c['vdd']}", "VVT vt 0 0.6",
+        f"VB3 b3 0 {b3}", f"VB2 b2 0 {b2}", f"VB1 b1 0 {b1}", f"VB0 b0 0 {b0}",
+        "* IT_RING as the bias block makes it (bench osc): unit device fed by 100 uA",
+        "IIT vdd it 100u",
+        "XMIT it it 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
+        f"VVCM vcm 0 {VCM}",
+        "XR p0 n0 vt b3 b2 b1 b0 it vcm ckp ckn vcc vdd 0 ring",
+        f"CBUFP p0 0 {CBUF}", f"CBUFN n0 0 {CBUF}",
+        "IKICK 0 p0 pulse(0 0.5m 10p 10p 10p 30p 1)",
+        ".control", "set num_threads=1",
+    ]
+    for i, (band, vt) in enumerate(points):
+        for name, v in zip(("vb3", "vb2", "vb1", "vb0"), _bits(band, c["vdd"])):
+            lines.append(f"alter {name} dc={v}")
+        step = 1.0 / (PTS_CYCLE * 1.35 * _f_nom(band))
+        td = 1.0 / (1.35 * _f_nom(band))   # the kick's own crossings come before this
+        tstop = td + (RISE[-1] + 1.5) / (0.7 * _f_nom(band))
+        lines += [
+            f"alter vvt dc={vt}",
+            f"tran {step:.4g} {tstop:.4g} 0 {step:.4g}",
+            "let d = v(p0) - v(n0)",
+            f"meas tran ta when d=0 rise={RISE[0]} td={td:.4g}",
+            f"meas tran tb when d=0 rise={RISE[1]} td={td:.4g}",
+            f"meas tran tc when d=0 rise={RISE[2]} td={td:.4g}",
+            "meas tran dmax max d from=$&ta to=$&tc",
+            f"echo pt {i} $&ta $&tb $&tc $&dmax",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ring_parse(out, points):
+    """f (Hz) per point from the deck's `pt` lines; each must be there, settled and swinging."""
+    res = {}
+    for line in out.splitlines():
+        f = line.split()
+        if len(f) == 6 and f[0] == "pt":
+            try:
+                res[int(f[1])] = tuple(map(float, f[2:]))
+            except ValueError:
+                raise sl.BenchError(f"ring: unparsed line: {line}")
+    freqs = []
+    for i, (band, vt) in enumerate(points):
+        if i not in res:
+            raise sl.BenchError(f"ring band {band} VT {vt}: no measurement line")
+        ta, tb, tc, dmax = res[i]
+        if not 0 < ta < tb < tc:
+            raise sl.BenchError(f"ring band {band} VT {vt}: crossings out of order")
+        n1, n2 = RISE[1] - RISE[0], RISE[2] - RISE[1]
+        f1, f2 = n1 / (tb - ta), n2 / (tc - tb)
+        if abs(f1 - f2) > SETTLE_TOL * f2:
+            raise sl.BenchError(f"ring band {band} VT {vt}: not settled "
+                                f"({f1:.5g} against {f2:.5g} Hz)")
+        if dmax < 0.1:
+            raise sl.BenchError(f"ring band {band} VT {vt}: swing {dmax:.3g} V too small")
+        freqs.append((n1 + n2) / (tc - ta))
+    return freqs
+
+
+def ring(wd, hdr, net, c):
+    """The ring's fit: dict with dv, ta[9], tb[9] (periods, ps), w[16], the measured points
+    and the check points' error of the fitted form (percent of f)."""
+    vdd = c["vdd"]
+    dv = vdd / (GRID - 1)
+    vmid = round(vdd / 2, 6)
+    grid = [round(k * dv, 6) for k in range(GRID)]
+    pts = [(0, v) for v in grid] + [(15, v) for v in grid]
+    pts += [(b, vmid) for b in range(1, 15)] + CHECK
+    # two decks, bands split so the run times are alike
+    deck_a = [p for p in pts if p[0] in (0, 2, 4, 6, 8, 10, 12, 14)]
+    deck_b = [p for p in pts if p not in deck_a]
+
+    def one(job):
+        name, p = job
+        return p, ring_parse(sl.run(wd, name, _ring_deck(hdr, net, p, c), timeout=1800), p)
+
+    f = {}
+    with ThreadPoolExecutor(max_workers=sl.JOBS) as ex:
+        for p, vals in ex.map(one, [("ring_a", deck_a), ("ring_b", deck_b)]):
+            f.update(zip(p, vals))
+    ta = [1e12 / f[(0, v)] for v in grid]
+    tb = [1e12 / f[(15, v)] for v in grid]
+    t0m, t15m = np.interp(vmid, grid, ta), np.interp(vmid, grid, tb)
+    w = [0.0] + [float((1e12 / f[(b, vmid)] - t0m) / (t15m - t0m)) for b in range(1, 15)] + [1.0]
+    fit = dict(dv=dv, ta=ta, tb=tb, w=w, points=f, grid=grid)
+    err = []
+    for b, v in CHECK:
+        err.append(100 * (ring_f(fit, b, v) / f[(b, v)] - 1))
+    fit["check_err_pct"] = err
+    return fit
+
+
+def ring_f(fit, band, vt):
+    """f (Hz) of the fitted form at (band, VT): ring.va's equation, for the linear deck."""
+    ta = np.interp(vt, fit["grid"], fit["ta"])
+    tb = np.interp(vt, fit["grid"], fit["tb"])
+    w = fit["w"][band]
+    return 1e12 / ((1 - w) * ta + w * tb)
+
+
+def ring_kv(fit, band, vt, dv=0.01):
+    """dF/dVT (Hz/V) of the fitted form, by a centred difference."""
+    return (ring_f(fit, band, vt + dv) - ring_f(fit, band, vt - dv)) / (2 * dv)
+
+
+def _pump_deck(hdr, net, vdd):
+    """bench detpump's pump core (bias, lpf for R_rep, cp_core) and cp_sw with held switches:
+    DC sweeps of VT over 0 to VDD at TRIM 1000 (off, UP on, DN on), then an operating point at
+    VT = VDD/2 with UP on at every TRIM code."""
+    n = int(round(vdd / 0.025))
+    sweep = f"dc VT 0 {vdd} {vdd / n}"
+    lines = ["alter VUPG 0", f"alter VUPBG {vdd}", "alter VDNG 0", f"alter VDNBG {vdd}",
+             sweep, "wrdata dc_off.dat i(VT)",
+             f"alter VUPG {vdd}", "alter VUPBG 0", sweep, "wrdata dc_up.dat i(VT)",
+             "alter VUPG 0", f"alter VUPBG {vdd}", f"alter VDNG {vdd}", "alter VDNBG 0",
+             sweep, "wrdata dc_dn.dat i(VT)",
+             "alter VDNG 0", f"alter VDNBG {vdd}", f"alter VUPG {vdd}", "alter VUPBG 0",
+             f"alter VT dc={vdd / 2}"]
+    for code in range(16):
+        for name, v in zip(("VTR3", "VTR2", "VTR1", "VTR0"), _bits(code, vdd)):
+            lines.append(f"alter {name} dc={v}")
+        lines += ["op", "print i(VT)", f"echo trim {code} done"]
+    body = "\n".join(lines)
+    return f"""* model fit: pump currents against VT and TRIM (model/fit.py)
+.include {hdr}
+.include {net}
+{detpump._pump_core(vdd)}XS UPG UPBG DNG DNBG VT DUMP IUP IDN VDD 0 cp_sw
+VUPG UPG 0 0
+VUPBG UPBG 0 {vdd}
+VDNG DNG 0 0
+VDNBG DNBG 0 {vdd}
+VT VT 0 {vdd / 2}
+.control
+set num_threads=1
+{body}
+.endc
+.end
+"""
+
+
+def pump(wd, hdr, net, c):
+    """I_UP(VT), I_DN(VT), I_bleed(VT) at TRIM = 1000 over 0 to VDD, and the trim scale."""
+    vdd = c["vdd"]
+    vmid = vdd / 2
+    out = sl.run(wd, "pump_dc", _pump_deck(hdr, net, vdd))
+    vt, i_off = detpump._read_dc(Path(wd) / "dc_off.dat")
+    _, i_up = detpump._read_dc(Path(wd) / "dc_up.dat")
+    _, i_dn = detpump._read_dc(Path(wd) / "dc_dn.dat")
+    ibleed = -i_off
+    iup = i_up - i_off
+    idn = -(i_dn - i_off)
+    # each trim's UP current (with the bleed, which tracks trim: the ratio is the same)
+    vals = []
+    lines = out.splitlines()
+    for code in range(16):
+        k = next((j for j, l in enumerate(lines) if l.strip() == f"trim {code} done"), None)
+        if k is None:
+            raise sl.BenchError(f"pump: trim {code} has no result")
+        m = [l for l in lines[:k] if l.strip().lower().startswith("i(vt)")]
+        if not m:
+            raise sl.BenchError(f"pump: trim {code}: no current printed")
+        try:
+            vals.append(float(m[-1].split("=")[1]))
+        except (IndexError, ValueError):
+            raise sl.BenchError(f"pump: unparsed line {m[-1]}")
+        lines = lines[k + 1:]
+    ref = vals[8]
+    ib0 = float(np.interp(vmid, vt, ibleed))
+    # the op with UP on gives I_UP - I_bleed, both set by the trim: scale against code 1000
+    scale = [v / ref for v in vals]
+    if not all(s > 0 for s in scale):
+        raise sl.BenchError(f"pump: a trim code gives no UP current: {scale}")
+    return dict(vt=list(vt), iup=list(iup), idn=list(idn), ibleed=list(ibleed),
+                trim_scale=scale, icp=0.5 * (np.interp(vmid, vt, iup) + np.interp(vmid, vt, idn)),
+                bleed=ib0)
+
+
+BLIND_GRID = [float(d) for d in range(40, 321, 20)]     # ps
+
+
+def detector(wd, hdr, net, c):
+    """overlap (s) and blind time (s) from bench detpump's overlap-and-blind deck and its
+    measurement, on one 20 ps grid from 40 to 320 ps (detpump itself refines to 5 ps below a
+    40 ps grid); the blind time is the grid's first delay from which every edge counts, so
+    it is rounded up to the grid."""
+    t, up, dn, h, bu, bd = detpump._blind_run(wd, hdr, net, BLIND_GRID, "blind")
+    ov = detpump.overlap(t, up, dn, h, 3e-9)
+    return dict(overlap=float(ov), blind=max(bu, bd) * 1e-12)
+
+
+def _lpf_deck(hdr, net, vdd, vt0):
+    c3, c2, c1, c0 = _bits(8, vdd)
+    lines = []
+    files = {}
+    for code in range(16):
+        for name, v in zip(("vrc3", "vrc2", "vrc1", "vrc0"), _bits(code, vdd)):
+            lines.append(f"alter {name} dc = {v}")
+        lines.append(f"ac dec {lpfbench.PER_DEC} {lpfbench.F_LO:.6g} {lpfbench.F_HI:.6g}")
+        files[code] = f"lpf_{code}.dat"
+        lines.append(f"wrdata {files[code]} real(v(xl.n1)) imag(v(xl.n1)) real(i(vvt)) "
+                     "imag(i(vvt)) imag(i(vvtr))")
+    text = f"""* model fit: the filter at each code, VT = {vt0} V (model/fit.py)
+.include {hdr}
+.include {net}
+VDD VDD 0 {vdd}
+VRC3 RC3 0 {c3}
+VRC2 RC2 0 {c2}
+VRC1 RC1 0 {c1}
+VRC0 RC0 0 {c0}
+VRR RREP 0 {vdd / 2:.6g}
+VVT VT 0 dc {vt0} ac 1
+VVTR VTR 0 dc {vt0} ac 1
+XL VT RC3 RC2 RC1 RC0 RREP VDD 0 VTR lpf
+.control
+set num_threads=1
+set wr_singlescale
+op
+let rrep_ohm = {vdd / 2:.6g} / (-i(vrr))
+print rrep_ohm
+alter vvtr dc = {vt0 - 0.1}
+op
+let r3_ohm = 0.1 / (-i(vvt))
+print r3_ohm
+alter vvtr dc = {vt0}
+{chr(10).join(lines)}
+.endc
+.end
+"""
+    return text, files
+
+
+def lpf(wd, hdr, net, c, code=None):
+    """The filter: R1 C1 per code, the calibrated code (nearest TAU_CAL at VT = VDD/2, or
+    `code` if given), and R1, C1 (fixed part and segments), C2, C3, R3, R_rep."""
+    vdd = c["vdd"]
+    vt0 = round(vdd / 2, 6)
+    text, files = _lpf_deck(hdr, net, vdd, vt0)
+    out = sl.run(wd, "lpf_ac", text, timeout=600)
+    dc = sl.measures(out, ["rrep_ohm", "r3_ohm"])
+    res = {}
+    for k, name in files.items():
+        f, h, yin, yvtr = lpfbench.load(Path(wd) / name)
+        res[k] = (f, h, yin, yvtr) + lpfbench.analyse(f, h, yin)
+    tau = [res[k][4] for k in range(16)]
+    cal = min(range(16), key=lambda k: abs(tau[k] / TAU_CAL - 1)) if code is None else code
+    f, h, yin, yvtr, t, r1, c1, fz, c2, _ = res[cal]
+    c3 = float(np.interp(np.log(fz), np.log(f), yvtr / (2 * np.pi * f)))
+    c1s = [res[k][6] for k in range(16)]
+    # C1 = c1_fix + sum of the set bits' segments; segments from the single-bit codes
+    seg = [c1s[1 << b] - c1s[0] for b in range(4)]
+    return dict(tau=tau, code=cal, r1=r1, c1=c1, c2=c2, c3=c3, r3=dc["r3_ohm"],
+                rrep=dc["rrep_ohm"], c1_fix=c1s[0], c1_seg=seg, c1_codes=c1s)
+
+
+# the monitors as the plan gives them, used while their cells are not in the netlist
+PLAN_VTMON = {"hi": 0.83, "chi": 0.75, "clo": 0.45, "lo": 0.37}    # V at VDD = 1.2 V
+PLAN_LATE_NS = 1.5
+RC_TRIP_RATIO = 1.0185        # rccal's trip at code 1000 over R1 C1(1000): the drawn cell's
+                              # 1.017 to 1.020 over the corners (bench monitors, schematic);
+                              # rtl/rc_cal.sv's RC_NOM_C is 1.0185 x 270 ns
+
+
+def has_cell(net, name):
+    text = Path(net).read_text().lower()
+    return f".subckt {name} " in text or f".subckt {name}\n" in text
+
+
+def monitors(wd, hdr, net, c, lp):
+    """rccal's trip at code 1000, vtmon's four thresholds and pmon's late times: measured by
+    bench monitors' functions when the cells are in the netlist, else from the plan (rccal:
+    1.0185 x R1 C1(1000), the drawn replica's ratio to the filter; vtmon: 0.83, 0.75, 0.45, 0.37 V scaled by VDD / 1.2; pmon: 1.5 ns). The dict says
+    which, per monitor, in `source`."""
+    vdd = c["vdd"]
+    out = {"source": {}}
+    import monitors as mon
+    if has_cell(net, "rccal"):
+        out["t_trip"] = mon.rccal_trips(wd, hdr, net, vdd, (8,))[8] * 1e-9
+        out["source"]["rccal"] = "cell"
+    else:
+        out["t_trip"] = RC_TRIP_RATIO * lp["r1"] * lp["c1_codes"][8]
+        out["source"]["rccal"] = "plan"
+    if has_cell(net, "vtmon"):
+        th = mon.vtmon_thresholds(wd, hdr, net, vdd)
+        out["vtmon"] = {k: th[k][0] for k in PLAN_VTMON}
+        out["source"]["vtmon"] = "cell"
+    else:
+        out["vtmon"] = {k: v * vdd / 1.2 for k, v in PLAN_VTMON.items()}
+        out["source"]["vtmon"] = "plan"
+    if has_cell(net, "pmon"):
+        late = mon.pmon_late(wd, hdr, net, vdd)
+        out["late_up"] = late["late_up_ns"] * 1e-9
+        out["late_dn"] = late["late_dn_ns"] * 1e-9
+        out["source"]["pmon"] = "cell"
+    else:
+        out["late_up"] = out["late_dn"] = PLAN_LATE_NS * 1e-9
+        out["source"]["pmon"] = "plan"
+    return out

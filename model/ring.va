@@ -1,0 +1,80 @@
+// ring: the four-stage HBT ring as a phase integrator (behavioural model, OpenVAF).
+//
+//   dphi/dt = 2 pi f(band, VT)
+//
+// phi is kept in cycles on the internal node PH (PH = phi / 2 pi), time in ns, so the node's
+// equation is  1e-9 d V(PH)/dt = f(band, VT) / 1 GHz.
+// The outputs are the carrier's quadrature pair, SIN = sin(phi) and COS = cos(phi), the
+// instantaneous frequency F = f(band, VT) in GHz for the divider's phase counter, and the
+// phase itself, PHO = phi / 2 pi (cycles), the continuous state the figures are read from.
+//
+// f(band, VT) is the corner's fitted curve (model/fit.py, bench model). The ring's period is a
+// fixed capacitance plus the varactors' and the band bank's, so 1/f is written as
+//   1/f(b, VT) = (1 - w_b) T0(VT) + w_b T15(VT)
+// with T0 and T15 the measured periods of bands 0 and 15 on a VT grid of 9 points from 0 to
+// VDD (linear between points, held beyond the ends) and w_b each band's place between them,
+// from its period measured at VT = VMID. The band is the binary word on B3..B0 (a bit is 1
+// above VDD/2).
+// No cross, timer, transition, idtmod or absdelay: continuous-time only.
+`include "disciplines.vams"
+`include "constants.vams"
+
+module ring(VT, B3, B2, B1, B0, SIN, COS, F, PHO);
+  input VT, B3, B2, B1, B0;
+  output SIN, COS, F, PHO;
+  electrical VT, B3, B2, B1, B0, SIN, COS, F, PHO;
+  electrical PH;
+
+  parameter real vdd = 1.2;              // corner's VDD: the band bits' threshold is vdd/2
+  parameter real dv = 0.15 from (0:inf); // VT grid step (V): 9 points, 0 to 8 dv
+  // band 0's period (ps) at VT = k dv: bench model, ring decks of band 0 (fit.py ring_grid)
+  parameter real ta0 = 300, ta1 = 300, ta2 = 300, ta3 = 300, ta4 = 300, ta5 = 300,
+                 ta6 = 300, ta7 = 300, ta8 = 300;
+  // band 15's period (ps) at VT = k dv: the same decks, band 15
+  parameter real tb0 = 450, tb1 = 450, tb2 = 450, tb3 = 450, tb4 = 450, tb5 = 450,
+                 tb6 = 450, tb7 = 450, tb8 = 450;
+  // w_b: each band's place between band 0 (w = 0) and band 15 (w = 1), from its period at
+  // VT = VMID (fit.py ring_bands)
+  parameter real w0 = 0, w1 = 0.0667, w2 = 0.1333, w3 = 0.2, w4 = 0.2667, w5 = 0.3333,
+                 w6 = 0.4, w7 = 0.4667, w8 = 0.5333, w9 = 0.6, w10 = 0.6667, w11 = 0.7333,
+                 w12 = 0.8, w13 = 0.8667, w14 = 0.9333, w15 = 1.0;
+
+  real x, u, ta, tb, wb, per, fghz;
+  integer k, band;
+
+  analog begin
+    // grid segment of VT, held at the ends
+    x = V(VT) / dv;
+    if (x < 0) x = 0;
+    if (x > 8) x = 8;
+    k = floor(x);
+    if (k > 7) k = 7;
+    u = x - k;
+    case (k)
+      0:  begin ta = ta0  + u * (ta1  - ta0);  tb = tb0  + u * (tb1  - tb0);  end
+      1:  begin ta = ta1  + u * (ta2  - ta1);  tb = tb1  + u * (tb2  - tb1);  end
+      2:  begin ta = ta2  + u * (ta3  - ta2);  tb = tb2  + u * (tb3  - tb2);  end
+      3:  begin ta = ta3  + u * (ta4  - ta3);  tb = tb3  + u * (tb4  - tb3);  end
+      4:  begin ta = ta4  + u * (ta5  - ta4);  tb = tb4  + u * (tb5  - tb4);  end
+      5:  begin ta = ta5  + u * (ta6  - ta5);  tb = tb5  + u * (tb6  - tb5);  end
+      6:  begin ta = ta6  + u * (ta7  - ta6);  tb = tb6  + u * (tb7  - tb6);  end
+      default: begin ta = ta7 + u * (ta8 - ta7); tb = tb7 + u * (tb8 - tb7); end
+    endcase
+    band = 8 * (V(B3) > vdd / 2) + 4 * (V(B2) > vdd / 2) + 2 * (V(B1) > vdd / 2)
+           + (V(B0) > vdd / 2);
+    case (band)
+      0: wb = w0;   1: wb = w1;   2: wb = w2;   3: wb = w3;
+      4: wb = w4;   5: wb = w5;   6: wb = w6;   7: wb = w7;
+      8: wb = w8;   9: wb = w9;   10: wb = w10; 11: wb = w11;
+      12: wb = w12; 13: wb = w13; 14: wb = w14; default: wb = w15;
+    endcase
+    per = (1 - wb) * ta + wb * tb;          // period, ps
+    fghz = 1e3 / per;                       // f(band, VT), GHz
+    // dphi/dt = 2 pi f: phase in cycles, time in ns
+    I(PH) <+ 1e-9 * ddt(V(PH)) - fghz;
+    V(SIN) <+ sin(2 * `M_PI * V(PH));
+    V(COS) <+ cos(2 * `M_PI * V(PH));
+    V(F) <+ fghz;
+    V(PHO) <+ V(PH);
+  end
+endmodule

@@ -1,0 +1,220 @@
+"""Tests of bench loop's own measurements (bench/loop.py): edge times, the pairing of reference
+and divided edges, the lock judge, the power figure and the device count.
+
+Each case is a signal with a known answer, tight enough to catch a factor of 2, a swapped
+edge or a swapped sign; a garbled input must raise.
+    python3 -m unittest tests/test_loop.py
+"""
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import loop  # noqa: E402
+import spicelib as sl  # noqa: E402
+
+C = {"vdd": 1.2, "vcc": 1.5}
+T_REF = 1 / loop.FREF
+
+
+def square(t, t_edges, period, vdd=1.2, high=0.5):
+    """A square wave rising at each of t_edges, high for `high` of a period, with 20 ps ramps."""
+    v = np.zeros_like(t)
+    for te in t_edges:
+        v += np.clip((t - te) / 20e-12 + 0.5, 0, 1) - np.clip((t - te - high * period) / 20e-12 + 0.5, 0, 1)
+    return vdd * v
+
+
+def loop_signals(err_ps=300.0, ppm=0.0, slip_at=None, n=70, i_vdd=10e-3, i_vcc=20e-3):
+    """Reference edges every 10 ns from t_train; divided edges err_ps later; the ring at
+    N x 100 MHz x (1 + ppm); an extra divided edge after cycle slip_at."""
+    t_train = 20e-9
+    tr = t_train + np.arange(n) * T_REF
+    td = tr + err_ps * 1e-12
+    if slip_at is not None:
+        td = np.concatenate([td[:slip_at], td[slip_at:] - T_REF / 2])  # half a period early from there
+    t = np.arange(0, tr[-1] + T_REF, 2e-12)
+    f_ring = loop.F_TARGET * (1 + ppm * 1e-6)
+    outp = 0.2 * np.sin(2 * np.pi * f_ring * t)
+    ref = square(t, tr, T_REF)
+    div = square(t, td, T_REF)
+    ivdd = -i_vdd * np.ones_like(t)        # ngspice's sign: current out of the source is negative
+    ivcc = -i_vcc * np.ones_like(t)
+    vt = 0.6 * np.ones_like(t)
+    return t, ref, div, outp, -outp, ivdd, ivcc, vt, t_train
+
+
+class Edges(unittest.TestCase):
+    def test_rising_crossing_interpolated(self):
+        t = np.array([0.0, 1.0, 2.0, 3.0])
+        v = np.array([0.0, 0.0, 1.0, 1.0])
+        self.assertAlmostEqual(loop.edges(t, v, 0.25)[0], 1.25)
+        self.assertEqual(len(loop.edges(t, v, 0.25, rising=False)), 0)
+
+    def test_falling_only_when_asked(self):
+        t = np.array([0.0, 1.0, 2.0, 3.0])
+        v = np.array([1.0, 1.0, 0.0, 0.0])
+        self.assertEqual(len(loop.edges(t, v, 0.5)), 0)
+        self.assertAlmostEqual(loop.edges(t, v, 0.5, rising=False)[0], 1.5)
+
+
+class Judge(unittest.TestCase):
+    def test_locked_with_known_error_and_power(self):
+        t, ref, div, op, on, ivdd, ivcc, vt, t_train = loop_signals(err_ps=300.0)
+        r = loop.judge(t, ref, div, op, on, ivdd, ivcc, vt, C, t_train)
+        self.assertEqual(r["locked"], 1)
+        self.assertAlmostEqual(r["err_ps"], 300.0, delta=1.0)   # sign: DIV after REF is positive
+        self.assertLess(abs(r["ppm"]), 5)
+        self.assertLess(r["dev_ps"], 1.0)
+        self.assertAlmostEqual(r["power_mw"], 10 * 1.2 + 20 * 1.5, delta=0.1)
+
+    def test_divider_leading_gives_negative_error(self):
+        t, ref, div, op, on, ivdd, ivcc, vt, t_train = loop_signals(err_ps=-250.0)
+        r = loop.judge(t, ref, div, op, on, ivdd, ivcc, vt, C, t_train)
+        self.assertAlmostEqual(r["err_ps"], -250.0, delta=1.0)
+
+    def test_frequency_off_is_not_locked(self):
+        t, ref, div, op, on, ivdd, ivcc, vt, t_train = loop_signals(ppm=400.0)
+        r = loop.judge(t, ref, div, op, on, ivdd, ivcc, vt, C, t_train)
+        self.assertEqual(r["locked"], 0)
+        self.assertAlmostEqual(r["ppm"], 400.0, delta=20.0)
+
+    def test_slip_in_the_judged_window_is_not_locked(self):
+        # an extra half-period jump 20 cycles before the end sits inside the last 32 cycles
+        t, ref, div, op, on, ivdd, ivcc, vt, t_train = loop_signals(slip_at=50)
+        r = loop.judge(t, ref, div, op, on, ivdd, ivcc, vt, C, t_train)
+        self.assertEqual(r["locked"], 0)
+        self.assertGreater(r["dev_ps"], 100.0)
+
+    def test_too_few_edges_raise(self):
+        t, ref, div, op, on, ivdd, ivcc, vt, t_train = loop_signals(n=20)
+        with self.assertRaises(sl.BenchError):
+            loop.judge(t, ref, div, op, on, ivdd, ivcc, vt, C, t_train)
+
+    def test_flat_divider_raises(self):
+        t, ref, div, op, on, ivdd, ivcc, vt, t_train = loop_signals()
+        with self.assertRaises(sl.BenchError):
+            loop.judge(t, ref, np.zeros_like(div), op, on, ivdd, ivcc, vt, C, t_train)
+
+
+class DeviceCount(unittest.TestCase):
+    def test_hierarchy_counted_per_placement(self):
+        text = """* two levels
+.subckt leaf A B VSS
+XM1 A B VSS VSS sg13_lv_nmos w=1u l=0.13u
+XM2 A B VSS VSS sg13_lv_pmos w=1u
++ l=0.13u
+XQ1 A B VSS npn13G2 Nx=1
+.ends leaf
+.subckt sculptspread A B VSS
+X1 A B VSS leaf
+X2 B A VSS leaf
+XM3 A A VSS VSS sg13_lv_nmos w=1u l=0.13u ; comment leaf
+.ends sculptspread
+"""
+        with tempfile.TemporaryDirectory() as d:
+            p = Path(d) / "n.spice"
+            p.write_text(text)
+            n = loop.device_count([p])
+        self.assertEqual(n, {"mos": 5, "hbt": 2})
+
+    def test_missing_top_raises(self):
+        with tempfile.TemporaryDirectory() as d:
+            p = Path(d) / "n.spice"
+            p.write_text(".subckt other A\n.ends other\n")
+            with self.assertRaises(sl.BenchError):
+                loop.device_count([p])
+
+
+class TwoRunPath(unittest.TestCase):
+    """The two-run path's measurements: pairing, per-cycle counts and charges, the judge."""
+
+    def cycles(self, f_ring=2.96e9, ratios=(29, 30, 29, 30, 30, 29, 30, 29, 30, 30, 29, 30),
+               lead=0.5e-9, slope=1e3):
+        t0 = 20e-9
+        td = t0 + np.concatenate([[0.0], np.cumsum(ratios)]) / f_ring
+        tr = td - lead
+        t = np.arange(0, td[-1] + 2e-9, 1e-12)
+        ring = np.sin(2 * np.pi * f_ring * (t - t0) + 0.3)
+        ref = square(t, tr, T_REF)
+        div = square(t, td, T_REF, high=0.3)
+        n1 = 0.6 + slope * t                     # C1's voltage rising: a known charge a cycle
+        flat = 0.6 * np.ones_like(t)
+        p = dict(zip(np.round(td[:-1] * 1e12).astype(int), np.array(ratios) - 16))
+
+        def p_word(x):
+            k = int(np.argmin(np.abs(td[:-1] - (x + 50e-12))))
+            return p[int(np.round(td[k] * 1e12))]
+        return t, ref, div, ring, {"n1": n1, "vt": flat, "vtr": flat}, tr, td, p_word
+
+    def test_pairing_skips_an_early_divided_edge(self):
+        tr = np.array([10.0, 20.0, 30.0])
+        td = np.array([1.0, 10.5, 20.5, 30.5])
+        a, b = loop.pair_edges(tr, td)
+        self.assertTrue(np.allclose(b - a, 0.5))
+
+    def test_counts_charges_and_errors(self):
+        t, ref, div, ring, nodes, tr, td, p_word = self.cycles()
+        r = loop.cycles_measure(t, ref, div, ring, nodes, C, tr[0], 0.5e-9, p_word)
+        self.assertEqual(list(r["counts"]), list(r["ratios"]))
+        self.assertEqual(list(r["ratios"][:3]), [29, 30, 29])
+        self.assertTrue(np.allclose(r["err"], 0.5e-9, atol=2e-12))
+        # q = C1 x slope x (time between samples), sampled 0.3 ns before each reference edge
+        expect = loop.C_FILTER["n1"] * 1e3 * np.diff(tr[:loop.N_CYCLES + 1])
+        self.assertTrue(np.allclose(r["q"], expect, rtol=1e-3))
+
+    def test_garbled_divider_raises(self):
+        t, ref, div, ring, nodes, tr, td, p_word = self.cycles()
+        with self.assertRaises(sl.BenchError):
+            loop.cycles_measure(t, ref, np.zeros_like(div), ring, nodes, C, tr[0], 0.5e-9, p_word)
+
+    def judged(self, f2=1.0, q2=None, counts=None, err=None):
+        ratios = np.array([29, 30] * 5)
+        td3 = np.concatenate([[0.0], np.cumsum(ratios)]) / 2.96e9
+        q3 = np.array([10e-15, -10e-15] * 5)
+        r3 = {"td": td3, "q": q3}
+        err = np.array([0.6e-9, 0.4e-9] * 5 + [0.6e-9]) if err is None else err
+        r2 = {"td": td3 / f2, "q": q3 if q2 is None else q2, "ratios": ratios,
+              "counts": ratios.copy() if counts is None else counts, "err": err,
+              "t_zero": 0.5e-9}
+        return r2, r3
+
+    def test_agreeing_runs_lock(self):
+        self.assertEqual(loop.judge_cycles(*self.judged(), 1), 1)
+
+    def test_ring_one_percent_fast_fails(self):
+        self.assertEqual(loop.judge_cycles(*self.judged(f2=1.01), 1), 0)
+
+    def test_ring_within_tolerance_locks_either_sign(self):
+        self.assertEqual(loop.judge_cycles(*self.judged(f2=1.003), 1), 1)
+        self.assertEqual(loop.judge_cycles(*self.judged(f2=0.997), 1), 1)
+
+    def test_wrong_charge_sign_fails(self):
+        q2 = np.array([10e-15, -10e-15] * 5)
+        q2[3] = 10e-15
+        self.assertEqual(loop.judge_cycles(*self.judged(q2=q2), 1), 0)
+
+    def test_charge_off_by_a_factor_of_two_fails(self):
+        q2 = 2 * np.array([10e-15, -10e-15] * 5)
+        self.assertEqual(loop.judge_cycles(*self.judged(q2=q2), 1), 0)
+
+    def test_wrong_count_fails(self):
+        counts = np.array([29, 30] * 5)
+        counts[4] = 28
+        self.assertEqual(loop.judge_cycles(*self.judged(counts=counts), 1), 0)
+
+    def test_unsettled_first_run_fails(self):
+        self.assertEqual(loop.judge_cycles(*self.judged(), 0), 0)
+
+    def test_no_charge_in_the_behavioural_run_raises(self):
+        r2, r3 = self.judged()
+        r3["q"] = np.zeros(10)
+        with self.assertRaises(sl.BenchError):
+            loop.judge_cycles(r2, r3, 1)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,353 @@
+"""Tests of the model bench's own measurements (model/measure.py, model/linear.py, model/fit.py).
+
+Each measurement gets a signal with a known answer, tight enough to catch a factor of 2, a
+swapped edge or a swapped sign, and a missing or garbled input, which must raise.
+"""
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "bench"))
+import measure  # noqa: E402
+import linear  # noqa: E402
+import fit  # noqa: E402
+import spicelib as sl  # noqa: E402
+
+
+class DivEdges(unittest.TestCase):
+    def test_known_crossings(self):
+        # theta = 0.5 + t / 10 ns: crossings at 5, 15, 25 ns
+        t = np.linspace(0, 30e-9, 301)
+        th = 0.5 + t / 10e-9
+        edges, first = measure.div_edges(t, th)
+        self.assertEqual(first, 1)
+        np.testing.assert_allclose(edges, [5e-9, 15e-9, 25e-9], atol=1e-15)
+
+    def test_interpolates_between_points(self):
+        t = np.array([0.0, 1e-9, 2e-9])
+        th = np.array([0.2, 0.6, 1.4])          # crossing 1 at 1.5 ns
+        edges, _ = measure.div_edges(t, th)
+        self.assertAlmostEqual(edges[0], 1.5e-9, delta=1e-18)
+
+    def test_two_integers_in_one_step(self):
+        t = np.array([0.0, 1.0])
+        th = np.array([0.5, 2.5])
+        edges, _ = measure.div_edges(t, th)
+        np.testing.assert_allclose(edges, [0.25, 0.75])
+
+    def test_garbled(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.div_edges([0, 1, 2], [0, 1])
+        with self.assertRaises(measure.MeasureError):
+            measure.div_edges([0, 1, 2], [0.0, 2.0, 1.0])      # theta falls
+        with self.assertRaises(measure.MeasureError):
+            measure.div_edges([0, 2, 1], [0.0, 1.0, 2.0])      # time falls
+
+    def test_repeated_time_point(self):
+        # ngspice writes a breakpoint's time twice: the later sample stands
+        edges, _ = measure.div_edges([0.0, 1.0, 1.0, 2.0], [0.5, 0.9, 0.9, 1.3])
+        self.assertAlmostEqual(edges[0], 1.25)
+        with self.assertRaises(measure.MeasureError):
+            measure.div_edges([0, 1], [0.0, float("nan")])
+        with self.assertRaises(measure.MeasureError):
+            measure.div_edges([], [])
+
+
+class EdgeErrors(unittest.TestCase):
+    def test_sign_and_pairing(self):
+        ref = [0.0, 10.0, 20.0]
+        div = [1.0, 12.0, 19.0]
+        np.testing.assert_allclose(measure.edge_errors(ref, div), [1.0, 2.0, -1.0])
+        # swapped: the sign turns
+        np.testing.assert_allclose(measure.edge_errors(div, ref), [-1.0, -2.0, 1.0])
+
+    def test_empty(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.edge_errors([], [1.0])
+
+
+class RunningMean(unittest.TestCase):
+    def test_known(self):
+        np.testing.assert_allclose(measure.running_mean([1, 2, 3, 4], 2), [1.5, 2.5, 3.5])
+        np.testing.assert_allclose(measure.running_mean([4, 0, 0, 0], 4), [1.0])
+
+    def test_too_short(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.running_mean([1, 2], 3)
+
+
+def _step_case(tail, k_step=150, n_edges=500, pre_level=0.5e-9, T=10e-9):
+    """Edges every T; e = pre_level before the step, then pre_level + tail(t - t_step)."""
+    ref = np.arange(n_edges) * T
+    t_step = ref[k_step]
+    e = np.full(n_edges, pre_level)
+    after = np.arange(n_edges) >= k_step
+    e[after] = pre_level + tail(ref[after] - t_step)
+    return ref, e, k_step, t_step
+
+
+class StepError(unittest.TestCase):
+    def test_exponential_tail(self):
+        # e - pre = 1 ns exp(-t / 300 ns): at 1.5 us the mean ending there covers 1.19 to
+        # 1.5 us, mean = 1 ns * sum(exp(-t_k/300ns))/32
+        tau = 300e-9
+        ref, e, k, ts = _step_case(lambda t: 1e-9 * np.exp(-t / tau))
+        fig, pre, final = measure.step_error(ref, e, k, ts)
+        tk = np.arange(150 - 31, 151) * 10e-9     # edges k_step + 119 .. + 150
+        want = 1e-9 * np.mean(np.exp(-tk / tau))
+        self.assertAlmostEqual(fig, want, delta=want * 1e-6)
+        self.assertAlmostEqual(pre, 0.5e-9, delta=1e-18)
+        self.assertLess(abs(final), fig)
+
+    def test_sign_does_not_hide(self):
+        # a negative tail gives the same figure (magnitude)
+        ref, e, k, ts = _step_case(lambda t: -20e-12 * np.ones_like(t))
+        fig, _, final = measure.step_error(ref, e, k, ts)
+        self.assertAlmostEqual(fig, 20e-12, delta=1e-18)
+        self.assertAlmostEqual(final, -20e-12, delta=1e-18)
+
+    def test_worst_in_window_not_before(self):
+        # a big error at 1.0 us (outside) and a smaller one at 2.0 us (inside)
+        def tail(t):
+            y = np.zeros_like(t)
+            y[(t > 0.95e-6) & (t < 1.05e-6)] = 1e-9
+            y[(t > 1.95e-6) & (t < 2.35e-6)] = 30e-12     # 40 edges: one full 32-cycle mean
+            return y
+        ref, e, k, ts = _step_case(tail)
+        fig, _, _ = measure.step_error(ref, e, k, ts)
+        self.assertAlmostEqual(fig, 30e-12, delta=1e-18)
+
+    def test_worst_either_order(self):
+        # two excursions inside the window, 30 ps and 50 ps, in both orders: 50 ps each time
+        def tail(a, b):
+            def f(t):
+                y = np.zeros_like(t)
+                y[(t > 1.6e-6) & (t < 2.0e-6)] = a
+                y[(t > 2.3e-6) & (t < 2.7e-6)] = b
+                return y
+            return f
+        for a, b in ((30e-12, -50e-12), (-50e-12, 30e-12)):
+            ref, e, k, ts = _step_case(tail(a, b))
+            fig, _, _ = measure.step_error(ref, e, k, ts)
+            self.assertAlmostEqual(fig, 50e-12, delta=1e-18)
+
+    def test_moved_edges_are_not_pre_step(self):
+        # the moved edge k_step lies before t_step (a +0.9 step moves it 9 ns earlier): it
+        # must not enter the pre-step mean
+        ref, e, k, ts = _step_case(lambda t: np.zeros_like(t))
+        ref = ref.copy()
+        ref[k:] -= 9e-9
+        e = e.copy()
+        e[k] = 9e-9
+        _, pre, _ = measure.step_error(ref, e, k, ts)
+        self.assertAlmostEqual(pre, 0.5e-9, delta=1e-18)
+
+    def test_short_run_raises(self):
+        ref, e, k, ts = _step_case(lambda t: np.zeros_like(t), n_edges=300)
+        with self.assertRaises(measure.MeasureError):
+            measure.step_error(ref, e, k, ts)
+
+    def test_no_pre_window_raises(self):
+        ref, e, _, _ = _step_case(lambda t: np.zeros_like(t))
+        with self.assertRaises(measure.MeasureError):
+            measure.step_error(ref, e, 10, ref[10])
+
+    def test_slip(self):
+        self.assertTrue(measure.slipped(10e-9))
+        self.assertTrue(measure.slipped(-10e-9))
+        self.assertFalse(measure.slipped(3e-12))
+
+
+class MeanFreq(unittest.TestCase):
+    def test_known(self):
+        t = np.linspace(0, 1e-6, 11)
+        x = 3e9 * t
+        self.assertAlmostEqual(measure.mean_freq(t, x, 0.1e-6, 0.9e-6), 3e9, delta=1)
+
+    def test_outside(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.mean_freq([0, 1], [0, 1], -1, 0.5)
+
+
+class Linear(unittest.TestCase):
+    VALS = (9e3, 30e-12, 1e-12, 2e3, 1e-12)
+
+    def test_second_order_limit(self):
+        # C2, C3 negligible and R3 small: H = (2 z wn s + wn^2) / (s^2 + 2 z wn s + wn^2)
+        icp, kv, n, r1, c1 = 125e-6, 500e6, 29.6, 9e3, 30e-12
+        k = icp * kv / n
+        wn = np.sqrt(k / c1)
+        zeta = r1 * c1 * wn / 2
+        bw_want = wn / (2 * np.pi) * np.sqrt(1 + 2 * zeta**2 + np.sqrt((1 + 2 * zeta**2)**2 + 1))
+        bw, pk = linear.bw_peak(icp, kv, n, r1, c1, 1e-18, 1.0, 1e-18)
+        self.assertAlmostEqual(bw / bw_want, 1.0, delta=0.005)
+        self.assertGreater(pk, 0.0)
+
+    def test_gain_moves_bandwidth(self):
+        bw1, _ = linear.bw_peak(125e-6, 500e6, 29.6, *self.VALS)
+        bw2, _ = linear.bw_peak(250e-6, 500e6, 29.6, *self.VALS)
+        self.assertGreater(bw2 / bw1, 1.5)
+        # the ratio N lowers it, in proportion with the gain
+        bw3, _ = linear.bw_peak(250e-6, 500e6, 59.2, *self.VALS)
+        self.assertAlmostEqual(bw3 / bw1, 1.0, delta=1e-6)
+
+    def test_parse(self):
+        out = "junk\nlin lin0 1.43 4.58e6\n"
+        self.assertEqual(linear.parse(out, "lin0"), (4.58e6, 1.43))
+        with self.assertRaises(ValueError):
+            linear.parse("lin lin0 1.43 nan\n", "lin0")
+        with self.assertRaises(ValueError):
+            linear.parse("lin lin1 1.43 4e6\n", "lin0")
+        with self.assertRaises(ValueError):
+            linear.parse("lin lin0 1.43 x\n", "lin0")
+
+
+class RingFit(unittest.TestCase):
+    def _fit(self):
+        grid = [k * 0.15 for k in range(9)]
+        ta = [250 + 20 * v for v in grid]          # ps: band 0 slows as VT falls? any shape
+        tb = [450 + 60 * v for v in grid]
+        return dict(grid=grid, ta=ta, tb=tb, w=[b / 15 for b in range(16)])
+
+    def test_form(self):
+        f = self._fit()
+        self.assertAlmostEqual(fit.ring_f(f, 0, 0.3), 1e12 / 256, delta=1)
+        self.assertAlmostEqual(fit.ring_f(f, 15, 0.3), 1e12 / 468, delta=1)
+        # halfway band: the mean period
+        f["w"][7] = 0.5
+        self.assertAlmostEqual(fit.ring_f(f, 7, 0.3), 1e12 / 362, delta=1)
+
+    def test_kv_sign_and_size(self):
+        f = self._fit()
+        # period rises 20 ps/V at 256 ps: df/dV = -f * 20/256 per V
+        kv = fit.ring_kv(f, 0, 0.6)
+        want = -1e12 * 20 / 262**2
+        self.assertAlmostEqual(kv / want, 1.0, delta=0.01)
+
+    def _line(self, i, period, swing=0.4, skew=1.0):
+        n1, n2 = fit.RISE[1] - fit.RISE[0], fit.RISE[2] - fit.RISE[1]
+        ta = 1e-9
+        tb = ta + n1 * period
+        tc = tb + n2 * period * skew
+        return f"pt {i} {ta:.9e} {tb:.9e} {tc:.9e} {swing}\n"
+
+    def test_parse(self):
+        pts = [(0, 0.6), (15, 0.6)]
+        out = self._line(0, 300e-12) + self._line(1, 450e-12)
+        fs = fit.ring_parse(out, pts)
+        self.assertAlmostEqual(fs[0] / (1 / 300e-12), 1.0, delta=1e-9)
+        self.assertAlmostEqual(fs[1] / (1 / 450e-12), 1.0, delta=1e-9)
+
+    def test_parse_raises(self):
+        pts = [(0, 0.6)]
+        with self.assertRaises(sl.BenchError):
+            fit.ring_parse("", pts)                                      # missing
+        with self.assertRaises(sl.BenchError):
+            fit.ring_parse("pt 0 1e-9 x 2e-9 0.4\n", pts)                # garbled
+        with self.assertRaises(sl.BenchError):
+            fit.ring_parse(self._line(0, 300e-12, skew=1.01), pts)       # not settled
+        with self.assertRaises(sl.BenchError):
+            fit.ring_parse(self._line(0, 300e-12, swing=0.05), pts)      # no swing
+        with self.assertRaises(sl.BenchError):
+            fit.ring_parse("pt 0 1.6e-9 1.0e-9 2.2e-9 0.4\n", pts)       # swapped edges
+
+
+class LastingRise(unittest.TestCase):
+    def test_known(self):
+        t = np.arange(10.0)
+        x = np.array([0, 1, 1, 0, 0, 1, 1, 1, 1, 1], dtype=float)
+        self.assertAlmostEqual(measure.lasting_rise(t, x), 4.5)
+        self.assertIsNone(measure.lasting_rise(t, 1 - x))
+        self.assertEqual(measure.lasting_rise(t, np.ones(10)), 0.0)
+
+    def test_bad(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.lasting_rise([0.0], [1.0])
+
+
+class PairByCount(unittest.TestCase):
+    def test_offset_and_slip(self):
+        ref = np.arange(10) * 10.0
+        div = np.concatenate([[-8.0], ref[:5] + 1.0, ref[5:] + 11.0])   # one extra early edge
+        # a slip after edge 4: the partner is a period later
+        k, e = measure.pair_by_count(ref, div, 0.0)
+        np.testing.assert_allclose(e, [1, 1, 1, 1, 1, 11, 11, 11, 11, 11])
+        np.testing.assert_array_equal(k, np.arange(10))
+
+    def test_sign(self):
+        ref = np.arange(5) * 10.0
+        _, e = measure.pair_by_count(ref, ref - 2.0, 20.0)
+        np.testing.assert_allclose(e, -2.0)
+
+    def test_empty(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.pair_by_count([], [1.0], 0.0)
+
+
+class Spread(unittest.TestCase):
+    def _tri(self, depth=0.005, period=31.74e-6, bend=0.0):
+        t = np.arange(0, 2 * period, 10e-9)
+        ph = (t % period) / period
+        tri = np.where(ph < 0.5, 2 * ph, 2 - 2 * ph)          # 0 -> 1 -> 0
+        tri = tri + bend * np.sin(np.pi * tri)                # a bow inside each half
+        f = 2.96e9 * (1 - depth * tri / (1 + 0 * bend))
+        return t, f, period
+
+    def test_depth(self):
+        t, f, p = self._tri()
+        depth, nonlin = measure.spread(t, f, p, 0.0, 2)
+        self.assertAlmostEqual(depth, 0.5, delta=0.001)
+        self.assertLess(nonlin, 0.5)
+
+    def test_bow(self):
+        t, f, p = self._tri(bend=0.05)
+        _, nonlin = measure.spread(t, f, p, 0.0, 2)
+        self.assertGreater(nonlin, 2.0)
+        self.assertLess(nonlin, 8.0)
+
+    def test_short(self):
+        t, f, p = self._tri()
+        with self.assertRaises(measure.MeasureError):
+            measure.spread(t, f, p, 0.0, 3)
+
+    def test_window_mean_freq(self):
+        t = np.linspace(0, 1e-6, 1001)
+        x = 3e9 * t + 1e6 * t**2 / 2 * 1e6
+        fm = measure.window_mean_freq(t, x, np.array([0.5e-6]), 0.32e-6)
+        want = 3e9 + 1e12 * (0.5e-6 - 0.16e-6)
+        self.assertAlmostEqual(fm[0] / want, 1.0, delta=1e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.window_mean_freq(t, x, np.array([0.1e-6]), 0.32e-6)
+
+    def test_track_error(self):
+        ref = np.arange(200) * 10e-9
+        e = np.zeros(200)
+        e[100:140] = 32e-12                         # a 32-cycle mean reaches 32 ps
+        err = measure.track_error(ref, e, 0.0, 2e-6)
+        self.assertGreater(err, 20e-12)
+        self.assertLess(err, 32e-12)
+
+
+class MonitorsFromPlan(unittest.TestCase):
+    def test_plan_values(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as d:
+            net = Path(d) / "net.spice"
+            net.write_text(".subckt lpf VT\n.ends\n.subckt rccalx A\n.ends\n")
+            self.assertFalse(fit.has_cell(net, "rccal"))
+            self.assertTrue(fit.has_cell(net, "lpf"))
+            lp = dict(r1=9e3, c1_codes=[0] * 8 + [60e-12] + [0] * 7)   # R1 C1 = 540 ns
+            m = fit.monitors(d, "none", net, dict(vdd=1.14), lp)
+            self.assertAlmostEqual(m["t_trip"], 1.0185 * 540e-9, delta=1e-12)   # the drawn replica: 1.0185 R1 C1
+            self.assertAlmostEqual(m["vtmon"]["hi"], 0.83 * 0.95, delta=1e-9)
+            self.assertAlmostEqual(m["vtmon"]["lo"], 0.37 * 0.95, delta=1e-9)
+            self.assertAlmostEqual(m["late_up"], 1.5e-9, delta=1e-18)
+            self.assertEqual(set(m["source"].values()), {"plan"})
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -3,20 +3,24 @@
 sculptspread is a spread-spectrum clock generator IP for the transmit PHY of a 3 Gb/s serial
 link on IHP SG13G2: a fractional-N charge-pump PLL that multiplies a 100 MHz reference to a
 carrier of 2.815 to 2.990 GHz (nominally 2.960 GHz) and, when spreading, moves it down by 0.5%
-in a triangle near 31.5 kHz. The loop is a precharged CMOS phase-frequency detector (DOWN
-resets UP through a reset delay set by switched load, one reset event for both outputs), a
-cascode charge pump with a bleed, a passive third-order filter of fixed rsil resistors whose
-C1 is a bottom-plate-switched bank for RC calibration, a four-stage npn13G2 ring with 16
-switched-capacitor bands and a fine tuning port, a divider of four 2/3 cells (two MOS CML, two
-TSPC) with a ratio latch, a beta-multiplier bias and an HBT CML output buffer; a MASH-2
-modulator and the control logic are synthesisable SystemVerilog. The specification is
-"sculptspread: specification" (its rows, locked: `signoff/sculptspread.limits.toml`).
+in a triangle near 31.5 kHz. The loop is a precharged CMOS phase-frequency detector (one reset
+event for both outputs, its delay set by switched load), a cascode charge pump with a bleed, a
+passive third-order filter of fixed rsil resistors whose C1 is a bottom-plate-switched bank for
+RC calibration, a four-stage npn13G2 ring with 16 switched-capacitor bands and an AC-coupled
+varactor tuning port, emitter followers into a divider of four 2/3 cells (two MOS CML, two TSPC)
+with a ratio latch, a bias cell whose tail references are V/R in the loads' own resistor type,
+an HBT CML output buffer, and three monitors (an RC-calibration replica, clocked VT window
+comparators and a late-phase flag). The MASH-2 modulator, the triangle generator and the
+control logic (registers, sequencer, RC calibration, band search, pump trim, lock detection)
+are synthesisable SystemVerilog. The specification is "sculptspread: specification" (its
+rows, locked: `signoff/sculptspread.limits.toml`).
 
-State of the work: every analog block is a first-cut transistor circuit, the modulator is
-written and co-simulated, and the whole loop on transistors locks in CI at tt (bench loop,
-every leaf on transistors, the modulator in d_cosim).
-The control logic, the monitors, the behavioural model, the layout and the flow are not built
-yet; `signoff/pending` lists every figure not met and every part not built.
+State of the work: every analog block is a first-cut transistor circuit (schematic; nothing
+is drawn yet), the logic is complete and self-checked, and a behavioural model of the whole
+loop (a Verilog-A ring, the pump's fitted tables, the real RTL in d_cosim) is fitted to the
+transistor blocks at each corner in every run. The whole loop on transistors locks at tt (bench
+loop); at the other corners bench loop runs the two-run path. `signoff/pending` lists every
+figure not met and every part not built.
 
 ## Block diagram
 
@@ -24,75 +28,91 @@ yet; `signoff/pending` lists every figure not met and every part not built.
  REFCLK 100 MHz ─►┌─────┐ UP/UPB ┌────────┐ VT ┌──────────┐ VTR ┌─────────────────────┐
                   │ pfd │───────►│ cp_sw  ├───►│ lpf      ├────►│ ring: 4 x vco_cell  │─► outbuf ─► CKOUT_P/N
            DIV ──►│     │ DN/DNB │ cp_core│    │ R1,R3,Rrep│    │ bands B[3:0]        │   (HBT CML, VCC)
-                  └─────┘        └────────┘    │ C1 bank  │     └──────────┬──────────┘
-                   DLY[2:0]       TRIM, PRESET └──────────┘                │ ef (AC-coupled, VCM)
-                                                RCODE[3:0]                 ▼
- ┌──────────────────────────┐  P_IN[3:0] ┌────────────────────────────────────────────────┐
- │ mash2 (RTL; in the loop  ├───────────►│ p_latch ► 2/3 cml ► 2/3 cml ► cml2cmos          │
- │ bench through d_cosim)   │◄───────────┤ ► 2/3 tspc ► 2/3 tspc   (16 + P: 27..31, /16)  │
- └──────────────────────────┘    DIV     └────────────────────────────────────────────────┘
-   bias (beta multiplier): IT_RING, IT_CML, IT_BUF tail bias, VMID = VDD/2, VCM
+                  └──┬──┘        └────────┘    │ C1 bank  │     └──────────┬──────────┘
+                DLY[2:0]│ UP,DN   TRIM, PRESET └──────────┘                │ ef (AC-coupled, VCM)
+                 pmon ◄─┘ (LATE)               RCODE[3:0]   vtmon ◄─ VT    ▼
+ ┌──────────────────────────────────────────┐  P_IN[3:0] ┌─────────────────────────────────────┐
+ │ logic (REF, DIV): regs seq rc_cal        ├───────────►│ p_latch ► 2/3 cml ► 2/3 cml ►       │
+ │ band_search cp_trim lock_det tri_gen     │◄───────────┤ cml2cmos ► 2/3 tspc ► 2/3 tspc      │
+ │ mash2                                    │    DIV     │ (16 + P: 27..31, /16)               │
+ └──────────────────────────────────────────┘            └─────────────────────────────────────┘
+   bias (beta multiplier core; V/R tails): IT_RING, IT_CML, IT_BUF, VMID = VDD/2, VCM
+   rccal (replica of R1 C1, timed against REF by rc_cal) sets RCODE
 ```
 
 | block | file | kind |
 |---|---|---|
-| pfd, cp_sw, cp_core, lpf, bias, vco_cell, ef, outbuf, div23_cml, cml2cmos, div23_tspc, p_latch | `xschem/src/CELL.spice` (source) drawn as `xschem/CELL.sch` and `.sym` | leaf cells |
-| cp (pfd, pump, filter), ring (4 vco_cell, 4 ef), divider, the whole IP | `spice/cp.spice`, `spice/ring.spice`, `spice/divider.spice`, `spice/sculptspread.spice` | hand-written SPICE levels |
-| mash2, cosim_top | `rtl/*.sv` | synthesisable SystemVerilog |
+| pfd, cp_sw, cp_core, lpf, bias, vco_cell, ef, outbuf, div23_cml, cml2cmos, div23_tspc, p_latch | `xschem/src/CELL.spice` (source) drawn as `xschem/CELL.sch` and `.sym` by `tools/xsch.py` | leaf cells |
+| rccal, vtmon, pmon | `xschem/CELL.sch`, `.sym`, drawn by hand | leaf cells (monitors) |
+| cp (pfd, pump, filter), ring (4 vco_cell, 4 ef), divider, the whole PLL | `spice/cp.spice`, `spice/ring.spice`, `spice/divider.spice`, `spice/sculptspread.spice` | hand-written SPICE levels |
+| the logic: sculpt_logic and its modules, mash2; d_cosim wrappers logic_cosim, cosim_top | `rtl/*.sv` (`rtl/README.md`: modules, pins, every REF/DIV crossing) | synthesisable SystemVerilog |
+| the behavioural model | `model/` (ring.va and div_phase.va for OpenVAF, deck.py, fit.py, linear.py, measure.py, budget.py) | Verilog-A, ngspice decks, Python |
 | benches | `bench/*.py` (plain ngspice decks inside) | command benches of `signoff` |
+| tests of the project's own measurements | `tests/test_*.py` (`make unit`) | Python unittest |
+| planted faults | `tests/faults/*.patch` | patches that signoff applies to a copy |
 
-Each leaf's source is an annotated SPICE subcircuit, `xschem/src/CELL.spice`, with the reason
-for each device's size beside it. `tools/xsch.py` draws it as an xschem schematic and symbol
-(`xschem/CELL.sch`, `.sym`: generated, and they say so), every pin joined to its net by a
-label; `make netlist` netlists those schematics with xschem into `build/netlist/CELL.spice`,
-which is what the benches and `signoff` simulate. These generated schematics are not yet
-schematics drawn by function (devices joined by wires); that redrawing, and the removal of
-`tools/xsch.py`, is still to come (pending `schematics`).
+The first twelve leaves' sources are annotated SPICE subcircuits, `xschem/src/CELL.spice`,
+with the reason for each device's size beside it; `tools/xsch.py` draws each as an xschem
+schematic and symbol (generated, and they say so), every pin joined to its net by a label. The
+three monitors are schematics drawn by hand (devices placed by function, joined by wires).
+`make netlist` netlists every schematic with xschem into `build/netlist/CELL.spice`, which is
+what the benches and `signoff` simulate. Redrawing the twelve generated leaves by hand, and
+removing `tools/xsch.py`, is still to come (pending `schematics`).
 
 ## Results
 
-Every row of the specification (`signoff/sculptspread.limits.toml`), judged by `signoff run
-signoff/sculptspread.toml` at the five corners unless it names fewer. Every figure below is
-from the schematic (transistor-level simulation of the xschem netlists; nothing is drawn or
-extracted yet) unless it says otherwise; "worst" is over the corners the row names. The run
-each figure comes from is named in its row: "CI of C" is `signoff run` in `.ci/run` on a
-clean clone of commit C; "hand run" is the bench run alone at that corner (2026-12-20).
+Every row of the specification (`signoff/sculptspread.limits.toml`), at the five corners
+unless the row names fewer. Every figure is from the schematic (transistor-level simulation
+of the xschem netlists; nothing is drawn or extracted yet) or from the behavioural model
+fitted to those transistor blocks at the corner in the same run ("model"). Runs: "hand runs"
+are the bench alone at each corner on the cells of this commit (2026-12-21, one ngspice a
+bench, eight benches at once); "CI of C" is `signoff run` in `.ci/run` on a clean clone of
+commit C.
 
-| row | limit | figure | result | from |
-|---|---|---|---|---|
-| range_low | osc.f_low_ghz <= 2.80 GHz | worst 2.626 GHz (ff_cold); tt 2.149 | met | schematic; CI of 42489fb |
-| range_high | osc.f_high_ghz >= 3.00 GHz | worst 3.190 GHz (ss_hot); tt 3.891 | met | schematic; CI of 42489fb |
-| band_overlap | osc.overlap_min >= 0.334 | worst 0.456 (ss_cold); tt 0.492 | met | schematic; CI of 42489fb |
-| dead_zone | detpump.dead_zone_ps <= 30 ps | 0 ps at tt, 2 ps at ss_cold (hand runs of bench/detpump.py; not in the configuration) | pending: judged after extraction; not drawn | schematic |
-| dead_zone_mismatch | detpump.dead_zone_ps <= 30 ps, 10 samples, tt | - | pending: not drawn; detpump not in the configuration | - |
-| bw_low, bw_high, peaking | 3.0 to 5.0 MHz, <= 2.0 dB | - | pending: the model is not built | - |
-| cold_lock | model.lock_us <= 15 us | - | pending: model and band search not built | - |
-| phase_step | model.step_err_ps <= 20 ps | - | pending: model not built | - |
-| spread_depth | model.spread_pct 0.45 to 0.55% | - | pending: model and tri_gen not built | - |
-| random_jitter | model.rj_ps <= 15 ps rms | - | pending: model and budget not built | - |
-| power | loop.power_mw <= 180 mW, tt | 36.6 mW (both supplies, output buffer loaded, last 32 reference cycles) | met | schematic, bench loop; CI of 42489fb |
-| transistor_lock | loop.locked >= 1, tt | 1: ring 0.35 ppm from 29.6 x 100 MHz, 32-cycle mean edge error within 36.7 ps of its final 502 ps over the last 32 cycles | met | schematic, bench loop (every leaf on transistors, mash2 in d_cosim); CI of 42489fb |
-| corner_lock | loop.locked >= 1, five corners | tt 1 (as transistor_lock); the other corners: no figure, the bench stops with an error (the two-run path is not built) | pending | schematic, bench loop; CI of 42489fb |
-| model_tracking | loop.track_err_pct <= 20%, tt | - | pending: model not built | - |
-| divider | div.errors <= 0 | tt 4 wrong periods of 26 (0 of 13 from 3.0 GHz; 4 of 13 from the ring's top band, 3.923 GHz: words 27 and 31 one input period long); ss_hot 0 of 26 (top band 3.214 GHz); ff_cold 13 of 26 (all 13 from the top band, 4.748 GHz); ss_cold and ff_hot: no DIV edge from either drive (bench error) | pending | schematic, bench div; CI of bc3b6da |
-| rtl | rtl.failures <= 0 | 0 failures of 50 checks | met | RTL bench (Verilator, Yosys, d_cosim); CI of 42489fb |
-| flow_setup, flow_hold, flow_drc | slack >= 0 ns, 0 DRC errors | - | pending: the flow is not built | - |
-| rj_stretch (stretch) | model.rj_ps <= 13 ps | - | not measured (model) | - |
-| ref_spur (stretch) | detpump.spur_dbc <= -35 dBc | - | not measured | - |
+| row | limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | result | run, source |
+|---|---|---|---|---|---|---|---|---|
+| range_low | osc.f_low_ghz <= 2.80 GHz | 2.122 | 1.698 | **2.646** | 1.838 | 2.474 | met | bench osc, hand runs, schematic |
+| range_high | osc.f_high_ghz >= 3.00 GHz | 3.915 | **3.067** | 4.911 | 3.361 | 4.411 | met | bench osc, hand runs, schematic |
+| band_overlap | osc.overlap_min >= 0.334 | 0.592 | 0.517 | 0.655 | **0.418** | 0.615 | met | bench osc, hand runs, schematic |
+| dead_zone | detpump.dead_zone_ps <= 30 ps | 0 | 0 | 0 | 0 | 0 | pending: judged on the extracted cells, not drawn yet | bench detpump, hand runs, schematic |
+| dead_zone_mismatch | 10 samples at tt | 0 in each | | | | | pending: as dead_zone | bench detpump, signoff sim, schematic |
+| bw_low | model.bw_min_mhz >= 3.0 MHz | 5.403 | 4.997 | 5.311 | **4.295** | 5.229 | met | bench model, hand runs, model |
+| bw_high | model.bw_max_mhz <= 5.0 MHz | **5.674** | 5.181 | 5.364 | 5.259 | 5.444 | not met (pending) | bench model, hand runs, model |
+| peaking | model.peaking_db <= 2.0 dB | 1.313 | **2.002** | 1.140 | 1.486 | 1.330 | not met at ss_hot (pending) | bench model, hand runs, model |
+| cold_lock | model.lock_us <= 15 us | 7.10 | 8.15 | 8.49 | **8.60** | 7.10 | met | bench model, hand runs, model |
+| phase_step | model.step_err_ps <= 20 ps | 26.8 | 21.8 | 18.3 | **116.8** | 52.0 | not met (pending) | bench model, hand runs, model |
+| spread_depth | model.spread_pct 0.45 to 0.55% | 0.508 | 0.506 | **0.525** | 0.509 | 0.507 | met | bench model, hand runs, model |
+| random_jitter | model.rj_ps <= 15 ps rms | 11.70 | 9.95 | **13.24** | 9.13 | 11.37 | met (an estimate) | bench model with model/budget.py, hand runs, model |
+| power | loop.power_mw <= 180 mW, tt | see below | | | | | | bench loop |
+| transistor_lock | loop.locked >= 1, tt | see below | | | | | | bench loop |
+| corner_lock | loop.locked >= 1 | see below | | | | | pending | bench loop (two-run path away from tt) |
+| model_tracking | loop.track_err_pct <= 20%, tt | no figure | | | | | pending: not built | - |
+| divider | div.errors <= 0 | 0 | 0 | 0 | 0 | bench error | not met at ff_hot (pending) | bench div, hand runs, schematic |
+| rtl | rtl.failures <= 0 | 0 of 164 checks | | | | | met | bench rtl (Verilator, Icarus, Yosys, d_cosim) |
+| flow_setup, flow_hold, flow_drc | slack >= 0 ns, 0 DRC errors | - | | | | | pending: the flow is not built | - |
+| rj_stretch (stretch) | model.rj_ps <= 13 ps | 11.70 | 9.95 | **13.24** | 9.13 | 11.37 | missed at ff_cold | as random_jitter |
+| ref_spur (stretch) | detpump.spur_dbc <= -35 dBc | -33.9 | | -29.3 | -35.2 | -34.6 | missed at tt, ff_cold, ff_hot | bench detpump, hand runs, schematic |
+
+Bold: the worst corner. The loop's rows, from the CI of this commit, are in the section below
+once that run has ended.
+
+The detector and pump (bench detpump, hand runs, schematic): gain_ratio_up 0.99 to 1.05 and
+gain_ratio_dn 1.01 to 1.04 at the five corners, blind_ps 30 to 130, overlap_ps 106 to 198,
+dead zone 0 on a 5 ps grid above the printed charge noise, I_UP 0.6 to 2.9% and I_DN 2.7 to
+5.0% down at the trim top over VT 0.25 to 0.95 V. The monitors (bench/monitors.py, hand runs):
+rccal trips at 1.017 to 1.020 x R1 C1 at code 1000, vtmon's thresholds within 1 mV of their
+ladder, pmon's LATE at 1.15 to 2.14 ns (1.5 at tt).
 
 The lock transient of the whole loop on transistors (bench loop at tt: every leaf on
 transistors, mash2 in d_cosim through Verilator, N = 29.6, spreading off), from the CI of
-42489fb (schematic):
+42489fb (schematic, the cells of that commit):
 
 ![lock transient](doc/lock_transient.png)
 
-The run starts from the behavioural loop's locked filter voltages, moved by the frequency
-error that a 125 ns pre-run of the same deck measures (the ring timed from 90 to 125 ns), with
-the pump's reference gate held at its operating point until the release, the detector
-cleared by a lone reference edge, and the reference train leading a divided edge by the
-detector's measured zero-charge offset (529 ps at tt, a DC-held charge deck); it then runs
-0.69 us on transistors alone and is judged over its last 64 reference cycles
-(notes/loop-startup.md, notes/loop-start-state.md, notes/pump-startup.md).
+Phase noise by source (model/budget.py at tt with the plan's loop values, hand run, an
+estimate from simulated sensitivities and device noise):
+
+![phase noise by source](doc/phase_noise.png)
 
 ## Bring-up: the loop closed on behavioural blocks, then swapped one block at a time
 
@@ -112,57 +132,38 @@ block on transistors, is bench loop, which locks.
 
 ## Review table
 
-Each finding of the design review of the plan (R1 to R11), of the review of the first
-transistor cut (T1 to T8) and of the review of the revised plan (V1 to V5), with the test or
-run that answers it and where it stands. The second review's cases are in
-`doc/design_review.rst`. "Schematic" figures are transistor-level simulations of the xschem
-netlists, no layout.
-
-| finding | test or run | result now |
-|---|---|---|
-| R1 filter time constants across corners | bench lpf (R1 C1 and the calibration code at the corner); RC calibration (rccal, rc_cal) and the model's five-corner bandwidth, peaking and step runs | the filter's resistors are fixed rsil and C1 is a 4-bit bottom-plate-switched bank, 10.8 to 46.8 pF (`notes/lpf-bank.md`); bench lpf (hand runs, schematic): R1 C1 270.7 ns at 1000, the best code within 0.24% (tt), 1.44% (ss_hot), 3.92% (ff_cold) of 270 ns; rccal, rc_cal and the model are not built; pending `R1` |
-| R2 Kvco spread and the band plan | bench osc at five corners (kv_ratio, overlap_min); the model's bandwidth rows | three varactor segments in vco_cell; osc: overlap_min 0.456 to 0.508, kv_ratio 1.13 to 1.26 at four corners but 2.15 at ff_hot (CI of 304626d); Kv 228 to 735 MHz/V from band 15 to band 0 at tt (osc, hand run); pending `R2` |
-| R3 band search resolution | RTL bench of band_search; the model's cold lock across band boundaries | not built yet; pending `R3` |
-| R4 the phase step is large-signal | the model's step with fitted I_UP(VT), I_DN(VT); loop.track_err_pct | the pump holds 125.5 uA at VT 0.95 V and 124.6 uA at 0.25 V (bench/detpump.py, hand run, tt, schematic, first-cut filter); the model is not built yet; pending `R4` |
-| R5 cycle slip near +2 pi | detpump blind_ps at five corners; the model's step at 8 modulator states | the detector now ends both outputs on one reset event: blind time 120 ps at tt and 200 ps at ss_cold, overlap 159 and 211 ps (bench/detpump.py, hand runs, schematic; `notes/pfd-one-event.md`), against 150 ps at the slowest corner; bleed 4.26% of Icp; open at ss_cold; pending `R5` |
-| R6 ratio bits against the cells' sampling | div bench: P from a flop on the real DIV through delays 0.2 to 3 ns, swept word by word in one deck a drive | p_latch loads the whole word at the divided edge (`notes/div-load-edge.md`); bench div (CI of bc3b6da): 0 wrong periods of 13 from 3.0 GHz at tt, ss_hot and ff_cold with the word written 0.2 to 3.0 ns after DIV; no edge at ss_cold and ff_hot; pending `R6` with R9 |
-| R7 drift and writes while locked | the model's drift and FREQ-write runs; RTL: DIV at 100.3 MHz | not built yet (pmon, vtmon, lock_det); pending `R7` |
-| R8 FREQ clamp | RTL writes at and beyond both bounds | not built yet (regs); pending `R8` |
-| R9 the divider at the search's top band | div bench driven by the ring at its top band, five corners | open: from the top band 4 wrong periods of 13 at tt (3.923 GHz, words 27 and 31), 0 at ss_hot (3.214 GHz), 13 of 13 at ff_cold (4.748 GHz); no DIV edge at ss_cold and ff_hot, at ss_cold cml2cmos's output held between 1.03 and 1.15 V (CI of bc3b6da; the converter's level from a probe deck, `notes/div-one-deck.md`); pending `R9` |
-| R10 the transistor loop's CI time | bench loop's own run time, points and ms a point | bench loop at tt: 2849 s, 2786 CPU seconds (CI of 42489fb; main run 164,413 points at 14.6 ms a point), inside CI's time but over the 40 minutes set; pending `R10` |
-| R11 jitter budget | model.rj_ps at five corners, by source | not built yet; pending `R11` |
-| T1 bias tracks mobility | osc and div with the bias cell in their decks, swings at five corners | not done: osc and div still feed IT and VCM from ideal sources; pending `T1` |
-| T2, V2 follower coupling caps | div amplitude at cell 1's gates, five corners | not done; pending `T2`, `V2` |
-| T3 CML cells RC-limited at the top band | the divider row at five corners from the ring | open: as R9; pending `T3` |
-| T4, V1 detector gain doubles near lock | detpump gain_ratio each side | fixed in pfd: one reset event; gain_ratio_up 1.04, gain_ratio_dn 1.06 at tt, 1.06 and 1.10 at ss_cold (bench/detpump.py, hand runs, schematic); the detector's charge is linear from -600 to +900 ps, 128.7 uA slope, zero at +530 ps (scratch sweep of detpump's charge deck, tt); blind time at ss_cold open (R5); pending `T4` until five corners run in the configuration |
-| T5, V3 filter switches at mid-rail | bench lpf: spread of R1 C1 over VT 0.25 to 0.95 V at five corners; extreme node voltages of a 0.9-period step | no switch in any resistor; R1 C1 moves 0.0002% over VT at tt, ss_hot and ff_cold (bench lpf, hand runs); the step's node voltages are not simulated yet; pending `V3` |
-| T6 pump switches too resistive | detpump's I_UP(VT), I_DN(VT) at the trim top, five corners | not done; pending `T6` |
-| T7 the whole deck is slow | bench loop prints its MOS count, points, ms a point and run time | the deck has 490 MOS (846 in the first cut): the filter 4 (was 264), the detector 60 (was 156); the main run's 164,413 points at 14.6 ms a point (CI of 42489fb, tt), against 35 ms a point for 846 MOS in the first cut (`notes/loop-runtime.md`); met, but R10's time is not |
-| T8 varactor overstress | osc: largest gate-to-channel voltage of the sg13_lv devices on VCC nets | not done; pending `T8` |
-| V4 the two-run path | ten transistor cycles against the behavioural loop | not built (the corners other than tt); pending `V4` and `corner_lock` |
-| V5 the transistor runs in CI | one whole run at tt from a ~100 ps start error | bench loop as above: 0.69 us, started at the detector's zero-charge offset from the behavioural loop's state (a hand run started 100 ps from it had not settled to 100 ppm in 0.69 us); the model and the ~100 ps step comparison are not built; pending `V5` |
+`doc/design_review.rst` is the project's review table: every finding of the design reviews
+(R1 to R11, T1 to T8, V1 to V5 and the second review's four cases) with its failing case, its
+severity, its fix or the reason for none, the test or run that covers it, and its result now.
 
 ## Using it
 
 Two commands, on a fresh machine of the project's kind (the chip tools image: ngspice 45,
-xschem, Verilator, the IHP SG13G2 kit under PDK_ROOT, and `signoff`):
+xschem, Verilator, Icarus Verilog, Yosys, OpenVAF, the IHP SG13G2 kit under PDK_ROOT, and
+`signoff`):
 
     bash tools/setup.sh && make run     # the main job: netlists, the modulator's library, signoff run
-    bash tools/setup.sh && make test    # the tests: the same run, judged
+    bash tools/setup.sh && make test    # the tests: the project's own tests, then the same run, judged
 
 `tools/setup.sh` installs what the image may lack (make, patch, numpy, matplotlib) and fails on
-a missing tool of the image (ngspice, xschem, Verilator, Yosys, signoff, the kit). `make test`
-passes when `signoff` ends in SIGNOFF PASS or SIGNOFF OPEN (every failure is on the pending
-list) and fails otherwise. CI (`.ci/run`) runs the second command and then prints
-`signoff/pending`. Bench loop at tt is the longest run, about 48 minutes. The CI of
-bc3b6da took about 54 minutes on 8 cores and 128 CPU minutes in its benches (the sum of their
-`cpu_s`: loop 48, div 42, osc 38, rtl 0.5), against CI's 120 minutes and 200 CPU minutes.
+a missing tool of the image (ngspice, xschem, Verilator, Yosys, Icarus Verilog, OpenVAF,
+signoff, the kit). `make test` first runs `make unit` (the tests of the benches' and the
+model's own measurements, `tests/test_*.py`), then `signoff run`; it passes when `signoff` ends
+in SIGNOFF PASS or SIGNOFF OPEN (every failure is on the pending list) and fails otherwise. CI
+(`.ci/run`) runs the second command and then prints `signoff/pending`. CPU seconds a corner in
+the hand runs of this commit (each bench prints its own `cpu_s`): osc 300 to 370, div 560 to
+810, detpump 140 to 180 (and 40 to 55 a mismatch sample), model 510 to 570, rtl ~110; bench
+loop about 48 minutes at tt in the CI of bc3b6da (490 MOS) and about 30 minutes a corner on
+its two-run path; the planted faults rerun their rows' benches at every corner. That is over
+the 200 CPU minutes CI is to stay within (pending `ci_budget`).
 
-Other targets: `make rtl` (the RTL bench alone), `make loop` (bench loop at tt by hand),
-`make swaps` (the swap sequence), `make plots RUN=<a loop run's folder> LABEL="<the run>"`
-(the lock transient PNG), and each bench by hand: `SIGNOFF_CORNER=tt python3 bench/osc.py`
-(osc, div, detpump, lpf, loop, rtl). Every bench prints its own CPU seconds (`cpu_s`: its
-own and its ngspice runs').
+Other targets: `make unit`, `make rtl` (the RTL bench alone), `make model-lib`, `make
+model-cal-step` (the model's phase step calibrated at one temperature extreme and stepped at
+the other), `make monitors CORNER=...`, `make detpump CORNER=...`, `make lpf CORNER=...`,
+`make loop` (bench loop at tt by hand), `make swaps` (the swap sequence), `make plots RUN=<a
+loop run's folder> LABEL="<the run>"` (the lock transient PNG), `make phase_noise RUN=...
+LABEL=...`, and each bench by hand: `SIGNOFF_CORNER=tt python3 bench/osc.py` (osc, div,
+detpump, lpf, model, monitors, loop, rtl).
 
 ### signoff
 
@@ -176,4 +177,4 @@ parts of the specification not built yet. While designing, one bench at one corn
 ## Notes
 
 `notes/` holds each design failure met, with its cause and fix, and each block's status;
-`doc/design_review.rst` the cases of the second design review.
+`doc/design_review.rst` is the review table.

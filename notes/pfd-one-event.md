@@ -115,3 +115,32 @@ scratch deck of pfd and cp_sw with ideal sources), about 3 ps a unit capacitor.
 - Overlap 159 ps at tt is three times the 50 ps minimum (116 ps at ff_cold in a scratch
   deck).
 - The operating-point fix is by sizing, checked at code 011 only.
+
+## Later changes (2026-12-21)
+
+- Outputs: DNB now comes from four inverters (DNK added) so that DN's VT switch closes before
+  its DUMP switch opens (notes/pump-dn-float.md); drivers 16u / 8u and a 6u / 3u taper for
+  cp_sw's 4.5x switches (notes/pump-switch-width.md). 64 MOS.
+- Reset loop: set stacks 4u / 4u / 3u, delay-node pull-ups 4u, and the NAND as two stacks with
+  the inputs in both orders (one stack made the reset's time depend on which delay node rose
+  last, and bent the charge slope within ~30 ps of zero: 1.3 to 1.5 Icp there with 4u stacks,
+  1.1 to 1.27 with the two stacks, bench detpump's 5 ps slopes at tt).
+- Operating point: with the 4u NAND stack the operating point at ss_cold failed every gmin and
+  source stepping (the transient's own op then found one); the bench's decks now give Newton
+  the idle state as a start (.nodeset of SU and SD at VDD), and no fallback was needed at the
+  five corners. Mismatch sample 5 at tt (signoff's seed 5) still failed gmin and source
+  stepping in its charge deck, with or without the integrator and with every state node given
+  a start; ngspice's transient op then finished. Bench detpump now accepts that fallback only
+  when ngspice says the transient op finished, and says so on stdout; the warm-up and noise
+  cycles that follow show a wrong start. The cause in the circuit is not found.
+- The figures above were taken with ideal 30 ps edges at the detector's pins and the default
+  reltol; bench detpump now drives REF and DIV through kit buffers and integrates the charge at
+  reltol 1e-4 (notes/pump-charge-accuracy.md), so they are not comparable with its new ones.
+- Blind time (notes/pfd-blind.md): the arm nodes' clear is gated by the input delayed by two
+  inverters (RFD, DVD; 72 MOS), the release path is stronger (NAND pull-ups 3u, delay-node
+  pull-downs 1.5u, reset PMOS 3.5u, the clear stack's RSTN device 2u), UPB's driver is 10u /
+  4u and the keepers' weak NMOS l = 0.75u. Blind 340 -> 110 ps at ss_cold, 360 -> 130 at
+  ss_hot; the UP-side charge slope 1.13 -> 1.02 Icp at tt (bench detpump, schematic). The
+  sentence above on the lagging arm node cleared 17 to 21 ps before RSTN falls no longer
+  holds: it is near VDD/2 then and the keeper finishes the clear (as it already did at
+  ss_cold before this change).

@@ -1,6 +1,6 @@
 # pump: detector reset loop too slow for the blind-time target
 
-Block: pfd (xschem/src/pfd.spice). Target (architecture.md): overlap >= 50 ps and blind time
+Block: pfd (xschem/src/pfd.spice). Target (the plan, "sculptspread: architecture", section 2): overlap >= 50 ps and blind time
 (reset + precharge) <= 0.15 ns at the slowest corner, default reset-delay code 3 (011).
 
 What happened (hand decks in build/work/pump/t, tt, schematic):
@@ -27,7 +27,7 @@ faster gates than this kit's 26 ps stage.
 Status: unmet at code 3; figures from bench/detpump.py (overlap_ps, blind_ps) at tt are in
 notes/pump-status.md. Open: a faster reset path (fewer stages in the loop, the delay unit's
 step made from a loaded-versus-unloaded difference rather than a full pair), and which
-default code the lead keeps.
+default code to keep.
 
 ## Second failure: the lagging output's pulse died in the delay line
 

@@ -1,19 +1,37 @@
-# ring: status for the lead (overwritten as the work goes)
+# ring: status (overwritten as the work goes)
 
-Schematic figures at tt from `SIGNOFF_NETLIST=<the cells' sources joined>
-python3 bench/osc.py` (hand run, SIGNOFF_CORNER=tt; cells xschem/src/vco_cell.spice and
-ef.spice as they are now, level spice/ring.spice; 56 points; run time 400 s with 2 ngspice).
-build/netlist/vco_cell.spice (made 15:03) is older than the source: re-run `make netlist`.
+Latest: the varactors were widened to w=10u ng=10 and the fixed capacitor retrimmed, after the
+table below was made; the figures of that cell at all five corners are in
+notes/ring-overlap-sscold.md (overlap_min 0.418 to 0.655, band 6 at VT 0.600 V at tt).
 
-- Top band (B = 0000) at VT 0.85 V: **3.891 GHz** (f_top_ghz); at VT 0.35 V 3.549 GHz.
-- 2.960 GHz at tt: **band 6 (B = 0110) at VT 0.628 V** (band 5 reaches it at VT ~0.38 V).
-- f_low_ghz 2.149, f_high_ghz 3.891, overlap_min 0.492, kv_ratio 1.219 (bands 0, 5, 10,
-  15, four quarter-window intervals), ring_ma 15.49 (VCC: 4 vco_cell at ~3 mA + 4 ef at ~1 mA).
-- Kv at the carrier (band 6): 422 to 473 MHz/V over the two half-windows; band 0 622 to 735;
-  band 15 228 to 278 MHz/V.
-- ss_cold, two points only (scratch run of the same decks): band 0 at VT 0.85 V 3.468 GHz,
-  band 15 at VT 0.35 V 1.882 GHz. Op at ss_cold: ring tail node 0.33 V, follower emitters
-  0.35 V, VCC current 14.4 mA (tt 15.3 mA). The full bench was not run at any corner but tt.
-- Live ef into the 5 fF divider stand-in, tt band 7 VT 0.6 V (scratch deck with outbuf):
-  CKP/CKN 0.46 V peak-to-peak differential around VCM 0.90 V. outbuf into 2 x 60 fF plus the
-  200 um pi line: 0.78 V peak-to-peak differential, 3.82 mA from VCC (5.7 mW).
+Schematic figures from hand runs of bench/osc.py (2026-12-21; cells from build/netlist as
+`make netlist` drew them from xschem/src; the bias cell in the deck; two ngspice at once).
+Under signoff the bench needs "bias" in its cell list (the configuration lists vco_cell and
+ef only), or it stops: "the cells' netlist ... has no subcircuit bias".
+
+| corner | f_low_ghz | f_high_ghz | overlap_min | carrier 2.960 GHz | kv_ratio | swing (V pp) | CKP-CKN (V pp) | vgc_max_v | drift_pct | ring_ma | cpu_s | SETTLE |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.1344 | 3.8767 | 0.524 | band 6, VT 0.610 | 1.429 | 0.500-0.520 | 0.395-0.409 | 1.256 | -9.12 | 18.69 | 239 | 3 |
+| ff_cold | 2.6687 | 4.8751 | 0.602 | band 13, VT 0.653 | 1.028 | 0.567-0.584 | 0.441-0.454 | 1.327 | -8.54 | 23.10 | 278 | 3 |
+| ss_hot | 1.7031 | 3.0328 | 0.432 | band 0, VT 0.628 | 1.893 | 0.405-0.434 | 0.323-0.344 | 1.178 | -9.61 | 14.78 | 308 | 5 |
+| ss_cold | 1.8407 | 3.3213 | **0.315** | band 2, VT 0.618 | 4.513 | 0.449-0.466 | 0.358-0.371 | 1.190 | -8.78 | 15.31 | 324 | 5 |
+| ff_hot | 2.4945 | 4.3925 | 0.555 | band 10, VT 0.598 | 1.472 | 0.511-0.538 | 0.397-0.416 | 1.311 | -9.33 | 21.41 | 317 | 5 |
+
+Limits (signoff/sculptspread.limits.toml): range_low <= 2.80, range_high >= 3.00,
+band_overlap >= 0.334: met at tt, ff_cold, ss_hot and ff_hot; band_overlap unmet at ss_cold
+(0.315: notes/ring-varactor-ac.md, the gate-bias limit of T8 against ss_cold's threshold).
+ss_hot's top band reaches 3.033 GHz at VT 0.85 V, 1.1% over range_high, and the 2.990 GHz
+carrier only in band 0.
+The tt and ff_cold rows are SETTLE 3 runs (the bench now skips 5 crossings; at 3 the two
+windows agreed within 0.04% at tt and ff_cold, notes/ring-osc-settle.md); not rerun.
+
+- The cells: bias with V/R tails (notes/bias-vr-tails.md); vco_cell with all three varactor
+  segments AC-coupled, gate bias <= 0.76 VCC (notes/ring-varactor-ac.md); ef with ~600 fF
+  coupling and 1.0 mA a side for cell 1's ~120 fF; dummies loaded like the live follower
+  (notes/ring-followers-load.md).
+- The swing still moves with the corner, 0.41 V at ss_hot to 0.58 V at ff_cold: VDD (VMID)
+  moves +-5%, and the ring's 30-unit tail sits at 0.35 to 0.48 V, near the edge of
+  saturation, so it copies the unit's 100 uA less well at ss.
+- drift_pct ~ -9% at every corner run, against the plan's ~1.5% (notes/ring-drift.md).
+- kv_ratio over the two half-windows: Kv now falls in the top of the window (T8's 1.2 V gate
+  limit), 1.03 at ff_cold to 1.89 at ss_hot.

@@ -1,7 +1,23 @@
 # rtl: status
 
-Block: `rtl/mash2.sv` (MASH 1-1, 20-bit fraction, clock DIV), `rtl/cosim_top.sv` (the
-d_cosim wrapper). State: first cut done; bench passing (run below).
+Blocks: the whole logic (`rtl/sculpt_logic.sv` and its modules: regs, seq, rc_cal,
+band_search, div_meter, cp_trim, lock_det, ssc_calc, tri_gen, mash2, cdc_cfg, sync2,
+rst_sync, trim_pkg), the d_cosim wrappers `rtl/logic_cosim.sv` (the whole logic) and
+`rtl/cosim_top.sv` (mash2 alone). State: first cut of the whole logic done; bench rtl passing
+(run below); the flow not built.
+
+## Building logic_cosim (the whole logic in d_cosim)
+
+Run from the repository root:
+
+    rm -rf build/cosim_logic && mkdir -p build/cosim_logic && cd build/cosim_logic && \
+      ngspice -- vlnggen -Wall $(for m in trim_pkg sync2 rst_sync cdc_cfg div_meter regs \
+        seq rc_cal band_search cp_trim lock_det ssc_calc tri_gen mash2 sculpt_logic \
+        logic_cosim; do echo ../../rtl/$m.sv; done) --top-module logic_cosim \
+        > vlnggen.log 2>&1 && mv .so logic_cosim.so
+
+About 18 CPU seconds. Pin order and registers: `rtl/README.md`. The inputs are two 24-bit
+vectors (`notes/rtl-cosim-width.md`); a deck lists 48 input pins, din47 first.
 
 ## Building the d_cosim library (build/cosim/cosim_top.so)
 
@@ -55,13 +71,22 @@ this cut.
 
 ## Runs
 
-- `python3 bench/rtl.py` (hand run, work folder build/work/rtl/tt): `checks = 50`,
-  `failures = 0`, about 37 s wall (three Verilator builds of ~10 to 20 s each, serial).
-- `ngspice -b bench/cosim/mash2_cosim.cir` from the root after the build above:
-  ratio_200 = 29.6, ratio_1000 = 29.6 (29.600000), ratio 29..30, 16 during reset; 1.6 s.
-- `verilator --lint-only -Wall` on both files: clean, nothing waived.
-- `yosys -p 'read_slang rtl/mash2.sv; synth -top mash2; check -assert; stat'`: 45 flops
-  (acc1 20, acc2 20, carry2_d 1, p 4), no latches, 404 generic cells.
+- `SIGNOFF_DIR=build/work/logic/run1 python3 bench/rtl.py` (hand run, this cut): `checks =
+  162`, `failures = 0`, `cpu_s = 115` (107 to 115 over five hand runs; about 110 s wall). Verilator builds share Verilator's
+  runtime objects (compiled once a run).
+- The same bench on a copy of the project with `tests/faults/seq_loss_at_once.patch`
+  applied (hand run, work folder build/work/logic/frun): `failures = 6` of 162 (drift search after
+  0.10 us, both phase steps searched, the 1.5 us loss searched, held and intermittent losses
+  searched at once).
+- `python3 -m unittest tests/test_rtl.py`: 8 tests of bench rtl's parsers and 6 of
+  rtl/trim_table.py, passing.
+- After rc_cal's nominal and half-cycle timing and the TRIM table's new codes
+  (notes/rtl-rccal-nominal.md, notes/model-trim-by-band.md): `SIGNOFF_DIR=$PWD/build/work/
+  logic2/rtl_final python3 bench/rtl.py`: `checks = 164`, `failures = 0`, `cpu_s = 109`;
+  the Verilator logic bench alone on a copy of rtl/ with seq_loss_at_once.patch: 6 failures.
+- Yosys, hierarchical hand run (`read_slang --keep-hierarchy`, `synth -top sculpt_logic`):
+  no latches in any module; mash2 45 flops.
 
-Not run: timing of the adders on the kit's cells (flow), any REF/DIV crossing (none in this
-cut), the spread's triangle generator (tri_gen: not written; mash2 has its input).
+Not run: timing of any path on the kit's cells (the flow); the logic with a drawn vtmon or
+pmon (bench rtl's model uses the plan's thresholds; its rccal follows the drawn cell's tt trip,
+275.68 ns x R C).

@@ -1,0 +1,30 @@
+# div and osc: CPU time a corner against the plan's 3 minutes (open)
+
+The plan gives benches osc and div about 3 CPU minutes a corner each. Both were 7 to 10.
+
+What was done:
+- div: one deck a drive (as before), now 8 words a drive instead of 14: the twelve (P0 before,
+  ratio) pairs and the four register delays are covered by the two drives together (each
+  drive judges all six ratios; drive b's delay counter starts two delays further on); drive
+  b's run is sized from a ring-only deck's timed frequency (3% slack) instead of a fixed
+  3.2 GHz floor and 2 spare words, and its step from that frequency instead of 4.5 GHz.
+- osc: 37 points instead of 56 (both window ends of every band; 0.6 V only in bands 0, 5,
+  6, 10, 15), each sized from the period of the point before it (8% slack instead of a 1.3x
+  step and 0.75x length), 10 timed cycles instead of 21 (SETTLE 5, windows 2 and 3 cycles).
+
+What was added, as the design review asks: the bias cell in both benches; the real
+followers on the 3.0 GHz drive; cell 1 as two div23_cml; osc's stress and drift decks.
+
+Result (hand runs, schematic, 2026-12-21; cpu_s as the bench prints it, two ngspice at once):
+- div tt: cpu_s 716 (drive a 16,618 points at 18.3 ms, drive b 17,725 at 32.0 ms);
+  ff_cold 845 (a 15,797 at 16.2 ms, b 19,736 at 32.6 ms).
+- osc tt: cpu_s 239 with SETTLE 3 (37 points, stress and drift decks); SETTLE 5 adds ~20%.
+
+Why it does not reach 3 minutes: a time point costs ~41 us a PSP device (kit notes). The
+divider with the bias cell and one follower is ~360 MOS (16 to 18 ms a point); with the ring
+~460 MOS and 16 HBTs (32 ms a point). Eight words a drive at 50 points an input cycle are
+~16,000 points a drive: ~4.5 and ~9 minutes. The ring level with the bias cell costs ~8 ms
+a point; 37 points of ~12 cycles at 54 points a cycle are ~24,000 points, ~3.3 minutes.
+Routes not taken: fewer points a cycle (the kit notes' rule is 50 for frequency), fewer
+words (every ratio at both drives), a lighter p_latch (76 MOS of static flops and keepers;
+a TSPC flop would save ~32 MOS, ~9%).
