@@ -162,7 +162,7 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - high
      - the behavioural loop runs the same ten cycles from the same state and ratio sequence: ring frequency within 0.5%, net charge per cycle within 20%
      - bench loop at ss_hot, ff_cold, ss_cold, ff_hot (row corner_lock)
-     - bench loop's two-run path at ss_hot, ff_cold, ss_cold, ff_hot (notes/loop-two-run.md): see corner_lock in the README; at ss_hot on the first cut's osc curve the ring was 1.13% off the fit and the charge 503% off (locked 0)
+     - built (CI of 7b2ba50, notes/loop-two-run.md): at ss_hot and ff_cold the ring agrees with its fit within 0.21% over the ten cycles, counts are right, but the net charge per cycle differs by 84% and 90% rms against 20% (locked 0); ss_cold (band choice) and ff_hot (the divider stalls) end in bench errors; an earlier fit from the first cut's osc deck was 1.13% off, which the path caught; pending V4, corner_lock
    * - V5
      - settling, lock, a step and 1.5 us after it do not fit CI on transistors
      - medium

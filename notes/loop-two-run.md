@@ -53,3 +53,27 @@ started from its DC operating point (supplies and codes as DC sources, no `uic`,
 kicked at 0.5 ns): ngspice's operating point failed ("timestep too small; trouble with
 xtop.xring.xs0.xq1", the VBIC temperature limiter fed NaN) at tt. The start stays at uic
 from zero with the supplies ramped.
+
+## In the CI of 7b2ba50 (the cells of that commit: the ring with the bias cell in bench osc's deck)
+
+| corner | ring held against the fit | run 1 | run 2 (cycles_t) | runs 2 and 3 | locked | bench CPU |
+|---|---|---|---|---|---|---|
+| ss_hot | +0.03% | locked (-31 ppm, 2.0 ps) | 35,986 points at 26.5 ms; counts right; 1 wrong sign of 9 | ring +0.20%, charge 83.6% rms (q_rms 13.4 fC) | 0 | 1214 s |
+| ff_cold | -0.60% | locked (-58 ppm, 5.4 ps) | 53,227 points at 35.0 ms; counts right; signs right | ring -0.21%, charge 90.0% rms (q_rms 29.9 fC) | 0 | 2151 s |
+| ss_cold | - | not run: step 1 picked band 3, whose curve tops out at 2.95995 GHz at VT 0.95 V (bench error) | - | - | error | 93 s |
+| ff_hot | - | locked (-7 ppm, 5.1 ps) | no divided edge after 105 ns: the divider stalls (its 3.0 GHz drive stalls the same way in bench div, notes/div-converter.md) | - | error | 1377 s |
+
+What the runs show:
+- The ring's fit now follows the whole deck's ring (bench osc's deck carries the bias cell and
+  the divider's gate load): within 0.03% at ss_hot and 0.6% at ff_cold with VT held, and
+  within 0.21% over the ten cycles at both, inside V4's 0.5%.
+- The charge per cycle does not agree within 20%. With the MASH moving each edge by up to a
+  ring period, a 0.2% difference in the ring's frequency moves the edges by ~20 ps a cycle,
+  ~200 ps by the tenth, as much as the charge's own spread: the 20% on the charge asks for
+  the ring to agree within a few hundredths of a percent over the ten cycles. Not analysed
+  further: which part of the 0.2% is the ring's start-up drift (still rising ~0.03% a
+  10 ns window at 110 ns in run B above) and which the fit.
+- ss_cold: the band is picked at VT 0.6 V by a binary search, and at ss_cold Kv collapses
+  above 0.6 V (notes/ring-overlap-sscold.md); step 1 is to pick the band whose curve holds
+  the carrier inside the window, as the logic's search and recentring do.
+- Cost: 20 to 36 CPU minutes a corner under CI's load, against the plan's 15.
