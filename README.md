@@ -83,8 +83,8 @@ commit C.
 | phase_step | model.step_err_ps <= 20 ps | 26.8 | 21.8 | 18.3 | **116.8** | 52.0 | not met (pending) | bench model, hand runs, model |
 | spread_depth | model.spread_pct 0.45 to 0.55% | 0.508 | 0.506 | **0.525** | 0.509 | 0.507 | met | bench model, hand runs, model |
 | random_jitter | model.rj_ps <= 15 ps rms | 11.70 | 9.95 | **13.24** | 9.13 | 11.37 | met (an estimate) | bench model with model/budget.py, hand runs, model |
-| power | loop.power_mw <= 180 mW, tt | 36.6 mW (the cells of bc3b6da) | | | | | met then; not yet run to its end on these cells | bench loop, CI of bc3b6da, schematic |
-| transistor_lock | loop.locked >= 1, tt | 1 (the cells of bc3b6da) | | | | | met then; the CI of 7b2ba50 had not ended its tt run at this stop | bench loop, CI of bc3b6da, schematic |
+| power | loop.power_mw <= 180 mW, tt | 36.6 mW (the cells of bc3b6da) | | | | | met then; no figure in the CI of 7b2ba50 (the tt run's time-out; pending) | bench loop, CI of bc3b6da, schematic |
+| transistor_lock | loop.locked >= 1, tt | 1 (the cells of bc3b6da) | | | | | met then; in the CI of 7b2ba50 bench loop at tt ran over its 75-minute limit (pending) | bench loop, CI of bc3b6da, schematic |
 | corner_lock | loop.locked >= 1 | as transistor_lock | 0 (charge 84% off) | 0 (charge 90% off) | bench error (band choice) | bench error (the divider stalls) | not met (pending) | bench loop, CI of 7b2ba50, schematic; the two-run path away from tt (notes/loop-two-run.md) |
 | model_tracking | loop.track_err_pct <= 20%, tt | no figure | | | | | pending: not built | - |
 | divider | div.errors <= 0 | 0 | 0 | 0 | 0 | bench error | not met at ff_hot (pending) | bench div, hand runs, schematic |
@@ -93,8 +93,9 @@ commit C.
 | rj_stretch (stretch) | model.rj_ps <= 13 ps | 11.70 | 9.95 | **13.24** | 9.13 | 11.37 | missed at ff_cold | as random_jitter |
 | ref_spur (stretch) | detpump.spur_dbc <= -35 dBc | -33.9 | | -29.3 | -35.2 | -34.6 | missed at tt, ff_cold, ff_hot | bench detpump, hand runs, schematic |
 
-Bold: the worst corner. Bench loop at tt on the cells of 7b2ba50 (550 MOS) was still in its
-main run after 60 CPU minutes when this was written; its figures are not in this table.
+Bold: the worst corner. Bench loop at tt on the cells of 7b2ba50 (550 MOS) was stopped by its
+75-minute limit in that CI, its main run still going after 60 CPU minutes, so it has no figure
+there (R10).
 
 The detector and pump (bench detpump, hand runs, schematic): gain_ratio_up 0.99 to 1.05 and
 gain_ratio_dn 1.01 to 1.04 at the five corners, blind_ps 30 to 130, overlap_ps 106 to 198,
