@@ -75,6 +75,40 @@ def bits(code, vdd):
     return [vdd if (code >> b) & 1 else 0.0 for b in (3, 2, 1, 0)]
 
 
+def filter_deck(title, hdr, net, vdd, code_bits, vt0, lines):
+    """The filter alone at codes `code_bits` (the RCODE sources' levels) and VT = vt0: R_rep
+    and R3 from two operating points, then `lines` (the analyses) in its control block. Bench
+    lpf and the model's fit (model/fit.py) both measure the filter with it."""
+    c3, c2, c1, c0 = code_bits
+    return f"""{title}
+.include {hdr}
+.include {net}
+VDD VDD 0 {vdd}
+VRC3 RC3 0 {c3}
+VRC2 RC2 0 {c2}
+VRC1 RC1 0 {c1}
+VRC0 RC0 0 {c0}
+VRR RREP 0 {vdd / 2:.6g}
+VVT VT 0 dc {vt0} ac 1
+VVTR VTR 0 dc {vt0} ac 1
+XL VT RC3 RC2 RC1 RC0 RREP VDD 0 VTR lpf
+.control
+set num_threads=1
+set wr_singlescale
+op
+let rrep_ohm = {vdd / 2:.6g} / (-i(vrr))
+print rrep_ohm
+alter vvtr dc = {vt0 - 0.1}
+op
+let r3_ohm = 0.1 / (-i(vvt))
+print r3_ohm
+alter vvtr dc = {vt0}
+{chr(10).join(lines)}
+.endc
+.end
+"""
+
+
 def deck(hdr, net, vdd):
     vts = vt_points()
     lines = []
@@ -101,33 +135,8 @@ def deck(hdr, net, vdd):
     lines.append("wrdata leak.dat real(v(xl.n1)) imag(v(xl.n1)) real(i(vvt)) imag(i(vvt)) "
                  "imag(i(vvtr))")
     c3, c2, c1, c0 = bits(MID, vdd)
-    text = f"""* lpf: R1 C1 of the filter against code and VT (AC), R3 and R_rep (DC)
-.include {hdr}
-.include {net}
-VDD VDD 0 {vdd}
-VRC3 RC3 0 {c3}
-VRC2 RC2 0 {c2}
-VRC1 RC1 0 {c1}
-VRC0 RC0 0 {c0}
-VRR RREP 0 {vdd / 2:.6g}
-VVT VT 0 dc {VT0} ac 1
-VVTR VTR 0 dc {VT0} ac 1
-XL VT RC3 RC2 RC1 RC0 RREP VDD 0 VTR lpf
-.control
-set num_threads=1
-set wr_singlescale
-op
-let rrep_ohm = {vdd / 2:.6g} / (-i(vrr))
-print rrep_ohm
-alter vvtr dc = {VT0 - 0.1}
-op
-let r3_ohm = 0.1 / (-i(vvt))
-print r3_ohm
-alter vvtr dc = {VT0}
-{chr(10).join(lines)}
-.endc
-.end
-"""
+    text = filter_deck("* lpf: R1 C1 of the filter against code and VT (AC), R3 and R_rep (DC)",
+                       hdr, net, vdd, (c3, c2, c1, c0), VT0, lines)
     return text, files
 
 

@@ -261,33 +261,8 @@ def _lpf_deck(hdr, net, vdd, vt0):
         files[code] = f"lpf_{code}.dat"
         lines.append(f"wrdata {files[code]} real(v(xl.n1)) imag(v(xl.n1)) real(i(vvt)) "
                      "imag(i(vvt)) imag(i(vvtr))")
-    text = f"""* model fit: the filter at each code, VT = {vt0} V (model/fit.py)
-.include {hdr}
-.include {net}
-VDD VDD 0 {vdd}
-VRC3 RC3 0 {c3}
-VRC2 RC2 0 {c2}
-VRC1 RC1 0 {c1}
-VRC0 RC0 0 {c0}
-VRR RREP 0 {vdd / 2:.6g}
-VVT VT 0 dc {vt0} ac 1
-VVTR VTR 0 dc {vt0} ac 1
-XL VT RC3 RC2 RC1 RC0 RREP VDD 0 VTR lpf
-.control
-set num_threads=1
-set wr_singlescale
-op
-let rrep_ohm = {vdd / 2:.6g} / (-i(vrr))
-print rrep_ohm
-alter vvtr dc = {vt0 - 0.1}
-op
-let r3_ohm = 0.1 / (-i(vvt))
-print r3_ohm
-alter vvtr dc = {vt0}
-{chr(10).join(lines)}
-.endc
-.end
-"""
+    text = lpfbench.filter_deck(f"* model fit: the filter at each code, VT = {vt0} V (model/fit.py)",
+                                hdr, net, vdd, (c3, c2, c1, c0), vt0, lines)
     return text, files
 
 
