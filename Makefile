@@ -1,6 +1,7 @@
 # sculptspread: build and sign-off targets.
-#   make netlist   draw each leaf (xschem/src/CELL.spice -> xschem/CELL.sch/.sym) and netlist it
-#                  with xschem into build/netlist/CELL.spice
+#   make netlist   netlist each leaf, an xschem schematic drawn by hand (xschem/CELL.sch), with
+#                  xschem into build/netlist/CELL.spice
+#   make layout    the drawn blocks' GDS (layout/CELL.py) into build/gds/
 #   make cosim     build the modulator's d_cosim library (Verilator through ngspice's vlnggen)
 #   make rtl       the RTL bench (Verilator), as signoff runs it
 #   make run       the main job: netlists, co-simulation library, then `signoff run`
@@ -14,21 +15,14 @@ PYTHON  ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG  := signoff/sculptspread.toml
 
-LEAVES  := $(patsubst xschem/src/%.spice,%,$(wildcard xschem/src/*.spice))
-# leaves drawn by hand as xschem schematics (no source in xschem/src): netlisted only
-DRAWN   := rccal vtmon pmon
-SCH     := $(LEAVES:%=xschem/%.sch)
-NETS    := $(LEAVES:%=build/netlist/%.spice) $(DRAWN:%=build/netlist/%.spice)
+# every leaf is an xschem schematic drawn by hand (xschem/CELL.sch and .sym)
+LEAVES  := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
+NETS    := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics cosim rtl monitors loop swaps run test unit plots phase_noise clean
+.PHONY: all netlist cosim rtl monitors loop swaps run test unit plots phase_noise clean
 all: netlist cosim
 
-schematics: $(SCH)
-xschem/%.sch: xschem/src/%.spice tools/xsch.py
-	$(PYTHON) tools/xsch.py $< xschem/
-
 netlist: $(NETS)
-	$(PYTHON) tools/check_netlists.py
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
@@ -46,6 +40,12 @@ build/cosim/cosim_top.so: rtl/mash2.sv rtl/cosim_top.sv
 
 rtl:
 	$(PYTHON) bench/rtl.py
+
+# the logic's OpenROAD flow (flow/flow.tcl: the kit's stock ORFS, then the sign-off timing at
+# the slow and fast corners) into build/flow; bench flow runs the same and the kit's DRC deck
+.PHONY: flow
+flow:
+	tclsh flow/flow.tcl build/flow
 
 # the TRIM table's reset values, rtl/trim_pkg.sv, written by their generator
 .PHONY: rtl-trim
@@ -98,16 +98,52 @@ model-cal-step: netlist
 model-plot:
 	$(PYTHON) model/plot.py $(RUN) "$(LABEL)" $(OUT)
 
-run: netlist cosim
-	signoff run $(CONFIG)
+# the drawn blocks' layouts, each a short KLayout Python script for its own block
+# (layout/CELL.py writes the GDS named by its one argument; GDS is never committed)
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUTS := $(patsubst layout/%.py,%,$(wildcard layout/*.py))
+.PHONY: layout
+layout: $(LAYOUTS:%=build/gds/%.gds)
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/$*.py $@
+# the pump switches' layout as a small PNG for the docs, from its GDS
+doc/cp_sw_layout.png: build/gds/cp_sw.gds layout/cp_sw.py
+	$(PYTHON_EXE) layout/cp_sw.py --png $< $@
+# bench switches by hand at one corner on the extracted switches (signoff runs it through
+# signoff/cp_sw.toml): make switches CORNER=ss_hot
+.PHONY: switches
+switches: netlist build/gds/cp_sw.gds
+	signoff extract signoff/cp_sw.toml cp_sw
+	SIGNOFF_CORNER=$(or $(CORNER),tt) SIGNOFF_NETLIST=$(CURDIR)/build/extracted/cp_sw.spice \
+	  $(PYTHON) bench/switches.py
+# the detector's layout as a small PNG for the docs, from its GDS
+doc/pfd_layout.png: build/gds/pfd.gds layout/pfd.py
+	$(PYTHON_EXE) layout/pfd.py --png $< $@
+
+# the drawn blocks' own configurations, judged beside the whole IP's
+DRAWN_CONFIGS := signoff/pfd.toml signoff/cp_sw.toml
+
+run: netlist cosim layout
+	for c in $(DRAWN_CONFIGS) $(CONFIG); do signoff run $$c || exit 1; done
 
 # the tests of the benches' and the model's own measurements (tests/test_*.py)
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-test: unit netlist cosim
+# the two drawn blocks' runs go beside the whole IP's (they are short); each log is printed,
+# and each must end SIGNOFF PASS or OPEN
+test: unit netlist cosim layout
+	@mkdir -p build; pids=""; \
+	for c in $(DRAWN_CONFIGS); do n=$$(basename $$c .toml); \
+	  signoff run $$c > build/signoff-$$n.log 2>&1 & pids="$$pids $$!"; done; \
 	signoff run $(CONFIG) | tee build/signoff.log; \
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	for p in $$pids; do wait $$p; done; rc=0; \
+	for c in $(DRAWN_CONFIGS); do n=$$(basename $$c .toml); \
+	  echo "==== signoff run $$c"; cat build/signoff-$$n.log; done; \
+	for l in build/signoff.log $(DRAWN_CONFIGS:signoff/%.toml=build/signoff-%.log); do \
+	  tail -n 1 $$l | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$l: not SIGNOFF PASS or OPEN"; rc=1; }; \
+	done; exit $$rc
 
 # bench detpump, and the filter's hand-run bench, at one corner by hand: make detpump CORNER=ss_cold
 .PHONY: detpump lpf
@@ -115,6 +151,11 @@ detpump: netlist
 	SIGNOFF_CORNER=$(or $(CORNER),tt) $(PYTHON) bench/detpump.py
 lpf: netlist
 	SIGNOFF_CORNER=$(or $(CORNER),tt) $(PYTHON) bench/lpf.py
+
+# bench osc (the ring's bands) at one corner by hand: make osc CORNER=ss_hot
+.PHONY: osc
+osc: netlist
+	SIGNOFF_CORNER=$(or $(CORNER),tt) $(PYTHON) bench/osc.py
 
 # the README's lock transient from a loop run's folder: make plots RUN=build/work/loop/tt
 plots:
@@ -125,6 +166,21 @@ plots:
 #   make phase_noise RUN=build/work/model/tt/budget LABEL="run that made it"
 phase_noise:
 	$(PYTHON) model/budget.py plot $(RUN) "$(LABEL)"
+
+# the datasheet's plots (doc/tuning_curves.png, doc/spread_profile.png,
+# doc/jitter_by_source.png) from a signoff run's spec folder, the supply currents of bench
+# loop's pre-run at tt and the area table from the netlists (both on stdout):
+#   make datasheet-plots SPEC=<run>/build/signoff/sculptspread/spec LABEL="the run"
+SPEC    ?= build/signoff/sculptspread/spec
+NETLIST ?= build/netlist
+.PHONY: datasheet-plots
+datasheet-plots:
+	@test -n "$(LABEL)" || { echo "datasheet-plots: LABEL must name the run"; exit 1; }
+	$(PYTHON) tools/plots.py tuning $(SPEC) "$(LABEL), bench osc, schematic"
+	$(PYTHON) tools/plots.py spread $(SPEC)/model/tt "$(LABEL), bench model at tt, model fitted to the schematic"
+	$(PYTHON) tools/plots.py jitter $(SPEC) "$(LABEL), bench model, model fitted to the schematic"
+	$(PYTHON) tools/plots.py supply $(SPEC)/loop/tt pre_b
+	$(PYTHON) tools/plots.py area $(NETLIST)
 
 clean:
 	rm -rf build

@@ -59,8 +59,9 @@ Bcp 0 {vt} I = {icp:.6e} * (v(upa) - v(dna)) - {ibleed:.6e}
 """
 
 
-def lpf(vt1, vt, r1=9e3, c1=30e-12, c2=1.0e-12, r3=2e3, c3=1.0e-12):
-    return (f"* filter: R1 C1 in series, C2, then R3 C3 (the plan's values)\n"
+def lpf(vt1, vt, r1=9e3, c1=30e-12, c2=0.8e-12, r3=2e3, c3=0.2e-12):
+    return (f"* filter: R1 C1 in series, C2, then R3 C3 (the drawn lpf's values; C3 is on the ring's\n"
+            f"* tuning port, which adds its own capacitance)\n"
             f"R1b {vt1} N1b {r1:.6g}\nC1b N1b 0 {c1:.6g}\nC2b {vt1} 0 {c2:.6g}\n"
             f"R3b {vt1} {vt} {r3:.6g}\nC3b {vt} 0 {c3:.6g}\n")
 
@@ -84,8 +85,8 @@ XMB IT_BUF IT_BUF VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 """
 
 
-def lpf_standin(r1=9e3, c1=30e-12, c2=1.0e-12, r3=2e3, c3=1.0e-12, rrep=8841):
-    return f"""* stand-in for lpf: ideal R1 C1, C2, R3 C3 (the plan's values at the mid code), R_rep as the
+def lpf_standin(r1=9e3, c1=30e-12, c2=0.8e-12, r3=2e3, c3=0.2e-12, rrep=8841):
+    return f"""* stand-in for lpf: ideal R1 C1, C2, R3 C3 (the drawn lpf's values at the mid code), R_rep as the
 * cell's (8841 Ohm at tt)
 .subckt lpf VT RCODE3 RCODE2 RCODE1 RCODE0 RREP VDD VSS VTR
 R1 VT N1 {r1:.6g}

@@ -87,7 +87,9 @@ SKIP = 1              # periods from the first DIV edge left unchecked (start-up
 # the register holds word 0 until T_RESET; DIV edges before it are start-up: VDDD ramps 0..1 ns
 # and DIV glitches while it does; the followers' output coupling (600 fF into 5 kOhm, 3 ns)
 # settles from the drive's first swings (the first cut's 98 fF into 40 kOhm needed 20 ns).
-T_RESET = {"a": 8e-9, "b": 8e-9}
+# The first judged period starts two DIV periods after T_RESET (>= 10 ns at 3.0 GHz), past
+# three of those time constants; the input's common mode over it is printed.
+T_RESET = {"a": 5e-9, "b": 5e-9}
 DELAY_OFFSET = {"a": 0, "b": 2}   # drive b's select counter starts two delays further on
 T_REL = 36e-12        # the register leaves reset this long after T_RESET: RST's 50 ps ramp
                       # crosses the adc bridge's in_low (0.3 V) at 0.7 of it, plus 1 ps; a DIV
@@ -101,23 +103,17 @@ F_A = 3.0e9
 # differential peak-to-peak) through the ring's load resistance (vco_cell's rppd, 120 Ohm)
 SRC_HI, SRC_LO, SRC_R, SRC_EDGE = 0.03, 0.30, 120, 0.2   # V under VCC, V under VCC, Ohm, period
 PTS = 50              # time points a cycle of the input
-MARGIN = 1.03         # drive b: run length and step from the ring's timed frequency, this slack
+# run length and step from the drive's frequency with this slack: none for the 3.0 GHz source,
+# 3% for the ring (the ring-only deck times it without the divider's load)
+MARGIN = {"a": 1.0, "b": 1.03}
 RING_T = 4e-9         # ring-only deck: its length; timed over rising crossings 4 to 10
 
 
 def cells_netlist(wd, cells):
-    """Leaf netlists: signoff's, else xschem's (build/netlist), else the annotated sources."""
+    """Leaf netlists: signoff's, else xschem's (build/netlist; a missing one is an error)."""
     if os.environ.get("SIGNOFF_NETLIST"):
         return [os.environ["SIGNOFF_NETLIST"]]
-    if all((sl.ROOT / "build/netlist" / f"{c}.spice").exists() for c in cells):
-        return [sl.netlist(wd, cells)]
-    out = []
-    for c in cells:
-        f = sl.ROOT / "xschem/src" / f"{c}.spice"
-        if not f.exists():
-            raise sl.BenchError(f"{f} is missing")
-        out.append(str(f))
-    return out
+    return [sl.netlist(wd, cells)]
 
 
 def p0(w):
@@ -286,9 +282,9 @@ print fr
 def deck(wd, hdr, nets, drive, words, tag, f_in):
     """One drive's deck. Length limit: after T_RESET, the wait for the first DIV edge (one
     start-up word), then every word, at f_in / MARGIN, and two input periods; the step PTS a
-    cycle of f_in x MARGIN."""
-    tstop = (sum(words) + START_WORD + 2) / (f_in / MARGIN) + T_RESET[drive]
-    step = 1 / (f_in * MARGIN) / PTS
+    cycle of f_in x MARGIN (MARGIN of the drive)."""
+    tstop = (sum(words) + START_WORD + 2) / (f_in / MARGIN[drive]) + T_RESET[drive]
+    step = 1 / (f_in * MARGIN[drive]) / PTS
     inc = "\n".join(f".include {n}" for n in nets)
     svs = " ".join(f"v(SV{j})" for j in range(len(DELAYS_NS)))
     return f"""* div bench: drive {drive}, the register's delay swept {DELAYS_NS} ns word by word

@@ -3,15 +3,18 @@
 
 Steps (design review R10, T7):
  1. the ring's bands at the corner (transistors, bench/osc.py's measure): a binary search of
-    f at VT 0.6 V over the bands, then f(VT) from 0.25 to 0.95 V in the band picked;
+    f at VT 0.6 V over the bands, the band that holds the carrier inside the VT window with
+    margin (ring_curve), then f(VT) from 0.25 to 0.95 V in that band; the ring level and the
+    bias cell at their operating point (ring_op);
  2. the pump's current at the corner (transistors, bench/detpump.py's icp), its reference
     gate's operating point (a DC deck) and the detector's zero-charge offset (detpump's
     charge deck at four offsets);
  3. the behavioural loop (bench/behav.py) with those curves, run to a locked state: it gives
     VT and the filter's capacitor voltages;
- 4. two short transistor pre-runs from that state with the filter and the pump's gate held
-    (run_loop below): the divider's power-up edge, the ring's frequency from 90 to 125 ns and
-    its first divided edge after 105 ns, so that the reference starts at the zero-charge
+ 4. two short transistor pre-runs from that state with the filter and the pump's gate held,
+    and the ring level's slow nodes held at their operating point through the supplies' ramp
+    (run_loop below): the divider's power-up edge, the ring's frequency from 20 to 85 ns and
+    its first divided edge after 70 ns, so that the reference starts at the zero-charge
     offset from it and VT at the right frequency;
  5. the whole transistor deck (spice/sculptspread.spice, every leaf on transistors) with the
     modulator (rtl/mash2.sv) in d_cosim through Verilator, from that state, 0.69 us after the
@@ -41,7 +44,9 @@ Figures:
              judged as above on the behavioural ring's phase); cycles_count_errors,
              cycles_sign_judged, cycles_sign_errors (run 2), cycles_ring_agree_pct,
              cycles_charge_agree_pct, cycles_q_rms_fc (run 2 against run 3); each run's
-             NAME_points, NAME_run_s and NAME_ms_a_point (settle, cycles_t, cycles_b); locked
+             NAME_points, NAME_run_s and NAME_ms_a_point (settle, cycles_t, cycles_b);
+             cvt_pf, the ring's tuning-port capacitance on VTR (ring_op); ring_held_ghz and
+             ring_vs_curve_pct, the whole deck's ring with VT held against the curve; locked
 """
 import re
 import sys
@@ -64,9 +69,16 @@ STEPS_PER_CYCLE = 50            # kit notes: trap, 50 points a cycle for frequen
 T_JUDGED = 0.69e-6              # after the reference starts: ~5 cycles to settle, 64 judged
 N_JUDGE = 32
 T_KICK = 5e-9                   # the ring's start-up kick, once the supplies and the bias are up
-T_SETTLE = 90e-9                # the ring's frequency has nearly settled (notes/loop-startup.md)
-T_REF_MIN = 105e-9              # the reference starts at the first divided edge after this
-T_PRE = 125e-9                  # pre-run B's length
+T_SETTLE = 20e-9                # the ring, held at its operating point through the ramp and
+                                # kicked at T_KICK, is within 0.02% of its final frequency
+                                # (notes/loop-start-ring.md)
+T_REF_MIN = 70e-9               # the reference starts at the first divided edge after this:
+                                # the divider's first periods after power-up are wrong (at
+                                # ss_hot it gives no edge until 39 ns and counts 20 and 18 ring
+                                # periods before its first right one at 52 ns)
+T_PRE = 85e-9                   # pre-run B's length
+T_HOLD_RING = 2e-9              # the ring level and the bias cell are held at their operating
+                                # point until here (ring_op), after the supplies' 1 ns ramp
 CELLS = ["pfd", "cp_sw", "cp_core", "lpf", "bias", "vco_cell", "ef", "outbuf",
          "div23_cml", "cml2cmos", "div23_tspc", "p_latch"]
 ROOT = sl.ROOT
@@ -89,9 +101,29 @@ def includes(hdr, net):
     return "\n".join(lines)
 
 
+WINDOW = (0.35, 0.85)       # the pump's VT window (the plan's band window)
+BAND_MARGIN = 0.05          # the carrier must sit this far inside the window in the band picked
+
+
+def pick_band(f_mid, f_edges, target=None):
+    """The band for the carrier from f at VT 0.6 V (`f_mid`, {band: f}) and f at the window's
+    ends less the margin (`f_edges`, {band: (f at 0.40 V, f at 0.80 V)}): of the bands whose
+    f at those two VTs brackets the target, the one nearest the target at 0.6 V; None when no
+    band measured holds it (f rises with VT, falls as the code rises)."""
+    target = F_TARGET if target is None else target
+    held = [b for b, (f_lo, f_hi) in f_edges.items() if f_lo < target < f_hi]
+    if not held:
+        return None
+    return min(held, key=lambda b: (abs(f_mid[b] - target), b))
+
+
 def ring_curve(wd, hdr, net):
-    """The band for the carrier, by a binary search of f at VT 0.6 V (f falls as the code
-    rises), and f(VT) in that band."""
+    """The band for the carrier and f(VT) in it. A binary search of f at VT 0.6 V (f falls as
+    the code rises) finds the two bands either side of the carrier; of those (and, if neither
+    does, their outer neighbours) the band picked holds the carrier inside the VT window with
+    BAND_MARGIN to spare at both ends, as the logic's search and recentring leave it (the
+    nearest at 0.6 V alone can put the carrier past the window's top, where Kv collapses at
+    ss_cold)."""
     import osc
     f_mid = {}
 
@@ -104,10 +136,166 @@ def ring_curve(wd, hdr, net):
     while hi - lo > 1:
         mid = (lo + hi) // 2
         lo, hi = (mid, hi) if f_at(mid) > F_TARGET else (lo, mid)
-    band = min((lo, hi), key=lambda b: abs(f_at(b) - F_TARGET))
+    v_lo, v_hi = WINDOW[0] + BAND_MARGIN, WINDOW[1] - BAND_MARGIN
+    f_edges = {}
+    band = None
+    for cand in ((lo, hi), (lo - 1, hi + 1)):
+        cand = [b for b in cand if 0 <= b <= 15 and b not in f_edges]
+        if not cand:
+            continue
+        f = osc.measure(wd, hdr, net, [(b, v) for b in cand for v in (v_lo, v_hi)])
+        for k, b in enumerate(cand):
+            f_edges[b] = (f[2 * k], f[2 * k + 1])
+            f_at(b)
+        band = pick_band(f_mid, f_edges)
+        if band is not None:
+            break
+    if band is None:
+        raise sl.BenchError(f"no band holds {F_TARGET / 1e9} GHz between VT {v_lo} and {v_hi} V: "
+                            + ", ".join(f"band {b}: {a / 1e9:.4f} to {z / 1e9:.4f} GHz"
+                                        for b, (a, z) in sorted(f_edges.items())))
     vts = [0.25, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85, 0.95]
-    f = osc.measure(wd, hdr, net, [(band, v) for v in vts])
-    return band, list(zip(vts, f)), f_mid
+    return band, level_curve(wd, hdr, net, sl.corner(), band, vts), f_mid
+
+
+# The ring's curve f(VT) for the behavioural ring of runs 1 and 3 is measured with the loads the
+# ring has in the whole level: bench osc's frame carries CBUF (15 fF) for the output buffer and
+# not the level's 10 fF routes on P0/N0; with the buffer cell and those routes the ring runs
+# 0.76% slower (ss_hot, band 0, VT 0.587 V: 2.9551 against 2.9327 GHz), and the whole deck's
+# ring with VT held ran 2.9345 GHz (notes/loop-start-ring.md).
+CURVE_SKIP, CURVE_COUNT = 30, 30     # rising crossings skipped after the kick (~10 ns), then timed
+CURVE_T = 26e-9                      # each point's run: 60 cycles down to 2.3 GHz
+
+
+def level_curve(wd, hdr, net, c, band, vts):
+    """f(VT) of the ring in band `band` at each VT of `vts`, each point a transient from the
+    operating point (kicked, as bench osc), in bench osc's frame with the output buffer cell
+    and its load and the level's P0/N0 routes in place of CBUF, at the whole deck's time step;
+    timed over CURVE_COUNT rising crossings of P0 - N0 after CURVE_SKIP. [(vt, f), ...]."""
+    import osc
+    tstep = 1.0 / (F_TARGET * STEPS_PER_CYCLE)
+    lines = ["* loop: the ring's curve with the whole level's loads on P0/N0"]
+    lines += [ln for ln in osc.frame(hdr, net, c, band, vts[0]) if not ln.startswith("CBUF")]
+    lines += ["* the level's routes on P0/N0 (spice/sculptspread.spice) and the output buffer with",
+              "* the serializer's load (as the whole deck)",
+              "Cw_p0 p0 0 10f", "Cw_n0 n0 0 10f",
+              "XOB p0 n0 ckoutp ckoutn itb vcc 0 outbuf",
+              "Cl1p ckoutp 0 20f", "Rlp ckoutp ckp_far 10", "Cl2p ckp_far 0 80f",
+              "Cl1n ckoutn 0 20f", "Rln ckoutn ckn_far 10", "Cl2n ckn_far 0 80f",
+              ".control", "set num_threads=1"]
+    for i, v in enumerate(vts):
+        lines += [f"alter vvt dc={v}", f"tran {tstep:.4e} {CURVE_T:.4e} 0 {tstep:.4e}",
+                  "let d = v(p0) - v(n0)",
+                  f"meas tran ta when d=0 rise={CURVE_SKIP}",
+                  f"meas tran tb when d=0 rise={CURVE_SKIP + CURVE_COUNT}",
+                  f"echo pt {i} $&ta $&tb", "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    out = sl.run(wd, "level_curve", "\n".join(lines))
+    return list(zip(vts, curve_parse(out, len(vts))))
+
+
+def curve_parse(out, n):
+    """f per point from the deck's `pt i ta tb` lines: CURVE_COUNT periods from ta to tb; each
+    point must be there once, with tb after ta and f within 1 to 10 GHz."""
+    res = {}
+    for line in out.splitlines():
+        f = line.split()
+        if f and f[0] == "pt":
+            try:
+                if len(f) != 4:
+                    raise ValueError
+                i, ta, tb = int(f[1]), float(f[2]), float(f[3])
+            except ValueError:
+                raise sl.BenchError(f"level_curve: unparsed line: {line}")
+            if i in res:
+                raise sl.BenchError(f"level_curve: point {i} twice")
+            if not tb > ta:
+                raise sl.BenchError(f"level_curve: point {i}: crossings out of order ({line})")
+            res[i] = CURVE_COUNT / (tb - ta)
+    if sorted(res) != list(range(n)):
+        raise sl.BenchError(f"level_curve: {n - len(res)} of {n} points have no timing")
+    fs = [res[i] for i in range(n)]
+    if not all(1e9 < x < 10e9 for x in fs):
+        raise sl.BenchError(f"level_curve: f out of range: {fs}")
+    return fs
+
+
+F_CVT = 4e6                 # the tuning port's capacitance is read at this frequency
+# The nodes of bench osc's ring frame (ring level XR, bias cell XB) that the whole deck holds
+# at their operating point through the supplies' ramp, and their names in the whole deck
+# (each stage's band-capacitor bottom plates d*, varactor gates g* and gate-bias string vg*;
+# every net of the bias cell and its outputs)
+RING_HOLD = re.compile(r"(xr\.xs\d\.(d\d[pn]|g[abc][pn]|vg[abc])|xb\.[a-z0-9_]+"
+                       r"|itr|itc|itb|vmid|vcm)")
+RING_PORTS = {"itr": "xtop.it_ring", "itc": "xtop.it_cml", "itb": "xtop.it_buf",
+              "vmid": "xtop.vmid", "vcm": "xtop.vcm"}
+
+
+def ring_op(wd, hdr, net, c, band, vt):
+    """The ring level and the bias cell at their operating point at the corner, band and VT
+    (bench osc's frame, as bench osc starts each point): ({whole-deck node: volts} of the
+    nodes RING_HOLD names, the ring's tuning-port capacitance C_VT there). Started from zero
+    with its supplies ramped, the whole deck's ring drifts for over 100 ns (the band
+    capacitors' floating bottom plates, the varactors' AC-coupled gates and the bias cell's
+    VMID/VQ chain start far from their operating point; notes/loop-start-ring.md); held there
+    through the ramp it starts as bench osc's does. C_VT = -Im(I(VT)) / (2 pi F_CVT) with an
+    AC source on VT: the varactors' channels on VTR, which runs 1 and 3 carry as a capacitor
+    and every run counts in the net charge of a cycle."""
+    import osc
+    lines = ["* loop: the ring level and the bias cell at their operating point"]
+    lines += [(f"VVT vt 0 {vt} ac 1" if ln.startswith("VVT ") else ln)
+              for ln in osc.frame(hdr, net, c, band, vt)]
+    lines += [".control", "set num_threads=1", "op", "print all",
+              f"ac lin 1 {F_CVT:.6g} {F_CVT:.6g}",
+              f"let cvt = -imag(i(vvt)) / ({2 * np.pi * F_CVT:.9g})",
+              "echo cvt 0 $&cvt", ".endc", ".end", ""]
+    out = sl.run(wd, "ring_op", "\n".join(lines))
+    return ring_op_parse(out), cvt_parse(out, 1)[0]
+
+
+def ring_op_parse(out):
+    """{whole-deck node: volts} from `print all` after `op` in bench osc's frame; every ring
+    stage (xr.xs0 to xr.xs3) and the bias cell must have held nodes, or it raises."""
+    held = {}
+    for m in re.finditer(r"^\s*([A-Za-z0-9_.#]+)\s*=\s*(\S+)\s*$", out, re.M):
+        name, val = m.group(1).lower(), m.group(2)
+        if "#" in name or not RING_HOLD.fullmatch(name):
+            continue
+        try:
+            v = float(val)
+        except ValueError:
+            raise sl.BenchError(f"ring_op: unparsed value: {m.group(0).strip()}")
+        if name in RING_PORTS:
+            held[RING_PORTS[name]] = v
+        elif name.startswith("xr."):
+            held["xtop.xring." + name[3:]] = v
+        else:
+            held["xtop.xbias." + name[3:]] = v
+    for part in [f"xtop.xring.xs{k}." for k in range(4)] + ["xtop.xbias."]:
+        if not any(n.startswith(part) for n in held):
+            raise sl.BenchError(f"ring_op: no node of {part[:-1]} at the operating point "
+                                "(the cells' net names changed?)")
+    return held
+
+
+def cvt_parse(out, n):
+    """C_VT (F) per VT point from the deck's `cvt` lines; each must be there, in 10 fF to 20 pF."""
+    res = {}
+    for line in out.splitlines():
+        f = line.split()
+        if f and f[0] == "cvt":
+            try:
+                if len(f) != 3:
+                    raise ValueError
+                res[int(f[1])] = float(f[2])
+            except ValueError:
+                raise sl.BenchError(f"ring_cvt: unparsed line: {line}")
+    if sorted(res) != list(range(n)):
+        raise sl.BenchError(f"ring_cvt: {n - len(res)} of {n} points have no result")
+    cvt = [res[i] for i in range(n)]
+    if not all(10e-15 < x < 20e-12 for x in cvt):
+        raise sl.BenchError(f"ring_cvt: C_VT out of range: {cvt}")
+    return cvt
 
 
 def pump_current(wd, hdr, net):
@@ -290,6 +478,15 @@ Sh_pg xtop.xcp.xcore.pg h_pg hctl 0 hold_sw
 .ic v(vtx)={state['vt1_end']:.5f} v(xtop.xcp.xlpf.n1)={state['n1_end']:.5f} v(xtop.vtr)={state['vtr_end']:.5f}"""
     if trigger:
         ics += " v(th)=0"
+    if state.get("ring_op"):
+        # the ring level's and the bias cell's slow nodes, held at their operating point
+        # through the supplies' ramp (ring_op): the ring then runs at its curve's frequency
+        # within a few ns of its kick, not after ~100 ns of start-up drift
+        ics += (f"\n* the ring level and the bias cell at their operating point until "
+                f"{T_HOLD_RING * 1e9:.1f} ns\n"
+                f"Vhring hring 0 pwl(0 1 {T_HOLD_RING:.4e} 1 {T_HOLD_RING + 10e-12:.4e} 0)")
+        for k, (node, v) in enumerate(sorted(state["ring_op"].items())):
+            ics += f"\nVhr{k} hr{k} 0 {v:.6g}\nShr{k} {node} hr{k} hring 0 hold_sw"
     save = "save v(ref) v(div) v(xtop.vtr) v(ckoutp) v(ckoutn) i(vdd) i(vcc) " + " ".join(extra)
     return f"""* sculptspread: whole transistor loop, corner {c['name']}
 {inc}
@@ -407,7 +604,7 @@ def device_count(paths, top="sculptspread"):
 
 
 def run_loop(c, wd, inc, band, curve, icp, cosim, t_run, n_judge, pg, t_lead=0.0425 / FREF,
-             state=None, correct_f=True, extra=(), trigger=False):
+             state=None, correct_f=True, extra=(), trigger=False, held_ring=None):
     """Behavioural lock, pre-runs and the main run of the deck that `inc` includes; judged.
     `pg`: the pump's reference gate at its operating point (pump_gate), held until release;
     `t_lead`: how far the reference train's first edge leads the divided edge.
@@ -421,6 +618,8 @@ def run_loop(c, wd, inc, band, curve, icp, cosim, t_run, n_judge, pg, t_lead=0.0
         state = behavioural_lock(wd, c, curve, icp, 0.0425 * icp)
         sl.figure("vt_behav_v", state["vtr_end"])
     state["pg"] = pg
+    if held_ring is not None:
+        state["ring_op"] = held_ring
     # Pre-runs (design review R10: start the transistor deck in lock, not from acquisition).
     # The deck starts from zero (uic) with the filter at the behavioural loop's voltages.
     # A: reference held low, 4 ns: the divider may give a rising edge while the supplies
@@ -539,15 +738,19 @@ AGREE_F_PCT = 0.5
 AGREE_Q_PCT = 20.0
 SIGN_MARGIN = 20e-12       # cycles whose error is this close to the zero-charge offset are not
                            # judged for the charge's sign (the MASH's own step is ~340 ps)
-# the filter's capacitors at the code the bench holds (RCODE 1000: C1 30 pF, C2 1 pF, C3 1 pF,
-# the lpf cell's values at tt); the net charge of a cycle is taken as sum C dV over them in
-# both runs alike, so the comparison does not depend on the corner's capacitor spread
-C_FILTER = {"n1": 30e-12, "vt": 1.0e-12, "vtr": 1.0e-12}
+# the filter's capacitors at the code the bench holds (RCODE 1000: C1 30 pF, C2 0.80 pF, C3
+# 0.20 pF, the lpf cell's values at tt); the net charge of a cycle is taken as sum C dV over
+# them in both runs alike, so the comparison does not depend on the corner's capacitor spread
+C_FILTER = {"n1": 30e-12, "vt": 0.8e-12, "vtr": 0.2e-12}
+# the whole level's route on VTR (spice/sculptspread.spice, Cw_vtr); runs 1 and 3 carry it, and
+# the ring's tuning-port capacitance C_VT, on VTR, and every run counts both in a cycle's charge
+C_W_VTR = 10e-15
 T_CLEAR_DIV = 32.5e-9      # run 1/3: the divided edge before the train, met by a lone reference edge
 T_FIRST_DIV = 42.5e-9      # run 1/3: the first divided edge of the train
 
 
-def behav_cp_deck(c, hdr, net, curve, state, t_lead, t_stop, divider, name, extra_save=""):
+def behav_cp_deck(c, hdr, net, curve, state, t_lead, t_stop, divider, name, extra_save="",
+                  cvt=0.0):
     """Runs 1 and 3: transistor detector, pump, filter and bias; behavioural ring and divider.
     `divider` is the B-source expression of DIV's level in terms of the ring's phase PHI (in
     ring cycles since the first divided edge of the train, T_FIRST_DIV). Before the filter
@@ -585,6 +788,10 @@ Bphi PHI 0 V = {f0:.9e} * (time - {T_FIRST_DIV:.6e}) + v(PH)
 Bdiv DIVB 0 V = {vdd} * ({divider})
 Rdiv DIVB DIV 1k
 Cw_div DIV 0 20f
+* the ring's tuning port on VTR: the varactors' channels (C_VT at the handed VT, ring_op) and
+* the whole level's route to the ring (Cw_vtr)
+Cvt_ring VTR 0 {cvt:.4e}
+Cw_vtr VTR 0 {C_W_VTR:.4e}
 * reference: a lone edge after the divided edge at T_CLEAR_DIV, then the 100 MHz train
 VREF1 REF refm pwl(0 0 {tc:.6e} 0 {tc + 20e-12:.6e} {vdd} {tc + 0.5e-9:.6e} {vdd} {tc + 0.52e-9:.6e} 0)
 VREF2 refm 0 pulse(0 {vdd} {t_train:.6e} 20p 20p {0.5 / FREF - 20e-12:.6e} {1 / FREF:.6e})
@@ -636,7 +843,7 @@ def pair_edges(tr, td):
     return tr[:n], td[k0:k0 + n]
 
 
-def settle_run(c, wd, hdr, net, curve, state, t_lead):
+def settle_run(c, wd, hdr, net, curve, state, t_lead, cvt=0.0):
     """Run 1. Returns the filter's voltages and the edge error at its end, and its own lock
     judge: over the last 32 cycles the ring's mean frequency (from its phase) within 100 ppm
     of the carrier and the 32-cycle mean error within 100 ps of its final value."""
@@ -645,7 +852,7 @@ def settle_run(c, wd, hdr, net, curve, state, t_lead):
     divider = f"sin(2*pi*v(PHI)/{n:.9f} + 1e-9) > 0 ? 1 : 0"
     t_stop = T_FIRST_DIV - t_lead + T_SETTLE_RUN
     out = sl.run(wd, "settle", behav_cp_deck(c, hdr, net, curve, state, t_lead, t_stop, divider,
-                                             "settle"))
+                                             "settle", cvt=cvt))
     run_stats(out, "settle")
     t, (ref, div, ph, vt, n1, vtr) = sl.read_wrdata(wd / "settle_wave.txt")
     tr = edges(t, ref, 0.5 * c["vdd"])
@@ -673,10 +880,12 @@ def settle_run(c, wd, hdr, net, curve, state, t_lead):
     return locked, hand
 
 
-def cycles_measure(t, ref, div, ring, nodes, c, t_train, t_zero, p_word=None):
+def cycles_measure(t, ref, div, ring, nodes, c, t_train, t_zero, p_word=None, weights=None):
     """The ten judged cycles of a run: paired edges, each divided period's count of ring
     periods (from the ring's waveform, when given), each cycle's net charge into the filter
-    (sum C dV, sampled 0.3 ns before the earlier edge of each pair) and its edge error."""
+    (sum C dV over `weights`, C_FILTER by default, sampled 0.3 ns before the earlier edge of
+    each pair) and its edge error."""
+    weights = C_FILTER if weights is None else weights
     tr = edges(t, ref, 0.5 * c["vdd"])
     tr = tr[tr > t_train - 1e-9]
     tr, td = pair_edges(tr, edges(t, div, 0.5 * c["vdd"]))
@@ -684,7 +893,7 @@ def cycles_measure(t, ref, div, ring, nodes, c, t_train, t_zero, p_word=None):
         raise sl.BenchError(f"ten cycles: {len(tr)} paired edges, {N_CYCLES + 1} needed")
     tr, td = tr[:N_CYCLES + 1], td[:N_CYCLES + 1]
     ts = np.minimum(tr, td) - 0.3e-9
-    q = sum(C_FILTER[k] * np.interp(ts, t, v) for k, v in nodes.items())
+    q = sum(weights[k] * np.interp(ts, t, v) for k, v in nodes.items())
     r = {"tr": tr, "td": td, "err": td - tr, "q": np.diff(q), "t_zero": t_zero}
     if ring is not None:
         xo = edges(t, ring, 0.0)
@@ -706,8 +915,12 @@ def two_run(c, wd, hdr, net, band, curve, icp, pg, t_zero, cosim):
     state = behavioural_lock(wd, c, curve, icp, 0.0425 * icp)
     state["pg"] = pg
     sl.figure("vt_behav_v", state["vtr_end"])
-    locked_1, hand = settle_run(c, wd, hdr, net, curve, state, t_zero)
+    held_ring, cvt = ring_op(wd, hdr, net, c, band, state["vtr_end"])
+    sl.figure("cvt_pf", cvt * 1e12)
+    weights = dict(C_FILTER, vtr=C_FILTER["vtr"] + cvt + C_W_VTR)
+    locked_1, hand = settle_run(c, wd, hdr, net, curve, state, t_zero, cvt)
     hand["pg"] = pg
+    hand["ring_op"] = held_ring
     t_lead = hand["err"]
     # run 2: the whole transistor deck for eleven cycles from the handed state
     extra = ["v(p_in3)", "v(p_in2)", "v(p_in1)", "v(p_in0)", "v(vtx)", "v(xtop.xcp.xlpf.n1)"]
@@ -721,7 +934,7 @@ def two_run(c, wd, hdr, net, band, curve, icp, pg, t_zero, cosim):
         return sum(int(np.interp(x, t, v) > half) << k for k, v in zip((3, 2, 1, 0), (p3, p2, p1, p0)))
 
     r2 = cycles_measure(t, ref, div, op - on, {"n1": n1, "vt": vt, "vtr": vtr}, c, t_train,
-                        t_zero, p_word)
+                        t_zero, p_word, weights)
     # run 3: the same cycles behavioural, the divided edges at the cumulative counts of run 2
     ratios = r2["ratios"]
     marks = np.concatenate([[0.0], np.cumsum(ratios)])
@@ -740,11 +953,11 @@ def two_run(c, wd, hdr, net, band, curve, icp, pg, t_zero, cosim):
     e0 = float(r2["err"][0])
     t_stop = T_FIRST_DIV - e0 + (N_CYCLES + 1.5) / FREF
     out = sl.run(wd, "cycles_b", behav_cp_deck(c, hdr, net, curve, hand, e0, t_stop,
-                                               divider, "cycles_b"))
+                                               divider, "cycles_b", cvt=cvt))
     run_stats(out, "cycles_b")
     tb, (refb, divb, phb, vtb, n1b, vtrb) = sl.read_wrdata(wd / "cycles_b_wave.txt")
     r3 = cycles_measure(tb, refb, divb, None, {"n1": n1b, "vt": vtb, "vtr": vtrb}, c,
-                        T_FIRST_DIV - e0, t_zero)
+                        T_FIRST_DIV - e0, t_zero, None, weights)
     sl.figure("cycles_first_err_ps", e0 * 1e12)
     sl.figure("cycles_first_err_b_ps", float(r3["err"][0]) * 1e12)
     return judge_cycles(r2, r3, locked_1)
@@ -817,7 +1030,10 @@ def main():
         sl.figure("locked", two_run(c, wd, hdr, net, band, curve, icp, pg, t_eq, cosim), "{:d}")
         sl.figure("run_s", time.time() - T0, "{:.0f}")
         return
-    r = run_loop(c, wd, includes(hdr, net), band, curve, icp, cosim, T_JUDGED, N_JUDGE, pg, t_eq)
+    vts, fs = zip(*curve)
+    held_ring, _ = ring_op(wd, hdr, net, c, band, float(np.interp(F_TARGET, fs, vts)))
+    r = run_loop(c, wd, includes(hdr, net), band, curve, icp, cosim, T_JUDGED, N_JUDGE, pg, t_eq,
+                 held_ring=held_ring)
     sl.figure("f_ring_ghz", r["f_ring"] / 1e9)
     sl.figure("div_ppm", r["ppm"])
     sl.figure("err_mean_ps", r["err_ps"])

@@ -183,9 +183,11 @@ def loop_values(fit, w, t_lock, fc):
     p, lp = fit["pump"], fit["lpf"]
     i0 = 0.5 * (np.interp(vt0, p["vt"], p["iup"]) + np.interp(vt0, p["vt"], p["idn"]))
     c1 = lp["c1_fix"] + sum(lp["c1_seg"][b] for b in range(4) if (rcode >> b) & 1)
+    # VTR's capacitance: the filter's C3 and the ring's tuning port at VT0
+    cring = fitm.ring_cvt(fit["ring"], vt0)
     return dict(fc=fc, n=fc / FREF, band=band, trim=trim, rcode=rcode, vt0=vt0,
                 kv=fitm.ring_kv(fit["ring"], band, vt0), icp=p["trim_scale"][trim] * i0,
-                r1=lp["r1"], c1=c1, c2=lp["c2"], r3=lp["r3"], c3=lp["c3"])
+                r1=lp["r1"], c1=c1, c2=lp["c2"], r3=lp["r3"], c3=lp["c3"] + cring, cring=cring)
 
 
 def linear_figure(wd, name, s):
@@ -277,6 +279,8 @@ def print_fit(fit, vdd):
     print("# ring Kv (MHz/V), mean slope over VT 0.35 to 0.85 V, by band (rtl/trim_table.py's "
           "Kv): " + " ".join(f"{(fitm.ring_f(r, b, 0.85) - fitm.ring_f(r, b, 0.35)) / 0.5e6:.0f}"
                              for b in range(16)), flush=True)
+    print("# ring's tuning-port capacitance C_VT (pF) on the VT grid: " + " ".join(
+        f"{v:.3f}: {x * 1e12:.3f}" for v, x in zip(r["grid"], r["cvt"])), flush=True)
     print("# ring fit, check points (band, VT: error %): " + ", ".join(
         f"{b} {v}: {e:+.3f}" for (b, v), e in zip(fitm.CHECK, r["check_err_pct"])), flush=True)
     sl.figure("fit_ring_err_pct", max(abs(x) for x in r["check_err_pct"]), "{:.3f}")
@@ -341,7 +345,8 @@ def main():
         setups[fc] = s = loop_values(fit, w, t_lock, fc)
         print(f"# cold start {fc / 1e9:.3f} GHz: lock {tl * 1e6:.2f} us after the CTRL write; "
               f"band {s['band']}, TRIM {s['trim']:04b}, RCODE {s['rcode']:04b}, VT "
-              f"{s['vt0']:.3f} V, Kv {s['kv'] / 1e6:.0f} MHz/V, Icp {s['icp'] * 1e6:.1f} uA; "
+              f"{s['vt0']:.3f} V, Kv {s['kv'] / 1e6:.0f} MHz/V, Icp {s['icp'] * 1e6:.1f} uA, "
+              f"ring's C_VT {s['cring'] * 1e12:.3f} pF; "
               f"{w['points']:.0f} points", flush=True)
     if lock_fail:
         print(f"# lock_us printed as the run's length after the write: no checked lock at "

@@ -10,18 +10,27 @@ divider's clock input as the ring level's dummies do (cell 1's clock gates, CGCK
 carry CBUF, a stand-in for the output buffer's input (outbuf is not in this bench's cells).
 
 Each band's frequency is measured at both ends of the window, VT = 0.35 and 0.85 V, and
-bands 0, 5, 6, 10 and 15 also at 0.6 V (37 points), in two decks of 8 bands each (at most 2
-ngspice at once). Each point is one transient from its operating point, the ring kicked at
-t = 0, timed by the rising zero crossings of P0 - N0: SETTLE crossings are skipped, then a
-WIN1-cycle and a WIN2-cycle window must agree to 0.2% (settled), and the swing must be
-above 0.1 V. The run is sized from the period of the point before it in the deck, scaled by
-the nominal curve f_nom(band, VT) for the change of band and VT, with MARGIN for the rest;
-the bench fails a point that got fewer than PTS time points a cycle or too few cycles.
+bands 0, 5, 6, 10 and 15 also at 0.6 V (37 points), timed by the rising zero crossings of
+P0 - N0. The points run in one deck as a few transients ("runs"), each at one VT: a run
+starts from its operating point with the ring kicked at t = 0, holds its first band, then
+steps the band bits (20 ps edges) through neighbouring bands whose nominal frequencies lie
+within GROUP_SPREAD of each other, so the ring keeps running across a band change; bands 0,
+5, 10 and 15 always start a run, so their points (Kv, the window's ends) are timed alike at
+every VT. In the
+first band of a run SETTLE rising crossings are skipped; after a band change, SETTLE_SWITCH
+(the first cycle after the change is up to 0.15% off; the next are within 0.02% of a long
+run, hand probe at tt). Then a WIN1-cycle and a WIN2-cycle window must agree to 0.2%
+(settled), must lie inside the band's own segment, and the swing must be above 0.1 V.
+A run's step and its segments' lengths are sized from the period measured for an earlier
+point, scaled by the nominal curve f_nom(band, VT) for the change of band and VT (MARGIN
+on the step, LEN_MARGIN on the lengths); the bench fails a point that got fewer than PTS
+time points a cycle or whose windows do not fit its segment.
 
-A third deck (stress) runs the top band at VT = 0 with EN high until T_OFF, then EN low
-(power-down) with VT still 0, and records every node of every sg13_lv device of the ring
-level (vco_cell and ef, on VCC), judged from T_JUDGE on; a fourth (drift) times the
-carrier's band at VT 0.6 V at -40 and 125 C at the corner's process and supplies.
+The same deck then times the carrier's band at VT 0.6 V at -40 and 125 C at the corner's
+process and supplies (drift), each from its operating point. A second deck (stress) runs
+the top band at VT = 0 with EN high until T_OFF, then EN low (power-down) with VT still 0,
+and records every node of every sg13_lv device of the ring level (vco_cell and ef, on VCC),
+judged from T_JUDGE on.
 
 Figures (`name = value`):
   f_low_ghz      lowest f in the VT window over all bands (the slowest band at VT 0.35 V)
@@ -62,18 +71,32 @@ WINDOW = (0.35, 0.85)
 VTS = [0.35, 0.6, 0.85]
 MID_BANDS = (0, 5, 6, 10, 15)  # bands also timed at 0.6 V: Kv (0, 5, 10, 15) and the carrier (6)
 KV_BANDS = (0, 5, 10, 15)
-# The first point of a deck is sized from a nominal curve f_nom(b, vt) = F0 / (1 + K b) (1 +
-# KVR (vt - 0.6)) (tt): its step for FAST times f_nom, its length for SLOW times f_nom; every
-# later point from the period measured just before it, scaled by f_nom's ratio.
+# A run is sized from a nominal curve f_nom(b, vt) = F0 / (1 + K b) (1 + KVR (vt - 0.6)) (tt):
+# the deck's first run (one point) steps for FAST times f_nom and lasts for SLOW times f_nom;
+# every later run from the period measured for an earlier point, scaled by f_nom's ratio.
 F0, K, KVR = 3.60e9, 0.0455, 0.16
-FAST, SLOW = 1.3, 0.75    # the first point of a deck may be this much faster or slower
+FAST, SLOW = 1.3, 0.75    # the first run may be this much faster or slower than f_nom
 PTS = 50                 # least time points a cycle (trap; the kit notes' rule for frequency)
-MARGIN = 1.08            # the next point may be this much faster or slower than f_nom scales
-SETTLE = 5               # rising crossings skipped before timing (the ring starts from its
-                         # operating point with a kick; with 3 the two windows differed by up
-                         # to 0.04% at tt, 0.14% at ss_cold and 0.29% at ss, 125 C: bench
-                         # osc's drift deck at ss_cold failed the check)
-WIN1, WIN2 = 2, 3        # cycles of the check window and of the timing window
+MARGIN = 1.08            # a run's fastest band may be this much faster than f_nom scales
+LEN_MARGIN = 1.08        # and each segment this much slower (its windows must fit in it)
+GROUP_SPREAD = 1.2       # bands of one run: their nominal frequencies within this ratio (the
+                         # step is sized for the fastest, so a slower band gets more points)
+RUN_STARTS = KV_BANDS    # bands that always start a run: Kv and the window's ends (band 0 at
+                         # 0.85 V, band 15 at 0.35 V) are then timed alike at every VT, 4 to 7
+                         # cycles after the kick (a later band of a run is timed after 10 to 40
+                         # cycles, ~0.07% lower: the tails' bias line still drifts)
+SETTLE = 5               # rising crossings skipped at the start of a run (the ring starts
+                         # from its operating point with a kick; with 3 the two windows
+                         # differed by up to 0.04% at tt, 0.14% at ss_cold and 0.29% at ss,
+                         # 125 C: bench osc's drift deck at ss_cold failed the check)
+SETTLE_SWITCH = 2        # after a band change: the second rising crossing opens the windows
+WIN1, WIN2 = 1, 2        # cycles of the check window and of the timing window (a cycle's
+                         # period moves by under 0.02% from one to the next once settled)
+TAIL = 0.3               # cycles of slack after the last crossing, a run's first segment (the
+                         # kick's own crossing comes first: the last window ended 7.4 cycles in)
+TAIL_SWITCH = 0.3        # and a segment after a band change (its first crossing is within
+                         # one cycle of the change; the windows ended 4.0 to 4.9 cycles in)
+EDGE = 20e-12            # band bits' edges
 SETTLED = 0.002          # the two windows' frequencies must agree this well
 CBUF = "15f"             # output buffer input, per side: the outbuf cell on P0/N0 moved band 7
                          # by +0.22% against 20 fF here (scratch run, tt), i.e. ~15 fF
@@ -86,6 +109,7 @@ T_JUDGE = 50e-12         # the stress run is judged from here: in its first time
                          # transient leaves the operating point with a numerical step of the
                          # varactor gates (+0.17 V at 0.3 ps, gone by 50 ps, tt), before the kick
 DRIFT_BAND, DRIFT_VT, DRIFT_TEMPS = 6, 0.6, (-40.0, 125.0)
+DRIFT_TC = -5.7e-4       # nominal f change a degree (tt: -9.4% over 165 C), for sizing only
 
 
 def cells_netlist(wd):
@@ -107,9 +131,11 @@ def bits(band, vdd):
     return [vdd if (band >> k) & 1 else 0.0 for k in (3, 2, 1, 0)]
 
 
-def frame(hdr, net, c, band, vt, en="VEN en 0 {vdd}"):
-    """The deck's circuit: supplies, bias cell, ring level, loads and the start-up kick."""
+def frame(hdr, net, c, band, vt, en="VEN en 0 {vdd}", pwl=False):
+    """The deck's circuit: supplies, bias cell, ring level, loads and the start-up kick.
+    pwl: the band bits are PWL sources (a run sets them with alter), else DC."""
     b3, b2, b1, b0 = bits(band, c["vdd"])
+    fmt = "pwl(0 {})" if pwl else "{}"
     return [
         f".include {hdr}",
         f".include {net}",
@@ -119,7 +145,8 @@ def frame(hdr, net, c, band, vt, en="VEN en 0 {vdd}"):
         f"VDD vdd 0 {c['vdd']}",
         en.format(vdd=c["vdd"]),
         f"VVT vt 0 {vt}",
-        f"VB3 b3 0 {b3}", f"VB2 b2 0 {b2}", f"VB1 b1 0 {b1}", f"VB0 b0 0 {b0}",
+        f"VB3 b3 0 {fmt.format(b3)}", f"VB2 b2 0 {fmt.format(b2)}",
+        f"VB1 b1 0 {fmt.format(b1)}", f"VB0 b0 0 {fmt.format(b0)}",
         "* the bias block makes IT_RING and VCM (IT_CML, IT_BUF feed their own unit diodes)",
         "XB en itr itc itb vmid vcm vdd vcc 0 bias",
         "XR p0 n0 vt b3 b2 b1 b0 itr vcm ckp ckn vcc vdd 0 ring",
@@ -132,58 +159,134 @@ def frame(hdr, net, c, band, vt, en="VEN en 0 {vdd}"):
     ]
 
 
-def point_lines(i, band, vt, vdd, fields="pt", prev=None):
-    """Control lines of one point: sized from $perv (the last period, scaled by the nominal
-    curve from the point before, `prev` = (band, vt)), timed, echoed."""
-    r1 = SETTLE
-    lines = [f"alter {n} dc={v}" for n, v in zip(("vb3", "vb2", "vb1", "vb0"),
-                                                  bits(band, vdd))]
-    if prev is not None and prev != (band, vt):
-        lines += [f"let p = $perv * {f_nom(*prev) / f_nom(band, vt):.6g}", 'set perv = "$&p"']
-    cycles = SETTLE + WIN1 + WIN2 + 0.7
-    if prev is None:      # the first point: FAST for the step, SLOW for the length
-        sizing = [f"let st = {1 / (PTS * FAST * f_nom(band, vt)):.6g}",
-                  f"let ts = {cycles / (SLOW * f_nom(band, vt)):.6g}"]
+# ---- the points: runs of neighbouring bands at one VT ----
+
+def plan(points, temps=None):
+    """Runs for a list of (band, vt) points: [(vt, temp, [(index, band), ...])]. VTs from the
+    lowest; the bands of each VT snake (up, then down at the next VT), cut into runs of
+    nominal spread up to GROUP_SPREAD, and before each band of RUN_STARTS. The first run
+    holds one point (it calibrates the rest: in the main list band 0 at VT 0.35 V, where
+    f_nom is nearest the kit's fastest corner, at ff_cold 1.27 x f_nom against FAST's 1.3).
+    temps[i]: a point's own temperature (None: the corner's); such a point runs alone, after
+    the others."""
+    temps = temps or [None] * len(points)
+    alone = [(points[i][1], temps[i], [(i, points[i][0])])
+             for i in range(len(points)) if temps[i] is not None]
+    by_vt = {}
+    for i, (b, v) in enumerate(points):
+        if temps[i] is None:
+            by_vt.setdefault(v, []).append((i, b))
+    runs = []
+    for n, v in enumerate(sorted(by_vt)):
+        pts = sorted(by_vt[v], key=lambda ib: (ib[1], ib[0]), reverse=n % 2 == 1)
+        cur = []
+        for i, b in pts:
+            if cur and (f_nom(cur[0][1], v) / f_nom(b, v) > GROUP_SPREAD
+                        or f_nom(b, v) / f_nom(cur[0][1], v) > GROUP_SPREAD
+                        or b in RUN_STARTS or not runs):
+                runs.append((v, None, cur))
+                cur = []
+            cur.append((i, b))
+        if cur:
+            runs.append((v, None, cur))
+    return runs + alone
+
+
+def run_lines(run, vdd, basis, t_corner):
+    """Control lines of one run. basis: None for the deck's first run (sized from f_nom),
+    else (index, band, vt, temp) of an earlier point whose period is in $pv<index>."""
+    vt, temp, segs = run
+    lines = []
+    if temp is not None:
+        lines.append(f"option temp={temp}")
+
+    def tfac(t):
+        return 1 + DRIFT_TC * ((t_corner if t is None else t) - t_corner)
+
+    if basis is None:
+        if len(segs) != 1:
+            raise sl.BenchError("the deck's first run must hold one point")
+        ref = "1"
+        per = [1 / (f_nom(segs[0][1], vt) * tfac(temp))]
+        st = per[0] / (PTS * FAST)
+        lengths = [per[0] * (SETTLE + WIN1 + WIN2 + TAIL) / SLOW]
     else:
-        sizing = [f"let st = $perv / {PTS * MARGIN:.4g}",
-                  f"let ts = $perv * {MARGIN * cycles:.4g}"]
-    lines += [f"alter vvt dc={vt}"] + sizing + [
-        "tran $&st $&ts 0 $&st",
-        "let d = v(p0) - v(n0)",
-        "let k = v(ckp) - v(ckn)",
-        f"meas tran ta when d=0 rise={r1}",
-        f"meas tran tb when d=0 rise={r1 + WIN1}",
-        f"meas tran tc when d=0 rise={r1 + WIN1 + WIN2}",
-        "meas tran dmax max d from=$&ta to=$&tc",
-        "meas tran dmin min d from=$&ta to=$&tc",
-        "meas tran kmax max k from=$&ta to=$&tc",
-        "meas tran kmin min k from=$&ta to=$&tc",
-        "meas tran icc avg i(vcc) from=$&ta to=$&tc",
-        f"echo {fields} {i} {band} {vt} $&ta $&tb $&tc $&dmax $&dmin $&kmax $&kmin $&icc $&st",
-        f"let p = (tc - tb) / {WIN2}",
-        'set perv = "$&p"',
-        "destroy all",
-    ]
+        j, bb, vv, tj = basis
+        ref = f"$pv{j}"
+        f_ref = f_nom(bb, vv) * tfac(tj)
+        per = [f_ref / (f_nom(b, vt) * tfac(temp)) for _, b in segs]
+        st = min(per) / (PTS * MARGIN)
+        lengths = [p * LEN_MARGIN * ((SETTLE + WIN1 + WIN2 + TAIL) if k == 0 else
+                                     (SETTLE_SWITCH + WIN1 + WIN2 + TAIL_SWITCH))
+                   for k, p in enumerate(per)]
+    lines.append(f"let st = {ref} * {st:.6g}")
+    n = len(segs)
+    for k, e in enumerate(np.cumsum(lengths)):
+        lines.append(f"let t{k + 1} = {ref} * {e:.6g}")
+    lines += [f"let e{s} = t{s} + {EDGE:.3g}" for s in range(1, n)]
+    # band bits: each segment's value from its start; a change takes EDGE
+    for k, name in enumerate(("vb3", "vb2", "vb1", "vb0")):
+        vals = [bits(b, vdd)[k] for _, b in segs]
+        pw = [f"0 {vals[0]}"]
+        for s in range(1, n):
+            pw += [f"$&t{s} {vals[s - 1]}", f"$&e{s} {vals[s]}"]
+        pw.append(f"$&t{n} {vals[-1]}")
+        lines.append(f"alter @{name}[pwl] = [ " + " ".join(pw) + " ]")
+    lines += [f"alter vvt dc={vt}",
+              f"tran $&st $&t{n} 0 $&st",
+              "let d = v(p0) - v(n0)",
+              "let k = v(ckp) - v(ckn)"]
+    for s, (i, b) in enumerate(segs):
+        if s == 0:
+            r1, td, lo = SETTLE, "", "0"
+        else:
+            r1, td, lo = SETTLE_SWITCH, f" td=$&t{s}", f"$&t{s}"
+        lines += [
+            f"meas tran ta{s} when d=0 rise={r1}{td}",
+            f"meas tran tb{s} when d=0 rise={r1 + WIN1}{td}",
+            f"meas tran tc{s} when d=0 rise={r1 + WIN1 + WIN2}{td}",
+            f"meas tran dx{s} max d from=$&ta{s} to=$&tc{s}",
+            f"meas tran dn{s} min d from=$&ta{s} to=$&tc{s}",
+            f"meas tran kx{s} max k from=$&ta{s} to=$&tc{s}",
+            f"meas tran kn{s} min k from=$&ta{s} to=$&tc{s}",
+            f"meas tran ic{s} avg i(vcc) from=$&ta{s} to=$&tc{s}",
+            f"echo pt {i} {b} {vt} $&ta{s} $&tb{s} $&tc{s} $&dx{s} $&dn{s} $&kx{s} $&kn{s} "
+            f"$&ic{s} $&st {lo} $&t{s + 1}",
+            f"let p = (tc{s} - tb{s}) / {WIN2}",
+            f'set pv{i} = "$&p"',
+        ]
+    lines.append("destroy all")
     return lines
 
 
-def deck(hdr, net, points, c):
-    """One deck for a list of (band, vt) points; echoes one `pt` line per point."""
+def deck(hdr, net, runs, c):
+    """One deck for a list of runs; echoes one `pt` line per point. A run at the corner's
+    temperature is sized from the last point of the run before it; a run at its own
+    temperature from the same band and VT timed at the corner's, when there is one."""
     lines = ["* osc: ring bands and Kv (bench/osc.py)"]
-    lines += frame(hdr, net, c, points[0][0], points[0][1])
+    lines += frame(hdr, net, c, runs[0][2][0][1], runs[0][0], pwl=True)
     lines += [".control", "set num_threads=1"]
-    for i, (band, vt) in enumerate(points):
-        lines += point_lines(i, band, vt, c["vdd"], prev=points[i - 1] if i else None)
+    here = {}          # (band, vt) -> basis, for points at the corner's temperature
+    prev = None
+    for run in runs:
+        vt, temp, segs = run
+        basis = prev if temp is None else here.get((segs[0][1], vt), prev)
+        lines += run_lines(run, c["vdd"], basis, c["temp"])
+        for i, b in segs:
+            if temp is None:
+                here[(b, vt)] = (i, b, vt, temp)
+        prev = (segs[-1][0], segs[-1][1], vt, temp)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-PT_FIELDS = 13
+PT_FIELDS = 15
 
 
 def parse(out, points, tag="pt"):
-    """f, VCC current, swings and step per point, each checked: all crossings there, in
-    order, settled, swinging, at least PTS points a cycle."""
+    """f, VCC current, swings and step per point (in the order of `points`), each checked:
+    all crossings there, in order, inside the point's segment, settled, swinging, at least
+    PTS points a cycle."""
     res = {}
     for line in out.splitlines():
         f = line.split()
@@ -200,15 +303,18 @@ def parse(out, points, tag="pt"):
     for i, (band, vt) in enumerate(points):
         if i not in res:
             raise sl.BenchError(f"band {band} VT {vt}: no measurement line")
-        ta, tb, tc, dmax, dmin, kmax, kmin, icc, st = res[i]
-        out_p.append(judge_point(band, vt, ta, tb, tc, dmax, dmin, kmax, kmin, icc, st))
+        out_p.append(judge_point(band, vt, *res[i]))
     return out_p
 
 
-def judge_point(band, vt, ta, tb, tc, dmax, dmin, kmax, kmin, icc, st):
-    """One point's figures from its crossings: (f, VCC current, swing pp, clock pp)."""
-    if not (0 < ta < tb < tc):
-        raise sl.BenchError(f"band {band} VT {vt}: crossings out of order {ta} {tb} {tc}")
+def judge_point(band, vt, ta, tb, tc, dmax, dmin, kmax, kmin, icc, st, lo, hi):
+    """One point's figures from its crossings: (f, VCC current, swing pp, clock pp). lo, hi:
+    the point's segment of its run (its band bits' change at lo, the next change at hi)."""
+    if not (lo <= ta < tb < tc):
+        raise sl.BenchError(f"band {band} VT {vt}: crossings out of order {lo} {ta} {tb} {tc}")
+    if not tc < hi:
+        raise sl.BenchError(f"band {band} VT {vt}: windows end at {tc:.4g} s, past the "
+                            f"band's segment ({hi:.4g} s)")
     f1, f2 = WIN1 / (tb - ta), WIN2 / (tc - tb)
     if abs(f1 - f2) > SETTLED * f2:
         raise sl.BenchError(f"band {band} VT {vt}: not settled ({f1:.5g} vs {f2:.5g} Hz)")
@@ -216,36 +322,14 @@ def judge_point(band, vt, ta, tb, tc, dmax, dmin, kmax, kmin, icc, st):
         raise sl.BenchError(f"band {band} VT {vt}: swing {dmax:.3g}/{dmin:.3g} V too small")
     if not st > 0 or 1 / (f2 * st) < PTS * (1 - 1e-3):
         raise sl.BenchError(f"band {band} VT {vt}: {1 / (f2 * st):.1f} time points a cycle, "
-                            f"fewer than {PTS} (the point before it was much slower)")
+                            f"fewer than {PTS} (the point it was sized from was much slower)")
     return f2, -icc, dmax - dmin, kmax - kmin
 
 
-def run_points(wd, hdr, net, points, tag, c):
-    """Split the points into two decks (by band), run them 2 at a time; each point's
-    (f, current, swing, clock swing). Within a deck the bands snake (VT up, then down), so
-    each point is within a few % of the one before it."""
-    bands = sorted({b for b, _ in points})
-    groups = [bands[0::2], bands[1::2]]
-    jobs = []
-    for g, bs in enumerate(groups):
-        pts = []
-        for n, b in enumerate(bs):
-            vs = sorted(v for bb, v in points if bb == b)
-            pts += [(b, v) for v in (vs if n % 2 == 0 else vs[::-1])]
-        if pts:
-            jobs.append((f"{tag}{g}", pts))
-    results = {}
-
-    def one(job):
-        name, pts = job
-        out = sl.run(wd, name, deck(hdr, net, pts, c), timeout=1800)
-        return pts, parse(out, pts)
-
-    with ThreadPoolExecutor(max_workers=sl.JOBS) as ex:
-        for pts, vals in ex.map(one, jobs):
-            for p, v in zip(pts, vals):
-                results[p] = v
-    return [results[p] for p in points]
+def run_points(wd, hdr, net, points, tag, c, temps=None):
+    """Every point's (f, current, swing, clock swing) from one deck of runs (plan)."""
+    out = sl.run(wd, tag, deck(hdr, net, plan(points, temps), c), timeout=1800)
+    return parse(out, points)
 
 
 def measure(wd, hdr, net, points):
@@ -363,19 +447,6 @@ def stress(wd, hdr, net, c):
     return gate_channel_max(t, dict(zip(nodes, cols)), devs, T_JUDGE), len(devs)
 
 
-def drift_deck(hdr, net, c):
-    lines = ["* osc: drift of the carrier's band over temperature (bench/osc.py)"]
-    lines += frame(hdr, net, c, DRIFT_BAND, DRIFT_VT)
-    lines += [".control", "set num_threads=1"]
-    for i, temp in enumerate(DRIFT_TEMPS):
-        lines.append(f"option temp={temp}")
-        # the first from f_nom; the second from the first's period (a few % apart)
-        lines += point_lines(i, DRIFT_BAND, DRIFT_VT, c["vdd"], fields="dr",
-                             prev=(DRIFT_BAND, DRIFT_VT) if i else None)
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 def drift_pct(f_cold, f_hot, f_here):
     if not (f_cold > 0 and f_hot > 0 and f_here > 0):
         raise sl.BenchError(f"drift: frequencies not positive {f_cold} {f_hot} {f_here}")
@@ -401,16 +472,15 @@ def main():
     hdr = sl.header(wd)
     net = cells_netlist(wd)
     points = [(b, vt) for b in range(16) for vt in VTS if b in MID_BANDS or vt != 0.6]
+    # the drift points run last in the same deck, each at its own temperature
+    drift_pts = [(DRIFT_BAND, DRIFT_VT)] * len(DRIFT_TEMPS)
+    temps = [None] * len(points) + list(DRIFT_TEMPS)
 
-    side = {}
-
-    def side_runs():
-        side["stress"] = stress(wd, hdr, net, c)
-        out = sl.run(wd, "drift", drift_deck(hdr, net, c), timeout=1800)
-        side["drift"] = parse(out, [(DRIFT_BAND, DRIFT_VT)] * len(DRIFT_TEMPS), tag="dr")
-
-    vals = run_points(wd, hdr, net, points, "osc", c)
-    side_runs()
+    with ThreadPoolExecutor(max_workers=sl.JOBS) as ex:
+        j_osc = ex.submit(run_points, wd, hdr, net, points + drift_pts, "osc", c, temps)
+        j_stress = ex.submit(stress, wd, hdr, net, c)
+        allv, side_stress = j_osc.result(), j_stress.result()
+    vals, dr = allv[:len(points)], allv[len(points):]
     f = {p: v[0] for p, v in zip(points, vals)}
     icc = [v[1] for v in vals]
     swing = [v[2] for v in vals]
@@ -449,10 +519,9 @@ def main():
         print(f"carrier 2.960 GHz: band {best[0]} at VT {best[1]:.3f} V")
     else:
         print("carrier 2.960 GHz: in no band's window")
-    (vgc, dev, t_at), ndev = side["stress"]
+    (vgc, dev, t_at), ndev = side_stress
     print(f"stress: largest gate-to-channel {vgc:.3f} V at {dev} ({t_at * 1e9:.2f} ns; EN "
           f"falls at {T_OFF * 1e9:.1f} ns, VT 0), over {ndev} sg13_lv devices")
-    dr = side["drift"]
     print(f"drift: band {DRIFT_BAND} at VT {DRIFT_VT} V: " + ", ".join(
         f"{t:g} C {d[0] / 1e9:.4f} GHz" for t, d in zip(DRIFT_TEMPS, dr)))
     f_here = f.get((DRIFT_BAND, DRIFT_VT))

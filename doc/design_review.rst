@@ -30,13 +30,13 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - high
      - R1, R3, R_rep fixed rsil; C1 a 4-bit bottom-plate-switched bank set by RC calibration (rccal replica timed against REF, rc_cal); Icp = k VMID / R_rep
      - bench lpf (best code at the corner); rccal and rc_cal; the model's bw, peaking and step rows at five corners
-     - C1 bank built (bench lpf, hand runs: best code within 0.24% at tt, 1.44% ss_hot, 3.92% ff_cold); rccal drawn (trip 1.017 to 1.020 x R1 C1 at code 1000, five corners, hand runs); rc_cal built (bench rtl); bw and peaking: see bw_low, bw_high, peaking in the README; open (pending R1 rows)
+     - C1 bank built; rccal drawn (trip 1.017 to 1.020 x R1 C1 at code 1000, five corners, hand runs); rc_cal built (bench rtl); the TRIM table regenerated from the present ring's fits with the ring's tuning-port load in the filter: bw 3.21 to 4.80 MHz and peaking at most 1.66 dB at five corners (bench model, hand runs, 2026-12-21): bw_low, bw_high and peaking met; rccal not yet in the whole level (pending R1, monitors)
    * - R2
      - a Kvco spread of 200 to 450 MHz/V breaks overlap, coverage and bandwidth
      - high
      - three offset varactor segments, 16 bands at a 3.4% step, trim by band and in-band position
      - bench osc: kv_ratio and overlap_min at five corners; the model's bw rows
-     - open: overlap_min 0.315 at ss_cold after T8 (0.432 to 0.602 elsewhere); kv_ratio 1.03 to 4.51 over the window's halves (bench osc, hand runs); pending R2
+     - open: overlap_min 0.420 to 0.655 (met); kv_ratio 1.05 to 4.70 over the window's halves (bench osc, hand runs, 2026-12-21); pending R2
    * - R3
      - the band search can pick a band that cannot reach the carrier
      - high
@@ -60,7 +60,7 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - high
      - p_latch loads the word at the divided edge, after cell 1 has sampled it
      - bench div: P from a flop on the real DIV through delays 0.2 to 3 ns, word by word
-     - p_latch loads at the divided edge; bench div: 0 errors at tt, ss_cold, ff_cold with the word written 0.2 to 3 ns after DIV; ss_hot and ff_hot miscount (R9); pending R6
+     - p_latch (one TSPC flop a bit) loads at the divided edge; bench div: 0 errors at tt, ss_hot, ss_cold and ff_cold with the word written 0.203 to 3.016 ns after DIV from both drives (hand runs, 2026-12-21); ff_hot's 3.0 GHz drive stalls at start-up (R9); pending R6
    * - R7
      - drift after calibration and writes while locked go unseen by a count-only lock detector
      - high
@@ -78,19 +78,19 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - high
      - cell 1 sized for the ring's top band at ff_cold (~4.7 GHz)
      - bench div driven by the ring at its top band, five corners
-     - open: right from the top band at tt (3.88 GHz), ss_cold, ff_cold (4.88 GHz); 2 of 14 wrong at ss_hot, 7 of 14 at ff_hot (bench div, hand runs); pending R9, divider
+     - open: right from the top band at all five corners (3.07 to 4.91 GHz); the 3.0 GHz drive stalls after power-on at ff_hot (cell 1's clock common mode at 0.75 VDD; notes/div-ffhot.md, three attempts); pending R9, divider
    * - R10
      - the transistor loop run does not fit CI's time from a cold start
      - medium
      - start the transistor deck from the behavioural loop's state; fewer than ~500 MOS
      - bench loop's own run time, points and ms a point
-     - open: bench loop at tt took 2849 s in the CI of 42489fb (490 MOS); the deck now has 538 MOS; pending R10
+     - open: bench loop at tt had no figure within its limit in the CI of 7b2ba50 (550 MOS); the deck now holds about 495 MOS; the tt run from a held ring start is not built; pending R10
    * - R11
      - quantization jitter at 5 MHz and the worst corner leaves the stretch row no room
      - medium
      - bandwidth held to 4.4 to 4.8 MHz
      - model.rj_ps at five corners, by source (model/budget.py)
-     - model/budget.py: rj 7.3 to 12.5 ps at four corners with the fitted loop (bench model, hand runs), MASH 7.9 ps, bias 1.9 to 3.8 ps; ff_hot's budget deck stopped; pending random_jitter, R11
+     - model/budget.py: rj 8.2 to 12.0 ps at five corners with the fitted loop (bench model, hand runs, 2026-12-21), MASH the largest term; the divider and detector term an estimate; pending R11, budget_divider
    * - T1
      - the bias tracks mobility: IT 65.5 uA at ss_cold, 108.6 uA at ss_hot, and every swing with it
      - high
@@ -108,7 +108,7 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - high
      - cell 1 at half the load and twice the tail; cell 2 half-scale; references biased as the tails
      - the divider row at five corners from the ring's top band
-     - cell 1 two leaves in parallel, cell 2 half-scale: right from the top band at tt, ss_cold and ff_cold; VREF not yet like the tails; ss_hot and ff_hot miscount; pending T3
+     - cell 1 two leaves in parallel, cell 2 half-scale, drawn by hand: right from the top band at every corner, and from 3.0 GHz at tt, ss_hot, ss_cold and ff_cold; at ff_hot cell 1 holds a weak state after power-on (notes/div-ffhot.md); pending T3, divider
    * - T4
      - the detector's gain doubles near lock (edge pulse shorter than the reset loop); the blind time slips the step
      - high
@@ -132,7 +132,7 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - medium
      - binary segment switches, code by switched load: fewer than ~500 MOS
      - bench loop prints its MOS count, points, ms a point and run time
-     - bench loop prints mos, points, ms_a_point, run time: 538 MOS now (490 in the CI of bc3b6da, 846 in the first cut), 14.6 ms a point at tt in CI; over the ~500 target again after the divider's cell 1 was doubled (T3)
+     - bench loop prints mos, points, ms_a_point, run time; the divider is down from 284 to 229 MOS (leaner p_latch, TSPC cells and CML cells), so the deck holds about 495 (550 before); the tt run still has no figure within its limit (R10); pending T7
    * - T8
      - segment A's varactor gates sit on the 1.5 V ring node while VT falls to 0 V: thin-oxide overstress
      - high
@@ -162,7 +162,7 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - high
      - the behavioural loop runs the same ten cycles from the same state and ratio sequence: ring frequency within 0.5%, net charge per cycle within 20%
      - bench loop at ss_hot, ff_cold, ss_cold, ff_hot (row corner_lock)
-     - built (CI of 7b2ba50, notes/loop-two-run.md): at ss_hot and ff_cold the ring agrees with its fit within 0.21% over the ten cycles, counts are right, but the net charge per cycle differs by 84% and 90% rms against 20% (locked 0); ss_cold (band choice) and ff_hot (the divider stalls) end in bench errors; an earlier fit from the first cut's osc deck was 1.13% off, which the path caught; pending V4, corner_lock
+     - built; the whole deck's ring is now held at its operating point through the ramp (notes/loop-start-ring.md), which brings the ring within 0.026% of the behavioural loop at ss_hot, and the band choice picks a band that brackets the carrier (ss_cold runs through); the net charge per cycle still differs by 91.5% (ss_hot) and 112% (ss_cold) rms against 20% (hand runs on the netlists of a86730e); pending V4, corner_lock
    * - V5
      - settling, lock, a step and 1.5 us after it do not fit CI on transistors
      - medium
@@ -192,7 +192,7 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - medium
      - the flow's constraints: P valid 0.2 to 3 ns after DIV; DIV-clocked search logic at the top band over 16
      - bench div's delay sweep; bench flow
-     - the divider side: bench div's delay sweep; the constraints for the flow are in rtl/README.md; the flow is not built; pending review2-4
+     - the flow is built (flow/, make flow) with the constraints of rtl/README.md; it misses setup at the slow corner and takes about 137 CPU minutes, so it is outside CI (notes/flow-*.md); pending review2-4, flow rows
 
 The second review's cases
 =========================

@@ -40,7 +40,7 @@ What is computed, all in this call, at the corner of `header`, on the transistor
          noise voltage on IT_RING (the ring's tails on it) times the ring's df/dV(IT_RING),
          measured on the transistor ring by a step of IT_RING
   filter .noise of lpf at VTR with VT left to the pump's (high) impedance
-  ring   impulse sensitivity of stage 0 from 40 charge kicks (+q and -q at 20 places over a
+  ring   impulse sensitivity of stage 0 from 20 charge kicks (+q and -q at 10 places over a
          cycle) in one transient of the transistor ring (spice/ring.spice), times the stage's
          short-circuit noise current at 16 bias points over the cycle (.noise of one vco_cell
          and its ef held at the waveform's values), white and flicker parts, four stages;
@@ -88,8 +88,10 @@ SPREAD_DEPTH = 328
 SPREAD_D = SPREAD_DEPTH / 2 ** 16
 SPREAD_HALF = 1587
 # Sizes of this run (simulation limits by count).
-N_PHASES = 20                # places of the kicks over one cycle of the ring
-N_KICKS = 2 * N_PHASES       # a +q and a -q kick at each place: 40 kicks (20 to 50)
+N_PHASES = 10                # places of the kicks over one cycle of the ring: 10 and 20 gave
+                             # the ring's term within 3.3% and rj within 0.2% (ss_hot, hand
+                             # runs on one loop, 2026-12-21), 10 in 25 s less CPU
+N_KICKS = 2 * N_PHASES       # a +q and a -q kick at each place: 20 kicks (20 to 50)
 KICK_GAP = 3                 # ring cycles from one kick to the next
 KICK_Q = 2e-15               # kick charge, differential, C (~1% of the node's charge swing)
 KICK_W = 4e-12               # kick pulse base, s (triangle)

@@ -1,6 +1,7 @@
 """deck: the behavioural loop as an ngspice deck, one block a function, each with its equation.
 
-  ring       model/ring.va (OpenVAF): dphi/dt = 2 pi f(band, VT), f the corner's fit
+  ring       model/ring.va (OpenVAF): dphi/dt = 2 pi f(band, VT), f the corner's fit; its
+             tuning port loads VTR with the fitted C_VT(VT) (the varactors' channels)
   divider    model/div_phase.va: dtheta/dt = f / N, DIV rising where theta crosses an integer
              (from the continuous phase, no carrier-rate waveform); N = 16 + P, P from the
              logic at each DIV edge
@@ -29,10 +30,15 @@ def ring(fit, vdd, osdi_name="ring_m"):
     ps += [f"ta{k}={v:.6f}" for k, v in enumerate(r["ta"])]
     ps += [f"tb{k}={v:.6f}" for k, v in enumerate(r["tb"])]
     ps += [f"w{k}={v:.6f}" for k, v in enumerate(r["w"])]
+    ps += [f"ma{k}={v:.6f}" for k, v in enumerate(r["ma"])]
+    ps += [f"mb{k}={v:.6f}" for k, v in enumerate(r["mb"])]
     body = "\n".join("+ " + " ".join(ps[i:i + 6]) for i in range(0, len(ps), 6))
+    cvt = ", ".join(f"{v:.6g}, {c * 1e12:.6g}" for v, c in zip(r["grid"], r["cvt"]))
     return (f"* ring: dphi/dt = 2 pi f(band, VT) (model/ring.va), f fitted at the corner\n"
             f".model {osdi_name} ring\n{body}\n"
-            f"Nring vtr b3 b2 b1 b0 rsin rcos rf pho {osdi_name}\n")
+            f"Nring vtr b3 b2 b1 b0 rsin rcos rf pho {osdi_name}\n"
+            f"* the ring's tuning port: C_VT(VT) (pF against V, fitted; held beyond the grid)\n"
+            f"Cring vtr 0 C = '1e-12 * pwl(v(vtr), {cvt})'\n")
 
 
 def divider(th0, tres=0.25e-12, t_div=1e-12):

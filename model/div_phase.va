@@ -7,9 +7,11 @@
 // 27 to 31, or 16 in the search). DIVA is the divided clock read from theta: 1 V for the first
 // half of each theta cycle, so it rises where theta crosses an integer, the DIV edge. Nothing
 // here runs at the carrier rate: DIV's edges come from the continuous phase.
-// The time step is bounded near each integer of theta (0.6 of the time left to it, down to
-// tres), so the first time point after a crossing, where the logic sees the edge, is at most
-// tres late.
+// The time step is bounded near each integer of theta (0.8 of the time left to it at the
+// present rate, plus tres), so the first time point after a crossing, where the logic sees
+// the edge, is at most tres late unless the rate rises by over 25% within one step; the
+// ring's whole swing from a locked VT to a rail is ~11% of f (650 MHz/V x 0.5 V at
+// 2.96 GHz). 0.8 reaches the crossing in about 7 steps from 10 ns, where 0.6 took about 12.
 `include "disciplines.vams"
 
 module div_phase(F, NR, DIVA, TH);
@@ -31,7 +33,7 @@ module div_phase(F, NR, DIVA, TH);
     V(TH) <+ th;
     left = floor(th) + 1 - th;                 // cycles to the next DIV edge
     if (rate > 1e-3)
-      $bound_step(tres + 0.6 * left / rate * 1e-9);
+      $bound_step(tres + 0.8 * left / rate * 1e-9);
     V(DIVA) <+ (th - floor(th) < 0.5) ? 1.0 : 0.0;
   end
 endmodule

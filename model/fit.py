@@ -7,7 +7,11 @@ and each says the measure it came from.
 
   ring(...)    f(band, VT): bands 0 and 15 on a 9-point VT grid from 0 to VDD, every other
                band at VT = VDD/2, band 5 at 0.35 V and band 10 at 0.85 V as a check of the
-               fitted form 1/f = (1 - w_b) T0(VT) + w_b T15(VT) (model/ring.va)
+               fitted form 1/f = (1 - w_b) T0(VT) + w_b T15(VT) (model/ring.va; T0 and T15
+               monotone cubics through the grid's points, model/curve.py); and the
+               ring's tuning port as a load: C_VT(VT), the four stages' capacitance at VT
+               (the varactors' channels) on the same grid, .ac at the balanced operating
+               point at F_CVT (band-independent: the bank is on the outputs)
   pump(...)    I_UP(VT), I_DN(VT), I_bleed(VT) over 0 to VDD at TRIM = 1000 (DC, switches
                held), and each TRIM code's current over TRIM = 1000's at VT = VDD/2
   detector(..) overlap (both outputs high for simultaneous edges) and blind time (the
@@ -24,7 +28,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "model"))
 import spicelib as sl  # noqa: E402
+import curve  # noqa: E402
 import detpump  # noqa: E402
 import lpf as lpfbench  # noqa: E402
 
@@ -39,9 +45,22 @@ CHECK = [(5, 0.35), (10, 0.85)]
 RISE = (3, 5, 7)
 SETTLE_TOL = 0.003
 PTS_CYCLE = 40                 # at 1.35 x the nominal f: > 50 a cycle at the nominal f
+# every later point of a deck is timed from the point before it (its measured period, scaled
+# by the nominal ratio of the two bands): 50 steps a period (the rule for frequency), and
+# 1.15 x the wait and crossings' time, so a period up to ~25% longer than the estimate still
+# reaches crossing 7 (adjacent points differ by under 8% at any corner, the check points
+# included, and the nominal band ratio errs by ~3%); a run that falls short fails its
+# measurement and the fit, never passes
+ADAPT_PTS = 50
+ADAPT_ROOM = 1.15
 F0, K = 3.70e9, 0.0455         # nominal f(b) = F0 / (1 + K b) at tt, VT 0.6 V (bench osc)
 CBUF = "15f"                   # the output buffer's input on P0/N0, as bench osc
 VCM = 0.9
+# the tuning port's capacitance: .ac at the ring's balanced operating point, at a frequency
+# inside the loop's bandwidth (the varactor gates' bias network makes it fall slowly with
+# frequency: 1.11 pF at 1 MHz, 0.95 pF at 10 MHz, tt, VT 0.3 V). A hand run at tt, band 8,
+# VT 0.60 to 0.62 V over 50 ns with the ring oscillating gave 0.64 pF against 0.61 pF here.
+F_CVT = 4e6
 TAU_CAL = 270e-9               # R1 C1 that RC calibration aims at (architecture: 9 kOhm 30 pF)
 
 
@@ -73,22 +92,78 @@ def _ring_deck(hdr, net, points, c):
     for i, (band, vt) in enumerate(points):
         for name, v in zip(("vb3", "vb2", "vb1", "vb0"), _bits(band, c["vdd"])):
             lines.append(f"alter {name} dc={v}")
-        step = 1.0 / (PTS_CYCLE * 1.35 * _f_nom(band))
-        td = 1.0 / (1.35 * _f_nom(band))   # the kick's own crossings come before this
-        tstop = td + (RISE[-1] + 1.5) / (0.7 * _f_nom(band))
+        if i == 0:
+            # the deck's first point: from the nominal f, with room for the slowest corner
+            step = 1.0 / (PTS_CYCLE * 1.35 * _f_nom(band))
+            td = 1.0 / (1.35 * _f_nom(band))   # the kick's own crossings come before this
+            tstop = td + (RISE[-1] + 1.5) / (0.7 * _f_nom(band))
+            lines += [f"set stepv = {step:.4g}", f"set tdv = {td:.4g}", f"set tstopv = {tstop:.4g}"]
         lines += [
             f"alter vvt dc={vt}",
-            f"tran {step:.4g} {tstop:.4g} 0 {step:.4g}",
+            "tran $stepv $tstopv 0 $stepv",
             "let d = v(p0) - v(n0)",
-            f"meas tran ta when d=0 rise={RISE[0]} td={td:.4g}",
-            f"meas tran tb when d=0 rise={RISE[1]} td={td:.4g}",
-            f"meas tran tc when d=0 rise={RISE[2]} td={td:.4g}",
+            f"meas tran ta when d=0 rise={RISE[0]} td=$tdv",
+            f"meas tran tb when d=0 rise={RISE[1]} td=$tdv",
+            f"meas tran tc when d=0 rise={RISE[2]} td=$tdv",
             "meas tran dmax max d from=$&ta to=$&tc",
             f"echo pt {i} $&ta $&tb $&tc $&dmax",
-            "destroy all",
         ]
+        if i + 1 < len(points):
+            # the next point's run from this one's measured period, scaled by the nominal
+            # ratio of the two bands: ADAPT_PTS steps a period, and ADAPT_ROOM x the time
+            # that the kick, the wait and the last crossing take at that period
+            nb = points[i + 1][0]
+            ratio = _f_nom(band) / _f_nom(nb)
+            lines += [
+                f"let per = (tc - ta) / {RISE[2] - RISE[0]} * {ratio:.6f}",
+                f"let stepv = per / {ADAPT_PTS}",
+                "let tdv = 0.75 * per",
+                f"let tstopv = tdv + {RISE[-1] + 1.5} * per * {ADAPT_ROOM}",
+                'set stepv = "$&stepv"', 'set tdv = "$&tdv"', 'set tstopv = "$&tstopv"',
+            ]
+        lines.append("destroy all")
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def _cvt_deck(hdr, net, grid, c):
+    b3, b2, b1, b0 = _bits(8, c["vdd"])
+    lines = [
+        "* model fit: the ring's tuning-port capacitance C_VT(VT) (model/fit.py)",
+        f".include {hdr}", f".include {net}", f".include {RING}",
+        f"VCC vcc 0 {c['vcc']}", f"VDD vdd 0 {c['vdd']}", "VVT vt 0 0.6 ac 1",
+        f"VB3 b3 0 {b3}", f"VB2 b2 0 {b2}", f"VB1 b1 0 {b1}", f"VB0 b0 0 {b0}",
+        "IIT vdd it 100u",
+        "XMIT it it 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
+        f"VVCM vcm 0 {VCM}",
+        "XR p0 n0 vt b3 b2 b1 b0 it vcm ckp ckn vcc vdd 0 ring",
+        f"CBUFP p0 0 {CBUF}", f"CBUFN n0 0 {CBUF}",
+        ".control", "set num_threads=1",
+    ]
+    for i, v in enumerate(grid):
+        lines += [f"alter vvt dc={v}", f"ac lin 1 {F_CVT:.6g} {F_CVT:.6g}",
+                  f"let cvt = -imag(i(vvt)) / ({2 * np.pi * F_CVT:.9g})",
+                  f"echo cvt {i} $&cvt", "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def cvt_parse(out, n):
+    """C_VT (F) per grid point from the deck's `cvt` lines; each must be there and positive."""
+    res = {}
+    for line in out.splitlines():
+        f = line.split()
+        if len(f) == 3 and f[0] == "cvt":
+            try:
+                res[int(f[1])] = float(f[2])
+            except ValueError:
+                raise sl.BenchError(f"ring C_VT: unparsed line: {line}")
+    if sorted(res) != list(range(n)):
+        raise sl.BenchError(f"ring C_VT: {n - len(res)} grid points have no result")
+    c = [res[i] for i in range(n)]
+    if not all(0 < x < 1e-10 for x in c):
+        raise sl.BenchError(f"ring C_VT out of range: {c}")
+    return c
 
 
 def ring_parse(out, points):
@@ -142,20 +217,28 @@ def ring(wd, hdr, net, c):
             f.update(zip(p, vals))
     ta = [1e12 / f[(0, v)] for v in grid]
     tb = [1e12 / f[(15, v)] for v in grid]
-    t0m, t15m = np.interp(vmid, grid, ta), np.interp(vmid, grid, tb)
+    t0m, t15m = (curve.at(ta, curve.slopes(ta, dv), dv, vmid),
+                 curve.at(tb, curve.slopes(tb, dv), dv, vmid))
     w = [0.0] + [float((1e12 / f[(b, vmid)] - t0m) / (t15m - t0m)) for b in range(1, 15)] + [1.0]
-    fit = dict(dv=dv, ta=ta, tb=tb, w=w, points=f, grid=grid)
+    fit = dict(dv=dv, ta=ta, tb=tb, w=w, points=f, grid=grid,
+               ma=curve.slopes(ta, dv), mb=curve.slopes(tb, dv))
     err = []
     for b, v in CHECK:
         err.append(100 * (ring_f(fit, b, v) / f[(b, v)] - 1))
     fit["check_err_pct"] = err
+    fit["cvt"] = cvt_parse(sl.run(wd, "ring_cvt", _cvt_deck(hdr, net, grid, c)), GRID)
     return fit
+
+
+def ring_cvt(fit, vt):
+    """The ring's tuning-port capacitance (F) at VT, linear between the grid's points."""
+    return float(np.interp(vt, fit["grid"], fit["cvt"]))
 
 
 def ring_f(fit, band, vt):
     """f (Hz) of the fitted form at (band, VT): ring.va's equation, for the linear deck."""
-    ta = np.interp(vt, fit["grid"], fit["ta"])
-    tb = np.interp(vt, fit["grid"], fit["tb"])
+    ta = curve.at(fit["ta"], fit["ma"], fit["dv"], vt)
+    tb = curve.at(fit["tb"], fit["mb"], fit["dv"], vt)
     w = fit["w"][band]
     return 1e12 / ((1 - w) * ta + w * tb)
 

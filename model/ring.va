@@ -12,7 +12,8 @@
 // fixed capacitance plus the varactors' and the band bank's, so 1/f is written as
 //   1/f(b, VT) = (1 - w_b) T0(VT) + w_b T15(VT)
 // with T0 and T15 the measured periods of bands 0 and 15 on a VT grid of 9 points from 0 to
-// VDD (linear between points, held beyond the ends) and w_b each band's place between them,
+// VDD (monotone cubics between points, model/curve.py, so the gain is continuous; held beyond
+// the ends) and w_b each band's place between them,
 // from its period measured at VT = VMID. The band is the binary word on B3..B0 (a bit is 1
 // above VDD/2).
 // No cross, timer, transition, idtmod or absdelay: continuous-time only.
@@ -39,7 +40,15 @@ module ring(VT, B3, B2, B1, B0, SIN, COS, F, PHO);
                  w6 = 0.4, w7 = 0.4667, w8 = 0.5333, w9 = 0.6, w10 = 0.6667, w11 = 0.7333,
                  w12 = 0.8, w13 = 0.8667, w14 = 0.9333, w15 = 1.0;
 
+  // the slopes (ps/V) of the period curves at the grid's points (model/curve.py slopes():
+  // harmonic means of the neighbouring segments', so the curves are monotone cubics)
+  parameter real ma0 = 0, ma1 = 0, ma2 = 0, ma3 = 0, ma4 = 0, ma5 = 0, ma6 = 0, ma7 = 0,
+                 ma8 = 0;
+  parameter real mb0 = 0, mb1 = 0, mb2 = 0, mb3 = 0, mb4 = 0, mb5 = 0, mb6 = 0, mb7 = 0,
+                 mb8 = 0;
+
   real x, u, ta, tb, wb, per, fghz;
+  real ya0, ya1, sa0, sa1, yb0, yb1, sb0, sb1, h00, h10, h01, h11;
   integer k, band;
 
   analog begin
@@ -50,16 +59,24 @@ module ring(VT, B3, B2, B1, B0, SIN, COS, F, PHO);
     k = floor(x);
     if (k > 7) k = 7;
     u = x - k;
+    // the segment's end values and slopes
     case (k)
-      0:  begin ta = ta0  + u * (ta1  - ta0);  tb = tb0  + u * (tb1  - tb0);  end
-      1:  begin ta = ta1  + u * (ta2  - ta1);  tb = tb1  + u * (tb2  - tb1);  end
-      2:  begin ta = ta2  + u * (ta3  - ta2);  tb = tb2  + u * (tb3  - tb2);  end
-      3:  begin ta = ta3  + u * (ta4  - ta3);  tb = tb3  + u * (tb4  - tb3);  end
-      4:  begin ta = ta4  + u * (ta5  - ta4);  tb = tb4  + u * (tb5  - tb4);  end
-      5:  begin ta = ta5  + u * (ta6  - ta5);  tb = tb5  + u * (tb6  - tb5);  end
-      6:  begin ta = ta6  + u * (ta7  - ta6);  tb = tb6  + u * (tb7  - tb6);  end
-      default: begin ta = ta7 + u * (ta8 - ta7); tb = tb7 + u * (tb8 - tb7); end
+      0:  begin ya0 = ta0; ya1 = ta1; sa0 = ma0; sa1 = ma1; yb0 = tb0; yb1 = tb1; sb0 = mb0; sb1 = mb1; end
+      1:  begin ya0 = ta1; ya1 = ta2; sa0 = ma1; sa1 = ma2; yb0 = tb1; yb1 = tb2; sb0 = mb1; sb1 = mb2; end
+      2:  begin ya0 = ta2; ya1 = ta3; sa0 = ma2; sa1 = ma3; yb0 = tb2; yb1 = tb3; sb0 = mb2; sb1 = mb3; end
+      3:  begin ya0 = ta3; ya1 = ta4; sa0 = ma3; sa1 = ma4; yb0 = tb3; yb1 = tb4; sb0 = mb3; sb1 = mb4; end
+      4:  begin ya0 = ta4; ya1 = ta5; sa0 = ma4; sa1 = ma5; yb0 = tb4; yb1 = tb5; sb0 = mb4; sb1 = mb5; end
+      5:  begin ya0 = ta5; ya1 = ta6; sa0 = ma5; sa1 = ma6; yb0 = tb5; yb1 = tb6; sb0 = mb5; sb1 = mb6; end
+      6:  begin ya0 = ta6; ya1 = ta7; sa0 = ma6; sa1 = ma7; yb0 = tb6; yb1 = tb7; sb0 = mb6; sb1 = mb7; end
+      default: begin ya0 = ta7; ya1 = ta8; sa0 = ma7; sa1 = ma8; yb0 = tb7; yb1 = tb8; sb0 = mb7; sb1 = mb8; end
     endcase
+    // cubic Hermite on the segment: T = h00 y0 + h10 dv s0 + h01 y1 + h11 dv s1
+    h00 = 2 * u * u * u - 3 * u * u + 1;
+    h10 = u * u * u - 2 * u * u + u;
+    h01 = -2 * u * u * u + 3 * u * u;
+    h11 = u * u * u - u * u;
+    ta = h00 * ya0 + h10 * dv * sa0 + h01 * ya1 + h11 * dv * sa1;
+    tb = h00 * yb0 + h10 * dv * sb0 + h01 * yb1 + h11 * dv * sb1;
     band = 8 * (V(B3) > vdd / 2) + 4 * (V(B2) > vdd / 2) + 2 * (V(B1) > vdd / 2)
            + (V(B0) > vdd / 2);
     case (band)

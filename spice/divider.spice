@@ -11,15 +11,17 @@
 * adds one input period per DIV period when its P is 1. CKP/CKN: the ring's followers, AC-coupled,
 * common mode VCM ~0.9 V, ~0.4 V differential peak-to-peak; the input is cell 1's clock gates,
 * ~120 fF a side. DIV = MO of cell 4 (CMOS): its rising
-* edge starts each division cycle; p_latch loads P_IN on the same edge, and the word loaded
-* there sets the period that follows. Cell 2's clock is cell 1's CML output, DC-coupled (its
+* edge starts each division cycle; p_latch (one TSPC flop a bit, clocked by DIV) loads P_IN on
+* the same edge, and the word loaded there sets the period that follows. p_latch also gives
+* the complements PB1 and PB0 that the CML cells' steering pairs take (one inverter for cell
+* 1's two copies instead of one in each). 229 MOS. Cell 2's clock is cell 1's CML output, DC-coupled (its
 * common mode, ~0.9 V, is the clock level the CML latches need).
 * Wire loads: explicit capacitors at ~0.2 fF/um of estimated route (an estimate until layout).
 .subckt divider CKP CKN P_IN3 P_IN2 P_IN1 P_IN0 DIV IT_CML VDD VSS
-XP P_IN3 P_IN2 P_IN1 P_IN0 DIV P3 P2 P1 P0 VDD VSS p_latch
-XD1A CKP CKN MO2P MO2N P0 O1P O1N MO1P MO1N IT_CML VDD VSS div23_cml
-XD1B CKP CKN MO2P MO2N P0 O1P O1N MO1P MO1N IT_CML VDD VSS div23_cml
-XD2 O1P O1N MO3 MO3B P1 O2P O2N MO2P MO2N IT_CML VDD VSS div23_cml
+XP P_IN3 P_IN2 P_IN1 P_IN0 DIV P3 P2 P1 P0 PB1 PB0 VDD VSS p_latch
+XD1A CKP CKN MO2P MO2N P0 PB0 O1P O1N MO1P MO1N IT_CML VDD VSS div23_cml
+XD1B CKP CKN MO2P MO2N P0 PB0 O1P O1N MO1P MO1N IT_CML VDD VSS div23_cml
+XD2 O1P O1N MO3 MO3B P1 PB1 O2P O2N MO2P MO2N IT_CML VDD VSS div23_cml
 XC O2P O2N CK3 VDD VSS cml2cmos
 XD3 CK3 DIV P2 CK4 MO3 VDD VSS MO3B div23_tspc
 XD4 CK4 VDD P3 O4 DIV VDD VSS MO4B div23_tspc
@@ -39,4 +41,6 @@ CWP3 P3 VSS 6f ; p_latch to cell 4, ~30 um
 CWP2 P2 VSS 8f ; p_latch to cell 3, ~40 um
 CWP1 P1 VSS 10f ; p_latch to cell 2, ~50 um
 CWP0 P0 VSS 12f ; p_latch to cell 1, ~60 um
+CWB1 PB1 VSS 10f ; p_latch to cell 2, ~50 um, beside P1
+CWB0 PB0 VSS 12f ; p_latch to cell 1, ~60 um, beside P0
 .ends divider

@@ -166,6 +166,25 @@ class TwoRunPath(unittest.TestCase):
         expect = loop.C_FILTER["n1"] * 1e3 * np.diff(tr[:loop.N_CYCLES + 1])
         self.assertTrue(np.allclose(r["q"], expect, rtol=1e-3))
 
+    def test_tuning_port_counted_in_the_charge(self):
+        # VTR rising at 1 V/us with 0.5 pF of tuning port on it: q = (C3 + 0.5 pF) x dV a cycle
+        t, ref, div, ring, nodes, tr, td, p_word = self.cycles(slope=0.0)
+        nodes = dict(nodes, vtr=0.6 + 1e6 * t)
+        w = dict(loop.C_FILTER, vtr=loop.C_FILTER["vtr"] + 0.5e-12)
+        r = loop.cycles_measure(t, ref, div, ring, nodes, C, tr[0], 0.5e-9, p_word, w)
+        expect = (loop.C_FILTER["vtr"] + 0.5e-12) * 1e6 * np.diff(tr[:loop.N_CYCLES + 1])
+        self.assertTrue(np.allclose(r["q"], expect, rtol=1e-3))
+        r0 = loop.cycles_measure(t, ref, div, ring, nodes, C, tr[0], 0.5e-9, p_word)
+        self.assertTrue(np.allclose(r0["q"], expect / 1.5, rtol=1e-3))
+
+    def test_behavioural_deck_carries_the_tuning_port(self):
+        c = dict(C, name="tt")
+        st = {"vt1_end": 0.6, "n1_end": 0.6, "vtr_end": 0.6, "pg": 0.78}
+        deck = loop.behav_cp_deck(c, "h", "n", [(0.3, 2.8e9), (0.9, 3.1e9)], st, 0.5e-9, 1e-7,
+                                  "0", "x", cvt=0.56e-12)
+        self.assertIn("Cvt_ring VTR 0 5.6000e-13", deck)
+        self.assertIn(f"Cw_vtr VTR 0 {loop.C_W_VTR:.4e}", deck)
+
     def test_garbled_divider_raises(self):
         t, ref, div, ring, nodes, tr, td, p_word = self.cycles()
         with self.assertRaises(sl.BenchError):
@@ -214,6 +233,117 @@ class TwoRunPath(unittest.TestCase):
         r3["q"] = np.zeros(10)
         with self.assertRaises(sl.BenchError):
             loop.judge_cycles(r2, r3, 1)
+
+
+class BandChoice(unittest.TestCase):
+    """pick_band: the band that holds the carrier inside the window with margin."""
+    F = 2.96e9
+
+    def test_nearest_at_mid_is_refused_when_it_cannot_reach(self):
+        # band 3 is nearest at 0.6 V but tops out below the carrier at 0.80 V (ss_cold's case)
+        f_mid = {2: 3.02e9, 3: 2.955e9}
+        f_edges = {2: (2.93e9, 3.08e9), 3: (2.90e9, 2.9599e9)}
+        self.assertEqual(loop.pick_band(f_mid, f_edges, self.F), 2)
+
+    def test_nearest_at_mid_of_two_that_hold_it_either_order(self):
+        f_edges = {5: (2.90e9, 3.05e9), 6: (2.85e9, 3.00e9)}
+        self.assertEqual(loop.pick_band({5: 2.99e9, 6: 2.95e9}, f_edges, self.F), 6)
+        self.assertEqual(loop.pick_band({5: 2.965e9, 6: 2.93e9}, f_edges, self.F), 5)
+
+    def test_carrier_below_the_window_is_refused(self):
+        # the carrier under f at 0.40 V: it would sit under the window's margin
+        self.assertIsNone(loop.pick_band({4: 3.10e9}, {4: (2.97e9, 3.20e9)}, self.F))
+
+    def test_no_band_gives_none(self):
+        self.assertIsNone(loop.pick_band({}, {}, self.F))
+
+
+class TuningPortCapacitance(unittest.TestCase):
+    def test_parse_in_order(self):
+        out = "junk\ncvt 1 7.5e-13\ncvt 0 6.25e-13\n"
+        self.assertEqual(loop.cvt_parse(out, 2), [6.25e-13, 7.5e-13])
+
+    def test_missing_point_raises(self):
+        with self.assertRaises(sl.BenchError):
+            loop.cvt_parse("cvt 0 6e-13\n", 2)
+
+    def test_garbled_line_raises(self):
+        with self.assertRaises(sl.BenchError):
+            loop.cvt_parse("cvt 0 six\n", 1)
+
+    def test_negative_or_huge_raises(self):
+        with self.assertRaises(sl.BenchError):
+            loop.cvt_parse("cvt 0 -6e-13\n", 1)
+        with self.assertRaises(sl.BenchError):
+            loop.cvt_parse("cvt 0 6e-11\n", 1)
+
+
+class RingOperatingPoint(unittest.TestCase):
+    """ring_op_parse: the held nodes of the ring level and the bias cell, in the whole deck's
+    names; a missing stage or a garbled value raises."""
+    OUT = "\n".join(["itr = 7.113514e-01", "vmid = 5.695010e-01", "vcc = 1.425000e+00",
+                     "xb.nb = 5.775980e-01", "xb.xcpb.1 = 1.0", "n.xb.xmdb.nsg13_lv_nmos#gp = 0.7",
+                     "p0 = 1.28337", "xr.xs0.tail = 0.2"]
+                    + [f"xr.xs{k}.d0p = 0.0{k}" for k in range(4)]
+                    + [f"xr.xs{k}.gap = 1.08{k}" for k in range(4)]
+                    + [f"xr.xs{k}.vgc = 0.756" for k in range(4)])
+
+    def test_names_and_values(self):
+        h = loop.ring_op_parse(self.OUT)
+        self.assertEqual(h["xtop.it_ring"], 0.7113514)
+        self.assertEqual(h["xtop.vmid"], 0.569501)
+        self.assertEqual(h["xtop.xbias.nb"], 0.577598)
+        self.assertEqual(h["xtop.xring.xs2.d0p"], 0.02)
+        self.assertEqual(h["xtop.xring.xs3.gap"], 1.083)
+        # supplies, device-internal nodes, the ring's own outputs and tails are not held
+        for n in ("xtop.vcc", "vcc", "xtop.xbias.xcpb.1", "xtop.p0", "xtop.xring.xs0.tail"):
+            self.assertNotIn(n, h)
+        self.assertFalse(any("#" in n for n in h))
+        self.assertEqual(len(h), 2 + 1 + 12)
+
+    def test_missing_stage_raises(self):
+        out = "\n".join(l for l in self.OUT.splitlines() if not l.startswith("xr.xs3."))
+        with self.assertRaises(sl.BenchError):
+            loop.ring_op_parse(out)
+
+    def test_missing_bias_raises(self):
+        out = "\n".join(l for l in self.OUT.splitlines() if not l.startswith("xb."))
+        with self.assertRaises(sl.BenchError):
+            loop.ring_op_parse(out)
+
+    def test_garbled_value_raises(self):
+        with self.assertRaises(sl.BenchError):
+            loop.ring_op_parse(self.OUT + "\nxr.xs0.gbp = nan0x")
+
+    def test_holds_written_into_the_deck(self):
+        c = dict(C, name="tt")
+        state = {"vt1_end": 0.6, "n1_end": 0.6, "vtr_end": 0.6, "pg": 0.78,
+                 "ring_op": {"xtop.xring.xs0.d0p": 0.0, "xtop.vmid": 0.6}}
+        deck = loop.top_deck(c, "* inc", 6, state, 10e-9, ([], None), None)
+        self.assertIn("Shr0 xtop.vmid hr0 hring 0 hold_sw", deck)
+        self.assertIn("Vhr1 hr1 0 0", deck)
+        self.assertIn(f"Vhring hring 0 pwl(0 1 {loop.T_HOLD_RING:.4e} 1", deck)
+        state.pop("ring_op")
+        self.assertNotIn("hring", loop.top_deck(c, "* inc", 6, state, 10e-9, ([], None), None))
+
+
+class LevelCurve(unittest.TestCase):
+    """curve_parse: CURVE_COUNT periods between the two timed crossings, each point once."""
+
+    def test_frequency_from_crossings_in_order(self):
+        n = loop.CURVE_COUNT
+        out = f"pt 1 1.0e-8 {1.0e-8 + n / 3.0e9:.9e}\npt 0 1.0e-8 {1.0e-8 + n / 2.9e9:.9e}\n"
+        f = loop.curve_parse(out, 2)
+        self.assertAlmostEqual(f[0] / 2.9e9, 1.0, places=6)
+        self.assertAlmostEqual(f[1] / 3.0e9, 1.0, places=6)
+
+    def test_missing_twice_garbled_or_reversed_raise(self):
+        n = loop.CURVE_COUNT
+        good = f"pt 0 1.0e-8 {1.0e-8 + n / 3.0e9:.9e}\n"
+        for bad in ("", good + good, "pt 0 1e-8 x\n", f"pt 0 {1.0e-8 + n / 3.0e9:.9e} 1.0e-8\n",
+                    "pt 0 1e-8 1.1e-8\n"):    # the last: CURVE_COUNT periods in 1 ns, out of range
+            with self.assertRaises(sl.BenchError):
+                loop.curve_parse(bad, 1)
 
 
 if __name__ == "__main__":

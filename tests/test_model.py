@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 import measure  # noqa: E402
 import linear  # noqa: E402
 import fit  # noqa: E402
+import curve  # noqa: E402
 import spicelib as sl  # noqa: E402
 
 
@@ -206,12 +207,81 @@ class Linear(unittest.TestCase):
             linear.parse("lin lin0 1.43 x\n", "lin0")
 
 
+class Curve(unittest.TestCase):
+    """model/curve.py: the monotone cubic through the ring's period points."""
+
+    def test_line_is_exact(self):
+        y = [300 - 40 * k * 0.15 for k in range(9)]
+        m = curve.slopes(y, 0.15)
+        for s in m:
+            self.assertAlmostEqual(s, -40, places=9)
+        self.assertAlmostEqual(curve.at(y, m, 0.15, 0.37), 300 - 40 * 0.37, places=9)
+
+    def test_through_points_and_held(self):
+        y = [290, 288, 280, 266, 257, 254, 253.5, 253.2, 253]
+        m = curve.slopes(y, 0.15)
+        for k, v in enumerate(y):
+            self.assertAlmostEqual(curve.at(y, m, 0.15, 0.15 * k), v, places=9)
+        self.assertAlmostEqual(curve.at(y, m, 0.15, -0.3), 290, places=9)
+        self.assertAlmostEqual(curve.at(y, m, 0.15, 2.0), 253, places=9)
+
+    def test_monotone_and_slope_continuous(self):
+        # a knee: steep, then flat (ss_cold's shape); no rise anywhere, and the slope on
+        # either side of a grid point agrees, where straight segments would differ by 3 x
+        y = [334, 331, 323, 310, 299, 293, 292, 291.5, 291]
+        h = 0.1425
+        m = curve.slopes(y, h)
+        xs = [i * 0.001 for i in range(1141)]
+        v = [curve.at(y, m, h, x) for x in xs]
+        self.assertTrue(all(b <= a + 1e-12 for a, b in zip(v, v[1:])))
+        k = 4 * h
+        left = (curve.at(y, m, h, k) - curve.at(y, m, h, k - 1e-4)) / 1e-4
+        right = (curve.at(y, m, h, k + 1e-4) - curve.at(y, m, h, k)) / 1e-4
+        self.assertAlmostEqual(left / right, 1.0, delta=0.01)
+        seg_l, seg_r = (y[4] - y[3]) / h, (y[5] - y[4]) / h
+        self.assertGreater(seg_l / seg_r, 1.5)        # the straight segments would step
+        # the slope at the knee lies between the two segments' (a swapped mean would not)
+        self.assertTrue(seg_l < m[4] < seg_r)
+
+    def test_sign_change_gives_zero_slope(self):
+        m = curve.slopes([1.0, 2.0, 1.0], 1.0)
+        self.assertEqual(m[1], 0.0)
+
+    def test_too_short(self):
+        with self.assertRaises(ValueError):
+            curve.slopes([1.0], 1.0)
+
+
+class RingCvt(unittest.TestCase):
+    """model/fit.py cvt_parse: the tuning port's capacitance per grid point."""
+
+    def test_known(self):
+        out = "cvt 1 6.1e-13\nnoise\ncvt 0 1.12e-12\n"
+        self.assertEqual(fit.cvt_parse(out, 2), [1.12e-12, 6.1e-13])
+
+    def test_missing_garbled_or_absurd(self):
+        with self.assertRaises(sl.BenchError):
+            fit.cvt_parse("cvt 0 1e-12\n", 2)                     # a point missing
+        with self.assertRaises(sl.BenchError):
+            fit.cvt_parse("cvt 0 1e-12\ncvt 1 x\n", 2)           # garbled
+        with self.assertRaises(sl.BenchError):
+            fit.cvt_parse("cvt 0 1e-12\ncvt 1 -1e-13\n", 2)      # negative: a sign error
+        with self.assertRaises(sl.BenchError):
+            fit.cvt_parse("", 1)
+
+    def test_interpolation(self):
+        f = dict(grid=[0.0, 0.6, 1.2], cvt=[1.2e-12, 0.6e-12, 0.4e-12])
+        self.assertAlmostEqual(fit.ring_cvt(f, 0.3), 0.9e-12, delta=1e-16)
+        self.assertAlmostEqual(fit.ring_cvt(f, 0.9), 0.5e-12, delta=1e-16)
+
+
 class RingFit(unittest.TestCase):
     def _fit(self):
         grid = [k * 0.15 for k in range(9)]
         ta = [250 + 20 * v for v in grid]          # ps: band 0 slows as VT falls? any shape
         tb = [450 + 60 * v for v in grid]
-        return dict(grid=grid, ta=ta, tb=tb, w=[b / 15 for b in range(16)])
+        return dict(grid=grid, dv=0.15, ta=ta, tb=tb, w=[b / 15 for b in range(16)],
+                    ma=curve.slopes(ta, 0.15), mb=curve.slopes(tb, 0.15))
 
     def test_form(self):
         f = self._fit()

@@ -123,16 +123,20 @@ class TrimTable(unittest.TestCase):
         # and band 5's, 4.6 counts above: band 5
         self.assertEqual(tt.search(c, (cnt + 2.5) / scale)[0], 5)
 
-    def test_bw_goes_with_the_pump_scale(self):
+    def test_bw_rises_with_the_code(self):
+        # the closed loop's bandwidth is not proportional to Icp (the filter's poles and the
+        # ring's load on VT stay), but it rises with every code step and less than Icp does
         c, f, b = "ss_hot", 2.96e9, 1
-        lo, hi = tt.bw(c, f, b, 3), tt.bw(c, f, b, 12)
+        bws = [tt.bw(c, f, b, k) for k in range(16)]
+        for k in range(15):
+            self.assertGreater(bws[k + 1], bws[k], k)
         sc = tt.FIT[c]["scale"]
-        self.assertAlmostEqual(hi / lo, sc[12] / sc[3], places=9)
-        self.assertGreater(hi, lo)
+        self.assertLess(bws[12] / bws[3], sc[12] / sc[3])
+        self.assertGreater(bws[12] / bws[3], 1.0 + 0.5 * (sc[12] / sc[3] - 1.0))
 
     def test_committed_package_is_the_scripts_output(self):
         text = (BENCH.parent / "rtl" / "trim_pkg.sv").read_text()
-        want = f"256'h{tt.word(tt.table_with_runs()[0]):064x};"
+        want = f"256'h{tt.word(tt.table()[0]):064x};"
         self.assertIn(want, text)
 
     def test_unknown_corner_or_code_raises(self):

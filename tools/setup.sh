@@ -15,6 +15,9 @@ missing=0
 for c in ngspice xschem verilator yosys iverilog vvp openvaf signoff g++; do
   command -v "$c" >/dev/null || { echo "setup: $c is not on PATH"; missing=1; }
 done
+# the layouts are KLayout Python scripts run by $PYTHON_EXE (the image's Python with klayout)
+"${PYTHON_EXE:-/opt/eda/bin/python3}" -c 'import klayout.db' 2>/dev/null \
+  || { echo "setup: ${PYTHON_EXE:-/opt/eda/bin/python3} has no klayout module"; missing=1; }
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: no ihp-sg13g2 under PDK_ROOT"; missing=1; }
 mkdir -p "$HOME/.xschem"
 exit $missing

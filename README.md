@@ -15,12 +15,14 @@ control logic (registers, sequencer, RC calibration, band search, pump trim, loc
 are synthesisable SystemVerilog. The specification is "sculptspread: specification" (its
 rows, locked: `signoff/sculptspread.limits.toml`).
 
-State of the work: every analog block is a first-cut transistor circuit (schematic; nothing
-is drawn yet), the logic is complete and self-checked, and a behavioural model of the whole
-loop (a Verilog-A ring, the pump's fitted tables, the real RTL in d_cosim) is fitted to the
-transistor blocks at each corner in every run. The whole loop on transistors locks at tt (bench
-loop); at the other corners bench loop runs the two-run path. `signoff/pending` lists every
-figure not met and every part not built.
+State of the work: every leaf is a first-cut transistor circuit drawn by hand as an xschem
+schematic; the detector and the pump switches are also drawn in KLayout (the switches meet
+their own row on the extracted layout; the drawn detector does not yet), the logic is complete
+and self-checked, and a behavioural model of the whole loop (a Verilog-A ring, the pump's fitted
+tables, the filter with the ring's tuning-port load, the real RTL in d_cosim) is fitted to the
+transistor blocks at each corner in every run. The logic's OpenROAD flow runs (`make flow`) but
+misses setup at the slow corner and is too slow for CI. `signoff/pending` lists every figure not
+met and every part not built.
 
 ## Block diagram
 
@@ -42,8 +44,9 @@ figure not met and every part not built.
 
 | block | file | kind |
 |---|---|---|
-| pfd, cp_sw, cp_core, lpf, bias, vco_cell, ef, outbuf, div23_cml, cml2cmos, div23_tspc, p_latch | `xschem/src/CELL.spice` (source) drawn as `xschem/CELL.sch` and `.sym` by `tools/xsch.py` | leaf cells |
-| rccal, vtmon, pmon | `xschem/CELL.sch`, `.sym`, drawn by hand | leaf cells (monitors) |
+| pfd, cp_sw, cp_core, lpf, bias, vco_cell, ef, outbuf, div23_cml, cml2cmos, div23_tspc, p_latch, rccal, vtmon, pmon | `xschem/CELL.sch` and `.sym`, drawn by hand | leaf cells |
+| the drawn blocks pfd and cp_sw | `layout/pfd.py`, `layout/cp_sw.py` (KLayout with the kit's PCells; `make layout`), `signoff/pfd.toml`, `signoff/cp_sw.toml` | layouts and their own configurations |
+| the logic's flow | `flow/` (`make flow`: the kit's stock OpenROAD flow into `build/flow/`) | Tcl |
 | cp (pfd, pump, filter), ring (4 vco_cell, 4 ef), divider, the whole PLL | `spice/cp.spice`, `spice/ring.spice`, `spice/divider.spice`, `spice/sculptspread.spice` | hand-written SPICE levels |
 | the logic: sculpt_logic and its modules, mash2; d_cosim wrappers logic_cosim, cosim_top | `rtl/*.sv` (`rtl/README.md`: modules, pins, every REF/DIV crossing) | synthesisable SystemVerilog |
 | the behavioural model | `model/` (ring.va and div_phase.va for OpenVAF, deck.py, fit.py, linear.py, measure.py, budget.py) | Verilog-A, ngspice decks, Python |
@@ -51,51 +54,51 @@ figure not met and every part not built.
 | tests of the project's own measurements | `tests/test_*.py` (`make unit`) | Python unittest |
 | planted faults | `tests/faults/*.patch` | patches that signoff applies to a copy |
 
-The first twelve leaves' sources are annotated SPICE subcircuits, `xschem/src/CELL.spice`,
-with the reason for each device's size beside it; `tools/xsch.py` draws each as an xschem
-schematic and symbol (generated, and they say so), every pin joined to its net by a label. The
-three monitors are schematics drawn by hand (devices placed by function, joined by wires).
-`make netlist` netlists every schematic with xschem into `build/netlist/CELL.spice`, which is
-what the benches and `signoff` simulate. Redrawing the twelve generated leaves by hand, and
-removing `tools/xsch.py`, is still to come (pending `schematics`).
+Every leaf is an xschem schematic drawn by hand: devices placed by function and joined by
+wires, the reason for each size beside its device. `make netlist` netlists each with xschem
+into `build/netlist/CELL.spice`, which is what the benches and `signoff` simulate. The two
+drawn blocks' layouts are short KLayout scripts, one a block; `make layout` writes their GDS
+into `build/gds/` (GDS is never committed).
+
+![detector layout](doc/pfd_layout.png) ![pump switches layout](doc/cp_sw_layout.png)
 
 ## Results
 
 Every row of the specification (`signoff/sculptspread.limits.toml`), at the five corners
 unless the row names fewer. Every figure is from the schematic (transistor-level simulation
-of the xschem netlists; nothing is drawn or extracted yet) or from the behavioural model
-fitted to those transistor blocks at the corner in the same run ("model"). Runs: "hand runs"
-are the bench alone at each corner on the cells of this commit (2026-12-21, one ngspice a
-bench, eight benches at once); "CI of C" is `signoff run` in `.ci/run` on a clean clone of
-commit C.
+of the xschem netlists), from the extracted layout (said so), or from the behavioural model
+fitted to the transistor blocks at the corner in the same run ("model"). Runs: "hand runs" are
+the bench alone at each corner on the cells of this commit (2026-12-21, one ngspice a bench,
+several benches at once); "CI of C" is `signoff run` in `.ci/run` on a clean clone of commit C.
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | result | run, source |
 |---|---|---|---|---|---|---|---|---|
 | range_low | osc.f_low_ghz <= 2.80 GHz | 2.122 | 1.698 | **2.646** | 1.838 | 2.474 | met | bench osc, hand runs, schematic |
-| range_high | osc.f_high_ghz >= 3.00 GHz | 3.915 | **3.067** | 4.911 | 3.361 | 4.411 | met | bench osc, hand runs, schematic |
-| band_overlap | osc.overlap_min >= 0.334 | 0.592 | 0.517 | 0.655 | **0.418** | 0.615 | met | bench osc, hand runs, schematic |
-| dead_zone | detpump.dead_zone_ps <= 30 ps | 0 | 0 | 0 | 0 | 0 | pending: judged on the extracted cells, not drawn yet | bench detpump, hand runs, schematic |
-| dead_zone_mismatch | 10 samples at tt | 0 in each | | | | | pending: as dead_zone | bench detpump, signoff sim, schematic |
-| bw_low | model.bw_min_mhz >= 3.0 MHz | 5.403 | 4.997 | 5.311 | **4.295** | 5.229 | met | bench model, hand runs, model |
-| bw_high | model.bw_max_mhz <= 5.0 MHz | **5.674** | 5.181 | 5.364 | 5.259 | 5.444 | not met (pending) | bench model, hand runs, model |
-| peaking | model.peaking_db <= 2.0 dB | 1.313 | **2.002** | 1.140 | 1.486 | 1.330 | not met at ss_hot (pending) | bench model, hand runs, model |
-| cold_lock | model.lock_us <= 15 us | 7.10 | 8.15 | 8.49 | **8.60** | 7.10 | met | bench model, hand runs, model |
-| phase_step | model.step_err_ps <= 20 ps | 26.8 | 21.8 | 18.3 | **116.8** | 52.0 | not met (pending) | bench model, hand runs, model |
-| spread_depth | model.spread_pct 0.45 to 0.55% | 0.508 | 0.506 | **0.525** | 0.509 | 0.507 | met | bench model, hand runs, model |
-| random_jitter | model.rj_ps <= 15 ps rms | 11.70 | 9.95 | **13.24** | 9.13 | 11.37 | met (an estimate) | bench model with model/budget.py, hand runs, model |
-| power | loop.power_mw <= 180 mW, tt | 36.6 mW (the cells of bc3b6da) | | | | | met then; no figure in the CI of 7b2ba50 (the tt run's time-out; pending) | bench loop, CI of bc3b6da, schematic |
-| transistor_lock | loop.locked >= 1, tt | 1 (the cells of bc3b6da) | | | | | met then; in the CI of 7b2ba50 bench loop at tt ran over its 75-minute limit (pending) | bench loop, CI of bc3b6da, schematic |
-| corner_lock | loop.locked >= 1 | as transistor_lock | 0 (charge 84% off) | 0 (charge 90% off) | bench error (band choice) | bench error (the divider stalls) | not met (pending) | bench loop, CI of 7b2ba50, schematic; the two-run path away from tt (notes/loop-two-run.md) |
+| range_high | osc.f_high_ghz >= 3.00 GHz | 3.916 | **3.068** | 4.912 | 3.361 | 4.411 | met | bench osc, hand runs, schematic |
+| band_overlap | osc.overlap_min >= 0.334 | 0.593 | 0.518 | 0.655 | **0.420** | 0.613 | met | bench osc, hand runs, schematic |
+| dead_zone | detpump.dead_zone_ps <= 30 ps | 0 | 0 | 0 | 0 | 0 | pending: judged on the extracted cells; the drawn detector misses its own row | bench detpump, hand runs, schematic |
+| dead_zone_mismatch | 10 samples at tt | 0 in nine, sample 2 a bench error (CI of 7b2ba50) | | | | | pending: as dead_zone | bench detpump, schematic |
+| bw_low | model.bw_min_mhz >= 3.0 MHz | 4.263 | 4.305 | 4.488 | **3.211** | 4.026 | met | bench model, hand runs, model |
+| bw_high | model.bw_max_mhz <= 5.0 MHz | 4.667 | **4.802** | 4.716 | 4.660 | 4.665 | met | bench model, hand runs, model |
+| peaking | model.peaking_db <= 2.0 dB | 1.370 | **1.656** | 1.234 | 1.597 | 1.568 | met | bench model, hand runs, model |
+| cold_lock | model.lock_us <= 15 us | 7.10 | 8.15 | **8.49** | 7.10 | 7.11 | met | bench model, hand runs, model |
+| phase_step | model.step_err_ps <= 20 ps | 23.9 | 40.0 | 18.1 | **114.5** | 58.9 | not met at four corners (pending) | bench model, hand runs, model |
+| spread_depth | model.spread_pct 0.45 to 0.55% | 0.509 | 0.505 | **0.514** | 0.508 | 0.506 | met | bench model, hand runs, model |
+| random_jitter | model.rj_ps <= 15 ps rms | 10.22 | 9.15 | **12.03** | 8.25 | 8.84 | met (an estimate) | bench model with model/budget.py, hand runs, model |
+| power | loop.power_mw <= 180 mW, tt | 36.6 mW (the cells of bc3b6da) | | | | | no figure on the present cells: the tt run's time limit (pending) | bench loop, CI of bc3b6da, schematic |
+| transistor_lock | loop.locked >= 1, tt | 1 (the cells of bc3b6da) | | | | | no figure on the present cells: the tt run's time limit (pending) | bench loop, CI of bc3b6da, schematic |
+| corner_lock | loop.locked >= 1 | as transistor_lock | 0 (charge 91.5% off) | not run | 0 (charge 112% off) | the divider stalls | not met (pending) | bench loop, hand runs on the netlists of a86730e, schematic; the two-run path (notes/loop-two-run.md) |
 | model_tracking | loop.track_err_pct <= 20%, tt | no figure | | | | | pending: not built | - |
 | divider | div.errors <= 0 | 0 | 0 | 0 | 0 | bench error | not met at ff_hot (pending) | bench div, hand runs, schematic |
-| rtl | rtl.failures <= 0 | 0 of 164 checks | | | | | met | bench rtl (Verilator, Icarus, Yosys, d_cosim) |
-| flow_setup, flow_hold, flow_drc | slack >= 0 ns, 0 DRC errors | - | | | | | pending: the flow is not built | - |
-| rj_stretch (stretch) | model.rj_ps <= 13 ps | 11.70 | 9.95 | **13.24** | 9.13 | 11.37 | missed at ff_cold | as random_jitter |
-| ref_spur (stretch) | detpump.spur_dbc <= -35 dBc | -33.9 | | -29.3 | -35.2 | -34.6 | missed at tt, ff_cold, ff_hot | bench detpump, hand runs, schematic |
+| rtl | rtl.failures <= 0 | 0 of 164 checks | | | | | met | bench rtl (Verilator, Icarus, Yosys, d_cosim), hand run |
+| flow_setup, flow_hold, flow_drc | slack >= 0 ns, 0 DRC errors | setup missed at the slow corner | | | | | pending: bench flow is outside CI's budget | `make flow`, hand run (notes/flow-*.md) |
+| rj_stretch (stretch) | model.rj_ps <= 13 ps | 10.22 | 9.15 | **12.03** | 8.25 | 8.84 | met | as random_jitter |
+| ref_spur (stretch) | detpump.spur_dbc <= -35 dBc | -33.9 | | -29.3 | -35.2 | -34.6 | missed at tt, ff_cold, ff_hot, before the filter's C2 and C3 changed (not rerun) | bench detpump, hand runs, schematic |
 
-Bold: the worst corner. Bench loop at tt on the cells of 7b2ba50 (550 MOS) was stopped by its
-75-minute limit in that CI, its main run still going after 60 CPU minutes, so it has no figure
-there (R10).
+Bold: the worst corner. The drawn blocks' own rows (their configurations, extracted layout,
+`signoff run` of each, 2026-12-21): cp_sw's switch_dead_zone 0 ps at all five corners (zero
+DRC errors, LVS match, 165.8 um2); pfd's detector_dead_zone 40 ps at tt and stuck outputs at
+the other corners (zero DRC errors, LVS match, 1707.8 um2; pending `pfd:spec:detector_dead_zone`).
 
 The detector and pump (bench detpump, hand runs, schematic): gain_ratio_up 0.99 to 1.05 and
 gain_ratio_dn 1.01 to 1.04 at the five corners, blind_ps 30 to 130, overlap_ps 106 to 198,
@@ -151,17 +154,19 @@ a missing tool of the image (ngspice, xschem, Verilator, Yosys, Icarus Verilog, 
 signoff, the kit). `make test` first runs `make unit` (the tests of the benches' and the
 model's own measurements, `tests/test_*.py`), then `signoff run`; it passes when `signoff` ends
 in SIGNOFF PASS or SIGNOFF OPEN (every failure is on the pending list) and fails otherwise. CI
-(`.ci/run`) runs the second command and then prints `signoff/pending`. CPU seconds a corner in
-the hand runs of this commit (each bench prints its own `cpu_s`): osc 300 to 370, div 560 to
-810, detpump 140 to 180 (and 40 to 55 a mismatch sample), model 510 to 570, rtl ~110; bench
-loop about 48 minutes at tt in the CI of bc3b6da (490 MOS) and about 30 minutes a corner on
-its two-run path; the planted faults rerun their rows' benches at every corner. That is over
-the 200 CPU minutes CI is to stay within (pending `ci_budget`).
+(`.ci/run`) runs the second command and then prints `signoff/pending`. `make run` and `make
+test` judge three configurations: the whole IP's (`signoff/sculptspread.toml`) and the two
+drawn blocks' (`signoff/pfd.toml`, `signoff/cp_sw.toml`, run beside it); each must end in
+SIGNOFF PASS or OPEN. CPU minutes a corner in this commit's hand runs under load (each bench
+prints its own `cpu_s`): osc 3.4 to 3.9, div 10 to 12.5, detpump about 3 (and under 1 a
+mismatch sample), model 9 to 10, rtl about 2; bench loop 30 to 45 a corner on its two-run path
+and its 45-minute limit at tt; the planted faults rerun their rows' benches at every corner.
+That is over the 200 CPU minutes CI is to stay within (pending `ci_budget`).
 
 Other targets: `make unit`, `make rtl` (the RTL bench alone), `make model-lib`, `make
 model-cal-step` (the model's phase step calibrated at one temperature extreme and stepped at
 the other), `make monitors CORNER=...`, `make detpump CORNER=...`, `make lpf CORNER=...`,
-`make loop` (bench loop at tt by hand), `make swaps` (the swap sequence), `make plots RUN=<a
+`make loop` (bench loop at tt by hand), `make layout`, `make flow` (the logic's OpenROAD flow), `make swaps` (the swap sequence), `make plots RUN=<a
 loop run's folder> LABEL="<the run>"` (the lock transient PNG), `make phase_noise RUN=...
 LABEL=...`, and each bench by hand: `SIGNOFF_CORNER=tt python3 bench/osc.py` (osc, div,
 detpump, lpf, model, monitors, loop, rtl).
@@ -169,8 +174,10 @@ detpump, lpf, model, monitors, loop, rtl).
 ### signoff
 
 The project needs `signoff`, the machine's tested sign-off command (`signoff help`). It runs
-every bench of `signoff/sculptspread.toml` at every corner of the locked limits file, judges
-each row and prints a verdict as its last line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN
+every bench of a configuration (`signoff/sculptspread.toml`, `signoff/pfd.toml`,
+`signoff/cp_sw.toml`) at every corner of its locked limits file, checks the drawn blocks' DRC,
+LVS and extraction, applies the planted faults, judges each row and prints a verdict as its
+last line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN
 means every failure is on `signoff/pending`, the one list of figures not yet met and of the
 parts of the specification not built yet. While designing, one bench at one corner:
 `signoff sim signoff/sculptspread.toml BENCH --corner tt`.

@@ -28,3 +28,21 @@ a point; 37 points of ~12 cycles at 54 points a cycle are ~24,000 points, ~3.3 m
 Routes not taken: fewer points a cycle (the kit notes' rule is 50 for frequency), fewer
 words (every ratio at both drives), a lighter p_latch (76 MOS of static flops and keepers;
 a TSPC flop would save ~32 MOS, ~9%).
+
+## Second round: fewer MOS, a shorter start-up, no slack on the 3.0 GHz deck (still open)
+
+What changed: the divider 284 to 229 MOS (notes/div-lean-cells.md); T_RESET 8 to 5 ns (the
+followers' coupling settles in ~3 ns; the first judged period starts two DIV periods later);
+drive (a)'s length and step from 3.0 GHz without the 3% slack the ring's drive needs.
+Result (bench div at tt, the five-corner hand runs of notes/div-status.md, one ngspice at a
+time, the machine's load average 8.7 to 9.6 on 8 cores): drive (a) 14,800 time points at
+13.4 ms (the first round: 16,618 at 18.3 ms), drive (b) 15,929 at 27.7 ms (17,725 at 32.0 ms);
+cpu_s 621 (the first round 599 to 716 at tt under less load). The other corners: the table in
+notes/div-status.md.
+Why it is still ~3 x over 180 s: drive (b) holds 229 + 29 + 68 MOS and 16 HBTs and costs
+~28 ms a point at 50 points an input cycle; its eight words and start-up are ~250 input
+periods, ~16,000 points: ~440 s alone. Routes not taken: fewer points a cycle (25 a cycle
+gave 1,616 instead of 2,629 points and the same DIV edges within 2 ps in a 14 ns probe at tt,
+but 20% less CPU, as each point took more iterations; the kit notes keep 50), fewer words
+(each drive must see every ratio), one deck for both drives (every point would then carry
+the ring).

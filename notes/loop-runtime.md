@@ -58,3 +58,31 @@ ngspice runs.
 - CI of 42489fb (`signoff run` on a clean clone, 8 cores, the other benches beside it):
   bench loop 2849 s, 2786 CPU seconds; the main run 164,413 points at 14.6 ms a point
   (2406 s); locked = 1, power 36.6 mW.
+
+## The two-run path's cost (hand runs, 2026-12-21, frozen copy of a86730e's netlists)
+
+Runs on a machine kept at a load of 7 to 10 by the other benches (so ms a point runs 1.5 to 2x
+an idle machine's). `cpu_s` counts the bench's ngspice runs.
+
+| run | whole deck before the ten cycles | cycles_t points | ms a point | cycles_t CPU s |
+|---|---|---|---|---|
+| ss_hot, the bench as committed | uic start, train after the first divided edge after 105 ns | 35,986 | 44.3 | 1595 |
+| ss_hot, ring held at its operating point, train after 30 ns | 30 ns | 24,951 | 50.8 | 1267 |
+| ss_cold, as the line above | 30 ns | 35,208 | 54.7 | 1925 |
+
+The other runs of the path at ss_hot: settle 16,375 points at 8.8 to 11.3 ms (144 to 184 s),
+pre-run A 625 points (16 s), cycles_b 2,400 points (15 to 34 s), the behavioural loop 5 s,
+`ring_op` 4 s; steps 1 and 2 (the band search, the curve, the pump) about 100 s.
+
+The ten cycles themselves (11.5 reference cycles, ~115 ns) are about 17,000 points at the
+whole deck's ~150 points a ns: at 45 to 55 ms a point under this load that is 13 to 16 CPU
+minutes, and at CI's 26.5 to 35 ms about 8 to 10, before any start. The plan's 8 CPU minutes a
+corner is not reached by shortening the start alone: the cost a point (550 MOS) has to fall.
+
+Swapping one block at a time for its stand-in (bench/behav.py) in a 12 ns whole-deck run from
+uic at tt, as a measurement only: 65.0 ms a point with every block on transistors, 33.7 with
+the divider a stand-in, 34.4 with the ring, 39.2 with the detector, 36.0 with cp_core, 64.6
+with the output buffer (1,830 to 1,880 points each). The runs were made one after another
+while the machine's load moved between 7 and 10, so the figures are not a breakdown (their
+savings add to more than the whole); they say only that the divider and the ring level each
+cost of the order of the rest of the deck, and the output buffer little.

@@ -77,3 +77,48 @@ What the runs show:
   above 0.6 V (notes/ring-overlap-sscold.md); step 1 is to pick the band whose curve holds
   the carrier inside the window, as the logic's search and recentring do.
 - Cost: 20 to 36 CPU minutes a corner under CI's load, against the plan's 15.
+
+## Runs 2 and 3 cycle by cycle (ss_hot, hand runs on a frozen copy of a86730e's netlists)
+
+Run 2 and run 3 were repeated with UP and DN saved (scratch scripts calling the bench's own
+functions, 2026-12-21): charge agreement 83.6% rms, q_rms 13.4 fC, ring +0.20%, as in the CI.
+The detector and pump answer alike in both runs (DN the reset pulse, 224 to 238 ps in both; each
+cycle's charge follows its own UP less DN); shifting the pairing by a cycle makes it worse
+(136% and 89%). The edge errors part by ~20 ps a cycle (11 ps at cycle 0, 276 ps at cycle 8):
+run 2's ring ran from +0.17% to +0.40% above the curve over the ten cycles and was still
+rising, a start-up drift of the whole deck's ring (notes/loop-start-ring.md). Near lock the
+charge of a cycle is Icp times the edge error less the offset's share, so 200 ps of edge is
+17 fC at ss_hot's 84 uA: the charge within 20% asks for the two runs' edges within ~30 ps rms,
+the ring within ~0.05% over the ten cycles.
+
+Changes (bench/loop.py): the ring level's slow nodes held at their operating point through the
+supplies' ramp (`ring_op`); the curve of runs 1 and 3 measured with the level's loads on P0/N0
+(`level_curve`); C_VT and the level's route on VTR in runs 1 and 3 and in every run's charge;
+the reference after the first divided edge after 70 ns (was 105).
+
+Band choice (ss_cold): `ring_curve` keeps the binary search at 0.6 V and then picks, of the two
+bands either side (and their neighbours if neither does), the one whose f at VT 0.40 and 0.80 V
+brackets the carrier; at ss_cold (frozen netlists) band 3 (2.920 GHz at 0.6 V) is refused and
+band 2 picked (3.042 GHz at 0.6 V; the carrier at VT ~0.49 V).
+
+Runs with these changes (hand runs, frozen netlists, machine load 7 to 10):
+
+| corner | bench | ring held against the curve | run 2 | runs 2 and 3 | locked | cpu_s |
+|---|---|---|---|---|---|---|
+| ss_hot | hold, train after 30 ns, bench osc's curve, C_VT | -0.78% | 24,951 points at 50.8 ms; 2 cycles miscounted (the divider's start) | ring +0.59%, charge 151% | 0 | 1200 |
+| ss_cold | as the line above; band 2 picked | -0.71% | 35,208 points at 54.7 ms; counts and signs right | ring -0.39%, charge 112% (q_rms 28.0 fC) | 0 | 1874 |
+| ss_hot | hold, train after 70 ns, `level_curve`, C_VT (the bench as it now stands) | +0.002% | 30,882 points at 40.6 ms; counts right; 1 wrong sign of 9 | ring +0.026%, charge 91.5% (q_rms 8.8 fC) | 0 | 1833 |
+
+(cpu_s without steps 1 and 2 except in the last line, where `level_curve` is 6 CPU minutes.)
+
+With the ring matched (+0.026% over the ten cycles, was +0.20%) the charge still differs.
+Cycle by cycle (last line): run 2's first cycle carries +12.5 fC against run 3's -10.0 fC at
+nearly the same edge error (334 and 348 ps), ~25 fC more than run 2's own later cycles at that
+error give; the runs' first cycles in the bench as committed show the same (+0.4 against -11.4
+fC at 326 and 337 ps). VTR then differs by 6.6 mV at the next sample, and the edges part by 50
+to 90 ps over the later cycles. Run 3 started 50 ns later after its start (as late as run 2's
+train) gives the same first-cycle charge (-9.0 fC): it is not the age of run 3's pump. Not
+found: what puts the extra charge into run 2's first cycle (the whole deck's hold release, the
+shared bias cell, the detector's state after the divider's long DN before the clearing edge).
+corner_lock stays unmet at ss_hot and ss_cold; ff_cold and ff_hot were not run with these
+changes.

@@ -1,6 +1,6 @@
 # lpf: fixed resistors and a bottom-plate-switched C1 bank
 
-Block: lpf (xschem/src/lpf.spice). Bench: bench/lpf.py (cell lpf alone, AC and DC, ~2 s).
+Block: lpf (xschem/lpf.sch). Bench: bench/lpf.py (cell lpf alone, AC and DC, ~2 s).
 
 What was wrong: R1, R3 and R_rep were three 16-tap rsil strings, each tap a transmission gate
 chosen by a static 4-to-16 decoder: 264 MOS, as many PSP devices as the ring costs in the

@@ -1,6 +1,6 @@
 # lpf: a 0.9-period step's charge into the filter (V3)
 
-Block: lpf (xschem/src/lpf.spice). Bench: bench/lpf.py, hand-run (no row reads it), now with a
+Block: lpf (xschem/lpf.sch). Bench: bench/lpf.py, hand-run (no row reads it), now with a
 transient: the pump (bias, cp_core, cp_sw at TRIM = 1111, the largest Icp) drives the whole
 filter at the corner's calibrated code through its UP switch, or its DN switch, held on for
 9 ns, from every node at 0.6 V; 60 ns in all. Runs: `SIGNOFF_CORNER=<corner> python3

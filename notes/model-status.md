@@ -8,6 +8,7 @@ The behavioural loop (architecture section 3) and bench `model` (section 4). Fil
 | `model/div_phase.va` | the divider's count as the divided phase, dtheta/dt = f / N; DIV where theta crosses an integer; the time step bounded near each crossing (0.25 ps) |
 | `model/deck.py` | the loop deck: ring, divider, the whole logic through `rtl/logic_cosim.sv` in d_cosim, XSPICE detector (fitted overlap and blind time), the pump's fitted tables, the filter with C1's bank, REF as a digital source, the monitors |
 | `model/fit.py` | every block measured on transistors at the corner in the run |
+| `model/curve.py` | the ring's period against VT between the fitted points (monotone cubic), shared by ring.va's parameters, fit.py and rtl/trim_table.py |
 | `model/linear.py` | the linear phase-domain `.ac` deck (and the same transfer in numpy) |
 | `model/measure.py` | the figures from the continuous phase states |
 | `model/budget.py` | the jitter budget (written alongside; bench model calls it) |
@@ -18,7 +19,11 @@ The behavioural loop (architecture section 3) and bench `model` (section 4). Fil
 
 - ring: bands 0 and 15 on a 9-point VT grid from 0 to VDD, the other bands at VDD/2, two check
   points; 1/f = (1 - w_b) T0(VT) + w_b T15(VT) (the ring's period is a fixed capacitance plus
-  the varactors' and the bank's). Check points within 0.22% at tt.
+  the varactors' and the bank's), T0 and T15 monotone cubics through the points
+  (model/curve.py; notes/model-ring-curve.md). Check points within 0.11% at tt and ss_hot.
+  The ring's tuning port as a load on VTR: C_VT(VT) on the same grid (.ac at the ring's
+  operating point), in the behavioural deck, the linear deck and the budget
+  (notes/lpf-ring-load.md).
 - pump: bench detpump's DC deck (I_UP, I_DN, bleed over 0 to VDD at TRIM 1000) and an
   operating point at every TRIM code for the trim scale.
 - detector: bench detpump's overlap-and-blind decks (`blind_and_overlap`).
@@ -101,3 +106,11 @@ the fits at the five corners (rtl/trim_table.py), tt runs at code 6, where the f
 instead, so it no longer lowers bw_min and was dropped. Its place is taken by
 tests/faults/lpf_rrep_double.patch: the pump's reference resistor drawn at twice its length,
 which halves Icp at every code and pulls the bandwidth under row bw_low's 3.0 MHz.
+
+lpf is now drawn by hand (xschem/lpf.sch and .sym; its source xschem/src/lpf.spice removed;
+the netlist holds the same devices, nodes and sizes as the source's, by tools/check_netlists.py's
+comparison). tests/faults/lpf_rrep_double.patch was written again against the drawn schematic
+(R_rep's l 1287.0u -> 2574.0u). Check, by hand: the patch applied to a copy of xschem/,
+lpf netlisted there, and bench model at tt on that lpf with the other cells of 09:29 UTC
+(build/work/model/s11/fault_tt): Icp 47.8 to 49.8 uA, bw_min_mhz 2.289 (row bw_low: 3.0),
+so the fault is caught at tt. Not run: the other four corners, and signoff's own fault run.

@@ -16,3 +16,6 @@ the tails' 2f ripple shifts the unit diode's gate, which settles in a few ns. No
 the drift is under the figures' resolution that the rows need.
 
 Fix: bench osc skips SETTLE = 5 rising crossings (was 3), at ~20% more time points a point.
+
+Later: bench osc times its points in runs of neighbouring bands (notes/ring-osc-cpu.md);
+SETTLE = 5 still applies to each run's first band, from the operating point and the kick.
