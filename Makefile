@@ -131,13 +131,17 @@ run: netlist cosim layout
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-# the two drawn blocks' runs go beside the whole IP's (they are short); each log is printed,
-# and each must end SIGNOFF PASS or OPEN
+# the two drawn blocks' runs go beside the whole IP's (they are short), one bench run at a time
+# each, and the whole IP's takes the machine's cores less two (one on a machine of three or
+# fewer), so that the runs together keep to the cores and bench loop's tt run is not slowed
+# past its limit by runs queued beside it; each log is printed, and each must end SIGNOFF PASS
+# or OPEN
+MAIN_JOBS := $(shell n=$$(nproc); if [ $$n -gt 3 ]; then echo $$((n - 2)); else echo 1; fi)
 test: unit netlist cosim layout
 	@mkdir -p build; pids=""; \
 	for c in $(DRAWN_CONFIGS); do n=$$(basename $$c .toml); \
-	  signoff run $$c > build/signoff-$$n.log 2>&1 & pids="$$pids $$!"; done; \
-	signoff run $(CONFIG) | tee build/signoff.log; \
+	  signoff run $$c -j 1 > build/signoff-$$n.log 2>&1 & pids="$$pids $$!"; done; \
+	signoff run $(CONFIG) -j $(MAIN_JOBS) | tee build/signoff.log; \
 	for p in $$pids; do wait $$p; done; rc=0; \
 	for c in $(DRAWN_CONFIGS); do n=$$(basename $$c .toml); \
 	  echo "==== signoff run $$c"; cat build/signoff-$$n.log; done; \
@@ -156,6 +160,14 @@ lpf: netlist
 .PHONY: osc
 osc: netlist
 	SIGNOFF_CORNER=$(or $(CORNER),tt) $(PYTHON) bench/osc.py
+
+# the blocks' shortest benches (osc, detpump, div) at the crossings that the five sign-off
+# corners leave out (signoff/crossings.toml; results in notes/crossings.md): run once, outside
+# CI, two bench runs at a time; no sign-off, so its last line is SIGNOFF PARTIAL or FAIL
+.PHONY: crossings
+crossings: netlist
+	@mkdir -p build
+	set -o pipefail; signoff run signoff/crossings.toml --only spec -j 2 -v | tee build/crossings.log
 
 # the README's lock transient from a loop run's folder: make plots RUN=build/work/loop/tt
 plots:
@@ -179,7 +191,7 @@ datasheet-plots:
 	$(PYTHON) tools/plots.py tuning $(SPEC) "$(LABEL), bench osc, schematic"
 	$(PYTHON) tools/plots.py spread $(SPEC)/model/tt "$(LABEL), bench model at tt, model fitted to the schematic"
 	$(PYTHON) tools/plots.py jitter $(SPEC) "$(LABEL), bench model, model fitted to the schematic"
-	$(PYTHON) tools/plots.py supply $(SPEC)/loop/tt pre_b
+	$(PYTHON) tools/plots.py supply $(SPEC)/loop/tt loop
 	$(PYTHON) tools/plots.py area $(NETLIST)
 
 clean:

@@ -11,14 +11,25 @@ kit's own transistors) driven by a source with 100 ps edges, with 10 fF of route
 output, so the detector sees the edges and the source impedance of a real gate. The offset
 DIV - REF is that of the two sources' edges (the two buffers are twins).
 
-Charge decks: the pump drives VT held at 0.6 V by a source; the source's current is integrated
-inside the simulation (a current-controlled source into a 1 pF capacitor, so 1 mV is 1 fC, each
-step integrated by the same method as the circuit), and a cycle's net charge is the integral
-over one 10 ns window from 1 ns before the cycle's reference edge. Settings: trap, reltol 1e-4,
-steps of at most 50 ps (notes/pump-charge-accuracy.md: in scratch decks, steps of 20 ps gave
-the same slopes within 0.02 fC a 10 ps interval, and the default reltol moved them by 0.4 fC).
+Every transient but the cold start stores only the nodes its figures read (ngspice's save;
+the solution is the same). Charge decks: the pump drives VT held at 0.6 V by a source; the
+source's current is integrated inside the simulation (a current-controlled source into a 1 pF
+capacitor, so 1 mV is 1 fC, each step integrated by the same method as the circuit), and a
+cycle's net charge is the integral over one 10 ns window from 1 ns before the cycle's
+reference edge. Settings: trap, reltol 1e-4, steps of at most 50 ps
+(notes/pump-charge-accuracy.md: in scratch decks, steps of 20 ps gave the same slopes within
+0.02 fC a 10 ps interval, and the default reltol moved them by 0.4 fC).
 Every deck with the detector gives Newton the idle state as its start (.nodeset of the storage
 nodes SU and SD at VDD; the operating point is still solved).
+
+Cold start: the charge decks' circuit, instance for instance, runs first from every node at 0
+(uic) with VDD, VCC, EN and the code inputs ramped in 1 ns, REF and DIV low, VT held at 0.6 V,
+to T_START (3 us). Its last time point gives every other node of the charge decks a .nodeset
+(Newton's start; the operating point is still solved, and the integrator QI starts at 0), and
+a charge deck whose operating point came from ngspice's transient op (Newton, gmin and source
+stepping all failed) is a bench error: such a state is not a DC solution, and its first
+cycles carried 12.5 fC of start-up charge in a mismatch sample of the CI of 7b2ba50 (dead zone
+undecided; notes/pump-sample-start.md).
 
 Figures (printed as `name = value`):
 - icp_ua, iup_ua, idn_ua, bleed_ua, bleed_pct: DC, VT = 0.6 V, switches held, TRIM = 1000,
@@ -59,10 +70,14 @@ Figures (printed as `name = value`):
   bench/osc.py's measure, cells vco_cell and ef): the band nearest the 2.96 GHz carrier at
   VT 0.6 V (band 5 timed at 0.6 V and the band plan's f = F0 / (1 + 0.0455 b) fitted to it),
   then Kv = (f(0.65 V) - f(0.55 V)) / 0.1 V in that band.
+- ring_cvt_pf: the ring's tuning-port capacitance at VT 0.6 V (ring_cvt: the small-signal
+  deck of model/fit.py, the four stages' varactors at the ring's balanced operating point).
 - ripple_uv: the amplitude of the fref component of VTR (the ring's tuning node, after R3 C3)
   with the whole filter free, REF and DIV at lock_offset_ps, over SPUR_CYCLES cycles after
   SPUR_WARM (a least-squares fit of offset, straight-line drift and 8 harmonics), TRIM 1000;
-  the ring's varactor load on VTR is not in this deck (C3 of the cell alone).
+  VTR carries C3 of the cell and the ring's load as a linear capacitor of ring_cvt_pf (the
+  ring itself is not in this deck; its capacitance falls from ~1.1 to ~0.4 pF over VT 0 to
+  1.2 V, so a fixed value stands for it over the ripple's few mV only).
 - spur_dbc: 20 log10(Kv A / (2 fref)) with A = ripple: the reference spur (narrow-band FM).
   Negative, so the configuration's as_printed lists it.
 - blind_found, spur_found: 1 when blind_ps (and overlap_ps), and lock_offset_ps, ripple_uv and
@@ -70,17 +85,24 @@ Figures (printed as `name = value`):
   charge did not rise with the offset (no zero to lock at), in which case those figures are
   not printed and a line says why (the planted fault tests/faults/pfd_own_reset.patch gives
   both 0, with dead_zone_ps = 200 on the 100 ps grid, at tt).
+- pump_start_ns, start_found: from the cold start, the time after the supplies begin to rise
+  from which RREP (the reference leg that every pump source copies, held at VMID by cp_core's
+  reference loop) stays within 1% of its value at T_START; the run's last 20% must move RREP
+  by under 0.1% (settled), else start_found = 0 and a line says so. The loop closes after
+  the sequencer's BIAS (0.4 us) and RC_CAL (about 0.6 us) states and its band search
+  (rtl/seq.sv).
 - run_s: wall time; cpu_s (spicelib) the CPU time of the bench and every ngspice it ran.
 
 Mismatch samples: signoff sets SIGNOFF_SEED to the sample's seed (1 or more) in a sample run
 and to an empty string otherwise (read in signoff's bench runner); in a sample run its header
-loads the kit's _mismatch model sections. In a sample run the bench does only what
-dead_zone_ps needs: three operating points of the pump for Icp (VT = 0.6 V) and one charge
-deck over the grid within SAMPLE_SPAN_PS (+-30 ps) with three of the noise cycles (dead_zone_ps, charge_noise_fc, offset_step_ps, icp_ua); no
-gain, blind, ring or spur figure is printed in a sample run. The DC deck and the charge deck
-are separate ngspice runs at the same seed; bias, lpf and cp_core come first in both, which
-should give them the same draws, but that is not checked here (Icp only sets the Icp / 2
-threshold and the noise gate).
+loads the kit's _mismatch model sections. In a sample run the bench does only what dead_zone_ps
+needs: the cold start (for the charge deck's hint; pump_start_ns not printed), three operating
+points of the pump for Icp (VT = 0.6 V) and one charge deck over the grid within SAMPLE_SPAN_PS
+(+-30 ps) with three of the noise cycles (dead_zone_ps, charge_noise_fc, offset_step_ps,
+icp_ua); no gain, blind, ring or spur figure is printed in a sample run. The DC deck and the
+charge deck are separate ngspice runs at the same seed; bias, lpf and cp_core come first in
+both, which should give them the same draws, but that is not checked here (Icp only sets the
+Icp / 2 threshold and the noise gate).
 """
 import math
 import os
@@ -173,15 +195,23 @@ OP_FALLBACK = (r"Dynamic gmin stepping failed", r"True gmin stepping failed",
                r"source stepping failed")
 
 
-def run_tran(wd, name, deck):
+def run_tran(wd, name, deck, fallback=True):
     """Run a transient deck. ngspice's operating point may fall back to its transient op after
-    gmin and source stepping fail (seen with some mismatch samples): that is accepted only when
-    ngspice then says the transient op finished successfully, and it is said on stdout; every
-    other error line still fails the run. The deck's first cycles (a warm-up, then the noise
-    cycles) follow from whatever state that op found, so a wrong start shows as noise."""
+    gmin and source stepping fail: with fallback, that is accepted only when ngspice then says
+    the transient op finished successfully, and it is said on stdout; every other error line
+    still fails the run. Without fallback (the charge decks, which start from the cold start's
+    hint) an operating point that Newton, gmin and source stepping did not find fails the run:
+    a transient op's state is not a DC solution, and its first cycles carry its start-up
+    charge (12.5 fC in a mismatch sample of the CI of 7b2ba50, a dead zone undecided)."""
     out = sl.run(wd, name, deck, allow=OP_FALLBACK)
-    if any(w.lower() in out.lower() for w in OP_FALLBACK):
-        if "transient op finished successfully" not in out.lower():
+    low = out.lower()
+    optran = "transient op" in low
+    if optran and not fallback:
+        raise sl.BenchError(f"{name}: the operating point came from ngspice's transient op "
+                            "(Newton, gmin and source stepping failed from the cold start's "
+                            "hint): not a DC solution, so the start is not sound")
+    if optran or "source stepping failed" in low:
+        if "transient op finished successfully" not in low:
             raise sl.BenchError(f"{name}: no operating point (gmin and source stepping failed "
                                 "and no transient op finished)")
         print(f"# {name}: operating point from ngspice's transient op (gmin and source "
@@ -342,6 +372,148 @@ def worst_drop_pct(vt, i, lo=VT_TOP_WINDOW[0], hi=VT_TOP_WINDOW[1], v0=VT_HOLD):
     return max(0.0, 100.0 * (1.0 - ig.min() / i0))
 
 
+# ---------------------------------------------------------------- cold start
+T_START = 3e-6         # start deck: supplies ramped at 0, run to here (the sequencer's BIAS
+                       # and RC_CAL states last about 1 us; the start took 0.19 to 0.73 us
+                       # over the corners, notes/pump-startup.md)
+RAMP = 1e-9            # VDD, VCC, EN and the code inputs rise from 0 in this time
+START_TOL = 0.01       # pump_start_ns: RREP within 1% of its settled value from then on
+START_FLAT = 1e-3      # settled: RREP moves by less than this share over the run's last 20%
+START_OUT = ("qi",)    # nodes of the charge deck given no hint (the integrator starts at 0)
+
+
+def _start_deck(hdr, net, c):
+    """The charge deck's circuit, instance for instance (in a mismatch sample the draws should
+    then match the charge deck's; the hint is only Newton's start, so a different draw
+    would cost iterations, not accuracy), from all nodes at 0 with the supplies, EN and the
+    code inputs ramped in RAMP; REF and DIV held low, VT held at 0.6 V; transient to
+    T_START. Writes RREP and VMID (start.dat) and every node at every time point
+    (start.raw, ASCII; cold_start removes it once read)."""
+    vdd, vcc = c["vdd"], c["vcc"]
+
+    def ramp(v):
+        return f"PWL(0 0 {RAMP:.3e} {v})"
+
+    sup = f"VDD VDD 0 {ramp(vdd)}\nVCC VCC 0 {ramp(vcc)}\nVEN EN 0 {ramp(vdd)}\n"
+    return f"""* detpump: cold start (uic, supplies ramped), REF and DIV low, VT held
+.include {hdr}
+.include {net}
+{sup}{_codes().format(v=ramp(vdd))}XB EN ITR ITC ITB VMID VCM VDD VCC 0 bias
+XL VTF RC3 RC2 RC1 RC0 RREP VDD 0 VTRF lpf
+VTF VTF 0 {VT_HOLD}
+XC VMID RREP TRIM3 TRIM2 TRIM1 TRIM0 PRESET VT DUMP IUP IDN VDD 0 cp_core
+VT VT 0 {VT_HOLD}
+FQ 0 QI VT 1
+CQ QI 0 1p
+.include {STDCELL}
+VREFS REFS 0 0
+VDIVS DIVS 0 0
+XDRR REF REFS VDD 0 sg13g2_buf_2
+XDRD DIV DIVS VDD 0 sg13g2_buf_2
+CRREF REF 0 {C_ROUTE}
+CRDIV DIV 0 {C_ROUTE}
+XP REF DIV DLY2 DLY1 DLY0 UP UPB DN DNB VDD 0 pfd
+XS UP UPB DN DNB VT DUMP IUP IDN VDD 0 cp_sw
+{OPTIONS}
+.control
+set num_threads=1
+set numdgt=12
+tran 1n {T_START:.6e} 0 10n uic
+wrdata start.dat v(rrep) v(vmid)
+set filetype=ascii
+write start.raw
+.endc
+.end
+"""
+
+
+def read_raw_last(path):
+    """{node: voltage} at the last time point of an ASCII raw file (voltages only; device-
+    internal nodes, which hold '#', left out)."""
+    text = Path(path).read_text()
+    head, sep, body = text.partition("\nValues:\n")
+    if not sep:
+        raise sl.BenchError(f"{path}: no Values section")
+    names, kinds = [], []
+    in_vars = False
+    for line in head.splitlines():
+        if line.startswith("Variables:"):
+            in_vars = True
+            continue
+        if in_vars:
+            f = line.split()
+            if len(f) < 3:
+                raise sl.BenchError(f"{path}: unparsed variable line: {line}")
+            names.append(f[1])
+            kinds.append(f[2])
+    tok = body.split()
+    n = len(names)
+    if n < 2 or not tok or len(tok) % (n + 1):
+        raise sl.BenchError(f"{path}: {len(tok)} values for {n} variables")
+    try:
+        last = [float(x) for x in tok[-n:]]
+    except ValueError:
+        raise sl.BenchError(f"{path}: a value is not a number")
+    out = {}
+    for name, kind, v in zip(names, kinds, last):
+        if kind != "voltage" or "#" in name:
+            continue
+        m = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
+        if not math.isfinite(v):
+            raise sl.BenchError(f"{path}: {m} is not finite")
+        out[m.lower()] = v
+    return out
+
+
+def start_time(t, v, tol=START_TOL, flat=START_FLAT):
+    """(time, settled value): the time from which v stays within tol of its last value; the
+    last 20% of the run must move it by less than flat of that value (else NotFound)."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if len(t) < 3 or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(v)):
+        raise sl.BenchError("start: no record, time not rising or a value not finite")
+    vf = float(v[-1])
+    if not vf > 0:
+        raise sl.BenchError(f"start: settled value {vf:.4g} V is not positive")
+    tail = t >= 0.8 * t[-1]
+    if float(np.max(np.abs(v[tail] - vf))) > flat * vf:
+        raise NotFound(f"not settled within {t[-1] * 1e9:.0f} ns (RREP moves by "
+                       f"{np.max(np.abs(v[tail] - vf)) * 1e3:.2f} mV over the last 20%)")
+    out = np.abs(v - vf) > tol * vf
+    if not out.any():
+        return float(t[0]), vf
+    k = int(np.nonzero(out)[0][-1])
+    # the crossing into the band, between the last point outside and the next
+    d0, d1 = abs(v[k] - vf) - tol * vf, abs(v[k + 1] - vf) - tol * vf
+    return float(t[k] + (t[k + 1] - t[k]) * d0 / (d0 - d1)), vf
+
+
+def start_hint(nodes, leave=START_OUT):
+    """.nodeset lines (Newton's start for the charge decks' operating point) from the start
+    deck's settled nodes; the detector's storage nodes keep their idle hint (_idle)."""
+    keep = {k: v for k, v in nodes.items() if k not in leave and k not in ("xp.su", "xp.sd")
+            and k != "0"}
+    if not keep:
+        raise sl.BenchError("start: no node to hint")
+    lines = [f".nodeset v({k})={v:.9g}" for k, v in sorted(keep.items())]
+    return "\n".join(lines) + "\n"
+
+
+def cold_start(wd, hdr, net):
+    """(.nodeset text, pump_start_ns or a NotFound message): the cold start's run."""
+    c = sl.corner()
+    sl.run(wd, "start", _start_deck(hdr, net, c))
+    t, (rrep, _) = sl.read_wrdata(Path(wd) / "start.dat")
+    raw = Path(wd) / "start.raw"
+    hint = start_hint(read_raw_last(raw))
+    raw.unlink()        # ~7.6 MB; its last point is in the charge decks' .nodeset lines
+    try:
+        t_s, _ = start_time(t, rrep)
+        return hint, t_s * 1e9
+    except NotFound as e:
+        return hint, str(e)
+
+
 # ---------------------------------------------------------------- charge per cycle
 def cycle_plan(offsets, shifts=None):
     """Source edge times for a charge deck: WARM cycles at offset 0, then one per offset.
@@ -363,7 +535,7 @@ def cycle_plan(offsets, shifts=None):
     return ref, div, starts
 
 
-def _charge_deck(hdr, net, vdd, offsets, name, shifts=None):
+def _charge_deck(hdr, net, vdd, offsets, name, shifts=None, hint=""):
     ref, div, starts = cycle_plan(offsets, shifts)
     tstop = starts[-1] + T_REF + 0.1e-9
     return f"""* detpump: charge per reference cycle, VT held at {VT_HOLD} V
@@ -376,10 +548,11 @@ CQ QI 0 1p
 .ic v(qi)=0
 {_drivers(ref, div, vdd)}XP REF DIV DLY2 DLY1 DLY0 UP UPB DN DNB VDD 0 pfd
 {_idle(vdd)}XS UP UPB DN DNB VT DUMP IUP IDN VDD 0 cp_sw
-{OPTIONS}
+{hint}{OPTIONS}
 .control
 set num_threads=1
 set numdgt=12
+save v(qi)
 {TRAN.format(tstop=tstop)}
 wrdata {name}.dat v(qi)
 .endc
@@ -403,11 +576,13 @@ def cycle_charges(t, qv, starts, period=T_REF):
     return np.array(out)
 
 
-def _charges(wd, hdr, net, offsets, name, shifts=None):
-    """Net charge (C) into VT held at 0.6 V of one reference cycle at each offset (ps)."""
+def _charges(wd, hdr, net, offsets, name, shifts=None, hint=""):
+    """Net charge (C) into VT held at 0.6 V of one reference cycle at each offset (ps); hint:
+    the cold start's .nodeset lines (start_hint), with which a transient op is refused
+    (without one, as bench loop calls it, a finished transient op is accepted)."""
     vdd = sl.corner()["vdd"]
-    deck, starts = _charge_deck(hdr, net, vdd, list(offsets), name, shifts)
-    run_tran(wd, name, deck)
+    deck, starts = _charge_deck(hdr, net, vdd, list(offsets), name, shifts, hint)
+    run_tran(wd, name, deck, fallback=not hint)
     t, (qv,) = sl.read_wrdata(Path(wd) / f"{name}.dat")
     return cycle_charges(t, qv, starts)
 
@@ -533,12 +708,14 @@ KEPT_AFTER = 0.8e-9    # a registered edge keeps its output high this long after
 LOW_MIN = 0.4e-9       # least low time before the closing edges (the arm node's precharge)
 
 
-def blind_plan(deltas):
+def blind_plan(deltas, deltas_dn=None):
     """Source edges and block starts: first a block of simultaneous edges (overlap), then for
     each delta an UP-side block (REF at t, DIV at t + LAG, REF again at t + LAG + delta, both
-    at t + CLOSE), then the DN side with REF and DIV swapped."""
+    at t + CLOSE), then the DN side with REF and DIV swapped, for each of deltas_dn (the same
+    delays when None)."""
+    deltas_dn = list(deltas) if deltas_dn is None else list(deltas_dn)
     if any(d < 0 or d * 1e-12 + LAG + max(KEPT_AFTER, PULSE_HIGH + SRC_EDGE + LOW_MIN) > CLOSE
-           for d in deltas):
+           for d in list(deltas) + deltas_dn):
         raise sl.BenchError("blind plan: a delay runs into the block's closing edges")
     ref, div = [1e-9], [1e-9]
     t = 1e-9 + BLOCK
@@ -548,7 +725,7 @@ def blind_plan(deltas):
         div += [t + LAG, t + CLOSE]
         ub.append(t)
         t += BLOCK
-    for d in deltas:
+    for d in deltas_dn:
         div += [t, t + LAG + d * 1e-12, t + CLOSE]
         ref += [t + LAG, t + CLOSE]
         db.append(t)
@@ -556,8 +733,8 @@ def blind_plan(deltas):
     return sorted(ref), sorted(div), ub, db, t
 
 
-def _blind_deck(hdr, net, vdd, deltas, name):
-    ref, div, ub, db, tstop = blind_plan(deltas)
+def _blind_deck(hdr, net, vdd, deltas, name, deltas_dn=None):
+    ref, div, ub, db, tstop = blind_plan(deltas, deltas_dn)
     deck = f"""* detpump: overlap and blind time
 .include {hdr}
 .include {net}
@@ -570,6 +747,7 @@ VIDX IDNX 0 {VT_HOLD - 0.1}
 .options method=trap
 .control
 set num_threads=1
+save v(UP) v(DN)
 tran 2p {tstop:.6e} 0 30p
 wrdata {name}.dat v(UP) v(DN)
 .endc
@@ -638,24 +816,25 @@ def blind_and_overlap(wd, hdr, net):
     t, up, dn, h, bu, bd = _blind_run(wd, hdr, net, BLIND_COARSE, "blind_a")
     ov = overlap(t, up, dn, h, 3e-9)
     step = BLIND_COARSE[1] - BLIND_COARSE[0]
-    fine = sorted({max(0.0, b - step + k * BLIND_FINE_PS) for b in (bu, bd)
-                   for k in range(1, int(step / BLIND_FINE_PS) + 1)})
     if max(bu, bd) == 0.0:
         return ov, 0.0
-    # one deck for both sides' brackets: each side judged on its own bracket
+    # one deck for both sides' brackets, each side run at its own bracket's delays only
+    # (a side registered from 0 ps needs none)
+    fine = [[b - step + k * BLIND_FINE_PS for k in range(1, int(step / BLIND_FINE_PS))]
+            if b > 0 else [] for b in (bu, bd)]
+    if not fine[0] and not fine[1]:
+        return ov, max(bu, bd)
     vdd = sl.corner()["vdd"]
-    deck, ub, db = _blind_deck(hdr, net, vdd, fine, "blind_b")
+    deck, ub, db = _blind_deck(hdr, net, vdd, fine[0], "blind_b", fine[1])
     run_tran(wd, "blind_b", deck)
     t2, (up2, dn2) = sl.read_wrdata(Path(wd) / "blind_b.dat")
     res = []
-    for b, sig, blocks in ((bu, up2, ub), (bd, dn2, db)):
-        sel = [(d, blk) for d, blk in zip(fine, blocks) if b - step < d <= b]
-        if not sel:
+    for b, ds, sig, blocks in ((bu, fine[0], up2, ub), (bd, fine[1], dn2, db)):
+        if not ds:
             res.append(b)
             continue
-        ds = [d for d, _ in sel] + [b]
-        ok = registered(t2, sig, [blk for _, blk in sel], [d for d, _ in sel], h) + [True]
-        res.append(first_registered(ds, ok))
+        ok = registered(t2, sig, blocks, ds, h) + [True]
+        res.append(first_registered(ds + [b], ok))
     return ov, max(res)
 
 
@@ -715,7 +894,17 @@ def spur_dbc(kv_hz_v, ripple_v, fref=F_REF):
     return 20 * math.log10(kv_hz_v * ripple_v / (2 * fref))
 
 
-def _spur_deck(hdr, net, vdd, offset_ps):
+def ring_cvt(wd, hdr, net):
+    """The ring's tuning-port capacitance (F) at VT 0.6 V: the small-signal deck of the
+    model's fit (model/fit.py: the four stages' varactors on VT at the ring's balanced
+    operating point, band 8; the bank is on the outputs, so C_VT is band-independent)."""
+    sys.path.insert(0, str(sl.ROOT / "model"))
+    import fit
+    out = sl.run(wd, "ring_cvt", fit._cvt_deck(hdr, net, [VT_HOLD], sl.corner()))
+    return fit.cvt_parse(out, 1)[0]
+
+
+def _spur_deck(hdr, net, vdd, offset_ps, cvt):
     n = SPUR_WARM + SPUR_CYCLES
     ref = [(k + 1) * T_REF for k in range(n + 1)]
     div = [t + offset_ps * 1e-12 for t in ref]
@@ -728,11 +917,14 @@ XC VMID RREP TRIM3 TRIM2 TRIM1 TRIM0 PRESET VT DUMP IUP IDN VDD 0 cp_core
 XL VT RC3 RC2 RC1 RC0 RREP VDD 0 VTR lpf
 {_drivers(ref, div, vdd)}XP REF DIV DLY2 DLY1 DLY0 UP UPB DN DNB VDD 0 pfd
 XS UP UPB DN DNB VT DUMP IUP IDN VDD 0 cp_sw
+* the ring's tuning port on VTR: its varactors' capacitance at VT 0.6 V (ring_cvt)
+CVT VTR 0 {cvt:.6e}
 .ic v(vt)={VT_HOLD} v(xl.n1)={VT_HOLD} v(vtr)={VT_HOLD}
 {OPTIONS}
 .control
 set num_threads=1
 set numdgt=12
+save v(vtr)
 {TRAN.format(tstop=tstop)}
 wrdata spur.dat v(vtr)
 .endc
@@ -740,9 +932,9 @@ wrdata spur.dat v(vtr)
 """
 
 
-def ripple(wd, hdr, net, offset_ps):
+def ripple(wd, hdr, net, offset_ps, cvt):
     vdd = sl.corner()["vdd"]
-    run_tran(wd, "spur", _spur_deck(hdr, net, vdd, offset_ps))
+    run_tran(wd, "spur", _spur_deck(hdr, net, vdd, offset_ps, cvt))
     t, (v,) = sl.read_wrdata(Path(wd) / "spur.dat")
     t0 = (SPUR_WARM + 1) * T_REF - 1e-9
     return fundamental(t, v, F_REF, t0, SPUR_CYCLES)
@@ -768,20 +960,23 @@ def main():
     shifts_a = NOISE_SHIFTS + [0.0] * len([x for x in OFFSETS if x <= 0])
     shifts_n = SAMPLE_NOISE_SHIFTS if sample else NOISE_SHIFTS
     with ThreadPoolExecutor(max_workers=sl.JOBS) as ex:
+        fst = ex.submit(cold_start, wd, hdr, net)
         fdc = ex.submit(icp_op if sample else _pump_dc, wd, hdr, net)
+        hint, start = fst.result()
         if sample:
             offs = SAMPLE_OFFSETS
             fqa = ex.submit(_charges, wd, hdr, net, [0.0] * len(shifts_n) + offs,
-                            "charge_s", shifts_n + [0.0] * len(offs))
+                            "charge_s", shifts_n + [0.0] * len(offs), hint)
         else:
             offs = OFFSETS
             neg = [x for x in OFFSETS if x <= 0]
             pos = [x for x in OFFSETS if x >= 0] + LOCK_FIT_PS
             fqa = ex.submit(_charges, wd, hdr, net, [0.0] * len(NOISE_SHIFTS) + neg,
-                            "charge_a", shifts_a)
-            fqb = ex.submit(_charges, wd, hdr, net, pos, "charge_b")
+                            "charge_a", shifts_a, hint)
+            fqb = ex.submit(_charges, wd, hdr, net, pos, "charge_b", None, hint)
             fbl = ex.submit(blind_and_overlap, wd, hdr, net)
             fkv = ex.submit(ring_kv, wd, hdr, net)
+            fcv = ex.submit(ring_cvt, wd, hdr, net)
         if sample:
             i_up0, i_dn0 = fdc.result()
         else:
@@ -800,7 +995,7 @@ def main():
             q = np.concatenate([qa[len(NOISE_SHIFTS):], qb[1:nb]])
             try:
                 t_lock = zero_offset(LOCK_FIT_PS, q_lock)
-                fsp = ex.submit(ripple, wd, hdr, net, t_lock)
+                fsp = ex.submit(ripple, wd, hdr, net, t_lock, fcv.result())
             except NotFound as e:
                 t_lock, fsp, lock_msg = None, None, str(e)
     icp_a = 0.5 * (i_up0 + i_dn0)
@@ -849,6 +1044,7 @@ def main():
     sl.figure("q0_fc", float(np.interp(0.0, offs, q)) * 1e15)
     sl.figure("kv_band", band, "{:d}")
     sl.figure("kv_mhz_v", kv_hz / 1e6)
+    sl.figure("ring_cvt_pf", fcv.result() * 1e12)
     if blind_msg is None:
         sl.figure("overlap_ps", overlap_s * 1e12)
         sl.figure("blind_ps", blind)
@@ -862,6 +1058,11 @@ def main():
     else:
         print(f"# lock_offset_ps, ripple_uv and spur_dbc not printed: {lock_msg}", flush=True)
     sl.figure("spur_found", int(a is not None), "{:d}")
+    if isinstance(start, float):
+        sl.figure("pump_start_ns", start)
+    else:
+        print(f"# pump_start_ns not printed: {start}", flush=True)
+    sl.figure("start_found", int(isinstance(start, float)), "{:d}")
     sl.figure("run_s", time.time() - t_start)
     print(f"# corner {c['name']}: figures from the netlists this run read (schematic until "
           "extraction); charge per offset in charge.txt", flush=True)

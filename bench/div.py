@@ -58,10 +58,12 @@ count of DIV edges raises DONE at the edge that ends the last word's period, and
 after it are not judged (a `stop when` on DONE ended the run with ngspice's
 "Too many iterations without convergence" at ss_hot and ff_cold: notes/div-one-deck.md).
 
-Prints errors, periods (and _a, _b), f_in_ghz, div_mw, ck_pp_v (and _a, _b), delay_min_ns and
-delay_max_ns (the shortest and longest measured write delays); to stderr each deck's time
-points and CPU ms a point (ngspice's own analysis time); cpu_s at the end. Decks run one at a
-time under signoff and two at once by hand (spicelib.JOBS), one ngspice thread each.
+Prints errors, periods (and _a, _b), f_in_ghz, div_mw, ck_pp_v, o1_pp_v and o2_pp_v (and _a,
+_b: the least differential peak-to-peak over the judged periods at cell 1's clock gates, cell 1's
+output and cell 2's output), delay_min_ns and delay_max_ns (the shortest and longest measured
+write delays); to stderr each deck's time points and ms a point (ngspice's own analysis time,
+elapsed: on a loaded machine it exceeds the CPU time); cpu_s (CPU time) at the end. Decks run
+one at a time under signoff and two at once by hand (spicelib.JOBS), one ngspice thread each.
 Run: python3 bench/div.py (corner from $SIGNOFF_CORNER). Exits non-zero when a simulation
 fails or cannot run, or when the bench could not check every pair and delay it must.
 """
@@ -102,11 +104,19 @@ F_A = 3.0e9
 # drive (a): the ring's node levels (VCC less 0.03 and 0.30 V: bench osc's 0.50 to 0.55 V
 # differential peak-to-peak) through the ring's load resistance (vco_cell's rppd, 120 Ohm)
 SRC_HI, SRC_LO, SRC_R, SRC_EDGE = 0.03, 0.30, 120, 0.2   # V under VCC, V under VCC, Ohm, period
-PTS = 50              # time points a cycle of the input
+# time points a cycle of the input (the step's upper bound). Drive (a)'s steps are set by it:
+# 30 a cycle (an 11.1 ps bound at 3.0 GHz, 6.7 ps at 50) gave the same DIV edges within 1 ps as
+# 50 in a 12 ns probe at tt, and 32% fewer points. Drive (b)'s steps are the simulator's own,
+# ~4.0 ps (~62 a cycle at tt), whether the bound is 25 or 50 a cycle (the same probe: 3,042 and
+# 3,038 points), so 50 there only bounds them.
+PTS = {"a": 30, "b": 50}
 # run length and step from the drive's frequency with this slack: none for the 3.0 GHz source,
 # 3% for the ring (the ring-only deck times it without the divider's load)
 MARGIN = {"a": 1.0, "b": 1.03}
 RING_T = 4e-9         # ring-only deck: its length; timed over rising crossings 4 to 10
+# the CML outputs whose swings are printed: cell 1's (cell 2's clock) and cell 2's (the converter's
+# input), differential
+SWINGS = "v(xdiv.o1p) v(xdiv.o1n) v(xdiv.o2p) v(xdiv.o2n)"
 
 
 def cells_netlist(wd, cells):
@@ -253,7 +263,7 @@ def ring_src():
 def ring_deck(hdr, nets):
     """Ring-only deck at the top band: times the ring for drive b's run length and step."""
     inc = "\n".join(f".include {n}" for n in nets)
-    step = 1 / (PTS * 5.5e9)
+    step = 1 / (PTS["b"] * 5.5e9)
     return f"""* div bench: the ring alone at the top band, timed for drive b
 .include {hdr}
 {inc}
@@ -284,7 +294,7 @@ def deck(wd, hdr, nets, drive, words, tag, f_in):
     start-up word), then every word, at f_in / MARGIN, and two input periods; the step PTS a
     cycle of f_in x MARGIN (MARGIN of the drive)."""
     tstop = (sum(words) + START_WORD + 2) / (f_in / MARGIN[drive]) + T_RESET[drive]
-    step = 1 / (f_in * MARGIN[drive]) / PTS
+    step = 1 / (f_in * MARGIN[drive]) / PTS[drive]
     inc = "\n".join(f".include {n}" for n in nets)
     svs = " ".join(f"v(SV{j})" for j in range(len(DELAYS_NS)))
     return f"""* div bench: drive {drive}, the register's delay swept {DELAYS_NS} ns word by word
@@ -302,9 +312,9 @@ XDIV CKP CKN PI3 PI2 PI1 PI0 DIV IT_CML VDDD 0 divider
 .control
 set num_threads=1
 option method=trap
-save v(DIV) v(CKP) v(CKN) v(PI3) v(PI2) v(PI1) v(PI0) i(VDDD) {svs} v(DONE)
+save v(DIV) v(CKP) v(CKN) v(PI3) v(PI2) v(PI1) v(PI0) i(VDDD) {svs} {SWINGS} v(DONE)
 tran {step:.4g} {tstop:.4g} 0 {step:.4g}
-wrdata {tag}.dat v(DIV) v(CKP) v(CKN) v(PI3) v(PI2) v(PI1) v(PI0) i(VDDD) {svs} v(DONE)
+wrdata {tag}.dat v(DIV) v(CKP) v(CKN) v(PI3) v(PI2) v(PI1) v(PI0) i(VDDD) {svs} {SWINGS} v(DONE)
 rusage all
 .endc
 .end
@@ -332,7 +342,9 @@ def last_change(t, pins, level, t0, t1):
 def check(wd, tag, vdd, t_reset, words):
     t, cols = sl.read_wrdata(Path(wd) / f"{tag}.dat")
     div, ck, cm = cols[0], cols[1] - cols[2], (cols[1] + cols[2]) / 2
-    pins, idd, svs, done = cols[3:7], cols[7], cols[8:-1], cols[-1]
+    pins, idd, done = cols[3:7], cols[7], cols[-1]
+    svs = cols[8:8 + len(DELAYS_NS)]
+    o1, o2 = cols[-5] - cols[-4], cols[-3] - cols[-2]     # cell 1's and cell 2's outputs
     edges = crossings(t, div, vdd / 2)
     edges = edges[edges > t_reset + T_REL]
     # DONE rises just after the DIV edge that ends the last word's period: judge up to it
@@ -346,6 +358,7 @@ def check(wd, tag, vdd, t_reset, words):
         raise sl.BenchError(f"{tag}: DIV has {len(edges)} rising edges, the input "
                             f"{len(ckx)}: the divider did not run")
     errors, periods, detail, seen, delays, ck_pp = 0, 0, [], set(), [], []
+    o1_pp, o2_pp = [], []
     per_delay = {d: 0 for d in DELAYS_NS}
     prev = None
     for k in range(SKIP, len(edges) - 1):
@@ -378,6 +391,8 @@ def check(wd, tag, vdd, t_reset, words):
         n_in = np.count_nonzero((ckx > t0) & (ckx <= t1))   # input periods in this period
         wk = (t >= t0) & (t <= t1)
         ck_pp.append(float(ck[wk].max() - ck[wk].min()))    # at cell 1's clock gates
+        o1_pp.append(float(o1[wk].max() - o1[wk].min()))
+        o2_pp.append(float(o2[wk].max() - o2[wk].min()))
         periods += 1
         ok = valid and n_in == word
         errors += 0 if ok else 1
@@ -398,16 +413,21 @@ def check(wd, tag, vdd, t_reset, words):
           f"{cms[1]:.4f} V over the last", flush=True)
     print(f"# {tag}: cell 1's clock CKP - CKN {min(ck_pp):.4f} to {max(ck_pp):.4f} V "
           f"differential peak-to-peak over the judged periods", flush=True)
+    print(f"# {tag}: swings, differential peak-to-peak over the judged periods: cell 1's "
+          f"output {min(o1_pp):.4f} to {max(o1_pp):.4f} V, cell 2's output {min(o2_pp):.4f} to "
+          f"{max(o2_pp):.4f} V", flush=True)
     want = set(pairs(words))
     if seen != want:
         raise sl.BenchError(f"{tag}: (P0 before, ratio) pairs not checked: "
                             f"{sorted(want - seen)}")
     return dict(errors=errors, periods=periods, f_in=f_in, p_mw=p_mw, d_min=min(delays),
-                d_max=max(delays), per_delay=per_delay, seen=seen, ck_pp=min(ck_pp))
+                d_max=max(delays), per_delay=per_delay, seen=seen, ck_pp=min(ck_pp),
+                o1_pp=min(o1_pp), o2_pp=min(o2_pp))
 
 
 def run_stats(out, tag):
-    """Time points and CPU ms a point of a run, from ngspice's `rusage all`."""
+    """Time points and ms a point of a run (elapsed analysis time), from ngspice's
+    `rusage all`."""
     pts = re.findall(r"^Transient timepoints\s*=\s*(\d+)", out, re.M)
     cpu = re.findall(r"^Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", out, re.M)
     if not pts or not cpu:
@@ -482,6 +502,8 @@ def main():
         sl.figure(f"f_in_ghz_{drive}", r["f_in"] / 1e9, "{:.4f}")
         sl.figure(f"div_mw_{drive}", r["p_mw"], "{:.3f}")
         sl.figure(f"ck_pp_v_{drive}", r["ck_pp"], "{:.4f}")
+        sl.figure(f"o1_pp_v_{drive}", r["o1_pp"], "{:.4f}")
+        sl.figure(f"o2_pp_v_{drive}", r["o2_pp"], "{:.4f}")
     per_n = sum(r["periods"] for r in res.values())
     sl.figure("errors", sum(r["errors"] for r in res.values()))
     sl.figure("periods", per_n)
@@ -490,6 +512,8 @@ def main():
     sl.figure("f_in_ghz", max(r["f_in"] for r in res.values()) / 1e9, "{:.4f}")
     sl.figure("div_mw", res["a"]["p_mw"], "{:.3f}")
     sl.figure("ck_pp_v", min(r["ck_pp"] for r in res.values()), "{:.4f}")
+    sl.figure("o1_pp_v", min(r["o1_pp"] for r in res.values()), "{:.4f}")
+    sl.figure("o2_pp_v", min(r["o2_pp"] for r in res.values()), "{:.4f}")
     sl.figure("delay_min_ns", min(r["d_min"] for r in res.values()), "{:.3f}")
     sl.figure("delay_max_ns", max(r["d_max"] for r in res.values()), "{:.3f}")
 

@@ -4,21 +4,22 @@
 Steps (design review R10, T7):
  1. the ring's bands at the corner (transistors, bench/osc.py's measure): a binary search of
     f at VT 0.6 V over the bands, the band that holds the carrier inside the VT window with
-    margin (ring_curve), then f(VT) from 0.25 to 0.95 V in that band; the ring level and the
-    bias cell at their operating point (ring_op);
+    margin (ring_curve), then f(VT) in that band at four VTs about the carrier (curve_vts),
+    with the whole level's loads (level_curve); the ring level and the bias cell at their
+    operating point (ring_op);
  2. the pump's current at the corner (transistors, bench/detpump.py's icp), its reference
     gate's operating point (a DC deck) and the detector's zero-charge offset (detpump's
     charge deck at four offsets);
  3. the behavioural loop (bench/behav.py) with those curves, run to a locked state: it gives
     VT and the filter's capacitor voltages;
- 4. two short transistor pre-runs from that state with the filter and the pump's gate held,
-    and the ring level's slow nodes held at their operating point through the supplies' ramp
-    (run_loop below): the divider's power-up edge, the ring's frequency from 20 to 85 ns and
-    its first divided edge after 70 ns, so that the reference starts at the zero-charge
-    offset from it and VT at the right frequency;
- 5. the whole transistor deck (spice/sculptspread.spice, every leaf on transistors) with the
-    modulator (rtl/mash2.sv) in d_cosim through Verilator, from that state, 0.69 us after the
-    reference starts.
+ 4. at tt, one whole run (step_run): the whole transistor deck (spice/sculptspread.spice,
+    every leaf on transistors) with the modulator (rtl/mash2.sv) in d_cosim through
+    Verilator, from that state (codes and the filter's voltages preset and held, the ring
+    level's slow nodes held at their operating point through the supplies' ramp). In the
+    same session the deck times its held ring, moves the held voltages by the frequency error
+    over the curve's Kv, and starts the reference train with a phase step of STEP beyond the
+    zero-charge offset; it runs N_STEP reference cycles after the step. The behavioural loop
+    then runs the same step from the same state (row model_tracking).
 Away from tt, where one whole run would take over 30 minutes, steps 1 and 2 as above, then
 the two-run path (design review V4; the functions below run_loop say how): run 1 settles the
 loop with the detector, pump, filter and bias on transistors and the ring and divider
@@ -29,15 +30,26 @@ run 2's own ratio sequence. locked = 1 only if run 1 settled, every cycle of run
 ratio's count of ring periods and a net pump charge of the sign its edge error asks, and runs
 2 and 3 agree (the ring's mean frequency within 0.5%, the net charge per cycle within 20% rms).
 Figures:
-  locked     1 only if, over the last 32 reference cycles, the divided frequency is within
-             100 ppm of 100 MHz and the 32-cycle running mean of the reference-to-divider edge
-             error stays within 100 ps of its final value; else 0. The divided frequency is
-             the ring's mean frequency over those cycles (crossings of the ring's output)
-             over the programmed ratio: the divided edges themselves carry the modulator's
-             +-1 ring period, which over 32 cycles is thousands of ppm.
-  power_mw   both supplies, averaged over the last 32 reference cycles, output buffer loaded
-  mos, hbt   devices in the whole deck; points, iterations, main_run_s, ms_a_point: the main
+  locked     1 only if, over the last n reference cycles, the divided frequency is within
+             100 ppm of 100 MHz and the n-cycle running mean of the reference-to-divider edge
+             error stays within 100 ps of its final value; else 0 (n = N_STEP_JUDGE = 16 in
+             the tt step run, whose N_STEP = 36 cycles after the step hold two such windows;
+             32 in the two-run path's settling run). The divided frequency is the ring's mean
+             frequency over those cycles (crossings of the ring's output) over the programmed
+             ratio: the divided edges themselves carry the modulator's +-1 ring period, which
+             over 16 cycles is thousands of ppm.
+  power_mw   both supplies, averaged over the judged cycles, output buffer loaded
+  track_err_pct (tt) the plan's figure: the rms difference of the 32-cycle running mean of
+             the edge error of the behavioural loop against the transistor run after the same
+             step, over the rms of the transistor one, each less the zero-charge offset
+             (track_err); track_rms_ps and track_ref_ps are its two terms, first_err_ps and
+             first_err_b_ps the two runs' first edge errors
+  mos, hbt   devices in the whole deck; main_points, main_run_s, main_ms_a_point: the tt
              run's cost (design review T7)
+  tt also:   kv_mhz_v (the curve's slope at the held VT), ring_held_ghz and ring_vs_curve_pct
+             (the whole deck's ring with VT held, timed in the run, against the curve),
+             dv_mv (the move of the held voltages), ring_moved_ppm (the held ring after the
+             move against the carrier), ref_start_ns, err_mean_ps, err_dev_ps, div_ppm, vt_v
   run_s      this bench's own run time (design review R10: within 40 minutes on CI), and
              cpu_s its CPU seconds with its ngspice runs'
   away from tt: settle_ppm, settle_dev_ps, settle_err_ps, settle_vt_v, settle_locked (run 1,
@@ -66,7 +78,6 @@ N_RATIO = 29.6                  # 2.960 GHz carrier, spreading off
 F_TARGET = N_RATIO * FREF
 FREQ_WORD = int(round(N_RATIO * 2**20))      # 5.20 fixed point
 STEPS_PER_CYCLE = 50            # kit notes: trap, 50 points a cycle for frequency
-T_JUDGED = 0.69e-6              # after the reference starts: ~5 cycles to settle, 64 judged
 N_JUDGE = 32
 T_KICK = 5e-9                   # the ring's start-up kick, once the supplies and the bias are up
 T_SETTLE = 20e-9                # the ring, held at its operating point through the ramp and
@@ -76,7 +87,7 @@ T_REF_MIN = 70e-9               # the reference starts at the first divided edge
                                 # the divider's first periods after power-up are wrong (at
                                 # ss_hot it gives no edge until 39 ns and counts 20 and 18 ring
                                 # periods before its first right one at 52 ns)
-T_PRE = 85e-9                   # pre-run B's length
+T_PRE = 85e-9                   # pre-run B's length (run_loop without a trigger: bench swaps)
 T_HOLD_RING = 2e-9              # the ring level and the bias cell are held at their operating
                                 # point until here (ring_op), after the supplies' 1 ns ramp
 CELLS = ["pfd", "cp_sw", "cp_core", "lpf", "bias", "vco_cell", "ef", "outbuf",
@@ -154,8 +165,23 @@ def ring_curve(wd, hdr, net):
         raise sl.BenchError(f"no band holds {F_TARGET / 1e9} GHz between VT {v_lo} and {v_hi} V: "
                             + ", ".join(f"band {b}: {a / 1e9:.4f} to {z / 1e9:.4f} GHz"
                                         for b, (a, z) in sorted(f_edges.items())))
-    vts = [0.25, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85, 0.95]
-    return band, level_curve(wd, hdr, net, sl.corner(), band, vts), f_mid
+    return band, level_curve(wd, hdr, net, sl.corner(), band,
+                             curve_vts(f_mid[band], f_edges[band], v_lo, v_hi)), f_mid
+
+
+CURVE_AROUND = (-0.10, 0.0, 0.07, 0.15)   # the curve's points about the carrier's VT in bench
+                                          # osc's frame: the level's loads slow the ring by
+                                          # ~0.7% (+30 to 40 mV of VT), so the carrier falls
+                                          # between the second and third
+
+
+def curve_vts(f_mid, f_edges, v_lo, v_hi):
+    """The VTs of the band's curve f(VT): CURVE_AROUND about the carrier's VT on bench osc's
+    three points (f at v_lo, 0.6 V and v_hi; f rises with VT), within 0.25 to 0.95 V. The
+    runs settle within a few mV of the carrier, so the curve is measured there, not across
+    the whole window."""
+    v0 = float(np.interp(F_TARGET, [f_edges[0], f_mid, f_edges[1]], [v_lo, 0.6, v_hi]))
+    return sorted({round(min(0.95, max(0.25, v0 + d)), 4) for d in CURVE_AROUND})
 
 
 # The ring's curve f(VT) for the behavioural ring of runs 1 and 3 is measured with the loads the
@@ -164,7 +190,8 @@ def ring_curve(wd, hdr, net):
 # 0.76% slower (ss_hot, band 0, VT 0.587 V: 2.9551 against 2.9327 GHz), and the whole deck's
 # ring with VT held ran 2.9345 GHz (notes/loop-start-ring.md).
 CURVE_SKIP, CURVE_COUNT = 30, 30     # rising crossings skipped after the kick (~10 ns), then timed
-CURVE_T = 26e-9                      # each point's run: 60 cycles down to 2.3 GHz
+CURVE_T = 24e-9                      # each point's run: 62 cycles down to 2.58 GHz, 13% under
+                                     # the carrier (the curve's points lie within ~10% of it)
 
 
 def level_curve(wd, hdr, net, c, band, vts):
@@ -347,8 +374,9 @@ print v(xc.pg) v(rrep) v(vmid)
     return float(m[-1])
 
 
-def behavioural_lock(wd, c, curve, icp, ibleed):
-    """Run the behavioural loop from VT = 0.6 V; return its final VT1 (pump node) and VT."""
+def behavioural_lock(wd, c, curve, icp, ibleed, v0=0.6):
+    """Run the behavioural loop from VT = v0 (the curve's VT at the carrier); return its final
+    VT1 (pump node) and VT."""
     f0 = F_TARGET
     deck = f"""* behavioural loop, corner {c['name']}
 .param vdd={c['vdd']}
@@ -357,7 +385,7 @@ VREF refs 0 sin(0 1 {FREF:.6e} 2e-9)
 Bdivs divs 0 V = sin(2*pi*({f0:.9e}*time + v(PH)) / {N_RATIO:.9f})
 {behav.pfd_pump('refs', 'divs', 'VT1', icp, ibleed)}
 {behav.lpf('VT1', 'VTR')}
-.ic v(VT1)=0.6 v(N1b)=0.6 v(VTR)=0.6 v(PH)=0
+.ic v(VT1)={v0:.5f} v(N1b)={v0:.5f} v(VTR)={v0:.5f} v(PH)=0
 .control
 set num_threads=1
 tran 20p 4u 0 20p uic
@@ -377,9 +405,13 @@ meas tran ph_b find v(PH) at=4u
     return m
 
 
-def top_deck(c, inc, band, state, tstop, ref_delay, cosim, t_release=1.0, dv=0.0, extra=()):
+def top_deck(c, inc, band, state, tstop, ref_delay, cosim, t_release=1.0, dv=0.0, extra=(),
+             fcorr=None):
     """The whole deck: the IP (levels and cells in `inc`), its supplies, load and stimuli.
-    `extra`: more vectors written after the usual seven (the two-run path's ten cycles)."""
+    `extra`: more vectors written after the usual seven (the two-run path's ten cycles).
+    `fcorr` (the step run at tt): the run stops at fcorr["t_stop"], times fcorr["k"] ring
+    periods from fcorr["t0"], moves the three held filter voltages by (f0 - f) / fcorr["kv"]
+    (echoed as `fcorr f dv`) and resumes: one session, no second start of the deck."""
     vdd, vcc = c["vdd"], c["vcc"]
     controls = {**bits(f"{band:04b}", ["B3", "B2", "B1", "B0"]),
                 **bits(TRIM, ["TRIM3", "TRIM2", "TRIM1", "TRIM0"]),
@@ -402,10 +434,15 @@ def top_deck(c, inc, band, state, tstop, ref_delay, cosim, t_release=1.0, dv=0.0
         ref = f"VREF1 REF refm pwl({' '.join(pts)})"
     trigger = isinstance(t_train, tuple)
     if trigger:
-        # the two-run path: the train starts d0 after the first divided edge after t_arm, whose
-        # time a flip-flop and a 1 F integrator capture (TH, in seconds as volts); a lone
-        # reference edge 1 ns after that divided edge clears the detector, the filter and the
-        # pump's gate are let go 0.5 ns before the train; edges through 1 kOhm into 20 fF
+        # the train starts d0 after the first divided edge after t_arm, whose time a flip-flop
+        # and a 1 F integrator capture (TH, in seconds as volts); a lone reference edge 1 ns
+        # after that divided edge clears the detector, the filter and the pump's gate are let
+        # go 0.5 ns before the train; edges through 1 kOhm into 20 fF. Before that, a lone
+        # reference edge (0.5 ns wide) 1 ns after every divided edge keeps the detector clear:
+        # a divided edge left unanswered holds DN on, with the UP current steered into DUMP
+        # alone, and the pump's dump buffer then meets the train tens of mV off VT, which puts
+        # a share of the pump's node charge into the first cycle (notes/loop-pump-history.md);
+        # with the edges, every run reaches the train from the same short periodic DN pulses
         _, t_arm, d0 = t_train
         ref += f"""
 Vtarm tarmn 0 pwl(0 {vdd} {t_arm:.6e} {vdd} {t_arm + 10e-12:.6e} 0)
@@ -421,7 +458,14 @@ Atda [tgo] [goa] trg_dac
 .model trg_dac dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)
 Bth 0 th I = 1 - v(goa)
 Cth th 0 1
-Bref refb0 0 V = (v(goa) > 0.5 && ((time > v(th) + 1e-9 && time < v(th) + 1.5e-9) || (time > v(th) + {d0:.6e} - 1e-12 && sin(2*pi*{FREF:.6e}*(time - v(th) - {d0:.6e}) + 1e-9) > 0))) ? {vdd} : 0
+Acd1 tdiv tdiv1 trg_d1
+.model trg_d1 d_buffer(rise_delay=1n fall_delay=1n)
+Acd2 tdiv1 tdiv2 trg_d2
+.model trg_d2 d_buffer(rise_delay=0.5n fall_delay=0.5n)
+Acl [tdiv1 ~tdiv2 tgob] tclr trg_and
+.model trg_and d_and(rise_delay=1p fall_delay=1p)
+Acla [tclr] [clra] trg_dac
+Bref refb0 0 V = ((v(goa) > 0.5 && ((time > v(th) + 1e-9 && time < v(th) + 1.5e-9) || (time > v(th) + {d0:.6e} - 1e-12 && sin(2*pi*{FREF:.6e}*(time - v(th) - {d0:.6e}) + 1e-9) > 0))) || v(clra) > 0.5) ? {vdd} : 0
 Rrefb refb0 refb 1k
 Crefb refb 0 20f
 EREF2 refm 0 refb 0 1"""
@@ -488,6 +532,27 @@ Sh_pg xtop.xcp.xcore.pg h_pg hctl 0 hold_sw
         for k, (node, v) in enumerate(sorted(state["ring_op"].items())):
             ics += f"\nVhr{k} hr{k} 0 {v:.6g}\nShr{k} {node} hr{k} hring 0 hold_sw"
     save = "save v(ref) v(div) v(xtop.vtr) v(ckoutp) v(ckoutn) i(vdd) i(vcc) " + " ".join(extra)
+    stop, corr = "", ""
+    if fcorr is not None:
+        if dv != 0.0:
+            raise sl.BenchError("top_deck: fcorr moves the held voltages itself (dv must be 0)")
+        # the stop is the session's first breakpoint (before the saves), so `delete 1` ends it
+        stop = f"stop when time > {fcorr['t_stop']:.6e}\n"
+        k, t0 = fcorr["k"], fcorr["t0"]
+        corr = (f"let dfc = v(ckoutp) - v(ckoutn)\n"
+                f"meas tran fca when dfc=0 rise=1 td={t0:.6e}\n"
+                f"meas tran fcb when dfc=0 rise={k + 1} td={t0:.6e}\n"
+                f"let fcf = {k} / (fcb - fca)\n"
+                f"let fcdv = ({F_TARGET:.9e} - fcf) / {fcorr['kv']:.6e}\n"
+                f"let fhvt = {state['vt1_end']:.6f} + fcdv\n"
+                f"let fhn1 = {state['n1_end']:.6f} + fcdv\n"
+                f"let fhvtr = {state['vtr_end']:.6f} + fcdv\n"
+                "echo fcorr $&fcf $&fcdv\n"
+                "alter vh_vt dc = $&fhvt\n"
+                "alter vh_n1 dc = $&fhn1\n"
+                "alter vh_vtr dc = $&fhvtr\n"
+                "delete 1\n"
+                "resume\n")
     return f"""* sculptspread: whole transistor loop, corner {c['name']}
 {inc}
 * supplies ramp up in 1 ns from an all-zero start (uic); the filter starts at its locked
@@ -512,9 +577,9 @@ Cl2n ckn_far 0 80f
 .options method=trap klu
 .control
 set num_threads=1
-{save}
+{stop}{save}
 tran {tstep:.4e} {tstop:.4e} 0 {tstep:.4e} uic
-rusage tranpoints traniter trantime
+{corr}rusage tranpoints traniter trantime
 wrdata loop_wave.txt v(ref) v(div) v(ckoutp) v(ckoutn) i(vdd) i(vcc) v(xtop.vtr) {" ".join(extra)}
 .endc
 .end
@@ -623,18 +688,16 @@ def run_loop(c, wd, inc, band, curve, icp, cosim, t_run, n_judge, pg, t_lead=0.0
     # Pre-runs (design review R10: start the transistor deck in lock, not from acquisition).
     # The deck starts from zero (uic) with the filter at the behavioural loop's voltages.
     # A: reference held low, 4 ns: the divider may give a rising edge while the supplies
-    #    ramp; a lone reference edge meets it, so the detector is left clear.
+    #    ramp; a lone reference edge meets it, so the detector is left clear (not with the
+    #    trigger, whose deck meets every divided edge before its train itself).
     # B: with that edge, T_PRE, filter held (below).
     # The runs are the same circuit as the main run up to T_SETTLE; the main run then moves
     # the held voltages by the frequency error, clears the detector with one more lone edge
     # and starts the reference train t_lead before a divided edge (the bench passes the
     # detector's measured zero-charge offset, where the loop settles; by default the bleed's
     # 0.425 ns).
-    sl.run(wd, "pre_a", top_deck(c, inc, band, state, 4e-9, (None, None), None))
-    tw, (ref, div, *_r) = sl.read_wrdata(wd / "loop_wave.txt")
-    tj = edges(tw, div, 0.5 * c["vdd"])
-    tj = tj[tj < T_KICK]
-    clears = [float(tj[-1])] if len(tj) else []
+    # with the trigger the deck meets every divided edge before its train itself (top_deck)
+    clears = [] if trigger else power_up_clears(c, wd, inc, band, state)
     if trigger:
         d0 = 1 / FREF - t_lead
         ex = list(extra) + ["v(th)"]
@@ -716,6 +779,218 @@ def run_loop(c, wd, inc, band, curve, icp, cosim, t_run, n_judge, pg, t_lead=0.0
 
 
 
+# ---- tt: one whole run from the behavioural loop's settled state with a phase step ----
+# (rows transistor_lock, power, model_tracking; the first way of row corner_lock)
+#
+# The whole transistor deck starts from the behavioural loop's settled state: codes and the
+# filter's voltages preset and held, the ring level's slow nodes held at their operating
+# point through the supplies' ramp (ring_op). In the same session the deck times its own ring
+# from T_FC0 (VT held), moves the held voltages by the frequency error over the curve's Kv
+# and resumes; the reference train then starts STEP further ahead of the zero-charge
+# offset than the loop settles at (a phase step), and the filter is let go 0.5 ns before it.
+# The run lasts N_STEP reference cycles; locked is judged over the last N_STEP_JUDGE of them.
+# The behavioural loop (bench/behav.py: the ring's curve, Icp, the bleed set to the measured
+# zero-charge offset, the filter and the ring's tuning port), started from the same state, the
+# same first edge error and the ring at the whole deck's held frequency, with the divided
+# edges at the cumulative counts of the transistor run's own ratio sequence, runs the same
+# cycles; track_err_pct compares the two.
+
+STEP = 100e-12             # the reference phase step: the train leads by the offset plus this
+N_STEP = 36                # reference cycles run after the step (the behavioural loop settles a
+                           # 100 ps step to within 15 ps in ~10 cycles at 4 MHz bandwidth)
+N_STEP_JUDGE = 16          # the last cycles judged for lock (N_STEP >= 2 N_STEP_JUDGE + 2)
+N_TRACK = 32               # the running mean of the tracking figure (the plan's 32 cycles)
+T_FC0 = 38e-9              # the held ring is timed from here (at tt it moves 0.03% from 20 to
+                           # 45 ns after its start, then holds: notes/loop-start-ring.md)
+FC_K = 52                  # over this many periods (~17.6 ns)
+T_FC_STOP = 56.5e-9        # the session stops here to move the held voltages
+T_ARM = 58e-9              # the train follows the first divided edge after this
+T_FC_SETTLE = 3e-9         # the held ring is timed again from T_FC_STOP + this to 1 ns before
+                           # the release (N1 through the hold's 100 Ohm into C1: 3 ns)
+DV_MAX = 0.05              # a correction larger than this is a bench or deck fault
+
+
+def fcorr_parse(out):
+    """(f, dv) from the deck's `fcorr f dv` line: the held ring's frequency and the move of
+    the held voltages; exactly one line, f within 1 to 10 GHz."""
+    got = []
+    for line in out.splitlines():
+        f = line.split()
+        if f and f[0] == "fcorr":
+            try:
+                if len(f) != 3:
+                    raise ValueError
+                got.append((float(f[1]), float(f[2])))
+            except ValueError:
+                raise sl.BenchError(f"fcorr: unparsed line: {line}")
+    if len(got) != 1:
+        raise sl.BenchError(f"fcorr: {len(got)} correction lines, one expected")
+    f, dv = got[0]
+    if not 1e9 < f < 10e9:
+        raise sl.BenchError(f"fcorr: held ring at {f:.4g} Hz")
+    return f, dv
+
+
+def kv_at(curve, vt):
+    """The curve's slope df/dVT (Hz/V) at vt: the secant of the two points either side."""
+    vts, fs = (np.array(x) for x in zip(*sorted(curve)))
+    k = int(np.clip(np.searchsorted(vts, vt), 1, len(vts) - 1))
+    kv = (fs[k] - fs[k - 1]) / (vts[k] - vts[k - 1])
+    if not kv > 0:
+        raise sl.BenchError(f"the ring's curve does not rise at VT {vt:.3f} V: {curve}")
+    return float(kv)
+
+
+def track_err(err_t, err_b, t_zero, n=N_TRACK):
+    """Row model_tracking, as the plan defines track_err_pct: the rms difference of the
+    n-cycle running mean of the reference-to-divider edge error of the behavioural run against
+    the transistor run after the same step, over the rms of the transistor one; each run's
+    error is taken less the zero-charge offset `t_zero` (the offset both settle at: the
+    behavioural bleed is set to it). Cycle k of one run is paired with cycle k of the other
+    from the step on. Returns (pct, rms of the difference, rms of the transistor run), s."""
+    m = min(len(err_t), len(err_b))
+    if m < n + 1:
+        raise sl.BenchError(f"tracking: {m} cycles in both runs, {n + 1} needed")
+    w = np.ones(n) / n
+    mt = np.convolve(np.asarray(err_t[:m]) - t_zero, w, mode="valid")
+    mb = np.convolve(np.asarray(err_b[:m]) - t_zero, w, mode="valid")
+    rms_t = float(np.sqrt(np.mean(mt ** 2)))
+    rms_d = float(np.sqrt(np.mean((mt - mb) ** 2)))
+    if not rms_t > 0:
+        raise sl.BenchError("tracking: the transistor run's mean error is zero throughout")
+    return rms_d / rms_t * 100, rms_d, rms_t
+
+
+def ratio_divider(ratios, n_ratio, eps=0.02):
+    """DIV's level (0/1) as a pwl of the ring's phase PHI (ring cycles since the first
+    divided edge of the train): rising at the cumulative counts of `ratios`, high for half
+    of each period; an edge spans 2 eps of a ring cycle."""
+    marks = np.concatenate([[0.0], np.cumsum(ratios)])
+    pts = [(-1e3, 0.0)]
+    for k, m in enumerate(marks):
+        hi_end = m + (ratios[k] / 2 if k < len(ratios) else n_ratio / 2)
+        pts += [(m - eps, 0.0), (m + eps, 1.0), (hi_end - eps, 1.0), (hi_end + eps, 0.0)]
+    pts.append((marks[-1] + 1e3, 0.0))
+    return "pwl(v(PHI), " + ", ".join(f"{x:.4f}, {y:.0f}" for x, y in pts) + ")"
+
+
+def track_deck(curve, state, icp, ibleed, cvt, e0, ratios, t_stop):
+    """The behavioural loop (bench/behav.py) on the step: the filter from the held voltages,
+    the ring's phase PHI from the first divided edge of the train (at T_TR0 + e0, the first
+    reference edge at T_TR0), DIV from `ratios` (ratio_divider), the detector and ideal pump
+    with the bleed, the filter, the tuning port (C_VT) and the level's route on VTR."""
+    return f"""* behavioural loop on the transistor run's step (row model_tracking)
+VREF refs 0 pulse(0 1 {T_TR0 - 5e-12:.6e} 10p 10p {0.5 / FREF - 10e-12:.6e} {1 / FREF:.6e})
+{behav.vco(curve, F_TARGET, vt='VTR', out='PH')}* the ring's phase in cycles since the first divided edge
+Bphi PHI 0 V = {F_TARGET:.9e} * (time - {T_TR0 + e0:.6e}) + v(PH)
+Bdiv divs 0 V = {ratio_divider(ratios, N_RATIO)}
+{behav.pfd_pump('refs', 'divs', 'VT1', icp, ibleed, threshold='0.5')}
+{behav.lpf('VT1', 'VTR')}* the ring's tuning port and the level's route on VTR
+Cvt_ring VTR 0 {cvt:.4e}
+Cw_vtr VTR 0 {C_W_VTR:.4e}
+.ic v(VT1)={state['vt1_end']:.6f} v(N1b)={state['n1_end']:.6f} v(VTR)={state['vtr_end']:.6f} v(PH)=0
+.control
+set num_threads=1
+tran 1p {t_stop:.6e} 0 2p uic
+wrdata track_wave.txt v(refs) v(divs) v(VTR)
+.endc
+.end
+"""
+
+
+T_TR0 = 1e-9               # the tracking run's first reference edge
+
+
+def step_run(c, wd, hdr, net, band, curve, icp, pg, t_eq, cosim):
+    """tt: the whole deck from the behavioural loop's settled state with a phase step, and the
+    behavioural loop on the same step. Prints the figures; returns the judge's dict."""
+    ibleed = t_eq * FREF * icp            # the behavioural bleed: the loop settles at t_eq
+    vts, fs = zip(*curve)
+    state = behavioural_lock(wd, c, curve, icp, ibleed, float(np.interp(F_TARGET, fs, vts)))
+    sl.figure("vt_behav_v", state["vtr_end"])
+    held_ring, cvt = ring_op(wd, hdr, net, c, band, state["vtr_end"])
+    sl.figure("cvt_pf", cvt * 1e12)
+    state["pg"], state["ring_op"] = pg, held_ring
+    kv = kv_at(curve, state["vtr_end"])
+    sl.figure("kv_mhz_v", kv / 1e6)
+    inc = includes(hdr, net)
+    clears = []             # the deck meets every divided edge before its train itself
+    t_lead = t_eq + STEP
+    d0 = 1 / FREF - t_lead
+    ex = ["v(p_in3)", "v(p_in2)", "v(p_in1)", "v(p_in0)", "v(th)"]
+    tstop = T_ARM + 12e-9 + d0 + (N_STEP + 0.5) / FREF
+    fc = {"t0": T_FC0, "k": FC_K, "t_stop": T_FC_STOP, "kv": kv}
+    out = sl.run(wd, "loop", top_deck(c, inc, band, state, tstop,
+                                      (clears, ("trigger", T_ARM, d0)), cosim, extra=ex,
+                                      fcorr=fc),
+                 timeout=100 * 60, allow=(r"doAnalyses: pause requested",))
+    run_stats(out, "main")
+    f_held, dv = fcorr_parse(out)
+    sl.figure("ring_held_ghz", f_held / 1e9)
+    f_curve = float(np.interp(state["vtr_end"], vts, fs))
+    sl.figure("ring_vs_curve_pct", (f_held / f_curve - 1) * 100)
+    sl.figure("dv_mv", dv * 1e3)
+    if abs(dv) > DV_MAX:
+        raise sl.BenchError(f"the held ring is {f_held / 1e9:.4f} GHz: a VT move of "
+                            f"{dv * 1e3:.0f} mV (over {DV_MAX * 1e3:.0f} mV)")
+    t, waves = sl.read_wrdata(wd / "loop_wave.txt")
+    if len(waves) != 7 + len(ex):
+        raise sl.BenchError(f"loop: {len(waves)} vectors written, {7 + len(ex)} asked")
+    ref, div, op, on, ivdd, ivcc, vtr, p3, p2, p1, p0, th = waves
+    if not T_ARM < th[-1] < T_ARM + 12e-9:
+        raise sl.BenchError(f"loop: no divided edge captured after {T_ARM * 1e9:.0f} ns")
+    t_train = float(th[-1]) + d0
+    sl.figure("ref_start_ns", t_train * 1e9)
+    # the held ring after the move, against F_TARGET
+    win = (t > T_FC_STOP + T_FC_SETTLE) & (t < t_train - 1.5e-9)
+    xo = edges(t[win], op[win] - on[win], 0.0)
+    if len(xo) < 10:
+        raise sl.BenchError(f"loop: {len(xo)} ring periods timed after the VT move")
+    f_moved = (len(xo) - 1) / (xo[-1] - xo[0])
+    sl.figure("ring_moved_ppm", (f_moved / F_TARGET - 1) * 1e6)
+    r = judge(t, ref, div, op, on, ivdd, ivcc, vtr, c, t_train, N_STEP_JUDGE)
+    np.savetxt(wd / "loop_err.txt", np.c_[r["tr"], r["err"]], header="t_ref_s err_s")
+    # the ratio of each divided period: P_IN just before the edge that starts it
+    half = 0.5 * c["vdd"]
+    td = r["tr"] + r["err"]
+
+    def p_word(x):
+        return sum(int(np.interp(x, t, v) > half) << k
+                   for k, v in zip((3, 2, 1, 0), (p3, p2, p1, p0)))
+    ratios = 16 + np.array([p_word(x - 50e-12) for x in td])
+    # the behavioural loop: same state (the held voltages as moved), same first edge error,
+    # the ring's curve moved onto the whole deck's held frequency there
+    st_b = {k: state[k] + dv for k in ("vt1_end", "n1_end", "vtr_end")}
+    f_off = f_moved - float(np.interp(st_b["vtr_end"], vts, fs))
+    curve_b = [(v, f + f_off) for v, f in curve]
+    e0 = float(r["err"][0])
+    t_stop_b = T_TR0 + (len(td) + 0.5) / FREF
+    sl.run(wd, "track", track_deck(curve_b, st_b, icp, ibleed, cvt, e0, ratios, t_stop_b))
+    tb, (refb, divb, vtrb) = sl.read_wrdata(wd / "track_wave.txt")
+    trb = edges(tb, refb, 0.5)
+    trb, tdb = pair_edges(trb, edges(tb, divb, 0.5))
+    err_b = tdb - trb
+    pct, rms_d, rms_t = track_err(r["err"], err_b, t_eq)
+    sl.figure("first_err_ps", e0 * 1e12)
+    sl.figure("first_err_b_ps", float(err_b[0]) * 1e12)
+    sl.figure("track_rms_ps", rms_d * 1e12)
+    sl.figure("track_ref_ps", rms_t * 1e12)
+    sl.figure("track_err_pct", pct)
+    np.savetxt(wd / "track_err.txt", np.c_[r["err"][:len(err_b)], err_b[:len(r["err"])]],
+               header="err_transistor_s err_behavioural_s (cycle by cycle from the step)")
+    return r
+
+
+def power_up_clears(c, wd, inc, band, state):
+    """Pre-run A: the deck's first 4 ns with the reference held low; the divider may give a
+    rising edge while the supplies ramp, which a lone reference edge then meets so the
+    detector is left clear. Returns that edge's time ([] when there is none)."""
+    sl.run(wd, "pre_a", top_deck(c, inc, band, state, 4e-9, (None, None), None))
+    tw, (ref, div, *_r) = sl.read_wrdata(wd / "loop_wave.txt")
+    tj = edges(tw, div, 0.5 * c["vdd"])
+    tj = tj[tj < T_KICK]
+    return [float(tj[-1])] if len(tj) else []
+
 # ---- the two-run path: corners other than tt (row corner_lock; design review V4, V5) ----
 #
 # Run 1, settling: the detector, pump, filter and bias on transistors (spice/cp.spice and
@@ -732,7 +1007,8 @@ def run_loop(c, wd, inc, band, curve, icp, cosim, t_run, n_judge, pg, t_lead=0.0
 # of the right sign, and runs 2 and 3 agree: the ring's mean frequency over the ten cycles
 # (the edge error's growth) within 0.5%, the net charge per cycle within 20% rms.
 
-T_SETTLE_RUN = 1.0e-6      # run 1 after its reference starts (about five 4.6 MHz time constants)
+T_SETTLE_RUN = 0.7e-6      # run 1 after its reference starts: 70 cycles, the 66 its judge needs
+                           # (it starts at the behavioural loop's locked state and offset)
 N_CYCLES = 10
 AGREE_F_PCT = 0.5
 AGREE_Q_PCT = 20.0
@@ -745,8 +1021,9 @@ C_FILTER = {"n1": 30e-12, "vt": 0.8e-12, "vtr": 0.2e-12}
 # the whole level's route on VTR (spice/sculptspread.spice, Cw_vtr); runs 1 and 3 carry it, and
 # the ring's tuning-port capacitance C_VT, on VTR, and every run counts both in a cycle's charge
 C_W_VTR = 10e-15
-T_CLEAR_DIV = 32.5e-9      # run 1/3: the divided edge before the train, met by a lone reference edge
 T_FIRST_DIV = 42.5e-9      # run 1/3: the first divided edge of the train
+N_PRE_DIVS = 4             # run 1/3: the divided edges before it (2.5 to 32.5 ns), each met by a
+                           # lone reference edge 1 ns later, as run 2's deck meets each of its own
 
 
 def behav_cp_deck(c, hdr, net, curve, state, t_lead, t_stop, divider, name, extra_save="",
@@ -755,8 +1032,9 @@ def behav_cp_deck(c, hdr, net, curve, state, t_lead, t_stop, divider, name, extr
     `divider` is the B-source expression of DIV's level in terms of the ring's phase PHI (in
     ring cycles since the first divided edge of the train, T_FIRST_DIV). Before the filter
     is let go (0.5 ns before the train) the ring's phase runs at exactly f0, so the divided
-    edges before it are at known times: one at T_CLEAR_DIV, met by a lone reference edge 1 ns
-    later, which leaves the detector clear."""
+    edges before it are at known times (T_FIRST_DIV less 1 to N_PRE_DIVS reference periods):
+    each is met by a lone reference edge 1 ns later, which leaves the detector clear and the
+    pump in the same state as run 2's deck leaves it."""
     vdd, vcc = c["vdd"], c["vcc"]
     controls = {**bits(TRIM, ["TRIM3", "TRIM2", "TRIM1", "TRIM0"]),
                 **bits(RCODE, ["RCODE3", "RCODE2", "RCODE1", "RCODE0"]),
@@ -764,7 +1042,11 @@ def behav_cp_deck(c, hdr, net, curve, state, t_lead, t_stop, divider, name, extr
     src = "\n".join(f"V{k} {k} 0 pwl(0 0 1n {vdd * v})" for k, v in controls.items())
     t_train = T_FIRST_DIV - t_lead
     t_release = t_train - 0.5e-9
-    tc = T_CLEAR_DIV + 1e-9
+    clr = []
+    for k in range(N_PRE_DIVS, 0, -1):
+        tc = T_FIRST_DIV - k / FREF + 1e-9
+        clr += [f"{tc:.6e} 0", f"{tc + 20e-12:.6e} {vdd}", f"{tc + 0.5e-9:.6e} {vdd}",
+                f"{tc + 0.52e-9:.6e} 0"]
     f0 = F_TARGET
     return f"""* loop, two-run path ({name}): transistor detector, pump, filter and bias; ring and
 * divider behavioural; corner {c['name']}
@@ -792,8 +1074,8 @@ Cw_div DIV 0 20f
 * the whole level's route to the ring (Cw_vtr)
 Cvt_ring VTR 0 {cvt:.4e}
 Cw_vtr VTR 0 {C_W_VTR:.4e}
-* reference: a lone edge after the divided edge at T_CLEAR_DIV, then the 100 MHz train
-VREF1 REF refm pwl(0 0 {tc:.6e} 0 {tc + 20e-12:.6e} {vdd} {tc + 0.5e-9:.6e} {vdd} {tc + 0.52e-9:.6e} 0)
+* reference: a lone edge 1 ns after each divided edge before the train, then the 100 MHz train
+VREF1 REF refm pwl(0 0 {' '.join(clr)})
 VREF2 refm 0 pulse(0 {vdd} {t_train:.6e} 20p 20p {0.5 / FREF - 20e-12:.6e} {1 / FREF:.6e})
 * the filter's nodes and the pump's reference gate held at the handed state until release
 Vhctl hctl 0 pwl(0 1 {t_release:.6e} 1 {t_release + 10e-12:.6e} 0)
@@ -912,7 +1194,9 @@ def cycles_measure(t, ref, div, ring, nodes, c, t_train, t_zero, p_word=None, we
 
 def two_run(c, wd, hdr, net, band, curve, icp, pg, t_zero, cosim):
     """Runs 1 to 3 and the judge; prints the figures and returns locked."""
-    state = behavioural_lock(wd, c, curve, icp, 0.0425 * icp)
+    vts, fs = zip(*curve)
+    v_carrier = float(np.interp(F_TARGET, fs, vts))
+    state = behavioural_lock(wd, c, curve, icp, 0.0425 * icp, v_carrier)
     state["pg"] = pg
     sl.figure("vt_behav_v", state["vtr_end"])
     held_ring, cvt = ring_op(wd, hdr, net, c, band, state["vtr_end"])
@@ -939,10 +1223,10 @@ def two_run(c, wd, hdr, net, band, curve, icp, pg, t_zero, cosim):
     ratios = r2["ratios"]
     marks = np.concatenate([[0.0], np.cumsum(ratios)])
     eps = 0.02                                  # a ring cycle: edges of ~7 ps
-    # two edges before the train at run 1's times (PHI = -2N and -N: 22.5 and 32.5 ns), the
-    # second met by the lone reference edge, so the detector starts clear as in run 1
+    # the edges before the train at run 1's times (PHI = -kN: 2.5 to 32.5 ns), each met by a
+    # lone reference edge, so the detector and pump start as in runs 1 and 2
     pts = [(-1e3, 0.0)]
-    for m in (-2 * N_RATIO, -N_RATIO):
+    for m in [-k * N_RATIO for k in range(N_PRE_DIVS, 0, -1)]:
         pts += [(m - eps, 0.0), (m + eps, 1.0), (m + 14 - eps, 1.0), (m + 14 + eps, 0.0)]
     for k, m in enumerate(marks):
         hi_end = m + (ratios[k] / 2 if k < len(ratios) else 8)
@@ -992,13 +1276,11 @@ def judge_cycles(r2, r3, locked_1):
 
 def main():
     import argparse
-    global N_RATIO, F_TARGET, FREQ_WORD, T_JUDGED
+    global N_RATIO, F_TARGET, FREQ_WORD
     ap = argparse.ArgumentParser()
     ap.add_argument("--ratio", type=float, default=N_RATIO, help="mean ratio (development runs)")
-    ap.add_argument("--tjudged", type=float, default=T_JUDGED,
-                    help="run length after the reference starts, s")
     a = ap.parse_args()
-    N_RATIO, T_JUDGED = a.ratio, a.tjudged
+    N_RATIO = a.ratio
     F_TARGET = N_RATIO * FREF
     FREQ_WORD = int(round(N_RATIO * 2**20))
     c = sl.corner()
@@ -1030,10 +1312,7 @@ def main():
         sl.figure("locked", two_run(c, wd, hdr, net, band, curve, icp, pg, t_eq, cosim), "{:d}")
         sl.figure("run_s", time.time() - T0, "{:.0f}")
         return
-    vts, fs = zip(*curve)
-    held_ring, _ = ring_op(wd, hdr, net, c, band, float(np.interp(F_TARGET, fs, vts)))
-    r = run_loop(c, wd, includes(hdr, net), band, curve, icp, cosim, T_JUDGED, N_JUDGE, pg, t_eq,
-                 held_ring=held_ring)
+    r = step_run(c, wd, hdr, net, band, curve, icp, pg, t_eq, cosim)
     sl.figure("f_ring_ghz", r["f_ring"] / 1e9)
     sl.figure("div_ppm", r["ppm"])
     sl.figure("err_mean_ps", r["err_ps"])

@@ -137,14 +137,20 @@ def logic_run(wd, fit, va, lib, vdd, name, fc, ctrl, tstop, steps=(), t_trip=Non
     for line in out.splitlines():
         if "unrecognized parameter" in line or "Model issue" in line:
             raise sl.BenchError(f"{name}: ngspice said: {line.strip()}")
-    a = np.loadtxt(Path(wd) / f"{name}.dat")
-    if a.ndim != 2 or a.shape[0] < 100 or a.shape[1] != 2 * len(deck.WRITTEN):
+    dat = Path(wd) / f"{name}.dat"
+    with open(dat) as fh:
+        ncol = len(fh.readline().split())
+    if ncol != 2 * len(deck.WRITTEN):
         raise sl.BenchError(f"{name}: no data or wrong columns in {name}.dat")
-    col = {n: a[:, 2 * k + 1] for k, n in enumerate(deck.WRITTEN)}
+    # wrdata writes (time, value) pairs: the time once and every value
+    a = np.loadtxt(dat, usecols=[0] + [2 * k + 1 for k in range(len(deck.WRITTEN))], ndmin=2)
+    if a.shape[0] < 100:
+        raise sl.BenchError(f"{name}: no data or wrong columns in {name}.dat")
+    col = {n: a[:, k + 1] for k, n in enumerate(deck.WRITTEN)}
     bits = [col[f"b{k}"] > vdd / 2 for k in (3, 2, 1, 0)]
     w = dict(t=a[:, 0], th=col["th"], vt=col["vtr"], pho=col["pho"], lock=col["locka"],
              trim=col["trimv"], band=8 * bits[0] + 4 * bits[1] + 2 * bits[2] + bits[3],
-             nr=col["nr"], state=col["statev"], rcode=col["rcodev"], edges=np.array(edges),
+             state=col["statev"], rcode=col["rcodev"], edges=np.array(edges),
              t_enable=taken[1],
              points=sl.measures(out, ["length(time)"])["length(time)"])
     if w["t"][-1] < tstop * 0.999:

@@ -265,7 +265,9 @@ def deck(hdr, net, runs, c):
     temperature from the same band and VT timed at the corner's, when there is one."""
     lines = ["* osc: ring bands and Kv (bench/osc.py)"]
     lines += frame(hdr, net, c, runs[0][2][0][1], runs[0][0], pwl=True)
-    lines += [".control", "set num_threads=1"]
+    # only what the measures read is stored: the solution is the same, and storing every node
+    # at every time point cost 5 to 6% of the bench's CPU time (notes/ring-osc-cpu.md)
+    lines += [".control", "set num_threads=1", "save v(p0) v(n0) v(ckp) v(ckn) vcc#branch"]
     here = {}          # (band, vt) -> basis, for points at the corner's temperature
     prev = None
     for run in runs:

@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
 
-# The five corners of the specification (lock/signoff/sculptspread.limits.toml).
+# The five corners of the specification (signoff/sculptspread.limits.toml).
 CORNERS = {
     "tt": dict(process="tt", vdd=1.2, vcc=1.5, temp=27, rch="typ"),
     "ss_hot": dict(process="ss", vdd=1.14, vcc=1.425, temp=125, rch="wcs"),
@@ -44,11 +44,15 @@ def corner_name():
 
 def corner():
     """The corner's supplies and temperature, from signoff's environment or the table."""
-    c = dict(CORNERS[corner_name()])
+    # under signoff the corner may be any of a configuration's (signoff/crossings.toml's too),
+    # so its supplies and temperature come from signoff's environment, not from the table
     if "SIGNOFF_VDD" in os.environ:
-        c["vdd"] = float(os.environ["SIGNOFF_VDD"])
-        c["temp"] = float(os.environ["SIGNOFF_TEMP"])
-        c["vcc"] = float(os.environ["SIGNOFF_VCC"])
+        c = dict(process=os.environ.get("SIGNOFF_PROCESS", ""),
+                 vdd=float(os.environ["SIGNOFF_VDD"]),
+                 temp=float(os.environ["SIGNOFF_TEMP"]),
+                 vcc=float(os.environ["SIGNOFF_VCC"]))
+    else:
+        c = dict(CORNERS[corner_name()])
     c["name"] = corner_name()
     return c
 

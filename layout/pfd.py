@@ -5,27 +5,30 @@
 
 Floor plan (x across, y up; um):
 
+    n-tap       VDD: every PMOS source runs up to it in Metal1
     PMOS row    every PMOS, bottoms aligned, gates brought out at the bottom; NWell and pSD
-    n-tap       VDD: every PMOS source runs down to it in Metal1
-    channel     one Metal3 track a net; every drain, inner source and gate rises to it in Metal2
-    p-tap       VSS: every NMOS source runs up to it in Metal1
+    gap 1.9     the two rows' gate pads; the Metal3 tracks lie over the gap and the rows' inner
+                parts, and every drain, inner source and gate rises or falls to its track in Metal2
     NMOS row    every NMOS, tops aligned, gates brought out at the top
+    p-tap       VSS: every NMOS source runs down to it in Metal1
     MIM row     the reset-delay units under one TopMetal1 plate (VSS)
 
 The UP half (REF) lies left of x = 0 and the DN half (DIV) is its mirror image right of it, so
 REF and DIV see equal paths (same devices at the same distances, same track lengths); the
 reset NAND sits on the axis, its two stacks mirrored. A column holds one PMOS over one NMOS
-only where both take the same gate and drain (the inverters and the NAND's first pair). Each
-gate leaves through a poly bar across its fingers, a contact and Via1 just outside its column
-(0.35 past the column's outer edge), so gate and S/D risers never share an x; one channel holds
-every net, so no net needs a wire over a device row (only the MIM nodes and VSS use Metal4).
-Every track of the table below is given by hand; nothing is searched.
+where both take the same gate and drain (the inverters and the NAND's first pair), or where
+the PMOS's nets lie on tracks at least two above the NMOS's (MUR over MUS3: SU high, SU2
+low), so two risers at one x never meet. Each gate leaves through a poly bar across its
+fingers, a contact and Via1 just outside its column (0.35 past the column's outer edge); no
+net needs Metal4 but the MIM nodes and VSS. Every track of the table below is given by hand;
+nothing is searched.
 
 The detector's timing is set by small nodes (the arm nodes EU/ED, FU/FD, SU/SD, RSTN), so the
-columns keep each of them short: the first drawing (three channels, outputs between the NAND
-and the storage nodes) loaded them with 15 to 29 fF and broke the lagging side's re-arm
-(notes/layout-pfd.md). Fingers are at most 2.5 um (PMOS) and 2 um (NMOS) tall so the rows
-and every riser stay short; LVS merges the fingers back into the schematic's devices.
+columns keep each of them short and their tracks have no neighbour along their span: the
+earlier drawings (taps between the rows, one channel 8 to 26 tracks high, the delay switches
+between the NAND and RSTN's gates) loaded them with 9 to 29 fF and broke the lagging side's
+re-arm (notes/layout-pfd.md). Fingers are at most 2.5 um (PMOS) and 2 um (NMOS) tall so the
+rows stay short; LVS merges the fingers back into the schematic's devices.
 
 Rules used (the kit's DRC deck values): Metal1-Metal5 0.2 wide, 0.21 apart (M1 0.16/0.18);
 Via1-4 0.19, 0.22 apart, enclosed 0.01 (M1) / 0.005 and 0.05 on two opposite sides;
@@ -130,49 +133,55 @@ LAYOUT_NG = {
 }
 
 # ---- columns of the UP half, from the axis outward (PMOS, NMOS); the DN half takes the
-# twin names at the mirrored places. Order: the reset NAND on the axis; the delay switches
-# and the delay pull-up next to it (DLXU short; the MIM groups lie under the switches); the
-# storage node's reset and set stack (RSTN, SU short); the arm node (EU short, and RSTN's
-# last gate MEUR within ten columns of the axis); FU and the keeper (SU, FU short); the
-# output chain; the input's two inverters outermost (REF and DIV enter at the block's ends).
+# twin names at the mirrored places. Order: the reset NAND on the axis; the delay pull-up and
+# switches next to it (DLXU short; the MIM groups lie below the first nine columns); then
+# RSTN's three gates (MUR over MUS3, MEUR) so RSTN spans eight columns a side; the arm node's
+# clear stack, keeper, inverter and pull-up (EU, EU1, EUS short), with FU's gate MEUC two
+# columns from FU's inverter and keeper (FU short); the set stack's top device MUS1 and the
+# first output inverter (SU's far end); the output chain; the input's two inverters outermost
+# (REF and DIV enter at the block's ends).
 COLS_UP = [
-    ("MRPU", "MRNU"), (None, "MRND2"),
-    (None, "MUW0"), (None, "MUW1"), (None, "MUW2"), ("MULP", "MULN"),
-    ("MUR", None), (None, "MUS1"), (None, "MUS3"), (None, "MUS2"),
-    ("MEUP", None), (None, "MEUC"), (None, "MEUR"), (None, "MEUK"), (None, "MEUN"),
-    ("MEUIP", "MEUIN"),
-    ("MFUP", "MFUN"), ("MUKP", "MUKN"), ("MU1P", "MU1N"), ("MU2P", "MU2N"),
-    ("MUOP", "MUON"), ("", ""), ("MUQP", "MUQN"),
+    ("MRPU", "MRNU"), (None, "MRND2"), ("MULP", "MULN"), (None, "MUW0"), (None, "MUW1"),
+    (None, "MUW2"),
+    ("MUR", "MUS3"), (None, "MEUR"), (None, "MEUN"), (None, "MEUK"), ("MEUIP", "MEUIN"),
+    (None, "MEUC"), ("MEUP", None), (None, "MUS2"), ("MFUP", "MFUN"), ("MUKP", "MUKN"),
+    (None, "MUS1"),
+    ("MU1P", "MU1N"), ("MU2P", "MU2N"), ("MUOP", "MUON"), ("", ""), ("MUQP", "MUQN"),
     ("MRBP", "MRBN"), ("MRAP", "MRAN"),
 ]
 COLS_DN = [
-    ("MRPD", "MRNU2"), (None, "MRND"),
-    (None, "MDW0"), (None, "MDW1"), (None, "MDW2"), ("MDLP", "MDLN"),
-    ("MDR", None), (None, "MDS1"), (None, "MDS3"), (None, "MDS2"),
-    ("MEDP", None), (None, "MEDC"), (None, "MEDR"), (None, "MEDK"), (None, "MEDN"),
-    ("MEDIP", "MEDIN"),
-    ("MFDP", "MFDN"), ("MDKP", "MDKN"), ("MD1P", "MD1N"), ("MD2P", "MD2N"),
-    ("MDOP", "MDON"), ("MD3P", "MD3N"), ("MDQP", "MDQN"),
+    ("MRPD", "MRNU2"), (None, "MRND"), ("MDLP", "MDLN"), (None, "MDW0"), (None, "MDW1"),
+    (None, "MDW2"),
+    ("MDR", "MDS3"), (None, "MEDR"), (None, "MEDN"), (None, "MEDK"), ("MEDIP", "MEDIN"),
+    (None, "MEDC"), ("MEDP", None), (None, "MDS2"), ("MFDP", "MFDN"), ("MDKP", "MDKN"),
+    (None, "MDS1"),
+    ("MD1P", "MD1N"), ("MD2P", "MD2N"), ("MDOP", "MDON"), ("MD3P", "MD3N"), ("MDQP", "MDQN"),
     ("MVBP", "MVBN"), ("MVAP", "MVAN"),
 ]
 # ("", "") is the UP half's empty place mirroring the DN half's extra inverter (DNK).
 
-# ---- tracks, by hand, bottom (NMOS side) to top. Nets whose spans do not meet share a track
-# (the script stops if two on one track come within 0.21 um): each UP net with its DN twin
-# across the axis, and the short local nets packed end to end, so the channel is eight
-# tracks high and every riser short (with one track a net the channel was 26 tracks high and
-# SU, RSTN and EU carried 16 to 26 fF of wire). The sensitive nodes (SU, EU, RSTN) lie on
-# tracks of their own span, away from their own inverters' outputs where they can.
+# ---- tracks, by hand, bottom (NMOS side) to top, PITCH apart. Nets whose spans do not meet
+# share a track (the script stops if two on one track come within 0.21 um): each UP net with
+# its DN twin across the axis, and short local nets end to end. RSTN, EU, FU and SU each have
+# tracks whose neighbours are empty along their span (RSTN's neighbours hold only nets beyond
+# x = +-15, SU's only DLXU's and CU1's ends), so their wire is their own and not a coupling to
+# a switching net (with the tracks packed eight high, RSTN took 12 fF of coupling from its
+# neighbours and EU and FU 2.3 fF each from REF; EUB, EU's own inverter output, on the track
+# next to EU's put 0.7 fF between them). SU lies ten tracks above SU2, as MUR stands over MUS3.
 TRACKS = [
-    ("RFD", "EUS", "SU2", "CU2", "CU0", "CD0", "CD2", "SD2", "EDS", "DVD"),
-    ("DLY0",),
-    ("RFA", "UPB", "UP", "EUB", "EU1", "SU1", "DLXU", "DLXD", "SD1", "ED1", "EDB", "DN", "DNB",
-     "DVA"),
-    ("UPI", "FU", "CU1", "RSTS", "CD1", "FD", "DNI", "DNK"),
-    ("REF", "RSTT", "DIV"),
-    ("EU", "DLY1", "ED"),
-    ("UPJ", "RSTN", "DNJ"),
-    ("SU", "DLY2", "SD"),
+    ("RFA", "SU2", "RSTS", "SD2", "DVA"),
+    ("UPB", "SU1", "EUB", "EUS", "CU0", "CD0", "EDS", "EDB", "SD1", "DNB"),
+    ("DLY0", "EU1", "ED1"),
+    ("RFD", "DLY1", "DVD"),
+    ("UPJ", "DLY2", "DNJ"),
+    ("EU", "ED"),
+    ("UPI", "RSTN", "DNI"),
+    ("UP", "DN"),
+    ("FU", "CU2", "CD2", "FD"),
+    ("DLXU", "DLXD"),
+    ("SU", "SD"),
+    ("CU1", "RSTT", "CD1", "DNK"),
+    ("REF", "DIV"),
 ]
 
 GAP = 0.90       # between columns: the gate riser 0.35 out, 0.21 from the next S/D riser
@@ -286,7 +295,7 @@ class Dev:
         for k, st in enumerate(self.strips):
             net = s if k % 2 == 0 else d
             if net in ("VDD", "VSS"):
-                box(top, "Metal1", st.left, st.top if self.kind == "n" else st.bottom,
+                box(top, "Metal1", st.left, st.bottom if self.kind == "n" else st.top,
                     st.right, y_tap)
 
 
@@ -296,13 +305,12 @@ def build(path):
     layers(ly)
     top = ly.create_cell("pfd")
 
-    # ---- rows. The NMOS row's top edge is y = 0; the PMOS row's bottom edge is y_p.
-    # Gate pads reach 0.78 past a row; the taps' Metal1 stays 0.2 beyond that.
+    # ---- rows. The NMOS row's top edge is y = 0; the PMOS row's bottom edge is y_p, 1.9 above
+    # it: the two rows' gate pads (0.775 past their rows) stay 0.35 apart. The taps lie outside
+    # the rows, so the channel's tracks sit between and over the rows and every riser is short.
+    y_p = 1.90
     n_t = len(TRACKS)
-    y_ptap = 1.00                          # p-tap Activ 0.3 tall
-    y_0 = y_ptap + 0.3 + 0.60              # first track
-    y_ntap = y_0 + (n_t - 1) * PITCH + 0.60
-    y_p = y_ntap + 0.3 + 1.20              # PMOS Activ; pSD 0.85 below it covers the gate bars
+    y_0 = y_p / 2 - (n_t - 1) * PITCH / 2   # first track: the tracks centred on the gap
 
     devs = []
     for cols, sign in ((COLS_UP, -1), (COLS_DN, 1)):
@@ -323,10 +331,14 @@ def build(path):
             x_right = x
     for dv in devs:
         dv.draw(top)
-    assert max(dv.reach for dv in devs if dv.kind == "n") < y_ptap - 0.2
-    assert min(dv.reach for dv in devs if dv.kind == "p") > y_ntap + 0.3 + 0.2
+    assert min(dv.reach for dv in devs if dv.kind == "p") - \
+        max(dv.reach for dv in devs if dv.kind == "n") >= 0.18
 
-    # ---- tap strips across the whole width
+    # ---- tap strips across the whole width, 0.6 outside the rows
+    n_bot = min(dv.box.bottom for dv in devs if dv.kind == "n")
+    p_top = max(dv.box.top for dv in devs if dv.kind == "p")
+    y_ptap = n_bot - 0.6 - 0.3             # p-tap Activ 0.3 tall
+    y_ntap = p_top + 0.65
     x0, x1 = x_left - 1.0, x_right + 1.0
     ptap = ly.create_cell("ptap1", "SG13_dev", {"w": f"{x1 - x0:.2f}u", "l": "0.3u"})
     top.insert(pya.DCellInstArray(ptap.cell_index(), pya.DTrans(x0, y_ptap)))
@@ -337,8 +349,7 @@ def build(path):
     while xc + 0.28 < x1:
         box(top, "Cont", xc, y_ntap + 0.07, xc + 0.16, y_ntap + 0.23)
         xc += 0.4
-    p_top = max(dv.box.top for dv in devs if dv.kind == "p")
-    box(top, "NWell", x0 - 0.3, y_ntap - 0.31, x1 + 0.3, p_top + 0.31)
+    box(top, "NWell", x0 - 0.3, y_p - 0.31, x1 + 0.3, y_ntap + 0.61)
     box(top, "pSD", x_left, y_p - 0.85, x_right, p_top + 0.30)   # the PMOS row and its gate bars
     for dv in devs:
         dv.rail(top, y_ptap + 0.15 if dv.kind == "n" else y_ntap + 0.15)
@@ -360,8 +371,7 @@ def build(path):
     # which is its bottom plate and its CU/CD node (Via4 in the plate's margin above the MIM,
     # at the group's middle, a Metal4 riser to the node's track); groups 0.3 apart in Metal5.
     # One TopMetal1 plate over all fourteen units is VSS (the symbol's first pin).
-    n_bot = min(dv.box.bottom for dv in devs if dv.kind == "n")
-    y_mim = n_bot - 0.5 - 1.75
+    y_mim = y_ptap - 0.5 - 1.75
     m4_fixed = {}
     cap_cell = ly.create_cell("cmim", "SG13_dev", {"w": f"{UNIT}u", "l": f"{UNIT}u"})
     x_caps = []
@@ -397,7 +407,11 @@ def build(path):
         box(top, "Metal3", t0, ty - 0.1, t1, ty + 0.1)
         spans.setdefault(round(ty, 3), []).append((t0, t1, net))
         for px, py in plist:
-            box(top, "Metal2", px - 0.1, min(py, ty) - 0.145, px + 0.1, max(py, ty) + 0.145)
+            r0, r1 = min(py, ty) - 0.145, max(py, ty) + 0.145
+            if r1 - r0 < 0.72:   # Metal2 area >= 0.144 um2
+                rm = round((r0 + r1) / 2 / 0.005) * 0.005
+                r0, r1 = rm - 0.36, rm + 0.36
+            box(top, "Metal2", px - 0.1, r0, px + 0.1, r1)
             box(top, "Via2", px - V / 2, ty - V / 2, px + V / 2, ty + V / 2)
     for key, segs in spans.items():
         segs.sort()

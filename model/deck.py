@@ -36,7 +36,7 @@ def ring(fit, vdd, osdi_name="ring_m"):
     cvt = ", ".join(f"{v:.6g}, {c * 1e12:.6g}" for v, c in zip(r["grid"], r["cvt"]))
     return (f"* ring: dphi/dt = 2 pi f(band, VT) (model/ring.va), f fitted at the corner\n"
             f".model {osdi_name} ring\n{body}\n"
-            f"Nring vtr b3 b2 b1 b0 rsin rcos rf pho {osdi_name}\n"
+            f"Nring vtr b3 b2 b1 b0 rf pho {osdi_name}\n"
             f"* the ring's tuning port: C_VT(VT) (pF against V, fitted; held beyond the grid)\n"
             f"Cring vtr 0 C = '1e-12 * pwl(v(vtr), {cvt})'\n")
 
@@ -217,9 +217,10 @@ def lpf_bank(fit):
             f"C2 vt 0 {f['c2']:.6g}\nR3 vt vtr {f['r3']:.6g}\nC3 vtr 0 {f['c3']:.6g}\n")
 
 
-# the run's record, in this order (bench/model.py reads the columns by it)
-WRITTEN = ["th", "vtr", "pho", "locka", "trimv", "b3", "b2", "b1", "b0", "nr", "statev",
-           "rcodev", "rcsa", "pra"]
+# the run's record, in this order (bench/model.py reads the columns by it): only the vectors
+# that bench model and tools/plots.py read (the ratio, rccal's START and PRESET were written
+# and never read: three of fourteen columns of ~860,000 rows a corner)
+WRITTEN = ["th", "vtr", "pho", "locka", "trimv", "b3", "b2", "b1", "b0", "statev", "rcodev"]
 
 
 def logic_deck(fit, run, va_dir, lib):

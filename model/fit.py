@@ -46,13 +46,19 @@ RISE = (3, 5, 7)
 SETTLE_TOL = 0.003
 PTS_CYCLE = 40                 # at 1.35 x the nominal f: > 50 a cycle at the nominal f
 # every later point of a deck is timed from the point before it (its measured period, scaled
-# by the nominal ratio of the two bands): 50 steps a period (the rule for frequency), and
-# 1.15 x the wait and crossings' time, so a period up to ~25% longer than the estimate still
-# reaches crossing 7 (adjacent points differ by under 8% at any corner, the check points
-# included, and the nominal band ratio errs by ~3%); a run that falls short fails its
-# measurement and the fit, never passes
+# by the nominal ratio of the two bands): 50 steps a period (the rule for frequency), and a run
+# to ADAPT_ROOM x (7 + ADAPT_TAIL) estimated periods after the wait. Crossing 7 comes at most
+# ~7.1 periods after the wait (the kick's phase), so a period up to ~20% longer than the
+# estimate still reaches it (adjacent points differ by under 8% at any corner, the check
+# points included, and the nominal band ratio errs by ~3%; at tt and ss_cold every point's
+# period was 0.96 to 1.05 of its estimate). The tail was 1.5 periods: crossing 7 then came at
+# most 0.745 of the way through each run, and the rest was simulated for nothing. A run that
+# falls short fails its measurement and the fit, never passes. The time points before the
+# run's end do not depend on its length: the crossings of every point came out byte-identical
+# to the longer runs' at tt and ss_cold (notes/model-cpu.md).
 ADAPT_PTS = 50
 ADAPT_ROOM = 1.15
+ADAPT_TAIL = 0.5
 F0, K = 3.70e9, 0.0455         # nominal f(b) = F0 / (1 + K b) at tt, VT 0.6 V (bench osc)
 CBUF = "15f"                   # the output buffer's input on P0/N0, as bench osc
 VCM = 0.9
@@ -87,6 +93,7 @@ def _ring_deck(hdr, net, points, c):
         "XR p0 n0 vt b3 b2 b1 b0 it vcm ckp ckn vcc vdd 0 ring",
         f"CBUFP p0 0 {CBUF}", f"CBUFN n0 0 {CBUF}",
         "IKICK 0 p0 pulse(0 0.5m 10p 10p 10p 30p 1)",
+        "* no KLU: ~17% less CPU, but singular-matrix warnings at ss_cold (notes/model-klu.md)",
         ".control", "set num_threads=1",
     ]
     for i, (band, vt) in enumerate(points):
@@ -118,7 +125,7 @@ def _ring_deck(hdr, net, points, c):
                 f"let per = (tc - ta) / {RISE[2] - RISE[0]} * {ratio:.6f}",
                 f"let stepv = per / {ADAPT_PTS}",
                 "let tdv = 0.75 * per",
-                f"let tstopv = tdv + {RISE[-1] + 1.5} * per * {ADAPT_ROOM}",
+                f"let tstopv = tdv + {RISE[-1] + ADAPT_TAIL} * per * {ADAPT_ROOM}",
                 'set stepv = "$&stepv"', 'set tdv = "$&tdv"', 'set tstopv = "$&tstopv"',
             ]
         lines.append("destroy all")
@@ -250,8 +257,10 @@ def ring_kv(fit, band, vt, dv=0.01):
 
 def _pump_deck(hdr, net, vdd):
     """bench detpump's pump core (bias, lpf for R_rep, cp_core) and cp_sw with held switches:
-    DC sweeps of VT over 0 to VDD at TRIM 1000 (off, UP on, DN on), then an operating point at
-    VT = VDD/2 with UP on at every TRIM code."""
+    DC sweeps of VT over 0 to VDD at TRIM 1000 (off, UP on, DN on), then VT = VDD/2 with UP on
+    at every TRIM code: four DC sweeps of TRIM1 and TRIM0 (each from 0 to VDD in one step),
+    one for each TRIM3 TRIM2, so that each code's point starts from its neighbour's solution
+    (a fresh operating point of this circuit takes ~700 Newton iterations, 1.3 s at tt)."""
     n = int(round(vdd / 0.025))
     sweep = f"dc VT 0 {vdd} {vdd / n}"
     lines = ["alter VUPG 0", f"alter VUPBG {vdd}", "alter VDNG 0", f"alter VDNBG {vdd}",
@@ -261,10 +270,11 @@ def _pump_deck(hdr, net, vdd):
              sweep, "wrdata dc_dn.dat i(VT)",
              "alter VDNG 0", f"alter VDNBG {vdd}", f"alter VUPG {vdd}", "alter VUPBG 0",
              f"alter VT dc={vdd / 2}"]
-    for code in range(16):
-        for name, v in zip(("VTR3", "VTR2", "VTR1", "VTR0"), _bits(code, vdd)):
-            lines.append(f"alter {name} dc={v}")
-        lines += ["op", "print i(VT)", f"echo trim {code} done"]
+    for hi in range(4):
+        b3, b2 = _bits(hi, vdd)[2:]
+        lines += [f"alter VTR3 dc={b3}", f"alter VTR2 dc={b2}",
+                  f"dc VTR0 0 {vdd} {vdd} VTR1 0 {vdd} {vdd}", f"wrdata trim_{hi}.dat i(VT)",
+                  "destroy all"]
     body = "\n".join(lines)
     return f"""* model fit: pump currents against VT and TRIM (model/fit.py)
 .include {hdr}
@@ -283,11 +293,29 @@ set num_threads=1
 """
 
 
+def trim_parse(path, hi):
+    """The four UP currents (A) of one TRIM3 TRIM2 sweep (`hi`), codes 4 hi to 4 hi + 3 in
+    order (TRIM0 the inner sweep); the file must hold exactly those four points."""
+    codes = f"TRIM {4 * hi} to {4 * hi + 3}"
+    if not Path(path).is_file():
+        raise sl.BenchError(f"pump: {codes}: no {Path(path).name}")
+    try:
+        a = np.loadtxt(path, ndmin=2)
+    except ValueError as e:
+        raise sl.BenchError(f"pump: {codes}: unparsed {Path(path).name}: {e}")
+    if a.shape != (4, 2) or not np.all(np.isfinite(a)):
+        raise sl.BenchError(f"pump: {codes}: {Path(path).name} holds {a.shape[0]} points of "
+                            f"{a.shape[1] if a.ndim == 2 else 0} columns, 4 of 2 expected")
+    return [float(x) for x in a[:, 1]]
+
+
 def pump(wd, hdr, net, c):
     """I_UP(VT), I_DN(VT), I_bleed(VT) at TRIM = 1000 over 0 to VDD, and the trim scale."""
     vdd = c["vdd"]
     vmid = vdd / 2
-    out = sl.run(wd, "pump_dc", _pump_deck(hdr, net, vdd))
+    for hi in range(4):
+        (Path(wd) / f"trim_{hi}.dat").unlink(missing_ok=True)
+    sl.run(wd, "pump_dc", _pump_deck(hdr, net, vdd))
     vt, i_off = detpump._read_dc(Path(wd) / "dc_off.dat")
     _, i_up = detpump._read_dc(Path(wd) / "dc_up.dat")
     _, i_dn = detpump._read_dc(Path(wd) / "dc_dn.dat")
@@ -296,19 +324,8 @@ def pump(wd, hdr, net, c):
     idn = -(i_dn - i_off)
     # each trim's UP current (with the bleed, which tracks trim: the ratio is the same)
     vals = []
-    lines = out.splitlines()
-    for code in range(16):
-        k = next((j for j, l in enumerate(lines) if l.strip() == f"trim {code} done"), None)
-        if k is None:
-            raise sl.BenchError(f"pump: trim {code} has no result")
-        m = [l for l in lines[:k] if l.strip().lower().startswith("i(vt)")]
-        if not m:
-            raise sl.BenchError(f"pump: trim {code}: no current printed")
-        try:
-            vals.append(float(m[-1].split("=")[1]))
-        except (IndexError, ValueError):
-            raise sl.BenchError(f"pump: unparsed line {m[-1]}")
-        lines = lines[k + 1:]
+    for hi in range(4):
+        vals += trim_parse(Path(wd) / f"trim_{hi}.dat", hi)
     ref = vals[8]
     ib0 = float(np.interp(vmid, vt, ibleed))
     # the op with UP on gives I_UP - I_bleed, both set by the trim: scale against code 1000
@@ -407,9 +424,10 @@ def monitors(wd, hdr, net, c, lp):
         out["vtmon"] = {k: v * vdd / 1.2 for k, v in PLAN_VTMON.items()}
         out["source"]["vtmon"] = "plan"
     if has_cell(net, "pmon"):
-        late = mon.pmon_late(wd, hdr, net, vdd)
-        out["late_up"] = late["late_up_ns"] * 1e-9
-        out["late_dn"] = late["late_dn_ns"] * 1e-9
+        # bench monitors' two sweeps, UP late and DN late (its stuck-UP run gives the model
+        # nothing, so it is not run here)
+        out["late_up"] = mon.pmon_sweep(wd, hdr, net, vdd, "up")[0]
+        out["late_dn"] = mon.pmon_sweep(wd, hdr, net, vdd, "dn")[0]
         out["source"]["pmon"] = "cell"
     else:
         out["late_up"] = out["late_dn"] = PLAN_LATE_NS * 1e-9

@@ -32,8 +32,9 @@
 `default_nettype none
 
 module seq #(
-    parameter int T_BIAS     = 40,     // bias and VMID settle (the pump's reference loop
-                                       // starts in ~0.33 us at tt)
+    parameter int T_BIAS     = 40,     // bias and VMID settle; the pump's reference loop
+                                       // settles in 0.19 to 0.73 us over the corners (bench
+                                       // detpump's pump_start_ns), before CLOSE first uses it
     parameter int T_CLOSE    = 150,    // acquisition after closing: ~3 loop time constants
     parameter int T_RECENTRE = 150,    // reacquisition after one band step
     parameter int T_WAIT     = 600,    // WAIT_LOCK time-out: 6 us (lock detection is 1.3 us)

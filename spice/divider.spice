@@ -9,7 +9,7 @@
 * period after their OUT high period (MO = MI and not OUT) and swallow by holding OUT high, so
 * cell 2's MO has two input periods to reach cell 1 (notes/div-cml-p0.md); each cell still
 * adds one input period per DIV period when its P is 1. CKP/CKN: the ring's followers, AC-coupled,
-* common mode VCM ~0.9 V, ~0.4 V differential peak-to-peak; the input is cell 1's clock gates,
+* common mode VCM 0.81 to 0.87 V at DC (bias cell), ~0.4 V differential peak-to-peak; the input is cell 1's clock gates,
 * ~120 fF a side. DIV = MO of cell 4 (CMOS): its rising
 * edge starts each division cycle; p_latch (one TSPC flop a bit, clocked by DIV) loads P_IN on
 * the same edge, and the word loaded there sets the period that follows. p_latch also gives

@@ -1,7 +1,9 @@
 """Tests of bench detpump's own measurements (bench/detpump.py): charge per cycle from the
 integrator, charge noise and the grid check, dead zone, gain ratio each side, zero-charge
 offset, overlap, blind time, the pump's worst drop, the ring's band and gain, the ripple's
-fundamental and the spur, and how a mismatch sample run is told apart.
+fundamental and the spur (and the ring's load in the spur deck), the blind deck's delays each
+side, the cold start (its settling time, the raw file it is read from, the charge decks' hint
+and their refusal of a transient op), and how a mismatch sample run is told apart.
 
 Each case is a signal with a known answer, tight enough to catch a factor of 2, a swapped
 edge or a swapped sign; where a worst is picked, unequal values in both orders; a missing or
@@ -261,6 +263,63 @@ class OverlapAndBlind(unittest.TestCase):
         with self.assertRaises(sl.BenchError):
             dp.blind_plan([900.0])
 
+    def test_blind_plan_each_side_its_own_delays(self):
+        # UP side at 60 and 70 ps, DN side at 110, 120 and 130 ps; none on the other side
+        ref, div, ub, db, tstop = dp.blind_plan([60.0, 70.0], [110.0, 120.0, 130.0])
+        self.assertEqual((len(ub), len(db)), (2, 3))
+        for t0, d in zip(db, [110.0, 120.0, 130.0]):
+            self.assertTrue(any(abs(v - (t0 + dp.LAG + d * 1e-12)) < 1e-15 for v in div))
+        for t0, d in zip(ub, [60.0, 70.0]):
+            self.assertTrue(any(abs(r - (t0 + dp.LAG + d * 1e-12)) < 1e-15 for r in ref))
+        self.assertFalse(any(abs(r - (ub[0] + dp.LAG + 110e-12)) < 1e-15 for r in ref))
+        ref2, div2, ub2, db2, _ = dp.blind_plan([0.0, 100.0], None)
+        self.assertEqual((len(ub2), len(db2)), (2, 2))
+        with self.assertRaises(sl.BenchError):
+            dp.blind_plan([60.0], [900.0])
+
+
+class BlindSearch(unittest.TestCase):
+    def run_search(self, bu, bd, up_from, dn_from):
+        # coarse answers bu, bd; in the fine deck the UP side registers from up_from ps and the
+        # DN side from dn_from ps
+        t = np.linspace(0, 4e-9, 4001)
+        up = np.where((t > 1.1e-9) & (t < 1.3e-9), 1.2, 0.0)
+        dn = np.where((t > 1.15e-9) & (t < 1.35e-9), 1.2, 0.0)
+        seen = {}
+
+        def deck(hdr, net, vdd, deltas, name, deltas_dn=None):
+            seen["up"], seen["dn"] = list(deltas), list(deltas_dn)
+            return "deck", ["u"] * len(deltas), ["d"] * len(deltas_dn)
+
+        def reg(t2, sig, blocks, deltas, level):
+            edge = up_from if blocks and blocks[0] == "u" else dn_from
+            return [d >= edge for d in deltas]
+
+        with mock.patch.object(dp, "_blind_run", return_value=(t, up, dn, 0.6, bu, bd)), \
+                mock.patch.object(dp, "_blind_deck", side_effect=deck), \
+                mock.patch.object(dp, "run_tran"), \
+                mock.patch.object(sl, "read_wrdata", return_value=(t, [up, dn])), \
+                mock.patch.object(sl, "corner", return_value={"vdd": 1.2}), \
+                mock.patch.object(dp, "registered", side_effect=reg):
+            ov, blind = dp.blind_and_overlap("/tmp", "h", "n")
+        return ov, blind, seen
+
+    def test_each_side_its_own_bracket(self):
+        ov, blind, seen = self.run_search(50.0, 100.0, 30.0, 80.0)
+        self.assertEqual(seen["up"], [10.0, 20.0, 30.0, 40.0])
+        self.assertEqual(seen["dn"], [60.0, 70.0, 80.0, 90.0])
+        self.assertEqual(blind, 80.0)
+        self.assertAlmostEqual(ov, 0.15e-9, delta=3e-12)
+        # the worse side is picked in either order
+        _, blind2, _ = self.run_search(100.0, 50.0, 60.0, 10.0)
+        self.assertEqual(blind2, 60.0)
+
+    def test_side_registered_from_zero_runs_none(self):
+        _, blind, seen = self.run_search(0.0, 50.0, 0.0, 50.0)
+        self.assertEqual(seen["up"], [])
+        self.assertEqual(seen["dn"], [10.0, 20.0, 30.0, 40.0])
+        self.assertEqual(blind, 50.0)
+
 
 class PumpDrop(unittest.TestCase):
     def test_drop_each_end(self):
@@ -356,6 +415,103 @@ class OperatingPoint(unittest.TestCase):
                 mock.patch.object(sl, "corner", return_value={"vdd": 1.2, "vcc": 1.5}):
             with self.assertRaises(sl.BenchError):
                 dp.icp_op("/tmp", "h", "n")
+
+
+class ColdStart(unittest.TestCase):
+    def test_start_time_of_an_exponential(self):
+        # RREP rises to 0.6 V with a 100 ns time constant: within 1% from 100 ns x ln(100)
+        t = np.linspace(0, 3e-6, 30001)
+        v = 0.6 * (1 - np.exp(-t / 100e-9))
+        ts, vf = dp.start_time(t, v)
+        self.assertAlmostEqual(ts, 100e-9 * math.log(100), delta=0.5e-9)
+        self.assertAlmostEqual(vf, 0.6, places=6)
+
+    def test_start_time_from_above_and_at_once(self):
+        # falling from 1.17 V towards 0.795 V; and a record in band from the first point
+        t = np.linspace(0, 3e-6, 3001)
+        v = 0.795 + 0.375 * np.exp(-t / 50e-9)
+        ts, _ = dp.start_time(t, v)
+        self.assertAlmostEqual(ts, 50e-9 * math.log(0.375 / (0.01 * 0.795)), delta=1.5e-9)
+        ts0, _ = dp.start_time(t, np.full_like(t, 0.6))
+        self.assertEqual(ts0, 0.0)
+
+    def test_not_settled_is_not_found(self):
+        # still 0.5% away and moving over the run's last 20%
+        t = np.linspace(0, 3e-6, 3001)
+        v = 0.6 * (1 - np.exp(-t / 1e-6))
+        with self.assertRaises(dp.NotFound):
+            dp.start_time(t, v)
+
+    def test_garbled_start_raises(self):
+        t = np.linspace(0, 1e-6, 11)
+        with self.assertRaises(sl.BenchError):
+            dp.start_time(t[::-1], np.ones(11))
+        with self.assertRaises(sl.BenchError):
+            dp.start_time(t, np.zeros(11))
+        with self.assertRaises(sl.BenchError):
+            dp.start_time(t[:2], np.ones(2))
+
+    def raw(self, tmp, names, rows):
+        head = ["Title: x", "Plotname: Transient Analysis", "Flags: real",
+                f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+        head += [f"\t{k}\t{n}\t{kind}" for k, (n, kind) in enumerate(names)]
+        body = []
+        for i, r in enumerate(rows):
+            body.append(f" {i}\t{r[0]:.6e}")
+            body += [f"\t{x:.6e}" for x in r[1:]]
+        path = Path(tmp) / "s.raw"
+        path.write_text("\n".join(head) + "\nValues:\n" + "\n".join(body) + "\n")
+        return path
+
+    def test_raw_last_point_voltages_only(self):
+        import tempfile
+        names = [("time", "time"), ("v(xc.pg)", "voltage"), ("vdd#branch", "current"),
+                 ("xc.xmr0.m#dint", "voltage"), ("rrep", "voltage")]
+        with tempfile.TemporaryDirectory() as tmp:
+            path = self.raw(tmp, names, [[0, 0.0, 0.0, 0.0, 0.0], [1e-6, 0.795, -1e-3, 0.3, 0.6]])
+            self.assertEqual(dp.read_raw_last(path), {"xc.pg": 0.795, "rrep": 0.6})
+            path.write_text(path.read_text().replace("Values:", "Valuez:"))
+            with self.assertRaises(sl.BenchError):
+                dp.read_raw_last(path)
+            path = self.raw(tmp, names, [[0, 0.0, 0.0, 0.0, 0.0], [1e-6, 0.795, -1e-3, 0.3, 0.6]])
+            path.write_text(path.read_text() + "\t0.1\n")
+            with self.assertRaises(sl.BenchError):
+                dp.read_raw_last(path)
+
+    def test_hint_leaves_out_the_integrator_and_the_storage_nodes(self):
+        h = dp.start_hint({"xc.pg": 0.795, "qi": -15.6, "xp.su": 1.2, "xp.sd": 1.2, "up": 0.0})
+        self.assertIn(".nodeset v(xc.pg)=0.795\n", h)
+        self.assertIn(".nodeset v(up)=0\n", h)
+        self.assertNotIn("qi", h)
+        self.assertNotIn("xp.su", h)
+        with self.assertRaises(sl.BenchError):
+            dp.start_hint({"qi": 0.0})
+
+    def test_charge_decks_refuse_a_transient_op(self):
+        optran = ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+                  "Note: Transient op started\nNote: Transient op finished successfully\n")
+        with mock.patch.object(sl, "run", return_value=optran):
+            with self.assertRaises(sl.BenchError):
+                dp.run_tran("/tmp", "x", "deck", fallback=False)
+        # gmin stepping failed, source stepping found the operating point: a DC solution
+        src = "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+        with mock.patch.object(sl, "run", return_value=src), \
+                mock.patch("builtins.print") as pr:
+            self.assertEqual(dp.run_tran("/tmp", "x", "deck", fallback=False), src)
+            pr.assert_not_called()
+
+    def test_charge_deck_carries_the_hint(self):
+        deck, _ = dp._charge_deck("h", "n", 1.2, [0.0, 5.0], "q", None,
+                                  ".nodeset v(xc.pg)=0.795\n")
+        self.assertIn(".nodeset v(xc.pg)=0.795\n", deck)
+        self.assertLess(deck.index(".nodeset v(xc.pg)"), deck.index(".control"))
+
+
+class SpurDeck(unittest.TestCase):
+    def test_ring_load_on_vtr(self):
+        deck = dp._spur_deck("h", "n", 1.2, 506.0, 0.607e-12)
+        self.assertIn("CVT VTR 0 6.070000e-13\n", deck)
+        self.assertLess(deck.index("CVT VTR"), deck.index(".control"))
 
 
 class SampleRun(unittest.TestCase):

@@ -1,6 +1,6 @@
 """Tests of bench div's own measurements (bench/div.py): crossings, period counting against
-the word p_latch loaded, the write delays, the amplitude at cell 1's gates, the sequences'
-coverage and the ring's timed frequency.
+the word p_latch loaded, the write delays, the amplitude at cell 1's gates and the CML swings,
+the sequences' coverage and the ring's timed frequency.
 Run: python3 -m unittest discover -s tests -p 'test_*.py'"""
 import sys
 import tempfile
@@ -17,10 +17,12 @@ VDD = 1.2
 
 
 def synth(words, f_in=3.0e9, counted=None, off=0, amp=0.4, done=True, t_reset=2e-9,
-          pts=40):
+          pts=40, o1=0.9, o2=1.2):
     """A wrdata file as the deck writes it: DIV rises every counted[k] input periods, P_IN
     takes word k + 1 d after the DIV edge that loads word k (d cycling from `off`), the select
-    lines say which delay, DONE rises after the last word's period. Returns (dir, tag)."""
+    lines say which delay, DONE rises after the last word's period; cell 1's and cell 2's
+    outputs swing o1 and o2 differential peak-to-peak at half and a quarter of f_in.
+    Returns (dir, tag)."""
     counted = counted or words
     per = 1 / f_in
     # DIV edges: the first at t_reset + 1 period; the period from edge k holds the word
@@ -54,7 +56,10 @@ def synth(words, f_in=3.0e9, counted=None, off=0, amp=0.4, done=True, t_reset=2e
     if done:
         done_v[t >= edges[len(words)] + 30e-12] = 1
     idd = np.full_like(t, -4e-3)
-    cols = [div_v, ckp, ckn, *pins, idd, *sel, done_v]
+    s1 = o1 / 2 * np.sign(np.sin(np.pi * f_in * t + 0.1))
+    s2 = o2 / 2 * np.sign(np.sin(np.pi / 2 * f_in * t + 0.1))
+    swings = [0.9 + s1 / 2, 0.9 - s1 / 2, 0.9 + s2 / 2, 0.9 - s2 / 2]
+    cols = [div_v, ckp, ckn, *pins, idd, *sel, *swings, done_v]
     d = tempfile.mkdtemp()
     a = np.empty((len(t), 2 * len(cols)))
     for i, c in enumerate(cols):
@@ -118,6 +123,12 @@ class Check(unittest.TestCase):
         d, tag = synth(self.words, amp=0.3)
         self.assertAlmostEqual(div.check(d, tag, VDD, 1e-9, self.words)["ck_pp"], 0.3,
                                places=2)
+
+    def test_swings_are_the_least_period(self):
+        d, tag = synth(self.words, o1=0.7, o2=1.1)
+        r = div.check(d, tag, VDD, 1e-9, self.words)
+        self.assertAlmostEqual(r["o1_pp"], 0.7, places=3)
+        self.assertAlmostEqual(r["o2_pp"], 1.1, places=3)
 
     def test_no_done_raises(self):
         d, tag = synth(self.words, done=False)

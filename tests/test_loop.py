@@ -185,6 +185,26 @@ class TwoRunPath(unittest.TestCase):
         self.assertIn("Cvt_ring VTR 0 5.6000e-13", deck)
         self.assertIn(f"Cw_vtr VTR 0 {loop.C_W_VTR:.4e}", deck)
 
+    def test_every_divided_edge_before_the_train_is_met(self):
+        # run 2's deck: a 1 ns and a 0.5 ns delay of its own divided edge, gated off once the
+        # train's edge is captured, added into the reference
+        c = dict(C, name="tt")
+        st = {"vt1_end": 0.6, "n1_end": 0.6, "vtr_end": 0.6, "pg": 0.78}
+        deck = loop.top_deck(c, "* inc", 6, st, 4e-7, ([], ("trigger", 58e-9, 9.4e-9)), None)
+        self.assertIn(".model trg_d1 d_buffer(rise_delay=1n fall_delay=1n)", deck)
+        self.assertIn(".model trg_d2 d_buffer(rise_delay=0.5n fall_delay=0.5n)", deck)
+        self.assertIn("Acl [tdiv1 ~tdiv2 tgob] tclr trg_and", deck)
+        self.assertIn("|| v(clra) > 0.5) ? 1.2 : 0", deck)
+        # runs 1 and 3: a lone edge 1 ns after each of the N_PRE_DIVS divided edges
+        deck = loop.behav_cp_deck(c, "h", "n", [(0.3, 2.8e9), (0.9, 3.1e9)], st, 0.5e-9, 1e-7,
+                                  "0", "x")
+        line = [x for x in deck.splitlines() if x.startswith("VREF1")][0]
+        vals = [float(v) for v in line[line.index("pwl(") + 4:-1].split()]
+        times, levels = np.array(vals[0::2]), np.array(vals[1::2])
+        rises = times[1:][(levels[:-1] == 0) & (levels[1:] > 0)]
+        expect = [loop.T_FIRST_DIV - k * T_REF + 1e-9 for k in range(loop.N_PRE_DIVS, 0, -1)]
+        self.assertTrue(np.allclose(rises, np.array(expect) + 20e-12, atol=1e-15))
+
     def test_garbled_divider_raises(self):
         t, ref, div, ring, nodes, tr, td, p_word = self.cycles()
         with self.assertRaises(sl.BenchError):
@@ -344,6 +364,127 @@ class LevelCurve(unittest.TestCase):
                     "pt 0 1e-8 1.1e-8\n"):    # the last: CURVE_COUNT periods in 1 ns, out of range
             with self.assertRaises(sl.BenchError):
                 loop.curve_parse(bad, 1)
+
+
+class Tracking(unittest.TestCase):
+    """track_err: the plan's track_err_pct, the rms difference of the two runs' 32-cycle
+    running means of the edge error (each less the zero-charge offset) over the rms of the
+    transistor run's."""
+    T0 = 0.5e-9
+
+    def response(self, scale=1.0, n=40, mash=None):
+        # a 100 ps step decaying over ~5 cycles, with a known modulator term common to both
+        k = np.arange(n)
+        e = self.T0 + scale * 100e-12 * np.exp(-k / 5.0)
+        return e if mash is None else e + mash[:n]
+
+    def test_same_response_is_zero(self):
+        pct, d, r = loop.track_err(self.response(), self.response(), self.T0)
+        self.assertAlmostEqual(pct, 0.0, places=9)
+        self.assertGreater(r, 0)
+
+    def test_half_the_response_is_fifty_percent(self):
+        pct, d, r = loop.track_err(self.response(), self.response(0.5), self.T0)
+        self.assertAlmostEqual(pct, 50.0, places=6)
+        # a behavioural response twice the transistor's is 100%, the opposite sign 200%
+        self.assertAlmostEqual(loop.track_err(self.response(), self.response(2.0), self.T0)[0],
+                               100.0, places=6)
+        self.assertAlmostEqual(loop.track_err(self.response(), self.response(-1.0), self.T0)[0],
+                               200.0, places=6)
+
+    def test_running_mean_of_32(self):
+        # one cycle of +320 ps in the transistor run alone: every 32-cycle window holding it
+        # differs by 10 ps; the transistor run's own means are 10 ps there and 0 elsewhere
+        e_b = np.full(40, self.T0)
+        e_t = e_b.copy()
+        e_t[5] += 320e-12
+        pct, d, r = loop.track_err(e_t, e_b, self.T0)
+        held = 6 / 9                            # windows 0..5 of 0..8 hold cycle 5
+        self.assertAlmostEqual(r, 10e-12 * np.sqrt(held), delta=1e-15)
+        self.assertAlmostEqual(pct, 100.0, places=6)
+
+    def test_common_modulator_term_cancels_in_the_difference(self):
+        mash = 340e-12 * np.random.default_rng(3).integers(-1, 2, 40)
+        pct, d, r = loop.track_err(self.response(mash=mash), self.response(mash=mash), self.T0)
+        self.assertAlmostEqual(pct, 0.0, places=9)
+
+    def test_offset_taken_out(self):
+        # the same responses about another offset: the same figure
+        a = loop.track_err(self.response(), self.response(0.5), self.T0)[0]
+        b = loop.track_err(self.response() + 1e-10, self.response(0.5) + 1e-10, self.T0 + 1e-10)[0]
+        self.assertAlmostEqual(a, b, places=6)
+
+    def test_unequal_lengths_use_the_common_cycles(self):
+        pct = loop.track_err(self.response(n=40), self.response(0.5, n=36), self.T0)[0]
+        self.assertAlmostEqual(pct, 50.0, places=6)
+
+    def test_too_short_or_flat_raises(self):
+        with self.assertRaises(sl.BenchError):
+            loop.track_err(self.response(n=32), self.response(n=32), self.T0)
+        with self.assertRaises(sl.BenchError):
+            loop.track_err(np.full(40, self.T0), self.response(), self.T0)
+
+
+class StepRun(unittest.TestCase):
+    """The tt step run's own parts: the in-run frequency correction's line and deck, the
+    curve's slope and points, the divider of the behavioural run."""
+
+    def test_fcorr_parse(self):
+        f, dv = loop.fcorr_parse("x\nfcorr 2.95e9 1.5e-2\n")
+        self.assertEqual((f, dv), (2.95e9, 1.5e-2))
+        for bad in ("", "fcorr 2.95e9\n", "fcorr 2.95e9 x\n", "fcorr 2.95e9 0.01\nfcorr 2.95e9 0.01\n",
+                    "fcorr 2.95e5 0.01\n"):
+            with self.assertRaises(sl.BenchError):
+                loop.fcorr_parse(bad)
+
+    def test_fcorr_deck(self):
+        c = dict(C, name="tt")
+        st = {"vt1_end": 0.6, "n1_end": 0.61, "vtr_end": 0.62, "pg": 0.78}
+        fc = {"t0": 38e-9, "k": 52, "t_stop": 56.5e-9, "kv": 6.6e8}
+        deck = loop.top_deck(c, "* inc", 6, st, 4e-7, ([], ("trigger", 58e-9, 9.4e-9)), None,
+                             extra=["v(th)"], fcorr=fc)
+        ctl = deck[deck.index(".control"):].splitlines()
+        # the stop is the first breakpoint (before the saves), deleted before the resume
+        self.assertLess(ctl.index("stop when time > 5.650000e-08"),
+                        [i for i, x in enumerate(ctl) if x.startswith("save")][0])
+        self.assertLess(ctl.index("delete 1"), ctl.index("resume"))
+        self.assertIn("meas tran fcb when dfc=0 rise=53 td=3.800000e-08", ctl)
+        self.assertIn(f"let fcdv = ({loop.F_TARGET:.9e} - fcf) / 6.600000e+08", ctl)
+        for src, v in (("vh_vt", "fhvt"), ("vh_n1", "fhn1"), ("vh_vtr", "fhvtr")):
+            self.assertIn(f"alter {src} dc = $&{v}", ctl)
+            self.assertLess(ctl.index(f"alter {src} dc = $&{v}"), ctl.index("resume"))
+        self.assertIn("let fhn1 = 0.610000 + fcdv", ctl)
+        # the held sources are plain DC values, which alter can move
+        self.assertIn("Vh_n1 h_n1 0 0.61000", deck)
+        with self.assertRaises(sl.BenchError):
+            loop.top_deck(c, "* inc", 6, st, 4e-7, ([], None), None, dv=0.01, fcorr=fc)
+
+    def test_kv_at(self):
+        curve = [(0.5, 2.90e9), (0.6, 2.96e9), (0.7, 3.00e9)]
+        self.assertAlmostEqual(loop.kv_at(curve, 0.55), 6e8, delta=1)
+        self.assertAlmostEqual(loop.kv_at(curve, 0.65), 4e8, delta=1)
+        with self.assertRaises(sl.BenchError):
+            loop.kv_at([(0.5, 3.0e9), (0.6, 2.9e9)], 0.55)
+
+    def test_curve_vts_about_the_carrier(self):
+        f = loop.F_TARGET
+        # f = f0 at 0.6 V in bench osc's frame: points at 0.50, 0.60, 0.67, 0.75
+        v = loop.curve_vts(f, (f - 0.2e9, f + 0.2e9), 0.40, 0.80)
+        self.assertEqual(v, [0.5, 0.6, 0.67, 0.75])
+        # near the top: clipped at 0.95
+        v = loop.curve_vts(f - 0.2e9, (f - 0.4e9, f), 0.40, 0.80)
+        self.assertEqual(v, [0.7, 0.8, 0.87, 0.95])
+
+    def test_ratio_divider_edges_at_the_counts(self):
+        ratios = [29, 30, 30, 29]
+        expr = loop.ratio_divider(ratios, 29.6)
+        vals = [float(x) for x in expr[len("pwl(v(PHI), "):-1].split(",")]
+        x, y = np.array(vals[0::2]), np.array(vals[1::2])
+        self.assertTrue(np.all(np.diff(x) > 0))
+        phi = np.arange(-5, 130, 0.001)
+        lvl = np.interp(phi, x, y)
+        rises = phi[1:][(lvl[:-1] < 0.5) & (lvl[1:] >= 0.5)]
+        self.assertTrue(np.allclose(rises, [0, 29, 59, 89, 118], atol=0.002))
 
 
 if __name__ == "__main__":

@@ -275,6 +275,36 @@ class RingCvt(unittest.TestCase):
         self.assertAlmostEqual(fit.ring_cvt(f, 0.9), 0.5e-12, delta=1e-16)
 
 
+class TrimParse(unittest.TestCase):
+    """model/fit.py trim_parse: one TRIM3 TRIM2 sweep's four UP currents, in code order."""
+
+    def _write(self, d, text):
+        f = Path(d) / "trim_1.dat"
+        f.write_text(text)
+        return f
+
+    def test_known(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as d:
+            f = self._write(d, " 0.0 1.0e-04\n 1.2 1.1e-04\n 0.0 1.2e-04\n 1.2 1.3e-04\n")
+            self.assertEqual(fit.trim_parse(f, 1), [1.0e-4, 1.1e-4, 1.2e-4, 1.3e-4])
+
+    def test_missing_short_or_garbled(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as d:
+            with self.assertRaises(sl.BenchError):
+                fit.trim_parse(Path(d) / "trim_1.dat", 1)                   # no file
+            f = self._write(d, " 0.0 1.0e-04\n 1.2 1.1e-04\n 0.0 1.2e-04\n")
+            with self.assertRaises(sl.BenchError):
+                fit.trim_parse(f, 1)                                        # a code missing
+            f = self._write(d, " 0.0 1.0e-04\n 1.2 x\n 0.0 1.2e-04\n 1.2 1.3e-04\n")
+            with self.assertRaises(sl.BenchError):
+                fit.trim_parse(f, 1)                                        # garbled
+            f = self._write(d, " 1.0e-04\n 1.1e-04\n 1.2e-04\n 1.3e-04\n")
+            with self.assertRaises(sl.BenchError):
+                fit.trim_parse(f, 1)                                        # no sweep column
+
+
 class RingFit(unittest.TestCase):
     def _fit(self):
         grid = [k * 0.15 for k in range(9)]

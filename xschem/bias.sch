@@ -22,9 +22,12 @@ EN low: PB and PG to VDD, NB to VSS, start-up held off: no tail current anywhere
 Start-up: while NB is low, a skewed inverter turns MST on, which pulls PB down; once NB rises past
 ~0.35 V the inverter turns MST off. The OTA starts with VRF at 0 (its diode side fully on), which
 pulls PG down and turns MPR on.
-VMID = VDD/2 from rppd (12 kOhm over 6 + 6 kOhm, tap VQ = VDD/4); VCM = 0.75 VDD (0.9 V at 1.2 V)
-from 6k / 18k rppd, for the divider's CML input (through the followers' series capacitors). Both
-strings are decoupled by cap_cmim and always on. VCC: no device.} -160 -720 0 0 0.25 0.25 {}
+VMID = VDD/2 from rppd (12 kOhm over 6 + 6 kOhm, tap VQ = VDD/4). VCM, the divider's CML clock
+common mode (through the followers' series capacitors): 13k / 11k rppd onto an NMOS diode of a
+clock switch's length, 0.81 to 0.87 V over the corners (0.85 V at tt), so that it follows the
+threshold rather than VDD: at 0.75 VDD (0.95 V at ff_hot) cell 1's clock switches could not steer
+its latches (notes/div-ffhot.md). Both strings are decoupled by cap_cmim and always on.
+VCC: no device.} -160 -720 0 0 0.25 0.25 {}
 T {enable} -60 -100 0 0 0.3 0.3 {}
 T {core: beta multiplier} 280 -100 0 0 0.3 0.3 {}
 T {EN off and start-up} 700 -160 0 0 0.3 0.3 {}
@@ -519,7 +522,7 @@ C {sg13g2_pr/rppd.sym} 3300 0 0 0 {name=RC1
 model=rppd
 spiceprefix=X
 w=1u
-l=22.6u
+l=50u
 m=1
 b=0
 body=VSS}
@@ -539,10 +542,25 @@ C {sg13g2_pr/rppd.sym} 3300 100 0 0 {name=RC2
 model=rppd
 spiceprefix=X
 w=1u
-l=68.3u
+l=40.6u
 m=1
 b=0
 body=VSS}
-C {lab_pin.sym} 3300 130 0 1 {name=l95 lab=VSS}
-T {RC1: 6 kOhm; RC2: 18 kOhm: VCM = 0.75 VDD} 3240 160 0 0 0.2 0.2 {}
-T {CC: 1 pF decoupling} 3240 176 0 0 0.2 0.2 {}
+N 3300 130 3300 145 {lab=VCMD}
+N 3300 145 3300 160 {lab=VCMD}
+N 3260 145 3300 145 {lab=VCMD}
+N 3260 145 3260 190 {lab=VCMD}
+C {lab_pin.sym} 3260 145 0 0 {name=l97 lab=VCMD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3280 190 0 0 {name=MCD
+model=sg13_lv_nmos
+spiceprefix=X
+w=2u
+l=0.13u
+ng=1
+m=1}
+C {lab_pin.sym} 3300 190 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 3300 220 0 1 {name=l96 lab=VSS}
+T {RC1: 13 kOhm; RC2: 11 kOhm on MCD's diode: VCM = 0.45 VDD + 0.55 VGS} 3140 250 0 0 0.2 0.2 {}
+T {MCD: the clock switches' length (l=0.13u), ~13 uA/um at tt:} 3140 266 0 0 0.2 0.2 {}
+T {VCM follows the switches' threshold down at ff_hot (0.83 V) and up at ss_cold (0.86 V)} 3140 282 0 0 0.2 0.2 {}
+T {CC: 1 pF decoupling} 3140 298 0 0 0.2 0.2 {}

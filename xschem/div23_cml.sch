@@ -19,10 +19,12 @@ The OR of L1 and L3 is two parallel devices on one side against one device on VR
 at a third of a tail) on the other, so every latch keeps two levels (clock, data) over the tail.
 P and PB (CMOS, from p_latch's flop for this bit) steer L4's tail: P = 0 sends it into Q4P, Q4
 stays 0 and the cell divides by 2 (PB from p_latch: one inverter there serves cell 1's two copies).
-Tails: unit w=2u l=0.5u carries 100 uA at gate IT in saturation; a latch tail sits at ~0.2 to
-0.3 V (the clock's common mode, 0.75 VDD from the followers, less a gate-source drop), in triode,
-~0.45 mA at tt. At that tail node both clock switches conduct: at ff_hot the clock steers a latch
-only partly, and a 3.0 GHz drive leaves cell 1 in a weak state after power-on (notes/div-ffhot.md).
+Tails: unit w=2u l=0.5u carries 100 uA at gate IT in saturation; a latch tail node sits at
+0.12 to 0.30 V over the corners (ss_cold to ff_hot: the clock's common mode VCM, 0.81 to
+0.87 V at DC from the bias cell, less a gate-source drop), in triode at the low end. Cell 1
+divides right from 3.0 GHz with a clock common mode of ~0.78 to 0.90 V at ff_hot and ~0.80 to
+1.0 V at ss_cold; at 0.95 V (0.75 VDD) at ff_hot its clock could not steer the latches
+(notes/div-ffhot.md).
 Loads: rppd w=1u l=4.8u ~1.3 kOhm: ~0.6 V single-ended swing (a 0.5 V swing did not steer the OR
 latches, notes/div-cml-swing.md). Clock switches 10u, data and hold pairs 8u (gm R ~ 2).} 0 -620 0 0 0.25 0.25 {}
 T {L1: Q1 = not OUT or Q4 (CK high tracks)} 200 -20 0 0 0.3 0.3 {}

@@ -46,3 +46,29 @@ gave 1,616 instead of 2,629 points and the same DIV edges within 2 ps in a 14 ns
 but 20% less CPU, as each point took more iterations; the kit notes keep 50), fewer words
 (each drive must see every ratio), one deck for both drives (every point would then carry
 the ring).
+
+## Third round: drive (a) at 30 points a cycle (still open for drive b)
+
+Where the points come from (schematic, 12 ns probes of the bench's decks at tt with words 16,
+27, 16, 31, build/work/div/probe/cpu_*, and 4 ns cuts of drive (b)'s deck,
+build/work/div/stepx, 2026-12-21):
+- Drive (a): the step sits at the bound (PTS a cycle) most of the time. 50 a cycle: 2,270
+  points, 6,956 iterations; 30 a cycle: 1,553 points, 5,058 iterations; the DIV edges agree
+  within 1 ps and the input period is the same (333.738 ps).
+- Drive (b): the step is the simulator's own, ~4.0 ps (5% to 95%: 3.9 to 4.2 ps) whatever the
+  bound: 3,038 points at 50 a cycle, 3,042 at 25, and a 20 ps bound gives the same steps. The
+  ring alone (divider out of the deck) takes the same steps, so the ring sets them. trtol 14
+  or 30 changes nothing (the same points; at 14 also the same iterations); method=gear takes
+  smaller steps (2.9 ps); reltol 3e-3 takes 2,469 points but moves the start-up's second DIV
+  edge from 3.77 to 4.03 ns, so it was not taken (a looser tolerance is a weaker bench).
+What changed (bench/div.py): PTS 30 a cycle for drive (a), 50 (a bound only) for drive (b).
+Result (bench div, hand runs, schematic, 2026-12-21, two benches at once, one ngspice each,
+load average 7.8 to 9.5 on 8 cores; run folders build/work/div/r2/CORNER): drive (a) ~10,070
+points a corner (14,816 at ff_hot with 50 a cycle, build/work/div/r1/ff_hot); cpu_s ff_hot
+369 (515 with 50 a cycle), tt 391, ss_hot 347, ss_cold 467, ff_cold 547 (notes/div-status.md).
+Why it is still over 300 s: drive (b) takes 67 to 80% of the decks' elapsed analysis time
+(12,812 to 18,606 points of the ring's own ~4 ps step, 229 + 29 + 68 MOS and 16 HBTs).
+Routes not taken: a looser reltol (above); fewer words (each drive must see every ratio); a
+shorter T_RESET or MARGIN (the first judged period starts at the same DIV edge for any T_RESET
+between the start-up's first two DIV edges, so a shorter bound only trims the unused end of
+the run, which after DONE was 1.5 to 8.9% of each deck's length in run set r2; not run).

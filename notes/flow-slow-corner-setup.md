@@ -65,3 +65,13 @@ times what one DIV period at the locked rate (5.68 ns) or one REF period allows.
 The flow's constraints stay as they are: the DIV period of 3.37 ns for the search, 5.68 ns for
 the modulator's arithmetic (27 ring periods at the ring's top band), and two REF cycles for
 an APB transfer, each argued in `flow/constraint.sdc`.
+
+## Since (rtl/, no flow run yet)
+
+The fix above is in rtl/ with two differences: P keeps its zero latency (mash2's stage 2 is
+formed beside stage 1 in carry-save form, not pipelined), and the word N - off is registered in
+sculpt_logic in three DIV cycles. The DIV clock is now 3.25 ns and the locked bound 5.49 ns
+(bench osc's f_top_ghz 4.911 GHz at ff_cold). The FREQ clamp is unchanged. The cause was also
+the mapping: ABC mapped the flattened logic for the clamp's path and left the DIV adders
+rippling; five modules are now kept as their own in synthesis, with constants crossing their
+ports. Figures are from a synthesis check only (ideal clocks, no wires): notes/rtl-div-timing.md.

@@ -82,3 +82,7 @@ printing; the bench now prints the dead zone before it fits the slopes.
 LVS was checked against two scratch schematics (build/work only): MPV and MPD at 26u gave
 "XMPV is sg13_lv_pmos W=26 ... W=27 in the layout", and UP and UPB swapped on the PMOS pair
 gave "devices wired differently"; both failed the check.
+
+In the level: signoff/sculptspread.toml was tried with this layout and the detector's
+(notes/level-extracted.md, bench detpump and model figures against the schematic); it is not
+yet taken in.

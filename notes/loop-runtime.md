@@ -86,3 +86,16 @@ with the output buffer (1,830 to 1,880 points each). The runs were made one afte
 while the machine's load moved between 7 and 10, so the figures are not a breakdown (their
 savings add to more than the whole); they say only that the divider and the ring level each
 cost of the order of the rest of the deck, and the output buffer little.
+
+## The tt run from a settled state with a phase step (hand run, 2026-12-21)
+
+Bench loop at tt no longer runs pre-run B and the 0.69 us main run: it starts the whole deck
+from the behavioural loop's settled state, corrects the held VT in the same ngspice session
+and runs 36 cycles after a 100 ps phase step (notes/loop-step-run.md). The run
+(build/work/step/tt, machine load 9 to 10): main run 87,232 points (196 a ns), 2989 s of
+ngspice analysis time; the bench 2653 CPU s (44 minutes), locked 1, power 42.8 mW. At this
+load a point cost ~28 CPU ms, twice the idle figure; on an idle machine the bench would be
+~25 CPU minutes, still over the 20 aimed at.
+A second run with 34 cycles and no pre-run A (build/work/step2/tt, load 6 to 10): 83,429
+points, 2371 s analysis time, the bench 2561 CPU s, locked 0 (the step's tail: 214 ppm over
+the last 16 cycles); N_STEP is back at 36.

@@ -122,3 +122,29 @@ found: what puts the extra charge into run 2's first cycle (the whole deck's hol
 shared bias cell, the detector's state after the divider's long DN before the clearing edge).
 corner_lock stays unmet at ss_hot and ss_cold; ff_cold and ff_hot were not run with these
 changes.
+
+## The pump's history, the local curve and the cost (hand runs, 2026-12-21, this tree)
+
+The charge disagreement was the pump's history before the train: each deck left divided
+edges unanswered, DN stayed on with the UP current in DUMP alone, and the dump buffer met the
+train tens of mV off VT, which put extra charge into the first cycle, more the longer DN had
+been left on (37 ns in run 2, 11 in run 3): notes/loop-pump-history.md. Every deck now meets
+every divided edge before its train with a lone reference edge 1 ns later.
+
+Cost cuts: the ring's curve at four VTs about the carrier (curve_vts, was eight across the
+window, each point's run 24 ns, was 26), the behavioural loop started at the carrier's VT,
+run 1 0.7 us (the 70 cycles its judge needs, was 1 us), no pre-run A with the trigger (the
+deck meets the power-up edge itself).
+
+| ss_hot run | curve vs held ring | run 1 | run 2 (cycles_t) | runs 2 and 3 | locked | cpu_s |
+|---|---|---|---|---|---|---|
+| local curve, run 1 0.7 us (build/work/step/ss_hot) | -0.008% | locked (-10.0 ppm, 2.2 ps), 11,610 points | 30,836 points, 1279 s analysis time; counts right, 0 of 9 signs wrong | ring +0.069%, charge 77.6% | 0 | 1264 |
+| and the clearing edges (build/work/step2/ss_hot) | -0.005% | locked (+5.4 ppm, 1.4 ps), 11,745 points | 30,900 points, 916 s; counts right, 0 of 10 signs wrong | ring +0.013%, charge 13.1% (q_rms 9.90 fC) | 1 | 1176 |
+
+Both with the machine at a load of 9 to 10 (8 cores). The second run's steps by wall clock:
+band search 74 s, level_curve 122 s, the pump's decks 22 s, behavioural loop and ring_op 5 s,
+run 1 104 s, run 2 919 s, run 3 15 s. Run 2 is three quarters of the bench; its start (the
+first divided edge at 44.2 ns at ss_hot, right periods from 69.7 ns, the train at ~89 ns) is
+~45% of its points: the divider's late start, not the bench's hold, sets T_REF_MIN. The aim of
+12 CPU minutes a corner is not met at this load (19.6); ss_cold, ff_hot and ff_cold were not
+run with these changes.

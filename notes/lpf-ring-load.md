@@ -76,3 +76,36 @@ Not done: the bottom-plate or route capacitance of the drawn filter and ring (ex
 Final runs (bench model by hand, the cells of 10:34 UTC, the second TRIM table,
 notes/model-trim-by-band.md): peaking 1.370 (tt), 1.656 (ss_hot), 1.234 (ff_cold), 1.597
 (ss_cold), 1.568 dB (ff_hot), with C_VT in the model at every corner.
+
+## Reruns with C2 0.80 pF and C3 0.20 pF
+
+Bench lpf at tt (hand run, schematic, the cells of 9f5a923, 2026-12-21, build/work/a3/lpf_tt):
+r1_c1_ns 270.66, cal_code 8 (1000), c2_pf 0.802, c3_pf 0.201, r3_ohm 2000, c1_pf 30.0. The
+0.9-period step (TRIM 1111), against the tt row of notes/lpf-step.md (C2 = C3 = 1.0 pF):
+
+| | VT max (UP) | VT min (DN) | N1 max / min | VTR max / min | bottom plates min / max | charge UP / DN (pC) |
+|---|---|---|---|---|---|---|
+| C2, C3 1.0 pF | 1.101 | 0.051 | 0.630 / 0.549 | 1.031 / 0.109 | -0.051 / 0.030 | 1.24 / -1.42 |
+| C2 0.8, C3 0.2 pF | 1.172 | 0.018 | 0.627 / 0.555 | 1.154 / 0.028 | -0.045 / 0.027 | 0.98 / -1.05 |
+
+VT reaches the pump's rails sooner, so less of Icp x 9 ns lands (the pump clips); N1 and the
+bottom plates move less. The step deck carries C3 alone on VTR, without the ring's load, so
+its VTR figures are the filter's, not the loop's; it was run at tt only.
+
+Bench detpump's reference spur (hand runs, schematic, same cells), with the deck as it was (C3
+alone on VTR) and with the ring's tuning-port capacitance added on VTR as a capacitor
+(ring_cvt_pf, the model fit's small-signal deck at VT 0.6 V):
+
+| corner | Kv band, MHz/V | spur_dbc, C3 alone | ring_cvt_pf | ripple_uv with the ring's load | spur_dbc with the ring's load |
+|---|---|---|---|---|---|
+| tt | 6, 647 | -26.92 | 0.607 | 7895 | -31.85 |
+| ss_hot | 0, 665 | not run | 0.545 | 4675 | -36.17 |
+| ff_cold | 13, 609 | not run | 0.737 | 11820 | -28.87 |
+| ss_cold | 3, 537 | -28.03 | 0.439 | 9839 | -31.56 |
+| ff_hot | 10, 601 | not run | 0.836 | 6195 | -34.60 |
+
+With the ring's load the stretch row ref_spur (-35 dBc) is met at ss_hot only; tt, ff_cold,
+ss_cold and ff_hot miss it (ff_cold by 6.1 dB: Icp is largest there, and the bench holds
+TRIM at 1000). At tt and ss_cold the smaller C2 and C3 cost 3.6 and 4.7 dB against the -35.4
+and -36.3 dBc of the older cells with C3 1.0 pF alone (notes/pump-status.md, a deck without
+the ring's load).

@@ -4,8 +4,8 @@ The behavioural loop (architecture section 3) and bench `model` (section 4). Fil
 
 | file | what |
 |---|---|
-| `model/ring.va` | the ring as a phase integrator, dphi/dt = 2 pi f(band, VT); sin/cos, f and phi out |
-| `model/div_phase.va` | the divider's count as the divided phase, dtheta/dt = f / N; DIV where theta crosses an integer; the time step bounded near each crossing (0.25 ps) |
+| `model/ring.va` | the ring as a phase integrator, dphi/dt = 2 pi f(band, VT); f and phi out |
+| `model/div_phase.va` | the divider's count as the divided phase, dtheta/dt = f / N; DIV where theta crosses an integer; the time step bounded to land just past each crossing (equal steps to a target 0.125 ps past it) |
 | `model/deck.py` | the loop deck: ring, divider, the whole logic through `rtl/logic_cosim.sv` in d_cosim, XSPICE detector (fitted overlap and blind time), the pump's fitted tables, the filter with C1's bank, REF as a digital source, the monitors |
 | `model/fit.py` | every block measured on transistors at the corner in the run |
 | `model/curve.py` | the ring's period against VT between the fitted points (monotone cubic), shared by ring.va's parameters, fit.py and rtl/trim_table.py |

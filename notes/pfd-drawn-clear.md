@@ -29,5 +29,12 @@ A faster clear lets the drawn detector count each edge once, but it also clears 
 the leading input sooner, so the blind time grows past the plan's 150 ps (and past the
 218 ps the bleed's offset leaves, R5), and the drawing's longer reset (RSTN's 26 fF) adds to
 it. The two needs pull one size both ways; what frees them is less wire on EU, FU, SU and
-RSTN, so the fix is a tighter drawing, not sizes. Open: the row detector_dead_zone is unmet on
-the drawn detector (see the report of `signoff run signoff/pfd.toml`).
+RSTN, so the fix is a tighter drawing, not sizes.
+
+Fix: the third drawing (notes/layout-pfd.md, items 5 to 7), with the schematic's sizes: taps
+outside the rows, RSTN's gates in the first eight columns from the axis, and the sensitive
+nets on tracks with empty neighbours. Extracted: RSTN 8.5, SU 9.6, EU 3.5, FU 3.5 fF (from 26.4,
+14.5, 10.3, 9.0). `signoff run signoff/pfd.toml -j 2` (2026-12-21): detector_dead_zone 0 ps at
+all five corners, slopes 1.012 to 1.024, pulse 118 to 229 ps, no output stuck. At ss_cold the
+lagging arm node is still pulled only part of the way down (0.55 to 0.85 V) in the window
+and its latch resolves slowly (neighbouring slopes 0.84 to 1.43 there; notes/layout-pfd.md, item 6).

@@ -25,3 +25,34 @@ Block: cp_core (xschem/src/cp_core.spice). Runs: scratch decks of bias, lpf, cp_
   nodes, releasing all of them 0.5 ns before the reference train starts: the state the IP
   would be in after its start-up, as the filter's held voltages are the state after
   acquisition.
+
+## The start at the five corners (bench detpump's cold start)
+
+Bench detpump now runs this start in every run (`cold_start`: the charge decks' circuit of
+bias, lpf, cp_core, cp_sw, the detector and its kit buffers, every node at 0, VDD, VCC, EN and
+the codes ramped in 1 ns, REF and DIV low, VT held at 0.6 V, 3 us) and prints `pump_start_ns`:
+the time from which RREP stays within 1% of its settled value (Icp follows RREP). Hand runs of
+that function alone (schematic, the cells of 9f5a923, 2026-12-21, build/work/start):
+
+| corner | pump_start_ns | RREP settled (V) | VMID within 1% from (ns) | RREP at 200 / 400 / 600 ns (V) |
+|---|---|---|---|---|
+| tt | 372 | 0.605 | 29 | 0.003 / 0.605 / 0.605 |
+| ss_hot | 427 | 0.578 | 38 | 0.013 / 0.497 / 0.578 |
+| ff_cold | 285 | 0.633 | 26 | 0.017 / 0.633 / 0.633 |
+| ss_cold | 725 | 0.572 | 36 | 0.000 / 0.000 / 0.090 |
+| ff_hot | 188 | 0.638 | 28 | 0.643 / 0.638 / 0.638 |
+
+The bias cell's VMID is up within 40 ns everywhere; the time is PG's slew (RREP stays near 0
+until PG comes down to the reference leg's threshold, then rises in ~100 ns). The full bench
+printed the same figures at each corner (372.48, 427.33, 284.59, 725.20 and 187.75 ns; hand
+runs build/work/a2, a3 and a4), and 359 to 384 ns in the ten mismatch samples at tt
+(notes/pump-sample-start.md).
+
+Against the sequencer (rtl/seq.sv): BIAS lasts T_BIAS = 40 REF cycles (0.4 us) and RC_CAL
+about 0.6 us more, with PRESET high, and the loop closes only after SEARCH. The start ends
+inside BIAS and RC_CAL (under 1 us) at every corner, with 0.27 us to spare at ss_cold; it is
+longer than BIAS alone at ss_hot (0.43 us) and ss_cold (0.73 us). Not measured here: whether
+anything in RC_CAL or SEARCH leans on the pump's currents (rccal has its own EN and START; in
+SEARCH PRESET holds VT on DUMP), mismatch at the other corners, and supplies slower than 1 ns
+(the bench ramps EN with the supplies). No design change was made: the start-up pull-down on PG
+stays the fix if a later run needs a faster start.

@@ -56,3 +56,16 @@ Open:
   switch.
 - cpu_s 196 at ss_cold, above the ~180 s aimed at (about 35% charge decks, 25% the three
   ring points for Kv, 20% the blind decks).
+
+## Since these runs (bench detpump, hand runs on the cells of 9f5a923, schematic)
+
+- The filter's C2 and C3 are 0.80 and 0.20 pF, and the spur deck carries the ring's
+  tuning-port capacitance on VTR (ring_cvt_pf): spur_dbc -31.85 (tt), -36.17 (ss_hot), -28.87
+  (ff_cold), -31.56 (ss_cold), -34.60 dBc (ff_hot); the stretch row is met at ss_hot only
+  (notes/lpf-ring-load.md).
+- A cold start runs first and hints the charge decks' operating point; the ten mismatch samples
+  at tt give 0 ps with every operating point from Newton (notes/pump-sample-start.md); its
+  pump_start_ns is 188 to 725 ns over the corners (notes/pump-startup.md).
+- cpu_s 120 to 165 a corner with the cold start and the ring's load added; storing less and
+  the shorter fine blind deck save less than those cost (notes/pump-bench-cpu.md). blind_ps
+  at ss_cold is 110 ps on the cells of 9f5a923.

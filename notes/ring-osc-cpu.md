@@ -54,3 +54,34 @@ f within 0.072%: kv_ratio is a ratio of two frequency differences of 3 to 4% eac
 shift of one point moves it by ~2%, and band 15 at 0.6 V was a run's first band while at
 0.35 and 0.85 V it was a later one (timed 10 to 40 cycles after the kick, where the tails'
 bias line has drifted ~0.07% further). The run starts cost ~3% more time points.
+
+## Second cut: the deck stores only what its measures read
+
+Symptom: 185 CPU s at tt and 191 at ss_cold (hand runs, 2026-12-21, the cells of 9f5a923),
+against CI's 200 CPU minutes for every bench.
+
+Cause: the main deck's transients stored every node and device-internal node at every time
+point (~15,600 time points over the 39 points' runs at tt), though its measures read only
+P0, N0, CKP, CKN and VCC's current.
+
+Fix: `save v(p0) v(n0) v(ckp) v(ckn) vcc#branch` before the first run (the stress deck
+already saved only its devices' nodes). The solution is the same: a probe of the deck's first
+three runs gave byte-identical `pt` lines with and without it (42.4 and 39.8 CPU s).
+
+Result (hand runs `SIGNOFF_CORNER=<corner> SIGNOFF_DIR=... python3 bench/osc.py`, one ngspice
+at a time within the bench, schematic, the cells of 9f5a923, 2026-12-21):
+
+| runs | cpu_s before | cpu_s after | printed lines that changed |
+|---|---|---|---|
+| tt, apart (12:53 and 13:22 UTC) | 185 | 140 | none but cpu_s |
+| ss_cold, apart (13:20 and 13:27 UTC) | 191 | 149 | none but cpu_s |
+| tt, side by side (both started at 13:50 UTC) | 153 | 146 | none but cpu_s |
+
+Every band line and figure printed byte-identical. The runs apart differ mostly by the
+machine's load (it ran other jobs, load 5 to 13 on 8 cores): side by side, and in the probe of
+the first three runs, the cut is 5 to 6%. So the bench is still ~150 CPU s a corner here, at
+2.5 CPU minutes only on a quiet machine. The rest is the points' windows at 50 time points a
+cycle and the run starts' settling (SETTLE, kept: see above); any shorter segment moves the
+later bands of a run, which kv_ratio and overlap_min magnify 20 to 30 times, and a shorter
+tail on a run's last segment (up to 2.5 cycles at tt) would save ~3% against the risk of a
+window past its segment at an untried corner: not done.
