@@ -133,9 +133,10 @@ unit:
 
 # the two drawn blocks' runs go beside the whole IP's (they are short), one bench run at a time
 # each, and the whole IP's takes the machine's cores less two (one on a machine of three or
-# fewer), so that the runs together keep to the cores and bench loop's tt run is not slowed
-# past its limit by runs queued beside it; each log is printed, and each must end SIGNOFF PASS
-# or OPEN
+# fewer), so that the runs together keep to the cores: bench loop's tt run took 2685 of its
+# 2700 s in the CI of d9ae082 (six runs beside it, and other work on the machine), its time a
+# point rising with the runs that share the memory; each log is printed, and each must end
+# SIGNOFF PASS or OPEN
 MAIN_JOBS := $(shell n=$$(nproc); if [ $$n -gt 3 ]; then echo $$((n - 2)); else echo 1; fi)
 test: unit netlist cosim layout
 	@mkdir -p build; pids=""; \

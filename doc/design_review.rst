@@ -60,7 +60,7 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - high
      - p_latch loads the word at the divided edge, after cell 1 has sampled it
      - bench div: P from a flop on the real DIV through delays 0.2 to 3 ns, word by word
-     - p_latch (one TSPC flop a bit) loads at the divided edge; bench div: 0 errors at tt, ss_hot, ss_cold and ff_cold with the word written 0.203 to 3.016 ns after DIV from both drives (hand runs, 2026-12-21); ff_hot's 3.0 GHz drive stalls at start-up (R9); pending R6
+     - p_latch (one TSPC flop a bit) loads at the divided edge; bench div: 0 errors at all five corners with the word written 0.202 to 3.019 ns after DIV from both drives (hand runs, 2026-12-21, schematic, with the bias cell's VCM following the threshold); done
    * - R7
      - drift after calibration and writes while locked go unseen by a count-only lock detector
      - high
@@ -78,7 +78,7 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - high
      - cell 1 sized for the ring's top band at ff_cold (~4.7 GHz)
      - bench div driven by the ring at its top band, five corners
-     - open: right from the top band at all five corners (3.07 to 4.91 GHz); the 3.0 GHz drive stalls after power-on at ff_hot (cell 1's clock common mode at 0.75 VDD; notes/div-ffhot.md, three attempts); pending R9, divider
+     - right from the top band (3.06 to 4.91 GHz) and from the 3.0 GHz drive at all five corners (bench div, hand runs, 2026-12-21, schematic): the clock common mode VCM now follows the clock switches' threshold, 0.45 VDD + 0.55 VGS, 0.81 to 0.87 V (it was 0.75 VDD, too high for cell 1 at ff_hot; notes/div-ffhot.md); the divider at the crossings is to be rerun on this bias (notes/crossings.md); pending R9
    * - R10
      - the transistor loop run does not fit CI's time from a cold start
      - medium
@@ -108,7 +108,7 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - high
      - cell 1 at half the load and twice the tail; cell 2 half-scale; references biased as the tails
      - the divider row at five corners from the ring's top band
-     - cell 1 two leaves in parallel, cell 2 half-scale, drawn by hand: right from the top band at every corner, and from 3.0 GHz at tt, ss_hot, ss_cold and ff_cold; at ff_hot cell 1 holds a weak state after power-on (notes/div-ffhot.md); pending T3, divider
+     - cell 1 two leaves in parallel, cell 2 half-scale, drawn by hand: right from the top band and from 3.0 GHz at every corner (bench div, hand runs, 2026-12-21, schematic; ff_hot after the bias cell's VCM was made to follow the threshold, notes/div-ffhot.md); VREF is not yet biased like the triode tails; pending T3
    * - T4
      - the detector's gain doubles near lock (edge pulse shorter than the reset loop); the blind time slips the step
      - high

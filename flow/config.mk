@@ -17,15 +17,11 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SCULPT_SDC = $(FLOW_DIR)/constraint.sdc
 # ABC maps for the fastest clock (DIV, 3.25 ns)
 export ABC_CLOCK_PERIOD_IN_PS = 3250
-# rtl/sculpt_logic.sv keeps five modules as their own through synthesis (each mapped for its
-# own slowest path); constants still cross their ports (mash2's spread_off tied to 0, the
-# spread's upper bits), or mash2 keeps a subtraction of zero in front of its accumulators
-export SYNTH_OPT_HIER = 1
 
 # The stock flow repairs one corner unless given both: slow for setup, fast for hold.
 export CORNERS = slow fast
 
-# Floorplan: 1049 flops and about 13,100 cells after synthesis; a square core at 45% utilisation.
+# Floorplan: 916 flops and about 13,300 cells after synthesis; a square core at 45% utilisation.
 export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY = 0.60

@@ -5,10 +5,10 @@
 # REF: the 100 MHz reference; PCLK of the APB too.
 set ref_period 10.0
 # DIV: the ring's top band over 16 at the fast corner: bench osc's f_top_ghz at ff_cold,
-# 4.911 GHz (schematic; the datasheet's ring table), / 16 = 307 MHz, 3.258 ns, taken as
-# 3.25 ns (rtl/README.md). DIV runs near this only during the band search (div_meter, cdc_cfg's
-# DIV side); mash2 and tri_gen are held then, and their arithmetic has the bound of the locked
-# DIV period below (no case analysis: every other DIV path keeps this period).
+# 4.911 GHz (schematic), / 16 = 307 MHz, 3.258 ns, taken as 3.25 ns (rtl/README.md). DIV
+# runs near this only during the band search (div_meter, cdc_cfg's DIV side); mash2 and
+# tri_gen are held then, and their arithmetic has the bound of the locked DIV period below
+# (no case analysis: every other DIV path keeps this period).
 set div_period 3.25
 
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
@@ -37,36 +37,28 @@ set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks div_clk]
 # no hold check between the two unrelated clocks (the setup bound above stays)
 set_false_path -hold -from [get_clocks div_clk] -to [get_clocks ref_clk]
 
-# The modulator's arithmetic (mash2's two accumulators, tri_gen's triangle and the word
-# between them; mash2 and tri_gen are kept as their own modules, hence the '/'): their state
+# The modulator's arithmetic (mash2's two accumulators and tri_gen's triangle): their state
 # registers and P take an arithmetic result only when mash2 is not held and tri_gen runs. In
 # the search, where DIV runs up to the 307 MHz above, hold and !run select a constant (mash2's
 # accumulators keep their value, P and tri_gen's registers load zero). Out of it, each DIV
 # period is 16 + P >= 27 ring periods (N >= 28.0 by the FREQ clamp, c >= -1): 27 / 4.911 GHz =
 # 5.498 ns, taken as 5.49 ns, even at the ring's top band at the fast corner. The first edge
-# after the release takes sums of registers that held still through the hold (accumulators
-# frozen, the spread at zero), if N reaches the DIV side in an earlier bundle than the
-# modulator's start: the
+# after the release takes sums of registers that held still through the hold (accumulators frozen, the spread
+# at zero), if N reaches the DIV side in an earlier bundle than the modulator's start: the
 # sequencer starts the modulator in CLOSE, after the search that read N (not checked here:
 # a FREQ write in the cycles just before CLOSE could bring N and the start in one bundle).
 # The hold and run bits (cdc_cfg q[42], q[41]) and tri_gen's load keep the DIV period above.
-# The word N - off (n_word, in three DIV cycles through nw_*) is in the same set: in the
-# search off is zero and N changes only with a bundle, after which a stage may take a value
-# caught mid-change at the search's DIV rate; the next edge takes the settled one, and mash2
-# is held until a later bundle (at least four DIV edges on) starts it.
 set locked_period 5.49
 set arith_from [concat \
-  [get_cells -regexp {u_mash2/(acc1|acc2|carry2_d)(\[\d+\])?\$.*}] \
-  [get_cells -regexp {u_tri_gen/(acc|k|off_r|down|fresh|extra_r)(\[\d+\])?\$.*}] \
-  [get_cells -regexp {(n_word|nw_lo|nw_off_a|nw_mid|nw_lo_b|nw_off_b)(\[\d+\])?\$.*}] \
+  [get_cells -regexp {u_mash2\.(acc1|acc2|carry2_d)(\[\d+\])?\$.*}] \
+  [get_cells -regexp {u_tri_gen\.(acc|k|off|down)(\[\d+\])?\$.*}] \
   [get_cells -regexp {u_cdc_cfg\.q\[([0-9]|[1-3][0-9]|40|4[3-9]|5[0-9]|6[0-7])\]\$.*}]]
 set arith_to [concat \
-  [get_cells -regexp {u_mash2/(acc1|acc2|carry2_d|p)(\[\d+\])?\$.*}] \
-  [get_cells -regexp {u_tri_gen/(acc|k|off_r|down|fresh|extra_r)(\[\d+\])?\$.*}] \
-  [get_cells -regexp {(n_word|nw_lo|nw_off_a|nw_mid|nw_lo_b|nw_off_b)(\[\d+\])?\$.*}]]
+  [get_cells -regexp {u_mash2\.(acc1|acc2|carry2_d|p)(\[\d+\])?\$.*}] \
+  [get_cells -regexp {u_tri_gen\.(acc|k|off|down)(\[\d+\])?\$.*}]]
 # the sets as synthesis names them: a name that changes must stop the flow, not widen a bound
-if {[llength $arith_from] != 217 || [llength $arith_to] != 155} {
-  error "constraint.sdc: the modulator's registers are [llength $arith_from] and [llength $arith_to], not 217 and 155"
+if {[llength $arith_from] != 153 || [llength $arith_to] != 94} {
+  error "constraint.sdc: the modulator's registers are [llength $arith_from] and [llength $arith_to], not 153 and 94"
 }
 # the modulator's arithmetic: one locked DIV period (see above)
 set_max_delay $locked_period -from $arith_from -to $arith_to
@@ -98,9 +90,9 @@ set_load 0.010 $apb_out
 # earliest. Paths from those inputs and registers to regs' registers and to PRDATA and PSLVERR
 # therefore have two REF cycles; PENABLE keeps one.
 set apb_held [concat [get_ports {psel pwrite paddr[*] pwdata[*]}] \
-  [get_cells -regexp {u_regs/(depth|half|freq|ssc_en)(\[\d+\])?\$.*}]]
-set apb_dest [concat [get_cells -regexp {u_regs/.*}] [get_ports {prdata[*] pslverr}]]
-if {[llength [get_cells -regexp {u_regs/(depth|half|freq|ssc_en)(\[\d+\])?\$.*}]] != 43} {
+  [get_cells -regexp {u_regs\.(depth|half|freq|ssc_en)(\[\d+\])?\$.*}]]
+set apb_dest [concat [get_cells -regexp {u_regs\..*}] [get_ports {prdata[*] pslverr}]]
+if {[llength [get_cells -regexp {u_regs\.(depth|half|freq|ssc_en)(\[\d+\])?\$.*}]] != 43} {
   error "constraint.sdc: DEPTH, HALF, FREQ and SSC_EN are not 43 registers (FREQ keeps 21: its top four bits are constants of the clamp)"
 }
 # a two-cycle APB transfer (see above)

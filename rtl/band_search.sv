@@ -50,8 +50,7 @@ module band_search #(
   logic [13:0] cnt_lo16;   // count of B + 1 (below target)
   logic        have_hi, have_lo;
   logic [24:0] n_c;        // the spread's centre
-  logic [13:0] tgt16;      // target in 1/16 counts: 4 N_c x 16 / 2^20 = N_c / 2^14, a register
-                           // (N and d change only on writes, the first count ends 80 cycles on)
+  logic [13:0] tgt16;      // target in 1/16 counts: 4 N_c x 16 / 2^20 = N_c / 2^14
   logic [13:0] c16;        // this count in 1/16 counts
   logic [13:0] d_hi, d_lo; // distances of B and B + 1 from the target
   logic        pick_hi;
@@ -60,6 +59,7 @@ module band_search #(
   logic [15:0] left_abs;
 
   assign n_c   = freq - 25'(peak >> 1);
+  assign tgt16 = 14'(n_c >> 14);
   assign c16   = meter_timeout ? 14'd0 : {meter_count, 4'd0};
 
   // distances (used once both exist; a missing side loses)
@@ -69,11 +69,6 @@ module band_search #(
   assign left16  = $signed({2'b00, tgt16}) - $signed({2'b00, pick_hi ? cnt_hi16 : cnt_lo16});
   assign left_cnt = left16 >>> 4;  // floor, in counts
   assign left_abs = left16[15] ? 16'(-left16) : 16'(left16);
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) tgt16 <= '0;
-    else        tgt16 <= 14'(n_c >> 14);
-  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -10,10 +10,9 @@
 //
 // P is a register loaded at each rising DIV edge from the carries of that edge's addition,
 // so it is settled early in the divided period and the first edge after reset gives a
-// modulated ratio. Stage 2's sum is formed from acc1 + acc2 + F (one carry-save row and one
-// 22-bit addition) beside stage 1's addition, not after it; the word's subtraction is left
-// to the caller where timing needs it (sculpt_logic registers freq - spread_off and ties
-// spread_off to 0 here). The path is timed at the locked DIV period by flow/constraint.sdc.
+// modulated ratio. The two adders are in series but ripple side by side (bit i of stage 2
+// needs bit i of stage 1): about 22 full-adder delays by hand count, against a DIV period of
+// about 10 ns (not yet timed on the kit's cells).
 //
 // For N from 28.0 to 29.9 the ratio N_int + c lies in 27..31 and P in 11..15. P saturates at
 // 0 and 15 for a word outside that range (the divider has no ratio outside 16..31).
@@ -46,9 +45,6 @@ module mash2 (
 
   logic [20:0] sum1;          // acc1 + F: {c1[k], e1[k]}
   logic [20:0] sum2;          // acc2 + e1[k]: {c2[k], e2[k]}
-  logic [19:0] csa_s;         // acc1 + acc2 + F in carry-save form: sum bits
-  logic [19:0] csa_c;         //   and carry bits (weight 2)
-  logic [21:0] sum12;         // acc1 + acc2 + F = {c1[k] + c2[k], e2[k]}
   logic signed [7:0] ratio_next;  // N_int + c1[k] + c2[k] - c2[k-1], -1..33
   logic [3:0]  p_next;        // ratio_next - 16, saturated to 0..15
 
@@ -56,15 +52,8 @@ module mash2 (
   assign word_int  = word[24:20];
   assign word_frac = word[19:0];
 
-  // Stage 2 from both stages' inputs at once: acc2 + e1[k] = acc2 + acc1 + F - c1[k] 2^20, so
-  // e2[k] is the low 20 bits of acc1 + acc2 + F and c1[k] + c2[k] its bits 21:20. One
-  // carry-save row and one 22-bit addition, beside stage 1's addition rather than after it.
-  assign csa_s = acc1 ^ acc2 ^ word_frac;
-  assign csa_c = (acc1 & acc2) | (acc1 & word_frac) | (acc2 & word_frac);
-  assign sum12 = {2'b00, csa_s} + {1'b0, csa_c, 1'b0};
-
   assign sum1 = {1'b0, acc1} + {1'b0, word_frac};
-  assign sum2 = {sum12[21] | (sum12[20] & !sum1[20]), sum12[19:0]};  // c2 = (c1 + c2) - c1
+  assign sum2 = {1'b0, acc2} + {1'b0, sum1[19:0]};
 
   assign ratio_next = $signed({3'b000, word_int}) + $signed({7'd0, sum1[20]})
                       + $signed({7'd0, sum2[20]}) - $signed({7'd0, carry2_d});

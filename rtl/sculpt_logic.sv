@@ -104,12 +104,11 @@ module sculpt_logic (
   logic [9:0]   m_count;
 
   // spread
-  logic [18:0]  peak;      // d N = (N x DEPTH) >> 16, 5.20, ssc_calc's register
+  logic [18:0]  peak;      // d N = (N x DEPTH) >> 16, 5.20
   logic [18:0]  ssc_q;
   logic [10:0]  ssc_r;
   logic         ssc_valid;
 
-  (* keep_hierarchy *)
   regs u_regs (
       .clk(ref_clk), .rst_n(ref_rst_n),
       .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
@@ -122,6 +121,7 @@ module sculpt_logic (
       .dly(dly), .trim_tab(trim_tab), .cfg_wr(cfg_wr), .drift(drift_st), .err_any(err_any)
   );
 
+  assign peak = 19'((35'(freq) * 35'(depth)) >> 16);
 
   seq u_seq (
       .clk(ref_clk), .rst_n(ref_rst_n),
@@ -141,7 +141,6 @@ module sculpt_logic (
       .done(rc_done), .err(rc_err)
   );
 
-  (* keep_hierarchy *)
   band_search u_band_search (
       .clk(ref_clk), .rst_n(ref_rst_n), .go(srch_go), .freq(freq),
       .peak(cfg_ssc ? peak : 19'd0), .trial(srch_trial), .meter_start(srch_mstart),
@@ -167,9 +166,8 @@ module sculpt_logic (
       .trim(trim)
   );
 
-  (* keep_hierarchy *)
   ssc_calc u_ssc_calc (
-      .clk(ref_clk), .rst_n(ref_rst_n), .freq(freq), .depth(depth), .peak(peak), .half(half),
+      .clk(ref_clk), .rst_n(ref_rst_n), .peak(peak), .half(half),
       .q(ssc_q), .r(ssc_r), .valid(ssc_valid)
   );
 
@@ -200,12 +198,6 @@ module sculpt_logic (
   logic [18:0]   d_q;
   logic [10:0]   d_r;
   logic [24:0]   spread_off;
-  logic [24:0]   n_word;    // N after the spread, a DIV register
-  logic [9:0]    nw_lo;     // its bits 8:0 and their borrow, first DIV cycle
-  logic [15:0]   nw_off_a;  // spread_off[24:9] for the second
-  logic [9:0]    nw_mid;    // bits 17:9 and their borrow, second DIV cycle
-  logic [8:0]    nw_lo_b;   // bits 8:0, carried along
-  logic [6:0]    nw_off_b;  // spread_off[24:18] for the third
 
   assign cfg_ref = {freq, mod_on, spread_on && ssc_valid, half, ssc_q, ssc_r};
 
@@ -216,44 +208,14 @@ module sculpt_logic (
 
   assign {d_freq, d_mod_on, d_run, d_half, d_q, d_r} = cfg_div;
 
-  // tri_gen and mash2 (and regs, ssc_calc and band_search above) keep their own hierarchy
-  // through synthesis: ABC maps each kept module for its own critical path, where in the
-  // flattened top it maps every path for the slowest one (the FREQ clamp's), which left the
-  // DIV adders rippling
-  (* keep_hierarchy *)
   tri_gen u_tri_gen (
       .div(div_clk), .rst_n(div_rst_n), .run(d_run), .load(cfg_load),
       .half(d_half), .q(d_q), .r(d_r), .off(spread_off)
   );
 
-  // N after the spread, d_freq - spread_off, in three DIV cycles of 9, 9 and 7 bits with the
-  // borrow registered between them, so that no subtraction sits in front of mash2's
-  // accumulators and each piece ripples within the locked DIV period (the top's logic is
-  // mapped for its slowest path). The spread reaches the modulator three DIV cycles later (a
-  // shift of three cycles in a triangle of 2 HALF), a new N three cycles after its bundle; for
-  // the two edges between, the word mixes the old N's low bits and the new N's high bits.
-  always_ff @(posedge div_clk or negedge div_rst_n) begin
-    if (!div_rst_n) begin
-      nw_lo    <= '0;
-      nw_off_a <= '0;
-      nw_mid   <= '0;
-      nw_lo_b  <= '0;
-      nw_off_b <= '0;
-      n_word   <= '0;
-    end else begin
-      nw_lo    <= {1'b0, d_freq[8:0]} - {1'b0, spread_off[8:0]};
-      nw_off_a <= spread_off[24:9];
-      nw_mid   <= {1'b0, d_freq[17:9]} - {1'b0, nw_off_a[8:0]} - {9'd0, nw_lo[9]};
-      nw_lo_b  <= nw_lo[8:0];
-      nw_off_b <= nw_off_a[15:9];
-      n_word   <= {d_freq[24:18] - nw_off_b - {6'd0, nw_mid[9]}, nw_mid[8:0], nw_lo_b};
-    end
-  end
-
-  (* keep_hierarchy *)
   mash2 u_mash2 (
-      .div(div_clk), .rst_n(div_rst_n), .hold(!d_mod_on), .freq(n_word),
-      .spread_off(25'd0), .p(p)
+      .div(div_clk), .rst_n(div_rst_n), .hold(!d_mod_on), .freq(d_freq),
+      .spread_off(spread_off), .p(p)
   );
 
 endmodule

@@ -16,13 +16,14 @@ are synthesisable SystemVerilog. The specification is "sculptspread: specificati
 rows, locked: `signoff/sculptspread.limits.toml`).
 
 State of the work: every leaf is a first-cut transistor circuit drawn by hand as an xschem
-schematic; the detector and the pump switches are also drawn in KLayout (the switches meet
-their own row on the extracted layout; the drawn detector does not yet), the logic is complete
-and self-checked, and a behavioural model of the whole loop (a Verilog-A ring, the pump's fitted
-tables, the filter with the ring's tuning-port load, the real RTL in d_cosim) is fitted to the
-transistor blocks at each corner in every run. The logic's OpenROAD flow runs (`make flow`) but
-misses setup at the slow corner and is too slow for CI. `signoff/pending` lists every figure not
-met and every part not built.
+schematic; the detector and the pump switches are also drawn in KLayout and meet their own
+rows on the extracted layout at five corners (the whole IP's configuration still simulates
+their schematics: pending `layout`); the logic is complete and self-checked, and a behavioural
+model of the whole loop (a Verilog-A ring, the pump's fitted tables, the filter with the ring's
+tuning-port load, the real RTL in d_cosim) is fitted to the transistor blocks at each corner in
+every run. The logic is pipelined for the slow corner (its synthesised netlist closes setup in
+`flow/synth_sta.tcl`'s check); its routed OpenROAD flow (`make flow`) is too slow for CI.
+`signoff/pending` lists every figure not met and every part not built.
 
 ## Block diagram
 
@@ -38,7 +39,8 @@ met and every part not built.
  │ band_search cp_trim lock_det tri_gen     │◄───────────┤ cml2cmos ► 2/3 tspc ► 2/3 tspc      │
  │ mash2                                    │    DIV     │ (16 + P: 27..31, /16)               │
  └──────────────────────────────────────────┘            └─────────────────────────────────────┘
-   bias (beta multiplier core; V/R tails): IT_RING, IT_CML, IT_BUF, VMID = VDD/2, VCM
+   bias (beta multiplier core; V/R tails): IT_RING, IT_CML, IT_BUF, VMID = VDD/2,
+   VCM = 0.45 VDD + 0.55 VGS (the divider's clock common mode, following the switches' threshold)
    rccal (replica of R1 C1, timed against REF by rc_cal) sets RCODE
 ```
 
@@ -133,6 +135,18 @@ cycles; the table is in `notes/loop-swaps.md`): the behavioural loop, +pfd, +lpf
 offset with the ring 1.1% above the osc bench's curve) did not, and stay listed as misses. The
 +bias step cannot fail while every consumer of the bias is a stand-in. The last step, every
 block on transistors, is bench loop, which locks.
+
+## Crossings
+
+`make crossings` runs the blocks' shortest benches (osc for the ring, detpump for the detector
+and pump, div for the divider) through `signoff/crossings.toml`, once and outside CI, at the
+corners of the specification's ranges that the five sign-off corners leave out: fast and hot at
+low supply (ff_hot_lowv: ff, 1.14 V and 1.425 V, 125 C) and passives against transistors
+(ss_bcs_cold, ss_bcs_hot, ff_wcs_cold, ff_wcs_hot); slow and cold is ss_cold itself. Results,
+failures too, are in `notes/crossings.md` (hand runs of 2026-12-21, schematic): the ring's and
+the detector's rows are met at all five; the divider counts right at ff_wcs_cold and
+ff_wcs_hot but not at ss_bcs_cold, ss_bcs_hot and ff_hot_lowv (causes in the notes; pending
+`crossings`); bench model, run apart, misses bw_low at ss_bcs_cold and bw_high at ff_wcs_cold.
 
 ## Review table
 

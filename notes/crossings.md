@@ -192,3 +192,58 @@ as it is now (C2 0.80 pF, C3 0.20 pF); the sign-off corners' figures in the READ
 
 Not a row, but outside what the sign-off corners show: ss_bcs_cold's kv_ratio 4.632 (ss_cold
 4.431) and ff_hot_lowv's drift_pct -11.28 (the sign-off corners -8.77 to -9.91).
+
+## Run 5: bench div on the threshold-following VCM
+
+The tree as it stands now: the bias cell's VCM from 13 kOhm over 11 kOhm onto an NMOS diode
+(0.45 VDD + 0.55 VGS, notes/div-ffhot.md) in place of 0.75 VDD; bench/spicelib.py's corner()
+takes the crossing from signoff's environment (no copy of the tree for that any more).
+2026-12-21 14:25 to 14:51 UTC: `signoff sim signoff/crossings.toml div --corner X`, one corner a
+run, two runs at once (ff_wcs_hot and ff_wcs_cold from a copy of the tree that differs from it
+in build/ alone, build/work/cross2/basetree); cells from `make netlist` (schematic). Run folders
+build/work/cross2/CORNER. The runs of table 1 above (run 1) are the record of the old bias cell.
+VCM (DC) is the bias cell's operating point alone at the crossing (build/work/cross2/vcm); the
+input common mode is the bench's, at cell 1's clock gates over the first and the last judged
+period of drive (a).
+
+| crossing | VCM DC (old: 0.75 VDD) | input common mode, drive a | ring top band (drive b) | drive a (3.0 GHz), asked:counted | drive b (the ring) | div.errors (signoff) | cpu_s |
+|---|---|---|---|---|---|---|---|
+| ff_hot_lowv | 0.769 V (0.855) | 0.781 to 0.768 V | 4.3878 GHz | 4 of 7 wrong: 27:28, 31:32, 29:30, 27:28 (every word with P0 = 1 one long) | DONE never rose (0 DIV edges after the reset): bench error | not measured | 433 (failed) |
+| ss_bcs_cold | 0.863 V (0.855) | 0.869 to 0.862 V | 4.4934 GHz | 2 of 7 wrong: 30:31 after 27, 28:29 after 31 | 1 of 7 wrong: 16:17 after 31 | **3** (missed) | 502 |
+| ss_bcs_hot | 0.823 V (0.855) | 0.832 to 0.822 V | 4.0912 GHz | 7 of 7 wrong: 27:22, 30:20, 31:25, 28:20, 16:10, 29:24, 27:19 | DONE never rose (0 DIV edges after the reset): bench error | not measured | 451 (failed) |
+| ff_wcs_cold | 0.865 V (0.945) | 0.879 to 0.866 V | 3.6216 GHz (f_in_ghz_b 3.6158) | 0 of 7 | 0 of 7 | 0 (met) | 524 |
+| ff_wcs_hot | 0.821 V (0.945) | 0.839 to 0.822 V | 3.2843 GHz (f_in_ghz_b 3.2768) | 0 of 7 | 0 of 7 | 0 (met) | 416 |
+
+Bench run CPU: 2326 cpu_s in all. Against run 1: ff_wcs_hot now counts every word (its drive
+(a) stall after power-on is gone, as at ff_hot); ss_bcs_cold misses the same three words; at
+ff_hot_lowv drive (a) now divides from power-on and miscounts the words with P0 = 1 (run 1
+read the same from its waveform after the stall); ss_bcs_hot's drive (a) is worse (7 of 7
+against 5 of 7); drive (b) stalls at ss_bcs_hot and ff_hot_lowv as before. The row divider
+stays unmet at ss_bcs_cold (3), ss_bcs_hot and ff_hot_lowv (no figure: bench error).
+
+What fails, from probes (schematic; copies of the bench's decks with inner nodes saved, run
+folders build/work/cross2/pr/*), each in its own note:
+- ss_bcs_hot and ff_hot_lowv, drive (a): cell 2's clock, cell 1's output DC-coupled at VDD less
+  ~0.22 to 0.25 V (0.92 and 0.89 V on 1.14 V at 125 C), keeps both of cell 2's clock switches
+  on: at ss_bcs_hot cell 2 slides from dividing into following its clock (word 28 held: right
+  for ~20 ns, then cell 2's output at one O1 period), at ff_hot_lowv cell 2's L3 lets its
+  modulus output through in hold and cell 1 swallows twice. Moved 0.1 V down by an ideal
+  source, both held words count right (notes/div-cell2-clock.md).
+- ss_bcs_cold (and ss_bcs_hot once cell 2 is helped): P0 falls and PB0 rises with 0.12 ns
+  between their mid-rail crossings, L4's tail node falls to 0 V and Q4P rises above VREF by up
+  to 0.18 V: cell 1 swallows once more in the first period of a word with P0 = 0 after one
+  with P0 = 1, the failure of notes/div-pb-overlap.md with bcs resistors; its overlap is set
+  in p_latch (notes/div-pb-gap-bcs.md).
+- ss_bcs_hot and ff_hot_lowv, drive (b): at the ring's 4.09 and 4.39 GHz on 1.14 V at 125 C
+  cell 1's output is small and offset (-0.27 to +0.13 V and -0.36 to +0.11 V differential)
+  and cell 2's never crosses zero: DIV stops (notes/div-top-band-lowv.md).
+
+Attempt (not kept): cell 1 on a supply 63 to 68 mV under VDD through a rppd in the divider's
+level, which lowers cell 2's clock by as much. Bench div, 2026-12-21 14:51 to 15:00 UTC, the
+same command, run folders build/work/cross2/fix/CORNER: ff_hot_lowv drive (a) 0 of 7, drive
+(b) DONE never rose (cpu_s 373, failed); ss_bcs_hot drive (a) 2 of 7 (30:29 after 27, 28:29
+after 31), drive (b) DONE never rose (cpu_s 374, failed). It closes neither crossing, was not
+run at the five sign-off corners, and puts a kit device in a hand-written level; it was
+reverted (notes/div-cell2-clock.md). The divider's row stays unmet at ss_bcs_cold,
+ss_bcs_hot and ff_hot_lowv; no divider cell, bias cell or divider level differs from the tree
+that run 5 ran.

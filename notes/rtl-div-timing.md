@@ -111,3 +111,20 @@ model fitted to the schematic netlists of this tree.
   m_freq[24:21]: run s10's D pins with no timed path, beside the two reset synchronisers'
   first flops). The clamp's two multipliers in regs are the largest arithmetic left.
 - flow/synth_sta.tcl is run by hand (the commands in its header); it has no make target.
+
+## Withdrawn: the pipelined cut moved a model row
+
+The cut above (tri_gen, mash2's second stage beside the first, N - off in three DIV cycles,
+ssc_calc's serial product, band_search's registered target, the kept modules) passed bench
+rtl (164 checks, 0 failures) and bench model at tt, but in the CI run of commit d9ae082 bench
+model's cold start at 2.960 GHz at ff_hot locked only after 45.3 us (limit 15; row
+cold_lock), against 7.11 us with the previous rtl/. Hand reruns of bench model at ff_hot with
+that run's own netlist and header: 45.30 us with this cut and the previous model/, 7.11 us
+with the previous rtl/ and the present model/, so the logic is the cause, not the model's
+changes. The other two carriers at ff_hot and every carrier at the other corners locked in
+about 7.1 us. Not yet found which of the changes delays the lock (the 38 us extra is about six
+of WAIT_LOCK's 6.4 us time-outs; the three-cycle N - off word, which a stage may take
+mid-change while N moves, is the first suspect). rtl/ is back to the previous cut; the SDC
+keeps only the corrected DIV period (3.25 ns) and locked bound (5.49 ns). Next: find the
+cause in bench rtl (a cold start with the carrier and corner of that run's search), then
+take the cut again.

@@ -16,8 +16,8 @@ OpenROAD flow takes); `logic_cosim` and `cosim_top` are d_cosim wrappers for ngs
 | div_meter | `div_meter.sv` | REF, DIV | DIV edges in 64 REF cycles through a snapshot handshake; time-out when DIV stops |
 | cp_trim | `cp_trim.sv` | REF | TRIM = table[band][position] (defaults: section The TRIM table) |
 | lock_det | `lock_det.sv` | REF | LOCK after 128 cycles with no LATE and counts 64 +- 1; loss on 4 LATE in 16 or a count off by 2 |
-| ssc_calc | `ssc_calc.sv` | REF | peak = (N x DEPTH) >> 16 by shift and add; the triangle's step: peak / HALF as quotient and remainder (restoring division) |
-| tri_gen | `tri_gen.sv` | DIV | the triangle 0 .. d N .. 0, HALF DIV cycles each way, exact at both ends; each step's extra LSB decided one edge ahead |
+| ssc_calc | `ssc_calc.sv` | REF | the triangle's step: peak / HALF as quotient and remainder (restoring division) |
+| tri_gen | `tri_gen.sv` | DIV | the triangle 0 .. d N .. 0, HALF DIV cycles each way, exact at both ends |
 | mash2 | `mash2.sv` | DIV | MASH 1-1, 20-bit fraction: P = N_int + c - 16 for the next divided period, c in -1..+2 |
 | cdc_cfg | `cdc_cfg.sv` | REF, DIV | configuration REF to DIV through a toggle handshake |
 | sync2 | `sync2.sv` | any | two-flop synchroniser of independent flags |
@@ -41,12 +41,11 @@ Ports: `div`, `rst_n`, `hold`, `freq[24:0]`, `spread_off[24:0]`, `p[3:0]`.
 - `rst_n`: active low, asynchronous assertion: modulator cleared, P = 0 (divide by 16). Its
   release must be synchronous to DIV (no synchroniser inside mash2).
 - `hold`: the modulator's state frozen, P = 0 (divide by 16), for the band search.
-- `spread_off`: subtracted from freq before the modulator; tied to 0 in sculpt_logic (which
-  registers N - off in three DIV cycles of its own and gives it as freq) and in cosim_top.
-- 45 flops (acc1 20, acc2 20, carry2_d 1, p 4). Stage 2's sum is formed from acc1 + acc2 + F
-  (a carry-save row and a 22-bit addition) beside stage 1's addition; the path is timed at the
-  locked DIV period (`flow/constraint.sdc`): +1.81 ns at the slow corner in the synthesis
-  check of notes/rtl-div-timing.md (run s10; ideal clocks, no wires).
+- `spread_off`: the spread's triangle (0 to d N), subtracted before the modulator: from
+  tri_gen in sculpt_logic, tied to 0 in cosim_top.
+- 45 flops (acc1 20, acc2 20, carry2_d 1, p 4). The two 20-bit adders are in series but
+  ripple side by side: about 22 full-adder delays in a DIV period of about 10 ns (DIV is
+  near 100 MHz when locked). Not yet timed on the kit's cells.
 
 ## cosim_top
 
@@ -178,8 +177,8 @@ every asynchronous input, is listed here with what makes it safe.
 | 5a | analog | REF (falling edge) | rccal TRIP | two flops on REF's falling edge in sculpt_logic (trip_nm, trip_ns); rc_cal registers trip_ns on the rising edge and uses it only to place the trip within the cycle that item 5's TRIP reports (a late or early resolution moves T by half a cycle at most, the timing's own step) |
 | 6 | APB | REF | PSEL PENABLE PWRITE PADDR PWDATA | none needed: the bus is clocked by REF (PCLK = REF) |
 
-No other signal crosses: every DIV-domain flop (mash2, tri_gen, the word N - off, div_meter's
-DIV side, cdc_cfg's DIV side) reads only DIV-domain flops and the holding registers of items 3 and 4
+No other signal crosses: every DIV-domain flop (mash2, tri_gen, div_meter's DIV side,
+cdc_cfg's DIV side) reads only DIV-domain flops and the holding registers of items 3 and 4
 after their handshakes. To the analog: B, TRIM, RCODE, DLY, PRESET, EN, rccal EN and START
 and the status pins come from REF-domain flops (no decoded glitches); P comes from mash2's
 DIV-domain register.
@@ -187,32 +186,19 @@ DIV-domain register.
 ## Constraints for the flow
 
 - Clocks: REF 10 ns. DIV timed at the ring's top band over 16: bench osc's f_top_ghz is
-  4.911 GHz at ff_cold (schematic, the datasheet's ring table), so DIV at 307 MHz (3.25 ns)
-  for the DIV-clocked logic that runs during the search (div_meter, cdc_cfg's DIV side).
-  mash2, tri_gen and the word between them are held then; their arithmetic has one locked DIV
-  period, 16 + P >= 27 ring periods at that band: 5.49 ns. REF and DIV asynchronous (clock
-  groups).
-- Synthesis keeps regs, ssc_calc, band_search, tri_gen and mash2 as modules of their own
-  (`(* keep_hierarchy *)` on the instances in sculpt_logic; constants cross their ports,
-  SYNTH_OPT_HIER in flow/config.mk): ABC maps a module for its own slowest path, and in the
-  flattened top it mapped every DIV adder as a ripple to the FREQ clamp's 15 ns
-  (notes/rtl-div-timing.md).
+  3.891 GHz at tt and 4.911 GHz at ff_cold, so DIV at 307 MHz (3.25 ns) for the
+  DIV-clocked logic that runs during the search (div_meter, cdc_cfg's DIV side; mash2 and
+  tri_gen are held then, but are clocked and are timed the same unless a case analysis on
+  the hold says otherwise). REF and DIV asynchronous (clock groups).
 - The ratio word: P valid 0.2 to 3 ns after the DIV pin, clock tree included (the window
   bench div sweeps). P is mash2's register driven straight to the pin.
 - The handshake buses (cdc_cfg's held bundle into DIV, div_meter's snap into REF) are read
   at least two destination cycles after they last changed: a max-delay of one destination
   period on those paths, not a false path.
 - Synthesis (Yosys read_slang, flattened, `synth -top sculpt_logic`, in the hand run of
-  bench rtl below): 1039 flops, no latches. The flow's own synthesis (ORFS step synth, run
-  s10 of notes/rtl-div-timing.md, five modules kept): 13,135 cells, 179,242 um2, 1049 flops:
-  regs 324 (the TRIM table 256, FREQ 21, HALF 11, DEPTH 10, CTRL 10, DLY 3, STATUS 12,
-  cfg_wr 1), ssc_calc 170 (the product's operands and sum 74, peak 19, the division 77),
-  cdc_cfg 143 (the bundle held and taken, 68 each, the handshake 7), the word N - off 65 (three
-  cycles), band_search 62, div_meter 59, seq 57, mash2 45, tri_gen 45, lock_det 28, rc_cal 21,
-  the synchronisers and resets 16, the output flops and TRIP's falling-edge pair 10, cp_trim
-  4. The previous cut (run base, flattened): 13,424 cells, 174,675 um2, 916 flops. regs is the
-  largest part (the FREQ clamp's multipliers and the TRIM table with its read multiplexer:
-  6,208 cells of 13,135 in run s10).
+  bench rtl below): 916 flops (913 before TRIP's falling-edge flops and rc_cal's `early`), no latches; regs is the largest part (the
+  FREQ clamp's multipliers and the 256-bit TRIM table with its read multiplexer: 3893 cells
+  and 324 flops in a hand run with `read_slang --keep-hierarchy`).
 
 ## Bench rtl and its model
 
@@ -235,16 +221,12 @@ points, and in 1% steps: within +-5% over 0.62 to 1.22 x, the bank's nearest cod
 timing's resolution over the whole range) and re-timing while locked; a replica that never trips or is stuck tripped, a ring too slow or
 too fast for every band, a stopped ring; MANUAL; RECENTRE both ways.
 
-Hand run (this cut): `SIGNOFF_DIR=$PWD/build/work/rtl/r5 python3 bench/rtl.py`:
-checks = 164, failures = 0, cpu_s = 99 (Verilator 5.046, Yosys 0.69, Icarus, ngspice 45).
-The planted first-order patch applies to this mash2 with fuzz 2 (stage 2's line above its
-hunk changed) and is caught (15 of 42 mash2 checks fail on it). The earlier cut's hand run
-(build/work/logic2/rtl_final): checks = 164, failures = 0, cpu_s = 109.
+Hand run (this cut): `SIGNOFF_DIR=$PWD/build/work/logic2/rtl_final python3 bench/rtl.py`:
+checks = 164, failures = 0, cpu_s = 109 (Verilator 5.046, Yosys 0.69, Icarus, ngspice 45).
 The same Verilator bench on a copy of rtl/ with tests/faults/seq_loss_at_once.patch applied:
 6 failures (drift, both phase steps, the 1.5 us loss, held and intermittent losses).
 
-Not done: a flow run of this cut (the synthesis check of notes/rtl-div-timing.md meets
-setup at slow with +0.68 ns, on PSLVERR, and +1.35 ns on the DIV paths; the routed layout is
-not known; TRIP's falling-edge flops add a half-cycle path into rc_cal). The TRIM table's codes rest on bench model's fits of
+Not done: the flow (timing of the DIV paths at 307 MHz is not met yet; TRIP's falling-edge
+flops add a half-cycle path into rc_cal). The TRIM table's codes rest on bench model's fits of
 the netlists of 04:34 UTC and on an estimate of the bandwidth (k Icp Kv R1 / N), not on loop
 runs at every entry; bench model's runs are in notes/model-trim-by-band.md.
