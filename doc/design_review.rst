@@ -54,7 +54,7 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - high
      - bleed 4.25% of Icp; blind time <= 150 ps at the slowest corner; the model's detector takes the fitted blind time
      - bench detpump: blind_ps at five corners; the model's step at eight modulator states, a slip failing
-     - open: blind_ps 120 (tt), 80 (ff_cold), 90 (ff_hot), 340 (ss_cold), 360 ps (ss_hot) (bench detpump, hand runs); no slip in the model's steps at any corner; pending R5
+     - blind_ps 40 (tt), 130 (ss_hot), 30 (ff_cold), 110 (ss_cold), 30 ps (ff_hot), within 150 ps at every corner (bench detpump, CI of d9ae082, schematic); step_slips = 0 in the model's sixteen steps at every corner (bench model, same run); done on the schematic (the drawn detector in the level: pending layout)
    * - R6
      - the ratio bits change while the 2/3 cells sample them: mixed words
      - high
@@ -84,7 +84,7 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - medium
      - start the transistor deck from the behavioural loop's state; fewer than ~500 MOS
      - bench loop's own run time, points and ms a point
-     - open: bench loop at tt had no figure within its limit in the CI of 7b2ba50 (550 MOS); the deck now holds about 495 MOS; the tt run from a held ring start is not built; pending R10
+     - bench loop at tt is one run from the behavioural loop's state (the ring held at its operating point, a 100 ps reference step, 36 cycles): locked = 1 and power 42.5 mW within its limit in the CI of d9ae082, but 2685 s of the 2700 allowed (main run 87,426 points at 27.4 ms a point, 500 MOS, beside the other benches); pending R10 until it has room
    * - R11
      - quantization jitter at 5 MHz and the worst corner leaves the stretch row no room
      - medium
@@ -114,7 +114,7 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - high
      - each side's pulse ends on its own delayed output (one reset event); no series gates in the reset loop (code by switched load)
      - bench detpump: gain_ratio each side, blind_ps, overlap_ps at five corners; the dead zone on a grid above the charge noise
-     - one reset event built; bench detpump at five corners: gain_ratio_dn 1.03 to 1.09, gain_ratio_up 1.07 to 1.17 (over 1.10 at four corners since the switches were widened), dead zone 0 ps on a grid above the printed charge noise, REF and DIV through kit buffers; pending T4
+     - one reset event built; bench detpump at five corners (CI of d9ae082, schematic): gain_ratio_up 1.00 to 1.05, gain_ratio_dn 1.01 to 1.04, dead zone 0 ps on a grid above the printed charge noise, REF and DIV through kit buffers; done
    * - T5
      - the filter's tap switches barely conduct at mid-rail at ss_cold: Icp R1 moves 0.89 to 1.12 with VT
      - high
@@ -132,7 +132,7 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - medium
      - binary segment switches, code by switched load: fewer than ~500 MOS
      - bench loop prints its MOS count, points, ms a point and run time
-     - bench loop prints mos, points, ms_a_point, run time; the divider is down from 284 to 229 MOS (leaner p_latch, TSPC cells and CML cells), so the deck holds about 495 (550 before); the tt run still has no figure within its limit (R10); pending T7
+     - bench loop prints mos, main_points, main_ms_a_point, main_run_s and run_s; the divider is down from 284 to 229 MOS (leaner p_latch, TSPC cells and CML cells), so the deck holds 500 (550 before); the tt run fits its limit only just (R10); pending T7
    * - T8
      - segment A's varactor gates sit on the 1.5 V ring node while VT falls to 0 V: thin-oxide overstress
      - high
@@ -162,13 +162,13 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - high
      - the behavioural loop runs the same ten cycles from the same state and ratio sequence: ring frequency within 0.5%, net charge per cycle within 20%
      - bench loop at ss_hot, ff_cold, ss_cold, ff_hot (row corner_lock)
-     - built; the whole deck's ring is now held at its operating point through the ramp (notes/loop-start-ring.md), which brings the ring within 0.026% of the behavioural loop at ss_hot, and the band choice picks a band that brackets the carrier (ss_cold runs through); the net charge per cycle still differs by 91.5% (ss_hot) and 112% (ss_cold) rms against 20% (hand runs on the netlists of a86730e); pending V4, corner_lock
+     - built; the whole deck's ring is held at its operating point through the ramp (notes/loop-start-ring.md) and every deck now answers each divided edge before the train (the pump's history, notes/loop-pump-history.md), which brought ss_hot's charge agreement to 13.1% and locked = 1 in a hand run on the earlier bias cell; in the CI of d9ae082 ff_hot, ff_cold and ss_cold count right with every sign right but the charge differs by 100.4%, 98.6% and 106.6% rms, and ss_hot ended in a bench error (no divided edge after 70 ns); pending V4, corner_lock
    * - V5
      - settling, lock, a step and 1.5 us after it do not fit CI on transistors
      - medium
      - at tt one run from the model's state with a ~100 ps error; the large step stays the model's row
      - bench loop at tt: locked, points, ms a point, run time; track_err_pct
-     - bench loop at tt starts from the behavioural loop's state at the detector's zero-charge offset; the ~100 ps start and track_err_pct against the model are not built; pending V5, model_tracking
+     - built: bench loop at tt starts from the behavioural loop's state with a 100 ps reference step and runs the behavioural loop on the same step from the same state (notes/loop-step-run.md); locked = 1, but track_err_pct 150.1% against 20% in the CI of d9ae082 (the transistor loop settles about 17 ps above the model's zero-charge offset, cause not found); pending V5, model_tracking
    * - review2-1
      - a phase step makes the sequencer drop lock and search again (4 us) while the step must settle in 1.5 us
      - high
@@ -192,7 +192,7 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - medium
      - the flow's constraints: P valid 0.2 to 3 ns after DIV; DIV-clocked search logic at the top band over 16
      - bench div's delay sweep; bench flow
-     - the flow is built (flow/, make flow) with the constraints of rtl/README.md; it misses setup at the slow corner and takes about 137 CPU minutes, so it is outside CI (notes/flow-*.md); pending review2-4, flow rows
+     - the flow is built (flow/, make flow) with the constraints of rtl/README.md, DIV now at the ring's top band at ff_cold over 16 (3.25 ns); it misses setup at the slow corner and takes about 137 CPU minutes, so it is outside CI (notes/flow-*.md); a pipelined cut of rtl/ closed setup in the synthesised netlist's check but delayed the model's cold lock at ff_hot and was withdrawn (notes/rtl-div-timing.md); pending review2-4, flow rows
 
 The second review's cases
 =========================

@@ -69,49 +69,56 @@ into `build/gds/` (GDS is never committed).
 Every row of the specification (`signoff/sculptspread.limits.toml`), at the five corners
 unless the row names fewer. Every figure is from the schematic (transistor-level simulation
 of the xschem netlists), from the extracted layout (said so), or from the behavioural model
-fitted to the transistor blocks at the corner in the same run ("model"). Runs: "hand runs" are
-the bench alone at each corner on the cells of this commit (2026-12-21, one ngspice a bench,
-several benches at once); "CI of C" is `signoff run` in `.ci/run` on a clean clone of commit C.
+fitted to the transistor blocks at the corner in the same run ("model"). "CI of C" is `signoff
+run` in `.ci/run` on a clean clone of commit C; "hand run" is the bench alone at that corner.
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | result | run, source |
 |---|---|---|---|---|---|---|---|---|
-| range_low | osc.f_low_ghz <= 2.80 GHz | 2.122 | 1.698 | **2.646** | 1.838 | 2.474 | met | bench osc, hand runs, schematic |
-| range_high | osc.f_high_ghz >= 3.00 GHz | 3.916 | **3.068** | 4.912 | 3.361 | 4.411 | met | bench osc, hand runs, schematic |
-| band_overlap | osc.overlap_min >= 0.334 | 0.593 | 0.518 | 0.655 | **0.420** | 0.613 | met | bench osc, hand runs, schematic |
-| dead_zone | detpump.dead_zone_ps <= 30 ps | 0 | 0 | 0 | 0 | 0 | pending: judged on the extracted cells; the drawn detector misses its own row | bench detpump, hand runs, schematic |
-| dead_zone_mismatch | 10 samples at tt | 0 in nine, sample 2 a bench error (CI of 7b2ba50) | | | | | pending: as dead_zone | bench detpump, schematic |
-| bw_low | model.bw_min_mhz >= 3.0 MHz | 4.263 | 4.305 | 4.488 | **3.211** | 4.026 | met | bench model, hand runs, model |
-| bw_high | model.bw_max_mhz <= 5.0 MHz | 4.667 | **4.802** | 4.716 | 4.660 | 4.665 | met | bench model, hand runs, model |
-| peaking | model.peaking_db <= 2.0 dB | 1.370 | **1.656** | 1.234 | 1.597 | 1.568 | met | bench model, hand runs, model |
-| cold_lock | model.lock_us <= 15 us | 7.10 | 8.15 | **8.49** | 7.10 | 7.11 | met | bench model, hand runs, model |
-| phase_step | model.step_err_ps <= 20 ps | 23.9 | 40.0 | 18.1 | **114.5** | 58.9 | not met at four corners (pending) | bench model, hand runs, model |
-| spread_depth | model.spread_pct 0.45 to 0.55% | 0.509 | 0.505 | **0.514** | 0.508 | 0.506 | met | bench model, hand runs, model |
-| random_jitter | model.rj_ps <= 15 ps rms | 10.22 | 9.15 | **12.03** | 8.25 | 8.84 | met (an estimate) | bench model with model/budget.py, hand runs, model |
-| power | loop.power_mw <= 180 mW, tt | 36.6 mW (the cells of bc3b6da) | | | | | no figure on the present cells: the tt run's time limit (pending) | bench loop, CI of bc3b6da, schematic |
-| transistor_lock | loop.locked >= 1, tt | 1 (the cells of bc3b6da) | | | | | no figure on the present cells: the tt run's time limit (pending) | bench loop, CI of bc3b6da, schematic |
-| corner_lock | loop.locked >= 1 | as transistor_lock | 0 (charge 91.5% off) | not run | 0 (charge 112% off) | the divider stalls | not met (pending) | bench loop, hand runs on the netlists of a86730e, schematic; the two-run path (notes/loop-two-run.md) |
-| model_tracking | loop.track_err_pct <= 20%, tt | no figure | | | | | pending: not built | - |
-| divider | div.errors <= 0 | 0 | 0 | 0 | 0 | bench error | not met at ff_hot (pending) | bench div, hand runs, schematic |
-| rtl | rtl.failures <= 0 | 0 of 164 checks | | | | | met | bench rtl (Verilator, Icarus, Yosys, d_cosim), hand run |
+| range_low | osc.f_low_ghz <= 2.80 GHz | 2.122 | 1.698 | **2.646** | 1.838 | 2.474 | met | bench osc, CI of d9ae082, schematic |
+| range_high | osc.f_high_ghz >= 3.00 GHz | 3.916 | **3.068** | 4.912 | 3.361 | 4.411 | met | bench osc, CI of d9ae082, schematic |
+| band_overlap | osc.overlap_min >= 0.334 | 0.593 | 0.518 | 0.656 | **0.420** | 0.613 | met | bench osc, CI of d9ae082, schematic |
+| dead_zone | detpump.dead_zone_ps <= 30 ps | 0 | 0 | 0 | 0 | 0 | met on the schematic (the level does not yet simulate the drawn cells: pending `layout`) | bench detpump, CI of d9ae082, schematic |
+| dead_zone_mismatch | 10 samples at tt, <= 30 ps | 0 in all ten |  |  |  |  | met on the schematic (pending `layout`) | bench detpump, CI of d9ae082, schematic |
+| bw_low | model.bw_min_mhz >= 3.0 MHz | 4.263 | 4.299 | 4.488 | **3.211** | 3.848 | met | bench model, CI of d9ae082, model |
+| bw_high | model.bw_max_mhz <= 5.0 MHz | 4.667 | **4.802** | 4.716 | 4.661 | 4.665 | met | bench model, CI of d9ae082, model |
+| peaking | model.peaking_db <= 2.0 dB | 1.370 | **1.656** | 1.234 | 1.597 | 1.612 | met | bench model, CI of d9ae082, model |
+| cold_lock | model.lock_us <= 15 us | 7.10 | 8.15 | 8.49 | 7.10 | **45.30** | COLD | bench model, CI of d9ae082, model |
+| phase_step | model.step_err_ps <= 20 ps | 24.07 | 37.16 | 18.20 | **114.24** | 59.07 | not met at four corners (pending) | bench model, CI of d9ae082, model |
+| spread_depth | model.spread_pct 0.45 to 0.55% | 0.5069 | 0.5049 | 0.5210 | 0.5052 | 0.5047 | met | bench model, CI of d9ae082, model |
+| random_jitter | model.rj_ps <= 15 ps rms | 10.22 | 9.13 | **12.03** | 8.25 | 8.57 | met (an estimate) | bench model with model/budget.py, CI of d9ae082, model |
+| power | loop.power_mw <= 180 mW, tt | 42.5 mW |  |  |  |  | met | bench loop, CI of d9ae082, schematic |
+| transistor_lock | loop.locked >= 1, tt | 1 |  |  |  |  | met | bench loop, CI of d9ae082, schematic |
+| corner_lock | loop.locked >= 1 | 1 | bench error | 0 | 0 | 0 | not met away from tt (pending): the net charge per cycle 98.6 to 106.6% off the behavioural loop's (limit 20%), ss_hot a bench error | bench loop, CI of d9ae082, schematic; the two-run path away from tt |
+| model_tracking | loop.track_err_pct <= 20%, tt | 150.1 |  |  |  |  | not met (pending) | bench loop, CI of d9ae082, schematic against model |
+| divider | div.errors <= 0 | 0 | 0 | 0 | 0 | 0 | met | bench div, CI of d9ae082, schematic |
+| rtl | rtl.failures <= 0 | 0 of 164 checks | | | | | met | bench rtl (Verilator, Icarus, Yosys, d_cosim), CI of d9ae082 |
 | flow_setup, flow_hold, flow_drc | slack >= 0 ns, 0 DRC errors | setup missed at the slow corner | | | | | pending: bench flow is outside CI's budget | `make flow`, hand run (notes/flow-*.md) |
-| rj_stretch (stretch) | model.rj_ps <= 13 ps | 10.22 | 9.15 | **12.03** | 8.25 | 8.84 | met | as random_jitter |
-| ref_spur (stretch) | detpump.spur_dbc <= -35 dBc | -33.9 | | -29.3 | -35.2 | -34.6 | missed at tt, ff_cold, ff_hot, before the filter's C2 and C3 changed (not rerun) | bench detpump, hand runs, schematic |
+| rj_stretch (stretch) | model.rj_ps <= 13 ps | 10.22 | 9.13 | **12.03** | 8.25 | 8.57 | met | as random_jitter |
+| ref_spur (stretch) | detpump.spur_dbc <= -35 dBc | -31.9 | -36.2 | **-28.9** | -31.6 | -34.6 | met at ss_hot only | bench detpump (the ring's tuning-port load on VTR), CI of d9ae082, schematic |
 
-Bold: the worst corner. The drawn blocks' own rows (their configurations, extracted layout,
-`signoff run` of each, 2026-12-21): cp_sw's switch_dead_zone 0 ps at all five corners (zero
-DRC errors, LVS match, 165.8 um2); pfd's detector_dead_zone 40 ps at tt and stuck outputs at
-the other corners (zero DRC errors, LVS match, 1707.8 um2; pending `pfd:spec:detector_dead_zone`).
+Bold: the worst corner. The drawn blocks' own rows (their own configurations on the extracted
+layout, `signoff run` of each in the CI of d9ae082): both end SIGNOFF PASS with zero DRC errors
+in the kit's deck and an LVS match; cp_sw's switch_dead_zone and pfd's detector_dead_zone are
+0 ps at all five corners; signoff's areas are 165.8 um2 (cp_sw) and 1271.3 um2 (pfd); the
+layout fault pfd_layout_open is caught by the LVS. With both layouts given to the whole IP's
+configuration (hand runs, notes/level-extracted.md), bench detpump's dead zone is 0 ps at four
+corners and 5 ps at ss_cold, and bench model's figures move under 0.2%; the level does not
+take them yet (pending `layout`).
 
-The detector and pump (bench detpump, hand runs, schematic): gain_ratio_up 0.99 to 1.05 and
-gain_ratio_dn 1.01 to 1.04 at the five corners, blind_ps 30 to 130, overlap_ps 106 to 198,
-dead zone 0 on a 5 ps grid above the printed charge noise, I_UP 0.6 to 2.9% and I_DN 2.7 to
-5.0% down at the trim top over VT 0.25 to 0.95 V. The monitors (bench/monitors.py, hand runs):
-rccal trips at 1.017 to 1.020 x R1 C1 at code 1000, vtmon's thresholds within 1 mV of their
-ladder, pmon's LATE at 1.15 to 2.14 ns (1.5 at tt).
+The detector and pump (bench detpump, CI of d9ae082, schematic): gain_ratio_up 1.00 to 1.05
+and gain_ratio_dn 1.01 to 1.04 at the five corners, blind_ps 30 to 130, overlap_ps 106 to 198,
+dead zone 0 on a 5 ps grid above the printed charge noise; the pump's reference loop settles
+188 to 725 ns after power-up (pump_start_ns), inside the sequencer's BIAS and RC_CAL states.
+The divider (bench div, same run): every word right from the ring's top band and from the
+3.0 GHz drive at all five corners, 0.34 to 0.42 V pp of clock at cell 1's gates. The monitors
+(bench/monitors.py, hand runs): rccal trips at 1.017 to 1.020 x R1 C1 at code 1000, vtmon's
+thresholds within 1 mV of their ladder, pmon's LATE at 1.15 to 2.14 ns (1.5 at tt).
 
-The lock transient of the whole loop on transistors (bench loop at tt: every leaf on
-transistors, mash2 in d_cosim through Verilator, N = 29.6, spreading off), from the CI of
-42489fb (schematic, the cells of that commit):
+The whole loop on transistors after a 100 ps reference step (bench loop at tt: every leaf on
+transistors, mash2 in d_cosim through Verilator, N = 29.6, spreading off, started from the
+behavioural loop's settled state with the ring held at its operating point until the train
+starts at 74 ns), from the CI of d9ae082 (schematic); the edge error per reference edge carries
+the modulator's fractional-N sequence, and lock is judged on its running mean:
 
 ![lock transient](doc/lock_transient.png)
 
@@ -171,16 +178,17 @@ in SIGNOFF PASS or SIGNOFF OPEN (every failure is on the pending list) and fails
 (`.ci/run`) runs the second command and then prints `signoff/pending`. `make run` and `make
 test` judge three configurations: the whole IP's (`signoff/sculptspread.toml`) and the two
 drawn blocks' (`signoff/pfd.toml`, `signoff/cp_sw.toml`, run beside it); each must end in
-SIGNOFF PASS or OPEN. CPU minutes a corner in this commit's hand runs under load (each bench
-prints its own `cpu_s`): osc 3.4 to 3.9, div 10 to 12.5, detpump about 3 (and under 1 a
-mismatch sample), model 9 to 10, rtl about 2; bench loop 30 to 45 a corner on its two-run path
-and its 45-minute limit at tt; the planted faults rerun their rows' benches at every corner.
-That is over the 200 CPU minutes CI is to stay within (pending `ci_budget`).
+SIGNOFF PASS or OPEN. The whole IP's run takes the machine's cores less two, the drawn blocks' one core each. In
+the CI of d9ae082 (8 cores, 73 minutes) the benches took 314 CPU minutes (each bench prints
+its own `cpu_s`): loop 145 (its tt run 42, the two-run path 19 to 32 a corner), model 59 (the
+fault lpf_rrep_double reruns it at five corners), div 40, detpump 30, osc 13.5, the drawn
+blocks' own benches 23, rtl 3. That is over the 200 CPU minutes CI is to stay within
+(pending `ci_budget`).
 
 Other targets: `make unit`, `make rtl` (the RTL bench alone), `make model-lib`, `make
 model-cal-step` (the model's phase step calibrated at one temperature extreme and stepped at
 the other), `make monitors CORNER=...`, `make detpump CORNER=...`, `make lpf CORNER=...`,
-`make loop` (bench loop at tt by hand), `make layout`, `make flow` (the logic's OpenROAD flow), `make swaps` (the swap sequence), `make plots RUN=<a
+`make loop` (bench loop at tt by hand), `make layout`, `make crossings` (the blocks' shortest benches at the crossings, outside CI), `make flow` (the logic's OpenROAD flow), `make swaps` (the swap sequence), `make plots RUN=<a
 loop run's folder> LABEL="<the run>"` (the lock transient PNG), `make phase_noise RUN=...
 LABEL=...`, and each bench by hand: `SIGNOFF_CORNER=tt python3 bench/osc.py` (osc, div,
 detpump, lpf, model, monitors, loop, rtl).
