@@ -136,3 +136,14 @@ filter's n1 and VTR only) and instantiates them by port, in the extracted netlis
 (the schematic's). What it needs is time: the deck grows from about 495 MOS to about 580
 (pfd 72 to 137 fingers, cp_sw 8 to 28) and about 390 wiring capacitors, where its tt run
 already has no figure within its 45-minute limit (transistor_lock).
+
+## Row dead_zone_mismatch again, with bench detpump's cold start
+
+Rerun after bench detpump gained its cold start (every charge deck starts from the last point
+of a 3 us run from all nodes at 0, and a transient operating point is refused:
+notes/pump-sample-start.md): `signoff sim signoff/sculptspread.toml detpump --corner tt
+--samples 10 -j 2` with both layouts given, 2026-12-21. Nine samples gave 0 ps, sample 5
+among them (charge noise 0.0184 fC; it had ended in a bench error before the cold start);
+sample 8 gave no value: its run went over the bench's 15-minute limit, run at the lowest
+priority beside a whole CI run on the same machine (the other samples took 50 to 74 CPU
+seconds), so it is no figure either way and is to be rerun on a quiet machine.
