@@ -520,7 +520,9 @@ def mean_current(t, i, t0, t1):
 
 def supply(run, deck, t0=90e-9, t1=125e-9):
     """Print the mean VDD and VCC currents and power of a bench loop deck's run over t0..t1
-    (by default the window in which bench loop's pre-run times the ring)."""
+    (by default 90 to 125 ns: in the tt run's deck `loop`, just after the reference step, while
+    the loop still settles; not the window the bench judges, so it differs a little from the
+    bench's own power_mw)."""
     run = Path(run)
     sp = _log(run / f"{deck}.sp")
     fname, vec = wrdata_vectors(sp)
