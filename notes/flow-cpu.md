@@ -29,3 +29,24 @@ arithmetic of mash2, tri_gen, ssc_calc and band_search. The router's time goes w
 Not within budget. The largest parts left are the detailed router and the global router's
 pin access; the logic's size is the lever (a smaller clamp, the TRIM table's read path), and
 the setup misses, which make the repair and the router work on paths that cannot close.
+
+## Run r1 (the pipelined logic)
+
+The flow run of 2026-12-21 14:15 UTC (build/work/flow/r1, two threads, rtl/, flow/config.mk and
+flow/constraint.sdc of notes/rtl-div-timing.md; results in notes/flow-routed.md) took, in CPU
+seconds (user + system, from each ORFS step's log; the run before in brackets): synthesis 100
+(131), floorplan 29 (39), placement 250 (356; global placement 132), clock tree with its repair
+356 (135; the repair alone 117 s of wall time, its full 300 iterations), global routing 599
+(722; its pin access 233 s of wall time), detailed routing 6,178 (6,687; 63 minutes of wall
+time, seven passes, 0 violations left), filler, metal fill, final report and extraction 123
+(157): 7,636 CPU seconds (127 minutes) for the ORFS steps. The whole of flow/flow.tcl, the two
+sign-off timing sessions included, took 7,696 CPU seconds and 78.8 minutes of wall time
+(/usr/bin/time). The kit's DRC deck on the routed GDS (one thread) took 3,126 s of wall time
+(build/work/flow/j1/drc.log): its main table 707 s, density 72 s and its extra rules
+(sg13g2_maximal) 2,334 s; the extra rules' process had 1,854 CPU seconds at 31 minutes (ps),
+about one CPU second a second.
+
+The flow alone is about 13 times bench flow's share of 10 CPU minutes, about 18 times with the
+DRC deck; the detailed router is 81% of the ORFS steps.
+The machine was shared (load average 6 to 10 on 8 cores), which lengthens the wall times more
+than the CPU seconds.

@@ -66,12 +66,17 @@ The flow's constraints stay as they are: the DIV period of 3.37 ns for the searc
 the modulator's arithmetic (27 ring periods at the ring's top band), and two REF cycles for
 an APB transfer, each argued in `flow/constraint.sdc`.
 
-## Since (rtl/, no flow run yet)
+## Since (a pipelined cut, routed once, then withdrawn)
 
-The fix above is in rtl/ with two differences: P keeps its zero latency (mash2's stage 2 is
+The fix above was taken into rtl/ with two differences: P keeps its zero latency (mash2's stage 2 is
 formed beside stage 1 in carry-save form, not pipelined), and the word N - off is registered in
 sculpt_logic in three DIV cycles. The DIV clock is now 3.25 ns and the locked bound 5.49 ns
 (bench osc's f_top_ghz 4.911 GHz at ff_cold). The FREQ clamp is unchanged. The cause was also
 the mapping: ABC mapped the flattened logic for the clamp's path and left the DIV adders
 rippling; five modules are now kept as their own in synthesis, with constants crossing their
 ports. Figures are from a synthesis check only (ideal clocks, no wires): notes/rtl-div-timing.md.
+
+That cut was routed once (notes/flow-routed.md: setup -1.53 ns at the slow corner behind the
+FREQ clamp, hold met, 5 density errors) and then withdrawn: it delayed the model's cold lock
+at 2.960 GHz at ff_hot to 45.3 us (notes/rtl-div-timing.md). rtl/ is the previous cut again;
+the SDC keeps the corrected DIV period and locked bound.
