@@ -74,30 +74,30 @@ run` in `.ci/run` on a clean clone of commit C; "hand run" is the bench alone at
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | result | run, source |
 |---|---|---|---|---|---|---|---|---|
-| range_low | osc.f_low_ghz <= 2.80 GHz | 2.122 | 1.698 | **2.646** | 1.838 | 2.474 | met | bench osc, CI of d9ae082, schematic |
-| range_high | osc.f_high_ghz >= 3.00 GHz | 3.916 | **3.068** | 4.912 | 3.361 | 4.411 | met | bench osc, CI of d9ae082, schematic |
-| band_overlap | osc.overlap_min >= 0.334 | 0.593 | 0.518 | 0.656 | **0.420** | 0.613 | met | bench osc, CI of d9ae082, schematic |
-| dead_zone | detpump.dead_zone_ps <= 30 ps | 0 | 0 | 0 | 0 | 0 | met on the schematic (the level does not yet simulate the drawn cells: pending `layout`) | bench detpump, CI of d9ae082, schematic |
-| dead_zone_mismatch | 10 samples at tt, <= 30 ps | 0 in all ten |  |  |  |  | met on the schematic (pending `layout`) | bench detpump, CI of d9ae082, schematic |
-| bw_low | model.bw_min_mhz >= 3.0 MHz | 4.263 | 4.299 | 4.488 | **3.211** | 3.848 | met | bench model, CI of d9ae082, model |
-| bw_high | model.bw_max_mhz <= 5.0 MHz | 4.667 | **4.802** | 4.716 | 4.661 | 4.665 | met | bench model, CI of d9ae082, model |
-| peaking | model.peaking_db <= 2.0 dB | 1.370 | **1.656** | 1.234 | 1.597 | 1.612 | met | bench model, CI of d9ae082, model |
-| cold_lock | model.lock_us <= 15 us | 7.10 | 8.15 | 8.49 | 7.10 | **45.30** | COLD | bench model, CI of d9ae082, model |
-| phase_step | model.step_err_ps <= 20 ps | 24.07 | 37.16 | 18.20 | **114.24** | 59.07 | not met at four corners (pending) | bench model, CI of d9ae082, model |
-| spread_depth | model.spread_pct 0.45 to 0.55% | 0.5069 | 0.5049 | 0.5210 | 0.5052 | 0.5047 | met | bench model, CI of d9ae082, model |
-| random_jitter | model.rj_ps <= 15 ps rms | 10.22 | 9.13 | **12.03** | 8.25 | 8.57 | met (an estimate) | bench model with model/budget.py, CI of d9ae082, model |
-| power | loop.power_mw <= 180 mW, tt | 42.5 mW |  |  |  |  | met | bench loop, CI of d9ae082, schematic |
-| transistor_lock | loop.locked >= 1, tt | 1 |  |  |  |  | met | bench loop, CI of d9ae082, schematic |
-| corner_lock | loop.locked >= 1 | 1 | bench error | 0 | 0 | 0 | not met away from tt (pending): the net charge per cycle 98.6 to 106.6% off the behavioural loop's (limit 20%), ss_hot a bench error | bench loop, CI of d9ae082, schematic; the two-run path away from tt |
-| model_tracking | loop.track_err_pct <= 20%, tt | 150.1 |  |  |  |  | not met (pending) | bench loop, CI of d9ae082, schematic against model |
-| divider | div.errors <= 0 | 0 | 0 | 0 | 0 | 0 | met | bench div, CI of d9ae082, schematic |
-| rtl | rtl.failures <= 0 | 0 of 164 checks | | | | | met | bench rtl (Verilator, Icarus, Yosys, d_cosim), CI of d9ae082 |
+| range_low | osc.f_low_ghz <= 2.80 GHz | 2.122 | 1.698 | **2.646** | 1.838 | 2.474 | met | bench osc, CI of 1bcf899, schematic |
+| range_high | osc.f_high_ghz >= 3.00 GHz | 3.916 | **3.068** | 4.912 | 3.361 | 4.411 | met | bench osc, CI of 1bcf899, schematic |
+| band_overlap | osc.overlap_min >= 0.334 | 0.593 | 0.518 | 0.656 | **0.420** | 0.613 | met | bench osc, CI of 1bcf899, schematic |
+| dead_zone | detpump.dead_zone_ps <= 30 ps | 0 | 0 | 0 | 0 | 0 | met on the schematic (the level does not yet simulate the drawn cells: pending `layout`) | bench detpump, CI of 1bcf899, schematic |
+| dead_zone_mismatch | 10 samples at tt, <= 30 ps | 0 in all ten |  |  |  |  | met on the schematic (pending `layout`) | bench detpump, CI of 1bcf899, schematic |
+| bw_low | model.bw_min_mhz >= 3.0 MHz | 4.263 | 4.299 | 4.488 | **3.211** | 4.026 | met | bench model, CI of 1bcf899, model |
+| bw_high | model.bw_max_mhz <= 5.0 MHz | 4.667 | **4.802** | 4.716 | 4.661 | 4.665 | met | bench model, CI of 1bcf899, model |
+| peaking | model.peaking_db <= 2.0 dB | 1.370 | **1.656** | 1.234 | 1.597 | 1.568 | met | bench model, CI of 1bcf899, model |
+| cold_lock | model.lock_us <= 15 us | 7.10 | 8.15 | **8.49** | 7.10 | 7.11 | met | bench model, CI of 1bcf899, model |
+| phase_step | model.step_err_ps <= 20 ps | 24.07 | 37.16 | 18.20 | **114.24** | 59.07 | not met at four corners (pending) | bench model, CI of 1bcf899, model |
+| spread_depth | model.spread_pct 0.45 to 0.55% | 0.5094 | 0.5063 | 0.5144 | 0.5081 | 0.5058 | met | bench model, CI of 1bcf899, model |
+| random_jitter | model.rj_ps <= 15 ps rms | 10.22 | 9.13 | **12.03** | 8.25 | 8.84 | met (an estimate) | bench model with model/budget.py, CI of 1bcf899, model |
+| power | loop.power_mw <= 180 mW, tt | 42.5 mW |  |  |  |  | met | bench loop, CI of 1bcf899, schematic |
+| transistor_lock | loop.locked >= 1, tt | 1 |  |  |  |  | met | bench loop, CI of 1bcf899, schematic |
+| corner_lock | loop.locked >= 1 | 1 | bench error | 0 | 0 | 0 | not met away from tt (pending): the net charge per cycle 98.6 to 106.6% off the behavioural loop's (limit 20%), ff_cold's ring 8.9% off it, one miscount at ss_cold, ss_hot a bench error | bench loop, CI of 1bcf899, schematic; the two-run path away from tt |
+| model_tracking | loop.track_err_pct <= 20%, tt | 150.1 |  |  |  |  | not met (pending) | bench loop, CI of 1bcf899, schematic against model |
+| divider | div.errors <= 0 | 0 | 0 | 0 | 0 | 0 | met | bench div, CI of 1bcf899, schematic |
+| rtl | rtl.failures <= 0 | 0 of 164 checks | | | | | met | bench rtl (Verilator, Icarus, Yosys, d_cosim), CI of 1bcf899 |
 | flow_setup, flow_hold, flow_drc | slack >= 0 ns, 0 DRC errors | setup missed at the slow corner | | | | | pending: bench flow is outside CI's budget | `make flow`, hand run (notes/flow-*.md) |
-| rj_stretch (stretch) | model.rj_ps <= 13 ps | 10.22 | 9.13 | **12.03** | 8.25 | 8.57 | met | as random_jitter |
-| ref_spur (stretch) | detpump.spur_dbc <= -35 dBc | -31.9 | -36.2 | **-28.9** | -31.6 | -34.6 | met at ss_hot only | bench detpump (the ring's tuning-port load on VTR), CI of d9ae082, schematic |
+| rj_stretch (stretch) | model.rj_ps <= 13 ps | 10.22 | 9.13 | **12.03** | 8.25 | 8.84 | met | as random_jitter |
+| ref_spur (stretch) | detpump.spur_dbc <= -35 dBc | -31.9 | -36.2 | **-28.9** | -31.6 | -34.6 | met at ss_hot only | bench detpump (the ring's tuning-port load on VTR), CI of 1bcf899, schematic |
 
 Bold: the worst corner. The drawn blocks' own rows (their own configurations on the extracted
-layout, `signoff run` of each in the CI of d9ae082): both end SIGNOFF PASS with zero DRC errors
+layout, `signoff run` of each in the CIs of d9ae082 and 1bcf899): both end SIGNOFF PASS with zero DRC errors
 in the kit's deck and an LVS match; cp_sw's switch_dead_zone and pfd's detector_dead_zone are
 0 ps at all five corners; signoff's areas are 165.8 um2 (cp_sw) and 1271.3 um2 (pfd); the
 layout fault pfd_layout_open is caught by the LVS. With both layouts given to the whole IP's
@@ -105,7 +105,7 @@ configuration (hand runs, notes/level-extracted.md), bench detpump's dead zone i
 corners and 5 ps at ss_cold, and bench model's figures move under 0.2%; the level does not
 take them yet (pending `layout`).
 
-The detector and pump (bench detpump, CI of d9ae082, schematic): gain_ratio_up 1.00 to 1.05
+The detector and pump (bench detpump, CIs of d9ae082 and 1bcf899, schematic): gain_ratio_up 1.00 to 1.05
 and gain_ratio_dn 1.01 to 1.04 at the five corners, blind_ps 30 to 130, overlap_ps 106 to 198,
 dead zone 0 on a 5 ps grid above the printed charge noise; the pump's reference loop settles
 188 to 725 ns after power-up (pump_start_ns), inside the sequencer's BIAS and RC_CAL states.
@@ -179,11 +179,11 @@ in SIGNOFF PASS or SIGNOFF OPEN (every failure is on the pending list) and fails
 test` judge three configurations: the whole IP's (`signoff/sculptspread.toml`) and the two
 drawn blocks' (`signoff/pfd.toml`, `signoff/cp_sw.toml`, run beside it); each must end in
 SIGNOFF PASS or OPEN. The whole IP's run takes the machine's cores less two, the drawn blocks' one core each. In
-the CI of d9ae082 (8 cores, 73 minutes) the benches took 314 CPU minutes (each bench prints
-its own `cpu_s`): loop 145 (its tt run 42, the two-run path 19 to 32 a corner), model 59 (the
-fault lpf_rrep_double reruns it at five corners), div 40, detpump 30, osc 13.5, the drawn
-blocks' own benches 23, rtl 3. That is over the 200 CPU minutes CI is to stay within
-(pending `ci_budget`).
+the CI of 1bcf899 (8 cores, 64 minutes) the benches took 302 CPU minutes (each bench prints
+its own `cpu_s`): loop 138 (its tt run 40 of its 45-minute limit, the two-run path 19 to 30 a
+corner), model 58 (the fault lpf_rrep_double reruns it at five corners), div 37, detpump 28,
+osc 14, the drawn blocks' own benches 23, rtl 3. That is over the 200 CPU minutes CI is to
+stay within (pending `ci_budget`).
 
 Other targets: `make unit`, `make rtl` (the RTL bench alone), `make model-lib`, `make
 model-cal-step` (the model's phase step calibrated at one temperature extreme and stepped at
