@@ -78,7 +78,7 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - high
      - cell 1 sized for the ring's top band at ff_cold (~4.7 GHz)
      - bench div driven by the ring at its top band, five corners
-     - right from the top band (3.06 to 4.91 GHz) and from the 3.0 GHz drive at all five corners (bench div, hand runs, 2026-12-21, schematic): the clock common mode VCM now follows the clock switches' threshold, 0.45 VDD + 0.55 VGS, 0.81 to 0.87 V (it was 0.75 VDD, too high for cell 1 at ff_hot; notes/div-ffhot.md); the divider at the crossings is to be rerun on this bias (notes/crossings.md); pending R9
+     - right from the top band (3.06 to 4.91 GHz) and from the 3.0 GHz drive at all five corners (bench div, hand runs, 2026-12-21, schematic): the clock common mode VCM now follows the clock switches' threshold, 0.45 VDD + 0.55 VGS, 0.81 to 0.87 V (it was 0.75 VDD, too high for cell 1 at ff_hot; notes/div-ffhot.md); on this bias the divider still fails at three crossings (notes/crossings.md), and bench loop at ss_hot gets no divided edge by 70 ns in the whole deck (CIs of d9ae082 and 1bcf899; notes/loop-sshot-div-edge.md); pending R9
    * - R10
      - the transistor loop run does not fit CI's time from a cold start
      - medium
