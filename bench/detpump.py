@@ -12,13 +12,16 @@ output, so the detector sees the edges and the source impedance of a real gate. 
 DIV - REF is that of the two sources' edges (the two buffers are twins).
 
 Every transient but the cold start stores only the nodes its figures read (ngspice's save;
-the solution is the same). Charge decks: the pump drives VT held at 0.6 V by a source; the
-source's current is integrated inside the simulation (a current-controlled source into a 1 pF
-capacitor, so 1 mV is 1 fC, each step integrated by the same method as the circuit), and a
-cycle's net charge is the integral over one 10 ns window from 1 ns before the cycle's
-reference edge. Settings: trap, reltol 1e-4, steps of at most 50 ps
+the solution is the same). Charge decks (the dead zone's): the pump drives VT held at 0.6 V
+by a source; the source's current is integrated inside the simulation (a current-controlled
+source into a 1 pF capacitor, so 1 mV is 1 fC, each step integrated by the same method as
+the circuit), and a cycle's net charge is the integral over one 10 ns window from 1 ns
+before the cycle's reference edge. Settings: trap, reltol 1e-4, steps of at most 50 ps
 (notes/pump-charge-accuracy.md: in scratch decks, steps of 20 ps gave the same slopes within
-0.02 fC a 10 ps interval, and the default reltol moved them by 0.4 fC).
+0.02 fC a 10 ps interval, and the default reltol moved them by 0.4 fC). The loop's own
+figures of the pump come from a second kind of deck, with VT on the real filter and the
+ring's tuning-port load, the current through an ammeter (filter_pump): in each pulse VT
+jumps by about Icp t / C2, which a held VT hides (notes/pump-on-filter.md).
 Every deck with the detector gives Newton the idle state as its start (.nodeset of the storage
 nodes SU and SD at VDD; the operating point is still solved).
 
@@ -57,9 +60,22 @@ Figures (printed as `name = value`):
 - gain_ratio_up, gain_ratio_dn: the least-squares slope of charge against offset over
   GAIN_FIT_PS (20 to 100 ps) of REF leading (UP side) and of DIV leading (DN side), over Icp.
 - q0_fc: the net charge at offset 0 (bleed included).
-- lock_offset_ps: the offset where the net charge is zero (straight line through the charge
-  at LOCK_FIT_PS, 350 and 650 ps): where the loop settles, the bleed's offset; not found when
-  the charge does not rise with the offset or the zero lies outside one reference period.
+- lock_offset_ps: the offset where the net charge into VT held at 0.6 V is zero (straight
+  line through the charge at LOCK_FIT_PS, 350 and 650 ps): the held deck's zero, printed for
+  comparison with zero_offset_ps; not found when the charge does not rise with the offset or
+  the zero lies outside one reference period.
+- zero_offset_ps, icp_eff_ua, icp_eff_lo_ua, icp_eff_hi_ua: the pump with VT on its real
+  filter (filter_pump, design review W1): the offset where the net charge per cycle into the
+  filter is zero (bleed included), where the loop settles, and the slope of charge against
+  offset there, from a parabola through seven offsets of 250 to 850 ps, with the straight-line
+  slopes of the offsets below and above the zero; icp_eff_ratio: icp_eff over the DC I_UP
+  at 0.6 V; filter_vt_min_v, filter_vt_max_v: VT's range at the cycles' window starts (the
+  filter is free, so VT drifts with the net charge); filter_settle_fc: the largest difference
+  between an offset's measured (third) cycle and the one before it; filter_fit_rms_fc: the
+  parabola's rms residual; filter_found: 1 when these were measured, 0 when the charge has
+  no zero inside the offsets or a slope outside 0.5 to 2 x the DC I_UP (a line says which;
+  the spur is then not measured either). The model's pump (bench model) takes its gain and
+  bleed from this deck; the held-VT decks stay for the dead zone.
 - overlap_ps: time UP and DN are both above VDD/2 for simultaneous edges.
 - blind_ps: after the lagging edge, the shortest delay at which a new edge of the leading
   input is still registered (its output still high 0.8 ns later), worst of the UP and DN
@@ -73,18 +89,23 @@ Figures (printed as `name = value`):
 - ring_cvt_pf: the ring's tuning-port capacitance at VT 0.6 V (ring_cvt: the small-signal
   deck of model/fit.py, the four stages' varactors at the ring's balanced operating point).
 - ripple_uv: the amplitude of the fref component of VTR (the ring's tuning node, after R3 C3)
-  with the whole filter free, REF and DIV at lock_offset_ps, over SPUR_CYCLES cycles after
-  SPUR_WARM (a least-squares fit of offset, straight-line drift and 8 harmonics), TRIM 1000;
-  VTR carries C3 of the cell and the ring's load as a linear capacitor of ring_cvt_pf (the
-  ring itself is not in this deck; its capacitance falls from ~1.1 to ~0.4 pF over VT 0 to
-  1.2 V, so a fixed value stands for it over the ripple's few mV only).
+  with the whole filter free, REF and DIV at zero_offset_ps (the filter-loaded zero, where
+  this deck's own circuit puts the loop: the held deck's lock_offset_ps lay 21 to 108 ps
+  below it over the five corners), over SPUR_CYCLES cycles after SPUR_WARM (a least-squares
+  fit of offset, straight-line drift and 8 harmonics), TRIM 1000; the circuit is the
+  filter-loaded deck's without its ammeter: VTR carries C3 of the cell, the route Cw_vtr and
+  the ring's load as a linear capacitor of ring_cvt_pf (the ring itself is not in this deck;
+  its capacitance falls from ~1.1 to ~0.4 pF over VT 0 to 1.2 V, so a fixed value stands for
+  it over the ripple's few mV only). Not taken from the filter-loaded deck's own cycles: at
+  tt their fundamental, taken between the offsets either side of the zero, came 3.6% under
+  this deck's at the zero (the settling after each step of offset).
 - spur_dbc: 20 log10(Kv A / (2 fref)) with A = ripple: the reference spur (narrow-band FM).
   Negative, so the configuration's as_printed lists it.
-- blind_found, spur_found: 1 when blind_ps (and overlap_ps), and lock_offset_ps, ripple_uv and
-  spur_dbc, were measured; 0 when the blind search registered no edge up to 400 ps, or the
-  charge did not rise with the offset (no zero to lock at), in which case those figures are
-  not printed and a line says why (the planted fault tests/faults/pfd_own_reset.patch gives
-  both 0, with dead_zone_ps = 200 on the 100 ps grid, at tt).
+- blind_found, spur_found: 1 when blind_ps (and overlap_ps), and ripple_uv and spur_dbc, were
+  measured; 0 when the blind search registered no edge up to 400 ps, or the filter-loaded
+  deck found no zero to lock at (filter_found 0), in which case those figures are not printed
+  and a line says why (the planted fault tests/faults/pfd_own_reset.patch gave both 0, with
+  dead_zone_ps = 200 on the 100 ps grid, at tt, when the spur ran at lock_offset_ps).
 - pump_start_ns, start_found: from the cold start, the time after the supplies begin to rise
   from which RREP (the reference leg that every pump source copies, held at VMID by cp_core's
   reference loop) stays within 1% of its value at T_START; the run's last 20% must move RREP
@@ -99,10 +120,10 @@ loads the kit's _mismatch model sections. In a sample run the bench does only wh
 needs: the cold start (for the charge deck's hint; pump_start_ns not printed), three operating
 points of the pump for Icp (VT = 0.6 V) and one charge deck over the grid within SAMPLE_SPAN_PS
 (+-30 ps) with three of the noise cycles (dead_zone_ps, charge_noise_fc, offset_step_ps,
-icp_ua); no gain, blind, ring or spur figure is printed in a sample run. The DC deck and the
-charge deck are separate ngspice runs at the same seed; bias, lpf and cp_core come first in
-both, which should give them the same draws, but that is not checked here (Icp only sets the
-Icp / 2 threshold and the noise gate).
+icp_ua); no gain, blind, ring, filter-loaded or spur figure is printed in a sample run. The
+DC deck and the charge deck are separate ngspice runs at the same seed; bias, lpf and cp_core
+come first in both, which should give them the same draws, but that is not checked here (Icp
+only sets the Icp / 2 threshold and the noise gate).
 """
 import math
 import os
@@ -175,11 +196,15 @@ def _pump_core(vdd):
 
 
 # ---------------------------------------------------------------- REF and DIV through kit cells
-def pwl(edges, vdd, high=2e-9, edge=SRC_EDGE):
-    """PWL text of rising edges at `edges` (s), each high for `high`, ramps of `edge`."""
+def pwl(edges, vdd, high=2e-9, edge=SRC_EDGE, falls=None):
+    """PWL text of rising edges at `edges` (s), each high for `high` (or falling at the
+    matching time of `falls`), ramps of `edge`."""
+    if falls is not None and len(falls) != len(edges):
+        raise sl.BenchError("PWL: one fall per rising edge")
     pts = [(0.0, 0.0)]
-    for t in edges:
-        pts += [(t, 0.0), (t + edge, vdd), (t + high, vdd), (t + high + edge, 0.0)]
+    for k, t in enumerate(edges):
+        f = t + high if falls is None else falls[k]
+        pts += [(t, 0.0), (t + edge, vdd), (f, vdd), (f + edge, 0.0)]
     ts = [p[0] for p in pts]
     if any(b <= a for a, b in zip(ts[1:], ts[2:])):
         raise sl.BenchError("PWL: edges overlap")
@@ -225,11 +250,12 @@ def _idle(vdd):
     return f".nodeset v(xp.su)={vdd} v(xp.sd)={vdd}\n"
 
 
-def _drivers(ref, div, vdd, high=2e-9):
-    """REF and DIV from twin kit buffers fed by sources (the buffers' delay is in both)."""
+def _drivers(ref, div, vdd, high=2e-9, falls=None):
+    """REF and DIV from twin kit buffers fed by sources (the buffers' delay is in both); each
+    high for `high`, or both falling at `falls` (one a cycle) when given."""
     return (f".include {STDCELL}\n"
-            f"VREFS REFS 0 PWL({pwl(ref, vdd, high)})\n"
-            f"VDIVS DIVS 0 PWL({pwl(div, vdd, high)})\n"
+            f"VREFS REFS 0 PWL({pwl(ref, vdd, high, falls=falls)})\n"
+            f"VDIVS DIVS 0 PWL({pwl(div, vdd, high, falls=falls)})\n"
             "XDRR REF REFS VDD 0 sg13g2_buf_2\n"
             "XDRD DIV DIVS VDD 0 sg13g2_buf_2\n"
             f"CRREF REF 0 {C_ROUTE}\nCRDIV DIV 0 {C_ROUTE}\n")
@@ -695,6 +721,289 @@ def zero_offset(offsets_ps, q):
     return t0
 
 
+# ---------------------------------------------------------------- the pump on its filter (W1)
+# Offsets DIV - REF (ps) of the filter-loaded deck, and the cycles run at each (filter_pump's
+# docstring says why these).
+FILTER_OFFSETS_PS = [250.0 + 100.0 * k for k in range(7)]
+FILTER_CYCLES = 3          # cycles at each offset; the last one is measured
+FILTER_WARM = 2            # more cycles at the first offset (the start is the idle pump's state)
+FILTER_SLOPE_RANGE = (0.5, 2.0)   # the slope at the zero over the DC Icp, else not measured
+FILTER_TRAN = "tran 2p {tstop:.6e} 0 200p"   # steps of at most 200 ps (filter_pump's docstring)
+FILTER_FALL = 2e-9         # REF and DIV fall together this long after REF's rising edge (DIV
+                           # high for 1.15 ns or more at the largest offset)
+LEVEL_CP = sl.ROOT / "spice" / "cp.spice"
+LEVEL_TOP = sl.ROOT / "spice" / "sculptspread.spice"
+
+
+def level_wires():
+    """The wire loads of the pump's nets as the IP's levels have them: every capacitor of the
+    cp level (spice/cp.spice: UP, UPB, DN, DNB, IUP, IDN, DUMP, VT, RREP) and the route on VTR
+    (Cw_vtr in spice/sculptspread.spice), as (name, node, value) with VSS as 0."""
+    out = []
+    for path, pick in ((LEVEL_CP, lambda n: n.upper().startswith("CW")),
+                       (LEVEL_TOP, lambda n: n.lower() == "cw_vtr")):
+        for line in Path(path).read_text().splitlines():
+            f = line.split(";")[0].split()
+            if len(f) >= 4 and pick(f[0]):
+                if f[2].upper() != "VSS":
+                    raise sl.BenchError(f"{path.name}: {f[0]} is not to VSS: {line.strip()}")
+                out.append((f[0], f[1].upper(), f[3]))
+    names = {n for _, n, _ in out}
+    if "VTR" not in names or "VT" not in names:
+        raise sl.BenchError("level wires: no route on VT or VTR found in spice/cp.spice and "
+                            "spice/sculptspread.spice")
+    return out
+
+
+def filter_plan(offsets, cycles=FILTER_CYCLES, warm=FILTER_WARM):
+    """Source edges of the filter-loaded deck: `warm` cycles at the first offset, then
+    `cycles` reference cycles at each offset in the order given. Returns (REF edges, DIV
+    edges, window starts of every cycle, warm ones included); both sources fall FILTER_FALL
+    after their cycle's REF edge (filter_falls)."""
+    if cycles < 1 or warm < 0 or not len(offsets):
+        raise sl.BenchError("filter plan: no offsets or no cycles")
+    ref, div, starts = [], [], []
+    seq = [offsets[0]] * warm + [o for o in offsets for _ in range(cycles)]
+    for k, x in enumerate(seq):
+        t0 = (k + 1) * T_REF
+        ref.append(t0)
+        div.append(t0 + x * 1e-12)
+        starts.append(t0 - 1e-9)
+    return ref, div, starts
+
+
+def filter_order(offsets):
+    """The order the deck runs the offsets in: rising. Each offset then follows its neighbour
+    (100 ps away), so the step in the pulse's charge from one offset to the next is small,
+    and the charges below the zero and above it nearly cancel, so VT comes back near its
+    start (filter_pump's docstring)."""
+    return sorted(float(x) for x in offsets)
+
+
+def filter_falls(ref):
+    """The falling edges of REF and DIV in the filter-loaded deck: both FILTER_FALL after the
+    cycle's REF edge, together (one burst of the buffers' and the detector's falling-edge
+    activity a cycle, not two: 13% fewer time points in a probe at tt)."""
+    return [t + FILTER_FALL for t in ref]
+
+
+def measured(q_all, cycles=FILTER_CYCLES, warm=FILTER_WARM):
+    """(measured, before): from the charges of every cycle of a filter-loaded deck in order
+    (filter_plan's), each offset's last cycle and the one before it (NaN when one cycle)."""
+    q_all = np.asarray(q_all, float)
+    if cycles < 1 or warm < 0 or len(q_all) <= warm or (len(q_all) - warm) % cycles:
+        raise sl.BenchError(f"filter deck: {len(q_all)} cycles do not make {warm} warm ones "
+                            f"and whole groups of {cycles}")
+    q = q_all[warm:].reshape(-1, cycles)
+    prev = q[:, -2] if cycles > 1 else np.full(len(q), np.nan)
+    return q[:, -1].copy(), prev.copy()
+
+
+def _filter_deck(hdr, net, vdd, offsets, cvt, vt0, name, hint, cycles=FILTER_CYCLES,
+                 warm=FILTER_WARM):
+    ref, div, starts = filter_plan(offsets, cycles, warm)
+    tstop = starts[-1] + T_REF + 0.1e-9
+    wires = "".join(f"{n} {'VTRF' if node == 'VTR' else node} 0 {v}\n"
+                    for n, node, v in level_wires())
+    # the filter's own nodes start at vt0 (.ic), not at the cold start's hint
+    own = {"vt", "vtf", "vtrf", "xl.n1", "qi"}
+    keep = "".join(line + "\n" for line in hint.splitlines()
+                   if not any(line.lower().startswith(f".nodeset v({n})=") for n in own))
+    return f"""* detpump: charge per reference cycle into the filter (lpf, the ring's load on VTR)
+.include {hdr}
+.include {net}
+{_supplies(vdd)}{_codes().format(v=vdd)}XB EN ITR ITC ITB VMID VCM VDD VCC 0 bias
+XC VMID RREP TRIM3 TRIM2 TRIM1 TRIM0 PRESET VT DUMP IUP IDN VDD 0 cp_core
+{_drivers(ref, div, vdd, falls=filter_falls(ref))}XP REF DIV DLY2 DLY1 DLY0 UP UPB DN DNB VDD 0 pfd
+{_idle(vdd)}XS UP UPB DN DNB VT DUMP IUP IDN VDD 0 cp_sw
+* the ammeter: every current of the pump's node (switches, bleed, dump buffer's input) into
+* the filter; integrated in the simulation, 1 mV on QI is 1 fC into the filter
+VAM VT VTF 0
+FQ 0 QI VAM 1
+CQ QI 0 1p
+XL VTF RC3 RC2 RC1 RC0 RREP VDD 0 VTRF lpf
+* the ring's tuning port on VTR: its varactors' capacitance at the deck's VT (ring_cvt)
+CVT VTRF 0 {cvt:.6e}
+* the levels' wire loads (spice/cp.spice; Cw_vtr of spice/sculptspread.spice on VTR)
+{wires}.ic v(vtf)={vt0} v(xl.n1)={vt0} v(vtrf)={vt0} v(qi)=0
+{keep}{OPTIONS}
+.control
+set num_threads=1
+set numdgt=12
+save v(qi) v(vtf) v(vtrf)
+{FILTER_TRAN.format(tstop=tstop)}
+wrdata {name}.dat v(qi) v(vtf) v(vtrf)
+.endc
+.end
+""", starts
+
+
+def filter_fit(offsets_ps, q, icp_dc):
+    """The zero and the slope of the net charge per cycle against offset: a least-squares
+    parabola q(x) = a + b u + c u^2 (u = x - mean of x) through every point; the zero is its
+    root between the offsets where the charge changes sign, the slope there b + 2 c u0.
+    Each side's straight-line least-squares slope (points below the zero, points above) shows
+    the curvature. The offsets may come in any order. Returns dict(zero_s, slope_a, lo_a,
+    hi_a, rms_c); raises NotFound when the charge has no sign change from below to above
+    inside the offsets, when a side has fewer than two points, or when the slope at the zero
+    lies outside FILTER_SLOPE_RANGE x icp_dc."""
+    x = np.asarray(offsets_ps, float)
+    q = np.asarray(q, float)
+    if len(x) != len(q) or len(x) < 5 or not np.all(np.isfinite(q)) \
+            or not np.all(np.isfinite(x)):
+        raise sl.BenchError("filter fit: offsets and charges differ in length, are fewer than "
+                            "5, or are not finite")
+    if not icp_dc > 0:
+        raise sl.BenchError(f"filter fit: DC Icp not positive ({icp_dc:.3g} A)")
+    k = np.argsort(x)
+    x, q = x[k], q[k]
+    if np.any(np.diff(x) <= 0):
+        raise sl.BenchError("filter fit: an offset is repeated")
+    up = [i for i in range(len(x) - 1) if q[i] < 0 <= q[i + 1]]
+    if len(up) != 1 or not (q[0] < 0 < q[-1]):
+        raise NotFound("filter-loaded zero: the charge does not rise through zero exactly once "
+                       f"inside {x[0]:.0f} to {x[-1]:.0f} ps")
+    i = up[0]
+    xm = float(x.mean())
+    u = x - xm
+    c, b, a = np.polyfit(u, q, 2)
+    # the parabola's root, by bisection, between the offsets either side of the sign change
+    # widened by one offset each way (with scattered points the fit need not cross inside
+    # the sign change's own interval)
+    lo, hi = x[max(i - 1, 0)] - xm, x[min(i + 2, len(x) - 1)] - xm
+    f = lambda v: a + b * v + c * v * v  # noqa: E731
+    if not f(lo) < 0 < f(hi):
+        raise NotFound("filter-loaded zero: the fitted parabola does not rise through zero "
+                       f"between {lo + xm:.0f} and {hi + xm:.0f} ps")
+    for _ in range(80):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if f(mid) < 0 else (lo, mid)
+    u0 = 0.5 * (lo + hi)
+    x0 = u0 + xm
+    slope = (b + 2 * c * u0) / 1e-12
+    rms = float(np.sqrt(np.mean((q - (a + b * u + c * u * u)) ** 2)))
+    sides = []
+    for m in (x < x0, x > x0):
+        if m.sum() < 2:
+            raise NotFound(f"filter-loaded zero at {x0:.1f} ps: fewer than two offsets on one "
+                           "side of it")
+        sides.append(float(np.polyfit(x[m] * 1e-12, q[m], 1)[0]))
+    r = slope / icp_dc
+    if not FILTER_SLOPE_RANGE[0] <= r <= FILTER_SLOPE_RANGE[1]:
+        raise NotFound(f"filter-loaded slope {slope * 1e6:.2f} uA is {r:.3f} x the DC Icp "
+                       f"{icp_dc * 1e6:.2f} uA, outside {FILTER_SLOPE_RANGE[0]} to "
+                       f"{FILTER_SLOPE_RANGE[1]}")
+    return dict(zero_s=x0 * 1e-12, slope_a=slope, lo_a=sides[0], hi_a=sides[1], rms_c=rms)
+
+
+def icp_dc_at(wd, hdr, net, vt, hint=""):
+    """(I_UP, I_DN) in A at VT = vt, TRIM 1000, switches held, each without the bleed: the
+    three operating points of the sample runs' deck at that VT; hint: the cold start's
+    .nodeset lines as Newton's start (ngspice passes over those of nodes this deck lacks)."""
+    vdd = sl.corner()["vdd"]
+    deck = _op_deck(hdr, net, vdd)
+    if f"VT VT 0 {VT_HOLD}\n" not in deck or "\n.control\n" not in deck:
+        raise sl.BenchError("icp_dc_at: the operating-point deck has no VT source to move")
+    deck = deck.replace(f"VT VT 0 {VT_HOLD}\n", f"VT VT 0 {vt}\n")
+    deck = deck.replace("\n.control\n", "\n" + hint + ".control\n", 1)
+    out = sl.run(wd, "filter_icp", deck)
+    v = sl.measures(out, ["i_off", "i_upon", "i_dnon"])
+    return v["i_upon"] - v["i_off"], -(v["i_dnon"] - v["i_off"])
+
+
+def filter_record(wd, name, offsets, cycles=FILTER_CYCLES, warm=FILTER_WARM):
+    """(t, QI, VT, VTR, window starts) of a filter-loaded deck's run, read from NAME.dat."""
+    _, _, starts = filter_plan(offsets, cycles, warm)
+    t, cols = sl.read_wrdata(Path(wd) / f"{name}.dat")
+    if len(cols) != 3:
+        raise sl.BenchError(f"{name}: {len(cols)} columns in {name}.dat, 3 expected")
+    if not (np.all(np.isfinite(cols[1])) and np.all(np.isfinite(cols[2]))):
+        raise sl.BenchError(f"{name}: VT or VTR not finite")
+    return t, cols[0], cols[1], cols[2], starts
+
+
+def filter_pump(wd, hdr, net, cvt, vt0=0.6, name="filter_q", hint=""):
+    """The detector and pump with VT on the real filter: net charge per reference cycle into
+    the filter against DIV - REF, its zero and its slope (design review W1).
+
+    wd, hdr, net as the other decks; cvt (F) the ring's tuning-port capacitance on VTR; vt0
+    the filter's start VT; hint the cold start's .nodeset lines (start_hint), or "" to run
+    the cold start here. Returns dict(zero_offset_s, icp_eff_a, icp_lo_a, icp_hi_a,
+    offsets_ps, q_c, vt_min_v, vt_max_v, q_prev_c, fit_rms_c, icp_dc_a): the offsets rising
+    and each one's measured charge (C), the charge of the cycle before it at the same offset,
+    VT's range at the cycles' window starts, the parabola's rms residual and the DC Icp the
+    slope is judged against (I_UP at vt0, TRIM 1000: near the zero DIV lags, so only the UP
+    pulse's width moves with the offset). Raises NotFound (a BenchError) when no zero lies
+    inside the offsets or the slope is outside 0.5 to 2 x that Icp, and BenchError on a
+    record it cannot read.
+
+    The deck (_filter_deck): bias, cp_core, cp_sw and pfd as in the charge decks (REF and DIV
+    through the kit buffers, TRIM 1000, DLY 011), the lpf cell at RCODE 1000 on the filter's
+    node VTF, joined to the pump's node VT (cp_sw's and cp_core's: switches, bleed, the dump
+    buffer's input) by the ammeter VAM, whose current is integrated in the simulation (FQ
+    into CQ: 1 mV is 1 fC); on VTR the ring's tuning port as cvt; the levels' wire loads
+    (level_wires: spice/cp.spice's, and Cw_vtr). The filter's nodes start at vt0 (.ic; the
+    operating point is solved with them held, then let go), every other node from the cold
+    start's hint (PG among them); an operating point from ngspice's transient op fails the
+    run. Steps of at most 200 ps, reltol 1e-4: at tt over 36 cycles (nine offsets of four
+    cycles) they gave the charges of steps of at most 50 ps within 0.043 fC rms, 0.14 fC at
+    most, and the same zero within 0.2 ps and slope within 0.2% from 231 in place of 348
+    time points a cycle; reltol 1e-3 moved the charges by 0.42 fC rms and the slope by 1%,
+    and 2e-4 and 3e-4 (17% and 27% fewer iterations, this deck at tt) moved single charges by
+    up to 0.28 fC and the zero by 1.4 and 0.6 ps. REF and DIV fall together FILTER_FALL after
+    REF rises (filter_falls): 13% fewer time points, charges within 0.036 fC rms of separate
+    falls (same probe).
+
+    Offsets 250 to 850 ps in 100 ps steps, run rising after FILTER_WARM more cycles at the
+    first: the zero lay at 496 to 654 ps over the five corners (bench detpump, hand runs,
+    schematic), so two or more offsets lie on each side, and a parabola through the seven
+    shows the curvature (icp_lo_a, icp_hi_a: the straight-line slopes of the points below
+    and above the zero).
+
+    Cycles: after a step of the offset the charge per cycle settles with the filter's own
+    mode (R1 against C2, C3 and C_VT, ~15 ns at tt: the shortfall halves each cycle after the
+    second). A probe at tt with eight cycles at each of nine offsets 75 ps apart, rising: the
+    second cycle was 0.23 to 0.36 fC short of the eighth, the third 0.11 to 0.17, the fourth
+    0.05 to 0.09, the eighth within ~0.01 fC of the cycles before it. Rising, every offset
+    comes by the same step, so the shortfall is nearly the same at each: it moves the zero,
+    hardly the slope (zero from the third cycles 569.6 ps against 567.9 from the eighth,
+    slope 109.6 against 110.0 uA). So each offset runs three cycles and the third is
+    measured; the second is returned beside it (q_prev_c: bench detpump prints the largest
+    difference as filter_settle_fc). With this deck's 100 ps steps the zero from the second
+    cycles lay 1.3 to 3.2 ps above the third's at the five corners, the slope 0.1 to 0.3%
+    under it: the third is still short of the periodic state by about as much again (so
+    zero_offset_ps reads a few ps late), and each more cycle an offset costs 7 cycles of
+    ~230 time points. The first offset gets two more: the operating point is the idle
+    pump's, and the bleed first pulls VT down through R1 (23 mV in 9 ns at tt).
+
+    Order: rising, so each offset follows a neighbour. The filter is free, so VT drifts with
+    the net charge; the charges below the zero and above it nearly cancel, and at tt VT at
+    the window starts stayed within 0.556 to 0.602 V. VT's slow level moves the figures
+    little (the same sweep from 0.55 and 0.65 V: zero 569.9 and 567.4 ps, slope 110.2 and
+    110.0 uA). Alternating sides of the zero keeps VT nearer its start but steps the offset
+    by up to 600 ps: after three cycles the shortfall was 0.8 fC (the same probe's sweep in
+    that order), five times the rising sweep's."""
+    vdd = sl.corner()["vdd"]
+    if not cvt > 0:
+        raise sl.BenchError(f"filter deck: the ring's C_VT must be positive ({cvt})")
+    if not hint:
+        hint, _ = cold_start(wd, hdr, net)
+    order = filter_order(FILTER_OFFSETS_PS)
+    deck, starts = _filter_deck(hdr, net, vdd, order, cvt, vt0, name, hint)
+    run_tran(wd, name, deck, fallback=False)
+    t, qv, vt, _, starts = filter_record(wd, name, order)
+    q, q_prev = measured(cycle_charges(t, qv, starts))
+    vts = np.interp(starts, t, vt)
+    i_up, _ = icp_dc_at(wd, hdr, net, vt0, hint)
+    ft = filter_fit(order, q, i_up)
+    k = np.argsort(order)
+    return dict(zero_offset_s=ft["zero_s"], icp_eff_a=ft["slope_a"], icp_lo_a=ft["lo_a"],
+                icp_hi_a=ft["hi_a"], offsets_ps=[float(order[j]) for j in k],
+                q_c=[float(q[j]) for j in k], vt_min_v=float(vts.min()),
+                vt_max_v=float(vts.max()), q_prev_c=[float(q_prev[j]) for j in k],
+                fit_rms_c=ft["rms_c"], icp_dc_a=float(i_up))
+
+
 # ---------------------------------------------------------------- overlap and blind time
 BLOCK = 6e-9           # blind deck: one block per delay
 LAG = 2.0e-9           # the lagging edge, after the block's first leading edge
@@ -904,43 +1213,61 @@ def ring_cvt(wd, hdr, net):
     return fit.cvt_parse(out, 1)[0]
 
 
-def _spur_deck(hdr, net, vdd, offset_ps, cvt):
+def _spur_deck(hdr, net, vdd, offset_ps, cvt, hint=""):
+    """The filter-loaded deck's circuit without its ammeter (the lpf cell on VT, the ring's
+    load and the levels' wire loads), REF and DIV at one offset for SPUR_WARM + SPUR_CYCLES
+    cycles, falling together, steps of at most 200 ps (at tt at 570 ps: ripple 8974.1 uV
+    against 8978.2 with separate falls and steps of at most 50 ps, 1106 against 1968 time
+    points)."""
     n = SPUR_WARM + SPUR_CYCLES
     ref = [(k + 1) * T_REF for k in range(n + 1)]
     div = [t + offset_ps * 1e-12 for t in ref]
     tstop = ref[-1] + 0.2e-9
-    return f"""* detpump: VTR ripple at the locked offset, filter free
+    wires = "".join(f"{w} {node} 0 {v}\n" for w, node, v in level_wires())
+    own = {"vt", "vtf", "vtrf", "vtr", "xl.n1", "qi"}
+    keep = "".join(line + "\n" for line in hint.splitlines()
+                   if not any(line.lower().startswith(f".nodeset v({n})=") for n in own))
+    return f"""* detpump: VTR ripple at the filter-loaded zero, filter free
 .include {hdr}
 .include {net}
 {_supplies(vdd)}{_codes().format(v=vdd)}XB EN ITR ITC ITB VMID VCM VDD VCC 0 bias
 XC VMID RREP TRIM3 TRIM2 TRIM1 TRIM0 PRESET VT DUMP IUP IDN VDD 0 cp_core
 XL VT RC3 RC2 RC1 RC0 RREP VDD 0 VTR lpf
-{_drivers(ref, div, vdd)}XP REF DIV DLY2 DLY1 DLY0 UP UPB DN DNB VDD 0 pfd
-XS UP UPB DN DNB VT DUMP IUP IDN VDD 0 cp_sw
+{_drivers(ref, div, vdd, falls=filter_falls(ref))}XP REF DIV DLY2 DLY1 DLY0 UP UPB DN DNB VDD 0 pfd
+{_idle(vdd)}XS UP UPB DN DNB VT DUMP IUP IDN VDD 0 cp_sw
 * the ring's tuning port on VTR: its varactors' capacitance at VT 0.6 V (ring_cvt)
 CVT VTR 0 {cvt:.6e}
-.ic v(vt)={VT_HOLD} v(xl.n1)={VT_HOLD} v(vtr)={VT_HOLD}
-{OPTIONS}
+* the levels' wire loads (spice/cp.spice; Cw_vtr of spice/sculptspread.spice on VTR)
+{wires}.ic v(vt)={VT_HOLD} v(xl.n1)={VT_HOLD} v(vtr)={VT_HOLD}
+{keep}{OPTIONS}
 .control
 set num_threads=1
 set numdgt=12
 save v(vtr)
-{TRAN.format(tstop=tstop)}
+{FILTER_TRAN.format(tstop=tstop)}
 wrdata spur.dat v(vtr)
 .endc
 .end
 """
 
 
-def ripple(wd, hdr, net, offset_ps, cvt):
+def ripple(wd, hdr, net, offset_ps, cvt, hint=""):
     vdd = sl.corner()["vdd"]
-    run_tran(wd, "spur", _spur_deck(hdr, net, vdd, offset_ps, cvt))
+    run_tran(wd, "spur", _spur_deck(hdr, net, vdd, offset_ps, cvt, hint), fallback=not hint)
     t, (v,) = sl.read_wrdata(Path(wd) / "spur.dat")
     t0 = (SPUR_WARM + 1) * T_REF - 1e-9
     return fundamental(t, v, F_REF, t0, SPUR_CYCLES)
 
 
 # ---------------------------------------------------------------- main
+def _filter_or_why(wd, hdr, net, cvt, hint):
+    """(filter_pump's dict, None), or (None, why) when it finds no zero or slope (NotFound)."""
+    try:
+        return filter_pump(wd, hdr, net, cvt, VT_HOLD, "filter_q", hint), None
+    except NotFound as e:
+        return None, str(e)
+
+
 def _has_cells(net, names):
     text = Path(net).read_text().lower()
     return [n for n in names if f".subckt {n} " not in text]
@@ -977,6 +1304,7 @@ def main():
             fbl = ex.submit(blind_and_overlap, wd, hdr, net)
             fkv = ex.submit(ring_kv, wd, hdr, net)
             fcv = ex.submit(ring_cvt, wd, hdr, net)
+            ffp = ex.submit(_filter_or_why, wd, hdr, net, fcv.result(), hint)
         if sample:
             i_up0, i_dn0 = fdc.result()
         else:
@@ -995,9 +1323,11 @@ def main():
             q = np.concatenate([qa[len(NOISE_SHIFTS):], qb[1:nb]])
             try:
                 t_lock = zero_offset(LOCK_FIT_PS, q_lock)
-                fsp = ex.submit(ripple, wd, hdr, net, t_lock, fcv.result())
             except NotFound as e:
-                t_lock, fsp, lock_msg = None, None, str(e)
+                t_lock, lock_msg = None, str(e)
+            fp, filter_msg = ffp.result()
+            fsp = None if fp is None else \
+                ex.submit(ripple, wd, hdr, net, fp["zero_offset_s"] * 1e12, fcv.result(), hint)
     icp_a = 0.5 * (i_up0 + i_dn0)
     noise = charge_noise(qn)
     dz, step, slope = dead_zone_on_grid(offs, q, icp_a, noise)
@@ -1051,12 +1381,35 @@ def main():
     else:
         print(f"# overlap_ps and blind_ps not printed: {blind_msg}", flush=True)
     sl.figure("blind_found", int(blind_msg is None), "{:d}")
-    if a is not None:
+    if t_lock is not None:
         sl.figure("lock_offset_ps", t_lock)
+    else:
+        print(f"# lock_offset_ps not printed: {lock_msg}", flush=True)
+    if fp is not None:
+        sl.figure("zero_offset_ps", fp["zero_offset_s"] * 1e12)
+        sl.figure("icp_eff_ua", fp["icp_eff_a"] * 1e6)
+        sl.figure("icp_eff_lo_ua", fp["icp_lo_a"] * 1e6)
+        sl.figure("icp_eff_hi_ua", fp["icp_hi_a"] * 1e6)
+        sl.figure("icp_eff_ratio", fp["icp_eff_a"] / fp["icp_dc_a"])
+        sl.figure("filter_vt_min_v", fp["vt_min_v"])
+        sl.figure("filter_vt_max_v", fp["vt_max_v"])
+        sl.figure("filter_settle_fc", float(np.max(np.abs(np.subtract(fp["q_c"],
+                                                                       fp["q_prev_c"])))) * 1e15)
+        sl.figure("filter_fit_rms_fc", fp["fit_rms_c"] * 1e15)
+        np.savetxt(Path(wd) / "charge_filter.txt",
+                   np.column_stack([fp["offsets_ps"], fp["q_c"], fp["q_prev_c"]]),
+                   header="offset_ps charge_C charge_of_the_cycle_before_C (DIV - REF; VT on "
+                          "the filter)")
+    else:
+        print(f"# zero_offset_ps, icp_eff_ua and the filter deck's figures not printed: "
+              f"{filter_msg}", flush=True)
+    sl.figure("filter_found", int(fp is not None), "{:d}")
+    if a is not None:
         sl.figure("ripple_uv", a * 1e6)
         sl.figure("spur_dbc", spur_dbc(kv_hz, a))
     else:
-        print(f"# lock_offset_ps, ripple_uv and spur_dbc not printed: {lock_msg}", flush=True)
+        print(f"# ripple_uv and spur_dbc not printed: no filter-loaded zero ({filter_msg})",
+              flush=True)
     sl.figure("spur_found", int(a is not None), "{:d}")
     if isinstance(start, float):
         sl.figure("pump_start_ns", start)

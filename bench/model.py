@@ -7,7 +7,13 @@ fitted to them and run with the whole logic (architecture section 3, "Model"; se
 
 Steps, all in this run (nothing cached, nothing read from another bench's run):
  1. fit (model/fit.py): the ring's f(band, VT), the pump's I_UP(VT), I_DN(VT), bleed and trim
-    scale, the detector's overlap and blind time, the filter's R1, C1 bank, C2, R3, C3;
+    scale, the detector's overlap and blind time, the filter's R1, C1 bank, C2, R3, C3; the
+    pump on its real filter (bench detpump's filter-loaded deck, design review W1: the
+    zero-charge offset and the slope there), which gives the pump's gain g on I_UP and I_DN
+    and the bleed's scale (model/fit.py pump_gain); then, as a check of the model's pump,
+    its own detector, pump and filter over the same offsets (pump_check: the slope within
+    PUMP_CHECK_SLOPE_PCT and the zero within PUMP_CHECK_ZERO_PS of the deck's, printed with
+    pump_check_ok; when out, a line says so and the bench goes on);
  2. the model's parts: ring.va and div_phase.va by OpenVAF, the logic (rtl/*.sv through
     rtl/logic_cosim.sv) by Verilator (ngspice's vlnggen);
  3. a cold start at each carrier 2.815, 2.960, 2.990 GHz (FREQ written, then CTRL = EN, AUTO,
@@ -16,7 +22,10 @@ Steps, all in this run (nothing cached, nothing read from another bench's run):
     CTRL write, worst carrier; the lock flag is checked against the phase (every reference
     edge from the rise on within a quarter period of its divided edge);
  4. the linear .ac deck (model/linear.py) at each carrier with the band, TRIM and RCODE the
-    logic chose and the VT at the lock flag's rise: bw_min_mhz, bw_max_mhz, peaking_db;
+    logic chose and the VT at the lock flag's rise, Icp = s(TRIM) g I_UP(VT) (the slope of
+    the filter-loaded charge at the zero; pump_icp_lin_ua is it at TRIM 1000 and the deck's
+    VT, pump_icp_lin_err_pct its difference from icp_eff): bw_min_mhz, bw_max_mhz,
+    peaking_db;
  5. the spread from the 2.960 GHz run, over one whole triangle period after lock: spread_pct,
     tri_nonlin_pct, track_err_ps;
  6. the phase step at 2.960 GHz with CTRL = EN, AUTO (spreading off): sixteen 0.9-period
@@ -24,7 +33,10 @@ Steps, all in this run (nothing cached, nothing read from another bench's run):
     state), 4 us apart from 14 us; step_err_ps as architecture section 4 defines it; a slip or
     the sequencer leaving LOCKED (a search starting) fails the row: the figure is then printed
     as at least 10000 ps (one reference period) and said so;
- 7. rj_ps and its sources from model/budget.py with the loop at 2.960 GHz.
+ 7. rj_ps and its sources from model/budget.py with the loop at 2.960 GHz, the pump's noise
+    weighted by the model pump's zero-charge offset at the locked VT (pump_zero).
+Each cold start also prints the lock flag's first rise, its falls after it, and the pairs of
+REF and DIV edges closer than INPUT_GAP after it (crowded_inputs: where d_cosim can lose one).
 
 The monitors rccal, vtmon and pmon come from their drawn cells through bench monitors'
 functions when the netlist holds them, else from the plan (model/fit.py monitors(); the run
@@ -98,15 +110,58 @@ def build(wd):
     return va, cos / "logic_cosim.so"
 
 
+CPU_PARTS = {}                 # CPU seconds of each fit's part (its own ngspice runs and Python)
+
+
+def _timed(label, fn, *args):
+    """fn(*args), its CPU seconds added to CPU_PARTS[label] (whole when the parts run one at a
+    time, as under signoff; in a hand run with two jobs they overlap)."""
+    c0 = sl.cpu_seconds()
+    out = fn(*args)
+    CPU_PARTS[label] = CPU_PARTS.get(label, 0.0) + sl.cpu_seconds() - c0
+    return out
+
+
 def fit_all(wd, hdr, net, c, code=None):
-    fit = {"ring": fitm.ring(wd, hdr, net, c)}
+    fit = {"ring": _timed("ring fit", fitm.ring, wd, hdr, net, c)}
     with ThreadPoolExecutor(max_workers=sl.JOBS) as ex:
-        fp = ex.submit(fitm.pump, wd, hdr, net, c)
-        fl = ex.submit(fitm.lpf, wd, hdr, net, c, code)
-        fd = ex.submit(fitm.detector, wd, hdr, net, c)
+        fp = ex.submit(_timed, "pump DC", fitm.pump, wd, hdr, net, c)
+        fl = ex.submit(_timed, "filter .ac", fitm.lpf, wd, hdr, net, c, code)
+        fd = ex.submit(_timed, "detector", fitm.detector, wd, hdr, net, c)
+        ff = ex.submit(_timed, "pump on its filter", fitm.pump_filter, wd, hdr, net, c,
+                       fit["ring"])
         fit["pump"], fit["lpf"], fit["det"] = fp.result(), fl.result(), fd.result()
-    fit["mon"] = fitm.monitors(wd, hdr, net, c, fit["lpf"])
+        fit["pump"]["filter"] = ff.result()
+    fit["pump"].update(fitm.pump_gain(fit["pump"], fit["pump"]["filter"], fit["det"]["overlap"]))
+    fit["mon"] = _timed("monitors", fitm.monitors, wd, hdr, net, c, fit["lpf"])
     return fit
+
+
+PUMP_CHECK_SLOPE_PCT = 2.0     # the model's slope against the filter-loaded deck's
+PUMP_CHECK_ZERO_PS = 3.0       # the model's zero against the filter-loaded deck's
+
+
+def pump_check(wd, fit):
+    """The model's own detector, pump and filter (model/deck.py pump_check_deck) over the
+    filter-loaded deck's offsets, cycles and order, measured as that deck is (detpump's
+    filter_plan, measured and filter_fit): dict(zero_s, slope_a, lo_a, hi_a, rms_c)."""
+    import detpump
+    offs = detpump.filter_order(detpump.FILTER_OFFSETS_PS)
+    ref, div, starts = detpump.filter_plan(offs)
+    tstop = starts[-1] + T_REF + 0.1e-9
+    cvt = fitm.ring_cvt(fit["ring"], fitm.FILTER_VT)
+    text = deck.pump_check_deck(fit, "pump_check", Path(wd) / "pump_check_ref.txt",
+                                Path(wd) / "pump_check_div.txt", ref, div, cvt, fitm.FILTER_VT,
+                                tstop)
+    sl.run(wd, "pump_check", text)
+    t, cols = sl.read_wrdata(Path(wd) / "pump_check.dat")
+    if len(cols) != 2:
+        raise sl.BenchError(f"pump check: {len(cols)} columns in pump_check.dat, 2 expected")
+    q, _ = detpump.measured(detpump.cycle_charges(t, cols[0], starts))
+    try:
+        return detpump.filter_fit(offs, q, fitm.pump_icp(fit["pump"], fitm.FILTER_VT))
+    except detpump.NotFound as e:
+        raise sl.BenchError(f"pump check: the model's own pump: {e}")
 
 
 def ref_edges(tstop, steps=()):
@@ -180,6 +235,45 @@ def lock_figures(w):
     return t_lock - w["t_enable"], ok, t_lock
 
 
+def pump_zero(p, vt, overlap):
+    """The model pump's zero-charge offset at VT (s): x0 where a cycle's net charge
+        g [I_UP (x0 + t_ov) - I_DN t_ov] - s_b I_b T
+    is zero (model/fit.py pump_gain's equation solved for x0; s(TRIM) scales every term and
+    drops out): the filter-loaded deck's zero at its own VT, carried to VT by the tables."""
+    i_up, i_dn, i_b = (float(np.interp(vt, p["vt"], p[k])) for k in ("iup", "idn", "ibleed"))
+    g = p["gain"]
+    return (p["bleed_scale"] * i_b * T_REF - g * (i_up - i_dn) * overlap) / (g * i_up)
+
+
+INPUT_GAP = 10e-12     # the logic's clock inputs closer than this: d_cosim may lose one
+
+
+def crowded_inputs(w, t0):
+    """Pairs of the logic's clock inputs (REF's and DIV's rising and falling edges, DIV's from
+    the divided phase) closer than INPUT_GAP from t0 on: where d_cosim can drop an input that
+    follows one that changed an output (notes/model-lock-drop-spread.md). Printed, not judged."""
+    ref_r = np.asarray(w["edges"], dtype=float)
+    ref_f = ref_r + np.array(deck.clock_highs(list(ref_r)))
+    try:
+        div_f, _ = measure.div_edges(w["t"], w["th"] + 0.5)   # theta through k + 1/2
+    except measure.MeasureError as err:
+        raise sl.BenchError(f"crowded inputs: {err}")
+    ev = [ref_r, ref_f, np.asarray(w["div"], dtype=float), div_f]
+    t = np.concatenate(ev)
+    src = np.concatenate([np.full(len(x), k // 2) for k, x in enumerate(ev)])  # 0 REF, 1 DIV
+    o = np.argsort(t, kind="stable")
+    t, src = t[o], src[o]
+    near = (np.diff(t) < INPUT_GAP) & (src[1:] != src[:-1]) & (t[1:] >= t0)
+    return int(near.sum())
+
+
+def lock_falls(w, t_first):
+    """Falls of the lock flag after its first rise (t_first)."""
+    x = w["lock"] > 0.5
+    falls = np.where(x[:-1] & ~x[1:])[0]
+    return int(np.sum(w["t"][falls] > t_first))
+
+
 def loop_values(fit, w, t_lock, fc):
     """Band, TRIM, RCODE, VT at the lock flag's rise, and the small-signal loop there."""
     band = int(round(at(w, "band", t_lock)))
@@ -187,12 +281,12 @@ def loop_values(fit, w, t_lock, fc):
     rcode = int(round(at(w, "rcode", t_lock)))
     vt0 = at(w, "vt", t_lock)
     p, lp = fit["pump"], fit["lpf"]
-    i0 = 0.5 * (np.interp(vt0, p["vt"], p["iup"]) + np.interp(vt0, p["vt"], p["idn"]))
     c1 = lp["c1_fix"] + sum(lp["c1_seg"][b] for b in range(4) if (rcode >> b) & 1)
     # VTR's capacitance: the filter's C3 and the ring's tuning port at VT0
     cring = fitm.ring_cvt(fit["ring"], vt0)
     return dict(fc=fc, n=fc / FREF, band=band, trim=trim, rcode=rcode, vt0=vt0,
-                kv=fitm.ring_kv(fit["ring"], band, vt0), icp=p["trim_scale"][trim] * i0,
+                kv=fitm.ring_kv(fit["ring"], band, vt0),
+                icp=fitm.pump_icp(p, vt0, p["trim_scale"][trim]),
                 r1=lp["r1"], c1=c1, c2=lp["c2"], r3=lp["r3"], c3=lp["c3"] + cring, cring=cring)
 
 
@@ -292,6 +386,23 @@ def print_fit(fit, vdd):
     sl.figure("fit_ring_err_pct", max(abs(x) for x in r["check_err_pct"]), "{:.3f}")
     sl.figure("fit_icp_ua", p["icp"] * 1e6, "{:.2f}")
     sl.figure("fit_bleed_pct", 100 * p["bleed"] / p["icp"], "{:.2f}")
+    fp = p["filter"]
+    print(f"# pump on its filter (bench detpump's filter-loaded deck, VT from "
+          f"{fitm.FILTER_VT} V): net charge per cycle (fC) at DIV - REF (ps): " + ", ".join(
+              f"{x:.0f}: {q * 1e15:.3f}" for x, q in zip(fp["offsets_ps"], fp["q_c"])),
+          flush=True)
+    sl.figure("pump_zero_ps", fp["zero_offset_s"] * 1e12, "{:.2f}")
+    sl.figure("pump_icp_eff_ua", fp["icp_eff_a"] * 1e6, "{:.2f}")
+    sl.figure("pump_icp_lo_ua", fp["icp_lo_a"] * 1e6, "{:.2f}")
+    sl.figure("pump_icp_hi_ua", fp["icp_hi_a"] * 1e6, "{:.2f}")
+    sl.figure("pump_vt_min_v", fp["vt_min_v"], "{:.4f}")
+    sl.figure("pump_vt_max_v", fp["vt_max_v"], "{:.4f}")
+    sl.figure("pump_gain", p["gain"], "{:.4f}")
+    sl.figure("pump_bleed_scale", p["bleed_scale"], "{:.4f}")
+    # the Icp the linear deck takes (loop_values) at TRIM 1000 and the deck's VT
+    icp_lin = fitm.pump_icp(p, fitm.FILTER_VT, p["trim_scale"][8])
+    sl.figure("pump_icp_lin_ua", icp_lin * 1e6, "{:.2f}")
+    sl.figure("pump_icp_lin_err_pct", 100 * (icp_lin / fp["icp_eff_a"] - 1), "{:.3f}")
     sl.figure("fit_overlap_ps", d["overlap"] * 1e12, "{:.1f}")
     sl.figure("fit_blind_ps", d["blind"] * 1e12, "{:.0f}")
     sl.figure("fit_r1c1_cal_ns", lp["r1"] * lp["c1"] * 1e9, "{:.1f}")
@@ -305,6 +416,25 @@ def print_fit(fit, vdd):
           + " ".join(f"{x * 1e12:.2f}" for x in lp["c1_seg"])
           + f" pF, C2 {lp['c2'] * 1e12:.3f} pF, R3 {lp['r3']:.0f} Ohm, C3 {lp['c3'] * 1e12:.3f} pF;"
           f" code nearest 270 ns: {lp['code']:04b}", flush=True)
+
+
+def print_pump_check(ck, fp):
+    """The model's own pump against the filter-loaded deck: the slope's difference in percent
+    and the zero's in ps, each printed; pump_check_ok = 1 when both are inside
+    PUMP_CHECK_SLOPE_PCT and PUMP_CHECK_ZERO_PS, else 0 with a line saying which (the bench
+    goes on: the loop's rows are still judged, on a pump that this line says is off)."""
+    ds = 100 * (ck["slope_a"] / fp["icp_eff_a"] - 1)
+    dz = (ck["zero_s"] - fp["zero_offset_s"]) * 1e12
+    sl.figure("pump_check_slope_pct", ds, "{:.3f}")
+    sl.figure("pump_check_zero_ps", dz, "{:.2f}")
+    sl.figure("pump_check_lo_ua", ck["lo_a"] * 1e6, "{:.2f}")
+    sl.figure("pump_check_hi_ua", ck["hi_a"] * 1e6, "{:.2f}")
+    ok = abs(ds) <= PUMP_CHECK_SLOPE_PCT and abs(dz) <= PUMP_CHECK_ZERO_PS
+    if not ok:
+        print(f"# pump check OUT: the model's own detector, pump and filter give a slope "
+              f"{ds:+.3f}% (limit {PUMP_CHECK_SLOPE_PCT}%) and a zero {dz:+.2f} ps (limit "
+              f"{PUMP_CHECK_ZERO_PS} ps) from the filter-loaded deck's", flush=True)
+    sl.figure("pump_check_ok", int(ok), "{:d}")
 
 
 def main():
@@ -323,6 +453,9 @@ def main():
     print_fit(fit, vdd)
     save_fit(fit, Path(wd) / "fit.json")
     print(f"# cpu after the fit: {sl.cpu_seconds():.0f} s", flush=True)
+    print_pump_check(_timed("pump check", pump_check, wd, fit), fit["pump"]["filter"])
+    print("# cpu by part of the fit (s" + (", parts overlap: two jobs" if sl.JOBS > 1 else "")
+          + "): " + ", ".join(f"{k} {v:.1f}" for k, v in CPU_PARTS.items()), flush=True)
 
     # cold starts at the three carriers (the 2.960 GHz run goes on for the spread), and the
     # step run (a cold start too, with spreading off)
@@ -349,11 +482,14 @@ def main():
             continue
         lock_worst = max(lock_worst, tl)
         setups[fc] = s = loop_values(fit, w, t_lock, fc)
+        t_first = float(w["t"][np.argmax(w["lock"] > 0.5)])
         print(f"# cold start {fc / 1e9:.3f} GHz: lock {tl * 1e6:.2f} us after the CTRL write; "
               f"band {s['band']}, TRIM {s['trim']:04b}, RCODE {s['rcode']:04b}, VT "
               f"{s['vt0']:.3f} V, Kv {s['kv'] / 1e6:.0f} MHz/V, Icp {s['icp'] * 1e6:.1f} uA, "
-              f"ring's C_VT {s['cring'] * 1e12:.3f} pF; "
-              f"{w['points']:.0f} points", flush=True)
+              f"ring's C_VT {s['cring'] * 1e12:.3f} pF; lock flag first up "
+              f"{(t_first - w['t_enable']) * 1e6:.2f} us, {lock_falls(w, t_first)} falls after; "
+              f"{crowded_inputs(w, t_first)} pairs of REF and DIV edges within "
+              f"{INPUT_GAP * 1e12:.0f} ps after it; {w['points']:.0f} points", flush=True)
     if lock_fail:
         print(f"# lock_us printed as the run's length after the write: no checked lock at "
               + ", ".join(f"{f / 1e9:.3f}" for f in lock_fail) + " GHz", flush=True)
@@ -414,13 +550,20 @@ def main():
                      C2=float(s["c2"]), R3=float(s["r3"]), C3=float(s["c3"]),
                      Kv=float(s["kv"]), N=float(s["n"]), f_ref=FREF, band=int(s["band"]),
                      vt=float(s["vt0"]), trim=int(s["trim"]), rcode=int(s["rcode"]),
-                     overlap_s=float(fit["det"]["overlap"]), header=str(hdr), netlist=str(net))
+                     overlap_s=float(fit["det"]["overlap"]),
+                     zero_s=float(pump_zero(fit["pump"], s["vt0"], fit["det"]["overlap"])),
+                     header=str(hdr), netlist=str(net))
     try:
         res_b = budget.budget(c, loop_vals, bd)
     except Exception as err:          # any failure of the budget is the bench's failure
         raise sl.BenchError(f"budget: {type(err).__name__}: {err}")
     for k, v in res_b["by_source_ps"].items():
         sl.figure(f"rj_{k}_ps", v, "{:.3f}")
+    pi = res_b["pump"]
+    print(f"# rj: the pump's noise weighted with UP alone {pi['t_up_ps']:.1f} ps a cycle (the "
+          f"zero-charge offset at VT {s['vt0']:.3f} V; the held-VT ratio I_bleed / I_UP x T "
+          f"would be {pi['t_up_dc_ps']:.1f} ps) and both on {pi['t_both_ps']:.1f} ps",
+          flush=True)
     print(f"# rj: {res_b['label']}", flush=True)
     sl.figure("rj_ps", res_b["rj_ps"], "{:.3f}")
 

@@ -26,6 +26,9 @@ loop (every key required; a missing key or a value of the wrong kind raises Budg
     trim       0..15  the pump's TRIM code
     rcode      0..15  the filter's RCODE
     overlap_s  s      the detector's UP/DN overlap at zero phase (both switches on)
+    zero_s     s      the pump's zero-charge offset at the locked point: UP alone for this
+                      long in each cycle (the bleed's charge cancelled), as bench model fits
+                      it from the pump on its filter (model/fit.py pump_filter, pump_gain)
     header     path   the corner's model header ($SIGNOFF_HEADER)
     netlist    path   the cells' netlist ($SIGNOFF_NETLIST)
 workdir: a folder for this run's decks and its data files (the plot reads them back).
@@ -33,9 +36,9 @@ workdir: a folder for this run's decks and its data files (the plot reads them b
 What is computed, all in this call, at the corner of `header`, on the transistors of `netlist`
 (nothing is cached):
   pump   .noise of bias + lpf + cp_core + cp_sw, the sense source holding VT at the locked VT,
-         at the cycle's three switch states (UP and DN off; UP alone for the bleed's offset,
-         I_bleed / I_UP of a period; both on for the overlap), time-weighted by the share of
-         the reference period each lasts; the devices of cp_core, cp_sw and lpf (R_rep)
+         at the cycle's three switch states (UP and DN off; UP alone for the zero-charge
+         offset zero_s; both on for the overlap), time-weighted by the share of the reference
+         period each lasts (switch_weights); the devices of cp_core, cp_sw and lpf (R_rep)
   bias   the bias cell's devices in the same decks (VMID into the pump's reference), and its
          noise voltage on IT_RING (the ring's tails on it) times the ring's df/dV(IT_RING),
          measured on the transistor ring by a step of IT_RING
@@ -79,7 +82,7 @@ F_LO, F_HI = 10e3, 50e6          # the random_jitter row's band
 SOURCES = ("ring", "pump", "filter", "bias", "divider_detector", "mash")
 REQUIRED = {"Icp": float, "R1": float, "C1": float, "C2": float, "R3": float, "C3": float,
             "Kv": float, "N": float, "f_ref": float, "band": int, "vt": float, "trim": int,
-            "rcode": int, "overlap_s": float, "header": str, "netlist": str}
+            "rcode": int, "overlap_s": float, "zero_s": float, "header": str, "netlist": str}
 # The spread as the logic makes it at its register reset values (rtl/regs.sv: SSC DEPTH 328,
 # in units of 2^-16, i.e. d = 0.50%, and HALF 1587 DIV cycles for 31.5 kHz): peak = (N x
 # DEPTH) >> 16 in 5.20 (rtl/sculpt_logic.sv), q and r = peak / HALF (rtl/ssc_calc.sv), the
@@ -134,7 +137,7 @@ def check_loop(loop):
             raise BudgetError(f"loop value {k} = {v!r} is not an integer")
         if kind is float and not math.isfinite(out[k]):
             raise BudgetError(f"loop value {k} = {v!r} is not finite")
-    for k in ("Icp", "R1", "C1", "C2", "R3", "C3", "Kv", "N", "f_ref", "overlap_s"):
+    for k in ("Icp", "R1", "C1", "C2", "R3", "C3", "Kv", "N", "f_ref", "overlap_s", "zero_s"):
         if out[k] <= 0:
             raise BudgetError(f"loop value {k} = {out[k]} must be positive")
     for k in ("band", "trim", "rcode"):
@@ -144,6 +147,9 @@ def check_loop(loop):
         raise BudgetError(f"loop value N = {out['N']} is outside the divider's 16..31")
     if out["overlap_s"] >= 0.5 / out["f_ref"]:
         raise BudgetError(f"overlap {out['overlap_s']} s is over half a reference period")
+    if out["zero_s"] + out["overlap_s"] >= 0.5 / out["f_ref"]:
+        raise BudgetError(f"zero-charge offset {out['zero_s']} s and overlap "
+                          f"{out['overlap_s']} s fill over half a reference period")
     for k in ("header", "netlist"):
         if not Path(out[k]).is_file():
             raise BudgetError(f"{k} {out[k]} is not a file")
@@ -609,6 +615,18 @@ quit
 """
 
 
+def switch_weights(zero_s, overlap_s, t_ref):
+    """Shares of the reference period in the pump's three switch states at lock: UP alone for
+    the zero-charge offset (the net charge of a cycle is zero there: UP's extra time carries
+    the bleed's charge, on the filter as the loop has it, not the held-VT ratio I_bleed / I_UP
+    x T), both on for the detector's overlap, neither for the rest."""
+    if not (zero_s > 0 and overlap_s >= 0 and zero_s + overlap_s < t_ref):
+        raise BudgetError(f"switch weights: offset {zero_s} s and overlap {overlap_s} s in a "
+                          f"period of {t_ref} s")
+    return {"off": 1 - (zero_s + overlap_s) / t_ref, "up": zero_s / t_ref,
+            "both": overlap_s / t_ref}
+
+
 def pump_and_bias(wd, lp, c):
     """Pump current noise into VT (A^2/Hz), time-weighted over the cycle, split into the
     pump's own devices and the bias cell's; the bias cell's IT_RING noise voltage (V^2/Hz);
@@ -625,9 +643,7 @@ def pump_and_bias(wd, lp, c):
         raise BudgetError(f"budget_pump: I_UP {i_up * 1e6:.2f} uA, bleed {i_bleed * 1e6:.3f} uA "
                           f"against Icp {lp['Icp'] * 1e6:.2f} uA: the pump does not work")
     t_ref = 1 / lp["f_ref"]
-    t_up = i_bleed / i_up * t_ref          # UP alone: the offset that cancels the bleed
-    t_both = lp["overlap_s"]
-    w = {"off": 1 - (t_up + t_both) / t_ref, "up": t_up / t_ref, "both": t_both / t_ref}
+    w = switch_weights(lp["zero_s"], lp["overlap_s"], t_ref)
     groups = {"pump": ("xc.", "xs.", "xl."), "bias": ("xb.",), "ring_dc": ("xr.",)}
     f = None
     s_i = {"pump": 0.0, "bias": 0.0}
@@ -641,8 +657,9 @@ def pump_and_bias(wd, lp, c):
     g = group_noise(device_noise(v), groups, required=("bias",))
     for st in ("pump_off", "pump_up", "pump_both", "bias_it"):   # read: ~10 MB each, not kept
         (Path(wd) / f"{st}.raw").unlink()
-    info = dict(i_bleed_ua=i_bleed * 1e6, i_up_ua=i_up * 1e6, t_up_ps=t_up * 1e12,
-                t_both_ps=t_both * 1e12, vmid_v=op["v(vmid)"], v_it_v=op["v(itr)"],
+    info = dict(i_bleed_ua=i_bleed * 1e6, i_up_ua=i_up * 1e6, t_up_ps=lp["zero_s"] * 1e12,
+                t_up_dc_ps=i_bleed / i_up * t_ref * 1e12, t_both_ps=lp["overlap_s"] * 1e12,
+                vmid_v=op["v(vmid)"], v_it_v=op["v(itr)"],
                 vcm_v=op["v(vcm)"])
     return f, s_i, v["frequency"], g["bias"], info
 

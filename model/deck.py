@@ -11,9 +11,12 @@
   detector   XSPICE tri-state: UP set by REF, DN set by DIV; both reset `overlap` after the
              lagging edge, and the reset held until `blind` after it, so an edge inside the
              blind time is lost (the fitted overlap and blind time); every delay set
-  pump       I into VT = s(TRIM) [UP I_UP(VT) - DN I_DN(VT) - I_bleed(VT)], the fitted tables
+  pump       I into VT = s(TRIM) [g (UP I_UP(VT) - DN I_DN(VT)) - s_b I_bleed(VT)], the
+             fitted DC tables with the gain g and the bleed's scale s_b from the filter-loaded
+             deck (model/fit.py pump_gain: the slope and the zero of the pump on its filter)
   filter     R1 in series with C1's bank (RCODE), C2 at VT, R3 to VTR with C3; the ring tunes
              on VTR
+  reference  REF a digital clock at its given rising edges, falling midway between them
 
 Every value comes from model/fit.py's measures in the same run. The transient starts cold
 (uic): the filter's nodes at 0 V, the phases at 0.
@@ -79,15 +82,80 @@ def _pwl(xs, ys):
     return ", ".join(f"{x:.5f}, {y:.6e}" for x, y in zip(xs, ys))
 
 
-def ref_source(path, edges, high=0.5e-9):
-    """REF as a digital source (XSPICE d_source): rising at each of `edges`, high for `high`.
-    Its events are exact in time and put no breakpoint into the analog solution."""
-    lines = ["* REF (model/deck.py ref_source)", "0 0s"]
-    for t in edges:
-        lines += [f"{t:.9e} 1s", f"{t + high:.9e} 0s"]
+def _edge_file(path, edges, high, what):
+    """A d_source file: rising at each of `edges`, high for `high` (one time for every pulse,
+    or one for each)."""
+    highs = [high] * len(edges) if isinstance(high, (int, float)) else list(high)
+    if len(highs) != len(edges):
+        raise ValueError(f"{len(edges)} edges and {len(highs)} high times")
+    lines = [f"* {what}", "0 0s"]
+    for t, h in zip(edges, highs):
+        lines += [f"{t:.9e} 1s", f"{t + h:.9e} 0s"]
     Path(path).write_text("\n".join(lines) + "\n")
-    return (f"* reference: digital source, every edge at its time\n"
+
+
+def clock_highs(edges):
+    """High times of a clock with 50% duty: each pulse falls midway to the next rising edge (a
+    phase step shortens or stretches the one cycle it falls in), the last as the one before."""
+    if len(edges) < 2:
+        raise ValueError("a clock needs two rising edges or more")
+    gaps = [b - a for a, b in zip(edges[:-1], edges[1:])]
+    if min(gaps) <= 0:
+        raise ValueError("rising edges must be in order and apart")
+    return [g / 2 for g in gaps] + [gaps[-1] / 2]
+
+
+def ref_source(path, edges):
+    """REF as a digital source (XSPICE d_source): a clock rising at each of `edges` and falling
+    midway to the next (clock_highs: 5 ns at 100 MHz), as the reference is and as rc_cal's
+    falling-edge flops on TRIP take it. Its events are exact in time and put no breakpoint
+    into the analog solution. The locked loop's divided edges come 0.2 to 0.9 ns after the
+    rise, far from the fall: with REF high for 0.5 ns, a divided edge that changed P less than
+    a picosecond before the fall made d_cosim drop the fall, and the logic lost a reference
+    cycle (notes/model-lock-drop-spread.md)."""
+    _edge_file(path, edges, clock_highs(edges), "REF (model/deck.py ref_source)")
+    return (f"* reference: digital source, every edge at its time, falling midway between\n"
             f"Aref [refd] ref_src\n.model ref_src d_source(input_file=\"{path}\")\n")
+
+
+def pump_check_deck(fit, name, ref_path, div_path, ref_edges, div_edges, cvt, vt0, tstop,
+                    tmax=5e-12):
+    """The model's own detector (detector), pump (pump_trimmed) and filter (lpf_bank, RCODE
+    1000) with C_VT on VTR, REF and DIV as digital sources at the given edges, TRIM 1000:
+    the pump's current into the filter through an ammeter, integrated in the simulation
+    (1 mV on qi is 1 fC), as bench detpump's filter-loaded deck measures the transistors.
+    Steps of at most 5 ps: with 20 ps, a pulse's end was placed up to ~10 ps late in some
+    cycles (1.1 fC; a probe with flat tables, whose charges are known), with 5 ps and 1 ps
+    every cycle's charge was the same to 0.001 fC."""
+    _edge_file(ref_path, ref_edges, 2e-9, "REF (model/deck.py pump_check_deck)")
+    _edge_file(div_path, div_edges, 2e-9, "DIV (model/deck.py pump_check_deck)")
+    d = fit["det"]
+    parts = [
+        f"* model: the behavioural detector, pump and filter over the offsets ({name})",
+        "Ahi hi tie_hi", "Alo lo tie_lo",
+        ".model tie_hi d_pullup(load=1f)", ".model tie_lo d_pulldown(load=1f)",
+        f"Aref [refd] ref_chk\n.model ref_chk d_source(input_file=\"{ref_path}\")",
+        f"Adiv [divd] div_chk\n.model div_chk d_source(input_file=\"{div_path}\")",
+        detector(d["overlap"], d["blind"]),
+        "Vtrim trimv 0 8",
+        "Vr3 r3a 0 1\nVr2 r2a 0 0\nVr1 r1a 0 0\nVr0 r0a 0 0",
+        pump_trimmed(fit, node="vtp"),
+        "* the ammeter: the pump's current into the filter, integrated (1 mV = 1 fC)",
+        "Vam vtp vt 0\nFq 0 qi Vam 1\nCq qi 0 1p",
+        lpf_bank(fit),
+        f"* the ring's tuning port on VTR at the deck's VT\nCvt vtr 0 {cvt:.6e}",
+        f".ic v(vt)={vt0} v(n1)={vt0} v(vtr)={vt0} v(qi)=0",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+        f"tran {tmax:.4g} {tstop:.6e} 0 {tmax:.4g}",
+        f"wrdata {name}.dat v(qi) v(vt)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(parts)
 
 
 # ---- the loop with the whole logic (rtl/sculpt_logic.sv through rtl/logic_cosim.sv) -------
@@ -194,14 +262,21 @@ Vmid vmid 0 {vdd / 2:.6g}
 """
 
 
-def pump_trimmed(fit):
-    """The pump with its scale from TRIM (trimv = the code, 0 to 15)."""
+def pump_trimmed(fit, node="vt"):
+    """The pump with its scale from TRIM (trimv = the code, 0 to 15), into `node` (VT, or an
+    ammeter's side of it), its tables read at v(vt):
+        I = s(TRIM) [g (UP I_UP(VT) - DN I_DN(VT)) - s_b I_bleed(VT)]
+    I_UP, I_DN, I_bleed the DC tables (switches held), g and s_b from the pump on its filter
+    (model/fit.py pump_gain)."""
     p = fit["pump"]
     sc = ", ".join(f"{k}, {s:.6f}" for k, s in enumerate(p["trim_scale"]))
-    return (f"* pump: I = s(TRIM) (UP I_UP(VT) - DN I_DN(VT) - I_bleed(VT)), s from the trim code\n"
-            f"Bcp 0 vt I = pwl(v(trimv), {sc}) * (v(upa) * pwl(v(vt), {_pwl(p['vt'], p['iup'])})\n"
-            f"+ - v(dna) * pwl(v(vt), {_pwl(p['vt'], p['idn'])})\n"
-            f"+ - pwl(v(vt), {_pwl(p['vt'], p['ibleed'])}))\n")
+    g, sb = p["gain"], p["bleed_scale"]
+    return (f"* pump: I = s(TRIM) (g (UP I_UP(VT) - DN I_DN(VT)) - s_b I_bleed(VT)), s from the "
+            f"trim code,\n* g = {g:.6f} and s_b = {sb:.6f} from the pump on its filter\n"
+            f"Bcp 0 {node} I = pwl(v(trimv), {sc}) * ({g:.9g} * (v(upa) * pwl(v(vt), "
+            f"{_pwl(p['vt'], p['iup'])})\n"
+            f"+ - v(dna) * pwl(v(vt), {_pwl(p['vt'], p['idn'])}))\n"
+            f"+ - {sb:.9g} * pwl(v(vt), {_pwl(p['vt'], p['ibleed'])}))\n")
 
 
 def lpf_bank(fit):

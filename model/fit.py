@@ -14,6 +14,10 @@ and each says the measure it came from.
                point at F_CVT (band-independent: the bank is on the outputs)
   pump(...)    I_UP(VT), I_DN(VT), I_bleed(VT) over 0 to VDD at TRIM = 1000 (DC, switches
                held), and each TRIM code's current over TRIM = 1000's at VT = VDD/2
+  pump_filter  the same detector and pump with VT on the lpf cell and the ring's tuning-port
+               load (bench detpump's filter_pump): the zero-charge offset and the slope of
+               charge per cycle there; pump_gain turns them into a gain g on I_UP and I_DN and
+               a scale on the bleed (the loop's pump is the DC tables times these)
   detector(..) overlap (both outputs high for simultaneous edges) and blind time (the
                shortest delay after the lagging edge at which a new leading edge still
                counts), by bench detpump's own decks and measurement
@@ -337,17 +341,93 @@ def pump(wd, hdr, net, c):
                 bleed=ib0)
 
 
+FILTER_VT = detpump.VT_HOLD   # the filter-loaded deck's start VT (0.6 V, as bench detpump)
+T_REF = detpump.T_REF
+
+
+def pump_filter(wd, hdr, net, c, ring_fit):
+    """bench detpump's filter-loaded deck (detpump.filter_pump: the detector, the pump and the
+    lpf cell with the ring's tuning-port capacitance C_VT(FILTER_VT) on VTR, net charge per
+    cycle against DIV - REF through an ammeter), with its own cold start: the zero-charge
+    offset and the slope there (icp_eff)."""
+    return detpump.filter_pump(wd, hdr, net, ring_cvt(ring_fit, FILTER_VT), vt0=FILTER_VT,
+                               name="filter_q", hint="")
+
+
+def pump_gain(pump, fp, overlap, vt0=FILTER_VT, t_ref=T_REF):
+    """The model's pump from the filter-loaded deck: a gain g on the DC tables I_UP and I_DN,
+    and a scale s_b on the bleed, so that the model's slope and zero are the deck's.
+
+    Near the zero DIV is later than REF (the bleed's offset), so with the model's detector UP
+    is high for x + t_ov and DN for t_ov (x = DIV - REF, t_ov the overlap), and the model's
+    net charge per cycle at VT0 is
+        Q(x) = g [I_UP (x + t_ov) - I_DN t_ov] - s_b I_b T
+    Its slope is g I_UP, so
+        g   = icp_eff / I_UP(VT0)
+    and its zero lands on x0 = zero_offset when
+        s_b = g [I_UP x0 + (I_UP - I_DN) t_ov] / (I_b T),
+    I_UP, I_DN and I_b the DC tables at VT0 (each without the bleed), T the reference period.
+    Returns dict(gain=g, bleed_scale=s_b)."""
+    if not all(k in pump for k in ("vt", "iup", "idn", "ibleed")) \
+            or not all(k in fp for k in ("icp_eff_a", "zero_offset_s")):
+        raise sl.BenchError("pump gain: the DC tables or the filter-loaded figures are missing")
+    i_up = float(np.interp(vt0, pump["vt"], pump["iup"]))
+    i_dn = float(np.interp(vt0, pump["vt"], pump["idn"]))
+    i_b = float(np.interp(vt0, pump["vt"], pump["ibleed"]))
+    if not (i_up > 0 and i_dn > 0 and i_b > 0 and fp["icp_eff_a"] > 0 and overlap >= 0
+            and 0 < fp["zero_offset_s"] < t_ref):
+        raise sl.BenchError(f"pump gain: I_UP {i_up:.4g}, I_DN {i_dn:.4g}, bleed {i_b:.4g} A, "
+                            f"icp_eff {fp['icp_eff_a']:.4g} A, zero {fp['zero_offset_s']:.4g} s, "
+                            f"overlap {overlap:.4g} s: not all in range")
+    g = fp["icp_eff_a"] / i_up
+    sb = g * (i_up * fp["zero_offset_s"] + (i_up - i_dn) * overlap) / (i_b * t_ref)
+    return dict(gain=float(g), bleed_scale=float(sb))
+
+
+def pump_icp(pump, vt, trim_scale=1.0):
+    """The loop's small-signal pump gain (A) at VT: s(TRIM) g I_UP(VT), the slope of the net
+    charge per cycle at the zero (on the UP side: a phase change there moves the UP pulse's
+    width alone), g the filter-loaded gain (pump_gain)."""
+    return trim_scale * pump["gain"] * float(np.interp(vt, pump["vt"], pump["iup"]))
+
+
 BLIND_GRID = [float(d) for d in range(40, 321, 20)]     # ps
+BLIND_COARSE = BLIND_GRID[::3] + [BLIND_GRID[-1]]        # 40, 100, 160, 220, 280, 320 ps
+
+
+def blind_fine(coarse_answer, grid=BLIND_GRID, coarse=BLIND_COARSE):
+    """The grid's delays strictly between the coarse grid's point below `coarse_answer` and
+    it (none when the answer is the coarse grid's first point)."""
+    k = coarse.index(coarse_answer)
+    if k == 0:
+        return []
+    return [d for d in grid if coarse[k - 1] < d < coarse_answer]
 
 
 def detector(wd, hdr, net, c):
     """overlap (s) and blind time (s) from bench detpump's overlap-and-blind deck and its
-    measurement, on one 20 ps grid from 40 to 320 ps (detpump itself refines to 5 ps below a
-    40 ps grid); the blind time is the grid's first delay from which every edge counts, so
-    it is rounded up to the grid."""
-    t, up, dn, h, bu, bd = detpump._blind_run(wd, hdr, net, BLIND_GRID, "blind")
+    measurement, on the 20 ps grid BLIND_GRID from 40 to 320 ps (detpump itself refines to
+    10 ps below a 50 ps grid): the blind time is the grid's first delay from which every edge
+    counts, so it is rounded up to the grid. Searched coarse to fine: first every third grid
+    delay and the top (BLIND_COARSE, both sides in one deck), then, for each side not already
+    registered at 40 ps, the two grid delays below its coarse answer (a second deck, each side
+    its own). Where an edge counts from some delay on and at every larger one (the detector's
+    behaviour at every corner so far) this is the whole grid's answer, in 13 to 18 blocks of
+    the deck in place of 31."""
+    vdd = c["vdd"]
+    t, up, dn, h, bu, bd = detpump._blind_run(wd, hdr, net, BLIND_COARSE, "blind")
     ov = detpump.overlap(t, up, dn, h, 3e-9)
-    return dict(overlap=float(ov), blind=max(bu, bd) * 1e-12)
+    fu, fd = blind_fine(bu), blind_fine(bd)
+    res = [bu, bd]
+    if fu or fd:
+        deck, ub, db = detpump._blind_deck(hdr, net, vdd, fu, "blind_f", fd)
+        detpump.run_tran(wd, "blind_f", deck)
+        t2, (up2, dn2) = sl.read_wrdata(Path(wd) / "blind_f.dat")
+        for k, (b, ds, sig, blocks) in enumerate(((bu, fu, up2, ub), (bd, fd, dn2, db))):
+            if ds:
+                ok = detpump.registered(t2, sig, blocks, ds, h) + [True]
+                res[k] = detpump.first_registered(ds + [b], ok)
+    return dict(overlap=float(ov), blind=max(res) * 1e-12)
 
 
 def _lpf_deck(hdr, net, vdd, vt0):

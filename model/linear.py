@@ -1,8 +1,11 @@
 """linear: the loop's small-signal phase model as an ngspice .ac deck, with the same values.
 
   detector and pump   I = Icp (theta_ref - theta_div) / 2 pi into VT
-                      (Icp = s(TRIM) (I_UP(VT0) + I_DN(VT0)) / 2, the fitted tables at the
-                      locked VT0)
+                      (Icp = s(TRIM) g I_UP(VT0): the slope of the net charge per cycle at
+                      the zero-charge offset, where DIV lags REF by the bleed's offset, so a
+                      phase change moves the UP pulse's width alone; I_UP the DC table at the
+                      locked VT0, g the gain of the pump measured on its filter over the DC
+                      table, model/fit.py pump_gain and pump_icp)
   filter              R1 + 1/(s C1) from VT, C2 at VT, R3 to VTR, C3 at VTR
   ring                theta_vco = 2 pi Kv V(VTR) / s (Kv = df/dVT of the fitted curve at VT0)
   divider             theta_div = theta_vco / N

@@ -1,7 +1,7 @@
 """Writes rtl/trim_pkg.sv: the TRIM table's reset values (cp_trim), 16 bands x 4 positions.
 
 The loop's bandwidth and peaking are those of the linear phase model (model/linear.py's
-closed(), the transfer of bench model's linear deck): Icp = s(TRIM) I0(VT), Kv the ring's
+closed(), the transfer of bench model's linear deck): Icp = s(TRIM) g I_UP(VT), Kv the ring's
 gain at the locked VT, N, and the filter R1, C1, C2, R3 with C3 plus the ring's tuning-port
 capacitance C_VT(VT) on VTR. What moves with the corner at a given carrier is Kv and Icp
 against R1. Over the carrier range (2.80 to 2.99 GHz) the band that reaches the carrier is a
@@ -23,17 +23,21 @@ corners' rings put that band and position on a carrier:
   interpolated along the band at the same position.
 
 The fits (FIT): the ring (ring.va's form: 1/f = (1 - w_b) ta(VT) + w_b tb(VT), ta and tb
-model/curve.py's monotone cubics through nine VT points from 0 to VDD), the pump (I0 = (I_UP + I_DN) / 2 at TRIM 1000 on the same
-VT points, and each code's scale) and the filter at its calibrated code are bench model's fits
-(model/fit.py) in the CI run of commit 7b2ba50 (schematic netlists; the ring of 05:12 UTC,
-2026-12-21, unchanged since). C2 and C3 there are those of the filter before its C2 became
-0.80 pF and its C3 0.20 pF (at tt): trim_table scales them by 0.80 and 0.20 (FILTER_NOW). C_VT
-(pF on the same VT grid) is model/fit.py's tuning-port deck run by hand on the same cells at
-each corner. The output prints, for each corner, the bandwidth and peaking that this estimate
-gives over the carrier sweep: an estimate from the fits, not a run of the loop.
+model/curve.py's monotone cubics through nine VT points from 0 to VDD) and its tuning-port
+capacitance C_VT (pF) on the same points, the pump (I_UP at TRIM 1000 on the same points,
+each code's scale, and g, the slope of the pump's charge per cycle measured on its filter
+over the DC I_UP at 0.6 V: the loop's Icp = s(TRIM) g I_UP(VT), as bench model's linear deck
+takes it, design review W1) and the filter at its calibrated code (R1, C1, C2 and C3 of the
+cell, R3) are bench model's fits (model/fit.py, the record fit.json that bench/model.py
+writes) in its hand runs at the five corners through `signoff sim` on the schematic netlists
+of 19:37 UTC, 2026-12-21 (the tree of 329d3db with the pump measured on its filter), written
+here by `python3 rtl/trim_table.py --fit-from tt=FIT.json ss_hot=... ` (fit_text). The
+output prints, for each corner, the bandwidth and peaking that this estimate gives over the
+carrier sweep: an estimate from the fits, not a run of the loop.
 
 Run: make rtl-trim (python3 rtl/trim_table.py). The output says it is generated.
 """
+import json
 import math
 import sys
 from pathlib import Path
@@ -52,55 +56,102 @@ CARRIERS = [2.80e9 + 2.5e6 * i for i in range(77)]   # 2.800 to 2.990 GHz
 # the search's counts in bench model's runs lie 2 below f x 40 ns at VT = VDD/2 (the positions
 # that the runs at tt and ff_cold took on the netlists of 04:34 UTC need 2, not 0 or 1)
 COUNT_OFFSET = 2
-# the filter's C2 and C3 now over those in FIT (xschem/lpf.sch: 0.80 and 0.20 pF at tt,
-# where FIT's cell had 1.00 and 1.00 pF)
-FILTER_NOW = dict(c2=0.80, c3=0.20)
 
 # bench model's fits by corner: VDD (V), the filter at its calibrated code (R1, R3 Ohm; C1, C2,
-# C3 pF), the ring's ta and tb (ps, at VT = VDD i / 8) and band weights w, the pump's I0 (uA)
-# at the same VT points, the ring's C_VT (pF) there, and the pump's scale by TRIM
+# C3 pF), the pump's filter-loaded gain g, the ring's ta and tb (ps, at VT = VDD i / 8) and
+# band weights w, the pump's I_UP (uA) at the same VT points, the ring's C_VT (pF) there, and
+# the pump's scale by TRIM
 FIT = {
     "tt": dict(
-        vdd=1.20, r1=9000, c1=29.999, c2=1.0024, r3=2000, c3=1.0021,
-        ta=[292.81, 291.39, 287.91, 278.17, 266.75, 257.16, 253.75, 253.26, 252.81],
-        tb=[476.68, 475.22, 471.58, 461.19, 449.14, 439.00, 435.66, 435.16, 434.67],
-        w=[0.0000, 0.0605, 0.1224, 0.1854, 0.2495, 0.3146, 0.3805, 0.4472, 0.5145, 0.5825, 0.6510, 0.7201, 0.7896, 0.8594, 0.9295, 1.0000],
-        i0=[63.64, 123.74, 127.03, 128.21, 128.93, 129.07, 128.94, 126.77, 65.79],
-        cvt=[1.12, 1.08, 1.01, 0.82, 0.61, 0.42, 0.38, 0.37, 0.36],
+        vdd=1.20, r1=9000, c1=29.999, c2=0.8025, r3=2000, c3=0.2013, g=0.8623,
+        ta=[292.81, 291.56, 288.07, 278.33, 266.86, 257.22, 253.77, 253.26, 252.82],
+        tb=[476.68, 475.46, 471.81, 461.41, 449.31, 439.09, 435.74, 435.22, 434.74],
+        w=[0.0000, 0.0600, 0.1217, 0.1851, 0.2491, 0.3143, 0.3802, 0.4468, 0.5142, 0.5822, 0.6508, 0.7198, 0.7891, 0.8589, 0.9293, 1.0000],
+        iup=[127.28, 127.27, 127.25, 127.23, 127.16, 126.95, 126.52, 122.08, -0.00],
+        cvt=[1.115, 1.078, 1.010, 0.818, 0.607, 0.424, 0.375, 0.367, 0.358],
         scale=[0.6996, 0.7321, 0.7659, 0.8011, 0.8376, 0.8757, 0.9154, 0.9568, 1.0000, 1.0452, 1.0925, 1.1421, 1.1942, 1.2489, 1.3064, 1.3670]),
     "ss_hot": dict(
-        vdd=1.14, r1=13405, c1=19.795, c2=1.0915, r3=2977, c3=1.1003,
-        ta=[356.88, 354.80, 350.10, 339.67, 327.58, 318.01, 314.46, 313.87, 313.44],
-        tb=[578.66, 576.46, 571.47, 560.19, 547.27, 537.00, 533.43, 532.86, 532.41],
-        w=[0.0000, 0.0591, 0.1198, 0.1819, 0.2454, 0.3101, 0.3758, 0.4425, 0.5100, 0.5782, 0.6472, 0.7167, 0.7868, 0.8575, 0.9286, 1.0000],
-        i0=[41.01, 78.50, 81.97, 82.98, 83.58, 83.72, 83.64, 81.39, 43.00],
-        cvt=[1.09, 1.04, 0.96, 0.78, 0.58, 0.42, 0.37, 0.36, 0.36],
+        vdd=1.14, r1=13405, c1=19.795, c2=0.8714, r3=2977, c3=0.2193, g=0.8567,
+        ta=[356.88, 355.17, 350.44, 340.01, 327.89, 318.28, 314.68, 314.09, 313.67],
+        tb=[578.66, 576.99, 571.97, 560.69, 547.75, 537.40, 533.82, 533.22, 532.78],
+        w=[0.0000, 0.0587, 0.1193, 0.1817, 0.2451, 0.3098, 0.3755, 0.4421, 0.5096, 0.5779, 0.6469, 0.7163, 0.7866, 0.8572, 0.9281, 1.0000],
+        iup=[82.02, 82.02, 82.01, 81.99, 81.95, 81.82, 81.50, 76.89, -0.00],
+        cvt=[1.088, 1.042, 0.961, 0.781, 0.583, 0.421, 0.374, 0.365, 0.357],
         scale=[0.7024, 0.7347, 0.7682, 0.8030, 0.8393, 0.8770, 0.9162, 0.9572, 1.0000, 1.0447, 1.0915, 1.1405, 1.1920, 1.2460, 1.3028, 1.3627]),
     "ff_cold": dict(
-        vdd=1.26, r1=6144, c1=42.127, c2=0.9136, r3=1366, c3=0.9042,
-        ta=[240.20, 239.32, 237.28, 229.41, 218.86, 209.30, 204.89, 204.39, 203.90],
-        tb=[388.04, 387.13, 385.02, 376.64, 365.55, 355.43, 350.91, 350.40, 349.91],
-        w=[0.0000, 0.0608, 0.1227, 0.1859, 0.2501, 0.3154, 0.3811, 0.4480, 0.5154, 0.5834, 0.6518, 0.7207, 0.7900, 0.8596, 0.9296, 1.0000],
-        i0=[96.97, 190.14, 193.78, 195.11, 195.92, 196.07, 195.79, 192.91, 99.58],
-        cvt=[1.17, 1.14, 1.09, 0.91, 0.68, 0.47, 0.38, 0.37, 0.36],
-        scale=[0.6982, 0.7309, 0.7648, 0.8001, 0.8368, 0.8751, 0.9149, 0.9565, 1.0000, 1.0455, 1.0930, 1.1429, 1.1952, 1.2502, 1.3081, 1.3690]),
+        vdd=1.26, r1=6144, c1=42.127, c2=0.7336, r3=1366, c3=0.1834, g=0.8501,
+        ta=[240.20, 239.28, 237.24, 229.34, 218.76, 209.13, 204.69, 204.15, 203.68],
+        tb=[388.04, 386.96, 384.86, 376.47, 365.32, 355.15, 350.58, 350.05, 349.53],
+        w=[0.0000, 0.0602, 0.1220, 0.1856, 0.2498, 0.3149, 0.3808, 0.4476, 0.5149, 0.5828, 0.6513, 0.7202, 0.7895, 0.8593, 0.9294, 1.0000],
+        iup=[193.95, 193.93, 193.90, 193.86, 193.71, 193.33, 192.62, 186.76, -0.00],
+        cvt=[1.167, 1.136, 1.086, 0.906, 0.682, 0.473, 0.382, 0.372, 0.362],
+        scale=[0.6982, 0.7309, 0.7648, 0.8001, 0.8368, 0.8751, 0.9149, 0.9565, 1.0000, 1.0454, 1.0930, 1.1429, 1.1952, 1.2502, 1.3081, 1.3690]),
     "ss_cold": dict(
-        vdd=1.14, r1=8142, c1=32.970, c2=1.0909, r3=1808, c3=1.0997,
-        ta=[333.73, 331.47, 323.17, 310.47, 298.73, 292.52, 291.81, 291.41, 290.96],
-        tb=[550.47, 548.10, 539.24, 525.80, 513.38, 507.01, 506.39, 505.96, 505.49],
-        w=[0.0000, 0.0598, 0.1211, 0.1838, 0.2477, 0.3126, 0.3785, 0.4452, 0.5128, 0.5809, 0.6497, 0.7189, 0.7886, 0.8588, 0.9293, 1.0000],
-        i0=[66.66, 129.70, 132.35, 133.33, 133.73, 133.72, 133.48, 131.41, 67.36],
-        cvt=[1.06, 1.02, 0.88, 0.68, 0.49, 0.38, 0.37, 0.37, 0.36],
+        vdd=1.14, r1=8142, c1=32.970, c2=0.8710, r3=1808, c3=0.2192, g=0.9248,
+        ta=[333.73, 331.80, 323.50, 310.77, 298.96, 292.71, 291.96, 291.58, 291.12],
+        tb=[550.47, 548.62, 539.73, 526.19, 513.75, 507.32, 506.71, 506.21, 505.64],
+        w=[0.0000, 0.0596, 0.1208, 0.1836, 0.2474, 0.3125, 0.3783, 0.4450, 0.5126, 0.5807, 0.6495, 0.7188, 0.7885, 0.8585, 0.9290, 1.0000],
+        iup=[133.33, 133.30, 133.27, 133.24, 133.19, 133.00, 132.42, 128.19, 0.00],
+        cvt=[1.061, 1.018, 0.881, 0.677, 0.486, 0.381, 0.373, 0.365, 0.357],
         scale=[0.7021, 0.7344, 0.7680, 0.8028, 0.8391, 0.8769, 0.9162, 0.9572, 1.0000, 1.0447, 1.0915, 1.1406, 1.1920, 1.2459, 1.3027, 1.3624]),
     "ff_hot": dict(
-        vdd=1.26, r1=10115, c1=27.033, c2=0.9141, r3=2249, c3=0.9047,
-        ta=[259.46, 258.44, 256.58, 252.01, 242.33, 232.24, 224.62, 222.48, 221.97],
-        tb=[411.92, 410.85, 408.91, 404.11, 393.74, 382.94, 374.72, 372.58, 372.06],
-        w=[0.0000, 0.0601, 0.1215, 0.1842, 0.2480, 0.3129, 0.3787, 0.4453, 0.5126, 0.5807, 0.6493, 0.7186, 0.7883, 0.8585, 0.9290, 1.0000],
-        i0=[59.43, 115.74, 120.64, 121.88, 122.69, 123.11, 123.08, 120.34, 63.97],
-        cvt=[1.21, 1.17, 1.12, 1.01, 0.79, 0.57, 0.41, 0.37, 0.36],
-        scale=[0.6993, 0.7318, 0.7656, 0.8008, 0.8374, 0.8755, 0.9152, 0.9567, 1.0000, 1.0453, 1.0927, 1.1425, 1.1947, 1.2495, 1.3072, 1.3681]),
+        vdd=1.26, r1=10115, c1=27.033, c2=0.7340, r3=2249, c3=0.1835, g=0.8191,
+        ta=[259.46, 258.47, 256.60, 252.03, 242.34, 232.20, 224.53, 222.37, 221.87],
+        tb=[411.92, 410.80, 408.87, 404.08, 393.68, 382.84, 374.57, 372.40, 371.86],
+        w=[0.0000, 0.0592, 0.1208, 0.1839, 0.2478, 0.3126, 0.3784, 0.4450, 0.5124, 0.5804, 0.6490, 0.7183, 0.7880, 0.8581, 0.9288, 1.0000],
+        iup=[118.93, 118.94, 118.94, 118.92, 118.82, 118.65, 118.29, 112.71, -0.13],
+        cvt=[1.206, 1.169, 1.118, 1.014, 0.795, 0.574, 0.405, 0.371, 0.361],
+        scale=[0.6993, 0.7318, 0.7656, 0.8008, 0.8374, 0.8755, 0.9152, 0.9567, 1.0000, 1.0453, 1.0927, 1.1425, 1.1947, 1.2495, 1.3073, 1.3681]),
 }
+
+
+def fit_entry(path):
+    """One corner's FIT entry from bench model's record of its fit (fit.json in the bench's
+    work folder, bench/model.py save_fit): VDD, the filter at its calibrated code, the ring's
+    ta, tb and w, the pump's I_UP at TRIM 1000 (uA) and the ring's C_VT (pF) on the ring
+    fit's nine VT points, the pump's scale by TRIM and its filter-loaded gain g."""
+    f = json.loads(Path(path).read_text())
+    try:
+        r, p, lp = f["ring"], f["pump"], f["lpf"]
+        grid = [float(v) for v in r["grid"]]
+        if len(grid) != 9 or len(r["cvt"]) != 9 or len(p["trim_scale"]) != 16:
+            raise ValueError("grid, C_VT or trim scale of the wrong length")
+
+        def at(v):
+            xs, ys = p["vt"], p["iup"]
+            k = max(i for i in range(len(xs) - 1) if xs[i] <= v + 1e-12) \
+                if v < xs[-1] else len(xs) - 2
+            u = (v - xs[k]) / (xs[k + 1] - xs[k])
+            return ys[k] + u * (ys[k + 1] - ys[k])
+
+        return dict(vdd=round(grid[-1], 6), r1=lp["r1"], c1=lp["c1"] * 1e12,
+                    c2=lp["c2"] * 1e12, r3=lp["r3"], c3=lp["c3"] * 1e12, ta=r["ta"],
+                    tb=r["tb"], w=r["w"], iup=[at(v) * 1e6 for v in grid],
+                    cvt=[c * 1e12 for c in r["cvt"]], scale=p["trim_scale"], g=p["gain"])
+    except (KeyError, TypeError, ValueError) as e:
+        raise SystemExit(f"{path}: not a fit record of bench model with the pump's gain: {e}")
+
+
+def fit_text(paths):
+    """The FIT block, as this file holds it, from bench model's fit.json of each corner
+    (`paths`: {corner: path})."""
+    def row(xs, fmt):
+        return "[" + ", ".join(fmt.format(x) for x in xs) + "]"
+    out = ["FIT = {"]
+    for c, path in paths.items():
+        e = fit_entry(path)
+        out += [
+            f'    "{c}": dict(',
+            f"        vdd={e['vdd']:.2f}, r1={e['r1']:.0f}, c1={e['c1']:.3f}, c2={e['c2']:.4f}, "
+            f"r3={e['r3']:.0f}, c3={e['c3']:.4f}, g={e['g']:.4f},",
+            f"        ta={row(e['ta'], '{:.2f}')},",
+            f"        tb={row(e['tb'], '{:.2f}')},",
+            f"        w={row(e['w'], '{:.4f}')},",
+            f"        iup={row(e['iup'], '{:.2f}')},",
+            f"        cvt={row(e['cvt'], '{:.3f}')},",
+            f"        scale={row(e['scale'], '{:.4f}')}),"]
+    out.append("}")
+    return "\n".join(out)
 
 
 def _grid(c, vt, ys):
@@ -153,10 +204,10 @@ def loop(c, f, band, trim):
     """(bandwidth Hz, peaking dB) of the closed loop at carrier f in band at TRIM."""
     fit = FIT[c]
     vt = locked_vt(c, band, f)
-    icp = fit["scale"][trim] * _grid(c, vt, fit["i0"]) * 1e-6
-    c3 = (fit["c3"] * FILTER_NOW["c3"] + _grid(c, vt, fit["cvt"])) * 1e-12
+    icp = fit["scale"][trim] * fit["g"] * _grid(c, vt, fit["iup"]) * 1e-6
+    c3 = (fit["c3"] + _grid(c, vt, fit["cvt"])) * 1e-12
     return linear.bw_peak(icp, ring_kv(c, band, vt), f / FREF, fit["r1"], fit["c1"] * 1e-12,
-                          fit["c2"] * FILTER_NOW["c2"] * 1e-12, fit["r3"], c3)
+                          fit["c2"] * 1e-12, fit["r3"], c3)
 
 
 def bw(c, f, band, trim):
@@ -266,6 +317,11 @@ def estimate(tab):
 
 
 def main():
+    if len(sys.argv) > 2 and sys.argv[1] == "--fit-from":
+        # print the FIT block from bench model's records: --fit-from tt=PATH ss_hot=PATH ...
+        paths = dict(a.split("=", 1) for a in sys.argv[2:])
+        print(fit_text(paths))
+        return
     tab, filled = table()
     rows = "\n".join(
         f"//   band {b:2d}: " + " ".join(f"{tab[b][p]:2d}{'*' if filled[b][p] else ' '}"

@@ -17,7 +17,7 @@ import budget as b  # noqa: E402
 
 def loop_values(**kw):
     d = dict(Icp=125e-6, R1=9e3, C1=30e-12, C2=1e-12, R3=2e3, C3=1e-12, Kv=450e6, N=29.6,
-             f_ref=100e6, band=6, vt=0.6, trim=8, rcode=8, overlap_s=100e-12,
+             f_ref=100e6, band=6, vt=0.6, trim=8, rcode=8, overlap_s=100e-12, zero_s=570e-12,
              header=__file__, netlist=__file__)
     d.update(kw)
     return d
@@ -347,6 +347,27 @@ class StageDeck(unittest.TestCase):
         self.assertIsNone(b.sl.ERROR_PAT.search("Note: Dynamic gmin stepping completed"))
 
 
+class SwitchWeights(unittest.TestCase):
+    """The pump's three switch states a cycle: UP alone for the zero-charge offset."""
+
+    def test_known(self):
+        w = b.switch_weights(570e-12, 145e-12, 10e-9)
+        self.assertAlmostEqual(w["up"], 0.057, places=12)
+        self.assertAlmostEqual(w["both"], 0.0145, places=12)
+        self.assertAlmostEqual(w["off"], 1 - 0.0715, places=12)
+        self.assertAlmostEqual(sum(w.values()), 1.0, places=12)
+
+    def test_the_offset_not_the_held_ratio(self):
+        # the weight follows the offset given, whatever I_bleed / I_UP would say
+        self.assertAlmostEqual(b.switch_weights(506e-12, 145e-12, 10e-9)["up"] /
+                               b.switch_weights(570e-12, 145e-12, 10e-9)["up"], 506 / 570)
+
+    def test_bad_raise(self):
+        for z, o in ((0.0, 1e-10), (-1e-12, 1e-10), (9.95e-9, 1e-10), (5e-10, -1e-12)):
+            with self.assertRaises(b.BudgetError, msg=(z, o)):
+                b.switch_weights(z, o, 10e-9)
+
+
 class Inputs(unittest.TestCase):
     def test_good_loop_passes(self):
         self.assertEqual(b.check_loop(loop_values())["band"], 6)
@@ -359,6 +380,7 @@ class Inputs(unittest.TestCase):
                 b.check_loop(d)
         for k, v in (("Icp", "abc"), ("C1", -1e-12), ("band", 16), ("band", 2.5), ("N", 40),
                      ("Kv", float("nan")), ("trim", True), ("overlap_s", 6e-9),
+                     ("zero_s", 0.0), ("zero_s", -1e-12), ("zero_s", 4.95e-9),
                      ("header", "/nonexistent/nokit.lib"), ("rcode", None), ("R1", "9e3"),
                      ("band", "6"), ("netlist", 3)):
             with self.assertRaises(b.BudgetError, msg=f"{k}={v!r}"):

@@ -449,5 +449,107 @@ class MonitorsFromPlan(unittest.TestCase):
             self.assertEqual(set(m["source"].values()), {"plan"})
 
 
+def _bench_model():
+    """bench/model.py as a module (its name clashes with the model/ folder)."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("bench_model", ROOT / "bench" / "model.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+class RefClock(unittest.TestCase):
+    """REF in the model deck: a clock falling midway between its rising edges."""
+
+    def test_half_period_high(self):
+        import deck
+        edges = [1e-9 + k * 10e-9 for k in range(5)]
+        np.testing.assert_allclose(deck.clock_highs(edges), [5e-9] * 5, rtol=1e-12)
+
+    def test_step_shortens_or_stretches_one_cycle(self):
+        import deck
+        # a 0.9-period step earlier, then back: gaps 10, 1, 10, 19, 10 ns
+        edges = [0.0, 10e-9, 11e-9, 21e-9, 40e-9, 50e-9]
+        np.testing.assert_allclose(deck.clock_highs(edges),
+                                   [5e-9, 0.5e-9, 5e-9, 9.5e-9, 5e-9, 5e-9], rtol=1e-12)
+
+    def test_bad_edges_raise(self):
+        import deck
+        for bad in ([1e-9], [0.0, 10e-9, 10e-9], [0.0, 10e-9, 5e-9]):
+            with self.assertRaises(ValueError, msg=bad):
+                deck.clock_highs(bad)
+
+    def test_source_file_falls_midway(self):
+        import deck
+        import tempfile
+        edges = [1e-9 + k * 10e-9 for k in range(4)]
+        with tempfile.TemporaryDirectory() as d:
+            p = Path(d) / "ref.txt"
+            text = deck.ref_source(p, edges)
+            self.assertIn("d_source", text)
+            rows = [ln.split() for ln in p.read_text().splitlines()[1:]]
+        t = [float(r[0]) for r in rows]
+        v = [r[1] for r in rows]
+        self.assertEqual(v, ["0s"] + ["1s", "0s"] * 4)
+        self.assertEqual(t, sorted(t))
+        np.testing.assert_allclose(t[2::2], [e + 5e-9 for e in edges], rtol=1e-9)
+        np.testing.assert_allclose(t[1::2], edges, rtol=1e-9)
+
+    def test_edge_file_lengths_must_agree(self):
+        import deck
+        import tempfile
+        with tempfile.TemporaryDirectory() as d:
+            with self.assertRaises(ValueError):
+                deck._edge_file(Path(d) / "x.txt", [0.0, 1e-8], [1e-9], "x")
+
+
+class CrowdedInputs(unittest.TestCase):
+    """bench model's count of REF and DIV edges closer than INPUT_GAP (printed, not judged)."""
+
+    def run_of(self, div_shift):
+        bm = _bench_model()
+        edges = np.array([1e-9 + k * 10e-9 for k in range(40)])
+        # theta: one divided cycle a reference period, rising div_shift after each REF edge
+        t = np.linspace(0, 400e-9, 400001)
+        th = (t - 1e-9 - div_shift) / 10e-9 + 10.0
+        w = dict(edges=edges, t=t, th=th, lock=np.zeros_like(t))
+        w["div"], _ = measure.div_edges(t, th)
+        return bm, w
+
+    def test_apart_and_crowded(self):
+        bm, w = self.run_of(0.57e-9)          # DIV 0.57 ns after REF's rise: none crowded
+        self.assertEqual(bm.crowded_inputs(w, 0.0), 0)
+        # DIV rising 3 ps before REF's fall, so falling 3 ps before REF's next rise: two pairs
+        # a cycle
+        bm, w = self.run_of(5e-9 - 3e-12)
+        n = bm.crowded_inputs(w, 0.0)
+        self.assertGreaterEqual(n, 76)
+        self.assertLessEqual(n, 80)
+        self.assertLess(bm.crowded_inputs(w, 200e-9), n)   # only from t0 on
+
+    def test_lock_falls(self):
+        bm = _bench_model()
+        t = np.arange(10.0)
+        w = dict(t=t, lock=np.array([0, 1, 1, 0, 1, 1, 0, 0, 1, 1], dtype=float))
+        self.assertEqual(bm.lock_falls(w, 1.0), 2)
+        self.assertEqual(bm.lock_falls(w, 4.0), 1)
+
+
+class PumpZero(unittest.TestCase):
+    """bench model's zero-charge offset at VT: pump_gain's equation solved back."""
+
+    def test_round_trip_at_the_fitted_vt(self):
+        bm = _bench_model()
+        vt = list(np.linspace(0, 1.2, 49))
+        p = dict(vt=vt, iup=[127e-6 - 5e-6 * x for x in vt], idn=[125e-6 + 3e-6 * x for x in vt],
+                 ibleed=[5.8e-6 + 0.2e-6 * x for x in vt])
+        fp = dict(icp_eff_a=109.65e-6, zero_offset_s=569.88e-12)
+        p.update(fit.pump_gain(p, fp, 144.9e-12))
+        self.assertAlmostEqual(bm.pump_zero(p, fit.FILTER_VT, 144.9e-12) * 1e12, 569.88,
+                               delta=1e-6)
+        # away from it the tables move it: more bleed, later zero
+        self.assertGreater(bm.pump_zero(p, 0.9, 144.9e-12), bm.pump_zero(p, 0.3, 144.9e-12))
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -4,7 +4,8 @@ output: nothing here simulates a circuit. Each plot prints LABEL, which names th
 made the data and whether it is the model, the schematic or the extracted layout.
 
     python3 tools/plots.py lock RUN_DIR [LABEL]     doc/lock_transient.png from bench loop's
-                                                    loop_wave.txt and loop_err.txt in RUN_DIR
+                                                    loop_wave.txt, loop_err.txt and track_err.txt
+                                                    in RUN_DIR (the tt step run)
     python3 tools/plots.py tuning SPEC_DIR [LABEL]  doc/tuning_curves.png: every band's
                                                     frequency over the VT window at tt and the
                                                     two extreme corners, from bench osc's
@@ -71,24 +72,39 @@ def _mpl():
 
 
 def lock(run, label):
+    """The tt step run of bench loop (RUN holds its loop_wave.txt, loop_err.txt and
+    track_err.txt): VT at the ring, the edge error at each compared reference edge, and the
+    transistor run's and the behavioural loop's step responses (each its error less the
+    stepless behavioural run's, about its own settled value; row model_tracking)."""
     plt = _mpl()
     run = Path(run)
+    for f in ("loop_wave.txt", "loop_err.txt", "track_err.txt"):
+        if not (run / f).is_file():
+            raise PlotError(f"{run / f}: missing")
     a = np.loadtxt(run / "loop_wave.txt")
     t, vt = a[:, 0], a[:, 13]
     e = np.loadtxt(run / "loop_err.txt")
     tr, err = e[:, 0], e[:, 1]
-    n = 32
-    mean = np.convolve(err, np.ones(n) / n, mode="valid")
-    fig, ax = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True, dpi=90)
-    step = max(1, len(t) // 4000)
-    ax[0].plot(t[::step] * 1e6, vt[::step], lw=0.8)
+    k = np.loadtxt(run / "track_err.txt")
+    if k.ndim != 2 or k.shape[1] != 5 or len(k) > len(tr):
+        raise PlotError(f"{run / 'track_err.txt'}: {k.shape}, five columns and at most "
+                        f"{len(tr)} cycles expected")
+    fig, ax = plt.subplots(3, 1, figsize=(6.4, 6.4), sharex=True, dpi=90)
+    w = t >= tr[0] - 30e-9
+    step = max(1, int(w.sum()) // 4000)
+    ax[0].plot(t[w][::step] * 1e6, vt[w][::step], lw=0.8)
     ax[0].set_ylabel("VT at the ring (V)")
-    ax[1].plot(tr * 1e6, err * 1e12, ".", ms=2, label="each reference edge")
-    ax[1].plot(tr[n - 1:] * 1e6, mean * 1e12, lw=1.2, label="32-cycle mean")
+    ax[1].plot(tr * 1e6, err * 1e12, ".-", ms=3, lw=0.5, label="transistor run")
     ax[1].set_ylabel("DIV - REF edge (ps)")
-    ax[1].set_xlabel("time (us)")
     ax[1].legend(fontsize=7, loc="upper right")
-    fig.suptitle(f"Whole loop on transistors (schematic), tt, N = 29.6\n{label}", fontsize=8)
+    n = len(k)
+    ax[2].plot(tr[:n] * 1e6, k[:, 3] * 1e12, ".-", ms=3, lw=0.8, label="transistor run")
+    ax[2].plot(tr[:n] * 1e6, k[:, 4] * 1e12, ".-", ms=3, lw=0.8, label="behavioural loop")
+    ax[2].set_ylabel("step response (ps)")
+    ax[2].set_xlabel("time (us)")
+    ax[2].legend(fontsize=7, loc="upper right")
+    fig.suptitle(f"Whole loop on transistors (schematic), tt, N = 29.6: a phase step from "
+                 f"lock\n{label}", fontsize=8)
     fig.tight_layout()
     out = ROOT / "doc" / "lock_transient.png"
     fig.savefig(out)

@@ -99,3 +99,27 @@ load a point cost ~28 CPU ms, twice the idle figure; on an idle machine the benc
 A second run with 34 cycles and no pre-run A (build/work/step2/tt, load 6 to 10): 83,429
 points, 2371 s analysis time, the bench 2561 CPU s, locked 0 (the step's tail: 214 ppm over
 the last 16 cycles); N_STEP is back at 36.
+
+## The counted train's cost (design review W8; signoff sim, 2026-12-21, schematic)
+
+Runs: `signoff sim ... loop --corner CORNER -j 1` (build/sim-B-loop2-CORNER), five benches side
+by side with one more ngspice run on the 8-core machine (load 4 to 6), so ms a point sits
+between an idle core's (14.6) and CI's (25 to 32).
+
+| part | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|
+| band search, curve, pump DC, gate, ring_op (CPU s) | 145 | 152 | 159 | 139 |
+| the pump on its filter (filter_pump) | 37 | 42 | 46 | 42 |
+| run 1 (settle, ~22,500 points at 4.6 to 5.3 ms) | 108 | 116 | 101 | 107 |
+| run 2 (cycles_t): points, ms a point, CPU s | 28,730, 24.0, 688 | 29,030, 26.7, 776 | 28,508, 27.2, 776 | 28,511, 23.3, 665 |
+| run 3 (cycles_b) | 26 | 27 | 28 | 30 |
+| bench cpu_s | 1008 | 1119 | 1115 | 989 |
+
+Run 2 was 30,800 to 53,200 points before (CI of 7b2ba50, the runs of notes/loop-two-run.md),
+150 to 197 points a ns; it is now ~148 a ns (`set xtrtol=7`, notes/loop-counted-train.md)
+over ~195 ns: the train's start (T_REL_HELD = 8 ns with the followers held, the captured
+edge 33 to 43 ns, two held edges) and eleven compared cycles, the run ending at its last
+cycle rather than at the latest the captured edge could come. The eleven cycles alone are
+~16,500 points: at CI's 26 to 32 ms a point 7 to 9 CPU minutes before any start or any
+step before run 2; the bench's 10 minutes a corner is not reached at ~500 MOS (pending
+`ci_budget`). The tt run: notes/loop-tracking.md.

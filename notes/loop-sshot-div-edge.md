@@ -19,3 +19,17 @@ suspect: cell 1's start from the held state with the lower clock common mode at 
 corner, near the bottom of its working range (the crossings at 1.14 V and 125 C show cell 2's
 clock level as the weak point there: notes/div-cell2-clock.md). Fix: open; the row corner_lock
 stays pending.
+
+## Cause found, and the fix (2026-12-21, scratch decks, schematic)
+
+Scratch whole decks (no reference, P = 0) at tt and ss_hot with the holds of `ring_op` as
+they were, and with the followers' emitters, their AC-coupled outputs CKP/CKN (and the
+copies' DP*/DN*) and the HBTs' self-heating nodes also held at the operating point through
+the supplies' ramp (notes/loop-counted-train.md, table "The followers' coupling"): without
+them cell 1's clock common mode started 0.18 V under VCM (0.639 V against 0.815 V at ss_hot)
+and climbed over tens of ns (0.732 V at 52 ns); at ss_hot the divider gave no edge in 80 ns,
+at tt its first at 39 ns. With them the clock sat at VCM from the start and the divider
+counted 16 right from 7.5 ns at ss_hot (4.1 ns at tt). The cause was the bench's start, not
+cell 1 or cell 2: the followers' coupling capacitors start with no charge under `uic`.
+Fix: `RING_HOLD` holds those nodes too. The bench's runs at ss_hot with it:
+notes/loop-corner-lock.md.

@@ -86,3 +86,10 @@ track_ref_ps 30.4); run_s 2603; cpu_s 2561.
   (the configuration of the run that locked, now with the clearing edges; not run). A run
   long enough to judge the tail with margin (the old 64 judged cycles) does not fit the
   bench time; a smaller step would shorten the tail in proportion.
+
+## Since (design review W2, W3)
+
+The tt run is now placed from a counted modulator state, starts from the transistor loop's
+own locked state (the two-run path's settling run) with a 200 ps step, and runs 40 cycles;
+model_tracking is taken on the step response: notes/loop-counted-train.md and
+notes/loop-tracking.md.

@@ -148,3 +148,13 @@ first divided edge at 44.2 ns at ss_hot, right periods from 69.7 ns, the train a
 ~45% of its points: the divider's late start, not the bench's hold, sets T_REF_MIN. The aim of
 12 CPU minutes a corner is not met at this load (19.6); ss_cold, ff_hot and ff_cold were not
 run with these changes.
+
+## Since: a locked start, a counted train (design review W3)
+
+Run 1 now ends on the modulator's own periods from reset and hands on its state at the
+counted train's compared edge; run 2's train is placed from a counted modulator state and
+gives the pump two edges into the held filter before the compared cycles; run 3 takes run 2's
+DIV edge shape; the charge's sign is judged against run 3's own zero. The first cycle's
+extra ~22 fC is gone (ss_hot: +0.03 fC in run 2 against +0.73 fC in run 3 at 563 ps).
+notes/loop-counted-train.md (the train), notes/loop-corner-lock.md (the runs at the four
+corners).
