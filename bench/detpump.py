@@ -6,10 +6,11 @@ Run: python3 bench/detpump.py (SIGNOFF_CORNER=tt by default), or through signoff
 this run, at the corner of the header; nothing is cached. Every figure is from the netlists the
 run reads (schematic until the detector and switches are extracted).
 
-REF and DIV reach the detector as they do in the IP: each from a kit cell (sg13g2_buf_2, the
-kit's own transistors) driven by a source with 100 ps edges, with 10 fF of route on its
-output, so the detector sees the edges and the source impedance of a real gate. The offset
-DIV - REF is that of the two sources' edges (the two buffers are twins).
+In the held-VT charge decks and the blind deck, REF and DIV reach the detector each from a
+kit cell (sg13g2_buf_2, the kit's own transistors) driven by a source with 100 ps edges, with
+10 fF of route on its output, so the detector sees the edges and the source impedance of a
+real gate; the offset DIV - REF is that of the two sources' edges (the two buffers are
+twins). The filter-loaded and spur decks drive them as the IP's loop does (below).
 
 Every transient but the cold start stores only the nodes its figures read (ngspice's save;
 the solution is the same). Charge decks (the dead zone's): the pump drives VT held at 0.6 V
@@ -21,7 +22,10 @@ before the cycle's reference edge. Settings: trap, reltol 1e-4, steps of at most
 0.02 fC a 10 ps interval, and the default reltol moved them by 0.4 fC). The loop's own
 figures of the pump come from a second kind of deck, with VT on the real filter and the
 ring's tuning-port load, the current through an ammeter (filter_pump): in each pulse VT
-jumps by about Icp t / C2, which a held VT hides (notes/pump-on-filter.md).
+jumps by about Icp t / C2, which a held VT hides; and REF and DIV come as the loop has them,
+REF a stiff 20 ps ramp and DIV the divider's own slow edge (its last cell with DIV's loads in
+the IP, recorded in a short deck and replayed), since the detector's zero moves with the two
+inputs' edges (notes/pump-on-filter.md).
 Every deck with the detector gives Newton the idle state as its start (.nodeset of the storage
 nodes SU and SD at VDD; the operating point is still solved).
 
@@ -65,10 +69,12 @@ Figures (printed as `name = value`):
   comparison with zero_offset_ps; not found when the charge does not rise with the offset or
   the zero lies outside one reference period.
 - zero_offset_ps, icp_eff_ua, icp_eff_lo_ua, icp_eff_hi_ua: the pump with VT on its real
-  filter (filter_pump, design review W1): the offset where the net charge per cycle into the
-  filter is zero (bleed included), where the loop settles, and the slope of charge against
-  offset there, from a parabola through seven offsets of 250 to 850 ps, with the straight-line
-  slopes of the offsets below and above the zero; icp_eff_ratio: icp_eff over the DC I_UP
+  filter (filter_pump, design review W1) and REF and DIV as the loop drives them (REF in
+  REF_EDGE ramps, DIV the recorded edge of the divider's last cell; the offset is DIV's 50%
+  crossing less REF's): the offset where the net charge per cycle into the filter is zero
+  (bleed included), where the loop settles, and the slope of charge against offset there,
+  from a parabola through seven offsets of 250 to 850 ps, with the straight-line slopes of
+  the offsets below and above the zero; icp_eff_ratio: icp_eff over the DC I_UP
   at 0.6 V; filter_vt_min_v, filter_vt_max_v: VT's range at the cycles' window starts (the
   filter is free, so VT drifts with the net charge); filter_settle_fc: the largest difference
   between an offset's measured (third) cycle and the one before it; filter_fit_rms_fc: the
@@ -76,6 +82,10 @@ Figures (printed as `name = value`):
   no zero inside the offsets or a slope outside 0.5 to 2 x the DC I_UP (a line says which;
   the spur is then not measured either). The model's pump (bench model) takes its gain and
   bleed from this deck; the held-VT decks stay for the dead zone.
+- div_edge_10_50_ps, div_edge_50_90_ps, div_edge_points: DIV's rising edge as the
+  filter-loaded and spur decks replay it (div_edge: the divider's last cell, div23_tspc, with
+  DIV's loads in the levels: p_latch, cell 3's modulus input, the detector, the wires CW9 and
+  Cw_div), its 10-50% and 50-90% times and the points it is replayed with.
 - overlap_ps: time UP and DN are both above VDD/2 for simultaneous edges.
 - blind_ps: after the lagging edge, the shortest delay at which a new edge of the leading
   input is still registered (its output still high 0.8 ns later), worst of the UP and DN
@@ -89,7 +99,8 @@ Figures (printed as `name = value`):
 - ring_cvt_pf: the ring's tuning-port capacitance at VT 0.6 V (ring_cvt: the small-signal
   deck of model/fit.py, the four stages' varactors at the ring's balanced operating point).
 - ripple_uv: the amplitude of the fref component of VTR (the ring's tuning node, after R3 C3)
-  with the whole filter free, REF and DIV at zero_offset_ps (the filter-loaded zero, where
+  with the whole filter free, REF and DIV driven as in the filter-loaded deck at
+  zero_offset_ps (the filter-loaded zero, where
   this deck's own circuit puts the loop: the held deck's lock_offset_ps lay 21 to 108 ps
   below it over the five corners), over SPUR_CYCLES cycles after SPUR_WARM (a least-squares
   fit of offset, straight-line drift and 8 harmonics), TRIM 1000; the circuit is the
@@ -755,6 +766,275 @@ def level_wires():
     return out
 
 
+# ---------------------------------------------------------------- REF and DIV as the loop has them
+# The filter-loaded deck (and the spur deck on its circuit) drives REF and DIV as the IP's
+# loop does, not through the charge decks' twin kit buffers: the detector's zero depends on
+# its two inputs' edges (notes/pump-on-filter.md: with REF and DIV alike, a 20 ps ramp or the
+# kit buffer, the zero was the same; with DIV's slow edge against REF's fast one it came
+# 45 ps lower at tt and 61 ps lower at ss_hot).
+REF_EDGE = 20e-12          # REF: linear ramps of this (0 to VDD), centred on their times, driven
+                           # stiff: the reference the whole deck and bench loop's runs give the
+                           # IP's REF pin (the specification gives REF no edge rate)
+LEVEL_DIV = sl.ROOT / "spice" / "divider.spice"
+DIV_CELLS = ["div23_tspc", "p_latch"]
+# Every instance pin on DIV in the IP's levels, as (level, instance, cell, node index):
+# p_latch's load input, cell 3's modulus input, cell 4's modulus output (the driver), the
+# divider's and the cp level's ports, the detector's input. div_loads refuses levels that put
+# anything else on DIV (the edge deck would then miss a load).
+DIV_PINS = {("divider", "XP", "p_latch", 4), ("divider", "XD3", "div23_tspc", 1),
+            ("divider", "XD4", "div23_tspc", 4), ("cp", "XPFD", "pfd", 1),
+            ("sculptspread", "Xcp", "cp", 1), ("sculptspread", "Xdiv", "divider", 6)}
+EDGE_NETS = ("DIV", "P3", "P2", "P1", "P0", "PB1", "PB0", "MO3", "MO3B")   # the edge deck's
+                           # nets of the divider level; their wire loads come from the levels
+EDGE_WORD = (1, 1, 0, 1)   # P_IN3..P_IN0 in the edge deck: P = 13, ratio 29 (P3 = 1, as for
+                           # every ratio of 27 to 31: cell 4 divides by 3)
+EDGE_CK = 1.5e-9           # the edge deck's CK4 period (one DIV edge every 4.5 ns)
+EDGE_NCK = 6               # CK4's rising edges: from the deck's start (uic) DIV rose on the
+                           # 3rd and the 6th at tt and ss_hot (and once in the supplies' ramp)
+EDGE_T0 = 2e-9             # CK4's first rise, after the supplies' RAMP
+EDGE_CK_RAMP = 40e-12      # CK4's edges (in the IP, cell 3's output inverter into cell 4)
+EDGE_REF_LEAD = 0.3e-9     # REF rises this long before every CK4 rise, so 0.5 to 0.65 ns before
+                           # each DIV edge (cell 4 takes 0.2 to 0.35 ns): the detector meets DIV
+                           # with UP already on, as in lock
+EDGE_FOOT = 0.002          # the edge runs from DIV's last point at or under this share of VDD
+                           # before its 50% crossing to its first at or over 1 - this after it
+EDGE_TOL = 0.004           # the recorded edge keeps the fewest of the simulator's points that
+                           # hold all of them within this share of VDD (Douglas-Peucker): 12 to
+                           # 15 points at the five corners; in probes at tt and ss_hot the zero
+                           # came within 0.3 ps of the whole record's (95 and 107 points, twice
+                           # the deck's time points)
+EDGE_AGREE = 2e-12         # the deck's last two DIV edges: their 10-50% and 50-90% times agree
+                           # within this, or the edge is not settled
+
+
+def _logical_lines(path):
+    """The SPICE lines of a level file: '+' continuations joined, comment lines and ';'
+    comments left out."""
+    out = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not out:
+                raise sl.BenchError(f"{Path(path).name}: a continuation line opens the file")
+            out[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            out.append(line.strip())
+    return out
+
+
+def div_loads(levels=None):
+    """DIV's loads in the IP, as the levels have them. Checks that every instance pin on DIV
+    is one of DIV_PINS (and that each of those is there), and returns the wire loads
+    (name, node, value) of the divider level on EDGE_NETS and of every level on DIV (CW9 of
+    spice/divider.spice, Cw_div of spice/sculptspread.spice), with VSS as 0. `levels`:
+    {name: path} of the divider, cp and sculptspread levels (default: the project's)."""
+    levels = levels or {"divider": LEVEL_DIV, "cp": LEVEL_CP, "sculptspread": LEVEL_TOP}
+    pins, wires = set(), []
+    for lev, path in levels.items():
+        for line in _logical_lines(path):
+            f = line.split()
+            head = f[0].upper()
+            if head.startswith("X"):
+                nodes = [x for x in f[1:] if "=" not in x]
+                cell, nodes = nodes[-1], nodes[:-1]
+                for k, n in enumerate(nodes):
+                    if n.upper() == "DIV":
+                        pins.add((lev, f[0], cell, k))
+            elif head.startswith("C") and len(f) >= 4:
+                a, b = f[1].upper(), f[2].upper()
+                if "DIV" in (a, b) or (lev == "divider" and (a in EDGE_NETS or b in EDGE_NETS)):
+                    if b != "VSS":
+                        raise sl.BenchError(f"{Path(path).name}: {f[0]} is not to VSS: {line}")
+                    wires.append((f[0], a, f[3]))
+            elif "DIV" in [x.upper() for x in f[1:]] and not head.startswith("."):
+                raise sl.BenchError(f"{Path(path).name}: {f[0]} on DIV is no instance or "
+                                    f"capacitor the edge deck knows: {line}")
+    if pins != DIV_PINS:
+        raise sl.BenchError("DIV's pins in the levels are not the edge deck's: extra "
+                            f"{sorted(pins - DIV_PINS)}, missing {sorted(DIV_PINS - pins)}")
+    if not any(n == "DIV" for _, n, _ in wires):
+        raise sl.BenchError("no wire load on DIV found in the levels")
+    return wires
+
+
+def stiff_pwl(points):
+    """PWL text of (time, value) points; times must rise."""
+    ts = [p[0] for p in points]
+    if len(ts) < 2 or any(b <= a for a, b in zip(ts, ts[1:])):
+        raise sl.BenchError("PWL: fewer than two points, or times not rising")
+    return " ".join(f"{t:.9e} {v:.6g}" for t, v in points)
+
+
+def _ramps(rises, falls, vdd, edge):
+    """(time, value) points of pulses rising at `rises` and falling at `falls`, each edge a
+    linear ramp of `edge` centred on its time."""
+    h = edge / 2
+    pts = [(0.0, 0.0)]
+    for r, f in zip(rises, falls):
+        pts += [(r - h, 0.0), (r + h, vdd), (f - h, vdd), (f + h, 0.0)]
+    return pts
+
+
+def _edge_deck(hdr, net, vdd, name="div_edge"):
+    """DIV's rising edge as the IP makes it: the divider's last cell (cell 4, div23_tspc: its
+    clock from a source, its modulus input at VDD, its P from p_latch) drives DIV, loaded by
+    what loads it in the levels (div_loads): p_latch (P_IN held at EDGE_WORD), cell 3's modulus
+    input (cell 3 with its clock held low), the detector (REF EDGE_REF_LEAD before every CK4
+    rise, REF_EDGE ramps; its outputs with the cp level's wires) and the wires of the divider
+    and top levels on DIV and on p_latch's and cell 3's outputs. The logic's clock input is in
+    no level (the whole deck clocks mash2 through an XSPICE bridge) and is not here either.
+    From every node at 0 with the supplies and the held inputs ramped in RAMP (uic)."""
+    ck = [EDGE_T0 + k * EDGE_CK for k in range(EDGE_NCK)]
+    ck_pts = _ramps(ck, [t + EDGE_CK / 2 for t in ck], vdd, EDGE_CK_RAMP)
+    ref = [t - EDGE_REF_LEAD for t in ck]
+    ref_pts = _ramps(ref, [t + EDGE_CK / 2 for t in ref], vdd, REF_EDGE)
+    tstop = ck[-1] + EDGE_CK
+    pin = "".join(f"VPI{3 - k} PI{3 - k} 0 PWL(0 0 {RAMP:.3e} {vdd * b})\n"
+                  for k, b in enumerate(EDGE_WORD))
+    wires = "".join(f"{n} {node} 0 {v}\n" for n, node, v in div_loads())
+    wires += "".join(f"{n} {node} 0 {v}\n" for n, node, v in level_wires()
+                     if node in ("UP", "UPB", "DN", "DNB"))
+    return f"""* detpump: DIV's rising edge from the divider's last cell with DIV's loads in the IP
+.include {hdr}
+.include {net}
+VDD VDD 0 PWL(0 0 {RAMP:.3e} {vdd})
+{pin}VDL2 DLY2 0 0
+VDL1 DLY1 0 PWL(0 0 {RAMP:.3e} {vdd})
+VDL0 DLY0 0 PWL(0 0 {RAMP:.3e} {vdd})
+* cell 4's clock (cell 3's output in the IP) from a source; cell 3's own clock held low
+VCK4 CK4 0 PWL({stiff_pwl(ck_pts)})
+VCK3 CK3 0 0
+XP PI3 PI2 PI1 PI0 DIV P3 P2 P1 P0 PB1 PB0 VDD 0 p_latch
+XD3 CK3 DIV P2 OUT3 MO3 VDD 0 MO3B div23_tspc
+XD4 CK4 VDD P3 O4 DIV VDD 0 MO4B div23_tspc
+VREF REF 0 PWL({stiff_pwl(ref_pts)})
+XPFD REF DIV DLY2 DLY1 DLY0 UP UPB DN DNB VDD 0 pfd
+* the levels' wire loads on DIV, on p_latch's and cell 3's outputs, and on the detector's
+{wires}{OPTIONS}
+.control
+set num_threads=1
+set numdgt=12
+save v(div)
+tran 1p {tstop:.6e} 0 100p uic
+wrdata {name}.dat v(div)
+.endc
+.end
+"""
+
+
+def simplify(points, tol, keep=()):
+    """Douglas-Peucker: the fewest of `points` ((time, value) rows, times rising) whose straight
+    segments hold every point within tol; the ends and the indices in `keep` always stay."""
+    w = np.asarray(points, float)
+    if w.ndim != 2 or w.shape[1] != 2 or len(w) < 2 or np.any(np.diff(w[:, 0]) <= 0) \
+            or not np.all(np.isfinite(w)) or not tol > 0:
+        raise sl.BenchError("simplify: no (time, value) rows with rising times, or tol not > 0")
+    on = np.zeros(len(w), bool)
+    on[[0, -1]] = True
+    on[list(keep)] = True
+    stack = []
+    idx = np.nonzero(on)[0]
+    stack += [(int(a), int(b)) for a, b in zip(idx, idx[1:])]
+    while stack:
+        a, b = stack.pop()
+        if b <= a + 1:
+            continue
+        (t0, v0), (t1, v1) = w[a], w[b]
+        err = np.abs(w[a + 1:b, 1] - (v0 + (v1 - v0) * (w[a + 1:b, 0] - t0) / (t1 - t0)))
+        k = int(np.argmax(err))
+        if err[k] > tol:
+            m = a + 1 + k
+            on[m] = True
+            stack += [(a, m), (m, b)]
+    return w[on]
+
+
+def edge_times(t, v, vdd, t50):
+    """(10-50%, 50-90%) times (s) of the rising edge whose 50% crossing is t50."""
+    r10 = crossings(t, v, 0.1 * vdd, True)
+    r90 = crossings(t, v, 0.9 * vdd, True)
+    lo, hi = r10[r10 < t50], r90[r90 > t50]
+    if not len(lo) or not len(hi):
+        raise sl.BenchError("DIV's edge: no 10% crossing before its 50% one or no 90% after")
+    return float(t50 - lo[-1]), float(hi[0] - t50)
+
+
+def edge_record(t, v, vdd, t_from=0.0, tol=EDGE_TOL):
+    """DIV's last rising edge after t_from, as (time from its 50% crossing, level / VDD) rows
+    from its foot (0) to its top (1) (EDGE_FOOT), the 50% point (0, 0.5) among them, cut to
+    the fewest rows within tol (simplify). The last two edges' 10-50% and 50-90% times must
+    agree within EDGE_AGREE. Returns dict(points, a, b): the rows and the last edge's 10-50%
+    and 50-90% times (s)."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if len(t) < 3 or len(t) != len(v) or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(v)):
+        raise sl.BenchError("DIV's edge: no record, time not rising or a value not finite")
+    r50 = crossings(t, v, 0.5 * vdd, True)
+    r50 = r50[r50 > t_from]
+    if len(r50) < 2:
+        raise sl.BenchError(f"DIV's edge: {len(r50)} rising edges after "
+                            f"{t_from * 1e9:.2f} ns, two needed")
+    (a1, b1), (a2, b2) = (edge_times(t, v, vdd, x) for x in r50[-2:])
+    if abs(a2 - a1) > EDGE_AGREE or abs(b2 - b1) > EDGE_AGREE:
+        raise sl.BenchError(f"DIV's edge not settled: 10-50% {a1 * 1e12:.1f} then "
+                            f"{a2 * 1e12:.1f} ps, 50-90% {b1 * 1e12:.1f} then {b2 * 1e12:.1f} ps")
+    t50 = r50[-1]
+    k = int(np.searchsorted(t, t50))          # t[k - 1] < t50 <= t[k]
+    low = np.nonzero(v[:k] <= EDGE_FOOT * vdd)[0]
+    high = np.nonzero(v[k:] >= (1 - EDGE_FOOT) * vdd)[0]
+    if not len(low) or not len(high):
+        raise sl.BenchError("DIV's edge: no foot before it or no top after it")
+    i0, i1 = int(low[-1]), int(k + high[0])
+    rows = [(t[i0] - t50, 0.0)] + [(t[i] - t50, v[i] / vdd) for i in range(i0 + 1, k)]
+    n50 = len(rows)
+    rows.append((0.0, 0.5))
+    rows += [(t[i] - t50, v[i] / vdd) for i in range(k + 1 if t[k] == t50 else k, i1)]
+    rows.append((t[i1] - t50, 1.0))
+    pts = simplify(rows, tol, keep=(n50,))
+    return dict(points=pts, a=a2, b=b2)
+
+
+def div_edge(wd, hdr, net, name="div_edge"):
+    """The edge deck's run (_edge_deck) and its record (edge_record)."""
+    vdd = sl.corner()["vdd"]
+    missing = [c for c in DIV_CELLS + ["pfd"]
+               if f".subckt {c} " not in Path(net).read_text().lower()]
+    if missing:
+        raise sl.BenchError(f"DIV's edge: the netlist has no {', '.join(missing)} (the bench's "
+                            "cell list must name the divider's div23_tspc and p_latch)")
+    sl.run(wd, name, _edge_deck(hdr, net, vdd, name))
+    t, cols = sl.read_wrdata(Path(wd) / f"{name}.dat")
+    if len(cols) != 1:
+        raise sl.BenchError(f"{name}: {len(cols)} columns in {name}.dat, 1 expected")
+    return edge_record(t, cols[0], vdd, t_from=EDGE_T0)
+
+
+def _loop_drivers(ref, div, vdd, edge, falls):
+    """REF and DIV driven stiff as the loop has them: REF in REF_EDGE ramps centred on `ref`,
+    DIV the recorded edge (edge_record's rows) with its 50% crossing on `div`; both fall at
+    `falls` in REF_EDGE ramps. The offset DIV - REF is that of the two 50% crossings."""
+    try:
+        e = np.asarray(edge, float)
+    except (TypeError, ValueError):
+        raise sl.BenchError("DIV's recorded edge: not (time, level) rows of numbers")
+    if e.ndim != 2 or e.shape[1] != 2 or len(e) < 3 or e[0, 1] != 0.0 or e[-1, 1] != 1.0 \
+            or not np.any((e[:, 0] == 0.0) & (e[:, 1] == 0.5)):
+        raise sl.BenchError("DIV's recorded edge: not rows from 0 to 1 through (0, 0.5)")
+    if len(ref) != len(div) or len(ref) != len(falls):
+        raise sl.BenchError("drivers: one DIV edge and one fall per REF edge")
+    h = REF_EDGE / 2
+    dpts = [(0.0, 0.0)]
+    for d, f in zip(div, falls):
+        if d + e[-1, 0] >= f - h:
+            raise sl.BenchError(f"DIV's recorded edge ({e[-1, 0] * 1e12:.0f} ps after its 50% "
+                                "crossing) does not end before DIV falls")
+        dpts += [(d + x, vdd * y) for x, y in e] + [(f - h, vdd), (f + h, 0.0)]
+    return (f"VREF REF 0 PWL({stiff_pwl(_ramps(ref, falls, vdd, REF_EDGE))})\n"
+            f"VDIV DIV 0 PWL({stiff_pwl(dpts)})\n")
+
+
 def filter_plan(offsets, cycles=FILTER_CYCLES, warm=FILTER_WARM):
     """Source edges of the filter-loaded deck: `warm` cycles at the first offset, then
     `cycles` reference cycles at each offset in the order given. Returns (REF edges, DIV
@@ -799,7 +1079,7 @@ def measured(q_all, cycles=FILTER_CYCLES, warm=FILTER_WARM):
     return q[:, -1].copy(), prev.copy()
 
 
-def _filter_deck(hdr, net, vdd, offsets, cvt, vt0, name, hint, cycles=FILTER_CYCLES,
+def _filter_deck(hdr, net, vdd, offsets, cvt, vt0, name, hint, edge, cycles=FILTER_CYCLES,
                  warm=FILTER_WARM):
     ref, div, starts = filter_plan(offsets, cycles, warm)
     tstop = starts[-1] + T_REF + 0.1e-9
@@ -814,7 +1094,8 @@ def _filter_deck(hdr, net, vdd, offsets, cvt, vt0, name, hint, cycles=FILTER_CYC
 .include {net}
 {_supplies(vdd)}{_codes().format(v=vdd)}XB EN ITR ITC ITB VMID VCM VDD VCC 0 bias
 XC VMID RREP TRIM3 TRIM2 TRIM1 TRIM0 PRESET VT DUMP IUP IDN VDD 0 cp_core
-{_drivers(ref, div, vdd, falls=filter_falls(ref))}XP REF DIV DLY2 DLY1 DLY0 UP UPB DN DNB VDD 0 pfd
+* REF and DIV as the loop drives them: REF in {REF_EDGE * 1e12:.0f} ps ramps, DIV the divider's edge
+{_loop_drivers(ref, div, vdd, edge, filter_falls(ref))}XP REF DIV DLY2 DLY1 DLY0 UP UPB DN DNB VDD 0 pfd
 {_idle(vdd)}XS UP UPB DN DNB VT DUMP IUP IDN VDD 0 cp_sw
 * the ammeter: every current of the pump's node (switches, bleed, dump buffer's input) into
 * the filter; integrated in the simulation, 1 mV on QI is 1 fC into the filter
@@ -929,16 +1210,36 @@ def filter_pump(wd, hdr, net, cvt, vt0=0.6, name="filter_q", hint=""):
     wd, hdr, net as the other decks; cvt (F) the ring's tuning-port capacitance on VTR; vt0
     the filter's start VT; hint the cold start's .nodeset lines (start_hint), or "" to run
     the cold start here. Returns dict(zero_offset_s, icp_eff_a, icp_lo_a, icp_hi_a,
-    offsets_ps, q_c, vt_min_v, vt_max_v, q_prev_c, fit_rms_c, icp_dc_a): the offsets rising
-    and each one's measured charge (C), the charge of the cycle before it at the same offset,
-    VT's range at the cycles' window starts, the parabola's rms residual and the DC Icp the
-    slope is judged against (I_UP at vt0, TRIM 1000: near the zero DIV lags, so only the UP
-    pulse's width moves with the offset). Raises NotFound (a BenchError) when no zero lies
-    inside the offsets or the slope is outside 0.5 to 2 x that Icp, and BenchError on a
-    record it cannot read.
+    offsets_ps, q_c, vt_min_v, vt_max_v, q_prev_c, fit_rms_c, icp_dc_a, div_edge,
+    div_edge_s): the offsets rising and each one's measured charge (C), the charge of the
+    cycle before it at the same offset, VT's range at the cycles' window starts, the
+    parabola's rms residual, the DC Icp the slope is judged against (I_UP at vt0, TRIM 1000:
+    near the zero DIV lags, so only the UP pulse's width moves with the offset), DIV's
+    recorded edge ((time from its 50% crossing, level / VDD) rows) and its 10-50% and 50-90%
+    times (s). Raises NotFound (a BenchError) when no zero lies inside the offsets or the
+    slope is outside 0.5 to 2 x that Icp, and BenchError on a record it cannot read, on
+    levels that put an unknown load on DIV, or on a netlist without div23_tspc and p_latch.
 
-    The deck (_filter_deck): bias, cp_core, cp_sw and pfd as in the charge decks (REF and DIV
-    through the kit buffers, TRIM 1000, DLY 011), the lpf cell at RCODE 1000 on the filter's
+    REF and DIV as the loop drives them (_loop_drivers): REF in REF_EDGE (20 ps) ramps driven
+    stiff, as the whole deck and bench loop's runs drive the IP's REF pin; DIV the edge of the
+    divider's last cell as the IP makes it, recorded first in a short deck of its own
+    (div_edge: cell 4 with DIV's loads in the levels, the detector among them) and replayed
+    stiff at each cycle with its 50% crossing at the cycle's offset after REF's. The offset
+    is the two 50% crossings' difference, as bench loop reads the loop's edge error. The
+    detector's zero moves with its inputs' edges (hand runs of this deck's variants at tt
+    and ss_hot, schematic, notes/pump-on-filter.md): with REF and DIV alike (both through the
+    kit buffers, or both 20 ps ramps) the zero was 570.0 and 595.7 ps; with REF a 20 ps ramp
+    and DIV the whole deck's slow edge (10-50% 56 and 78 ps, 50-90% 101 and 137 ps) it was
+    44.6 and 61.4 ps lower, DIV's edge reaching the detector later than its 50% crossing
+    says. The recorded edge (56.8 / 98.1 ps at tt, 79.5 / 133.4 at ss_hot) is the whole
+    deck's within 3 ps, and at tt the zero with cell 4 and its loads in this deck itself
+    (no replay) came within 0.2 ps of the replayed edge's, at about four times the cost. The
+    modulator's cycle-to-cycle pattern about the mean offset (+-0.6 ring period at 2.96 GHz)
+    is left out: run to its periodic state it moved the zero by +0.8 ps at tt and -1.3 ps at
+    ss_hot against constant offsets run as long (eight cycles each).
+
+    The deck (_filter_deck): bias, cp_core, cp_sw and pfd as in the charge decks (TRIM 1000,
+    DLY 011), REF and DIV as above, the lpf cell at RCODE 1000 on the filter's
     node VTF, joined to the pump's node VT (cp_sw's and cp_core's: switches, bleed, the dump
     buffer's input) by the ammeter VAM, whose current is integrated in the simulation (FQ
     into CQ: 1 mV is 1 fC); on VTR the ring's tuning port as cvt; the levels' wire loads
@@ -986,10 +1287,11 @@ def filter_pump(wd, hdr, net, cvt, vt0=0.6, name="filter_q", hint=""):
     vdd = sl.corner()["vdd"]
     if not cvt > 0:
         raise sl.BenchError(f"filter deck: the ring's C_VT must be positive ({cvt})")
+    edge = div_edge(wd, hdr, net, f"{name}_edge")
     if not hint:
         hint, _ = cold_start(wd, hdr, net)
     order = filter_order(FILTER_OFFSETS_PS)
-    deck, starts = _filter_deck(hdr, net, vdd, order, cvt, vt0, name, hint)
+    deck, starts = _filter_deck(hdr, net, vdd, order, cvt, vt0, name, hint, edge["points"])
     run_tran(wd, name, deck, fallback=False)
     t, qv, vt, _, starts = filter_record(wd, name, order)
     q, q_prev = measured(cycle_charges(t, qv, starts))
@@ -1001,7 +1303,9 @@ def filter_pump(wd, hdr, net, cvt, vt0=0.6, name="filter_q", hint=""):
                 icp_hi_a=ft["hi_a"], offsets_ps=[float(order[j]) for j in k],
                 q_c=[float(q[j]) for j in k], vt_min_v=float(vts.min()),
                 vt_max_v=float(vts.max()), q_prev_c=[float(q_prev[j]) for j in k],
-                fit_rms_c=ft["rms_c"], icp_dc_a=float(i_up))
+                fit_rms_c=ft["rms_c"], icp_dc_a=float(i_up),
+                div_edge=[(float(x), float(y)) for x, y in edge["points"]],
+                div_edge_s=(edge["a"], edge["b"]))
 
 
 # ---------------------------------------------------------------- overlap and blind time
@@ -1213,12 +1517,13 @@ def ring_cvt(wd, hdr, net):
     return fit.cvt_parse(out, 1)[0]
 
 
-def _spur_deck(hdr, net, vdd, offset_ps, cvt, hint=""):
+def _spur_deck(hdr, net, vdd, offset_ps, cvt, edge, hint=""):
     """The filter-loaded deck's circuit without its ammeter (the lpf cell on VT, the ring's
-    load and the levels' wire loads), REF and DIV at one offset for SPUR_WARM + SPUR_CYCLES
-    cycles, falling together, steps of at most 200 ps (at tt at 570 ps: ripple 8974.1 uV
-    against 8978.2 with separate falls and steps of at most 50 ps, 1106 against 1968 time
-    points)."""
+    load and the levels' wire loads), REF and DIV driven as there (_loop_drivers: REF's
+    REF_EDGE ramps, DIV the divider's recorded edge `edge`) at one offset for SPUR_WARM +
+    SPUR_CYCLES cycles, falling together, steps of at most 200 ps (with the kit buffers at tt
+    at 570 ps: ripple 8974.1 uV against 8978.2 with separate falls and steps of at most
+    50 ps, 1106 against 1968 time points)."""
     n = SPUR_WARM + SPUR_CYCLES
     ref = [(k + 1) * T_REF for k in range(n + 1)]
     div = [t + offset_ps * 1e-12 for t in ref]
@@ -1233,7 +1538,8 @@ def _spur_deck(hdr, net, vdd, offset_ps, cvt, hint=""):
 {_supplies(vdd)}{_codes().format(v=vdd)}XB EN ITR ITC ITB VMID VCM VDD VCC 0 bias
 XC VMID RREP TRIM3 TRIM2 TRIM1 TRIM0 PRESET VT DUMP IUP IDN VDD 0 cp_core
 XL VT RC3 RC2 RC1 RC0 RREP VDD 0 VTR lpf
-{_drivers(ref, div, vdd, falls=filter_falls(ref))}XP REF DIV DLY2 DLY1 DLY0 UP UPB DN DNB VDD 0 pfd
+* REF and DIV as the loop drives them (as in the filter-loaded deck)
+{_loop_drivers(ref, div, vdd, edge, filter_falls(ref))}XP REF DIV DLY2 DLY1 DLY0 UP UPB DN DNB VDD 0 pfd
 {_idle(vdd)}XS UP UPB DN DNB VT DUMP IUP IDN VDD 0 cp_sw
 * the ring's tuning port on VTR: its varactors' capacitance at VT 0.6 V (ring_cvt)
 CVT VTR 0 {cvt:.6e}
@@ -1251,9 +1557,10 @@ wrdata spur.dat v(vtr)
 """
 
 
-def ripple(wd, hdr, net, offset_ps, cvt, hint=""):
+def ripple(wd, hdr, net, offset_ps, cvt, edge, hint=""):
     vdd = sl.corner()["vdd"]
-    run_tran(wd, "spur", _spur_deck(hdr, net, vdd, offset_ps, cvt, hint), fallback=not hint)
+    run_tran(wd, "spur", _spur_deck(hdr, net, vdd, offset_ps, cvt, edge, hint),
+             fallback=not hint)
     t, (v,) = sl.read_wrdata(Path(wd) / "spur.dat")
     t0 = (SPUR_WARM + 1) * T_REF - 1e-9
     return fundamental(t, v, F_REF, t0, SPUR_CYCLES)
@@ -1279,11 +1586,12 @@ def main():
     wd = sl.workdir("detpump")
     hdr = sl.header(wd)
     sample = is_sample()
-    net = sl.netlist(wd, CELLS if sample else CELLS + RING_CELLS)
-    missing = _has_cells(net, CELLS if sample else CELLS + RING_CELLS)
+    net = sl.netlist(wd, CELLS if sample else CELLS + RING_CELLS + DIV_CELLS)
+    missing = _has_cells(net, CELLS if sample else CELLS + RING_CELLS + DIV_CELLS)
     if missing:
         raise sl.BenchError(f"the netlist has no {', '.join(missing)}: the bench's cell list "
-                            "must name pfd, cp_sw, cp_core, lpf, bias, vco_cell and ef")
+                            "must name pfd, cp_sw, cp_core, lpf, bias, vco_cell, ef, div23_tspc "
+                            "and p_latch")
     shifts_a = NOISE_SHIFTS + [0.0] * len([x for x in OFFSETS if x <= 0])
     shifts_n = SAMPLE_NOISE_SHIFTS if sample else NOISE_SHIFTS
     with ThreadPoolExecutor(max_workers=sl.JOBS) as ex:
@@ -1327,7 +1635,8 @@ def main():
                 t_lock, lock_msg = None, str(e)
             fp, filter_msg = ffp.result()
             fsp = None if fp is None else \
-                ex.submit(ripple, wd, hdr, net, fp["zero_offset_s"] * 1e12, fcv.result(), hint)
+                ex.submit(ripple, wd, hdr, net, fp["zero_offset_s"] * 1e12, fcv.result(),
+                          fp["div_edge"], hint)
     icp_a = 0.5 * (i_up0 + i_dn0)
     noise = charge_noise(qn)
     dz, step, slope = dead_zone_on_grid(offs, q, icp_a, noise)
@@ -1396,6 +1705,9 @@ def main():
         sl.figure("filter_settle_fc", float(np.max(np.abs(np.subtract(fp["q_c"],
                                                                        fp["q_prev_c"])))) * 1e15)
         sl.figure("filter_fit_rms_fc", fp["fit_rms_c"] * 1e15)
+        sl.figure("div_edge_10_50_ps", fp["div_edge_s"][0] * 1e12)
+        sl.figure("div_edge_50_90_ps", fp["div_edge_s"][1] * 1e12)
+        sl.figure("div_edge_points", len(fp["div_edge"]), "{:d}")
         np.savetxt(Path(wd) / "charge_filter.txt",
                    np.column_stack([fp["offsets_ps"], fp["q_c"], fp["q_prev_c"]]),
                    header="offset_ps charge_C charge_of_the_cycle_before_C (DIV - REF; VT on "

@@ -1,11 +1,12 @@
 Design review table
 ===================
 
-Every finding of the three design reviews of sculptspread, each with its failing case, its
+Every finding of the design reviews of sculptspread, each with its failing case, its
 severity, its fix (or the reason for none), the test or run that covers it and its result
 now. The reviews are: the review of the plan (R1 to R11), the review of the first transistor
-cut (T1 to T8), the review of the revised plan (V1 to V5) and the second review's four cases
-(review2-1 to review2-4, stated in full below the table). A finding whose fix or test is not
+cut (T1 to T8), the review of the revised plan (V1 to V5), the second review's four cases
+(review2-1 to review2-4, stated in full below the table) and the review of the third landing
+(W1 to W8). A finding whose fix or test is not
 done is also a row of ``signoff/pending`` under its own key. Severity: *high*, a row of the
 specification fails or the loop loses lock at some corner; *medium*, a row's margin or a
 bench's power to fail is lost; *low*, cost or clarity.
@@ -78,13 +79,13 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - high
      - cell 1 sized for the ring's top band at ff_cold (~4.7 GHz)
      - bench div driven by the ring at its top band, five corners
-     - right from the top band (3.06 to 4.91 GHz) and from the 3.0 GHz drive at all five corners (bench div, hand runs, 2026-12-21, schematic): the clock common mode VCM now follows the clock switches' threshold, 0.45 VDD + 0.55 VGS, 0.81 to 0.87 V (it was 0.75 VDD, too high for cell 1 at ff_hot; notes/div-ffhot.md); on this bias the divider still fails at three crossings (notes/crossings.md), and bench loop at ss_hot gets no divided edge by 70 ns in the whole deck (CIs of d9ae082 and 1bcf899; notes/loop-sshot-div-edge.md); pending R9
+     - right from the top band (3.06 to 4.91 GHz) and from the 3.0 GHz drive at all five corners (bench div, CIs of d9ae082 and 1bcf899, schematic) since VCM follows the clock switches' threshold (notes/div-ffhot.md); in the whole deck at ss_hot the divided edges now come, the followers held at their operating point through the start (notes/loop-sshot-div-edge.md); the divider still fails at three crossings (notes/crossings.md) and miscounts in the whole deck at ss_cold (W5); pending R9
    * - R10
      - the transistor loop run does not fit CI's time from a cold start
      - medium
      - start the transistor deck from the behavioural loop's state; fewer than ~500 MOS
      - bench loop's own run time, points and ms a point
-     - bench loop at tt is one run from the behavioural loop's state (the ring held at its operating point, a 100 ps reference step, 36 cycles): locked = 1 and power 42.5 mW within its limit in the CI of d9ae082, but 2685 s of the 2700 allowed (main run 87,426 points at 27.4 ms a point, 500 MOS, beside the other benches); pending R10 until it has room
+     - bench loop at tt is the settling run and then one run of the whole deck, 50 cycles after a 200 ps step: locked 1, 2426 CPU s in a hand run of 2026-12-22 (main run 88,409 points at 23.4 ms a point, ~148 a ns), within its 60-minute limit but over the plan's 30 CPU minutes; pending R10, W8
    * - R11
      - quantization jitter at 5 MHz and the worst corner leaves the stretch row no room
      - medium
@@ -132,7 +133,7 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - medium
      - binary segment switches, code by switched load: fewer than ~500 MOS
      - bench loop prints its MOS count, points, ms a point and run time
-     - bench loop prints mos, main_points, main_ms_a_point, main_run_s and run_s; the divider is down from 284 to 229 MOS (leaner p_latch, TSPC cells and CML cells), so the deck holds 500 (550 before); the tt run fits its limit only just (R10); pending T7
+     - bench loop prints mos, main_points, main_ms_a_point and cpu_s; the divider is down from 284 to 229 MOS, the deck holds 500 (550 before); the loop's cost is now W8
    * - T8
      - segment A's varactor gates sit on the 1.5 V ring node while VT falls to 0 V: thin-oxide overstress
      - high
@@ -162,13 +163,13 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - high
      - the behavioural loop runs the same ten cycles from the same state and ratio sequence: ring frequency within 0.5%, net charge per cycle within 20%
      - bench loop at ss_hot, ff_cold, ss_cold, ff_hot (row corner_lock)
-     - built; the whole deck's ring is held at its operating point through the ramp (notes/loop-start-ring.md) and every deck now answers each divided edge before the train (the pump's history, notes/loop-pump-history.md), which brought ss_hot's charge agreement to 13.1% and locked = 1 in a hand run on the earlier bias cell; in the CI of d9ae082 ff_hot, ff_cold and ss_cold count right with every sign right but the charge differs by 100.4%, 98.6% and 106.6% rms, and ss_hot ended in a bench error (no divided edge after 70 ns); pending V4, corner_lock
+     - built, now from a locked start with the train placed by its own ratios (W3) and the pump's periodic state before the compared cycles (notes/loop-corner-lock.md): ss_hot, ff_cold and ff_hot lock (ring within 0.023%, charge within 4.3 to 11.2%); ss_cold miscounts in the divider (W5) (bench loop, hand runs of 2026-12-22 through signoff sim, schematic); pending V4, corner_lock
    * - V5
      - settling, lock, a step and 1.5 us after it do not fit CI on transistors
      - medium
      - at tt one run from the model's state with a ~100 ps error; the large step stays the model's row
      - bench loop at tt: locked, points, ms a point, run time; track_err_pct
-     - built: bench loop at tt starts from the behavioural loop's state with a 100 ps reference step and runs the behavioural loop on the same step from the same state (notes/loop-step-run.md); locked = 1, but track_err_pct 150.1% against 20% in the CI of d9ae082 (the transistor loop settles about 17 ps above the model's zero-charge offset, cause not found); pending V5, model_tracking
+     - built: bench loop at tt starts from the settling run's locked state, one run of 50 cycles after a 200 ps step; its figure is now W2's: track_err_pct 19.92% (bench loop, hand runs of 2026-12-22 through signoff sim, schematic)
    * - review2-1
      - a phase step makes the sequencer drop lock and search again (4 us) while the step must settle in 1.5 us
      - high
@@ -193,6 +194,54 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - the flow's constraints: P valid 0.2 to 3 ns after DIV; DIV-clocked search logic at the top band over 16
      - bench div's delay sweep; bench flow
      - the flow is built (flow/, make flow) with the constraints of rtl/README.md, DIV now at the ring's top band at ff_cold over 16 (3.25 ns); it misses setup at the slow corner and takes about 137 CPU minutes, so it is outside CI (notes/flow-*.md); a pipelined cut of rtl/ closed setup in the synthesised netlist's check but delayed the model's cold lock at ff_hot and was withdrawn (notes/rtl-div-timing.md); pending review2-4, flow rows
+   * - W1
+     - the pump is fitted with VT on an ideal source or with its switches held: with VT on the lpf cell and the ring's tuning-port load, the same detector and pump at tt gave a zero 73 ps later and a slope 13% lower, so the model's loop gain was high and its settled offset wrong
+     - high
+     - bench detpump's filter-loaded deck (filter_pump: the lpf cell at its code, the ring's C_VT and the level's wires on VTR, the pump's current through an ammeter; REF a 20 ps ramp and DIV the divider's own edge, recorded from its last cell with DIV's loads in the levels); the model's pump gain g and bleed scale from it, in every model run; the TRIM table re-derived; the held-VT decks stay for the dead zone
+     - bench model at five corners: pump_icp_lin_err_pct and the model's own detector and pump over the same offsets (pump_check_slope_pct within 2%, pump_check_zero_ps within 3 ps, pump_check_ok); bench detpump's zero_offset_ps, icp_eff_ua; tests/test_pump_filter.py
+     - built (notes/pump-on-filter.md): the model's slope within -0.31 to -0.56% of the deck's and its zero within 0.15 ps at five corners; bw 3.22 to 4.82 MHz, peaking at most 1.69 dB, cold lock 7.10 to 8.49 us (bench model, hand runs of 2026-12-22, model); phase_step still missed (pending)
+   * - W2
+     - track_err_pct measured a static offset: both runs less one held-VT zero and 32-cycle running means, so a 17 to 39 ps offset difference entered the figure whole (150.1% in the CI of d9ae082)
+     - high
+     - each run's step response (its error less the behavioural loop's on the same ratio sequence without the step) about its own settled value (the mean of the last 8 of 50 cycles after a 200 ps step); offset_diff_ps printed apart
+     - tests/test_loop.py, Tracking: shape differences of 5% and 30% for steps of +200 and -250 ps, static offsets that must not move the figure; bench loop at tt (row model_tracking)
+     - built (notes/loop-tracking.md): track_err_pct 19.92% at tt (rms difference 9.85 ps over 49.43), offset_diff_ps -8.5 (bench loop, hand runs of 2026-12-22 through signoff sim, schematic): row model_tracking met, with 0.08 points of margin; the transistor loop is still less damped than the model, cause not found
+   * - W3
+     - the reference train was placed as if every divided period were 1/FREF: the intended first error of 606 ps came out 381 ps in one CI and 718.9 ps in another, and the two-run path's start was a random step of up to ~540 ps
+     - high
+     - the train placed from the captured edge with that period's own ratio, (16 + P0) over the held ring's timed frequency; run 1 runs the modulator's own sequence and hands on its state (notes/loop-counted-train.md)
+     - bench loop prints first_err_ps and first_err_intent_ps at every corner (a miss over 5 ps at tt is a bench error); tests/test_loop.py with a known P0
+     - built: the first error 1.1 ps under its intent at tt, 0.3 to 3.6 ps off it at ss_hot, ff_cold and ff_hot (bench loop, hand runs of 2026-12-22 through signoff sim, schematic); at ss_cold the divider miscounts before the train (W5)
+   * - W4
+     - the varactors' gate biases are fixed fractions of VCC, so their C-V steps move ~0.16 V over temperature: kv_ratio 4.43 at ss_cold, phase_step 114 ps there
+     - high
+     - each gate bias a level plus a replica threshold, collapsed by EN
+     - bench osc's kv_ratio at five corners and the crossings; phase_step at five corners
+     - not built; pending W4
+   * - W5
+     - divider cell 2's clock is cell 1's output, DC-coupled near VDD - 0.23 V: at 1.14 V and 125 C both clock switches stay on; p_latch's P0/PB0 gap at ss_bcs_cold
+     - high
+     - cell 2's clock onto the threshold-following VCM, or shifted by one VGS; p_latch's gap closed
+     - bench div at five corners and the crossings
+     - not built; bench loop's two-run path at ss_cold miscounts (31 for 29 after a period of 30, p_latch's P1 still half way when cell 2 takes its modulus: notes/loop-corner-lock.md); pending W5, corner_lock
+   * - W6
+     - a planted fault keeps the drawn cells out of the whole IP: the whole IP's configuration simulates the schematics, so the dead zone after extraction is not judged in it
+     - medium
+     - the fault patch carries its bug into the layout script too; the layout keys in sculptspread.toml
+     - signoff run of sculptspread.toml on the extracted detector and switches
+     - not built; pending W6, layout
+   * - W7
+     - the logic is larger than the analog IP (13,324 cells, 0.173 mm2), misses setup at the slow corner and its flow takes 137 CPU minutes, outside CI
+     - high
+     - values that change only on a register write computed sequentially on shared arithmetic; the modulator pipelined; under ~4,000 cells; the flow and its DRC in CI
+     - bench flow in CI: setup, hold, DRC
+     - not built; pending W7, flow rows
+   * - W8
+     - CI took 302 CPU minutes against 200
+     - medium
+     - the divider held at its operating point through the start; ~50 points a ring period; the fault aimed at a shorter bench; the model's decks shared within its run
+     - every bench prints cpu_s; the sum from the whole CI run
+     - bench loop: followers held at the start, ~148 points a ns (xtrtol 7), run 1 ending at its last modulator period; bench loop's tt run 2426 CPU s and 1097 to 1263 a corner (hand runs of 2026-12-22), over the plan's 30 and 10 minutes; pending W8, ci_budget
 
 The second review's cases
 =========================

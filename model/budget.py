@@ -482,12 +482,43 @@ def group_noise(devs, groups, required=()):
     return out
 
 
+GMIN_LINE = re.compile(r"^.*gmin stepping.*$", re.I | re.M)
+
+
+def gmin_fallbacks(out):
+    """How many operating points ngspice found by true gmin stepping after its dynamic gmin
+    stepping failed. Every "Dynamic gmin stepping failed" must be followed, among ngspice's
+    gmin lines, by "Starting true gmin stepping" and then "True gmin stepping completed": a
+    DC solution found. Anything else raises (a true gmin stepping that failed is an error line
+    for bench/spicelib.py's run() in any case)."""
+    lines = [m.group(0).strip() for m in GMIN_LINE.finditer(out)]
+    n = 0
+    for k, line in enumerate(lines):
+        if "dynamic gmin stepping failed" in line.lower():
+            nxt = [x.lower() for x in lines[k + 1:k + 3]]
+            if len(nxt) < 2 or "starting true gmin stepping" not in nxt[0] \
+                    or "true gmin stepping completed" not in nxt[1]:
+                raise BudgetError("a dynamic gmin stepping failed and no true gmin stepping "
+                                  "completed after it")
+            n += 1
+    return n
+
+
 def run_deck(wd, name, deck, outputs=(), timeout=900):
-    """Run an ngspice deck (bench/spicelib.py: any error line raises); the files it must
-    write are removed first and must be there after, so no earlier run's file is read."""
+    """Run an ngspice deck (bench/spicelib.py: any error line raises, but for a dynamic gmin
+    stepping that failed where true gmin stepping then completed: gmin_fallbacks, counted in
+    a printed line); the files it must write are removed first and must be there after, so no
+    earlier run's file is read."""
     for o in outputs:
         (Path(wd) / o).unlink(missing_ok=True)
-    out = sl.run(wd, name, deck, timeout=timeout)
+    out = sl.run(wd, name, deck, timeout=timeout, allow=(r"Dynamic gmin stepping failed",))
+    try:
+        n = gmin_fallbacks(out)
+    except BudgetError as e:
+        raise BudgetError(f"{name}: {e} (see {Path(wd) / (name + '.log')})")
+    if n:
+        print(f"# {name}: {n} operating point(s) by true gmin stepping after a failed dynamic "
+              "gmin stepping", flush=True)
     for o in outputs:
         if not (Path(wd) / o).is_file():
             raise BudgetError(f"{name}: ngspice wrote no {o}")

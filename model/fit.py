@@ -348,8 +348,10 @@ T_REF = detpump.T_REF
 def pump_filter(wd, hdr, net, c, ring_fit):
     """bench detpump's filter-loaded deck (detpump.filter_pump: the detector, the pump and the
     lpf cell with the ring's tuning-port capacitance C_VT(FILTER_VT) on VTR, net charge per
-    cycle against DIV - REF through an ammeter), with its own cold start: the zero-charge
-    offset and the slope there (icp_eff)."""
+    cycle against DIV - REF through an ammeter, REF and DIV driven as the loop drives them:
+    REF in 20 ps ramps, DIV the edge of the divider's last cell with its loads in the IP, so
+    `net` must hold div23_tspc and p_latch), with its own cold start: the zero-charge offset
+    and the slope there (icp_eff)."""
     return detpump.filter_pump(wd, hdr, net, ring_cvt(ring_fit, FILTER_VT), vt0=FILTER_VT,
                                name="filter_q", hint="")
 

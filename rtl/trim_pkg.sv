@@ -23,11 +23,11 @@
 //   band 15:  8*  8*  7*  8*
 // The estimate by corner over 2.80 to 2.99 GHz, and at 2.815, 2.960 and 2.990 GHz (the
 // linear loop on the fits; not a loop run):
-//   tt      4.17 to 4.78 MHz, peaking 1.45 dB; band 7 pos 2 TRIM 5 4.60 MHz 1.35 dB, band 6 pos 3 TRIM 5 4.51 MHz 1.34 dB, band 5 pos 0 TRIM 6 4.78 MHz 1.34 dB
-//   ss_hot  4.18 to 4.82 MHz, peaking 1.79 dB; band 2 pos 3 TRIM 6 4.56 MHz 1.63 dB, band 0 pos 1 TRIM 3 4.43 MHz 1.73 dB, band 0 pos 2 TRIM 3 4.67 MHz 1.67 dB
+//   tt      4.17 to 4.77 MHz, peaking 1.45 dB; band 7 pos 2 TRIM 5 4.60 MHz 1.35 dB, band 6 pos 3 TRIM 5 4.51 MHz 1.34 dB, band 5 pos 0 TRIM 6 4.77 MHz 1.34 dB
+//   ss_hot  4.17 to 4.80 MHz, peaking 1.79 dB; band 2 pos 3 TRIM 6 4.54 MHz 1.63 dB, band 0 pos 1 TRIM 3 4.42 MHz 1.74 dB, band 0 pos 2 TRIM 3 4.65 MHz 1.67 dB
 //   ff_cold 3.98 to 4.79 MHz, peaking 1.39 dB; band 13 pos 0 TRIM 8 4.04 MHz 1.37 dB, band 12 pos 3 TRIM 7 4.70 MHz 1.21 dB, band 11 pos 0 TRIM 10 4.77 MHz 1.23 dB
-//   ss_cold 3.17 to 4.83 MHz, peaking 1.61 dB; band 4 pos 3 TRIM 4 4.43 MHz 1.31 dB, band 3 pos 3 TRIM 3 3.17 MHz 1.61 dB, band 2 pos 0 TRIM 1 4.65 MHz 1.30 dB
-//   ff_hot  3.09 to 4.83 MHz, peaking 1.85 dB; band 11 pos 3 TRIM 8 4.69 MHz 1.41 dB, band 9 pos 1 TRIM 8 4.23 MHz 1.52 dB, band 9 pos 2 TRIM 7 4.71 MHz 1.41 dB
+//   ss_cold 3.16 to 4.81 MHz, peaking 1.61 dB; band 4 pos 3 TRIM 4 4.42 MHz 1.31 dB, band 3 pos 3 TRIM 3 3.16 MHz 1.61 dB, band 2 pos 0 TRIM 1 4.63 MHz 1.30 dB
+//   ff_hot  3.09 to 4.82 MHz, peaking 1.86 dB; band 11 pos 3 TRIM 8 4.69 MHz 1.41 dB, band 9 pos 1 TRIM 8 4.22 MHz 1.52 dB, band 9 pos 2 TRIM 7 4.71 MHz 1.41 dB
 
 `timescale 1ns / 1ps
 

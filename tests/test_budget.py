@@ -338,6 +338,25 @@ class StageDeck(unittest.TestCase):
         self.assertIn("VIT IT 0 0.827000", d)
         self.assertIn("alter vit dc=0.828000", d)      # the tail's step: +1 mV, not -1 mV
 
+    def test_true_gmin_after_a_failed_dynamic_one(self):
+        # the order of ngspice's stderr in the model run at ss_hot of the deliberate test bug
+        # lpf_rrep_double (bench model's budget_stage.log): the point was found
+        ok = ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+              "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+              "Note: Starting true gmin stepping\n\nThe temperature limiting function "
+              "received NaN.\nNote: True gmin stepping completed\n"
+              "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+        self.assertEqual(b.gmin_fallbacks(ok), 1)
+        self.assertEqual(b.gmin_fallbacks("Note: Dynamic gmin stepping completed\n"), 0)
+        for bad in ("Warning: Dynamic gmin stepping failed\n",
+                    "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n",
+                    "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+                    "Warning: True gmin stepping failed\n",
+                    "Warning: Dynamic gmin stepping failed\n"
+                    "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"):
+            with self.assertRaises(b.BudgetError):
+                b.gmin_fallbacks(bad)
+
     def test_a_failed_homotopy_still_stops_a_deck(self):
         # the deck's fix takes no failure through: any of ngspice's stepping failures is an
         # error line for bench/spicelib.py's run(), which every budget deck goes through

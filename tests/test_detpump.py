@@ -509,7 +509,8 @@ class ColdStart(unittest.TestCase):
 
 class SpurDeck(unittest.TestCase):
     def test_ring_load_on_vtr(self):
-        deck = dp._spur_deck("h", "n", 1.2, 506.0, 0.607e-12)
+        edge = [(-60e-12, 0.0), (0.0, 0.5), (150e-12, 1.0)]
+        deck = dp._spur_deck("h", "n", 1.2, 506.0, 0.607e-12, edge)
         self.assertIn("CVT VTR 0 6.070000e-13\n", deck)
         self.assertLess(deck.index("CVT VTR"), deck.index(".control"))
 

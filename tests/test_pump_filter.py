@@ -178,11 +178,46 @@ class LevelWires(unittest.TestCase):
                     dp.level_wires()
 
 
+# a recorded DIV edge (edge_record's rows): foot, the 50% point, top
+EDGE = [(-60e-12, 0.0), (-20e-12, 0.2), (0.0, 0.5), (40e-12, 0.85), (150e-12, 1.0)]
+
+
+def pwl_points(text, source):
+    """(times, values) of the PWL of `source` in a deck's text."""
+    line = next(l for l in text.splitlines() if l.startswith(source + " "))
+    v = [float(x) for x in line.split("PWL(")[1].rstrip(")").split()]
+    return np.array(v[0::2]), np.array(v[1::2])
+
+
+def rising_50(t, v, vdd):
+    """Rising crossings of vdd / 2 of a PWL (linear between its points)."""
+    h = vdd / 2
+    k = np.nonzero((v[:-1] < h) & (v[1:] >= h))[0]
+    return t[k] + (h - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
 class FilterDeck(unittest.TestCase):
     def deck(self, hint=""):
         with mock.patch.object(sl, "corner", return_value=dict(vdd=1.2, vcc=1.5, name="tt")):
             return dp._filter_deck("h.spice", "n.spice", 1.2, [300.0, 400.0], 0.6e-12, 0.58,
-                                   "fq", hint, cycles=2, warm=1)
+                                   "fq", hint, EDGE, cycles=2, warm=1)
+
+    def test_ref_and_div_as_the_loop_drives_them(self):
+        text, starts = self.deck()
+        self.assertNotIn("sg13g2_buf_2", text)
+        tr = rising_50(*pwl_points(text, "VREF"), 1.2)
+        td = rising_50(*pwl_points(text, "VDIV"), 1.2)
+        ref, div, _ = dp.filter_plan([300.0, 400.0], cycles=2, warm=1)
+        np.testing.assert_allclose(tr, ref, rtol=0, atol=1e-17)
+        np.testing.assert_allclose(td, div, rtol=0, atol=1e-17)
+        np.testing.assert_allclose((td - tr) * 1e12, [300.0] * 3 + [400.0] * 2, atol=1e-5)
+        # REF's ramps are REF_EDGE long; DIV carries the recorded edge's points
+        t, v = pwl_points(text, "VREF")
+        k = np.nonzero((v[:-1] == 0) & (v[1:] == 1.2))[0]
+        np.testing.assert_allclose(t[k + 1] - t[k], dp.REF_EDGE, rtol=1e-6)
+        t, v = pwl_points(text, "VDIV")
+        for x, y in EDGE:
+            self.assertTrue(np.any((np.abs(t - (div[0] + x)) < 1e-17) & (v == 1.2 * y)))
 
     def test_ammeter_filter_and_load(self):
         text, starts = self.deck()
@@ -211,10 +246,193 @@ class FilterDeck(unittest.TestCase):
         with mock.patch.object(sl, "corner", return_value=dict(vdd=1.2, vcc=1.5, name="tt")):
             with self.assertRaises(sl.BenchError):
                 dp.filter_pump("/tmp", "h", "n", 0.0, hint=".nodeset v(a)=1\n")
-            with mock.patch.object(dp, "run_tran", side_effect=sl.BenchError("op")) as rt:
+            rec = dict(points=np.array(EDGE), a=50e-12, b=90e-12)
+            with mock.patch.object(dp, "run_tran", side_effect=sl.BenchError("op")) as rt, \
+                    mock.patch.object(dp, "div_edge", return_value=rec) as de:
                 with self.assertRaises(sl.BenchError):
                     dp.filter_pump("/tmp", "h", "n", 0.6e-12, hint=".nodeset v(a)=1\n")
                 self.assertFalse(rt.call_args.kwargs["fallback"])
+                de.assert_called_once()
+                # the deck it ran replays the recorded edge
+                td = rising_50(*pwl_points(rt.call_args.args[2], "VDIV"), 1.2)
+                self.assertAlmostEqual((td[0] - dp.T_REF) * 1e12, dp.FILTER_OFFSETS_PS[0],
+                                       delta=1e-6)
+
+
+def ramp_rc(t, t0, tr, tau):
+    """A linear ramp from 0 to 1 over tr from t0, through an RC of tau (closed form)."""
+    u = np.asarray(t, float) - t0
+    up = (u - tau * (1 - np.exp(-np.clip(u, 0, tr) / tau))) / tr
+    tail = 1 - (tau / tr) * np.expm1(tr / tau) * np.exp(-np.maximum(u, tr) / tau)
+    return np.where(u <= 0, 0.0, np.where(u <= tr, up, tail))
+
+
+def crossing(level, t0, tr, tau):
+    lo, hi = t0, t0 + tr + 40 * tau
+    for _ in range(200):
+        m = 0.5 * (lo + hi)
+        lo, hi = (m, hi) if ramp_rc(m, t0, tr, tau) < level else (lo, m)
+    return 0.5 * (lo + hi)
+
+
+class DivEdge(unittest.TestCase):
+    """DIV's edge: its loads read from the levels, the recorded edge, its replay."""
+
+    TR, TAU = 60e-12, 45e-12
+    STARTS = (3e-9, 7.5e-9)
+
+    def wave(self, taus=None, vdd=1.2, dt=0.5e-12):
+        t = np.arange(0, 10e-9, dt)
+        v = np.zeros_like(t)
+        for t0, tau in zip(self.STARTS, taus or (self.TAU, self.TAU)):
+            # each edge high for 2 ns, then down in 20 ps
+            hi = ramp_rc(t, t0, self.TR, tau) * (t < t0 + 2e-9)
+            fall = np.clip(1 - (t - t0 - 2e-9) / 20e-12, 0, 1) * (t >= t0 + 2e-9) * \
+                ramp_rc(t0 + 2e-9, t0, self.TR, tau)
+            v += vdd * (hi + fall)
+        return t, v
+
+    def test_record_known_edge(self):
+        t, v = self.wave()
+        rec = dp.edge_record(t, v, 1.2, t_from=1e-9)
+        t50 = crossing(0.5, self.STARTS[1], self.TR, self.TAU)
+        a = t50 - crossing(0.1, self.STARTS[1], self.TR, self.TAU)
+        b = crossing(0.9, self.STARTS[1], self.TR, self.TAU) - t50
+        self.assertAlmostEqual(rec["a"] * 1e12, a * 1e12, delta=0.01)
+        self.assertAlmostEqual(rec["b"] * 1e12, b * 1e12, delta=0.01)
+        p = rec["points"]
+        self.assertEqual((p[0, 1], p[-1, 1]), (0.0, 1.0))
+        self.assertTrue(np.any((p[:, 0] == 0.0) & (p[:, 1] == 0.5)))
+        self.assertLess(len(p), 30)
+        # the rows hold the edge within the tolerance (and a little for the forced ends)
+        x = np.linspace(p[0, 0], p[-1, 0], 400)
+        err = np.abs(np.interp(x, p[:, 0], p[:, 1]) - ramp_rc(x + t50, self.STARTS[1], self.TR,
+                                                               self.TAU))
+        self.assertLess(err.max(), dp.EDGE_TOL + dp.EDGE_FOOT + 1e-4)
+        # replayed at 300 ps after REF, its 50% crossing lands there to the femtosecond
+        text = dp._loop_drivers([10e-9], [10.3e-9], 1.2, p, [12e-9])
+        self.assertAlmostEqual(rising_50(*pwl_points(text, "VDIV"), 1.2)[0], 10.3e-9,
+                               delta=1e-17)
+        # a factor of 2 in the edge's time scale is seen
+        t2, v2 = self.wave(taus=(2 * self.TAU, 2 * self.TAU))
+        self.assertGreater(dp.edge_record(t2, v2, 1.2, 1e-9)["b"], 1.5 * rec["b"])
+
+    def test_unsettled_or_garbled_raise(self):
+        t, v = self.wave(taus=(self.TAU, self.TAU * 1.2))
+        with self.assertRaises(sl.BenchError):          # the last two edges differ
+            dp.edge_record(t, v, 1.2, 1e-9)
+        t, v = self.wave()
+        with self.assertRaises(sl.BenchError):          # one edge after t_from
+            dp.edge_record(t, v, 1.2, 5e-9)
+        w = v.copy()
+        w[100] = np.nan
+        with self.assertRaises(sl.BenchError):
+            dp.edge_record(t, w, 1.2, 1e-9)
+        with self.assertRaises(sl.BenchError):          # time not rising
+            dp.edge_record(t[::-1], v, 1.2, 1e-9)
+        with self.assertRaises(sl.BenchError):          # never reaches its top
+            dp.edge_record(t, 0.9 * v, 1.2, 1e-9)
+
+    def test_simplify(self):
+        x = np.linspace(0, 1e-9, 51)
+        self.assertEqual(len(dp.simplify(np.c_[x, 2 * x / 1e-9], 1e-3)), 2)
+        v = np.abs(x - x[20]) / 1e-9              # a V: its vertex stays, nothing else
+        s = dp.simplify(np.c_[x, v], 1e-3)
+        np.testing.assert_array_equal(s[:, 0], x[[0, 20, 50]])
+        self.assertEqual(len(dp.simplify(np.c_[x, 2 * x / 1e-9], 1e-3, keep=(20,))), 3)
+        with self.assertRaises(sl.BenchError):
+            dp.simplify(np.c_[x, v], 0.0)
+        with self.assertRaises(sl.BenchError):
+            dp.simplify(np.c_[x[::-1], v], 1e-3)
+
+    def test_drivers_refuse_a_bad_edge(self):
+        with self.assertRaises(sl.BenchError):          # does not reach 1
+            dp._loop_drivers([1e-8], [1.05e-8], 1.2, [(-1e-11, 0.0), (0.0, 0.5), (1e-11, 0.9)],
+                             [1.2e-8])
+        with self.assertRaises(sl.BenchError):          # no 50% row at 0
+            dp._loop_drivers([1e-8], [1.05e-8], 1.2, [(-1e-11, 0.0), (1e-12, 0.5), (1e-11, 1.0)],
+                             [1.2e-8])
+        with self.assertRaises(sl.BenchError):          # ends after DIV's fall
+            dp._loop_drivers([1e-8], [1.05e-8], 1.2, EDGE, [1.06e-8])
+        with self.assertRaises(sl.BenchError):
+            dp._loop_drivers([1e-8], [1.05e-8], 1.2, "garbled", [1.2e-8])
+
+    def test_loads_from_the_levels(self):
+        w = {n.lower(): (node, v) for n, node, v in dp.div_loads()}
+        self.assertEqual(w["cw9"], ("DIV", "24f"))
+        self.assertEqual(w["cw_div"], ("DIV", "20f"))
+        for n, node in (("cwp3", "P3"), ("cwp0", "P0"), ("cwb1", "PB1"), ("cw5", "MO3"),
+                        ("cw6", "MO3B")):
+            self.assertEqual(w[n][0], node)
+        self.assertNotIn("cw1p", w)          # cell 1's wires are not on the deck's nets
+        self.assertNotIn("cw_vtr", w)
+
+    def levels(self, d, divider_extra="", top_extra=""):
+        div = ("* divider\n.subckt divider CKP CKN P_IN3 P_IN2 P_IN1 P_IN0 DIV IT VDD VSS\n"
+               "XP P_IN3 P_IN2 P_IN1 P_IN0 DIV P3 P2 P1 P0 PB1 PB0 VDD VSS p_latch\n"
+               "XD3 CK3 DIV P2 CK4 MO3 VDD VSS MO3B div23_tspc\n"
+               "XD4 CK4 VDD P3 O4 DIV VDD VSS MO4B div23_tspc\n"
+               "CW9 DIV VSS 24f ; route\nCWP3 P3 VSS 6f\n" + divider_extra + ".ends divider\n")
+        cp = ".subckt cp REF DIV VDD VSS\nXPFD REF DIV DLY2 DLY1 DLY0 UP UPB DN DNB VDD VSS pfd\n.ends\n"
+        top = (".subckt sculptspread REF DIV\nXcp REF DIV DLY2 DLY1 DLY0 TRIM3 TRIM2 TRIM1\n"
+               "+ TRIM0 VMID VT VDD VSS VTR cp\n"
+               "Xdiv CKP CKN P_IN3 P_IN2 P_IN1 P_IN0 DIV IT_CML VDD VSS divider\n"
+               "Cw_div DIV VSS 20f\n" + top_extra + ".ends\n")
+        paths = {}
+        for name, text in (("divider", div), ("cp", cp), ("sculptspread", top)):
+            paths[name] = Path(d) / f"{name}.spice"
+            paths[name].write_text(text)
+        return paths
+
+    def test_loads_refuse_what_the_deck_lacks(self):
+        with tempfile.TemporaryDirectory() as d:
+            w = dp.div_loads(self.levels(d))
+            self.assertEqual(sorted(w), [("CW9", "DIV", "24f"), ("CWP3", "P3", "6f"),
+                                         ("Cw_div", "DIV", "20f")])
+            for extra in ("XBUF DIV DIVB VDD VSS inv\n",        # another load on DIV
+                          "CWX DIV VDD 3f\n",                    # a wire not to VSS
+                          "RX DIV N1 100\n"):                    # no instance or capacitor
+                with self.assertRaises(sl.BenchError):
+                    dp.div_loads(self.levels(d, divider_extra=extra))
+            with self.assertRaises(sl.BenchError):              # a pin missing
+                p = self.levels(d)
+                p["cp"].write_text(".subckt cp REF DIV VDD VSS\n.ends\n")
+                dp.div_loads(p)
+            with self.assertRaises(sl.BenchError):              # no wire on DIV
+                p = self.levels(d)
+                p["sculptspread"].write_text(p["sculptspread"].read_text().replace(
+                    "Cw_div DIV VSS 20f\n", ""))
+                p["divider"].write_text(p["divider"].read_text().replace(
+                    "CW9 DIV VSS 24f ; route\n", ""))
+                dp.div_loads(p)
+
+    def test_edge_deck(self):
+        text = dp._edge_deck("h", "n", 1.2)
+        lines = text.splitlines()
+        for l in ("XP PI3 PI2 PI1 PI0 DIV P3 P2 P1 P0 PB1 PB0 VDD 0 p_latch",
+                  "XD3 CK3 DIV P2 OUT3 MO3 VDD 0 MO3B div23_tspc",
+                  "XD4 CK4 VDD P3 O4 DIV VDD 0 MO4B div23_tspc",
+                  "XPFD REF DIV DLY2 DLY1 DLY0 UP UPB DN DNB VDD 0 pfd",
+                  "CW9 DIV 0 24f", "Cw_div DIV 0 20f", "CWUP UP 0 4f", "VCK3 CK3 0 0"):
+            self.assertIn(l, lines)
+        self.assertTrue(any(l.startswith("tran ") and l.endswith(" uic") for l in lines))
+        tc = rising_50(*pwl_points(text, "VCK4"), 1.2)
+        tr = rising_50(*pwl_points(text, "VREF"), 1.2)
+        self.assertEqual(len(tc), dp.EDGE_NCK)
+        np.testing.assert_allclose(tc - tr, dp.EDGE_REF_LEAD, atol=1e-17)
+        # P_IN = 1101
+        self.assertIn("VPI3 PI3 0 PWL(0 0 1.000e-09 1.2)", lines)
+        self.assertIn("VPI1 PI1 0 PWL(0 0 1.000e-09 0.0)", lines)
+
+    def test_netlist_without_the_divider_cells_refused(self):
+        with tempfile.TemporaryDirectory() as d:
+            net = Path(d) / "cells.spice"
+            net.write_text(".subckt pfd REF DIV\n.ends\n.subckt p_latch A\n.ends\n")
+            with mock.patch.object(sl, "corner", return_value=dict(vdd=1.2, vcc=1.5, name="tt")), \
+                    mock.patch.object(sl, "run") as run:
+                with self.assertRaises(sl.BenchError):
+                    dp.div_edge(d, "h", str(net))
+                run.assert_not_called()
 
 
 def flat_pump(iup=127e-6, idn=130.6e-6, ib=5.8e-6):
@@ -338,7 +556,7 @@ class ModelBlindSearch(unittest.TestCase):
 class SpurDeck(unittest.TestCase):
     def test_filter_loaded_circuit_at_the_offset(self):
         hint = ".nodeset v(vt)=0.6\n.nodeset v(xl.n1)=0.6\n.nodeset v(xc.pg)=0.41\n"
-        deck = dp._spur_deck("h", "n", 1.2, 569.9, 0.607e-12, hint)
+        deck = dp._spur_deck("h", "n", 1.2, 569.9, 0.607e-12, EDGE, hint)
         lines = deck.splitlines()
         self.assertIn("CVT VTR 0 6.070000e-13", lines)
         self.assertIn("Cw_vtr VTR 0 10f", lines)
@@ -347,16 +565,22 @@ class SpurDeck(unittest.TestCase):
         self.assertNotIn(".nodeset v(vt)=0.6", lines)
         self.assertNotIn(".nodeset v(xl.n1)=0.6", lines)
         self.assertIn(" 0 200p", deck)
-        # DIV 569.9 ps after REF, both falling together FILTER_FALL after REF
-        t0 = dp.T_REF
-        self.assertIn(f"{t0 + 569.9e-12:.6e} 0.0 {t0 + 569.9e-12 + dp.SRC_EDGE:.6e} 1.2 "
-                      f"{t0 + dp.FILTER_FALL:.6e} 1.2", deck)
+        self.assertNotIn("sg13g2_buf_2", deck)
+        # DIV's 50% crossing 569.9 ps after REF's, both falling together FILTER_FALL after REF
+        tr = rising_50(*pwl_points(deck, "VREF"), 1.2)
+        td = rising_50(*pwl_points(deck, "VDIV"), 1.2)
+        self.assertEqual(len(tr), dp.SPUR_WARM + dp.SPUR_CYCLES + 1)
+        np.testing.assert_allclose((td - tr) * 1e12, 569.9, atol=1e-5)
+        for src in ("VREF", "VDIV"):
+            t, v = pwl_points(deck, src)
+            k = np.nonzero((v[:-1] == 1.2) & (v[1:] == 0.0))[0]
+            np.testing.assert_allclose(0.5 * (t[k] + t[k + 1]) - tr, dp.FILTER_FALL, atol=1e-17)
 
     def test_hint_refuses_transient_op(self):
         with mock.patch.object(sl, "corner", return_value=dict(vdd=1.2, vcc=1.5, name="tt")), \
                 mock.patch.object(dp, "run_tran", side_effect=sl.BenchError("stop")) as rt:
             with self.assertRaises(sl.BenchError):
-                dp.ripple("/tmp", "h", "n", 570.0, 0.6e-12, ".nodeset v(a)=1\n")
+                dp.ripple("/tmp", "h", "n", 570.0, 0.6e-12, EDGE, ".nodeset v(a)=1\n")
             self.assertFalse(rt.call_args.kwargs["fallback"])
 
 

@@ -21,8 +21,8 @@ rows on the extracted layout at five corners (the whole IP's configuration still
 their schematics: pending `layout`); the logic is complete and self-checked, and a behavioural
 model of the whole loop (a Verilog-A ring, the pump's fitted tables, the filter with the ring's
 tuning-port load, the real RTL in d_cosim) is fitted to the transistor blocks at each corner in
-every run. The logic is pipelined for the slow corner (its synthesised netlist closes setup in
-`flow/synth_sta.tcl`'s check); its routed OpenROAD flow (`make flow`) is too slow for CI.
+every run. The logic misses setup at the slow corner in its routed OpenROAD flow (`make flow`),
+which is too slow for CI (a pipelined cut that closed setup was withdrawn: notes/rtl-div-timing.md).
 `signoff/pending` lists every figure not met and every part not built.
 
 ## Block diagram

@@ -152,3 +152,21 @@ not this bench's to change: corner_lock stays unmet at ss_cold.
    ss_cold the miscount.
 4. signoff sim (build/sim-B-loop2-CORNER), the table above: met at ss_hot, ff_cold and
    ff_hot; not met at ss_cold, where the divider miscounts (a circuit cause, above).
+
+## With DIV's own edge in the pump's filter-loaded deck (2026-12-22)
+
+Bench detpump's filter-loaded deck now drives DIV with the divider's own edge
+(notes/pump-on-filter.md), and the behavioural runs take their bleed from it. Runs:
+`signoff sim signoff/sculptspread.toml loop --corner CORNER -j 1` (build/sim-M-loop-CORNER,
+schematic, the five corners side by side on the 8-core machine). The pump deck's zero now
+lies 2.7 to 12.8 ps above the zero runs 2 and 3 share (38 to 66 ps before):
+
+| corner | pump deck's zero (ps) | run 3's zero (ps) | first error: run 2, intent (ps) | counts | signs wrong / judged | ring | charge, q rms | locked | cpu_s (run 2's points, ms a point) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 533.4 | 530.7 | 565.7, 562.1 | right | 0 / 9 | -0.0005% | 4.34%, 8.8 fC | 1 | 1097 (28,730, 24.9) |
+| ff_cold | 529.0 | 521.6 | 518.4, 520.5 | right | 0 / 10 | -0.023% | 11.18%, 25.8 fC | 1 | 1260 (29,030, 29.0) |
+| ss_cold | 435.5 | 422.7 | 1127.2, 450.5 | 2 of 10 wrong | 0 / 10 | -0.72% | 154.5%, 35.2 fC | 0 | 1263 (28,508, 29.6) |
+| ff_hot | 614.3 | 602.0 | 617.8, 617.5 | right | 0 / 10 | -0.019% | 8.96%, 14.5 fC | 1 | 1129 (28,512, 25.6) |
+
+The figures are those of the runs above within a few tenths; ss_cold's miscount is the
+divider's race above, unchanged (the circuit is not changed here).

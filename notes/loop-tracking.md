@@ -55,7 +55,8 @@ Each of the whole deck's cycles costs ~1,480 points (148 a ns): ~21 CPU s on an 
 |---|---|---|---|---|---|---|---|---|---|---|
 | hand run, build/work/loop/tt | the model's locked state, one VT move | 40 | 779.5, 781.7 | -151 ppm | 28.7% (20.8 / 72.3 ps) | -54.1 | -201.5 (20) | 0 | 74,277, 1728 (23.3) | 2050 |
 | build/sim-B-loop-tt | the settling run's state (the pump on transistors), two moves | 40 | 732.9, 734.1 | -11 ppm | 18.6% (10.4 / 55.7 ps) | -56.5 | -144.4 (20) | 0 | 73,599, 1490 (20.3) | 1744 |
-| build/sim-B-loop2-tt (the bench as it stands) | as above | 50 | 732.9, 734.1 | -11 ppm | 20.66% (10.1 / 49.1 ps) | -55.0 | -68.9 (20) | 1 | 88,409, 1896 (21.5) | 2165 |
+| build/sim-B-loop2-tt (before DIV's own edge in the pump deck) | as above | 50 | 732.9, 734.1 | -11 ppm | 20.66% (10.1 / 49.1 ps) | -55.0 | -68.9 (20) | 1 | 88,409, 1896 (21.5) | 2165 |
+| build/sim-M-loop-tt (the pump deck with DIV's own edge, notes/pump-on-filter.md) | as above | 50 | 733.1, 734.2 | -12 ppm | 19.92% (9.85 / 49.43 ps) | -8.5 | -68.5 (20) | 1 | 88,409, 2066 (23.4) | 2426 |
 
 The last run's other figures: band 6, Icp 128.9 uA DC and 109.8 uA on the filter, the filter
 deck's zero 568.6 ps, the settling run's locked error 534.1 ps and the model's 581.7 ps at the
@@ -88,3 +89,18 @@ the ring timed over cycles 30 to 50 (the D-matched window).
 - Cost: 2165 CPU s in the signoff sim (36 minutes at 21.5 ms a point); at CI's 26 to 32 ms
   the main run alone is 38 to 47 minutes. The plan's 30 CPU minutes at tt is not met:
   bench loop's limit in signoff/sculptspread.toml is now 60 minutes (was 45).
+
+## With DIV's own edge in the pump's filter-loaded deck (2026-12-22)
+
+The behavioural runs take their bleed from bench detpump's filter-loaded deck. That deck now
+drives DIV with the divider's own edge (notes/pump-on-filter.md), so its zero came down from
+568.6 to 522.1 ps at tt, beside the settling run's locked error of 534.2 ps. Bench loop at tt
+(`signoff sim signoff/sculptspread.toml loop --corner tt -j 1`, build/sim-M-loop-tt,
+schematic, beside four corner runs on the 8-core machine): offset_diff_ps -8.5 (was -55.0),
+track_err_pct 19.92% (rms difference 9.85 ps over the transistor response's 49.43 ps), row
+model_tracking met with 0.08 points of margin, locked 1 (-68.5 ppm over the D-matched 20
+cycles), power 42.55 mW, first error 733.1 ps against 734.2 intended. The shape difference
+itself barely moved (9.85 against 10.1 ps rms): the transistor loop is still less damped
+than the model, cause not found (above); with so little margin the row is met, not settled.
+The run's cost: main run 88,409 points, 2066 CPU s at 23.4 ms a point; the bench 2426 CPU s,
+over the 30 CPU minutes the plan gives the tt run (pending W8, ci_budget).

@@ -41,3 +41,26 @@ build/work/budget2/ff_hot_pre) ran through: rj_ps 13.615, every budget deck with
 step (notes/model-budget.md). With those netlists the bias cell puts IT_RING at 0.682 V, not
 0.827 V, and the stage deck without the option converged as well, so that run alone does not
 show the fix; the failed run's deck above does.
+
+## Second failure: ss_hot with a weak pump (the deliberate test bug lpf_rrep_double)
+
+Failure: the sign-off's fault run of the deliberate test bug lpf_rrep_double (the pump's
+reference resistor drawn at twice its length, so Icp is halved) stopped bench model at ss_hot
+in the budget with "budget_stage: ngspice said: Warning: Dynamic gmin stepping failed", so
+row bw_low gave no value there and the fault check failed (the CI of 1763d65). The bench had
+already printed bw_min_mhz 2.212 (the fault caught, had the bench run to its end).
+
+Where: the stage deck at that run's locked point (VT 0.606 V, IT_RING 0.711 V), `.option
+noopiter` in place: one bias point's two noise analyses took dynamic gmin stepping, which
+failed ("The temperature limiting function received NaN", from the kit's HBT), and true gmin
+stepping then completed, for each of the two; the other 32 operating points converged by
+dynamic gmin stepping (the deck's log: build/sim-F-model-ss_hot, a hand run of the fault's copy
+through `signoff sim ... model --corner ss_hot`).
+
+Cause: the same convergence path as above; true gmin stepping reached the DC solution.
+
+Fix (model/budget.py `run_deck`, `gmin_fallbacks`): every budget deck lets a "Dynamic gmin
+stepping failed" line through only when, among ngspice's gmin lines, "Starting true gmin
+stepping" and "True gmin stepping completed" follow it; the bench prints how many points came
+that way. Any other stepping failure (true gmin, source stepping, an iteration limit) still
+stops the deck (tests/test_budget.py, StageDeck).

@@ -178,3 +178,52 @@ What is left to cut, with its cost: two cycles an offset in place of three (~30%
 the zero moves 1.3 to 3.2 ps further from the periodic state), five offsets in place of seven
 (the curvature on two or three points a side), the held deck's two lock-fit cycles (~4 s; the
 held `lock_offset_ps` then goes, kept now for the comparison above).
+
+## Second failure: the deck's zero lay 38 to 66 ps above the loop's
+
+With the pump measured on its filter, the zero the deck gave (569.9 ps at tt, 595.6 at ss_hot)
+still lay above the edge error at which bench loop's transistor loop settles (517 to 534 ps at
+tt, about 531 to 544 at ss_hot, over that bench's runs). Cause: the deck drove REF and DIV
+through twin kit buffers, so the two inputs had the same edge; in the IP DIV comes from the
+divider's last cell (div23_tspc with p_latch, cell 3's modulus input, the detector and the
+wires on it), an edge of 56 ps (10-50%) and 101 ps (50-90%) at tt, while REF is the stiff 20 ps
+ramp the whole deck and bench loop give the REF pin. The detector fires on DIV's edge later
+than its 50% crossing says, and the bench reads the offset at the 50% crossings, as bench loop
+reads the loop's edge error. Hand runs of the deck's variants at tt and ss_hot, schematic:
+with REF and DIV alike (both through the kit buffers, or both 20 ps ramps) the zero was 570.0
+and 595.7 ps; with REF a 20 ps ramp and DIV the whole deck's slow edge it was 44.6 and 61.4 ps
+lower.
+
+Fix (bench/detpump.py `div_edge`, `_loop_drivers`): a short deck of its own records DIV's
+rising edge from cell 4 with DIV's loads as the levels have them (`div_loads` reads the
+divider, cp and top levels and refuses a level that puts a load on DIV the deck does not
+know); the edge is kept as the fewest points within 0.4% of VDD (12 to 15 points) and replayed
+stiff at every cycle of the filter-loaded and spur decks, its 50% crossing at the cycle's
+offset after REF's 20 ps ramp. At tt the zero with cell 4 and its loads in the filter-loaded
+deck itself (no replay) came within 0.2 ps of the replayed edge's, at about four times the
+cost. The modulator's cycle-to-cycle pattern about the mean offset is left out: run to its
+periodic state it moved the zero by +0.8 ps at tt and -1.3 ps at ss_hot. Bench detpump now
+prints `div_edge_10_50_ps`, `div_edge_50_90_ps` and `div_edge_points`; its cell list and bench
+model's name div23_tspc and p_latch.
+
+Bench model and bench detpump, hand runs through `signoff sim signoff/sculptspread.toml BENCH
+--corner C` (folders build/sim-D-model-C and build/sim-D-detpump-C; bench detpump at tt
+build/sim-M-detpump-tt), schematic, the tree of 1763d65 with this change:
+
+| corner | DIV edge 10-50 / 50-90 (ps) | zero before (ps) | zero now (ps) | icp_eff before / now (uA) | g now | s_b now | check: slope (%) / zero (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 56.8 / 98.1 | 569.88 | 523.84 | 109.65 / 109.55 | 0.8615 | 0.9768 | -0.444 / -0.01 |
+| ss_hot | 79.5 / 133.4 | 595.60 | 532.35 | 70.20 / 69.90 | 0.8531 | 0.9533 | -0.501 / -0.07 |
+| ff_cold | 40.5 / 69.1 | 567.07 | 536.16 | 164.72 / 164.67 | 0.8499 | 1.0041 | -0.408 / -0.04 |
+| ss_cold | 70.7 / 119.7 | 496.37 | 429.64 | 123.16 / 122.82 | 0.9222 | 0.8749 | -0.305 / -0.02 |
+| ff_hot | 46.2 / 78.3 | 654.29 | 624.79 | 97.34 / 97.22 | 0.8181 | 1.0685 | -0.557 / -0.15 |
+
+The slope is within 0.4% of before, so g moves by at most 0.003: the TRIM table
+(rtl/trim_table.py re-derived from these runs' fits) keeps every entry, only its printed
+estimates move by up to 0.02 MHz. Bench model's rows at the same runs: bw_min 4.543, 4.232,
+4.444, 3.220, 3.937 MHz and bw_max 4.630, 4.815, 4.708, 4.556, 4.631 MHz at tt, ss_hot, ff_cold,
+ss_cold, ff_hot; peaking at most 1.688 dB; lock_us 7.10 to 8.49; rj_ps 8.27 to 12.10;
+step_err_ps 25.22, 37.34, 18.07, 114.31 and still a slip at ff_hot (its zero came down 29.5 ps
+only, DIV's edge there being the fastest but ss_cold's and ff_cold's). The spur at the new
+zeros (spur_dbc): tt -31.04, ss_hot -35.44, ff_cold -27.84, ss_cold -31.47, ff_hot -33.13 dBc.
+Cost: bench detpump 186 to 205 CPU s a corner (the edge deck and the longer PWL sources).
