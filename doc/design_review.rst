@@ -85,7 +85,7 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - medium
      - start the transistor deck from the behavioural loop's state; fewer than ~500 MOS
      - bench loop's own run time, points and ms a point
-     - bench loop at tt is the settling run and then one run of the whole deck, 50 cycles after a 200 ps step: locked 1, 2426 CPU s in a hand run of 2026-12-22 (main run 88,409 points at 23.4 ms a point, ~148 a ns), within its 60-minute limit but over the plan's 30 CPU minutes; pending R10, W8
+     - bench loop at tt is the settling run and then one run of the whole deck, 50 cycles after a 200 ps step: locked 1, 2366 CPU s in the CI of b382004 (main run 88,409 points at 23.1 ms a point, ~148 a ns), within its 60-minute limit but over the plan's 30 CPU minutes; pending R10, W8
    * - R11
      - quantization jitter at 5 MHz and the worst corner leaves the stretch row no room
      - medium
@@ -163,13 +163,13 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - high
      - the behavioural loop runs the same ten cycles from the same state and ratio sequence: ring frequency within 0.5%, net charge per cycle within 20%
      - bench loop at ss_hot, ff_cold, ss_cold, ff_hot (row corner_lock)
-     - built, now from a locked start with the train placed by its own ratios (W3) and the pump's periodic state before the compared cycles (notes/loop-corner-lock.md): ss_hot, ff_cold and ff_hot lock (ring within 0.023%, charge within 4.3 to 11.2%); ss_cold miscounts in the divider (W5) (bench loop, hand runs of 2026-12-22 through signoff sim, schematic); pending V4, corner_lock
+     - built, now from a locked start with the train placed by its own ratios (W3) and the pump's periodic state before the compared cycles (notes/loop-corner-lock.md): ss_hot, ff_cold and ff_hot lock (ring within 0.023%, charge within 4.3 to 11.2%); ss_cold miscounts in the divider (W5) (bench loop, CI of b382004, schematic); pending V4, corner_lock
    * - V5
      - settling, lock, a step and 1.5 us after it do not fit CI on transistors
      - medium
      - at tt one run from the model's state with a ~100 ps error; the large step stays the model's row
      - bench loop at tt: locked, points, ms a point, run time; track_err_pct
-     - built: bench loop at tt starts from the settling run's locked state, one run of 50 cycles after a 200 ps step; its figure is now W2's: track_err_pct 19.92% (bench loop, hand runs of 2026-12-22 through signoff sim, schematic)
+     - built: bench loop at tt starts from the settling run's locked state, one run of 50 cycles after a 200 ps step; its figure is now W2's: track_err_pct 19.92% (bench loop, CI of b382004, schematic)
    * - review2-1
      - a phase step makes the sequencer drop lock and search again (4 us) while the step must settle in 1.5 us
      - high
@@ -199,19 +199,19 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - high
      - bench detpump's filter-loaded deck (filter_pump: the lpf cell at its code, the ring's C_VT and the level's wires on VTR, the pump's current through an ammeter; REF a 20 ps ramp and DIV the divider's own edge, recorded from its last cell with DIV's loads in the levels); the model's pump gain g and bleed scale from it, in every model run; the TRIM table re-derived; the held-VT decks stay for the dead zone
      - bench model at five corners: pump_icp_lin_err_pct and the model's own detector and pump over the same offsets (pump_check_slope_pct within 2%, pump_check_zero_ps within 3 ps, pump_check_ok); bench detpump's zero_offset_ps, icp_eff_ua; tests/test_pump_filter.py
-     - built (notes/pump-on-filter.md): the model's slope within -0.31 to -0.56% of the deck's and its zero within 0.15 ps at five corners; bw 3.22 to 4.82 MHz, peaking at most 1.69 dB, cold lock 7.10 to 8.49 us (bench model, hand runs of 2026-12-22, model); phase_step still missed (pending)
+     - built (notes/pump-on-filter.md): the model's slope within -0.31 to -0.56% of the deck's and its zero within 0.15 ps at five corners; bw 3.22 to 4.82 MHz, peaking at most 1.69 dB, cold lock 7.10 to 8.49 us (bench model, CI of b382004, model); phase_step still missed (pending)
    * - W2
      - track_err_pct measured a static offset: both runs less one held-VT zero and 32-cycle running means, so a 17 to 39 ps offset difference entered the figure whole (150.1% in the CI of d9ae082)
      - high
      - each run's step response (its error less the behavioural loop's on the same ratio sequence without the step) about its own settled value (the mean of the last 8 of 50 cycles after a 200 ps step); offset_diff_ps printed apart
      - tests/test_loop.py, Tracking: shape differences of 5% and 30% for steps of +200 and -250 ps, static offsets that must not move the figure; bench loop at tt (row model_tracking)
-     - built (notes/loop-tracking.md): track_err_pct 19.92% at tt (rms difference 9.85 ps over 49.43), offset_diff_ps -8.5 (bench loop, hand runs of 2026-12-22 through signoff sim, schematic): row model_tracking met, with 0.08 points of margin; the transistor loop is still less damped than the model, cause not found
+     - built (notes/loop-tracking.md): track_err_pct 19.92% at tt (rms difference 9.85 ps over 49.43), offset_diff_ps -8.5 (bench loop, CI of b382004, schematic): row model_tracking met, with 0.08 points of margin; the transistor loop is still less damped than the model, cause not found
    * - W3
      - the reference train was placed as if every divided period were 1/FREF: the intended first error of 606 ps came out 381 ps in one CI and 718.9 ps in another, and the two-run path's start was a random step of up to ~540 ps
      - high
      - the train placed from the captured edge with that period's own ratio, (16 + P0) over the held ring's timed frequency; run 1 runs the modulator's own sequence and hands on its state (notes/loop-counted-train.md)
      - bench loop prints first_err_ps and first_err_intent_ps at every corner (a miss over 5 ps at tt is a bench error); tests/test_loop.py with a known P0
-     - built: the first error 1.1 ps under its intent at tt, 0.3 to 3.6 ps off it at ss_hot, ff_cold and ff_hot (bench loop, hand runs of 2026-12-22 through signoff sim, schematic); at ss_cold the divider miscounts before the train (W5)
+     - built: the first error 1.1 ps under its intent at tt, 0.3 to 3.6 ps off it at ss_hot, ff_cold and ff_hot (bench loop, CI of b382004, schematic); at ss_cold the divider miscounts before the train (W5)
    * - W4
      - the varactors' gate biases are fixed fractions of VCC, so their C-V steps move ~0.16 V over temperature: kv_ratio 4.43 at ss_cold, phase_step 114 ps there
      - high
@@ -241,7 +241,7 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - medium
      - the divider held at its operating point through the start; ~50 points a ring period; the fault aimed at a shorter bench; the model's decks shared within its run
      - every bench prints cpu_s; the sum from the whole CI run
-     - bench loop: followers held at the start, ~148 points a ns (xtrtol 7), run 1 ending at its last modulator period; bench loop's tt run 2426 CPU s and 1097 to 1263 a corner (hand runs of 2026-12-22), over the plan's 30 and 10 minutes; pending W8, ci_budget
+     - bench loop: followers held at the start, ~148 points a ns (xtrtol 7), run 1 ending at its last modulator period; bench loop's tt run 2366 CPU s and 1026 to 1181 a corner, the whole CI 271 CPU minutes (CI of b382004), over the plan's 30 and 10 minutes and CI's 200; pending W8, ci_budget
 
 The second review's cases
 =========================
