@@ -123,3 +123,15 @@ cycle rather than at the latest the captured edge could come. The eleven cycles 
 ~16,500 points: at CI's 26 to 32 ms a point 7 to 9 CPU minutes before any start or any
 step before run 2; the bench's 10 minutes a corner is not reached at ~500 MOS (pending
 `ci_budget`). The tt run: notes/loop-tracking.md.
+
+## The two-run path on an idle machine (2026-12-22)
+
+The CI of b382004 (8 cores, every bench beside the others) gave bench loop 1026 to 1181 CPU s
+a corner and 2366 at tt. To see how much of that is the machine's load: the ss_hot run alone
+on the idle 8-core machine (load ~1, `signoff sim signoff/sculptspread.toml loop --corner
+ss_hot -j 1`, build/sim-idle-loop-ss_hot in a clean clone of b382004, schematic): 871 CPU s
+(1029 in the CI), run 2 28,730 points at 20.1 ms a point, 578 s (23.6 ms, 678 s in the CI);
+band search, curve, pump DC, gate and ring_op 137 s, the pump on its filter 38 s, the settling
+run 86 s; locked 1 with the same figures. So even alone a corner takes ~14.5 CPU minutes
+against the plan's 10: run 2 alone is ~9.6, and the compared cycles (~16,500 points) ~5.5 of
+them. The load accounts for about a sixth of the CI's figure, not for the miss.
