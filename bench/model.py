@@ -16,17 +16,22 @@ Steps, all in this run (nothing cached, nothing read from another bench's run):
     pump_check_ok; when out, a line says so and the bench goes on);
  2. the model's parts: ring.va and div_phase.va by OpenVAF, the logic (rtl/*.sv through
     rtl/logic_cosim.sv) by Verilator (ngspice's vlnggen);
- 3. a cold start at each carrier 2.815, 2.960, 2.990 GHz (FREQ written, then CTRL = EN, AUTO,
-    SSC_EN): rc_cal, the band search, the trim and lock detection are the RTL's own;
-    lock_us = the lock flag's last rise (after which it stays high to the run's end) less the
-    CTRL write, worst carrier; the lock flag is checked against the phase (every reference
-    edge from the rise on within a quarter period of its divided edge);
- 4. the linear .ac deck (model/linear.py) at each carrier with the band, TRIM and RCODE the
+ 3. cold starts at each carrier 2.815, 2.960, 2.990 GHz (FREQ written, then CTRL = EN, AUTO,
+    SSC_EN), each at PHASES start phases of the divided clock (so the band search's counts,
+    +-1 edge, fall at other phases): rc_cal, the band search (counting at the VT that PRESET
+    holds, the pump taken from its tables with PRESET on), the trim and lock detection are
+    the RTL's own; search_faults = the runs whose sequencer went to FAULT, reach_margin = the
+    least margin of the nearest band's expected count inside band_search's reach check
+    (search_outcome); lock_us = the lock flag's last rise (after which it stays high to the
+    run's end, with the sequencer in LOCKED) less the CTRL write, worst run; the lock flag is
+    checked against the phase (every reference edge from the rise on within a quarter period
+    of its divided edge);
+ 4. the linear .ac deck (model/linear.py) for each cold start with the band, TRIM and RCODE the
     logic chose and the VT at the lock flag's rise, Icp = s(TRIM) g I_UP(VT) (the slope of
     the filter-loaded charge at the zero; pump_icp_lin_ua is it at TRIM 1000 and the deck's
     VT, pump_icp_lin_err_pct its difference from icp_eff): bw_min_mhz, bw_max_mhz,
     peaking_db;
- 5. the spread from the 2.960 GHz run, over one whole triangle period after lock: spread_pct,
+ 5. the spread from the 2.960 GHz run at phase 0, over one whole triangle period after lock: spread_pct,
     tri_nonlin_pct, track_err_ps;
  6. the phase step at 2.960 GHz with CTRL = EN, AUTO (spreading off): sixteen 0.9-period
     reference steps, alternately earlier and later (8 of each sign, each at its own modulator
@@ -81,7 +86,9 @@ SLIP_FIGURE_PS = 10000.0           # printed when a slip or a search fails the s
 LOGIC_SRC = ["trim_pkg.sv", "sync2.sv", "rst_sync.sv", "cdc_cfg.sv", "regs.sv", "seq.sv",
              "rc_cal.sv", "div_meter.sv", "band_search.sv", "cp_trim.sv", "lock_det.sv",
              "ssc_calc.sv", "tri_gen.sv", "mash2.sv", "sculpt_logic.sv", "logic_cosim.sv"]
-S_LOCKED = 7
+S_SEARCH, S_LOCKED, S_FAULT = 3, 7, 8      # seq's states (rtl/seq.sv)
+PHASES = 4                 # cold starts a carrier: the divided clock's start phase th0 = k / PHASES
+DEPTH = 328                # SSC's reset depth (regs), in 1/65536: the search's target is N (1 - d/2)
 
 
 def build(wd):
@@ -179,16 +186,19 @@ def ref_edges(tstop, steps=()):
     return edges
 
 
-def logic_run(wd, fit, va, lib, vdd, name, fc, ctrl, tstop, steps=(), t_trip=None):
-    """One cold start with the logic. Returns a dict of the run's waveforms and times."""
+def logic_run(wd, fit, va, lib, vdd, name, fc, ctrl, tstop, steps=(), t_trip=None, th0=0.0):
+    """One cold start with the logic, the divided phase starting at th0 (cycles of DIV).
+    Returns a dict of the run's waveforms and times."""
     edges = ref_edges(tstop, steps)
     nominal = [REF_START + k * T_REF for k in range(len(edges))]
     src = Path(wd) / f"{name}_apb.txt"
     word = int(round(fc / FREF * 2**20))
     taken = deck.apb_source(src, T_RST, [(A_FREQ, word), (A_CTRL, ctrl)], nominal)
     run = dict(name=name, vdd=vdd, src=str(src), ref=str(Path(wd) / f"{name}_ref.txt"),
-               edges=edges, tstop=tstop, tmax=TMAX, t_trip=t_trip)
-    out = sl.run(wd, name, deck.logic_deck(fit, run, va, lib), timeout=3600)
+               edges=edges, tstop=tstop, tmax=TMAX, t_trip=t_trip, th0=th0)
+    # a run takes 3 to 20 CPU s: a stall in the time stepping fails here, not at the bench's
+    # own limit
+    out = sl.run(wd, name, deck.logic_deck(fit, run, va, lib), timeout=600)
     for line in out.splitlines():
         if "unrecognized parameter" in line or "Model issue" in line:
             raise sl.BenchError(f"{name}: ngspice said: {line.strip()}")
@@ -206,7 +216,7 @@ def logic_run(wd, fit, va, lib, vdd, name, fc, ctrl, tstop, steps=(), t_trip=Non
     w = dict(t=a[:, 0], th=col["th"], vt=col["vtr"], pho=col["pho"], lock=col["locka"],
              trim=col["trimv"], band=8 * bits[0] + 4 * bits[1] + 2 * bits[2] + bits[3],
              state=col["statev"], rcode=col["rcodev"], edges=np.array(edges),
-             t_enable=taken[1],
+             t_enable=taken[1], fc=fc, word=word, th0=th0,
              points=sl.measures(out, ["length(time)"])["length(time)"])
     if w["t"][-1] < tstop * 0.999:
         raise sl.BenchError(f"{name}: the run stopped at {w['t'][-1]:.4g} s")
@@ -222,9 +232,11 @@ def at(w, key, t):
 
 
 def lock_figures(w):
-    """(lock time after the CTRL write s or None, phase check passed, t_lock)."""
+    """(lock time after the CTRL write s or None, phase check passed, t_lock). A run whose
+    sequencer is not in LOCKED at its end (FAULT: the loop closed on a band without spreading)
+    has no lock, whatever the lock flag says."""
     t_lock = measure.lasting_rise(w["t"], w["lock"])
-    if t_lock is None:
+    if t_lock is None or abs(w["state"][-1] - S_LOCKED) > 0.5:
         return None, False, None
     try:
         k, e = measure.pair_by_count(w["edges"], w["div"], t_lock + 2 * T_REF)
@@ -265,6 +277,37 @@ def crowded_inputs(w, t0):
     t, src = t[o], src[o]
     near = (np.diff(t) < INPUT_GAP) & (src[1:] != src[:-1]) & (t[1:] >= t0)
     return int(near.sum())
+
+
+def search_outcome(fit, w):
+    """The band search of a cold start, from its first SEARCH state: dict(fault: the sequencer
+    went to FAULT; band: the band chosen; vt: VTR at the search's end (the VT its counts ran
+    at); target: the count band_search aims at (1/16 counts, the spread's centre N (1 - d/2)
+    at the reset depth, as band_search forms it); count: 4 f(band, VT) / FREF, the fitted
+    ring's expected count of the chosen band; margin: how far inside band_search's reach
+    check (|target - count| <= target / 32, also in 1/16 counts) the nearest band's expected
+    count lies, in DIV edges,
+        target / 32 - min over B of |target - 4 f(B, VT) / FREF|.
+    The search's choice and its check take the same measured counts, each within one edge of
+    its expected count, so a margin of 1 edge or more leaves no count that can set err;
+    under 1, some phase of DIV can). None when the run holds no whole search."""
+    st = w["state"]
+    inside = np.where(np.abs(st - S_SEARCH) < 0.5)[0]
+    if not len(inside):
+        return None
+    after = np.where((np.arange(len(st)) > inside[0]) & (np.abs(st - S_SEARCH) > 0.5))[0]
+    if not len(after):
+        return None
+    k = after[0] - 1                       # the search's last point: the count's VT
+    vt = float(w["vt"][k])
+    # the chosen band reaches the ring a REF cycle after the state changes (seq's register)
+    band = int(round(at(w, "band", w["t"][after[0]] + 2 * T_REF)))
+    peak = (w["word"] * DEPTH) >> 16
+    tgt16 = (w["word"] - (peak >> 1)) >> 14
+    counts = [4 * fitm.ring_f(fit["ring"], b, vt) / FREF for b in range(16)]
+    margin = (tgt16 >> 5) / 16 - min(abs(tgt16 / 16 - x) for x in counts)
+    return dict(fault=bool(np.any(np.abs(st - S_FAULT) < 0.5)), band=band, vt=vt,
+                margin=float(margin), target=tgt16 / 16, count=float(counts[band]))
 
 
 def lock_falls(w, t_first):
@@ -457,61 +500,88 @@ def main():
     print("# cpu by part of the fit (s" + (", parts overlap: two jobs" if sl.JOBS > 1 else "")
           + "): " + ", ".join(f"{k} {v:.1f}" for k, v in CPU_PARTS.items()), flush=True)
 
-    # cold starts at the three carriers (the 2.960 GHz run goes on for the spread), and the
-    # step run (a cold start too, with spreading off)
+    # cold starts at the three carriers, each at PHASES start phases of the divided clock (the
+    # band search's counts then fall at other phases of DIV: the count is +-1 edge); the
+    # 2.960 GHz run at phase 0 goes on for the spread; and the step run (a cold start too, with
+    # spreading off)
     t_cold = LOCK_LIMIT + 3e-6
     t_spread = LOCK_LIMIT + 2 * HALF * T_REF + 1e-6
     steps = step_steps()
-    jobs = [(f"cold_{int(round(fc / 1e6))}", fc, CTRL_SSC,
-             t_spread if fc == STEP_CARRIER else t_cold, ()) for fc in CARRIERS]
-    jobs.append(("step", STEP_CARRIER, CTRL_AUTO, steps[-1][0] + 3.05e-6, steps))
+    jobs = []
+    for k in range(PHASES):
+        for fc in CARRIERS:
+            tail = "" if k == 0 else f"_p{k}"
+            jobs.append((f"cold_{int(round(fc / 1e6))}{tail}", fc, CTRL_SSC,
+                         t_spread if (fc == STEP_CARRIER and k == 0) else t_cold, (), None,
+                         k / PHASES))
+    jobs.append(("step", STEP_CARRIER, CTRL_AUTO, steps[-1][0] + 3.05e-6, steps, None, 0.0))
     with ThreadPoolExecutor(max_workers=sl.JOBS) as ex:
         done = list(ex.map(lambda j: logic_run(wd, fit, va, lib, vdd, *j), jobs))
-    runs = dict(zip(CARRIERS, done[:3]))
-    ws = done[3]
+    colds, ws = done[:-1], done[-1]
+    runs = {w["fc"]: w for w in colds if w["th0"] == 0.0}
     print(f"# cpu after the behavioural runs: {sl.cpu_seconds():.0f} s", flush=True)
+    print(f"# fit: PRESET alone holds VT at {fit['pump']['vt_preset']:.4f} V (VDD/2 = "
+          f"{vdd / 2:.4f} V; the pump's DC sweep with PRESET on and the switches off)", flush=True)
     lock_worst, lock_fail = 0.0, []
-    setups = {}
-    for fc, w in runs.items():
+    setups = {}                      # (carrier, phase) -> the loop's values at lock
+    faults, margins = 0, []
+    for w in colds:
+        fc, ph = w["fc"], w["th0"]
+        tag = f"cold start {fc / 1e9:.3f} GHz, DIV phase {ph:.2f}"
+        so = search_outcome(fit, w)
+        if so is None:
+            raise sl.BenchError(f"{tag}: the run holds no whole band search")
+        faults += so["fault"]
+        margins.append(so["margin"])
+        print(f"# {tag}: search ends on band {so['band']} at VT {so['vt']:.4f} V, count "
+              f"{so['count']:.2f} for a target of {so['target']:.2f} (reach margin "
+              f"{so['margin']:+.2f} edges)"
+              + ("; FAULT: the search found the target out of reach" if so["fault"] else ""),
+              flush=True)
         tl, ok, t_lock = lock_figures(w)
         if tl is None or not ok:
-            lock_fail.append(fc)
-            print(f"# cold start {fc / 1e9:.3f} GHz: "
-                  + ("no lasting lock in the run" if tl is None else
-                     f"lock flag at {tl * 1e6:.2f} us but the phase check failed"), flush=True)
+            lock_fail.append(tag)
+            print(f"# {tag}: " + ("no lasting lock in LOCKED in the run" if tl is None else
+                                  f"lock flag at {tl * 1e6:.2f} us but the phase check failed"),
+                  flush=True)
             continue
         lock_worst = max(lock_worst, tl)
-        setups[fc] = s = loop_values(fit, w, t_lock, fc)
+        setups[(fc, ph)] = s = loop_values(fit, w, t_lock, fc)
         t_first = float(w["t"][np.argmax(w["lock"] > 0.5)])
-        print(f"# cold start {fc / 1e9:.3f} GHz: lock {tl * 1e6:.2f} us after the CTRL write; "
+        print(f"# {tag}: lock {tl * 1e6:.2f} us after the CTRL write; "
               f"band {s['band']}, TRIM {s['trim']:04b}, RCODE {s['rcode']:04b}, VT "
               f"{s['vt0']:.3f} V, Kv {s['kv'] / 1e6:.0f} MHz/V, Icp {s['icp'] * 1e6:.1f} uA, "
               f"ring's C_VT {s['cring'] * 1e12:.3f} pF; lock flag first up "
               f"{(t_first - w['t_enable']) * 1e6:.2f} us, {lock_falls(w, t_first)} falls after; "
               f"{crowded_inputs(w, t_first)} pairs of REF and DIV edges within "
               f"{INPUT_GAP * 1e12:.0f} ps after it; {w['points']:.0f} points", flush=True)
+    sl.figure("search_faults", faults, "{:d}")
+    sl.figure("reach_margin", min(margins), "{:.2f}")
     if lock_fail:
-        print(f"# lock_us printed as the run's length after the write: no checked lock at "
-              + ", ".join(f"{f / 1e9:.3f}" for f in lock_fail) + " GHz", flush=True)
+        print(f"# lock_us printed as the run's length after the write: no checked lock in "
+              + "; ".join(lock_fail), flush=True)
         lock_worst = max(lock_worst, t_cold - T_RST)
     sl.figure("lock_us", lock_worst * 1e6, "{:.3f}")
 
     lin = []
-    for k, (fc, s) in enumerate(sorted(setups.items())):
+    for k, ((fc, ph), s) in enumerate(sorted(setups.items())):
         bw, pk = linear_figure(wd, f"lin{k}", s)
-        lin.append((bw, pk))
-        print(f"# linear deck at {fc / 1e9:.3f} GHz: bandwidth {bw / 1e6:.3f} MHz, peaking "
-              f"{pk:.3f} dB", flush=True)
-    if len(lin) == len(CARRIERS):
-        sl.figure("bw_min_mhz", min(b for b, _ in lin) / 1e6, "{:.3f}")
-        sl.figure("bw_max_mhz", max(b for b, _ in lin) / 1e6, "{:.3f}")
-        sl.figure("peaking_db", max(k for _, k in lin), "{:.3f}")
+        lin.append((fc, bw, pk))
+        print(f"# linear deck at {fc / 1e9:.3f} GHz, DIV phase {ph:.2f} (band {s['band']}, TRIM "
+              f"{s['trim']:04b}): bandwidth {bw / 1e6:.3f} MHz, peaking {pk:.3f} dB", flush=True)
+    if {fc for fc, _, _ in lin} == set(CARRIERS):
+        if lock_fail:
+            print("# bw_min_mhz, bw_max_mhz, peaking_db over the cold starts that locked (the "
+                  "others are listed above)", flush=True)
+        sl.figure("bw_min_mhz", min(b for _, b, _ in lin) / 1e6, "{:.3f}")
+        sl.figure("bw_max_mhz", max(b for _, b, _ in lin) / 1e6, "{:.3f}")
+        sl.figure("peaking_db", max(k for _, _, k in lin), "{:.3f}")
     else:
-        print("# bw_min_mhz, bw_max_mhz, peaking_db not printed: a carrier did not lock, so "
-              "the logic's band and trim there are unknown", flush=True)
+        print("# bw_min_mhz, bw_max_mhz, peaking_db not printed: at a carrier no cold start "
+              "locked, so the logic's band and trim there are unknown", flush=True)
 
     w = runs[STEP_CARRIER]
-    sp = spread_figures(w) if STEP_CARRIER in setups else None
+    sp = spread_figures(w) if (STEP_CARRIER, 0.0) in setups else None
     if sp is None:
         print("# spread_pct, tri_nonlin_pct, track_err_ps not printed: the 2.960 GHz run holds "
               "no whole triangle period after lock", flush=True)
@@ -540,9 +610,9 @@ def main():
     print(f"# step run: {ws['points']:.0f} points", flush=True)
 
     # random jitter: model/budget.py with the loop at the nominal carrier
-    if STEP_CARRIER not in setups:
+    if (STEP_CARRIER, 0.0) not in setups:
         raise sl.BenchError("rj: the nominal carrier did not lock; no loop to give the budget")
-    s = setups[STEP_CARRIER]
+    s = setups[(STEP_CARRIER, 0.0)]
     import budget
     bd = Path(wd) / "budget"
     bd.mkdir(exist_ok=True)

@@ -24,6 +24,11 @@ Every value comes from model/fit.py's measures in the same run. The transient st
 from pathlib import Path
 
 D = "1e-12"        # every XSPICE delay that is not a fitted one: 1 ps
+# the logic's outputs 10 ps after the input edge that moves them: at 1 ps, where PRESET holds
+# VT still in the band search, 7 of 65 cold starts stalled in ngspice's time stepping (none
+# of the same 65 at 10 ps; notes/model-preset-edge.md). 10 ps is far inside the divider's
+# 0.2 to 3 ns window for the ratio word
+D_COSIM = "10e-12"
 
 
 def ring(fit, vdd, osdi_name="ring_m"):
@@ -201,7 +206,8 @@ def logic(lib, src_file, vdd, fit, t_trip=None):
       vtmon   VT against its four thresholds, unclocked (the logic synchronises them)
       pmon    LATE while UP has been high late_up, or DN late_dn
       band    B3..B0 to the ring; TRIM to the pump's scale; RCODE to C1's bank; P to the
-              divider; PRESET holds VT at VDD/2 through 1 kOhm (a stated value); EN and DLY
+              divider; PRESET (pra) switches the pump to its tables measured with PRESET
+              on (pump_trimmed), so VT holds where the cell holds it; EN and DLY
               are not modelled (the ring runs from t = 0, the detector keeps the overlap and
               blind time fitted at its default code)"""
     m = fit["mon"]
@@ -221,7 +227,7 @@ Aapb [{" ".join(APB)}] apb_src
 .model apb_src d_source(input_file="{src_file}")
 Alogic [{din}]
 + [{dout}] logic_rtl
-.model logic_rtl d_cosim(simulation="{lib}" delay={D})
+.model logic_rtl d_cosim(simulation="{lib}" delay={D_COSIM})
 * rccal ({m["source"]["rccal"]}): TRIP {t_trip * 1e6:.4f} us after START
 Arcc rcstart trip buf_rcc
 .model buf_rcc d_buffer(rise_delay={t_trip:.6e} fall_delay={D})
@@ -255,28 +261,37 @@ Acodes [tr3 tr2 tr1 tr0 rc3 rc2 rc1 rc0 preset lock st3 st2 st1 st0 rcstart] [t3
 Btrim trimv 0 V = 8*v(t3a) + 4*v(t2a) + 2*v(t1a) + v(t0a)
 Bstate statev 0 V = 8*v(s3a) + 4*v(s2a) + 2*v(s1a) + v(s0a)
 Brcode rcodev 0 V = 8*v(r3a) + 4*v(r2a) + 2*v(r1a) + v(r0a)
-* PRESET: VT held at VDD/2 through 1 kOhm
-Spre vt vmid pra 0 sw_pre
-.model sw_pre sw(vt=0.5 vh=0.1 ron=1e3 roff=1e12)
-Vmid vmid 0 {vdd / 2:.6g}
+* PRESET (pra): while it is on, the pump's current into VT is the tables measured with PRESET
+* on (pump_trimmed)
 """
 
 
-def pump_trimmed(fit, node="vt"):
+def pump_trimmed(fit, node="vt", preset=None):
     """The pump with its scale from TRIM (trimv = the code, 0 to 15), into `node` (VT, or an
     ammeter's side of it), its tables read at v(vt):
         I = s(TRIM) [g (UP I_UP(VT) - DN I_DN(VT)) - s_b I_bleed(VT)]
     I_UP, I_DN, I_bleed the DC tables (switches held), g and s_b from the pump on its filter
-    (model/fit.py pump_gain)."""
+    (model/fit.py pump_gain). With `preset` (the node of PRESET, 0 to 1 V), while PRESET is on
+    the current is the DC tables measured with PRESET on (model/fit.py pump: the preset's hold
+    with the switches off, and what UP or DN adds to it, scaled by s(TRIM); no g: in the
+    search the detector's pulses last nanoseconds, DC against the pump's switching):
+        I = P_off(VT) + s(TRIM) (UP dP_up(VT) - DN dP_dn(VT))"""
     p = fit["pump"]
     sc = ", ".join(f"{k}, {s:.6f}" for k, s in enumerate(p["trim_scale"]))
     g, sb = p["gain"], p["bleed_scale"]
-    return (f"* pump: I = s(TRIM) (g (UP I_UP(VT) - DN I_DN(VT)) - s_b I_bleed(VT)), s from the "
-            f"trim code,\n* g = {g:.6f} and s_b = {sb:.6f} from the pump on its filter\n"
-            f"Bcp 0 {node} I = pwl(v(trimv), {sc}) * ({g:.9g} * (v(upa) * pwl(v(vt), "
-            f"{_pwl(p['vt'], p['iup'])})\n"
-            f"+ - v(dna) * pwl(v(vt), {_pwl(p['vt'], p['idn'])}))\n"
-            f"+ - {sb:.9g} * pwl(v(vt), {_pwl(p['vt'], p['ibleed'])}))\n")
+    run = (f"pwl(v(trimv), {sc}) * ({g:.9g} * (v(upa) * pwl(v(vt), "
+           f"{_pwl(p['vt'], p['iup'])})\n"
+           f"+ - v(dna) * pwl(v(vt), {_pwl(p['vt'], p['idn'])}))\n"
+           f"+ - {sb:.9g} * pwl(v(vt), {_pwl(p['vt'], p['ibleed'])}))")
+    head = (f"* pump: I = s(TRIM) (g (UP I_UP(VT) - DN I_DN(VT)) - s_b I_bleed(VT)), s from the "
+            f"trim code,\n* g = {g:.6f} and s_b = {sb:.6f} from the pump on its filter\n")
+    if preset is None:
+        return head + f"Bcp 0 {node} I = {run}\n"
+    return (head + f"* while PRESET ({preset}) is on: the tables measured with PRESET on\n"
+            f"Bcp 0 {node} I = (1 - v({preset})) * {run}\n"
+            f"+ + v({preset}) * (pwl(v(vt), {_pwl(p['vt'], p['pre_off'])})\n"
+            f"+ + pwl(v(trimv), {sc}) * (v(upa) * pwl(v(vt), {_pwl(p['vt'], p['pre_up'])})\n"
+            f"+ - v(dna) * pwl(v(vt), {_pwl(p['vt'], p['pre_dn'])})))\n")
 
 
 def lpf_bank(fit):
@@ -304,10 +319,10 @@ def logic_deck(fit, run, va_dir, lib):
     vdd = run["vdd"]
     parts = [
         f"* model: behavioural loop with the logic ({run['name']}), model/deck.py",
-        ring(fit, vdd), divider(0.0),
+        ring(fit, vdd), divider(run.get("th0", 0.0)),
         logic(lib, run["src"], vdd, fit, run.get("t_trip")),
         detector(fit["det"]["overlap"], fit["det"]["blind"]),
-        pump_trimmed(fit), lpf_bank(fit), ref_source(run["ref"], run["edges"]),
+        pump_trimmed(fit, preset="pra"), lpf_bank(fit), ref_source(run["ref"], run["edges"]),
         ".ic v(vt)=0 v(n1)=0 v(vtr)=0",
         ".options method=trap",
         ".control",

@@ -5,15 +5,19 @@ Each function runs plain ngspice decks through the corner's header and the cells
 read from another bench's run. The names of the returned values are the model's parameters,
 and each says the measure it came from.
 
-  ring(...)    f(band, VT): bands 0 and 15 on a 9-point VT grid from 0 to VDD, every other
-               band at VT = VDD/2, band 5 at 0.35 V and band 10 at 0.85 V as a check of the
+  ring(...)    the ring as bench osc runs it (the bias cell making IT_RING and VCM, P0/N0 and
+               CKP/CKN loaded as there); f(band, VT): bands 0 and 15 on a 9-point VT grid
+               from 0 to VDD, every other band at VT = VDD/2, band 5 at 0.35 V and band 10
+               at 0.85 V as a check of the
                fitted form 1/f = (1 - w_b) T0(VT) + w_b T15(VT) (model/ring.va; T0 and T15
                monotone cubics through the grid's points, model/curve.py); and the
                ring's tuning port as a load: C_VT(VT), the four stages' capacitance at VT
                (the varactors' channels) on the same grid, .ac at the balanced operating
                point at F_CVT (band-independent: the bank is on the outputs)
   pump(...)    I_UP(VT), I_DN(VT), I_bleed(VT) over 0 to VDD at TRIM = 1000 (DC, switches
-               held), and each TRIM code's current over TRIM = 1000's at VT = VDD/2
+               held), the current into VT with PRESET on (switches off, UP on, DN on) and the
+               VT that PRESET holds, and each TRIM code's current over TRIM = 1000's at
+               VT = VDD/2
   pump_filter  the same detector and pump with VT on the lpf cell and the ring's tuning-port
                load (bench detpump's filter_pump): the zero-charge offset and the slope of
                charge per cycle there; pump_gain turns them into a gain g on I_UP and I_DN and
@@ -37,6 +41,7 @@ import spicelib as sl  # noqa: E402
 import curve  # noqa: E402
 import detpump  # noqa: E402
 import lpf as lpfbench  # noqa: E402
+import osc  # noqa: E402  (the ring's deck: bench osc's frame)
 
 RING = ROOT / "spice" / "ring.spice"
 GRID = 9                       # VT grid points, 0 to VDD (ring.va)
@@ -64,8 +69,6 @@ ADAPT_PTS = 50
 ADAPT_ROOM = 1.15
 ADAPT_TAIL = 0.5
 F0, K = 3.70e9, 0.0455         # nominal f(b) = F0 / (1 + K b) at tt, VT 0.6 V (bench osc)
-CBUF = "15f"                   # the output buffer's input on P0/N0, as bench osc
-VCM = 0.9
 # the tuning port's capacitance: .ac at the ring's balanced operating point, at a frequency
 # inside the loop's bandwidth (the varactor gates' bias network makes it fall slowly with
 # frequency: 1.11 pF at 1 MHz, 0.95 pF at 10 MHz, tt, VT 0.3 V). A hand run at tt, band 8,
@@ -82,21 +85,17 @@ def _bits(word, vdd):
     return [vdd if (word >> k) & 1 else 0.0 for k in (3, 2, 1, 0)]
 
 
+def _ring_frame(hdr, net, c, band, vt):
+    """The ring as bench osc runs it (osc.frame): the bias cell in the deck making IT_RING and
+    VCM, the live follower's CKP/CKN loaded by the divider's clock input (osc.CGCK) and P0/N0
+    by the output buffer's input (osc.CBUF), the start-up kick into P0."""
+    return osc.frame(hdr, net, c, band, vt)
+
+
 def _ring_deck(hdr, net, points, c):
-    b3, b2, b1, b0 = _bits(points[0][0], c["vdd"])
-    lines = [
-        "* model fit: ring f(band, VT) (model/fit.py)",
-        f".include {hdr}", f".include {net}", f".include {RING}",
-        ".option method=trap",
-        f"VCC vcc 0 {c['vcc']}", f"VDD vdd 0 {c['vdd']}", "VVT vt 0 0.6",
-        f"VB3 b3 0 {b3}", f"VB2 b2 0 {b2}", f"VB1 b1 0 {b1}", f"VB0 b0 0 {b0}",
-        "* IT_RING as the bias block makes it (bench osc): unit device fed by 100 uA",
-        "IIT vdd it 100u",
-        "XMIT it it 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
-        f"VVCM vcm 0 {VCM}",
-        "XR p0 n0 vt b3 b2 b1 b0 it vcm ckp ckn vcc vdd 0 ring",
-        f"CBUFP p0 0 {CBUF}", f"CBUFN n0 0 {CBUF}",
-        "IKICK 0 p0 pulse(0 0.5m 10p 10p 10p 30p 1)",
+    lines = ["* model fit: ring f(band, VT) (model/fit.py), the ring as bench osc runs it"]
+    lines += _ring_frame(hdr, net, c, points[0][0], 0.6)
+    lines += [
         "* no KLU: ~17% less CPU, but singular-matrix warnings at ss_cold (notes/model-klu.md)",
         ".control", "set num_threads=1",
     ]
@@ -138,19 +137,15 @@ def _ring_deck(hdr, net, points, c):
 
 
 def _cvt_deck(hdr, net, grid, c):
-    b3, b2, b1, b0 = _bits(8, c["vdd"])
-    lines = [
-        "* model fit: the ring's tuning-port capacitance C_VT(VT) (model/fit.py)",
-        f".include {hdr}", f".include {net}", f".include {RING}",
-        f"VCC vcc 0 {c['vcc']}", f"VDD vdd 0 {c['vdd']}", "VVT vt 0 0.6 ac 1",
-        f"VB3 b3 0 {b3}", f"VB2 b2 0 {b2}", f"VB1 b1 0 {b1}", f"VB0 b0 0 {b0}",
-        "IIT vdd it 100u",
-        "XMIT it it 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
-        f"VVCM vcm 0 {VCM}",
-        "XR p0 n0 vt b3 b2 b1 b0 it vcm ckp ckn vcc vdd 0 ring",
-        f"CBUFP p0 0 {CBUF}", f"CBUFN n0 0 {CBUF}",
-        ".control", "set num_threads=1",
-    ]
+    """The ring as _ring_frame stands it at band 8, unkicked, VT an .ac source."""
+    lines = ["* model fit: the ring's tuning-port capacitance C_VT(VT) (model/fit.py)"]
+    for ln in _ring_frame(hdr, net, c, 8, 0.6):
+        if ln.startswith("VVT "):
+            ln = "VVT vt 0 0.6 ac 1"
+        elif ln.startswith("IKICK") or "kick" in ln:
+            continue
+        lines.append(ln)
+    lines += [".control", "set num_threads=1"]
     for i, v in enumerate(grid):
         lines += [f"alter vvt dc={v}", f"ac lin 1 {F_CVT:.6g} {F_CVT:.6g}",
                   f"let cvt = -imag(i(vvt)) / ({2 * np.pi * F_CVT:.9g})",
@@ -261,7 +256,8 @@ def ring_kv(fit, band, vt, dv=0.01):
 
 def _pump_deck(hdr, net, vdd):
     """bench detpump's pump core (bias, lpf for R_rep, cp_core) and cp_sw with held switches:
-    DC sweeps of VT over 0 to VDD at TRIM 1000 (off, UP on, DN on), then VT = VDD/2 with UP on
+    DC sweeps of VT over 0 to VDD at TRIM 1000 (off, UP on, DN on), the same three with PRESET
+    on (the current into VT while the band search holds it), then VT = VDD/2 with UP on
     at every TRIM code: four DC sweeps of TRIM1 and TRIM0 (each from 0 to VDD in one step),
     one for each TRIM3 TRIM2, so that each code's point starts from its neighbour's solution
     (a fresh operating point of this circuit takes ~700 Newton iterations, 1.3 s at tt)."""
@@ -272,7 +268,12 @@ def _pump_deck(hdr, net, vdd):
              f"alter VUPG {vdd}", "alter VUPBG 0", sweep, "wrdata dc_up.dat i(VT)",
              "alter VUPG 0", f"alter VUPBG {vdd}", f"alter VDNG {vdd}", "alter VDNBG 0",
              sweep, "wrdata dc_dn.dat i(VT)",
+             # PRESET on (the band search's state): off, DN on, UP on
+             f"alter VPRE {vdd}", "alter VDNG 0", f"alter VDNBG {vdd}",
+             sweep, "wrdata dc_pre_off.dat i(VT)",
+             f"alter VDNG {vdd}", "alter VDNBG 0", sweep, "wrdata dc_pre_dn.dat i(VT)",
              "alter VDNG 0", f"alter VDNBG {vdd}", f"alter VUPG {vdd}", "alter VUPBG 0",
+             sweep, "wrdata dc_pre_up.dat i(VT)", "alter VPRE 0",
              f"alter VT dc={vdd / 2}"]
     for hi in range(4):
         b3, b2 = _bits(hi, vdd)[2:]
@@ -313,8 +314,33 @@ def trim_parse(path, hi):
     return [float(x) for x in a[:, 1]]
 
 
+PRESET_FLOOR = 1e-3     # of I_UP: the DC sweep's resolution of a difference of two currents
+
+
+def resolved(di, i_ref, floor=PRESET_FLOOR):
+    """di (A) with every value under floor x i_ref in size set to zero: each is the difference
+    of two DC solutions of about i_ref, which the sweep does not resolve. Where PRESET turns the
+    pump off, what is left of UP's and DN's effect is that noise (1e-10 A at tt, changing sign
+    from point to point), which the model does not carry."""
+    di = np.asarray(di, dtype=float)
+    return np.where(np.abs(di) < floor * abs(float(i_ref)), 0.0, di)
+
+
+def preset_vt(vt, i_off):
+    """The VT at which the current into VT with PRESET on and the switches off is zero (the
+    sweep's one falling crossing), linear between the sweep's points."""
+    vt, i = np.asarray(vt, dtype=float), np.asarray(i_off, dtype=float)
+    k = np.where((i[:-1] > 0) & (i[1:] <= 0))[0]
+    if len(k) != 1:
+        raise sl.BenchError(f"pump: PRESET on, the current into VT crosses zero {len(k)} times "
+                            f"over 0 to VDD, once expected")
+    k = int(k[0])
+    return float(vt[k] + i[k] / (i[k] - i[k + 1]) * (vt[k + 1] - vt[k]))
+
+
 def pump(wd, hdr, net, c):
-    """I_UP(VT), I_DN(VT), I_bleed(VT) at TRIM = 1000 over 0 to VDD, and the trim scale."""
+    """I_UP(VT), I_DN(VT), I_bleed(VT) at TRIM = 1000 over 0 to VDD, the same with PRESET on
+    (pre_off, pre_up, pre_dn) and the VT that PRESET holds (vt_preset), and the trim scale."""
     vdd = c["vdd"]
     vmid = vdd / 2
     for hi in range(4):
@@ -323,6 +349,7 @@ def pump(wd, hdr, net, c):
     vt, i_off = detpump._read_dc(Path(wd) / "dc_off.dat")
     _, i_up = detpump._read_dc(Path(wd) / "dc_up.dat")
     _, i_dn = detpump._read_dc(Path(wd) / "dc_dn.dat")
+    pre = {k: detpump._read_dc(Path(wd) / f"dc_pre_{k}.dat")[1] for k in ("off", "up", "dn")}
     ibleed = -i_off
     iup = i_up - i_off
     idn = -(i_dn - i_off)
@@ -336,8 +363,15 @@ def pump(wd, hdr, net, c):
     scale = [v / ref for v in vals]
     if not all(s > 0 for s in scale):
         raise sl.BenchError(f"pump: a trim code gives no UP current: {scale}")
+    # PRESET on: the current into VT with the switches off (the preset's hold, and whatever of
+    # the pump and bleed still reaches VT), and what UP or DN adds to it (zero where PRESET
+    # turns the sources off); the VT that PRESET alone holds, where pre_off crosses zero
+    pre_up = resolved(pre["up"] - pre["off"], np.interp(vmid, vt, iup))
+    pre_dn = resolved(-(pre["dn"] - pre["off"]), np.interp(vmid, vt, iup))
+    vt_pre = preset_vt(vt, pre["off"])
     return dict(vt=list(vt), iup=list(iup), idn=list(idn), ibleed=list(ibleed),
-                trim_scale=scale, icp=0.5 * (np.interp(vmid, vt, iup) + np.interp(vmid, vt, idn)),
+                pre_off=list(pre["off"]), pre_up=list(pre_up), pre_dn=list(pre_dn),
+                vt_preset=vt_pre, trim_scale=scale, icp=0.5 * (np.interp(vmid, vt, iup) + np.interp(vmid, vt, idn)),
                 bleed=ib0)
 
 

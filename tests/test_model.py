@@ -551,5 +551,96 @@ class PumpZero(unittest.TestCase):
         self.assertGreater(bm.pump_zero(p, 0.9, 144.9e-12), bm.pump_zero(p, 0.3, 144.9e-12))
 
 
+class PresetHold(unittest.TestCase):
+    """model/fit.py preset_vt: the VT that PRESET alone holds, from the DC sweep's current."""
+
+    def test_crossing(self):
+        vt = np.linspace(0, 1.2, 49)
+        i = (0.5812 - vt) / 400.0                 # a 400 Ohm hold at 0.5812 V
+        self.assertAlmostEqual(fit.preset_vt(vt, i), 0.5812, delta=1e-6)
+
+    def test_unresolved_differences_are_zero(self):
+        d = np.array([1e-10, -2e-10, 5e-8, -1.3e-4, 0.0])
+        np.testing.assert_array_equal(fit.resolved(d, 125e-6), [0, 0, 0, -1.3e-4, 0])
+        # an increment that is the pump's own current stays
+        self.assertEqual(fit.resolved(np.array([120e-6]), 125e-6)[0], 120e-6)
+
+    def test_no_or_two_crossings_raise(self):
+        vt = np.linspace(0, 1.2, 49)
+        with self.assertRaises(sl.BenchError):
+            fit.preset_vt(vt, 1e-6 + 0 * vt)
+        with self.assertRaises(sl.BenchError):
+            fit.preset_vt(vt, np.cos(8 * vt))
+
+
+class PumpWithPreset(unittest.TestCase):
+    """model/deck.py pump_trimmed: PRESET switches the pump to the tables measured with it."""
+
+    def fit(self):
+        vt = [0.0, 0.6, 1.2]
+        return dict(pump=dict(vt=vt, iup=[1e-4] * 3, idn=[1e-4] * 3, ibleed=[5e-6] * 3,
+                              pre_off=[3e-4, 0.0, -3e-4], pre_up=[0.0] * 3, pre_dn=[0.0] * 3,
+                              trim_scale=[1.0] * 16, gain=0.85, bleed_scale=0.95))
+
+    def test_off_without_preset_node(self):
+        import deck
+        text = deck.pump_trimmed(self.fit())
+        self.assertNotIn("pra", text)
+        self.assertNotIn("3.000000e-04", text)
+
+    def test_preset_terms(self):
+        import deck
+        text = deck.pump_trimmed(self.fit(), preset="pra")
+        self.assertIn("(1 - v(pra)) *", text)
+        self.assertIn("+ v(pra) * (pwl(v(vt), 0.00000, 3.000000e-04", text)
+        self.assertEqual(text.count("Bcp "), 1)
+
+
+class SearchOutcome(unittest.TestCase):
+    """bench model's reach margin of the band search, from a run's waveforms."""
+
+    def run_of(self, t0_ps, fc=2.99e9, band_after=0, fault=False):
+        bm = _bench_model()
+        grid = [k * 0.15 for k in range(9)]
+        ta, tb = [t0_ps] * 9, [t0_ps * 1.7] * 9
+        ring = dict(grid=grid, dv=0.15, ta=ta, tb=tb, w=[b / 15 for b in range(16)],
+                    ma=curve.slopes(ta, 0.15), mb=curve.slopes(tb, 0.15))
+        t = np.arange(0, 8e-6, 1e-9)
+        state = np.where(t < 1e-6, 2, np.where(t < 5e-6, 3, 8 if fault else 4)).astype(float)
+        band = np.where(t < 5e-6 + 5e-9, 1, band_after).astype(float)
+        w = dict(t=t, state=state, band=band, vt=0.55 + 0 * t,
+                 word=int(round(fc / 100e6 * 2**20)))
+        return bm.search_outcome(dict(ring=ring), w)
+
+    def test_target_and_margin(self):
+        # band 0 at 1e12 / 336 Hz: 4 f / FREF = 119.05 edges; 2.990 GHz less half the spread:
+        # 119.25; reach 119.25 / 32 = 3.6875 (band_search's 1/16 counts)
+        so = self.run_of(336.0)
+        self.assertAlmostEqual(so["target"], 119.25, delta=1e-9)
+        self.assertAlmostEqual(so["count"], 4e12 / 336 / 100e6, delta=1e-9)
+        self.assertAlmostEqual(so["margin"], 3.6875 - (119.25 - 4e12 / 336 / 100e6), delta=1e-9)
+        self.assertEqual(so["band"], 0)          # the chosen band, after the state change
+        self.assertFalse(so["fault"])
+
+    def test_top_band_short_of_the_target(self):
+        so = self.run_of(1e12 / 2.893e9, fault=True)     # 115.72 edges against 119.25
+        self.assertLess(so["margin"], 0.2)
+        self.assertGreater(so["margin"], 0.1)
+        self.assertTrue(so["fault"])
+
+    def test_nearest_band_not_the_chosen_one(self):
+        # the margin is the nearest band's: band 1 chosen, band 0 nearer
+        so = self.run_of(336.0, band_after=1)
+        self.assertEqual(so["band"], 1)
+        self.assertAlmostEqual(so["margin"], 3.6875 - (119.25 - 4e12 / 336 / 100e6), delta=1e-9)
+
+    def test_no_whole_search(self):
+        bm = _bench_model()
+        t = np.arange(0, 2e-6, 1e-9)
+        w = dict(t=t, state=np.where(t < 1e-6, 2, 3).astype(float), band=0 * t, vt=0 * t,
+                 word=0)
+        self.assertIsNone(bm.search_outcome(dict(ring={}), w))
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -1,0 +1,42 @@
+# model: cold starts stalled in ngspice's time stepping once PRESET held VT still
+
+Failure: bench model with cp_core turning the pump off during PRESET (hand runs on the
+schematic netlists of 20:25 UTC, 2026-12-22) ran most of its twelve cold starts a corner in 3
+to 15 CPU s each, but five (ff_cold 2.815 GHz at DIV phases 0.25 and 0.75, tt 2.815 GHz at
+0.25 and 0.50, ss_hot 2.960 GHz at 0) were still running after 6 to 9 CPU minutes. On the
+earlier cp_core, whose pump keeps running in the search, none of 156 cold starts stalled.
+
+Where: each deck, cut short, ran to a REF edge in about a second and did not get past it in
+20 s (tt at 0.25: 4.471 us, where the search ends; tt at 0.50: 3.601 us, a trial's band
+change; ff_cold at 0.75: 4.351 us, the search's end). Stepped in ngspice by hand, the tt deck
+at 0.25 took its points at 4.471001000, 4.471001100, 4.471001300, 4.471001700 us, 1 ps after
+the REF edge, where the logic's outputs and the detector's UP change; left to itself it printed
+its time point as 4.47100 us for minutes. The cause inside ngspice's time stepping and the
+co-simulation was not found. With the pump off in the search VT is held still; in the earlier
+runs the pump's pulses kept it moving.
+
+Attempts that did not hold:
+1. PRESET into the pump's expression through an RC of 1 ns: the ff_cold deck ran, the tt deck
+   at 0.50 still stalled. Withdrawn.
+2. The pump's tables with PRESET on, where PRESET turns the pump off, are the sweep's noise
+   (1e-10 A, changing sign point to point); with them set to zero the two decks above ran, but
+   three other cold starts stalled in the next runs. The zeroing stays (model/fit.py
+   `resolved`: the model carries no sweep noise), not as the fix.
+3. The logic's band and code outputs into the analog side with 10 ps edges in place of 1 ps:
+   the four stalled decks then ran, but two other cold starts stalled in the next runs.
+   Withdrawn.
+4. The step bound: the same tt deck stalled with a 0.5 ns bound and ran with 1 and 1.9 ns.
+
+What VT's stillness has to do with it: the same two decks of the tt and ss_hot runs with the
+pump left running in the search (VT rippling as on the earlier cell) ran through.
+
+Test set: the thirteen behavioural decks of each corner (twelve cold starts and the step run),
+written from the fits of the hand runs above: with the logic's outputs 1 ps after their input
+edges, 7 of the 65 stalled (5 at tt, 2 at ss_hot, over 90 s each where the others took at most
+20 s); with 10 ps, none (at most 20 s); with 1 ps and a 1 ns step bound, none.
+
+Fix (model/deck.py `D_COSIM`): d_cosim's delay, the time from an input edge to the logic's
+outputs, is 10 ps in place of 1 ps (every other XSPICE delay stays 1 ps). The ratio word then
+reaches the divider 10 ps after DIV, far inside the 0.2 to 3 ns window the divider is proved
+for. A behavioural run that stalls still fails after 600 s (bench/model.py logic_run), not at
+the bench's own limit.
