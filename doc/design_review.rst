@@ -242,6 +242,12 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - the divider held at its operating point through the start; ~50 points a ring period; the fault aimed at a shorter bench; the model's decks shared within its run
      - every bench prints cpu_s; the sum from the whole CI run
      - bench loop: followers held at the start, ~148 points a ns (xtrtol 7), run 1 ending at its last modulator period; bench loop's tt run 2366 CPU s and 1026 to 1181 a corner, the whole CI 271 CPU minutes (CI of b382004), over the plan's 30 and 10 minutes and CI's 200; pending W8, ci_budget
+   * - search_vt
+     - the detector pulled VT below PRESET in the search: FAULT at ss_hot, 5.8 MHz at ss_cold
+     - high
+     - PRESET turns the pump off; TRIM re-derived
+     - search_reach, search_fault, bw_high
+     - met (hand runs)
 
 The second review's cases
 =========================

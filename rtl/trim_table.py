@@ -12,8 +12,8 @@ entry is the code that keeps the loop inside BW_BAND with peaking at most PK_AIM
 corners' rings put that band and position on a carrier:
 
   for each corner and each carrier f (2.80 to 2.99 GHz, 2.5 MHz steps): the band and position
-  that band_search picks (counts at VT = VDD/2 less COUNT_OFFSET, the target at the spread's
-  centre), moved by seq's RECENTRE when that band would lock above CHI or below CLO, the VT at
+  that band_search picks (counts at the VT that PRESET holds in the search, the target at the
+  spread's centre), moved by seq's RECENTRE when that band would lock above CHI or below CLO, the VT at
   which the band reaches f, and the closed loop there at each TRIM code;
   entry (band, pos) = the code whose worst (corner, carrier) case, over the cases of that
   entry and of its neighbours in the band (pos - 1, pos + 1: the search's count may fall one
@@ -27,11 +27,12 @@ model/curve.py's monotone cubics through nine VT points from 0 to VDD) and its t
 capacitance C_VT (pF) on the same points, the pump (I_UP at TRIM 1000 on the same points,
 each code's scale, and g, the slope of the pump's charge per cycle measured on its filter
 over the DC I_UP at 0.6 V: the loop's Icp = s(TRIM) g I_UP(VT), as bench model's linear deck
-takes it, design review W1) and the filter at its calibrated code (R1, C1, C2 and C3 of the
+takes it, design review W1), the VT that PRESET holds in the search (vt_pre, from the pump's
+DC sweep with PRESET on) and the filter at its calibrated code (R1, C1, C2 and C3 of the
 cell, R3) are bench model's fits (model/fit.py, the record fit.json that bench/model.py
-writes) in its hand runs at the five corners through `signoff sim` on the schematic netlists
-of 00:30 UTC, 2026-12-22 (the tree of 1763d65 with DIV's own edge in the pump's filter-loaded
-deck), written
+writes; the ring as bench osc runs it, with the bias cell and its loads) in its hand runs at
+the five corners on the schematic netlists of 20:25 UTC, 2026-12-22 (cp_core turning the
+pump off while PRESET is on), written
 here by `python3 rtl/trim_table.py --fit-from tt=FIT.json ss_hot=... ` (fit_text). The
 output prints, for each corner, the bandwidth and peaking that this estimate gives over the
 carrier sweep: an estimate from the fits, not a run of the loop.
@@ -54,55 +55,53 @@ PK_AIM, PK_MAX = 1.8, 2.0    # dB: the table's aim, and the peaking row's bound
 FREF = 100e6        # Hz
 DEPTH = 328 / 65536  # SSC's reset depth (regs): the search's target is N (1 - d/2)
 CARRIERS = [2.80e9 + 2.5e6 * i for i in range(77)]   # 2.800 to 2.990 GHz
-# the search's counts in bench model's runs lie 2 below f x 40 ns at VT = VDD/2 (the positions
-# that the runs at tt and ff_cold took on the netlists of 04:34 UTC need 2, not 0 or 1)
-COUNT_OFFSET = 2
 
-# bench model's fits by corner: VDD (V), the filter at its calibrated code (R1, R3 Ohm; C1, C2,
+# bench model's fits by corner: VDD (V), the VT that PRESET holds (vt_pre, V: the pump's DC
+# sweep with PRESET on), the filter at its calibrated code (R1, R3 Ohm; C1, C2,
 # C3 pF), the pump's filter-loaded gain g, the ring's ta and tb (ps, at VT = VDD i / 8) and
 # band weights w, the pump's I_UP (uA) at the same VT points, the ring's C_VT (pF) there, and
 # the pump's scale by TRIM
 FIT = {
     "tt": dict(
-        vdd=1.20, r1=9000, c1=29.999, c2=0.8025, r3=2000, c3=0.2013, g=0.8615,
-        ta=[292.81, 291.56, 288.07, 278.33, 266.86, 257.22, 253.77, 253.26, 252.82],
-        tb=[476.68, 475.46, 471.81, 461.41, 449.31, 439.09, 435.74, 435.22, 434.74],
-        w=[0.0000, 0.0600, 0.1217, 0.1851, 0.2491, 0.3143, 0.3802, 0.4468, 0.5142, 0.5822, 0.6508, 0.7198, 0.7891, 0.8589, 0.9293, 1.0000],
+        vdd=1.20, vt_pre=0.5963, r1=9000, c1=29.999, c2=0.8025, r3=2000, c3=0.2013, g=0.8444,
+        ta=[294.19, 292.94, 289.45, 279.66, 268.15, 258.47, 255.06, 254.55, 254.10],
+        tb=[478.90, 477.63, 474.01, 463.56, 451.43, 441.21, 437.81, 437.32, 436.84],
+        w=[0.0000, 0.0601, 0.1218, 0.1852, 0.2494, 0.3144, 0.3804, 0.4471, 0.5145, 0.5825, 0.6509, 0.7199, 0.7894, 0.8591, 0.9292, 1.0000],
         iup=[127.28, 127.27, 127.25, 127.23, 127.16, 126.95, 126.52, 122.08, -0.00],
         cvt=[1.115, 1.078, 1.010, 0.818, 0.607, 0.424, 0.375, 0.367, 0.358],
         scale=[0.6996, 0.7321, 0.7659, 0.8011, 0.8376, 0.8757, 0.9154, 0.9568, 1.0000, 1.0452, 1.0925, 1.1421, 1.1942, 1.2489, 1.3064, 1.3670]),
     "ss_hot": dict(
-        vdd=1.14, r1=13405, c1=19.795, c2=0.8714, r3=2977, c3=0.2193, g=0.8531,
-        ta=[356.88, 355.17, 350.44, 340.01, 327.89, 318.28, 314.68, 314.09, 313.67],
-        tb=[578.66, 576.99, 571.97, 560.69, 547.75, 537.40, 533.82, 533.22, 532.78],
-        w=[0.0000, 0.0587, 0.1193, 0.1817, 0.2451, 0.3098, 0.3755, 0.4421, 0.5096, 0.5779, 0.6469, 0.7163, 0.7866, 0.8572, 0.9281, 1.0000],
-        iup=[82.02, 82.02, 82.01, 81.99, 81.95, 81.82, 81.50, 76.89, -0.00],
+        vdd=1.14, vt_pre=0.5652, r1=13405, c1=19.795, c2=0.8714, r3=2977, c3=0.2193, g=0.8355,
+        ta=[369.55, 367.81, 363.05, 352.05, 339.49, 329.49, 326.06, 325.50, 325.08],
+        tb=[600.43, 598.73, 593.73, 581.97, 568.60, 557.90, 554.36, 553.79, 553.34],
+        w=[0.0000, 0.0597, 0.1210, 0.1838, 0.2477, 0.3125, 0.3784, 0.4450, 0.5124, 0.5805, 0.6491, 0.7184, 0.7881, 0.8582, 0.9289, 1.0000],
+        iup=[82.02, 82.01, 82.01, 81.99, 81.95, 81.82, 81.50, 76.89, -0.00],
         cvt=[1.088, 1.042, 0.961, 0.781, 0.583, 0.421, 0.374, 0.365, 0.357],
         scale=[0.7024, 0.7347, 0.7682, 0.8030, 0.8393, 0.8770, 0.9162, 0.9572, 1.0000, 1.0447, 1.0915, 1.1405, 1.1920, 1.2460, 1.3028, 1.3627]),
     "ff_cold": dict(
-        vdd=1.26, r1=6144, c1=42.127, c2=0.7336, r3=1366, c3=0.1834, g=0.8499,
-        ta=[240.20, 239.28, 237.24, 229.34, 218.76, 209.13, 204.69, 204.15, 203.68],
-        tb=[388.04, 386.96, 384.86, 376.47, 365.32, 355.15, 350.58, 350.05, 349.53],
-        w=[0.0000, 0.0602, 0.1220, 0.1856, 0.2498, 0.3149, 0.3808, 0.4476, 0.5149, 0.5828, 0.6513, 0.7202, 0.7895, 0.8593, 0.9294, 1.0000],
+        vdd=1.26, vt_pre=0.6275, r1=6144, c1=42.127, c2=0.7336, r3=1366, c3=0.1834, g=0.8334,
+        ta=[236.92, 235.99, 233.93, 226.23, 215.80, 206.33, 201.85, 201.28, 200.79],
+        tb=[382.31, 381.21, 379.09, 370.84, 359.80, 349.74, 345.18, 344.62, 344.11],
+        w=[0.0000, 0.0596, 0.1212, 0.1846, 0.2486, 0.3135, 0.3794, 0.4462, 0.5136, 0.5816, 0.6502, 0.7193, 0.7888, 0.8587, 0.9291, 1.0000],
         iup=[193.95, 193.93, 193.90, 193.86, 193.71, 193.33, 192.62, 186.76, -0.00],
         cvt=[1.167, 1.136, 1.086, 0.906, 0.682, 0.473, 0.382, 0.372, 0.362],
         scale=[0.6982, 0.7309, 0.7648, 0.8001, 0.8368, 0.8751, 0.9149, 0.9565, 1.0000, 1.0454, 1.0930, 1.1429, 1.1952, 1.2502, 1.3081, 1.3690]),
     "ss_cold": dict(
-        vdd=1.14, r1=8142, c1=32.970, c2=0.8710, r3=1808, c3=0.2192, g=0.9222,
-        ta=[333.73, 331.80, 323.50, 310.77, 298.96, 292.71, 291.96, 291.58, 291.12],
-        tb=[550.47, 548.62, 539.73, 526.19, 513.75, 507.32, 506.71, 506.21, 505.64],
-        w=[0.0000, 0.0596, 0.1208, 0.1836, 0.2474, 0.3125, 0.3783, 0.4450, 0.5126, 0.5807, 0.6495, 0.7188, 0.7885, 0.8585, 0.9290, 1.0000],
+        vdd=1.14, vt_pre=0.5668, r1=8142, c1=32.970, c2=0.8710, r3=1808, c3=0.2192, g=0.9127,
+        ta=[339.96, 338.04, 329.55, 316.55, 304.57, 298.25, 297.65, 297.24, 296.78],
+        tb=[561.31, 559.50, 550.50, 536.84, 524.20, 517.62, 517.06, 516.59, 516.09],
+        w=[0.0000, 0.0601, 0.1216, 0.1846, 0.2487, 0.3138, 0.3797, 0.4464, 0.5139, 0.5819, 0.6505, 0.7195, 0.7890, 0.8589, 0.9291, 1.0000],
         iup=[133.33, 133.30, 133.27, 133.24, 133.19, 133.00, 132.42, 128.19, 0.00],
         cvt=[1.061, 1.018, 0.881, 0.677, 0.486, 0.381, 0.373, 0.365, 0.357],
         scale=[0.7021, 0.7344, 0.7680, 0.8028, 0.8391, 0.8769, 0.9162, 0.9572, 1.0000, 1.0447, 1.0915, 1.1406, 1.1920, 1.2459, 1.3027, 1.3624]),
     "ff_hot": dict(
-        vdd=1.26, r1=10115, c1=27.033, c2=0.7340, r3=2249, c3=0.1835, g=0.8181,
-        ta=[259.46, 258.47, 256.60, 252.03, 242.34, 232.20, 224.53, 222.37, 221.87],
-        tb=[411.92, 410.80, 408.87, 404.08, 393.68, 382.84, 374.57, 372.40, 371.86],
-        w=[0.0000, 0.0592, 0.1208, 0.1839, 0.2478, 0.3126, 0.3784, 0.4450, 0.5124, 0.5804, 0.6490, 0.7183, 0.7880, 0.8581, 0.9288, 1.0000],
+        vdd=1.26, vt_pre=0.6262, r1=10115, c1=27.033, c2=0.7340, r3=2249, c3=0.1835, g=0.8059,
+        ta=[257.31, 256.30, 254.47, 249.92, 240.34, 230.29, 222.74, 220.53, 220.02],
+        tb=[408.08, 406.94, 405.01, 400.22, 389.94, 379.16, 370.97, 368.79, 368.26],
+        w=[0.0000, 0.0590, 0.1203, 0.1833, 0.2470, 0.3118, 0.3776, 0.4441, 0.5115, 0.5797, 0.6483, 0.7178, 0.7875, 0.8578, 0.9286, 1.0000],
         iup=[118.93, 118.94, 118.94, 118.92, 118.82, 118.65, 118.29, 112.71, -0.13],
         cvt=[1.206, 1.169, 1.118, 1.014, 0.795, 0.574, 0.405, 0.371, 0.361],
-        scale=[0.6993, 0.7318, 0.7656, 0.8008, 0.8374, 0.8755, 0.9152, 0.9567, 1.0000, 1.0453, 1.0927, 1.1425, 1.1947, 1.2495, 1.3073, 1.3681]),
+        scale=[0.6993, 0.7318, 0.7656, 0.8008, 0.8374, 0.8755, 0.9152, 0.9567, 1.0000, 1.0453, 1.0927, 1.1425, 1.1947, 1.2495, 1.3072, 1.3681]),
 }
 
 
@@ -110,7 +109,8 @@ def fit_entry(path):
     """One corner's FIT entry from bench model's record of its fit (fit.json in the bench's
     work folder, bench/model.py save_fit): VDD, the filter at its calibrated code, the ring's
     ta, tb and w, the pump's I_UP at TRIM 1000 (uA) and the ring's C_VT (pF) on the ring
-    fit's nine VT points, the pump's scale by TRIM and its filter-loaded gain g."""
+    fit's nine VT points, the pump's scale by TRIM and its filter-loaded gain g, and the VT
+    that PRESET holds."""
     f = json.loads(Path(path).read_text())
     try:
         r, p, lp = f["ring"], f["pump"], f["lpf"]
@@ -125,7 +125,7 @@ def fit_entry(path):
             u = (v - xs[k]) / (xs[k + 1] - xs[k])
             return ys[k] + u * (ys[k + 1] - ys[k])
 
-        return dict(vdd=round(grid[-1], 6), r1=lp["r1"], c1=lp["c1"] * 1e12,
+        return dict(vdd=round(grid[-1], 6), vt_pre=p["vt_preset"], r1=lp["r1"], c1=lp["c1"] * 1e12,
                     c2=lp["c2"] * 1e12, r3=lp["r3"], c3=lp["c3"] * 1e12, ta=r["ta"],
                     tb=r["tb"], w=r["w"], iup=[at(v) * 1e6 for v in grid],
                     cvt=[c * 1e12 for c in r["cvt"]], scale=p["trim_scale"], g=p["gain"])
@@ -143,8 +143,9 @@ def fit_text(paths):
         e = fit_entry(path)
         out += [
             f'    "{c}": dict(',
-            f"        vdd={e['vdd']:.2f}, r1={e['r1']:.0f}, c1={e['c1']:.3f}, c2={e['c2']:.4f}, "
-            f"r3={e['r3']:.0f}, c3={e['c3']:.4f}, g={e['g']:.4f},",
+            f"        vdd={e['vdd']:.2f}, vt_pre={e['vt_pre']:.4f}, r1={e['r1']:.0f}, "
+            f"c1={e['c1']:.3f}, c2={e['c2']:.4f}, r3={e['r3']:.0f}, c3={e['c3']:.4f}, "
+            f"g={e['g']:.4f},",
             f"        ta={row(e['ta'], '{:.2f}')},",
             f"        tb={row(e['tb'], '{:.2f}')},",
             f"        w={row(e['w'], '{:.4f}')},",
@@ -180,11 +181,13 @@ def ring_kv(c, band, vt, dv=0.01):
 
 
 def search(c, f):
-    """(band, pos) as band_search picks them: counts of DIV / 16 in 64 REF cycles at
-    VT = VDD/2, B the slowest band whose count is at or above the target, the nearer of B and
-    B + 1, pos = floor(target - count) + 2 clamped to 0..3."""
-    vmid = FIT[c]["vdd"] / 2
-    cnt = [math.floor(ring_f(c, b, vmid) * 64 / FREF / 16) - COUNT_OFFSET for b in range(16)]
+    """(band, pos) as band_search picks them: counts of DIV / 16 in 64 REF cycles at the VT
+    that PRESET holds (each the floor of the ring's expected count; a count can come one edge
+    from it, which table() covers by the neighbouring positions), B the slowest band whose
+    count is at or above the target, the nearer of B and B + 1, pos = floor(target - count) + 2
+    clamped to 0..3."""
+    vpre = FIT[c]["vt_pre"]
+    cnt = [math.floor(ring_f(c, b, vpre) * 64 / FREF / 16) for b in range(16)]
     tgt = 4 * (f / FREF) * (1 - DEPTH / 2)
     kept = [b for b in range(16) if cnt[b] >= tgt]
     b = max(kept) if kept else 0
@@ -269,8 +272,7 @@ def table():
             if (b, p) not in cs:
                 continue
             # the entry's own cases and its in-band neighbours' (position +-1): the search's
-            # count can fall one from the estimate's (COUNT_OFFSET is inferred from runs;
-            # bench model at ff_hot took position 0 where this estimate put 1)
+            # count can fall one edge from the estimate's
             lst = [(c, f, b) for q in (p - 1, p, p + 1) for (c, f) in cs.get((b, q), [])]
             tab[b][p] = best_code(lst)
     filled = [[(b, p) not in cs for p in range(4)] for b in range(16)]

@@ -601,7 +601,8 @@ class TrimTableFit(unittest.TestCase):
         rec = dict(ring=dict(grid=grid, cvt=[0.5e-12 + 0.01e-12 * k for k in range(9)],
                              ta=[300.0] * 9, tb=[500.0] * 9, w=[k / 15 for k in range(16)]),
                    pump=dict(vt=vt, iup=[100e-6 + 50e-6 * v for v in vt],
-                             trim_scale=[0.7 + 0.05 * k for k in range(16)], gain=0.85),
+                             trim_scale=[0.7 + 0.05 * k for k in range(16)], gain=0.85,
+                             vt_preset=0.5963),
                    lpf=dict(r1=9000.0, c1=30e-12, c2=0.8e-12, r3=2000.0, c3=0.2e-12))
         p = Path(d) / "fit.json"
         p.write_text(json.dumps(rec))
@@ -614,6 +615,7 @@ class TrimTableFit(unittest.TestCase):
         self.assertAlmostEqual(e["c1"], 30.0)
         self.assertAlmostEqual(e["c2"], 0.8)
         self.assertAlmostEqual(e["g"], 0.85)
+        self.assertAlmostEqual(e["vt_pre"], 0.5963)
         for k, v in enumerate([1.2 * k / 8 for k in range(9)]):
             self.assertAlmostEqual(e["iup"][k], 100.0 + 50.0 * v, delta=1e-9)
         self.assertAlmostEqual(e["cvt"][3], 0.53, delta=1e-12)

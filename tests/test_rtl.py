@@ -110,14 +110,16 @@ class TrimTable(unittest.TestCase):
         self.assertLess(tt.cost(3.9e6), tt.cost(4.95e6))   # each side against its own limit
 
     def test_search_band_and_position(self):
+        # counts at the VT that PRESET holds (vt_pre), each the floor of the expected count
         c = "tt"
-        f6 = tt.ring_f(c, 6, tt.FIT[c]["vdd"] / 2)
-        cnt = int(f6 * 64 / tt.FREF / 16) - tt.COUNT_OFFSET
+        vpre = tt.FIT[c]["vt_pre"]
+        f6 = tt.ring_f(c, 6, vpre)
+        cnt = int(f6 * 64 / tt.FREF / 16)
         scale = 4 / tt.FREF * (1 - tt.DEPTH / 2)
         for left, pos in ((0.5, 2), (-0.5, 1), (-1.5, 0), (1.5, 3)):
             self.assertEqual(tt.search(c, (cnt + left) / scale), (6, pos), left)
-        # nearer band 7's count (4.4 counts below band 6's at tt): band 7
-        cnt7 = int(tt.ring_f(c, 7, tt.FIT[c]["vdd"] / 2) * 64 / tt.FREF / 16) - tt.COUNT_OFFSET
+        # nearer band 7's count (4 counts below band 6's at tt): band 7
+        cnt7 = int(tt.ring_f(c, 7, vpre) * 64 / tt.FREF / 16)
         self.assertEqual(cnt - cnt7, 4)
         self.assertEqual(tt.search(c, (cnt - 2.5) / scale)[0], 7)
         # and band 5's, 4.6 counts above: band 5
@@ -126,7 +128,7 @@ class TrimTable(unittest.TestCase):
     def test_bw_rises_with_the_code(self):
         # the closed loop's bandwidth is not proportional to Icp (the filter's poles and the
         # ring's load on VT stay), but it rises with every code step and less than Icp does
-        c, f, b = "ss_hot", 2.96e9, 1
+        c, f, b = "ss_hot", 2.96e9, 0
         bws = [tt.bw(c, f, b, k) for k in range(16)]
         for k in range(15):
             self.assertGreater(bws[k + 1], bws[k], k)

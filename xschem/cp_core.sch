@@ -20,7 +20,9 @@ run near weak inversion (~0.38 uA/um at L = 0.5u); mirror Vds ~0.1 V at tt.
 Dump buffer: unity gain, complementary input pairs (an NMOS pair alone fails at VT = 0.25 V, a PMOS
 pair at 0.95 V), one stage, 2 pF on DUMP as its dominant pole; sources or sinks up to ~80 uA, the
 rest of a 125 uA step comes from the 2 pF for the ~0.5 ns of a pulse.
-PRESET high: the buffer follows VMID instead of VT, and DUMP is tied to VT.
+PRESET high: the buffer follows VMID instead of VT, DUMP is tied to VT, and the UP source, the DN sink
+and the bleed are off (their cascode gates pulled to the rails), so the detector, which keeps running
+during the band search, moves no charge and VT holds at the buffer's output.
 Op-amp tails from an rppd-fed NMOS diode (starts without the loop).} -100 -700 0 0 0.25 0.25 {}
 T {control inverters (static)} -60 -120 0 0 0.3 0.3 {}
 T {segment gate switches: PUk = PG when TRIMk = 1 (output side), PRk = PG when TRIMk = 0
@@ -631,12 +633,12 @@ w=8u
 l=0.25u
 ng=1
 m=24}
-C {lab_pin.sym} 2380 990 0 0 {name=l124 lab=VPC}
+C {lab_pin.sym} 2380 990 0 0 {name=l124 lab=VPCU}
 C {lab_pin.sym} 2420 990 0 1 {name=l125 lab=VDD}
 N 2420 1020 2420 1090 {lab=IUP}
 T {MU0: fixed part, 36 units; 2.87 uA a unit, Vds ~0.08 V} 1840 1140 0 0 0.2 0.2 {}
 T {MU1..MU4: segments 1, 2, 4, 8, on when TRIMk = 1} 1840 1156 0 0 0.2 0.2 {}
-T {MUC: cascode, 192u/0.25u for ~0.08 V at 177 uA} 1840 1172 0 0 0.2 0.2 {}
+T {MUC: cascode, 192u/0.25u for ~0.08 V at 177 uA; gate VPCU (VPC, or VDD during PRESET)} 1840 1172 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 900 0 0 {name=MC0
 model=sg13_lv_pmos
 spiceprefix=X
@@ -742,7 +744,7 @@ w=4u
 l=0.25u
 ng=1
 m=12}
-C {lab_pin.sym} 3280 1100 0 0 {name=l150 lab=VNC}
+C {lab_pin.sym} 3280 1100 0 0 {name=l150 lab=VNCD}
 C {lab_pin.sym} 3320 1100 0 1 {name=l151 lab=VSS}
 N 3320 1070 3320 1020 {lab=IDN}
 N 3320 1130 3320 1145 {lab=ND}
@@ -765,7 +767,7 @@ w=4u
 l=0.25u
 ng=1
 m=1}
-C {lab_pin.sym} 3480 1100 0 0 {name=l156 lab=VNC}
+C {lab_pin.sym} 3480 1100 0 0 {name=l156 lab=VNCD}
 C {lab_pin.sym} 3520 1100 0 1 {name=l157 lab=VSS}
 N 3520 1070 3520 1020 {lab=VT}
 N 3520 1020 3600 1020 {lab=VT}
@@ -785,7 +787,7 @@ C {lab_pin.sym} 3520 1220 0 1 {name=l161 lab=VSS}
 T {MNR: reference, 2.66 uA a unit, Vds ~0.08 V; MNRC: cascode of the diode} 2940 1330 0 0 0.2 0.2 {}
 T {MND: DN sink, twin of MNR; MNDC: DN cascode, drain IDN (to cp_sw)} 2940 1346 0 0 0.2 0.2 {}
 T {MNB: bleed, 2 units = 4.26% of Icp; MNBC: bleed cascode (density 1/2 of the others:} 2940 1362 0 0 0.2 0.2 {}
-T {headroom is ample at VT >= 0.25 V)} 2940 1378 0 0 0.2 0.2 {}
+T {headroom is ample at VT >= 0.25 V); MNDC, MNBC gates VNCD (VNC, or VSS during PRESET)} 2940 1378 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3800 900 0 0 {name=MS1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -1212,3 +1214,88 @@ C {lab_pin.sym} 6850 850 0 1 {name=l245 lab=VT}
 N 6850 940 6850 970 {lab=DUMP}
 C {lab_pin.sym} 6850 970 0 1 {name=l246 lab=DUMP}
 T {MPSN: ~100 Ohm: buffer current into C1, C2; MPSP: PMOS half of the preset TG} 6760 1010 0 0 0.2 0.2 {}
+T {PRESET: the pump's cascode gates} 3740 1200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 1300 0 0 {name=MCUN
+model=sg13_lv_nmos
+spiceprefix=X
+w=1u
+l=0.13u
+ng=1
+m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 1300 0 0 {name=MCUP
+model=sg13_lv_pmos
+spiceprefix=X
+w=2u
+l=0.13u
+ng=1
+m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 1300 0 0 {name=MCUH
+model=sg13_lv_pmos
+spiceprefix=X
+w=0.5u
+l=0.13u
+ng=1
+m=1}
+C {lab_pin.sym} 3780 1300 0 0 {name=l250 lab=PRB}
+C {lab_pin.sym} 3820 1300 0 1 {name=l251 lab=VSS}
+C {lab_pin.sym} 3880 1300 0 0 {name=l252 lab=PRESET}
+C {lab_pin.sym} 3920 1300 0 1 {name=l253 lab=VDD}
+C {lab_pin.sym} 3980 1300 0 0 {name=l254 lab=PRB}
+C {lab_pin.sym} 4020 1300 0 1 {name=l255 lab=VDD}
+C {lab_pin.sym} 4020 1250 0 1 {name=l256 lab=VDD}
+N 4020 1270 4020 1250 {lab=VDD}
+N 3820 1270 3820 1250 {lab=VPC}
+N 3920 1270 3920 1250 {lab=VPC}
+N 3820 1250 3920 1250 {lab=VPC}
+C {lab_pin.sym} 3820 1250 0 0 {name=l257 lab=VPC}
+N 3820 1330 3820 1350 {lab=VPCU}
+N 3920 1330 3920 1350 {lab=VPCU}
+N 4020 1330 4020 1350 {lab=VPCU}
+N 3820 1350 3920 1350 {lab=VPCU}
+N 3920 1350 4020 1350 {lab=VPCU}
+C {lab_pin.sym} 3820 1350 0 0 {name=l258 lab=VPCU}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 1480 0 0 {name=MCDN
+model=sg13_lv_nmos
+spiceprefix=X
+w=1u
+l=0.13u
+ng=1
+m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 1480 0 0 {name=MCDP
+model=sg13_lv_pmos
+spiceprefix=X
+w=2u
+l=0.13u
+ng=1
+m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1480 0 0 {name=MCDL
+model=sg13_lv_nmos
+spiceprefix=X
+w=0.5u
+l=0.13u
+ng=1
+m=1}
+C {lab_pin.sym} 3780 1480 0 0 {name=l260 lab=PRB}
+C {lab_pin.sym} 3820 1480 0 1 {name=l261 lab=VSS}
+C {lab_pin.sym} 3880 1480 0 0 {name=l262 lab=PRESET}
+C {lab_pin.sym} 3920 1480 0 1 {name=l263 lab=VDD}
+C {lab_pin.sym} 3980 1480 0 0 {name=l264 lab=PRESET}
+C {lab_pin.sym} 4020 1480 0 1 {name=l265 lab=VSS}
+N 3820 1450 3820 1430 {lab=VNC}
+N 3920 1450 3920 1430 {lab=VNC}
+N 3820 1430 3920 1430 {lab=VNC}
+C {lab_pin.sym} 3820 1430 0 0 {name=l266 lab=VNC}
+N 3820 1510 3820 1530 {lab=VNCD}
+N 3920 1510 3920 1530 {lab=VNCD}
+N 3820 1530 3920 1530 {lab=VNCD}
+N 3920 1530 4020 1530 {lab=VNCD}
+N 4020 1450 4020 1430 {lab=VNCD}
+N 4020 1430 4060 1430 {lab=VNCD}
+N 4060 1430 4060 1530 {lab=VNCD}
+N 4020 1530 4060 1530 {lab=VNCD}
+C {lab_pin.sym} 3820 1530 0 0 {name=l267 lab=VNCD}
+C {lab_pin.sym} 4020 1510 0 1 {name=l268 lab=VSS}
+T {MCUN, MCUP: TG from VPC to MUC's gate (as the preset input TG, MIVN and MIVP); MCUH: VPCU to VDD} 3740 1560 0 0 0.2 0.2 {}
+T {in PRESET, turning the UP source off. MCDN, MCDP: TG from VNC to MNDC's and MNBC's gates;} 3740 1576 0 0 0.2 0.2 {}
+T {MCDL: VNCD to VSS in PRESET, turning the DN sink and the bleed off. The pump's reference loop} 3740 1592 0 0 0.2 0.2 {}
+T {(PG, VPC, VNC) keeps running, so Icp is there at once when PRESET falls. Static: small pulls.} 3740 1608 0 0 0.2 0.2 {}

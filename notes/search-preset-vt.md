@@ -61,3 +61,40 @@ gives 5.8 MHz.
   check assume counts at VMID.
 - The TRIM table's model: its ring was the idealised fit, its counts VDD/2 less an inferred
   offset.
+
+## Fix
+
+- cp_core (xschem/cp_core.sch): PRESET turns the UP source, the DN sink and the bleed off by
+  pulling their cascode gates to the rails (VPCU from VPC to VDD, VNCD from VNC to VSS, each
+  through a transmission gate as the preset input's); the reference loop (PG, VPC, VNC) keeps
+  running, so Icp is there as soon as PRESET falls. DC as above, with PRESET on: VT 0.5963,
+  0.5652, 0.6275, 0.5664, 0.6260 V at tt, ss_hot, ff_cold, ss_cold, ff_hot, the same to 0.3 mV
+  with DN or UP held on, within 3 to 4 mV of VMID. The transient at ss_cold above: 0.5662 V
+  (VMID 0.5698 V). The pump on its filter moves a little (bench model's filter-loaded fit):
+  icp_eff -2.0% at tt, ss_hot and ff_cold, -1.0% at ss_cold, -1.5% at ff_hot; the zero +2 to
+  +6 ps.
+- The TRIM table (rtl/trim_table.py, rtl/trim_pkg.sv) re-derived from bench model's fits of
+  the mended cell at the five corners (the ring as bench osc runs it), the search's counts
+  taken at the VT that PRESET holds (the fit's vt_preset), no count offset.
+
+After the fix (hand runs, schematic, the mended cell and table):
+
+| corner | reach_margin (edges) | bw_min to bw_max (MHz) | peaking (dB) | step_err_ps |
+|---|---|---|---|---|
+| tt | 1.65 | 4.267 to 4.719 | 1.378 | 26.86 |
+| ss_hot | 2.13 | 4.309 to 4.599 | 1.651 | 34.03 |
+| ff_cold | 2.22 | 4.385 to 4.642 | 1.245 | 20.64 |
+| ss_cold | 1.46 | 4.412 to 4.873 | 1.313 | 33.84 |
+| ff_hot | 2.79 | 4.546 to 4.630 | 1.410 | 24.39 |
+
+No cold start ended in FAULT, before or after; cold lock 6.99 to 8.60 us, spread 0.5051 to
+0.5121%, rj 9.53 to 11.88 ps after. phase_step stays missed at every corner; at ff_cold it read
+18.07 ps on the idealised ring fit (the CI of b382004), 25.52 ps on the ring as bench osc runs
+it before the fix and 20.64 ps after.
+
+The TRIM table's own estimate over the whole carrier sweep (2.80 to 2.99 GHz, 2.5 MHz steps,
+not only the rows' three carriers) falls to 2.56 MHz at ss_cold near 2.83 GHz, where band 4
+locks at VT 0.68 V and the ring's gain has fallen to 234 MHz/V (the varactor biases, design
+review W4; pending R2 and W4), even at TRIM 1111.
+
+The model's stall with the pump held off in the search: notes/model-preset-edge.md.

@@ -105,9 +105,10 @@ A cold start in a deck: hold rst_n low for a few REF cycles, release it, then wr
 ## The TRIM table
 
 TRIM = table[B][pos]: B the band the sequencer holds, pos band_search's leftover count (the
-target less B's count at VT = VDD/2, floor, + 2, clamped to 0..3; 25 MHz a step). Both are
+target less B's count at the VT that PRESET holds, within 4 mV of VMID at the five corners,
+floor, + 2, clamped to 0..3; 25 MHz a step). Both are
 needed: over the carriers (2.80 to 2.99 GHz) the band that reaches the carrier is a measure of
-the corner (bands 0 to 4 at ss, 6 and 7 at tt, 9 to 14 at ff in bench model's fits), and pos
+the corner (bands 0 to 4 at ss, 5 to 8 at tt, 9 to 15 at ff in bench model's fits), and pos
 of the locked VT, on which the ring's gain depends by up to 1.3 x within a band (the gain at
 2.960 GHz is 384 to 514 MHz/V over the five corners, so a table of the carrier alone would
 leave the bandwidth spread over 1.27 x). The reset values (`trim_pkg.sv`) are written by
@@ -228,5 +229,5 @@ The same Verilator bench on a copy of rtl/ with tests/faults/seq_loss_at_once.pa
 
 Not done: the flow (timing of the DIV paths at 307 MHz is not met yet; TRIP's falling-edge
 flops add a half-cycle path into rc_cal). The TRIM table's codes rest on bench model's fits of
-the netlists of 04:34 UTC and on an estimate of the bandwidth (k Icp Kv R1 / N), not on loop
-runs at every entry; bench model's runs are in notes/model-trim-by-band.md.
+the netlists of 20:25 UTC, 2026-12-22 (notes/search-preset-vt.md) and on the linear loop's
+estimate of the bandwidth, not on loop runs at every entry.
