@@ -73,6 +73,11 @@ LOCK_LIMIT = 15e-6                 # the cold_lock row's bound: runs last 3 us b
 T_RST = 40e-9                      # rst_n released
 REF_START = 1e-9                   # the first reference edge
 TMAX = 2e-9                        # largest time step (the divider bounds its own near edges)
+# a behavioural run whose simulated time stands still for STALL_S s is run again with the next
+# largest step (ngspice's time stepping can stall there: notes/model-preset-edge.md); the
+# retry is printed, and a run that stalls at every one fails
+TMAX_RETRY = (1.5e-9, 1e-9)
+STALL_S = 60
 CTRL_SSC = 0x7                     # EN, AUTO, SSC_EN
 CTRL_AUTO = 0x3                    # EN, AUTO
 A_CTRL, A_FREQ = 0x00, 0x04
@@ -195,10 +200,19 @@ def logic_run(wd, fit, va, lib, vdd, name, fc, ctrl, tstop, steps=(), t_trip=Non
     word = int(round(fc / FREF * 2**20))
     taken = deck.apb_source(src, T_RST, [(A_FREQ, word), (A_CTRL, ctrl)], nominal)
     run = dict(name=name, vdd=vdd, src=str(src), ref=str(Path(wd) / f"{name}_ref.txt"),
-               edges=edges, tstop=tstop, tmax=TMAX, t_trip=t_trip, th0=th0)
-    # a run takes 3 to 20 CPU s: a stall in the time stepping fails here, not at the bench's
-    # own limit
-    out = sl.run(wd, name, deck.logic_deck(fit, run, va, lib), timeout=600)
+               edges=edges, tstop=tstop, t_trip=t_trip, th0=th0)
+    # a run takes 3 to 25 CPU s
+    for k, tmax in enumerate((TMAX,) + TMAX_RETRY):
+        run["tmax"] = tmax
+        try:
+            out = sl.run(wd, name, deck.logic_deck(fit, run, va, lib), timeout=900,
+                         stall=STALL_S)
+            break
+        except sl.Stalled as e:
+            if k == len(TMAX_RETRY):
+                raise
+            print(f"# {name}: {e}; run again with a largest step of "
+                  f"{TMAX_RETRY[k] * 1e9:.1f} ns", flush=True)
     for line in out.splitlines():
         if "unrecognized parameter" in line or "Model issue" in line:
             raise sl.BenchError(f"{name}: ngspice said: {line.strip()}")

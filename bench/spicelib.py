@@ -110,21 +110,69 @@ ERROR_PAT = re.compile(r"(^\s*error|Error:|ERROR|no such vector|could not find|"
                        r"simulation\(s\) aborted|fails|failed)", re.I | re.M)
 
 
-def run(wd, name, deck, timeout=3600, allow=()):
+class Stalled(BenchError):
+    """ngspice's transient made no progress for the given time (its progress line, the
+    simulated time to five digits, printed unchanged)."""
+
+
+REFVAL = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
+
+
+def _run_watched(cmd, wd, env, timeout, stall):
+    """Run cmd, reading its output as it comes; kill it and raise Stalled when the simulated
+    time it prints (ngspice's "Reference value", every 0.25 s of its CPU) has not changed for
+    `stall` s. Returns (returncode, output)."""
+    import select
+    import time
+    p = subprocess.Popen(cmd, cwd=wd, env=env, stdout=subprocess.PIPE,
+                         stderr=subprocess.STDOUT)
+    chunks, tail = [], ""
+    last, since, t0 = None, time.time(), time.time()
+    while True:
+        r, _, _ = select.select([p.stdout], [], [], 1.0)
+        if r:
+            b = os.read(p.stdout.fileno(), 65536)
+            if not b:
+                break
+            text = b.decode(errors="replace")
+            chunks.append(text)
+            vals = REFVAL.findall(tail + text)
+            tail = text[-80:]
+            if vals and vals[-1] != last:
+                last, since = vals[-1], time.time()
+        now = time.time()
+        if now - t0 > timeout or now - since > stall:
+            p.kill()
+            p.wait()
+            if now - t0 > timeout:
+                raise BenchError(f"ngspice timed out after {timeout} s")
+            raise Stalled(f"ngspice made no progress for {stall} s at t = {last} s")
+    return p.wait(), "".join(chunks)
+
+
+def run(wd, name, deck, timeout=3600, allow=(), stall=None):
     """Write deck NAME.sp in wd, run ngspice in batch mode there, return its output.
 
     Raises BenchError on a non-zero exit, a time-out or an error line in the output
-    (lines matching a pattern in `allow` are let through)."""
+    (lines matching a pattern in `allow` are let through); with `stall` (s), Stalled when a
+    transient's simulated time does not move for that long."""
     wd = Path(wd)
     spiceinit(wd)
     sp = wd / f"{name}.sp"
     sp.write_text(deck)
     env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        r = subprocess.run(["ngspice", "-b", sp.name], cwd=wd, env=env, capture_output=True,
-                           text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice timed out after {timeout} s")
+    if stall is not None:
+        try:
+            code, out = _run_watched(["ngspice", "-b", sp.name], wd, env, timeout, stall)
+        except BenchError as e:
+            raise type(e)(f"{name}: {e}")
+        r = subprocess.CompletedProcess([], code, out, "")
+    else:
+        try:
+            r = subprocess.run(["ngspice", "-b", sp.name], cwd=wd, env=env, capture_output=True,
+                               text=True, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{name}: ngspice timed out after {timeout} s")
     out = r.stdout + r.stderr
     (wd / f"{name}.log").write_text(out)
     if r.returncode != 0:

@@ -5,32 +5,32 @@
 // ss_hot, ff_cold, ss_cold and ff_hot put that band and position on a carrier of 2.80 to
 // 2.99 GHz (* : reached by none of them, interpolated along the band).
 //   TRIM by position 0 1 2 3:
-//   band  0:  4   4   4   5 
+//   band  0:  3   4   4   5 
 //   band  1:  5   5   5   6 
-//   band  2:  2   2   5*  7*
-//   band  3:  3   3   5   8 
-//   band  4:  4*  4* 15  15 
+//   band  2:  1   1   5*  7*
+//   band  3:  2   3   5   8 
+//   band  4:  3*  4* 14  14 
 //   band  5:  4*  4* 10* 10*
-//   band  6:  5   5   6   6 
-//   band  7:  6   6   6   7 
-//   band  8:  7*  7*  7*  8 
+//   band  6:  5   5   5   6 
+//   band  7:  6   6   6   6 
+//   band  8:  6*  6*  6*  8 
 //   band  9:  7*  7*  7*  8*
-//   band 10:  8   8   8   8 
+//   band 10:  7   7   7   8 
 //   band 11:  8   8   8   8 
-//   band 12:  7   8*  9   9 
-//   band 13:  8   8   8   8 
-//   band 14:  8   8   8   9 
+//   band 12:  6   8*  9   9 
+//   band 13:  7   7   7   8 
+//   band 14:  8   8   8   8 
 //   band 15:  8*  8*  9   9 
 // The estimate by corner over 2.80 to 2.99 GHz, and at 2.815, 2.960 and 2.990 GHz (the
 // linear loop on the fits; not a loop run):
-//   tt      4.24 to 4.75 MHz, peaking 1.38 dB; band 7 pos 0 TRIM 6 4.72 MHz 1.32 dB, band 6 pos 2 TRIM 6 4.41 MHz 1.35 dB, band 6 pos 3 TRIM 6 4.68 MHz 1.28 dB
-//   ss_hot  4.24 to 4.75 MHz, peaking 1.67 dB; band 1 pos 1 TRIM 5 4.55 MHz 1.64 dB, band 0 pos 3 TRIM 5 4.55 MHz 1.61 dB, band 0 pos 3 TRIM 5 4.45 MHz 1.59 dB
-//   ff_cold 4.27 to 4.76 MHz, peaking 1.27 dB; band 15 pos 3 TRIM 9 4.59 MHz 1.19 dB, band 13 pos 3 TRIM 8 4.58 MHz 1.20 dB, band 12 pos 0 TRIM 7 4.65 MHz 1.22 dB
-//   ss_cold 2.56 to 5.11 MHz, peaking 1.85 dB; band 4 pos 3 TRIM 15 4.45 MHz 1.27 dB, band 2 pos 0 TRIM 2 4.78 MHz 1.26 dB, band 2 pos 1 TRIM 2 4.28 MHz 1.34 dB
-//   ff_hot  4.18 to 4.75 MHz, peaking 1.52 dB; band 12 pos 3 TRIM 9 4.67 MHz 1.36 dB, band 10 pos 2 TRIM 8 4.49 MHz 1.42 dB, band 10 pos 3 TRIM 8 4.70 MHz 1.36 dB
+//   tt      4.29 to 4.82 MHz, peaking 1.37 dB; band 7 pos 0 TRIM 6 4.81 MHz 1.31 dB, band 6 pos 2 TRIM 5 4.29 MHz 1.37 dB, band 6 pos 3 TRIM 6 4.77 MHz 1.26 dB
+//   ss_hot  4.31 to 4.80 MHz, peaking 1.68 dB; band 1 pos 1 TRIM 5 4.62 MHz 1.63 dB, band 0 pos 3 TRIM 5 4.62 MHz 1.59 dB, band 0 pos 3 TRIM 5 4.53 MHz 1.58 dB
+//   ff_cold 4.27 to 4.76 MHz, peaking 1.27 dB; band 15 pos 3 TRIM 9 4.68 MHz 1.17 dB, band 13 pos 3 TRIM 8 4.68 MHz 1.19 dB, band 12 pos 0 TRIM 6 4.53 MHz 1.24 dB
+//   ss_cold 2.49 to 4.93 MHz, peaking 1.89 dB; band 4 pos 3 TRIM 14 4.30 MHz 1.30 dB, band 2 pos 0 TRIM 1 4.62 MHz 1.29 dB, band 2 pos 1 TRIM 1 4.14 MHz 1.37 dB
+//   ff_hot  4.22 to 4.78 MHz, peaking 1.51 dB; band 12 pos 3 TRIM 9 4.74 MHz 1.35 dB, band 10 pos 2 TRIM 7 4.37 MHz 1.44 dB, band 10 pos 3 TRIM 8 4.78 MHz 1.34 dB
 
 `timescale 1ns / 1ps
 
 package trim_pkg;
-  localparam logic [255:0] TRIM_DEFAULT = 256'h9988988888889987888888888777877776666655aa44ff448533752265555444;
+  localparam logic [255:0] TRIM_DEFAULT = 256'h9988888887779986888887778777866666666555aa44ee438532751165555443;
 endpackage

@@ -642,5 +642,42 @@ class SearchOutcome(unittest.TestCase):
         self.assertIsNone(bm.search_outcome(dict(ring={}), w))
 
 
+class StallWatch(unittest.TestCase):
+    """bench/spicelib.py's watched run: a transient whose printed time stands still is stopped."""
+
+    def cmd(self, script):
+        return [sys.executable, "-c", script]
+
+    def test_standing_time_is_a_stall(self):
+        import os
+        script = ("import sys, time\n"
+                  "for k in range(100):\n"
+                  "    sys.stdout.write(' Reference value :  4.47100e-06\\r'); sys.stdout.flush()\n"
+                  "    time.sleep(0.1)\n")
+        with self.assertRaises(sl.Stalled):
+            sl._run_watched(self.cmd(script), ".", dict(os.environ), timeout=30, stall=2)
+
+    def test_moving_time_runs_to_its_end(self):
+        import os
+        script = ("import sys, time\n"
+                  "for k in range(30):\n"
+                  "    sys.stdout.write(' Reference value :  %.5e\\r' % (k * 1e-7)); sys.stdout.flush()\n"
+                  "    time.sleep(0.1)\n"
+                  "print('length(time) = 30')\n")
+        code, out = sl._run_watched(self.cmd(script), ".", dict(os.environ), timeout=30, stall=2)
+        self.assertEqual(code, 0)
+        self.assertIn("length(time) = 30", out)
+
+    def test_time_out_is_not_a_stall(self):
+        import os
+        script = ("import sys, time\n"
+                  "for k in range(100):\n"
+                  "    sys.stdout.write(' Reference value :  %.5e\\r' % (k * 1e-7)); sys.stdout.flush()\n"
+                  "    time.sleep(0.1)\n")
+        with self.assertRaises(sl.BenchError) as cm:
+            sl._run_watched(self.cmd(script), ".", dict(os.environ), timeout=2, stall=30)
+        self.assertNotIsInstance(cm.exception, sl.Stalled)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -1218,14 +1218,14 @@ T {PRESET: the pump's cascode gates} 3740 1200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3800 1300 0 0 {name=MCUN
 model=sg13_lv_nmos
 spiceprefix=X
-w=1u
+w=16u
 l=0.13u
 ng=1
 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 1300 0 0 {name=MCUP
 model=sg13_lv_pmos
 spiceprefix=X
-w=2u
+w=32u
 l=0.13u
 ng=1
 m=1}
@@ -1257,14 +1257,14 @@ C {lab_pin.sym} 3820 1350 0 0 {name=l258 lab=VPCU}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3800 1480 0 0 {name=MCDN
 model=sg13_lv_nmos
 spiceprefix=X
-w=1u
+w=16u
 l=0.13u
 ng=1
 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 1480 0 0 {name=MCDP
 model=sg13_lv_pmos
 spiceprefix=X
-w=2u
+w=32u
 l=0.13u
 ng=1
 m=1}
@@ -1295,7 +1295,8 @@ N 4060 1430 4060 1530 {lab=VNCD}
 N 4020 1530 4060 1530 {lab=VNCD}
 C {lab_pin.sym} 3820 1530 0 0 {name=l267 lab=VNCD}
 C {lab_pin.sym} 4020 1510 0 1 {name=l268 lab=VSS}
-T {MCUN, MCUP: TG from VPC to MUC's gate (as the preset input TG, MIVN and MIVP); MCUH: VPCU to VDD} 3740 1560 0 0 0.2 0.2 {}
-T {in PRESET, turning the UP source off. MCDN, MCDP: TG from VNC to MNDC's and MNBC's gates;} 3740 1576 0 0 0.2 0.2 {}
-T {MCDL: VNCD to VSS in PRESET, turning the DN sink and the bleed off. The pump's reference loop} 3740 1592 0 0 0.2 0.2 {}
-T {(PG, VPC, VNC) keeps running, so Icp is there at once when PRESET falls. Static: small pulls.} 3740 1608 0 0 0.2 0.2 {}
+T {MCUN, MCUP: TG from VPC to MUC's gate; MCUH: VPCU to VDD in PRESET, turning the UP source off.} 3740 1560 0 0 0.2 0.2 {}
+T {MCDN, MCDP: TG from VNC to MNDC's and MNBC's gates; MCDL: VNCD to VSS in PRESET, turning the DN} 3740 1576 0 0 0.2 0.2 {}
+T {sink and the bleed off. TGs wide (16u, 32u): the cascode gates stay tied to VPC and VNC through} 3740 1592 0 0 0.2 0.2 {}
+T {each pulse (the pump's slope on its filter within 0.3% of cascodes wired to VPC, VNC). The} 3740 1608 0 0 0.2 0.2 {}
+T {reference loop (PG, VPC, VNC) keeps running, so Icp is there when PRESET falls. Pulls: static, small.} 3740 1624 0 0 0.2 0.2 {}

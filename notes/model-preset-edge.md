@@ -35,8 +35,18 @@ written from the fits of the hand runs above: with the logic's outputs 1 ps afte
 edges, 7 of the 65 stalled (5 at tt, 2 at ss_hot, over 90 s each where the others took at most
 20 s); with 10 ps, none (at most 20 s); with 1 ps and a 1 ns step bound, none.
 
-Fix (model/deck.py `D_COSIM`): d_cosim's delay, the time from an input edge to the logic's
-outputs, is 10 ps in place of 1 ps (every other XSPICE delay stays 1 ps). The ratio word then
-reaches the divider 10 ps after DIV, far inside the 0.2 to 3 ns window the divider is proved
-for. A behavioural run that stalls still fails after 600 s (bench/model.py logic_run), not at
-the bench's own limit.
+Fix, first part (model/deck.py `D_COSIM`): d_cosim's delay, the time from an input edge to
+the logic's outputs, is 10 ps in place of 1 ps (every other XSPICE delay stays 1 ps). The ratio
+word then reaches the divider 10 ps after DIV, far inside the 0.2 to 3 ns window the divider
+is proved for.
+
+It did not hold alone: in the CI of c03ea82 a cold start of the planted fault lpf_rrep_double's
+copy (tt, 2.990 GHz, phase 0.50) stalled again and its bench failed on the 600 s limit, so the
+fault went uncaught. On the test set above, 1 ps with a 1.5 ns step bound stalled 3 of 65.
+
+Fix, second part (bench/spicelib.py `run` with `stall`, bench/model.py logic_run): ngspice's
+own progress line (the simulated time to five digits, printed every 0.25 s of its CPU) is
+read as the run goes; a behavioural run whose simulated time stands still for 60 s is stopped
+and run again with a largest step of 1.5 ns, then 1 ns, and the bench prints each such rerun;
+a run that stalls at all three fails the bench. tests/test_model.py StallWatch checks the
+watch on stand-in programs.

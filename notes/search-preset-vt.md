@@ -66,35 +66,44 @@ gives 5.8 MHz.
 
 - cp_core (xschem/cp_core.sch): PRESET turns the UP source, the DN sink and the bleed off by
   pulling their cascode gates to the rails (VPCU from VPC to VDD, VNCD from VNC to VSS, each
-  through a transmission gate as the preset input's); the reference loop (PG, VPC, VNC) keeps
+  through a transmission gate of 16u and 32u); the reference loop (PG, VPC, VNC) keeps
   running, so Icp is there as soon as PRESET falls. DC as above, with PRESET on: VT 0.5963,
-  0.5652, 0.6275, 0.5664, 0.6260 V at tt, ss_hot, ff_cold, ss_cold, ff_hot, the same to 0.3 mV
-  with DN or UP held on, within 3 to 4 mV of VMID. The transient at ss_cold above: 0.5662 V
-  (VMID 0.5698 V). The pump on its filter moves a little (bench model's filter-loaded fit):
-  icp_eff -2.0% at tt, ss_hot and ff_cold, -1.0% at ss_cold, -1.5% at ff_hot; the zero +2 to
-  +6 ps.
+  0.5652, 0.6275, 0.5664, 0.6262 V at tt, ss_hot, ff_cold, ss_cold, ff_hot, the same to 0.3 mV
+  with DN or UP held on, within 3 to 4 mV of VMID. The transient at ss_cold above (with the
+  first, narrow gates below): 0.5662 V (VMID 0.5698 V). The pump on its filter (bench model's
+  filter-loaded fit) against the cell before: icp_eff -0.3 to +0.1%, the zero 0.2 to 0.9 ps
+  earlier.
 - The TRIM table (rtl/trim_table.py, rtl/trim_pkg.sv) re-derived from bench model's fits of
   the mended cell at the five corners (the ring as bench osc runs it), the search's counts
   taken at the VT that PRESET holds (the fit's vt_preset), no count offset.
+
+A first cut of the gates, 1u and 2u as the preset input's, did not hold: the cascode gates
+then follow each pump pulse through the gates' resistance, and the pump's slope on its filter
+fell 2.0% at tt, ss_hot and ff_cold (the zero 2 to 6 ps later); in the CI of its commit
+model_tracking read 21.96% at tt (19.92% before, limit 20) and the pump-switch bench's charge
+deck at ss_cold found no operating point by gmin or source stepping (cp_sw's own run failed).
+With 4u and 8u the slope came within 0.8% at tt, with 16u and 32u within 0.14% (hand runs of
+the filter-loaded deck); the switch bench then runs at all five corners (hand runs through
+signoff sim of signoff/cp_sw.toml, switch_dead_zone 0 ps).
 
 After the fix (hand runs, schematic, the mended cell and table):
 
 | corner | reach_margin (edges) | bw_min to bw_max (MHz) | peaking (dB) | step_err_ps |
 |---|---|---|---|---|
-| tt | 1.65 | 4.267 to 4.719 | 1.378 | 26.86 |
-| ss_hot | 2.13 | 4.309 to 4.599 | 1.651 | 34.03 |
-| ff_cold | 2.22 | 4.385 to 4.642 | 1.245 | 20.64 |
-| ss_cold | 1.46 | 4.412 to 4.873 | 1.313 | 33.84 |
-| ff_hot | 2.79 | 4.546 to 4.630 | 1.410 | 24.39 |
+| tt | 1.65 | 4.296 to 4.808 | 1.369 | 26.53 |
+| ss_hot | 2.13 | 4.381 to 4.675 | 1.638 | 34.26 |
+| ff_cold | 2.22 | 4.281 to 4.737 | 1.265 | 20.63 |
+| ss_cold | 1.46 | 4.261 to 4.695 | 1.342 | 33.29 |
+| ff_hot | 2.79 | 4.419 to 4.706 | 1.433 | 24.21 |
 
-No cold start ended in FAULT, before or after; cold lock 6.99 to 8.60 us, spread 0.5051 to
-0.5121%, rj 9.53 to 11.88 ps after. phase_step stays missed at every corner; at ff_cold it read
+No cold start ended in FAULT, before or after; cold lock 6.99 to 8.60 us, spread 0.5048 to
+0.5125%, rj 9.64 to 12.10 ps after. phase_step stays missed at every corner; at ff_cold it read
 18.07 ps on the idealised ring fit (the CI of b382004), 25.52 ps on the ring as bench osc runs
-it before the fix and 20.64 ps after.
+it before the fix and 20.63 ps after.
 
 The TRIM table's own estimate over the whole carrier sweep (2.80 to 2.99 GHz, 2.5 MHz steps,
-not only the rows' three carriers) falls to 2.56 MHz at ss_cold near 2.83 GHz, where band 4
+not only the rows' three carriers) falls to 2.49 MHz at ss_cold at 2.830 GHz, where band 4
 locks at VT 0.68 V and the ring's gain has fallen to 234 MHz/V (the varactor biases, design
-review W4; pending R2 and W4), even at TRIM 1111.
+review W4; pending R2 and W4), even at TRIM 1110.
 
 The model's stall with the pump held off in the search: notes/model-preset-edge.md.

@@ -229,5 +229,5 @@ The same Verilator bench on a copy of rtl/ with tests/faults/seq_loss_at_once.pa
 
 Not done: the flow (timing of the DIV paths at 307 MHz is not met yet; TRIP's falling-edge
 flops add a half-cycle path into rc_cal). The TRIM table's codes rest on bench model's fits of
-the netlists of 20:25 UTC, 2026-12-22 (notes/search-preset-vt.md) and on the linear loop's
+the netlists of 23:34 UTC, 2026-12-22 (notes/search-preset-vt.md) and on the linear loop's
 estimate of the bandwidth, not on loop runs at every entry.
