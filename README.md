@@ -113,8 +113,10 @@ On its filter (VT on the lpf cell with the ring's tuning-port load, DIV with the
 edge) the pump's net charge is zero at 430 (ss_cold) to 625 ps (ff_hot) of DIV - REF, its slope
 there 70 to 165 uA (zero_offset_ps, icp_eff_ua); the model's pump takes both
 (notes/pump-on-filter.md).
-The divider (bench div, same run): every word right from the ring's top band and from the
-3.0 GHz drive at all five corners, 0.34 to 0.42 V pp of clock at cell 1's gates. The monitors
+The divider (bench div, same run): every word right from the 3.0 GHz drive at all five
+corners and from the ring's top band at four; at ff_hot, from the top band, it miscounts some
+changes of ratio with the word 1.5 to 2.9 ns after DIV (the ring is there only in the search,
+at /16); 0.34 to 0.42 V pp of clock at cell 1's gates. The monitors
 (bench/monitors.py, hand runs): rccal trips at 1.017 to 1.020 x R1 C1 at code 1000, vtmon's
 thresholds within 1 mV of their ladder, pmon's LATE at 1.15 to 2.14 ns (1.5 at tt).
 

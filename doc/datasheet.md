@@ -174,7 +174,7 @@ peaking rows with them: section 5.
 
 | code | state | what happens | time |
 |---|---|---|---|
-| 0 | OFF | EN low; analog off | - |
+| 0 | OFF | EN low; the ring, divider and output buffer unbiased (the pump's reference and the bias cell's VMID and VCM dividers stay on, and the pump drives VT while UP or DN is on) | - |
 | 1 | BIAS | analog enabled, PRESET on (VT at VMID), modulator held (divide by 16) | 40 cycles, 0.4 us |
 | 2 | RC_CAL | rccal on for 8 cycles, then START; the trip is timed to +-1/4 cycle and RCODE = round((25 T_nom / T - 9) / 2), T_nom 27.50 cycles; time-out 160 cycles (RC_ERR, RCODE kept) | about 0.6 us |
 | 3 | SEARCH | successive approximation over B from bit 3, each trial 16 cycles to settle and 64 cycles of DIV counting (about 70 with the handshakes), target N (1 - d/2) with SSC_EN; the nearer of the last kept and last refused bands, and a 2-bit in-band position for the trim table | 5 trials, about 0.9 us each |
@@ -272,7 +272,7 @@ The README's results table gives the same run's figures, rounded.
 | pump start after power-up, pump_start_ns (ns) | 372.5 | 427.3 | 284.6 | 725.2 | 187.7 | detpump, schematic |
 | Kv at the locked band, kv_mhz_v (MHz/V) (band) | 647 (6) | 665 (0) | 610 (13) | 537 (3) | 601 (10) | detpump, schematic |
 | VT ripple, ripple_uv (uV) | 7895 | 4675 | 11820 | 9839 | 6195 | detpump, schematic |
-| divider input at the top band, f_in_ghz (GHz); errors at the top band and at the 3.0 GHz drive | 3.9128; 0, 0 | 3.0645; 0, 0 | 4.9075; 0, 0 | 3.3597; 0, 0 | 4.4045; 0, 0 | div, schematic |
+| divider input at the top band, f_in_ghz (GHz); errors at the top band and at the 3.0 GHz drive (bench div's seven words a drive at fixed delays; at ff_hot, driven by its own ring at the top band, the divider miscounts some changes of ratio with the word 1.5 to 2.9 ns after DIV) | 3.9128; 0, 0 | 3.0645; 0, 0 | 4.9075; 0, 0 | 3.3597; 0, 0 | 4.4045; 0, 0 | div, schematic |
 | divider swings, least over both drives: cell 1's clock ck_pp_v, cell 1's output o1_pp_v, cell 2's output o2_pp_v (V pp) | 0.398, 0.819, 1.214 | 0.340, 0.604, 0.977 | 0.424, 0.938, 1.370 | 0.361, 0.767, 1.124 | 0.405, 0.732, 1.218 | div, schematic |
 | ratio word's measured write delay after DIV, delay_min_ns to delay_max_ns | 0.205 to 3.010 | 0.212 to 3.019 | 0.202 to 3.006 | 0.211 to 3.016 | 0.202 to 3.011 | div, schematic |
 | spread nonlinearity, tri_nonlin_pct (%) | 2.696 | 2.202 | 3.454 | 2.367 | 2.183 | model, model |

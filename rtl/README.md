@@ -110,8 +110,8 @@ floor, + 2, clamped to 0..3; 25 MHz a step). Both are
 needed: over the carriers (2.80 to 2.99 GHz) the band that reaches the carrier is a measure of
 the corner (bands 0 to 4 at ss, 5 to 8 at tt, 9 to 15 at ff in bench model's fits), and pos
 of the locked VT, on which the ring's gain depends by up to 1.3 x within a band (the gain at
-2.960 GHz is 384 to 514 MHz/V over the five corners, so a table of the carrier alone would
-leave the bandwidth spread over 1.27 x). The reset values (`trim_pkg.sv`) are written by
+the locked band is 537 to 665 MHz/V over the five corners, 647 at tt: bench detpump's
+kv_mhz_v, CI of c03ea82, schematic). The reset values (`trim_pkg.sv`) are written by
 `trim_table.py` from bench model's fits at tt, ss_hot, ff_cold, ss_cold and ff_hot: each entry
 is the code that brings the bandwidth estimate k Icp Kv R1 / N nearest 4.4 to 4.8 MHz for the
 (corner, carrier) cases that land on it; entries that no corner reaches are interpolated
