@@ -73,10 +73,12 @@ LOCK_LIMIT = 15e-6                 # the cold_lock row's bound: runs last 3 us b
 T_RST = 40e-9                      # rst_n released
 REF_START = 1e-9                   # the first reference edge
 TMAX = 2e-9                        # largest time step (the divider bounds its own near edges)
-# a behavioural run whose simulated time stands still for STALL_S s is run again with the next
-# largest step (ngspice's time stepping can stall there: notes/model-preset-edge.md); the
-# retry is printed, and a run that stalls at every one fails
-TMAX_RETRY = (1.5e-9, 1e-9)
+# a behavioural run whose simulated time stands still for STALL_S s is run again with the
+# divided clock's start phase moved by a thousandth of a cycle (DIV's edges ~5 ps later, or
+# earlier with a largest step of 1.5 ns): ngspice's time stepping stalled where a DIV edge fell
+# a few ps from a REF edge while PRESET held VT still (notes/model-preset-edge.md); each retry
+# is printed, and a run that stalls at every try fails
+RETRY = ((0.001, TMAX), (-0.001, 1.5e-9))      # (start-phase shift, cycles; largest step, s)
 STALL_S = 60
 CTRL_SSC = 0x7                     # EN, AUTO, SSC_EN
 CTRL_AUTO = 0x3                    # EN, AUTO
@@ -202,17 +204,19 @@ def logic_run(wd, fit, va, lib, vdd, name, fc, ctrl, tstop, steps=(), t_trip=Non
     run = dict(name=name, vdd=vdd, src=str(src), ref=str(Path(wd) / f"{name}_ref.txt"),
                edges=edges, tstop=tstop, t_trip=t_trip, th0=th0)
     # a run takes 3 to 25 CPU s
-    for k, tmax in enumerate((TMAX,) + TMAX_RETRY):
-        run["tmax"] = tmax
+    tries = ((0.0, TMAX),) + RETRY
+    for k, (shift, tmax) in enumerate(tries):
+        run["tmax"], run["th0"] = tmax, (th0 + shift) % 1.0
         try:
             out = sl.run(wd, name, deck.logic_deck(fit, run, va, lib), timeout=900,
                          stall=STALL_S)
             break
         except sl.Stalled as e:
-            if k == len(TMAX_RETRY):
+            if k + 1 == len(tries):
                 raise
-            print(f"# {name}: {e}; run again with a largest step of "
-                  f"{TMAX_RETRY[k] * 1e9:.1f} ns", flush=True)
+            ns, nt = tries[k + 1]
+            print(f"# {e}; run again with the divided clock's start phase moved by "
+                  f"{ns:+.3f} cycle and a largest step of {nt * 1e9:.1f} ns", flush=True)
     for line in out.splitlines():
         if "unrecognized parameter" in line or "Model issue" in line:
             raise sl.BenchError(f"{name}: ngspice said: {line.strip()}")

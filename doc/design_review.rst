@@ -247,7 +247,7 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - high
      - PRESET turns the pump off; TRIM re-derived
      - search_reach, search_fault, bw_high
-     - met (hand runs)
+     - met (CI of 96f63e8)
 
 The second review's cases
 =========================

@@ -26,7 +26,8 @@ from pathlib import Path
 D = "1e-12"        # every XSPICE delay that is not a fitted one: 1 ps
 # the logic's outputs 10 ps after the input edge that moves them: at 1 ps, where PRESET holds
 # VT still in the band search, 7 of 65 cold starts stalled in ngspice's time stepping (none
-# of the same 65 at 10 ps; a run that still stalls is run again: bench/model.py logic_run;
+# of the same 65 at 10 ps; a run that still stalls is run again at a start phase moved by a
+# thousandth of a cycle: bench/model.py logic_run;
 # notes/model-preset-edge.md). 10 ps is far inside the divider's 0.2 to 3 ns window for the
 # ratio word
 D_COSIM = "10e-12"

@@ -74,30 +74,32 @@ run` in `.ci/run` on a clean clone of commit C; "hand run" is the bench alone at
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | result | run, source |
 |---|---|---|---|---|---|---|---|---|
-| range_low | osc.f_low_ghz <= 2.80 GHz | 2.122 | 1.698 | **2.646** | 1.838 | 2.474 | met | bench osc, CI of b382004, schematic |
-| range_high | osc.f_high_ghz >= 3.00 GHz | 3.916 | **3.068** | 4.912 | 3.361 | 4.411 | met | bench osc, CI of b382004, schematic |
-| band_overlap | osc.overlap_min >= 0.334 | 0.593 | 0.518 | 0.656 | **0.420** | 0.613 | met | bench osc, CI of b382004, schematic |
-| dead_zone | detpump.dead_zone_ps <= 30 ps | 0 | 0 | 0 | 0 | 0 | met on the schematic (the level does not yet simulate the drawn cells: pending `layout`) | bench detpump, CI of b382004, schematic |
-| dead_zone_mismatch | 10 samples at tt, <= 30 ps | 0 in all ten |  |  |  |  | met on the schematic (pending `layout`) | bench detpump, CI of b382004, schematic |
-| bw_low | model.bw_min_mhz >= 3.0 MHz | 4.543 | 4.232 | 4.444 | **3.220** | 3.937 | met | bench model (the pump measured on its filter), CI of b382004, model |
-| bw_high | model.bw_max_mhz <= 5.0 MHz | 4.630 | **4.815** | 4.708 | 4.556 | 4.631 | met | bench model, CI of b382004, model |
-| peaking | model.peaking_db <= 2.0 dB | 1.370 | **1.688** | 1.241 | 1.593 | 1.589 | met | bench model, CI of b382004, model |
-| cold_lock | model.lock_us <= 15 us | 7.10 | 8.15 | **8.49** | 7.10 | 7.11 | met | bench model, CI of b382004, model |
-| phase_step | model.step_err_ps <= 20 ps | 25.22 | 37.34 | 18.07 | 114.31 | **slip** (10007.03) | not met at four corners (pending) | bench model, CI of b382004, model |
-| spread_depth | model.spread_pct 0.45 to 0.55% | 0.5073 | 0.5065 | **0.5145** | 0.5081 | 0.5059 | met | bench model, CI of b382004, model |
-| random_jitter | model.rj_ps <= 15 ps rms | 10.32 | 9.15 | **12.10** | 8.27 | 8.74 | met (an estimate) | bench model with model/budget.py, CI of b382004, model |
-| power | loop.power_mw <= 180 mW, tt | 42.55 mW |  |  |  |  | met | bench loop, CI of b382004, schematic |
-| transistor_lock | loop.locked >= 1, tt | 1 |  |  |  |  | met | bench loop, CI of b382004, schematic |
-| corner_lock | loop.locked >= 1 | 1 | 1 | 1 | **0** | 1 | not met at ss_cold (pending): the divider counts 31 for the first period of ratio 29 after one of 30 (p_latch's ratio update races cell 2's modulus) | bench loop, CI of b382004, schematic; the two-run path away from tt |
-| model_tracking | loop.track_err_pct <= 20%, tt | 19.92 |  |  |  |  | met, with 0.08 points of margin | bench loop, CI of b382004, schematic against model |
-| divider | div.errors <= 0 | 0 | 0 | 0 | 0 | 0 | met | bench div, CI of b382004, schematic |
-| rtl | rtl.failures <= 0 | 0 of 164 checks | | | | | met | bench rtl (Verilator, Icarus, Yosys, d_cosim), CI of b382004 |
+| range_low | osc.f_low_ghz <= 2.80 GHz | 2.122 | 1.698 | **2.646** | 1.838 | 2.474 | met | bench osc, CI of 96f63e8, schematic |
+| range_high | osc.f_high_ghz >= 3.00 GHz | 3.916 | **3.068** | 4.912 | 3.361 | 4.411 | met | bench osc, CI of 96f63e8, schematic |
+| band_overlap | osc.overlap_min >= 0.334 | 0.593 | 0.518 | 0.656 | **0.420** | 0.613 | met | bench osc, CI of 96f63e8, schematic |
+| dead_zone | detpump.dead_zone_ps <= 30 ps | 0 | 0 | 0 | 0 | 0 | met on the schematic (the level does not yet simulate the drawn cells: pending `layout`) | bench detpump, CI of 96f63e8, schematic |
+| dead_zone_mismatch | 10 samples at tt, <= 30 ps | 0 in all ten |  |  |  |  | met on the schematic (pending `layout`) | bench detpump, CI of 96f63e8, schematic |
+| bw_low | model.bw_min_mhz >= 3.0 MHz | 4.296 | 4.381 | 4.281 | **4.261** | 4.419 | met | bench model (twelve cold starts a corner; the pump measured on its filter), CI of 96f63e8, model |
+| bw_high | model.bw_max_mhz <= 5.0 MHz | **4.808** | 4.675 | 4.737 | 4.695 | 4.706 | met | bench model, CI of 96f63e8, model |
+| peaking | model.peaking_db <= 2.0 dB | 1.369 | **1.638** | 1.265 | 1.342 | 1.433 | met | bench model, CI of 96f63e8, model |
+| cold_lock | model.lock_us <= 15 us | 7.10 | 8.16 | 6.99 | **8.60** | 7.11 | met | bench model, CI of 96f63e8, model |
+| phase_step | model.step_err_ps <= 20 ps | 26.52 | **34.26** | 20.63 | 33.29 | 25.47 | not met (pending) | bench model, CI of 96f63e8, model |
+| spread_depth | model.spread_pct 0.45 to 0.55% | 0.5091 | 0.5048 | **0.5125** | 0.5074 | 0.5058 | met | bench model, CI of 96f63e8, model |
+| search_reach (project's) | model.reach_margin >= 1 DIV edge | 1.65 | 2.13 | 2.22 | **1.46** | 2.79 | met | bench model, CI of 96f63e8, model |
+| search_fault (project's) | model.search_faults <= 0 | 0 | 0 | 0 | 0 | 0 | met: none of the twelve cold starts a corner ends in FAULT | bench model, CI of 96f63e8, model |
+| random_jitter | model.rj_ps <= 15 ps rms | 10.02 | 9.64 | **12.10** | 10.78 | 9.74 | met (an estimate) | bench model with model/budget.py, CI of 96f63e8, model |
+| power | loop.power_mw <= 180 mW, tt | 42.55 mW |  |  |  |  | met | bench loop, CI of 96f63e8, schematic |
+| transistor_lock | loop.locked >= 1, tt | 1 |  |  |  |  | met | bench loop, CI of 96f63e8, schematic |
+| corner_lock | loop.locked >= 1 | 1 | 1 | 1 | **0** | 1 | not met at ss_cold (pending): the divider counts 31 for the first period of ratio 29 after one of 30 (p_latch's ratio update races cell 2's modulus) | bench loop, CI of 96f63e8, schematic; the two-run path away from tt |
+| model_tracking | loop.track_err_pct <= 20%, tt | 19.77 |  |  |  |  | met, with 0.23 points of margin | bench loop, CI of 96f63e8, schematic against model |
+| divider | div.errors <= 0 | 0 | 0 | 0 | 0 | 0 | met | bench div, CI of 96f63e8, schematic |
+| rtl | rtl.failures <= 0 | 0 of 164 checks | | | | | met | bench rtl (Verilator, Icarus, Yosys, d_cosim), CI of 96f63e8 |
 | flow_setup, flow_hold, flow_drc | slack >= 0 ns, 0 DRC errors | setup missed at the slow corner | | | | | pending: bench flow is outside CI's budget | `make flow`, hand run (notes/flow-*.md) |
-| rj_stretch (stretch) | model.rj_ps <= 13 ps | 10.32 | 9.15 | **12.10** | 8.27 | 8.74 | met | as random_jitter |
-| ref_spur (stretch) | detpump.spur_dbc <= -35 dBc | -31.04 | -35.44 | **-27.84** | -31.47 | -33.13 | met at ss_hot only | bench detpump (at the pump's filter-loaded zero, the ring's tuning-port load on VTR), CI of b382004, schematic |
+| rj_stretch (stretch) | model.rj_ps <= 13 ps | 10.02 | 9.64 | **12.10** | 10.78 | 9.74 | met | as random_jitter |
+| ref_spur (stretch) | detpump.spur_dbc <= -35 dBc | -31.03 | -35.44 | **-27.84** | -31.47 | -33.12 | met at ss_hot only | bench detpump (at the pump's filter-loaded zero, the ring's tuning-port load on VTR), CI of 96f63e8, schematic |
 
 Bold: the worst corner. The drawn blocks' own rows (their own configurations on the extracted
-layout, `signoff run` of each in the CIs of d9ae082, 1bcf899 and b382004): both end SIGNOFF PASS with zero DRC errors
+layout, `signoff run` of each in the CIs of d9ae082, 1bcf899, b382004 and 96f63e8): both end SIGNOFF PASS with zero DRC errors
 in the kit's deck and an LVS match; cp_sw's switch_dead_zone and pfd's detector_dead_zone are
 0 ps at all five corners; signoff's areas are 165.8 um2 (cp_sw) and 1271.3 um2 (pfd); the
 layout fault pfd_layout_open is caught by the LVS. With both layouts given to the whole IP's
@@ -105,12 +107,14 @@ configuration (hand runs, notes/level-extracted.md), bench detpump's dead zone i
 corners and 5 ps at ss_cold, and bench model's figures move under 0.2%; the level does not
 take them yet (pending `layout`).
 
-The detector and pump (bench detpump, CI of b382004, schematic): gain_ratio_up 1.00 to 1.05
+The detector and pump (bench detpump, CI of 96f63e8, schematic): gain_ratio_up 0.99 to 1.03
 and gain_ratio_dn 1.01 to 1.04 at the five corners, blind_ps 30 to 130, overlap_ps 106 to 198,
 dead zone 0 on a 5 ps grid above the printed charge noise; the pump's reference loop settles
-188 to 725 ns after power-up (pump_start_ns), inside the sequencer's BIAS and RC_CAL states.
+186 to 725 ns after power-up (pump_start_ns), inside the sequencer's BIAS and RC_CAL states.
+PRESET, on through BIAS, RC_CAL and the band search, turns the pump's sources and bleed off and
+holds VT 3 to 4 mV below VMID while the detector runs (notes/search-preset-vt.md).
 On its filter (VT on the lpf cell with the ring's tuning-port load, DIV with the divider's own
-edge) the pump's net charge is zero at 430 (ss_cold) to 625 ps (ff_hot) of DIV - REF, its slope
+edge) the pump's net charge is zero at 429 (ss_cold) to 624 ps (ff_hot) of DIV - REF, its slope
 there 70 to 165 uA (zero_offset_ps, icp_eff_ua); the model's pump takes both
 (notes/pump-on-filter.md).
 The divider (bench div, same run): every word right from the 3.0 GHz drive at all five
@@ -123,10 +127,11 @@ thresholds within 1 mV of their ladder, pmon's LATE at 1.15 to 2.14 ns (1.5 at t
 The whole loop on transistors after a 200 ps reference step (bench loop at tt: every leaf on
 transistors, mash2 in d_cosim through Verilator, N = 29.6, spreading off, started from the
 settling run's locked state with the ring held at its operating point until the reference train
-starts, the train placed by the modulator's own ratios), from the CI of b382004 (schematic). The
+starts, the train placed by the modulator's own ratios), from the CI of b382004 (schematic; in
+the CI of 96f63e8 model_tracking read 19.77%). The
 edge error per reference edge carries the modulator's fractional-N sequence; its step response
 (the error less the behavioural loop's on the same ratios without the step) is set against the
-behavioural loop's on the same step (row model_tracking: 19.92%), and lock is judged on the
+behavioural loop's on the same step (row model_tracking: 19.92% in that run), and lock is judged on the
 ring's mean frequency over the last 20 cycles:
 
 ![lock transient](doc/lock_transient.png)
@@ -188,11 +193,11 @@ in SIGNOFF PASS or SIGNOFF OPEN (every failure is on the pending list) and fails
 test` judge three configurations: the whole IP's (`signoff/sculptspread.toml`) and the two
 drawn blocks' (`signoff/pfd.toml`, `signoff/cp_sw.toml`, run beside it); each must end in
 SIGNOFF PASS or OPEN. The whole IP's run takes the machine's cores less two, the drawn blocks' one core each. In
-the CI of b382004 (8 cores, about 56 minutes) the benches took 271 CPU minutes (the sum of
-every bench's own `cpu_s`, the faults' reruns included): loop 113 (its tt run 39, the two-run
-path 17 to 20 a corner), model 60 (31 for the five corners, 28 for the fault lpf_rrep_double's
-reruns at five corners), detpump 34 (12 of them the fault pfd_own_reset's reruns), div 31,
-the drawn blocks' own benches 20, osc 11, rtl 3. That is over the 200 CPU minutes CI is to
+the CI of 96f63e8 (8 cores, about 56 minutes) the benches took 251 CPU minutes (the sum of
+every bench's own `cpu_s`, the faults' reruns included): loop 102 (its tt run 35, the two-run
+path 15 to 18 a corner), model 60 (29 for the five corners, 31 for the fault lpf_rrep_double's
+reruns at five corners, one of which ended on a stalled run), detpump 28 (10 of them the fault
+pfd_own_reset's reruns), div 33, the drawn blocks' own benches 16, osc 9, rtl 3. That is over the 200 CPU minutes CI is to
 stay within (pending `ci_budget`, W8).
 
 Other targets: `make unit`, `make rtl` (the RTL bench alone), `make model-lib`, `make

@@ -46,7 +46,14 @@ fault went uncaught. On the test set above, 1 ps with a 1.5 ns step bound stalle
 
 Fix, second part (bench/spicelib.py `run` with `stall`, bench/model.py logic_run): ngspice's
 own progress line (the simulated time to five digits, printed every 0.25 s of its CPU) is
-read as the run goes; a behavioural run whose simulated time stands still for 60 s is stopped
-and run again with a largest step of 1.5 ns, then 1 ns, and the bench prints each such rerun;
-a run that stalls at all three fails the bench. tests/test_model.py StallWatch checks the
-watch on stand-in programs.
+read as the run goes; a behavioural run whose simulated time stands still for 60 s is stopped.
+A first form of it ran such a run again with a largest step of 1.5 ns, then 1 ns: in the CI of
+96f63e8 the fault copy's cold start above (tt, 2.960 and 2.990 GHz, phase 0.50) stalled at
+4.301 us at all three steps and the fault went uncaught again. There a DIV edge falls about
+2 ps after a REF edge (4.301000 us) with VT held still; the same deck stalled with d_cosim's
+delay at 1, 3, 10 and 30 ps, and ran through in under 2 s with the divided clock's start phase
+moved by -0.001, +0.001, +0.002 or +0.01 cycle (DIV's edges 5 to 50 ps away). So the rerun now
+moves the start phase by +0.001 cycle, and then by -0.001 cycle with a largest step of 1.5 ns;
+the bench prints each rerun, and a run that stalls at all three fails the bench. The phase is
+one of the four arbitrary start phases of the sweep, moved by a thousandth of a cycle.
+tests/test_model.py StallWatch checks the watch on stand-in programs.

@@ -96,7 +96,8 @@ After the fix (hand runs, schematic, the mended cell and table):
 | ss_cold | 1.46 | 4.261 to 4.695 | 1.342 | 33.29 |
 | ff_hot | 2.79 | 4.419 to 4.706 | 1.433 | 24.21 |
 
-No cold start ended in FAULT, before or after; cold lock 6.99 to 8.60 us, spread 0.5048 to
+The CI of 96f63e8 gave the same but step_err_ps 26.52 at tt and 25.47 at ff_hot (cold lock
+7.11 us there). No cold start ended in FAULT, before or after; cold lock 6.99 to 8.60 us, spread 0.5048 to
 0.5125%, rj 9.64 to 12.10 ps after. phase_step stays missed at every corner; at ff_cold it read
 18.07 ps on the idealised ring fit (the CI of b382004), 25.52 ps on the ring as bench osc runs
 it before the fix and 20.63 ps after.
