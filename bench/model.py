@@ -31,6 +31,16 @@ Steps, all in this run (nothing cached, nothing read from another bench's run):
     the filter-loaded charge at the zero; pump_icp_lin_ua is it at TRIM 1000 and the deck's
     VT, pump_icp_lin_err_pct its difference from icp_eff): bw_min_mhz, bw_max_mhz,
     peaking_db;
+ 4b. the band edges: each carrier of 2.815 to 2.990 GHz where the band the loop locks in
+    changes on the fit (edge_carriers: band_search's rule with rtl/trim_pkg.sv's SEARCH_SPLIT on
+    the fitted ring's counts at the search's VT, then RECENTRE with vtmon's CHI and CLO as
+    fitted), cold starts through the logic either side of it (EDGE_SIDES: offsets and phases; their
+    search and lock join search_faults, reach_margin and lock_us); for each that locked, the
+    linear deck with the logic's band, TRIM and RCODE at both ends of the spread (the VT where
+    the fitted band reaches f, and f (1 - d)) with the ring's gain measured on transistors at
+    VT +- KV_DV (model/fit.py's ring deck): edge_bw_min_mhz, edge_bw_max_mhz, edge_peaking_db,
+    and each line with the fitted gain beside the measured one and the transistor ring's f at
+    that VT;
  5. the spread from the 2.960 GHz run at phase 0, over one whole triangle period after lock: spread_pct,
     tri_nonlin_pct, track_err_ps;
  6. the phase step at 2.960 GHz with CTRL = EN, AUTO (spreading off): sixteen 0.9-period
@@ -47,6 +57,7 @@ The monitors rccal, vtmon and pmon come from their drawn cells through bench mon
 functions when the netlist holds them, else from the plan (model/fit.py monitors(); the run
 says which). Every printed figure comes from the model fitted in this run.
 """
+import math
 import os
 import subprocess
 import sys
@@ -62,6 +73,9 @@ import fit as fitm  # noqa: E402
 import linear  # noqa: E402
 import deck  # noqa: E402
 import measure  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "rtl"))
+import trim_table  # noqa: E402  (band_search's rule: pick(), target16(), package_split())
 
 CELLS = ["pfd", "cp_sw", "cp_core", "lpf", "bias", "vco_cell", "ef", "outbuf", "div23_cml",
          "cml2cmos", "div23_tspc", "p_latch"]
@@ -95,6 +109,16 @@ LOGIC_SRC = ["trim_pkg.sv", "sync2.sv", "rst_sync.sv", "cdc_cfg.sv", "regs.sv", 
              "ssc_calc.sv", "tri_gen.sv", "mash2.sv", "sculpt_logic.sv", "logic_cosim.sv"]
 S_SEARCH, S_LOCKED, S_FAULT = 3, 7, 8      # seq's states (rtl/seq.sv)
 PHASES = 4                 # cold starts a carrier: the divided clock's start phase th0 = k / PHASES
+# the band edges: over the carriers a user can write, each carrier where the band that the
+# loop locks in changes (edge_carriers), and cold starts either side of it: 1 MHz off at two
+# phases of DIV (the count, +-1 edge, then falls either way), and half a count (12.5 MHz) off
+# at one, where a count one edge off still takes the band of that side; their loops at both
+# ends of the spread with the ring's gain measured on
+# transistors at the locked VT +- KV_DV
+EDGE_RANGE = (2.815e9, 2.990e9)
+EDGE_STEP = 0.25e6
+EDGE_SIDES = ((1e6, (0.0, 0.5)), (12.5e6, (0.0,)))      # (offset, DIV's start phases)
+KV_DV = 0.025
 DEPTH = 328                # SSC's reset depth (regs), in 1/65536: the search's target is N (1 - d/2)
 
 
@@ -328,6 +352,83 @@ def search_outcome(fit, w):
                 margin=float(margin), target=tgt16 / 16, count=float(counts[band]))
 
 
+def locked_vt(fit, band, f):
+    """The VT (V) at which the fitted ring's band reaches f (bisection over 0 to VDD)."""
+    r = fit["ring"]
+    lo, hi = 0.0, r["grid"][-1]
+    for _ in range(50):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if fitm.ring_f(r, band, mid) < f else (lo, mid)
+    return (lo + hi) / 2
+
+
+def edge_carriers(fit, split):
+    """[(carrier, band below it, band from it on)]: where, over EDGE_RANGE in EDGE_STEP steps,
+    the band that the loop locks in changes on the fit: band_search's rule (trim_table.pick,
+    the product's SEARCH_SPLIT) on the fitted ring's counts at the VT that PRESET holds (each
+    the floor of 4 f / FREF), then seq's RECENTRE when that band reaches the carrier above
+    vtmon's CHI or below its CLO (as fitted)."""
+    r, vpre = fit["ring"], fit["pump"]["vt_preset"]
+    cnt = [math.floor(4 * fitm.ring_f(r, b, vpre) / FREF) for b in range(16)]
+    vm = fit["mon"]["vtmon"]
+
+    def final(f):
+        b, _ = trim_table.pick(cnt, trim_table.target16(f), split)
+        v = locked_vt(fit, b, f)
+        return b - 1 if (v > vm["chi"] and b > 0) else b + 1 if (v < vm["clo"] and b < 15) else b
+
+    out, f = [], EDGE_RANGE[0]
+    prev = final(f)
+    while f + EDGE_STEP <= EDGE_RANGE[1] + 1.0:
+        f += EDGE_STEP
+        b = final(f)
+        if b != prev:
+            out.append((f, prev, b))
+        prev = b
+    return out
+
+
+def edge_jobs(edges, t_cold):
+    """Cold starts either side of each edge at EDGE_SIDES' offsets and phases (a carrier
+    outside EDGE_RANGE is moved to its end; each (carrier, phase) once)."""
+    runs = sorted({(min(max(f + sg * d, EDGE_RANGE[0]), EDGE_RANGE[1]), ph)
+                   for f, _, _ in edges for d, phs in EDGE_SIDES for sg in (-1, 1)
+                   for ph in phs})
+    return [(f"edge_{int(round(f / 1e5))}_p{int(round(ph * 100))}", f, CTRL_SSC, t_cold, (),
+             None, ph) for f, ph in runs]
+
+
+def edge_loops(wd, hdr, net, c, fit, setups):
+    """The loop at both ends of the spread for each locked edge cold start, the ring's gain
+    there measured on transistors (model/fit.py's ring deck, the band at VT +- KV_DV), at the
+    VT where the fitted band reaches f (the spread's top) and f (1 - d) (its bottom). Returns
+    [(carrier, phase, end, setup, bw, peaking, the transistor f at that VT: the mean of the
+    two points', to second order in KV_DV)]."""
+    p, lp = fit["pump"], fit["lpf"]
+    ends = {}
+    for (fc, ph), s in setups.items():
+        fb = fc * (1 - DEPTH / 65536)
+        ends[(fc, ph)] = [(end, f, locked_vt(fit, s["band"], f))
+                          for end, f in (("top", fc), ("bottom", fb))]
+    pts = sorted({(s["band"], round(v + d, 4)) for (k, s) in setups.items()
+                  for _, _, v in ends[k] for d in (-KV_DV, KV_DV)})
+    f_tr = dict(zip(pts, fitm.ring_points(wd, "edge_kv", hdr, net, pts, c)))
+    out = []
+    for k, (fc, ph) in enumerate(sorted(setups)):
+        s = setups[(fc, ph)]
+        for j, (end, f, v) in enumerate(ends[(fc, ph)]):
+            b = s["band"]
+            f_hi, f_lo = f_tr[(b, round(v + KV_DV, 4))], f_tr[(b, round(v - KV_DV, 4))]
+            kv = (f_hi - f_lo) / (2 * KV_DV)
+            cring = fitm.ring_cvt(fit["ring"], v)
+            e = dict(s, n=f / FREF, vt0=v, kv=kv, kv_fit=fitm.ring_kv(fit["ring"], b, v),
+                     icp=fitm.pump_icp(p, v, p["trim_scale"][s["trim"]]), cring=cring,
+                     c3=lp["c3"] + cring)
+            bw, pk = linear_figure(wd, f"lin_edge{k}_{j}", e)
+            out.append((fc, ph, end, e, bw, pk, (f_hi + f_lo) / 2))
+    return out
+
+
 def lock_falls(w, t_first):
     """Falls of the lock flag after its first rise (t_first)."""
     x = w["lock"] > 0.5
@@ -532,20 +633,31 @@ def main():
             jobs.append((f"cold_{int(round(fc / 1e6))}{tail}", fc, CTRL_SSC,
                          t_spread if (fc == STEP_CARRIER and k == 0) else t_cold, (), None,
                          k / PHASES))
+    split = trim_table.package_split((sl.ROOT / "rtl" / "trim_pkg.sv").read_text())
+    edges = edge_carriers(fit, split)
+    print("# band edges over 2.815 to 2.990 GHz on the fit (the search's rule with SEARCH_SPLIT "
+          + " ".join(f"{x:x}" for x in split) + ", then RECENTRE): " + (", ".join(
+              f"{f / 1e9:.5f} GHz band {a} -> {b}" for f, a, b in edges) or "none"), flush=True)
+    n_carrier = len(jobs)
+    jobs += edge_jobs(edges, t_cold)
     jobs.append(("step", STEP_CARRIER, CTRL_AUTO, steps[-1][0] + 3.05e-6, steps, None, 0.0))
     with ThreadPoolExecutor(max_workers=sl.JOBS) as ex:
         done = list(ex.map(lambda j: logic_run(wd, fit, va, lib, vdd, *j), jobs))
     colds, ws = done[:-1], done[-1]
-    runs = {w["fc"]: w for w in colds if w["th0"] == 0.0}
+    for k, w in enumerate(colds):
+        w["edge"] = k >= n_carrier
+    runs = {w["fc"]: w for w in colds if w["th0"] == 0.0 and not w["edge"]}
     print(f"# cpu after the behavioural runs: {sl.cpu_seconds():.0f} s", flush=True)
     print(f"# fit: PRESET alone holds VT at {fit['pump']['vt_preset']:.4f} V (VDD/2 = "
           f"{vdd / 2:.4f} V; the pump's DC sweep with PRESET on and the switches off)", flush=True)
     lock_worst, lock_fail = 0.0, []
     setups = {}                      # (carrier, phase) -> the loop's values at lock
+    edge_setups = {}                 # the same for the band edges' cold starts
     faults, margins = 0, []
     for w in colds:
         fc, ph = w["fc"], w["th0"]
-        tag = f"cold start {fc / 1e9:.3f} GHz, DIV phase {ph:.2f}"
+        tag = (f"{'band-edge cold start' if w['edge'] else 'cold start'} "
+               f"{fc / 1e9:.4f} GHz, DIV phase {ph:.2f}")
         so = search_outcome(fit, w)
         if so is None:
             raise sl.BenchError(f"{tag}: the run holds no whole band search")
@@ -564,7 +676,8 @@ def main():
                   flush=True)
             continue
         lock_worst = max(lock_worst, tl)
-        setups[(fc, ph)] = s = loop_values(fit, w, t_lock, fc)
+        s = loop_values(fit, w, t_lock, fc)
+        (edge_setups if w["edge"] else setups)[(fc, ph)] = s
         t_first = float(w["t"][np.argmax(w["lock"] > 0.5)])
         print(f"# {tag}: lock {tl * 1e6:.2f} us after the CTRL write; "
               f"band {s['band']}, TRIM {s['trim']:04b}, RCODE {s['rcode']:04b}, VT "
@@ -597,6 +710,26 @@ def main():
     else:
         print("# bw_min_mhz, bw_max_mhz, peaking_db not printed: at a carrier no cold start "
               "locked, so the logic's band and trim there are unknown", flush=True)
+
+    # the band edges: both ends of the spread, the ring's gain on transistors
+    if edge_setups:
+        res = edge_loops(wd, hdr, net, c, fit, edge_setups)
+        for fc, ph, end, e, bw, pk, ft in res:
+            print(f"# band edge {fc / 1e9:.4f} GHz, DIV phase {ph:.2f}, spread's {end} "
+                  f"({e['n'] * FREF / 1e9:.4f} GHz): band {e['band']}, TRIM {e['trim']:04b}, VT "
+                  f"{e['vt0']:.3f} V, Kv {e['kv'] / 1e6:.0f} MHz/V on transistors (the fit's "
+                  f"{e['kv_fit'] / 1e6:.0f}), Icp {e['icp'] * 1e6:.1f} uA: bandwidth "
+                  f"{bw / 1e6:.3f} MHz, peaking {pk:.3f} dB; the ring on transistors at this "
+                  f"VT (the two points' mean) {ft / 1e9:.4f} GHz "
+                  f"({100 * (ft / (e['n'] * FREF) - 1):+.2f}% from the fit's)", flush=True)
+        sl.figure("edge_runs", len(edge_setups), "{:d}")
+        sl.figure("edge_bw_min_mhz", min(x[4] for x in res) / 1e6, "{:.3f}")
+        sl.figure("edge_bw_max_mhz", max(x[4] for x in res) / 1e6, "{:.3f}")
+        sl.figure("edge_peaking_db", max(x[5] for x in res), "{:.3f}")
+    else:
+        print("# edge_bw_min_mhz, edge_bw_max_mhz, edge_peaking_db not printed: "
+              + ("no band edge on the fit" if not edges else "no band-edge cold start locked"),
+              flush=True)
 
     w = runs[STEP_CARRIER]
     sp = spread_figures(w) if (STEP_CARRIER, 0.0) in setups else None

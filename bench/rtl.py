@@ -27,6 +27,7 @@ a parse breaks: a check that can't run is never a pass.
 
 Hand run: python3 bench/rtl.py (work folder build/work/rtl/tt).
 """
+import os
 import re
 import shutil
 import subprocess
@@ -36,6 +37,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicelib  # noqa: E402
 from spicelib import BenchError, ROOT  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "rtl"))
+import trim_table  # noqa: E402  (SEARCH_SPLIT from the package)
 
 RTL = ROOT / "rtl"
 TB = ROOT / "tests" / "rtl" / "tb_mash2.cpp"
@@ -82,11 +86,11 @@ def tool(name):
     return path
 
 
-def sh(cmd, cwd, log, timeout):
+def sh(cmd, cwd, log, timeout, env=None):
     """Run cmd, its output to `log`; returns (exit code, output). A time-out raises."""
     try:
         r = subprocess.run([str(c) for c in cmd], cwd=cwd, capture_output=True, text=True,
-                           timeout=timeout)
+                           timeout=timeout, env=None if env is None else dict(os.environ, **env))
     except subprocess.TimeoutExpired:
         raise BenchError(f"{' '.join(map(str, cmd))}: timed out after {timeout} s")
     out = r.stdout + r.stderr
@@ -206,9 +210,9 @@ def parse_checks(out, what):
     return results
 
 
-def run_tb(exe, wd, timeout=600):
+def run_tb(exe, wd, timeout=600, env=None):
     """Runs a bench; returns {name: (passed, detail)}."""
-    rc, out = sh([str(exe)], wd, wd / "run.log", timeout)
+    rc, out = sh([str(exe)], wd, wd / "run.log", timeout, env)
     if rc != 0:
         raise BenchError(f"{exe}: exit {rc}; see {wd / 'run.log'}")
     return parse_checks(out, str(exe))
@@ -220,9 +224,19 @@ def bench(wd):
         check(ok, name, detail)
 
 
+def search_split(pkg):
+    """band_search's SEARCH_SPLIT (16 hex digits) from the package's text."""
+    try:
+        split = trim_table.package_split(pkg)
+    except ValueError as e:
+        raise BenchError(f"rtl/trim_pkg.sv: {e}")
+    return f"{trim_table.split_word(split):016x}"
+
+
 def bench_logic(wd):
     exe = build_tb(wd / "tb_logic", RTL, "sculpt_logic", LOGIC_SRC, TB_LOGIC, "tb_logic")
-    for name, (ok, detail) in run_tb(exe, wd / "tb_logic", 900).items():
+    env = {"SEARCH_SPLIT": search_split((Path(RTL) / "trim_pkg.sv").read_text())}
+    for name, (ok, detail) in run_tb(exe, wd / "tb_logic", 900, env).items():
         check(ok, f"logic: {name}", detail)
 
 

@@ -248,6 +248,12 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - PRESET turns the pump off; TRIM re-derived
      - search_reach, search_fault, bw_high
      - met (CI of 96f63e8)
+   * - search_edge
+     - at ss_cold the nearer band by count locked on the ring's flat part: 1.37 MHz, 3.05 dB
+     - high
+     - the search's split by boundary; ring fit on 17 points
+     - edge_bw_low, edge_bw_high, edge_peaking
+     - met (hand runs; notes/search-band-edge.md)
 
 The second review's cases
 =========================

@@ -1,10 +1,10 @@
 """curve: the ring's period against VT between its fitted points, as model/ring.va evaluates it.
 
-A monotone cubic (Fritsch and Carlson's form): through the nine measured periods y_k at
-VT = k h, with the slope at each inner point the harmonic mean of the two segments' slopes
-(zero where they differ in sign, or where one is zero), and the end segments' own slopes at
-the ends; held at the end values beyond the grid. Its slope, the ring's gain, is continuous,
-where straight segments would step it at every grid point (a factor of 2 at ss_cold's 0.57 V).
+A monotone cubic (Fritsch and Carlson's form): through the measured periods y_k at VT = k h
+(model/fit.py's GRID points), with the slope at each inner point the harmonic mean of the two
+segments' slopes (zero where they differ in sign, or where one is zero), and the end segments'
+own slopes at the ends; held at the end values beyond the grid. Its slope, the ring's gain, is
+continuous, where straight segments would step it at every grid point.
 """
 
 

@@ -6,7 +6,7 @@ read from another bench's run. The names of the returned values are the model's 
 and each says the measure it came from.
 
   ring(...)    the ring as bench osc runs it (the bias cell making IT_RING and VCM, P0/N0 and
-               CKP/CKN loaded as there); f(band, VT): bands 0 and 15 on a 9-point VT grid
+               CKP/CKN loaded as there); f(band, VT): bands 0 and 15 on a 17-point VT grid
                from 0 to VDD, every other band at VT = VDD/2, band 5 at 0.35 V and band 10
                at 0.85 V as a check of the
                fitted form 1/f = (1 - w_b) T0(VT) + w_b T15(VT) (model/ring.va; T0 and T15
@@ -44,7 +44,10 @@ import lpf as lpfbench  # noqa: E402
 import osc  # noqa: E402  (the ring's deck: bench osc's frame)
 
 RING = ROOT / "spice" / "ring.spice"
-GRID = 9                       # VT grid points, 0 to VDD (ring.va)
+# VT grid points, 0 to VDD (ring.va): VDD/16 apart, so the cubic holds the bend of the ring's
+# curve where its gain falls three- to fivefold within 0.1 V (above 0.6 V at ss_cold: on nine
+# points the fitted gain there erred by up to 17%, notes/search-band-edge.md)
+GRID = 17
 CHECK = [(5, 0.35), (10, 0.85)]
 # ring decks: each point one transient from its operating point, kicked at t = 0; rising
 # crossings 3, 5 and 7 of P0 - N0 counted from one fast period after the kick (the kick
@@ -172,8 +175,9 @@ def cvt_parse(out, n):
     return c
 
 
-def ring_parse(out, points):
-    """f (Hz) per point from the deck's `pt` lines; each must be there, settled and swinging."""
+def _pt_lines(out):
+    """{index: (ta, tb, tc, dmax)} from a ring deck's `pt` lines (a point whose measures failed
+    has a short line and is left out)."""
     res = {}
     for line in out.splitlines():
         f = line.split()
@@ -182,6 +186,12 @@ def ring_parse(out, points):
                 res[int(f[1])] = tuple(map(float, f[2:]))
             except ValueError:
                 raise sl.BenchError(f"ring: unparsed line: {line}")
+    return res
+
+
+def ring_parse(out, points):
+    """f (Hz) per point from the deck's `pt` lines; each must be there, settled and swinging."""
+    res = _pt_lines(out)
     freqs = []
     for i, (band, vt) in enumerate(points):
         if i not in res:
@@ -200,8 +210,37 @@ def ring_parse(out, points):
     return freqs
 
 
+def ring_points(wd, name, hdr, net, points, c, timeout=1800):
+    """f (Hz) of each (band, VT) point, in one deck. A transient that stops at its first step
+    ("Timestep too small" a few fs after the operating point: band 0 at VT 0.071 V at ss_hot
+    when another point ran before it in the deck, though it runs as a deck's first point) is
+    run again, with the points after it, in a fresh deck that starts with it; each such rerun is
+    printed. A deck whose first point fails, or any other failure, is the fit's."""
+    freqs, rest, k = [], list(points), 0
+    while rest:
+        deck = name if k == 0 else f"{name}_again{k}"
+        try:
+            freqs += ring_parse(sl.run(wd, deck, _ring_deck(hdr, net, rest, c),
+                                       timeout=timeout), rest)
+            return freqs
+        except sl.BenchError:
+            log = Path(wd) / f"{deck}.log"
+            out = log.read_text() if log.exists() else ""
+            got = _pt_lines(out)
+            n = 0
+            while n in got:
+                n += 1
+            if "Timestep too small" not in out or n == 0:
+                raise
+            freqs += ring_parse(out, rest[:n])
+            print(f"# ring fit: band {rest[n][0]} at VT {rest[n][1]} stopped at its first step "
+                  f"in {deck}; run again first in a fresh deck", flush=True)
+            rest, k = rest[n:], k + 1
+    return freqs
+
+
 def ring(wd, hdr, net, c):
-    """The ring's fit: dict with dv, ta[9], tb[9] (periods, ps), w[16], the measured points
+    """The ring's fit: dict with dv, ta[GRID], tb[GRID] (periods, ps), w[16], the measured points
     and the check points' error of the fitted form (percent of f)."""
     vdd = c["vdd"]
     dv = vdd / (GRID - 1)
@@ -215,7 +254,7 @@ def ring(wd, hdr, net, c):
 
     def one(job):
         name, p = job
-        return p, ring_parse(sl.run(wd, name, _ring_deck(hdr, net, p, c), timeout=1800), p)
+        return p, ring_points(wd, name, hdr, net, p, c)
 
     f = {}
     with ThreadPoolExecutor(max_workers=sl.JOBS) as ex:

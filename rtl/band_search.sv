@@ -6,22 +6,32 @@
 // The ring's frequency falls as B rises. Successive approximation over B, bit 3 first: a
 // trial B | bit is kept when its count is at or above the target. The last kept trial is the
 // final B (at or above the target) and the last refused one is B + 1 (below it), both
-// measured; when no trial was kept, band 0 is measured as a fifth step. The nearer of the two
-// in count is chosen. Each step: SETTLE REF cycles for the ring and the divider to follow
+// measured; when no trial was kept, band 0 is measured as a fifth step. Between B and B + 1
+// the search chooses by where each would lock: with d_hi = count(B) - target and
+// d_lo = target - count(B + 1), B + 1 when 16 d_lo < SPLIT[B] (d_hi + d_lo), else B. SPLIT[B]
+// (4 bits a boundary) is the target's place between the two counts, in 1/16 of the way from
+// count(B + 1), below which the slower band locks with more of the ring's gain than the faster
+// one: the ring's curve flattens at one end of the VT window by an amount that moves with the
+// corner (above 0.6 V at ss_cold; below 0.5 V at ff_hot), and the band that reaches a carrier
+// is a measure of the corner; 8 is the nearer band by count (rtl/trim_pkg.sv's SEARCH_SPLIT,
+// from rtl/trim_table.py). When band 0 was measured as the fifth step (both counts below the
+// target), the nearer of the two. Each step: SETTLE REF cycles for the ring and the divider to follow
 // the new band, then one div_meter count (64 REF cycles, +-1 edge, about +-0.85% at /16).
 //
 // Outputs: band (the chosen one), pos (the target's place in it, from the leftover
 // count: target - count(band) in counts, floor, + 2, clamped to 0..3: 0 when the target lies
 // under the band's count at VMID by more than one count, 3 when above by one or more), and
-// err when |target - count(band)| exceeds target / 32 (3.1%: more than a reachable target
-// can miss by, half a band step of 1.7% plus the count's 0.85%; no band reaches the target).
+// err when the nearer of the two measured bands misses the target by more than target / 32
+// (3.1%: more than a reachable target can miss by, half a band step of 1.7% plus the count's
+// 0.85%; no band reaches the target).
 // A count that times out (DIV stopped) counts as 0.
 
 `timescale 1ns / 1ps
 `default_nettype none
 
 module band_search #(
-    parameter int SETTLE = 16  // REF cycles after each band change before counting
+    parameter int SETTLE = 16,               // REF cycles after each band change before counting
+    parameter logic [63:0] SPLIT = {16{4'd8}} // by boundary B/B+1 at bits 4B+3..4B (8: nearer)
 ) (
     input  wire logic        clk,         // REF
     input  wire logic        rst_n,
@@ -53,10 +63,14 @@ module band_search #(
   logic [13:0] tgt16;      // target in 1/16 counts: 4 N_c x 16 / 2^20 = N_c / 2^14
   logic [13:0] c16;        // this count in 1/16 counts
   logic [13:0] d_hi, d_lo; // distances of B and B + 1 from the target
+  logic [3:0]  split_b;    // SPLIT at boundary B/B+1
+  logic [17:0] lo16;       // 16 d_lo
+  logic [18:0] gap_s;      // SPLIT[B] (d_hi + d_lo)
+  logic        above;      // count(B) at or above the target (not band 0 as the fifth step)
   logic        pick_hi;
+  logic [13:0] d_near;     // the nearer measured band's distance
   logic signed [15:0] left16;  // target - count(chosen), 1/16 counts
   logic signed [15:0] left_cnt;
-  logic [15:0] left_abs;
 
   assign n_c   = freq - 25'(peak >> 1);
   assign tgt16 = 14'(n_c >> 14);
@@ -65,10 +79,14 @@ module band_search #(
   // distances (used once both exist; a missing side loses)
   assign d_hi    = (cnt_hi16 >= tgt16) ? cnt_hi16 - tgt16 : tgt16 - cnt_hi16;
   assign d_lo    = (cnt_lo16 >= tgt16) ? cnt_lo16 - tgt16 : tgt16 - cnt_lo16;
-  assign pick_hi = have_hi && (!have_lo || d_hi <= d_lo);
+  assign split_b = SPLIT[4*b +: 4];
+  assign lo16    = {d_lo, 4'd0};
+  assign gap_s   = 19'(split_b) * (19'(d_hi) + 19'(d_lo));
+  assign above   = cnt_hi16 >= tgt16;
+  assign pick_hi = have_hi && (!have_lo || (above ? 19'(lo16) >= gap_s : d_hi <= d_lo));
+  assign d_near  = (have_lo && d_lo < d_hi) ? d_lo : d_hi;
   assign left16  = $signed({2'b00, tgt16}) - $signed({2'b00, pick_hi ? cnt_hi16 : cnt_lo16});
   assign left_cnt = left16 >>> 4;  // floor, in counts
-  assign left_abs = left16[15] ? 16'(-left16) : 16'(left16);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -150,7 +168,7 @@ module band_search #(
             if (left_cnt < -16'sd2)      pos <= 2'd0;
             else if (left_cnt > 16'sd1)  pos <= 2'd3;
             else                         pos <= 2'(left_cnt + 16'sd2);
-            err  <= left_abs > 16'(tgt16 >> 5);
+            err  <= d_near > (tgt16 >> 5);
             done <= 1'b1;
             st   <= HALT;
           end

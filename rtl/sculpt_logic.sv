@@ -141,7 +141,7 @@ module sculpt_logic (
       .done(rc_done), .err(rc_err)
   );
 
-  band_search u_band_search (
+  band_search #(.SPLIT(trim_pkg::SEARCH_SPLIT)) u_band_search (
       .clk(ref_clk), .rst_n(ref_rst_n), .go(srch_go), .freq(freq),
       .peak(cfg_ssc ? peak : 19'd0), .trial(srch_trial), .meter_start(srch_mstart),
       .meter_done(m_done), .meter_count(m_count), .meter_timeout(m_timeout),

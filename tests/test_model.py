@@ -642,6 +642,54 @@ class SearchOutcome(unittest.TestCase):
         self.assertIsNone(bm.search_outcome(dict(ring={}), w))
 
 
+class BandEdges(unittest.TestCase):
+    """bench model's band-edge carriers, from a fitted ring and band_search's rule."""
+
+    def fit_of(self, kv_ps=0.0):
+        # band b's period (ps) at VT: 336 + 6 b less kv_ps per volt above 0.6 V (a flat ring
+        # when 0); the search's VT 0.6 V, vtmon's CHI 0.75 and CLO 0.45 V
+        grid = [k * 1.2 / 16 for k in range(17)]
+        ta = [336.0 - kv_ps * (v - 0.6) for v in grid]
+        tb = [426.0 - kv_ps * (v - 0.6) * 426 / 336 for v in grid]
+        ring = dict(grid=grid, dv=1.2 / 16, ta=ta, tb=tb, w=[b / 15 for b in range(16)],
+                    ma=curve.slopes(ta, 1.2 / 16), mb=curve.slopes(tb, 1.2 / 16))
+        return dict(ring=ring, pump=dict(vt_preset=0.6),
+                    mon=dict(vtmon=dict(hi=0.83, chi=0.75, clo=0.45, lo=0.37)))
+
+    def test_edges_where_the_band_changes(self):
+        bm = _bench_model()
+        fit = self.fit_of(kv_ps=60.0)
+        even = (8,) * 16
+        edges = bm.edge_carriers(fit, even)
+        self.assertTrue(edges)
+        for f, a, b in edges:
+            self.assertTrue(bm.EDGE_RANGE[0] < f <= bm.EDGE_RANGE[1])
+            self.assertEqual(a, b + 1)           # carriers rise: the band number falls
+        # a split of 0 moves the first edge (the slower band taken less often)
+        moved = bm.edge_carriers(fit, (0,) * 16)
+        self.assertNotEqual([f for f, _, _ in moved], [f for f, _, _ in edges])
+
+    def test_jobs_either_side_inside_the_range(self):
+        bm = _bench_model()
+        edges = [(bm.EDGE_RANGE[0] + 0.5e6, 4, 3), (2.9e9, 3, 2)]
+        jobs = bm.edge_jobs(edges, 18e-6)
+        fs = sorted({j[1] for j in jobs})
+        e0 = bm.EDGE_RANGE[0]
+        # 1 MHz and 12.5 MHz either side; below the range's start: moved to it, once
+        self.assertEqual(fs, [e0, e0 + 1.5e6, e0 + 13e6, 2.8875e9, 2.899e9, 2.901e9, 2.9125e9])
+        self.assertEqual(sorted(j[6] for j in jobs if j[1] == 2.899e9), [0.0, 0.5])
+        self.assertEqual([j[6] for j in jobs if j[1] == 2.8875e9], [0.0])
+        self.assertEqual(sorted(j[6] for j in jobs if j[1] == e0), [0.0, 0.5])
+        self.assertEqual(len({j[0] for j in jobs}), len(jobs))    # a name a run
+
+    def test_locked_vt(self):
+        bm = _bench_model()
+        fit = self.fit_of(kv_ps=60.0)
+        import fit as fitm
+        f = fitm.ring_f(fit["ring"], 5, 0.7)
+        self.assertAlmostEqual(bm.locked_vt(fit, 5, f), 0.7, delta=1e-6)
+
+
 class StallWatch(unittest.TestCase):
     """bench/spicelib.py's watched run: a transient whose printed time stands still is stopped."""
 

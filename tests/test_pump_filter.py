@@ -642,7 +642,9 @@ class TrimTableFit(unittest.TestCase):
         self.assertEqual(self.tt.loop(c, f, band, trim), want)
         # a gain of 1 in place of g moves the bandwidth (g is read)
         with mock.patch.dict(fit, g=1.0):
+            self.tt.clear_caches()
             self.assertGreater(self.tt.loop(c, f, band, trim)[0], want[0] * 1.05)
+        self.tt.clear_caches()
 
 
 if __name__ == "__main__":

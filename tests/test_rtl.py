@@ -118,12 +118,70 @@ class TrimTable(unittest.TestCase):
         scale = 4 / tt.FREF * (1 - tt.DEPTH / 2)
         for left, pos in ((0.5, 2), (-0.5, 1), (-1.5, 0), (1.5, 3)):
             self.assertEqual(tt.search(c, (cnt + left) / scale), (6, pos), left)
-        # nearer band 7's count (4 counts below band 6's at tt): band 7
+        # with the split at 8 everywhere, the nearer band by count: band 7's count is 4 below
+        # band 6's at tt, so 2.5 below band 6's is band 7
+        even = (8,) * 16
         cnt7 = int(tt.ring_f(c, 7, vpre) * 64 / tt.FREF / 16)
         self.assertEqual(cnt - cnt7, 4)
-        self.assertEqual(tt.search(c, (cnt - 2.5) / scale)[0], 7)
+        self.assertEqual(tt.search(c, (cnt - 2.5) / scale, even)[0], 7)
         # and band 5's, 4.6 counts above: band 5
-        self.assertEqual(tt.search(c, (cnt + 2.5) / scale)[0], 5)
+        self.assertEqual(tt.search(c, (cnt + 2.5) / scale, even)[0], 5)
+
+    def test_pick_by_split(self):
+        # counts falling with the band; target 101.5 counts, between band 3 (103) and 4 (100):
+        # d_hi 1.5, d_lo 1.5 counts, the target half way (8/16) from band 4's count
+        cnt = [112, 109, 106, 103, 100, 97, 94, 91, 88, 85, 82, 79, 76, 73, 70, 67]
+        t16 = int(101.5 * 16)
+        self.assertEqual(tt.pick(cnt, t16, (8,) * 16)[0], 3)       # a tie: the faster band
+        self.assertEqual(tt.pick(cnt, t16, (8,) * 3 + (9,) + (8,) * 12)[0], 4)
+        self.assertEqual(tt.pick(cnt, t16, (8,) * 3 + (0,) + (8,) * 12)[0], 3)
+        # a split elsewhere does not act here
+        self.assertEqual(tt.pick(cnt, t16, (0,) * 3 + (9,) + (0,) * 12)[0], 4)
+        # 0: the slower band never (B + 1 only where its count reaches the target); 15: it
+        # takes all but the last sixteenth of the way
+        self.assertEqual(tt.pick(cnt, int(100.1 * 16), (0,) * 16)[0], 3)
+        self.assertEqual(tt.pick(cnt, int(102.7 * 16), (15,) * 16)[0], 4)
+        self.assertEqual(tt.pick(cnt, int(102.9 * 16), (15,) * 16)[0], 3)
+        # position from the chosen band's leftover: 103 - 101.5 below band 3: pos 0
+        self.assertEqual(tt.pick(cnt, t16, (8,) * 16), (3, 0))
+        self.assertEqual(tt.pick(cnt, t16, (16,) * 16), (4, 3))
+        # every count above the target: band 15; none: band 0
+        self.assertEqual(tt.pick(cnt, 60 * 16, (8,) * 16)[0], 15)
+        self.assertEqual(tt.pick(cnt, 120 * 16, (8,) * 16)[0], 0)
+
+    def test_target16_as_band_search_forms_it(self):
+        # 2.96 GHz: N = 29.6, word 31037850; the reset depth 328/65536: N (1 - d/2) x 64
+        w = int(round(29.6 * 2**20))
+        self.assertEqual(tt.target16(2.96e9), (w - (((w * 328) >> 16) >> 1)) >> 14)
+        self.assertAlmostEqual(tt.target16(2.96e9) / 16, 4 * 29.6 * (1 - 328 / 65536 / 2),
+                               delta=1 / 16)
+
+    def test_split_word_and_package_round_trip(self):
+        sp = tuple(range(16))
+        text = f"  localparam logic [63:0]  SEARCH_SPLIT = 64'h{tt.split_word(sp):016x};\n"
+        self.assertEqual(tt.package_split(text), sp)
+        self.assertEqual(tt.split_word((1,) + (0,) * 15), 1)
+        self.assertEqual(tt.split_word((0, 2) + (0,) * 14), 2 << 4)
+        with self.assertRaises(ValueError):
+            tt.split_word((16,) + (0,) * 15)
+        with self.assertRaises(ValueError):
+            tt.package_split("localparam logic [255:0] TRIM_DEFAULT = 256'h0;")
+
+    def test_readings_move_the_two_bands_around_the_target(self):
+        c, f = "tt", 2.96e9
+        vs, t16 = tt.readings(c, f)
+        cnt = tt.counts(c)
+        b = max(k for k in range(16) if 16 * cnt[k] >= t16)
+        self.assertEqual(len(vs), 4)
+        for v in vs:
+            diff = [v[k] - cnt[k] for k in range(16)]
+            self.assertTrue(all(d in (0, 1) for d in diff))
+            self.assertTrue(all(diff[k] == 0 for k in range(16) if k not in (b, b + 1)))
+        self.assertIn(tt.place(c, f), tt.places(c, f))
+
+    def test_committed_split_is_the_scripts_output(self):
+        text = (BENCH.parent / "rtl" / "trim_pkg.sv").read_text()
+        self.assertEqual(tt.package_split(text), tt.split_table())
 
     def test_bw_rises_with_the_code(self):
         # the closed loop's bandwidth is not proportional to Icp (the filter's poles and the

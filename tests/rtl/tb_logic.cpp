@@ -23,10 +23,16 @@
 //            is R C against nominal), falls with START.
 // A case can override any monitor, drift the ring, stop it, or drive DIV from a fixed
 // frequency instead of the ring.
+// The search's split by band boundary (rtl/trim_pkg.sv's SEARCH_SPLIT, which the logic is
+// built with) comes from the environment, SEARCH_SPLIT (16 hex digits; bench/rtl.py reads it
+// from the package): the cases' expected bands follow band_search's rule with it.
 
+#include <algorithm>
 #include <cmath>
 #include <cstdint>
 #include <cstdio>
+#include <cstdlib>
+#include <cstring>
 #include <functional>
 #include <memory>
 #include <string>
@@ -333,7 +339,60 @@ struct Bench {
 
 bool is_locked(Bench& b) { return b.m->lock && b.m->state == S_LOCKED; }
 
-// band the search should take for a target N_c (at VT 0.6, nearest in frequency)
+uint64_t kSplit = 0;  // SEARCH_SPLIT (main)
+
+// band_search's rule on counts c[16] and a target t (counts): B the slowest band at or above
+// t (band 0 when none is), then B + 1 when t lies under SPLIT[B] / 16 of the way from
+// count(B + 1) up to count(B); band 0 below t: the nearer of bands 0 and 1
+int search_rule(const double* c, double t) {
+  int B = -1;
+  for (int b = 0; b < 16; ++b)
+    if (c[b] >= t) B = b;
+  if (B < 0) return (t - c[0] <= t - c[1]) ? 0 : 1;
+  if (B == 15) return 15;
+  const double s = double((kSplit >> (4 * B)) & 0xf) / 16.0;
+  return (t - c[B + 1]) < s * (c[B] - c[B + 1]) ? B + 1 : B;
+}
+
+// the bands the search can take for a target N_c (Hz x N_c / N): the rule on the counts at
+// VT 0.6 V (PRESET), 4 f(b) / REF in 64 REF cycles at /16, each count moved by -1, 0 or +1
+// edge (the count is within one edge) in the three bands around the target
+std::vector<int> search_bands(const Ring& r, double fc) {
+  double c[16];
+  for (int b = 0; b < 16; ++b) c[b] = 4 * r.f(b, 0.6) / 100e6;
+  const double t = 4 * fc / 100e6;
+  const int b0 = search_rule(c, t);
+  std::vector<int> out;
+  for (int e = 0; e < 27; ++e) {
+    double v[16];
+    for (int b = 0; b < 16; ++b) v[b] = c[b];
+    const int d[3] = {e % 3 - 1, (e / 3) % 3 - 1, e / 9 - 1};
+    for (int k = 0; k < 3; ++k)
+      if (b0 - 1 + k >= 0 && b0 - 1 + k < 16) v[b0 - 1 + k] += d[k];
+    const int got = search_rule(v, t);
+    if (std::find(out.begin(), out.end(), got) == out.end()) out.push_back(got);
+  }
+  std::sort(out.begin(), out.end());
+  return out;
+}
+
+// the VT at which band b reaches f, and the band after seq's RECENTRE (one band toward the
+// centre when that VT is above CHI, 0.75 V, or below CLO, 0.45 V)
+double vt_of(const Ring& r, int b, double f) {
+  return 0.6 + (f - r.f(b, 0.6)) / (r.scale * r.kv_[b]);
+}
+int recentred(const Ring& r, int b, double f) {
+  const double v = vt_of(r, b, f);
+  return (v > 0.75 && b > 0) ? b - 1 : (v < 0.45 && b < 15) ? b + 1 : b;
+}
+
+std::string band_list(const std::vector<int>& bs) {
+  std::string s;
+  for (int b : bs) s += (s.empty() ? "" : " or ") + fmt("%.0f", b);
+  return s;
+}
+
+// a band that reaches fc at VT 0.6 V most nearly (MANUAL's case)
 int nearest_band(const Ring& r, double fc) {
   int best = 0;
   for (int k = 1; k < 16; ++k)
@@ -360,11 +419,17 @@ void case_cold_lock(double f_ghz) {
   check(tl > 0 && tlock <= 15e-6, tag + ", lock time",
         fmt("%.2f us from the CTRL write (limit 15 us)", tlock * 1e6));
   const double nc = n * (1 - DEPTH / 65536.0 / 2);
-  const int want = nearest_band(b.ring, nc * 100e6 / b.ring.scale);
-  check(b.m->band == want, tag + ", band",
-        fmt("band %.0f, nearest to the spread's centre %.4f GHz at VT 0.6 V: %.0f",
-            b.m->band, nc * 0.1, want));
-  check(b.vt > 0.45 && b.vt < 0.75, tag + ", VT at lock", fmt("%.3f V (0.45..0.75)", b.vt));
+  std::vector<int> want;
+  for (int s : search_bands(b.ring, nc * 100e6)) {
+    const int x = recentred(b.ring, s, n * 100e6);
+    if (std::find(want.begin(), want.end(), x) == want.end()) want.push_back(x);
+  }
+  check(std::find(want.begin(), want.end(), int(b.m->band)) != want.end(), tag + ", band",
+        fmt("band %.0f; the search's rule for the spread's centre %.4f GHz, then RECENTRE: ",
+            b.m->band, nc * 0.1) + band_list(want));
+  // the search may take the band that locks nearer CLO (its split), and the spread starts at
+  // LOCKED: VT inside vtmon's LO..HI, where no drift flag is raised
+  check(b.vt > 0.37 && b.vt < 0.83, tag + ", VT at lock", fmt("%.3f V (0.37..0.83)", b.vt));
   // spread: the ratio's 64-cycle means over one period of the triangle
   b.rec_div = true;
   b.div_times.clear(); b.p_seq.clear();
@@ -439,8 +504,8 @@ void case_boundary(int b0) {
         fmt("%.0f of %.0f locked within 15 us with VT in 0.37..0.83 V", ok_lock, runs) + worst);
 }
 
-// The search alone over the carrier range in 0.5% steps: nearest band wherever the two
-// nearest bands differ from the target by over 2 counts (1.7%) of distance.
+// The search alone over the carrier range in 0.5% steps: the band that band_search's rule
+// takes (with the counts each within one edge).
 void case_search_sweep() {
   Ring r;
   int runs = 0, good = 0;
@@ -452,45 +517,46 @@ void case_search_sweep() {
     b.write(A_CTRL, CTRL_EN | CTRL_AUTO);
     b.run_until([&] { return b.m->state == S_CLOSE || b.m->state == S_FAULT; }, 20e-6);
     b.run(50e-9);  // the band pins follow the state by a REF cycle
-    const int want = nearest_band(r, f);
-    // the other candidate
-    int other = want;
-    for (int k = 0; k < 16; ++k)
-      if (k != want && (other == want || std::fabs(r.f(k, 0.6) - f) < std::fabs(r.f(other, 0.6) - f)))
-        other = k;
-    const double margin = (std::fabs(r.f(other, 0.6) - f) - std::fabs(r.f(want, 0.6) - f)) / f;
-    const bool clear = margin > 0.017;
+    const std::vector<int> want = search_bands(r, f);
     ++runs;
     const bool ok = b.m->state == S_CLOSE &&
-                    (b.m->band == want || (!clear && b.m->band == other));
+                    std::find(want.begin(), want.end(), int(b.m->band)) != want.end();
     good += ok;
-    if (!ok) bad += fmt(" [%.4f GHz: band %.0f, want %.0f, state %.0f]", f / 1e9, b.m->band, want,
-                        b.m->state);
+    if (!ok) bad += fmt(" [%.4f GHz: band %.0f, state %.0f, want ", f / 1e9, b.m->band,
+                        b.m->state) + band_list(want) + "]";
   }
   check(good == runs, "search sweep 2.80..2.99 GHz",
-        fmt("%.0f of %.0f targets (0.5%% steps) in the nearest band", good, runs) + bad);
+        fmt("%.0f of %.0f targets (0.5%% steps) in the band of the search's rule", good, runs) + bad);
 }
 
-// Drift while locked: +2% keeps VT inside HI/LO (no search); -5% puts VT above HI: DRIFT,
-// and after over 2 us a new search, and lock again.
+// Drift while locked: a drift faster that moves VT at the spread's bottom half way from
+// where the loop locked to LO keeps VT inside HI/LO (no search); a drift slower that would
+// need VT 0.90 V at the spread's top (above HI) raises DRIFT, and after over 2 us a new
+// search, and lock again.
 void case_drift() {
   Bench b;
   b.reset();
   b.write(A_CTRL, CTRL_EN | CTRL_AUTO | CTRL_SSC);
   b.run_until([&] { return is_locked(b); }, 30e-6);
   const double t1 = b.t;
-  b.ring.scale = 1.02;
+  const int band = b.m->band;
+  const double f_bot = 29.6e8 * (1 - DEPTH / 65536.0);
+  const double ds = 0.5 * (vt_of(b.ring, band, f_bot) - 0.37) * b.ring.kv_[band] / f_bot;
+  b.ring.scale = 1 + ds;
   b.run(20e-6);
-  check(is_locked(b) && !b.visited(S_SEARCH, t1, b.t) && !b.m->drift, "drift +2%",
-        fmt("LOCK %.0f, DRIFT %.0f, VT %.3f V, no search", b.m->lock, b.m->drift, b.vt));
+  check(is_locked(b) && !b.visited(S_SEARCH, t1, b.t) && !b.m->drift, "drift inside HI/LO",
+        fmt("+%.2f%% in band %.0f: LOCK %.0f, ", 100 * ds, band, b.m->lock) +
+            fmt("DRIFT %.0f, VT %.3f V, no search", b.m->drift, b.vt));
   const double t2 = b.t;
-  b.ring.scale = 0.95;
+  const double slow = 29.6e8 / (b.ring.fc_[band] + 0.3 * b.ring.kv_[band]);
+  b.ring.scale = slow;
   const double tl = b.run_until([&] { return b.m->state == S_SEARCH; }, 20e-6);
   b.run(50e-9);  // STATUS.DRIFT reaches its pin two REF cycles later
-  check(tl > 2e-6 && b.m->drift, "drift -5%, search after over 2 us",
-        fmt("SEARCH %.2f us after the drift, DRIFT %.0f", tl * 1e6, b.m->drift));
+  check(tl > 2e-6 && b.m->drift, "drift above HI, search after over 2 us",
+        fmt("%.2f%%: SEARCH %.2f us after the drift, ", 100 * (slow - 1), tl * 1e6) +
+            fmt("DRIFT %.0f", b.m->drift));
   const double tr = b.run_until([&] { return is_locked(b); }, 30e-6);
-  check(tr > 0 && tr < 15e-6 && b.vt > 0.37 && b.vt < 0.83, "drift -5%, relock",
+  check(tr > 0 && tr < 15e-6 && b.vt > 0.37 && b.vt < 0.83, "drift above HI, relock",
         fmt("locked %.2f us after the search started, band %.0f, VT %.3f V", tr * 1e6, b.m->band,
             b.vt));
   (void)t2;
@@ -907,29 +973,47 @@ void case_manual() {
 }
 
 // RECENTRE: with vtmon's CHI (or CLO) forced high through CLOSE, one band step toward the
-// faster (slower) band, then lock there with VT inside HI/LO; with VT centred, no step.
-// CHI at 2.960 GHz (VT 0.71 V in band 7: band 6 reaches it at 0.48 V), CLO at 2.990 GHz
-// (VT 0.53 V in band 6: band 7 reaches it at 0.77 V).
+// faster (slower) band, then lock there with VT inside HI/LO; with VT centred, no step. Each
+// carrier (2.80 to 2.99 GHz, 1 MHz steps, the first that serves) is one where the search can
+// take only one band b0, which locks inside CLO..CHI, and band b0 + dir reaches the carrier
+// with VT inside 0.40..0.80 V.
 void case_recentre() {
+  Ring r;
   for (int dir : {-1, 0, +1}) {
+    double fc = 0;
+    int b0 = -1;
+    for (double f = 2.80e9; f <= 2.99e9 && b0 < 0; f += 1e6) {
+      const double nc = f * (1 - DEPTH / 65536.0 / 2);
+      const std::vector<int> bs = search_bands(r, nc);
+      if (bs.size() != 1 || recentred(r, bs[0], f) != bs[0]) continue;
+      const double v = vt_of(r, bs[0] + dir, f);
+      if (bs[0] + dir < 0 || bs[0] + dir > 15 || v < 0.40 || v > 0.80) continue;
+      fc = f;
+      b0 = bs[0];
+    }
+    const std::string tag = std::string("recentre ") + (dir < 0 ? "CHI" : dir > 0 ? "CLO" : "none");
+    if (b0 < 0) {
+      check(false, tag, "no carrier of 2.80 to 2.99 GHz serves the case on the bench's ring");
+      continue;
+    }
     Bench b;
     b.reset();
-    b.write(A_FREQ, word_of(dir > 0 ? 29.9 : 29.6));
+    b.write(A_FREQ, word_of(fc / 100e6));
     b.write(A_CTRL, CTRL_EN | CTRL_AUTO);
     b.run_until([&] { return b.m->state == S_CLOSE; }, 20e-6);
     b.run(50e-9);
-    const int b0 = b.m->band;
+    const int bs = b.m->band;
     if (dir < 0) b.force.chi = 1;
     if (dir > 0) b.force.clo = 1;
     b.run_until([&] { return b.m->state != S_CLOSE; }, 5e-6);
     const int next = b.m->state;
     b.force.chi = -1; b.force.clo = -1;
     const double tl = b.run_until([&] { return is_locked(b); }, 20e-6);
-    const bool ok = b.m->band == b0 + dir && tl > 0 && b.vt > 0.37 && b.vt < 0.83 &&
-                    next == (dir ? S_RECENTRE : S_WAIT_LOCK);
-    check(ok, std::string("recentre ") + (dir < 0 ? "CHI" : dir > 0 ? "CLO" : "none"),
-          fmt("band %.0f -> %.0f, locked %.2f us later, VT %.3f V, after CLOSE: ", b0, b.m->band,
-              tl * 1e6, b.vt) + kStateName[next]);
+    const bool ok = bs == b0 && b.m->band == b0 + dir && tl > 0 && b.vt > 0.37 &&
+                    b.vt < 0.83 && next == (dir ? S_RECENTRE : S_WAIT_LOCK);
+    check(ok, tag, fmt("%.3f GHz: band %.0f (the rule's %.0f) -> %.0f, ", fc / 1e9, bs, b0,
+                       b.m->band) + fmt("locked %.2f us later, ", tl * 1e6) +
+                   fmt("VT %.3f V, after CLOSE: ", b.vt) + kStateName[next]);
   }
 }
 
@@ -938,6 +1022,12 @@ void case_recentre() {
 // Runs every case, or with an argument only the cases whose name starts with it (by hand).
 int main(int argc, char** argv) {
   Verilated::commandArgs(argc, argv);
+  const char* sp = std::getenv("SEARCH_SPLIT");
+  char* end = nullptr;
+  if (!sp || std::strlen(sp) != 16 || (kSplit = std::strtoull(sp, &end, 16), *end != '\0')) {
+    std::fprintf(stderr, "SEARCH_SPLIT (16 hex digits, rtl/trim_pkg.sv's) is not set\n");
+    return 2;
+  }
   const std::string only = argc > 1 ? argv[1] : "";
   const std::vector<std::pair<std::string, std::function<void()>>> cases = {
       {"cold", [] { for (double f : {2.815, 2.960, 2.990}) case_cold_lock(f); }},

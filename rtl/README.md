@@ -12,7 +12,7 @@ OpenROAD flow takes); `logic_cosim` and `cosim_top` are d_cosim wrappers for ngs
 | regs | `regs.sv` | REF | APB slave: CTRL, FREQ, SSC, PFD_DLY, STATUS, TRIM table; the FREQ clamp with STATUS.ERR and PSLVERR |
 | seq | `seq.sv` | REF | OFF > BIAS > RC_CAL > SEARCH > CLOSE > (RECENTRE) > WAIT_LOCK > LOCKED, FAULT; loss, drift and writes |
 | rc_cal | `rc_cal.sv` | REF | times rccal's replica at the mid code; RCODE by table (cold) or one code a re-timing (locked) |
-| band_search | `band_search.sv` | REF | successive approximation of B on div_meter's counts, nearest band, in-band position, reach error |
+| band_search | `band_search.sv` | REF | successive approximation of B on div_meter's counts, the band between B and B + 1 by SEARCH_SPLIT, in-band position, reach error |
 | div_meter | `div_meter.sv` | REF, DIV | DIV edges in 64 REF cycles through a snapshot handshake; time-out when DIV stops |
 | cp_trim | `cp_trim.sv` | REF | TRIM = table[band][position] (defaults: section The TRIM table) |
 | lock_det | `lock_det.sv` | REF | LOCK after 128 cycles with no LATE and counts 64 +- 1; loss on 4 LATE in 16 or a count off by 2 |
@@ -113,9 +113,10 @@ of the locked VT, on which the ring's gain depends by up to 1.3 x within a band 
 the locked band is 537 to 665 MHz/V over the five corners, 647 at tt: bench detpump's
 kv_mhz_v, CI of c03ea82, schematic). The reset values (`trim_pkg.sv`) are written by
 `trim_table.py` from bench model's fits at tt, ss_hot, ff_cold, ss_cold and ff_hot: each entry
-is the code that brings the bandwidth estimate k Icp Kv R1 / N nearest 4.4 to 4.8 MHz for the
-(corner, carrier) cases that land on it; entries that no corner reaches are interpolated
-along the band. The table stays writable through APB (0x20 to 0x3C, layout unchanged), and
+is the code that brings the linear loop's bandwidth nearest 4.4 to 4.8 MHz, at both ends of the
+spread, for the (corner, carrier, count read) cases that land on it, while keeping 3 to 5 MHz
+and 2 dB with the ring's gain 8% either side of the fit's; entries that no corner reaches are
+interpolated along the band. The table stays writable through APB (0x20 to 0x3C, layout unchanged), and
 MANUAL's MPOS still picks the position. RECENTRE takes position 0 in the faster band and 3 in
 the slower one, as before. notes/model-trim-by-band.md.
 
@@ -137,10 +138,16 @@ REF periods of 10 ns; parameters as in the sources.
   first (f falls as B rises): a trial is kept when its count is at or above the target. The
   last kept trial is B and the last refused one B + 1, both measured; with no trial kept,
   band 0 is measured as a fifth step. Each step: 16 cycles to settle, one count (about 70
-  cycles with the handshakes). The nearer of B and B + 1 in count is chosen; its leftover
-  count (target - count, floor, + 2, clamped) is the position 0..3 for the trim table. If
-  the chosen band misses the target by more than target / 32 (3.1%), STATUS.BAND_ERR and
-  FAULT. A count that times out (DIV stopped) counts 0.
+  cycles with the handshakes). Between B and B + 1 the search chooses by where each would
+  lock: B + 1 when the target lies under SPLIT[B] / 16 of the way from count(B + 1) up to
+  count(B), else B (SPLIT[B] = 8: the nearer in count; with band 0 measured as the fifth
+  step, the nearer). SEARCH_SPLIT (`trim_pkg.sv`, 4 bits a boundary, a constant of the
+  design) comes from `trim_table.py`: where the ring's curve flattens at one end of the VT
+  window (above 0.6 V at ss_cold), the nearer band by count can lock on the flat part, and the
+  band that reaches a carrier is a measure of the corner (notes/search-band-edge.md). The
+  chosen band's leftover count (target - count, floor, + 2, clamped) is the position 0..3 for
+  the trim table. If the nearer of the two measured bands misses the target by more than
+  target / 32 (3.1%), STATUS.BAND_ERR and FAULT. A count that times out (DIV stopped) counts 0.
 - CLOSE: 150 cycles, loop closed, modulator on. Then vtmon: CHI (VT > 0.75 V) steps one band
   faster (B - 1, position 0), CLO (VT < 0.45 V) one slower (B + 1, position 3), into
   RECENTRE (150 cycles); else WAIT_LOCK. MANUAL skips SEARCH and RECENTRE (band MBAND,
@@ -209,25 +216,29 @@ figures for band 0 (3.720 GHz at 0.6 V, 684 MHz/V) and band 15 (2.210 GHz, 250 M
 divider 16 + P; an ideal three-state detector; the pump Icp(TRIM) of cp_core; the filter R1,
 C1(RCODE), C2 of lpf; pmon and vtmon at the plan's thresholds (1.5 ns; 0.83, 0.37,
 0.75, 0.45 V) and rccal at the drawn cell's tt trip (275.68 ns x R C at code 1000). The model's numbers are the plan's and bench osc's tt
-schematic figures, not the fitted behavioural model of bench model. Cases: cold lock at
-2.815, 2.960, 2.990 GHz (lock time, band, VT, spread depth, ends, half-period, ratio range,
-mean frequency); targets across the 6/7 and 7/8 band boundaries in 0.1% steps; the search
-over 2.80 to 2.99 GHz in 0.5% steps; drift of +2% (no search) and -5% (DRIFT, search after
-over 2 us, relock); phase steps of +-0.9 period (no search); LATE bursts of 1.5 us, held and
+schematic figures, not the fitted behavioural model of bench model. The bands a case expects
+are band_search's rule on this ring's counts at 0.6 V with SEARCH_SPLIT (bench rtl hands the
+package's value to the bench), each count within one edge, then RECENTRE. Cases: cold lock at
+2.815, 2.960, 2.990 GHz (lock time, band, VT inside LO..HI, spread depth, ends, half-period,
+ratio range, mean frequency); targets across the 6/7 and 7/8 band boundaries in 0.1% steps;
+the search over 2.80 to 2.99 GHz in 0.5% steps; a drift that moves VT half way from the lock to
+LO (no search) and one that would need VT 0.90 V (DRIFT, search after over 2 us, relock); phase steps of +-0.9 period (no search); LATE bursts of 1.5 us, held and
 intermittent; 3 and 4 LATE in 16 cycles; DIV at 100.3 MHz never locks (100.0 MHz does); a
 FREQ write in every state, WAIT_LOCK's time-out with and without AUTO, EN low, an SSC write;
 the FREQ clamp at, inside and beyond both bounds with and without spreading, the bound for
 seven depths, HALF and an unmapped address; RC calibration at R C 0.61 to 1.64 x (eight
 points, and in 1% steps: within +-5% over 0.62 to 1.22 x, the bank's nearest code within the
 timing's resolution over the whole range) and re-timing while locked; a replica that never trips or is stuck tripped, a ring too slow or
-too fast for every band, a stopped ring; MANUAL; RECENTRE both ways.
+too fast for every band, a stopped ring; MANUAL; RECENTRE both ways (at carriers where the
+rule's band is the only one and the stepped band reaches the carrier).
 
-Hand run (this cut): `SIGNOFF_DIR=$PWD/build/work/logic2/rtl_final python3 bench/rtl.py`:
-checks = 164, failures = 0, cpu_s = 109 (Verilator 5.046, Yosys 0.69, Icarus, ngspice 45).
+Hand run (this cut, 2026-12-23): `signoff sim signoff/sculptspread.toml rtl`: checks = 164,
+failures = 0, cpu_s = 62 (Verilator 5.046, Yosys 0.69, Icarus, ngspice 45).
 The same Verilator bench on a copy of rtl/ with tests/faults/seq_loss_at_once.patch applied:
 6 failures (drift, both phase steps, the 1.5 us loss, held and intermittent losses).
 
 Not done: the flow (timing of the DIV paths at 307 MHz is not met yet; TRIP's falling-edge
-flops add a half-cycle path into rc_cal). The TRIM table's codes rest on bench model's fits of
-the netlists of 23:34 UTC, 2026-12-22 (notes/search-preset-vt.md) and on the linear loop's
-estimate of the bandwidth, not on loop runs at every entry.
+flops add a half-cycle path into rc_cal). The TRIM table's codes and SEARCH_SPLIT rest on bench
+model's fits of the netlists of 06:12 UTC, 2026-12-23 (the ring on 17 VT points:
+notes/search-band-edge.md) and on the linear loop's estimate of the bandwidth, not on loop runs
+at every entry.
