@@ -41,9 +41,9 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
    * - R3
      - the band search can pick a band that cannot reach the carrier
      - high
-     - count DIV/16 over 64 REF cycles with the modulator held, nearest band and its neighbour, target the spread's centre; vtmon recentres once
+     - count DIV/16 over 64 REF cycles with the modulator held, B and its neighbour measured, the one that locks with more of the ring's gain (SEARCH_SPLIT), target the spread's centre; vtmon recentres once
      - bench rtl: targets across band boundaries; the model's cold lock at three carriers
-     - band search built; bench rtl: targets across the 6/7 and 7/8 boundaries in 0.1% steps and a sweep of 2.80 to 2.99 GHz, all the nearest band; the model's cold lock at three carriers 8.6 to 10.0 us at five corners (hand runs); cold lock across boundaries in the model not run; pending R3
+     - met: bench rtl's targets across the 6/7 and 7/8 boundaries in 0.1% steps and a sweep of 2.80 to 2.99 GHz, each in the band of the search's rule (now the split between two bands, search_edge); bench model's cold starts at every band edge's carriers and the three carriers, 6.99 to 9.65 us, none in FAULT (CI of d863766)
    * - R4
      - the 0.9-period step is a slewing, large-signal event that an ideal-pump model misses
      - high
@@ -85,7 +85,7 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - medium
      - start the transistor deck from the behavioural loop's state; fewer than ~500 MOS
      - bench loop's own run time, points and ms a point
-     - bench loop at tt is the settling run and then one run of the whole deck, 50 cycles after a 200 ps step: locked 1, 2366 CPU s in the CI of b382004 (main run 88,409 points at 23.1 ms a point, ~148 a ns), within its 60-minute limit but over the plan's 30 CPU minutes; pending R10, W8
+     - bench loop at tt is the settling run and then one run of the whole deck, 50 cycles after a 200 ps step: locked 1, 1157 CPU s in the CI of d863766 with nothing else running (inside the plan's 30 CPU minutes), 2366 in the CI of b382004 beside other runs; pending R10, W8 (not shown on a loaded machine)
    * - R11
      - quantization jitter at 5 MHz and the worst corner leaves the stretch row no room
      - medium
@@ -241,7 +241,7 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - medium
      - the divider held at its operating point through the start; ~50 points a ring period; the fault aimed at a shorter bench; the model's decks shared within its run
      - every bench prints cpu_s; the sum from the whole CI run
-     - bench loop: followers held at the start, ~148 points a ns (xtrtol 7), run 1 ending at its last modulator period; bench loop's tt run 2366 CPU s and 1026 to 1181 a corner, the whole CI 271 CPU minutes (CI of b382004), over the plan's 30 and 10 minutes and CI's 200; pending W8, ci_budget
+     - bench loop: followers held at the start, ~148 points a ns (xtrtol 7), run 1 ending at its last modulator period; tt 1157 CPU s and 513 to 593 a corner, the whole CI 163 CPU minutes (CI of d863766, nothing else running); 2366, 1026 to 1181 and 271 in the CI of b382004 beside other runs; pending W8, ci_budget
    * - search_vt
      - the detector pulled VT below PRESET in the search: FAULT at ss_hot, 5.8 MHz at ss_cold
      - high
@@ -253,7 +253,7 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - high
      - the search's split by boundary; ring fit on 17 points
      - edge_bw_low, edge_bw_high, edge_peaking
-     - met (hand runs; notes/search-band-edge.md)
+     - met (CI of d863766; notes/search-band-edge.md)
 
 The second review's cases
 =========================

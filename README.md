@@ -74,32 +74,35 @@ run` in `.ci/run` on a clean clone of commit C; "hand run" is the bench alone at
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | result | run, source |
 |---|---|---|---|---|---|---|---|---|
-| range_low | osc.f_low_ghz <= 2.80 GHz | 2.122 | 1.698 | **2.646** | 1.838 | 2.474 | met | bench osc, CI of 96f63e8, schematic |
-| range_high | osc.f_high_ghz >= 3.00 GHz | 3.916 | **3.068** | 4.912 | 3.361 | 4.411 | met | bench osc, CI of 96f63e8, schematic |
-| band_overlap | osc.overlap_min >= 0.334 | 0.593 | 0.518 | 0.656 | **0.420** | 0.613 | met | bench osc, CI of 96f63e8, schematic |
-| dead_zone | detpump.dead_zone_ps <= 30 ps | 0 | 0 | 0 | 0 | 0 | met on the schematic (the level does not yet simulate the drawn cells: pending `layout`) | bench detpump, CI of 96f63e8, schematic |
-| dead_zone_mismatch | 10 samples at tt, <= 30 ps | 0 in all ten |  |  |  |  | met on the schematic (pending `layout`) | bench detpump, CI of 96f63e8, schematic |
-| bw_low | model.bw_min_mhz >= 3.0 MHz | 4.296 | 4.381 | 4.281 | **4.261** | 4.419 | met | bench model (twelve cold starts a corner; the pump measured on its filter), CI of 96f63e8, model |
-| bw_high | model.bw_max_mhz <= 5.0 MHz | **4.808** | 4.675 | 4.737 | 4.695 | 4.706 | met | bench model, CI of 96f63e8, model |
-| peaking | model.peaking_db <= 2.0 dB | 1.369 | **1.638** | 1.265 | 1.342 | 1.433 | met | bench model, CI of 96f63e8, model |
-| cold_lock | model.lock_us <= 15 us | 7.10 | 8.16 | 6.99 | **8.60** | 7.11 | met | bench model, CI of 96f63e8, model |
-| phase_step | model.step_err_ps <= 20 ps | 26.52 | **34.26** | 20.63 | 33.29 | 25.47 | not met (pending) | bench model, CI of 96f63e8, model |
-| spread_depth | model.spread_pct 0.45 to 0.55% | 0.5091 | 0.5048 | **0.5125** | 0.5074 | 0.5058 | met | bench model, CI of 96f63e8, model |
-| search_reach (project's) | model.reach_margin >= 1 DIV edge | 1.65 | 2.13 | 2.22 | **1.46** | 2.79 | met | bench model, CI of 96f63e8, model |
-| search_fault (project's) | model.search_faults <= 0 | 0 | 0 | 0 | 0 | 0 | met: none of the twelve cold starts a corner ends in FAULT | bench model, CI of 96f63e8, model |
-| random_jitter | model.rj_ps <= 15 ps rms | 10.02 | 9.64 | **12.10** | 10.78 | 9.74 | met (an estimate) | bench model with model/budget.py, CI of 96f63e8, model |
-| power | loop.power_mw <= 180 mW, tt | 42.55 mW |  |  |  |  | met | bench loop, CI of 96f63e8, schematic |
-| transistor_lock | loop.locked >= 1, tt | 1 |  |  |  |  | met | bench loop, CI of 96f63e8, schematic |
-| corner_lock | loop.locked >= 1 | 1 | 1 | 1 | **0** | 1 | not met at ss_cold (pending): the divider counts 31 for the first period of ratio 29 after one of 30 (p_latch's ratio update races cell 2's modulus) | bench loop, CI of 96f63e8, schematic; the two-run path away from tt |
-| model_tracking | loop.track_err_pct <= 20%, tt | 19.77 |  |  |  |  | met, with 0.23 points of margin | bench loop, CI of 96f63e8, schematic against model |
-| divider | div.errors <= 0 | 0 | 0 | 0 | 0 | 0 | met | bench div, CI of 96f63e8, schematic |
-| rtl | rtl.failures <= 0 | 0 of 164 checks | | | | | met | bench rtl (Verilator, Icarus, Yosys, d_cosim), CI of 96f63e8 |
+| range_low | osc.f_low_ghz <= 2.80 GHz | 2.122 | 1.698 | **2.646** | 1.838 | 2.474 | met | bench osc, CI of d863766, schematic |
+| range_high | osc.f_high_ghz >= 3.00 GHz | 3.916 | **3.068** | 4.912 | 3.361 | 4.411 | met | bench osc, CI of d863766, schematic |
+| band_overlap | osc.overlap_min >= 0.334 | 0.593 | 0.518 | 0.656 | **0.420** | 0.613 | met | bench osc, CI of d863766, schematic |
+| dead_zone | detpump.dead_zone_ps <= 30 ps | 0 | 0 | 0 | 0 | 0 | met on the schematic (the level does not yet simulate the drawn cells: pending `layout`) | bench detpump, CI of d863766, schematic |
+| dead_zone_mismatch | 10 samples at tt, <= 30 ps | 0 in all ten |  |  |  |  | met on the schematic (pending `layout`) | bench detpump, CI of d863766, schematic |
+| bw_low | model.bw_min_mhz >= 3.0 MHz | 4.235 | 4.049 | **4.020** | 4.259 | 4.511 | met | bench model (2.815, 2.960 and 2.990 GHz, four cold starts each; the pump measured on its filter), CI of d863766, model |
+| bw_high | model.bw_max_mhz <= 5.0 MHz | 4.437 | 4.478 | 4.469 | 4.438 | **4.547** | met | bench model, CI of d863766, model |
+| peaking | model.peaking_db <= 2.0 dB | 1.384 | **1.676** | 1.307 | 1.352 | 1.416 | met | bench model, CI of d863766, model |
+| cold_lock | model.lock_us <= 15 us | 7.10 | **9.65** | 6.99 | 7.10 | 7.11 | met (the band edges' cold starts too) | bench model, CI of d863766, model |
+| phase_step | model.step_err_ps <= 20 ps | 28.32 | **33.94** | 18.79 | 28.84 | 26.40 | not met at four corners (pending) | bench model, CI of d863766, model |
+| spread_depth | model.spread_pct 0.45 to 0.55% | 0.5068 | 0.5048 | **0.5103** | 0.5093 | 0.5059 | met | bench model, CI of d863766, model |
+| search_reach (project's) | model.reach_margin >= 1 DIV edge | 1.65 | 2.13 | 1.99 | **1.45** | 2.07 | met | bench model, CI of d863766, model |
+| search_fault (project's) | model.search_faults <= 0 | 0 | 0 | 0 | 0 | 0 | met: no cold start ends in FAULT (the three carriers' twelve and the band edges' 6 to 18 a corner) | bench model, CI of d863766, model |
+| edge_bw_low (project's) | model.edge_bw_min_mhz >= 3.0 MHz | 4.247 | 4.148 | 3.942 | **3.705** | 4.227 | met | bench model (the band edges' carriers, both ends of the spread, the ring's gain on transistors), CI of d863766, model |
+| edge_bw_high (project's) | model.edge_bw_max_mhz <= 5.0 MHz | 4.535 | 4.471 | **4.754** | 4.529 | 4.554 | met | bench model, CI of d863766, model |
+| edge_peaking (project's) | model.edge_peaking_db <= 2.0 dB | 1.417 | **1.801** | 1.323 | 1.439 | 1.518 | met | bench model, CI of d863766, model |
+| random_jitter | model.rj_ps <= 15 ps rms | 10.14 | 9.33 | **11.14** | 10.08 | 9.91 | met (an estimate) | bench model with model/budget.py, CI of d863766, model |
+| power | loop.power_mw <= 180 mW, tt | 42.55 mW |  |  |  |  | met | bench loop, CI of d863766, schematic |
+| transistor_lock | loop.locked >= 1, tt | 1 |  |  |  |  | met | bench loop, CI of d863766, schematic |
+| corner_lock | loop.locked >= 1 | 1 | 1 | 1 | **0** | 1 | not met at ss_cold (pending): the divider counts 31 for the first period of ratio 29 after one of 30 (p_latch's ratio update races cell 2's modulus) | bench loop, CI of d863766, schematic; the two-run path away from tt |
+| model_tracking | loop.track_err_pct <= 20%, tt | 19.77 |  |  |  |  | met, with 0.23 points of margin | bench loop, CI of d863766, schematic against model |
+| divider | div.errors <= 0 | 0 | 0 | 0 | 0 | 0 | met | bench div, CI of d863766, schematic |
+| rtl | rtl.failures <= 0 | 0 of 164 checks | | | | | met | bench rtl (Verilator, Icarus, Yosys, d_cosim), CI of d863766 |
 | flow_setup, flow_hold, flow_drc | slack >= 0 ns, 0 DRC errors | setup missed at the slow corner | | | | | pending: bench flow is outside CI's budget | `make flow`, hand run (notes/flow-*.md) |
-| rj_stretch (stretch) | model.rj_ps <= 13 ps | 10.02 | 9.64 | **12.10** | 10.78 | 9.74 | met | as random_jitter |
-| ref_spur (stretch) | detpump.spur_dbc <= -35 dBc | -31.03 | -35.44 | **-27.84** | -31.47 | -33.12 | met at ss_hot only | bench detpump (at the pump's filter-loaded zero, the ring's tuning-port load on VTR), CI of 96f63e8, schematic |
+| rj_stretch (stretch) | model.rj_ps <= 13 ps | 10.14 | 9.33 | **11.14** | 10.08 | 9.91 | met | as random_jitter |
+| ref_spur (stretch) | detpump.spur_dbc <= -35 dBc | -31.03 | -35.44 | **-27.84** | -31.47 | -33.12 | met at ss_hot only | bench detpump (at the pump's filter-loaded zero, the ring's tuning-port load on VTR), CI of d863766, schematic |
 
 Bold: the worst corner. The drawn blocks' own rows (their own configurations on the extracted
-layout, `signoff run` of each in the CIs of d9ae082, 1bcf899, b382004 and 96f63e8): both end SIGNOFF PASS with zero DRC errors
+layout, `signoff run` of each in the CIs of d9ae082, 1bcf899, b382004, 96f63e8 and d863766): both end SIGNOFF PASS with zero DRC errors
 in the kit's deck and an LVS match; cp_sw's switch_dead_zone and pfd's detector_dead_zone are
 0 ps at all five corners; signoff's areas are 165.8 um2 (cp_sw) and 1271.3 um2 (pfd); the
 layout fault pfd_layout_open is caught by the LVS. With both layouts given to the whole IP's
@@ -112,7 +115,14 @@ and gain_ratio_dn 1.01 to 1.04 at the five corners, blind_ps 30 to 130, overlap_
 dead zone 0 on a 5 ps grid above the printed charge noise; the pump's reference loop settles
 186 to 725 ns after power-up (pump_start_ns), inside the sequencer's BIAS and RC_CAL states.
 PRESET, on through BIAS, RC_CAL and the band search, turns the pump's sources and bleed off and
-holds VT 3 to 4 mV below VMID while the detector runs (notes/search-preset-vt.md).
+holds VT 3 to 4 mV below VMID while the detector runs (notes/search-preset-vt.md). Between the two
+bands around the target the search takes the one that locks with more of the ring's gain, by a
+split a boundary (rtl/trim_pkg.sv's SEARCH_SPLIT, from bench model's fits): the ring's curve
+flattens at one end of the VT window by an amount that moves with the corner (above 0.6 V at
+ss_cold), where the nearer band by count could lock at 112 MHz/V (notes/search-band-edge.md).
+Bench model's rows edge_bw_low, edge_bw_high and edge_peaking take each carrier where the locked
+band changes, cold starts through the logic either side of it, and the ring's gain there on
+transistors.
 On its filter (VT on the lpf cell with the ring's tuning-port load, DIV with the divider's own
 edge) the pump's net charge is zero at 429 (ss_cold) to 624 ps (ff_hot) of DIV - REF, its slope
 there 70 to 165 uA (zero_offset_ps, icp_eff_ua); the model's pump takes both
@@ -172,7 +182,8 @@ ff_wcs_hot but not at ss_bcs_cold, ss_bcs_hot and ff_hot_lowv (causes in the not
 ## Review table
 
 `doc/design_review.rst` is the project's review table: every finding of the design reviews
-(R1 to R11, T1 to T8, V1 to V5, the second review's four cases and W1 to W8) with its failing case, its
+(R1 to R11, T1 to T8, V1 to V5, the second review's four cases and W1 to W8, and the faults
+found since: search_vt, search_edge) with its failing case, its
 severity, its fix or the reason for none, the test or run that covers it, and its result now.
 
 ## Using it
@@ -193,12 +204,14 @@ in SIGNOFF PASS or SIGNOFF OPEN (every failure is on the pending list) and fails
 test` judge three configurations: the whole IP's (`signoff/sculptspread.toml`) and the two
 drawn blocks' (`signoff/pfd.toml`, `signoff/cp_sw.toml`, run beside it); each must end in
 SIGNOFF PASS or OPEN. The whole IP's run takes the machine's cores less two, the drawn blocks' one core each. In
-the CI of 96f63e8 (8 cores, about 56 minutes) the benches took 251 CPU minutes (the sum of
-every bench's own `cpu_s`, the faults' reruns included): loop 102 (its tt run 35, the two-run
-path 15 to 18 a corner), model 60 (29 for the five corners, 31 for the fault lpf_rrep_double's
-reruns at five corners, one of which ended on a stalled run), detpump 28 (10 of them the fault
-pfd_own_reset's reruns), div 33, the drawn blocks' own benches 16, osc 9, rtl 3. That is over the 200 CPU minutes CI is to
-stay within (pending `ci_budget`, W8).
+the CI of d863766 (8 cores, about 47 minutes, nothing else running) the benches took 163 CPU
+minutes (the sum of every bench's own `cpu_s`, the faults' reruns included): loop 56 (its tt
+run 19, the two-run path 9 to 10 a corner), model 57 (31 for the five corners, 26 for the fault
+lpf_rrep_double's reruns), detpump 17 (7 of them the fault pfd_own_reset's reruns), div 15, the
+drawn blocks' own benches 10, osc 6, rtl 2. In the CI of 96f63e8, with other runs beside it,
+the same benches took 251: the decks' CPU rises with the machine's load, so the 200 CPU minutes
+CI is to stay within are not yet shown on a loaded or a 2-core machine (pending `ci_budget`,
+W8).
 
 Other targets: `make unit`, `make rtl` (the RTL bench alone), `make model-lib`, `make
 model-cal-step` (the model's phase step calibrated at one temperature extreme and stepped at

@@ -90,7 +90,9 @@ After the fix (hand runs of bench model at each corner through `signoff sim`, sc
 | ss_cold | 3.705 to 4.529 | 1.439 | 4.259 to 4.438 | 1.352 | 1.45 | 7.10 | 28.84 |
 | ff_hot | 4.227 to 4.554 | 1.518 | 4.511 to 4.547 | 1.416 | 2.07 | 7.11 | 26.40 |
 
-No cold start ended in FAULT; spread 0.5048 to 0.5103%, rj 9.33 to 11.14 ps. At ss_cold the
+The CI of d863766 gave the same figures to the last digit (SIGNOFF OPEN on the pending rows
+alone; faults 3 of 3). No cold start ended in FAULT; spread 0.5048 to 0.5103%, rj 9.33 to
+11.14 ps. At ss_cold the
 edge at 2.9125 GHz (band 3 to 2) is the only one in the range: 2.9115 and 2.9135 GHz both took
 band 3 at both phases of DIV (VT about 0.59 V), 2.925 GHz band 2 (0.44 V). ss_hot's cold lock
 rose from 8.16 us to 9.65 us: a RECENTRE in a run near its 0/1 split. The phase step, still
