@@ -74,6 +74,24 @@ fit's 602), 0.6% inside bw_high. The table's estimate over 2.80 to 2.99 GHz (0.5
 3.70 to 4.62 MHz and at most 1.77 dB at the five corners (3.70 to 4.62 MHz at ss_cold; it was
 2.49 MHz there).
 
+Attempts that did not hold, on the way (hand runs, 2026-12-23):
+- The split by the worst case's gain alone, with no cap: 0 at 5/6 and 6/7 (tt), 1 at 2/3 and
+  0 at 3/4 (ss_cold), so the faster band was taken down to CLO and RECENTRE did the rest (85 of
+  752 cases at ss_cold's 2/3 boundary went through RECENTRE) and the locks at tt sat low in the
+  window for a worst-case share of the better band's gain of 0.94 against 0.83 (6/7). The cap at 0.8 of the better band's gain, then the
+  fewest RECENTREs and the split nearest 8, keeps the nearer band wherever its gain holds.
+- bench rtl's drift case drifted a fixed +2%: on its own ring the split at 6/7 (0, then 6)
+  takes band 6 at 0.47 V for 2.96 GHz, and +2% then leaves LO; the case now drifts by what
+  moves VT half way to LO from where the loop locked (and the slow drift by what would need
+  0.90 V).
+- BAND_ERR on the chosen band: with a split below 8 the chosen band can lie a whole band step
+  from the target, and bench rtl's search sweep ended in FAULT at 2.9140 and 2.9285 GHz; it now
+  takes the nearer measured band, as the reach check meant.
+- The TRIM table on the fitted gain alone: edge_bw_max_mhz 4.972 at ff_cold (above). Costing
+  each case against the aim band at 8% either side of the fitted gain pushed every entry down
+  (the estimate 3.54 to 4.56 MHz over the corners); the rows' limits at 8% either side, with
+  the aim band at the fitted gain, is what the table keeps.
+
 tests/rtl/tb_logic.cpp follows the rule: the expected band of the cold locks and of the
 search sweep is the rule's on the bench's ring with SEARCH_SPLIT (the counts each within one
 edge), then RECENTRE; the drift case drifts by what moves VT half way to LO from where the loop
