@@ -119,7 +119,6 @@ EDGE_RANGE = (2.815e9, 2.990e9)
 EDGE_STEP = 0.25e6
 EDGE_SIDES = ((1e6, (0.0, 0.5)), (12.5e6, (0.0,)))      # (offset, DIV's start phases)
 KV_DV = 0.025
-DEPTH = 328                # SSC's reset depth (regs), in 1/65536: the search's target is N (1 - d/2)
 
 
 def build(wd):
@@ -344,22 +343,11 @@ def search_outcome(fit, w):
     vt = float(w["vt"][k])
     # the chosen band reaches the ring a REF cycle after the state changes (seq's register)
     band = int(round(at(w, "band", w["t"][after[0]] + 2 * T_REF)))
-    peak = (w["word"] * DEPTH) >> 16
-    tgt16 = (w["word"] - (peak >> 1)) >> 14
+    tgt16 = trim_table.target16_of_word(w["word"])
     counts = [4 * fitm.ring_f(fit["ring"], b, vt) / FREF for b in range(16)]
     margin = (tgt16 >> 5) / 16 - min(abs(tgt16 / 16 - x) for x in counts)
     return dict(fault=bool(np.any(np.abs(st - S_FAULT) < 0.5)), band=band, vt=vt,
                 margin=float(margin), target=tgt16 / 16, count=float(counts[band]))
-
-
-def locked_vt(fit, band, f):
-    """The VT (V) at which the fitted ring's band reaches f (bisection over 0 to VDD)."""
-    r = fit["ring"]
-    lo, hi = 0.0, r["grid"][-1]
-    for _ in range(50):
-        mid = (lo + hi) / 2
-        lo, hi = (mid, hi) if fitm.ring_f(r, band, mid) < f else (lo, mid)
-    return (lo + hi) / 2
 
 
 def edge_carriers(fit, split):
@@ -374,7 +362,7 @@ def edge_carriers(fit, split):
 
     def final(f):
         b, _ = trim_table.pick(cnt, trim_table.target16(f), split)
-        v = locked_vt(fit, b, f)
+        v = fitm.ring_vt(fit["ring"], b, f)
         return b - 1 if (v > vm["chi"] and b > 0) else b + 1 if (v < vm["clo"] and b < 15) else b
 
     out, f = [], EDGE_RANGE[0]
@@ -407,8 +395,8 @@ def edge_loops(wd, hdr, net, c, fit, setups):
     p, lp = fit["pump"], fit["lpf"]
     ends = {}
     for (fc, ph), s in setups.items():
-        fb = fc * (1 - DEPTH / 65536)
-        ends[(fc, ph)] = [(end, f, locked_vt(fit, s["band"], f))
+        fb = fc * (1 - trim_table.DEPTH)
+        ends[(fc, ph)] = [(end, f, fitm.ring_vt(fit["ring"], s["band"], f))
                           for end, f in (("top", fc), ("bottom", fb))]
     pts = sorted({(s["band"], round(v + d, 4)) for (k, s) in setups.items()
                   for _, _, v in ends[k] for d in (-KV_DV, KV_DV)})

@@ -37,7 +37,7 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - high
      - three offset varactor segments, 16 bands at a 3.4% step, trim by band and in-band position
      - bench osc: kv_ratio and overlap_min at five corners; the model's bw rows
-     - open: overlap_min 0.420 to 0.655 (met); kv_ratio 1.05 to 4.70 over the window's halves (bench osc, hand runs, 2026-12-21); pending R2
+     - open: overlap_min 0.420 to 0.655 (met); kv_ratio 1.05 to 4.70 over the window's halves (bench osc, hand runs, 2026-12-21, schematic); bw at the band edges' carriers 3.705 to 4.754 MHz with the search's split (CI of d863766, model; search_edge); pending R2
    * - R3
      - the band search can pick a band that cannot reach the carrier
      - high

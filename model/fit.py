@@ -288,6 +288,16 @@ def ring_f(fit, band, vt):
     return 1e12 / ((1 - w) * ta + w * tb)
 
 
+def ring_vt(fit, band, f):
+    """The VT (V) at which the fitted form's band reaches f (bisection over the grid, 0 to
+    VDD; held at an end when f lies beyond the band's reach)."""
+    lo, hi = 0.0, fit["grid"][-1]
+    for _ in range(50):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if ring_f(fit, band, mid) < f else (lo, mid)
+    return (lo + hi) / 2
+
+
 def ring_kv(fit, band, vt, dv=0.01):
     """dF/dVT (Hz/V) of the fitted form, by a centred difference."""
     return (ring_f(fit, band, vt + dv) - ring_f(fit, band, vt - dv)) / (2 * dv)

@@ -207,11 +207,15 @@ def clear_caches():
         fn.cache_clear()
 
 
-def target16(f):
-    """band_search's target for carrier f in 1/16 counts, as it forms it from FREQ and the
-    reset depth: 4 N (1 - d/2) x 16, N the 5.20 word."""
-    word = int(round(f / FREF * 2**20))
+def target16_of_word(word):
+    """band_search's target in 1/16 counts, as it forms it from FREQ's 5.20 word N and the
+    reset depth: 4 N (1 - d/2) x 16."""
     return (word - (((word * DEPTH16) >> 16) >> 1)) >> 14
+
+
+def target16(f):
+    """target16_of_word for carrier f (FREQ = f / FREF, rounded to the word)."""
+    return target16_of_word(int(round(f / FREF * 2**20)))
 
 
 def pick(cnt, tgt16, split):

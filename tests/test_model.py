@@ -682,12 +682,12 @@ class BandEdges(unittest.TestCase):
         self.assertEqual(sorted(j[6] for j in jobs if j[1] == e0), [0.0, 0.5])
         self.assertEqual(len({j[0] for j in jobs}), len(jobs))    # a name a run
 
-    def test_locked_vt(self):
-        bm = _bench_model()
+    def test_ring_vt_inverts_ring_f(self):
+        _bench_model()
         fit = self.fit_of(kv_ps=60.0)
         import fit as fitm
         f = fitm.ring_f(fit["ring"], 5, 0.7)
-        self.assertAlmostEqual(bm.locked_vt(fit, 5, f), 0.7, delta=1e-6)
+        self.assertAlmostEqual(fitm.ring_vt(fit["ring"], 5, f), 0.7, delta=1e-6)
 
 
 class StallWatch(unittest.TestCase):

@@ -6,7 +6,7 @@ band_search took, of the two bands around the target, the one whose count at VMI
 nearer. At ss_cold the ring's tuning curve flattens above about 0.6 V (the varactor gates'
 biases are fixed fractions of VCC: design review W4): band 4's gain on transistors is about
 650 MHz/V from 0.35 to 0.5 V, 520 at 0.60 V, 320 at 0.65 V and 134 at 0.70 V (model/fit.py's
-ring deck, bands 0, 3, 4 and 15 at VT 0.20 to 1.00 V in 50 mV steps, hand run). A target just
+ring deck, bands 0, 3, 4 and 15 at VT 0.20 to 1.00 V in 50 mV steps, hand run, schematic). A target just
 under half way from band 4's count up to band 3's went to band 4, which reaches it only on the
 flat part; the TRIM table cannot make up a gain that falls three- to fivefold (its highest code
 is 1.37 x the nominal current), and RECENTRE acts only above CHI (0.71 V at VDD 1.14 V).
@@ -20,7 +20,7 @@ but its gain to only 17% near 0.55 and 0.65 V at ss_cold (against the 50 mV swee
 ## The bench made to show it
 
 - The ring fit on 17 VT points (VDD/16 apart; model/fit.py GRID, model/ring.va): against the
-  transistor sweep at ff_cold, bands 0, 12 and 15 at 0.45 to 0.65 V in 50 mV steps, within
+  transistor sweep at ff_cold (hand run, schematic), bands 0, 12 and 15 at 0.45 to 0.65 V in 50 mV steps, within
   0.04% in frequency and 5% in the gain over 100 mV; at the band-edge runs below, the fit's
   frequency within 0.06% of the transistor ring's at the locked VT at every corner.
 - Bench model's band edges (rows edge_bw_low, edge_bw_high, edge_peaking in
@@ -35,7 +35,8 @@ but its gain to only 17% near 0.55 and 0.65 V at ss_cold (against the 50 mV swee
   again, with those after it, in a fresh deck (model/fit.py ring_points), and the run says so.
 
 The pre-mend logic (the nearer band, the earlier TRIM table) with this bench at ss_cold (hand
-run, schematic, 2026-12-23): band edges at 2.83225 GHz (band 4 to 3) and 2.94500 GHz (3 to 2);
+run, 2026-12-23; model: the behavioural loop fitted to the schematic blocks, the ring's gain
+measured on the schematic): band edges at 2.83225 GHz (band 4 to 3) and 2.94500 GHz (3 to 2);
 edge_bw_min_mhz 1.369 (2.8333 GHz, DIV phase 0.5: band 4, TRIM 1110, VT 0.701 V, 112 MHz/V on
 transistors, 3.053 dB of peaking), edge_bw_max_mhz 5.314 (2.8197 GHz at the spread's bottom:
 band 4 at 0.608 V, 499 MHz/V, TRIM 1110), edge_peaking_db 3.053; at 2.944 and 2.946 GHz band 3 at
@@ -69,8 +70,9 @@ code also keeping 3 to 5 MHz and 2 dB with the ring's gain 8% either side of the
 band-edge runs the transistor ring's local gain over +-25 mV came within 4 to 8% of the fit's
 (the varactor segments leave ripples in the gain that the fit's cubic smooths), and with the
 table aimed at 4.4 to 4.8 MHz on the fitted gain alone the edge row at ff_cold read 4.972 MHz
+(hand run of bench model, model)
 (band 12 at 0.523 V at the spread's bottom of 2.9835 GHz: 644 MHz/V on transistors against the
-fit's 602), 0.6% inside bw_high. The table's estimate over 2.80 to 2.99 GHz (0.5 MHz steps):
+fit's 602), 0.6% inside bw_high. The table's estimate over 2.80 to 2.99 GHz (0.5 MHz steps; the linear loop on the fits, model):
 3.70 to 4.62 MHz and at most 1.77 dB at the five corners (3.70 to 4.62 MHz at ss_cold; it was
 2.49 MHz there).
 
@@ -97,7 +99,7 @@ search sweep is the rule's on the bench's ring with SEARCH_SPLIT (the counts eac
 edge), then RECENTRE; the drift case drifts by what moves VT half way to LO from where the loop
 locked, and the recentre case takes carriers where the step's band reaches the carrier.
 
-After the fix (hand runs of bench model at each corner through `signoff sim`, schematic,
+After the fix (hand runs of bench model at each corner through `signoff sim`, model fitted to the schematic blocks,
 2026-12-23):
 
 | corner | edge carriers' bw (MHz) | edge peaking (dB) | bw at the three carriers (MHz) | peaking (dB) | reach_margin | lock_us | step_err_ps |
