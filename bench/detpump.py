@@ -149,7 +149,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicelib as sl  # noqa: E402
 
 CELLS = ["pfd", "cp_sw", "cp_core", "lpf", "bias"]
-RING_CELLS = ["vco_cell", "ef"]
+RING_CELLS = ["vco_cell", "ef", "outbuf"]   # the ring in model/fit.py's frame: the output
+                                            # buffer on P0/N0, as the level loads it
 STDCELL = f"{sl.PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OFFSETS = [-100.0, -60.0, -40.0] + [float(x) for x in range(-30, 31, 5)] + [40.0, 60.0, 100.0]
 SAMPLE_SPAN_PS = 30.0
@@ -1590,8 +1591,8 @@ def main():
     missing = _has_cells(net, CELLS if sample else CELLS + RING_CELLS + DIV_CELLS)
     if missing:
         raise sl.BenchError(f"the netlist has no {', '.join(missing)}: the bench's cell list "
-                            "must name pfd, cp_sw, cp_core, lpf, bias, vco_cell, ef, div23_tspc "
-                            "and p_latch")
+                            "must name pfd, cp_sw, cp_core, lpf, bias, vco_cell, ef, outbuf, "
+                            "div23_tspc and p_latch")
     shifts_a = NOISE_SHIFTS + [0.0] * len([x for x in OFFSETS if x <= 0])
     shifts_n = SAMPLE_NOISE_SHIFTS if sample else NOISE_SHIFTS
     with ThreadPoolExecutor(max_workers=sl.JOBS) as ex:

@@ -41,6 +41,13 @@ Steps, all in this run (nothing cached, nothing read from another bench's run):
     VT +- KV_DV (model/fit.py's ring deck): edge_bw_min_mhz, edge_bw_max_mhz, edge_peaking_db,
     and each line with the fitted gain beside the measured one and the transistor ring's f at
     that VT;
+ 4c. the counts read high: for each band that a carrier of EDGE_RANGE reaches on the fit, the
+    carrier of its highest target (count_high_carriers), cold starts at the start phases of DIV
+    that make the search's last two counts read one edge high and read low (count_phases,
+    search_at_phase, from an earlier run's search windows, each run's windows replayed to the
+    band and TRIM the logic chose: check_windows), judged as 4b: high_bw_min_mhz,
+    high_bw_max_mhz, high_peaking_db; their search and lock join search_faults, reach_margin
+    and lock_us;
  5. the spread from the 2.960 GHz run at phase 0, over one whole triangle period after lock: spread_pct,
     tri_nonlin_pct, track_err_ps;
  6. the phase step at 2.960 GHz with CTRL = EN, AUTO (spreading off): sixteen 0.9-period
@@ -119,6 +126,18 @@ EDGE_RANGE = (2.815e9, 2.990e9)
 EDGE_STEP = 0.25e6
 EDGE_SIDES = ((1e6, (0.0, 0.5)), (12.5e6, (0.0,)))      # (offset, DIV's start phases)
 KV_DV = 0.025
+# the counts read high: for each band that a carrier of EDGE_RANGE reaches on the fit, the
+# carrier where the search hands it its highest target (count_high_carriers: below the split
+# with both of its last two counts one edge high, or at its own count read high), run at the
+# start phases of DIV that make both of those counts read one edge high and that make neither
+# do (count_phases, search_at_phase: DIV's phase through the search from an earlier run whose
+# search made the same trials, else from a run at phase 0 at that carrier).
+# band_search's timing (rtl/band_search.sv, rtl/div_meter.sv, rtl/seq.sv, rtl/sculpt_logic.sv):
+# a trial set at REF edge n reaches the band pins at edge n + 2; div_meter requests its first
+# snapshot at edge n + SEARCH_A (SETTLE 16, the start pulse, the request) and its second WIN
+# edges later, and the count is DIV's edges between the two requests
+SEARCH_A, WIN = 18, 64
+PHASE_GRID = 1000                  # start phases tried, in cycles of DIV
 
 
 def build(wd):
@@ -257,7 +276,7 @@ def logic_run(wd, fit, va, lib, vdd, name, fc, ctrl, tstop, steps=(), t_trip=Non
     w = dict(t=a[:, 0], th=col["th"], vt=col["vtr"], pho=col["pho"], lock=col["locka"],
              trim=col["trimv"], band=8 * bits[0] + 4 * bits[1] + 2 * bits[2] + bits[3],
              state=col["statev"], rcode=col["rcodev"], edges=np.array(edges),
-             t_enable=taken[1], fc=fc, word=word, th0=th0,
+             t_enable=taken[1], fc=fc, word=word, th0=th0, name=name, th0_run=run["th0"],
              points=sl.measures(out, ["length(time)"])["length(time)"])
     if w["t"][-1] < tstop * 0.999:
         raise sl.BenchError(f"{name}: the run stopped at {w['t'][-1]:.4g} s")
@@ -376,6 +395,279 @@ def edge_carriers(fit, split):
     return out
 
 
+def search_windows(w):
+    """The band search's counts of a cold start: [(band, REF edge index of the first snapshot
+    request, expected count (DIV's phase over the window), DIV's phase at the window's start
+    less the run's start phase, count read)], in order. The first trial is set at the REF edge
+    after the sequencer enters SEARCH; every later one where the band pins change during the
+    search, two REF edges before (band_search's trial, seq's band, the logic's output flop)."""
+    t, st, edges = w["t"], w["state"], w["edges"]
+    inside = np.where(np.abs(st - S_SEARCH) < 0.5)[0]
+    if not len(inside):
+        return None
+    t_in = t[inside[0]]
+    after = np.where((t > t_in) & (np.abs(st - S_SEARCH) > 0.5))[0]
+    if not len(after):
+        return None
+    t_out = t[after[0]]
+
+    def edge_before(x):
+        return int(np.searchsorted(edges, x) - 1)
+
+    starts = [(edge_before(t_in) + 1, int(round(at(w, "band", edges[edge_before(t_in) + 1]
+                                                    + 3 * T_REF))))]
+    bd = w["band"]
+    for k in np.where((bd[1:] != bd[:-1]) & (t[1:] > t_in) & (t[1:] < t_out))[0]:
+        n = edge_before(t[k + 1]) - 2
+        if n > starts[0][0]:
+            starts.append((n, int(bd[k + 1])))
+    # DIV's phase at t = 0: the start phase the run took (a retry moves it), else theta's first
+    # point (theta has already moved by ~0.003 cycle there)
+    th_0 = float(w.get("th0_run", w["th"][0]))
+    out = []
+    for n, band in starts:
+        ia, ib = n + SEARCH_A, n + SEARCH_A + WIN
+        if ib >= len(edges):
+            raise sl.BenchError(f"search window past the run's REF edges (edge {ib})")
+        xa, xb = at(w, "th", edges[ia]), at(w, "th", edges[ib])
+        read = int(np.sum((w["div"] > edges[ia]) & (w["div"] <= edges[ib])))
+        out.append((band, ia, xb - xa, xa - th_0, read))
+    return out
+
+
+def search_replay(wins, t16, split):
+    """(band, pos) that band_search takes from the counts `wins` (search_windows), or None
+    when the trials there do not follow its successive approximation: each trial after the
+    first is the rule's next from the counts before it."""
+    b, bit, have_hi, cnt, done = 0, 3, False, {}, False
+    trial = 8
+    for band, _, _, _, read in wins:
+        if band != trial or done:
+            return None
+        cnt[band] = read
+        if bit < 0:                        # the fifth step: band 0
+            done = True
+            continue
+        if 16 * read >= t16:
+            b, have_hi = trial, True
+        if bit == 0:
+            if have_hi:
+                done = True
+            else:
+                trial, bit = 0, -1
+            continue
+        trial = (trial if 16 * read >= t16 else b) | (1 << (bit - 1))
+        bit -= 1
+    if not done:
+        return None
+    v = [cnt.get(x, 0) for x in range(16)]
+    if bit < 0:
+        kept = 0
+    else:
+        kept = max([x for x in cnt if 16 * cnt[x] >= t16], default=None)
+        if kept is None:
+            return None
+    if kept < 15 and (kept + 1) in cnt and 16 * cnt[kept] >= t16:
+        return trim_table.pick(v, t16, split)
+    return kept, min(3, max(0, (t16 - 16 * cnt[kept]) // 16 + 2))
+
+
+def count_high_carriers(fit, split):
+    """[(carrier, band X, how)]: for each band X that the fitted ring's counts at the VT that
+    PRESET holds (4 f / FREF, the floor read, or one more) hand a target of EDGE_RANGE, the
+    highest carrier whose target is X's highest: as B + 1 below the split with both counts
+    one edge high (how "split"), or as B at its own count read one edge high ("own")."""
+    r, vpre = fit["ring"], fit["pump"]["vt_preset"]
+    fl = [math.floor(4 * fitm.ring_f(r, b, vpre) / FREF) for b in range(16)]
+    grid = np.arange(EDGE_RANGE[0], EDGE_RANGE[1] + 1.0, 1e5)
+    t16s = [trim_table.target16(f) for f in grid]
+    out = []
+    for x in range(16):
+        best = None
+        if x > 0:
+            v = list(fl)
+            v[x - 1] += 1
+            v[x] += 1
+            hits = [t for t in range(16 * v[x] + 1, 16 * v[x - 1] + 1)
+                    if trim_table.pick(v, t, split)[0] == x]
+            if hits:
+                best = (max(hits), "split")
+        v = list(fl)
+        v[x] += 1
+        t = 16 * v[x]
+        if (x == 15 or 16 * v[x + 1] < t) and trim_table.pick(v, t, split)[0] == x:
+            if best is None or t > best[0]:
+                best = (t, "own")
+        if best is None:
+            continue
+        fs = [f for f, t in zip(grid, t16s) if t == best[0]]
+        if fs:
+            out.append((float(fs[-1]), x, best[1]))
+    return out
+
+
+def search_at_phase(w, ph, t16):
+    """The search's counts [(band, count read)] of a run at DIV's start phase ph, from run w
+    at the same carrier (its windows, w["wins"]): DIV's phase runs at each band's own rate (the
+    expected count over 64 REF periods), from w's phase at the first window (the same at
+    every start phase: the search starts at a REF edge, and before it the divider is at 16),
+    and each later window starts where div_meter's handshake lets it: the second snapshot's
+    echo comes back at the third DIV edge after its request, REF sees it two edges later and
+    the meter's done one edge after that, and band_search sets the next trial on the edge
+    after (rtl/div_meter.sv, rtl/band_search.sv). None where the trials would differ from w's
+    (a count earlier in the search changed its decision)."""
+    wins, e = w["wins"], w["edges"]
+    rate = {b: c / (WIN * T_REF) for b, _, c, _, _ in wins}
+    ia, th_a = wins[0][1], ph + wins[0][3]
+    out, trial, bit, b, have_hi = [], 8, 3, 0, False
+    for j, (band, *_rest) in enumerate(wins):
+        if band != trial or bit < -1:
+            return None
+        t_a, t_b = e[ia], e[ia + WIN]
+        th_b = th_a + rate[band] * (t_b - t_a)
+        read = math.floor(th_b) - math.floor(th_a)
+        out.append((band, read))
+        # band_search's next trial (bit -1: band 0 was the fifth step)
+        if bit == -1:
+            nxt, bit = None, -2
+        else:
+            if 16 * read >= t16:
+                b, have_hi = trial, True
+            if bit == 0:
+                nxt, bit = (None, -2) if have_hi else (0, -1)
+            else:
+                nxt, bit = (trial if 16 * read >= t16 else b) | (1 << (bit - 1)), bit - 1
+        if j + 1 == len(wins):
+            return out if nxt is None else None
+        if nxt is None:
+            return None
+        d3 = t_b + (math.floor(th_b) + 3 - th_b) / rate[band]
+        n = int(np.searchsorted(e, d3, side="right")) + 1 + 2
+        t_c = e[n + 2]
+        ia = n + SEARCH_A
+        th_a = th_b + rate[band] * (t_c - t_b) + rate[wins[j + 1][0]] * (e[ia] - t_c)
+        trial = nxt
+    return None
+
+
+def count_phases(w, bands, t16):
+    """{(high of bands[0], high of bands[1]): DIV's start phase} for the readings (both one
+    edge high, neither) that some start phase gives (search_at_phase over PHASE_GRID phases;
+    the middle of the longest run of phases that gives it)."""
+    exp = {b: c for b, _, c, _, _ in w["wins"]}
+    if any(b not in exp for b in bands):
+        return {}
+    got = []
+    for k in range(PHASE_GRID):
+        r = search_at_phase(w, k / PHASE_GRID, t16)
+        rd = dict(r) if r else {}
+        got.append(tuple(rd[b] > math.floor(exp[b]) for b in bands)
+                   if r and all(b in rd for b in bands) else None)
+    out = {}
+    for want in ((True, True), (False, False)):
+        ok = np.array([g == want for g in got])
+        if not ok.any():
+            continue
+        # the longest circular run of phases that give it
+        k = np.concatenate([ok, ok])
+        best, cur, end = 0, 0, 0
+        for i, v in enumerate(k):
+            cur = cur + 1 if v else 0
+            if cur > best:
+                best, end = min(cur, PHASE_GRID), i
+        out[want] = float(((end - (best - 1) / 2) / PHASE_GRID) % 1.0)
+    return out
+
+
+def check_windows(w, split, tab):
+    """The search windows of a cold start (search_windows, kept as w["wins"]), checked: replayed
+    through band_search's rule they give the band and the TRIM (the package's entry at the
+    replayed band and position) that the logic chose; a run that does not is the bench's
+    error (the windows' timing would then be wrong)."""
+    wins = search_windows(w)
+    t16 = trim_table.target16_of_word(w["word"])
+    st = w["state"]
+    i_in = np.where(np.abs(st - S_SEARCH) < 0.5)[0]
+    i_out = np.where((w["t"] > w["t"][i_in[0]]) & (np.abs(st - S_SEARCH) > 0.5))[0] \
+        if len(i_in) else []
+    if wins is None or not len(i_out):
+        raise sl.BenchError(f"{w['name']}: no whole band search to take the counts from")
+    t_out = w["t"][i_out[0]]
+    band = int(round(at(w, "band", t_out + 2 * T_REF)))
+    trim = int(round(at(w, "trim", t_out + 10 * T_REF)))
+    rep = search_replay(wins, t16, split)
+    if rep is None or rep[0] != band or tab[rep[0]][rep[1]] != trim:
+        raise sl.BenchError(
+            f"{w['name']}: the search's counts from DIV's phase ("
+            + ", ".join(f"band {b} {r}" for b, _, _, _, r in wins)
+            + f"; target {t16 / 16:.4f}) replay to {rep}, but the logic chose band {band}, "
+              f"TRIM {trim:04b}")
+    w["wins"] = wins
+    return wins
+
+
+def count_high_runs(wd, fit, va, lib, vdd, colds, split, t_cold):
+    """The count-high cold starts: every earlier run's search windows checked (check_windows),
+    then for each of count_high_carriers' carriers the start phases that count_phases finds
+    from an earlier run at the corner whose search made the same trials for that target, else
+    from a run at phase 0 at that carrier (a probe, itself one of the count-high runs). Each
+    run prints the counts it read against those aimed at. Returns the runs, w["kind"] =
+    "high"."""
+    tab = trim_table.package_table((sl.ROOT / "rtl" / "trim_pkg.sv").read_text())
+    for w in colds:
+        check_windows(w, split, tab)
+    highs = count_high_carriers(fit, split)
+    print("# count-high carriers on the fit (each band's highest target: below the split with "
+          "both counts high, or at its own count read high): " + (", ".join(
+              f"{f / 1e9:.4f} GHz band {x} ({how})" for f, x, how in highs) or "none"),
+          flush=True)
+
+    def job(name, fc, ph):
+        return (name, fc, CTRL_SSC, t_cold, (), None, ph)
+
+    def run_all(jobs):
+        with ThreadPoolExecutor(max_workers=sl.JOBS) as ex:
+            got = list(ex.map(lambda j: logic_run(wd, fit, va, lib, vdd, *j), jobs))
+        for w in got:
+            w["kind"] = "high"
+            check_windows(w, split, tab)
+        return got
+
+    plans = []
+    for k, (fc, x, how) in enumerate(highs):
+        t16 = trim_table.target16(fc)
+        pair = (x - 1, x) if how == "split" else (x, x + 1)
+        src = next((w for w in colds if search_replay(w["wins"], t16, split) is not None
+                    and set(pair) <= {b for b, *_ in w["wins"]}), None)
+        plans.append([k, fc, pair, src])
+    need = [pl for pl in plans if pl[3] is None]
+    probes = run_all([job(f"high{pl[0]}_{int(round(pl[1] / 1e5))}_probe", pl[1], 0.0)
+                      for pl in need])
+    for pl, w in zip(need, probes):
+        pl[3] = w
+    jobs, aims = [], []
+    for k, fc, pair, src in plans:
+        phs = count_phases(src, pair, trim_table.target16(fc))
+        print(f"# count-high {fc / 1e9:.4f} GHz, bands {pair[0]} and {pair[1]}: DIV's phases "
+              f"from {src['name']}: " + ", ".join(
+                  f"{'both high' if hi[0] else 'neither high'} at {ph:.3f}"
+                  for hi, ph in phs.items())
+              + "".join(f"; {'both high' if hi[0] else 'neither high'}: no start phase gives it"
+                        for hi in ((True, True), (False, False)) if hi not in phs), flush=True)
+        for hi, ph in phs.items():
+            jobs.append(job(f"high{k}_{int(round(fc / 1e5))}_{'hh' if hi[0] else 'll'}", fc, ph))
+            aims.append((pair, hi))
+    runs = run_all(jobs)
+    for w, (pair, hi) in zip(runs, aims):
+        got = {b: (r, c) for b, _, c, _, r in w["wins"]}
+        read = [got[b][0] > math.floor(got[b][1]) if b in got else None for b in pair]
+        print(f"# {w['name']}: bands {pair[0]} and {pair[1]} read "
+              + ", ".join(f"{got[b][0]} (expected {got[b][1]:.3f})" if b in got else
+                          "not measured" for b in pair)
+              + ("" if read == list(hi) else "; not the reading aimed at"), flush=True)
+    return probes + runs
+
+
 def edge_jobs(edges, t_cold):
     """Cold starts either side of each edge at EDGE_SIDES' offsets and phases (a carrier
     outside EDGE_RANGE is moved to its end; each (carrier, phase) once)."""
@@ -386,7 +678,7 @@ def edge_jobs(edges, t_cold):
              None, ph) for f, ph in runs]
 
 
-def edge_loops(wd, hdr, net, c, fit, setups):
+def edge_loops(wd, hdr, net, c, fit, setups, tag="edge"):
     """The loop at both ends of the spread for each locked edge cold start, the ring's gain
     there measured on transistors (model/fit.py's ring deck, the band at VT +- KV_DV), at the
     VT where the fitted band reaches f (the spread's top) and f (1 - d) (its bottom). Returns
@@ -400,7 +692,7 @@ def edge_loops(wd, hdr, net, c, fit, setups):
                           for end, f in (("top", fc), ("bottom", fb))]
     pts = sorted({(s["band"], round(v + d, 4)) for (k, s) in setups.items()
                   for _, _, v in ends[k] for d in (-KV_DV, KV_DV)})
-    f_tr = dict(zip(pts, fitm.ring_points(wd, "edge_kv", hdr, net, pts, c)))
+    f_tr = dict(zip(pts, fitm.ring_points(wd, f"{tag}_kv", hdr, net, pts, c)))
     out = []
     for k, (fc, ph) in enumerate(sorted(setups)):
         s = setups[(fc, ph)]
@@ -412,9 +704,27 @@ def edge_loops(wd, hdr, net, c, fit, setups):
             e = dict(s, n=f / FREF, vt0=v, kv=kv, kv_fit=fitm.ring_kv(fit["ring"], b, v),
                      icp=fitm.pump_icp(p, v, p["trim_scale"][s["trim"]]), cring=cring,
                      c3=lp["c3"] + cring)
-            bw, pk = linear_figure(wd, f"lin_edge{k}_{j}", e)
+            bw, pk = linear_figure(wd, f"lin_{tag}{k}_{j}", e)
             out.append((fc, ph, end, e, bw, pk, (f_hi + f_lo) / 2))
     return out
+
+
+def loop_rows(wd, hdr, net, c, fit, setups, tag, label):
+    """edge_loops for `setups`, each line printed, and the figures TAG_runs, TAG_bw_min_mhz,
+    TAG_bw_max_mhz, TAG_peaking_db."""
+    res = edge_loops(wd, hdr, net, c, fit, setups, tag)
+    for fc, ph, end, e, bw, pk, ft in res:
+        print(f"# {label} {fc / 1e9:.4f} GHz, DIV phase {ph:.3f}, spread's {end} "
+              f"({e['n'] * FREF / 1e9:.4f} GHz): band {e['band']}, TRIM {e['trim']:04b}, VT "
+              f"{e['vt0']:.3f} V, Kv {e['kv'] / 1e6:.0f} MHz/V on transistors (the fit's "
+              f"{e['kv_fit'] / 1e6:.0f}), Icp {e['icp'] * 1e6:.1f} uA: bandwidth "
+              f"{bw / 1e6:.3f} MHz, peaking {pk:.3f} dB; the ring on transistors at this "
+              f"VT (the two points' mean) {ft / 1e9:.4f} GHz "
+              f"({100 * (ft / (e['n'] * FREF) - 1):+.2f}% from the fit's)", flush=True)
+    sl.figure(f"{tag}_runs", len(setups), "{:d}")
+    sl.figure(f"{tag}_bw_min_mhz", min(x[4] for x in res) / 1e6, "{:.3f}")
+    sl.figure(f"{tag}_bw_max_mhz", max(x[4] for x in res) / 1e6, "{:.3f}")
+    sl.figure(f"{tag}_peaking_db", max(x[5] for x in res), "{:.3f}")
 
 
 def lock_falls(w, t_first):
@@ -534,6 +844,10 @@ def print_fit(fit, vdd):
     print("# ring fit, check points (band, VT: error %): " + ", ".join(
         f"{b} {v}: {e:+.3f}" for (b, v), e in zip(fitm.CHECK, r["check_err_pct"])), flush=True)
     sl.figure("fit_ring_err_pct", max(abs(x) for x in r["check_err_pct"]), "{:.3f}")
+    bc, fc = fitm.LEVEL_CHECK
+    print(f"# the ring in the fit's frame against the ring with the divider in place of CGCK "
+          f"(band {bc}, VT {fc * vdd:.3f} V): {r['divider_check_pct']:+.3f} %", flush=True)
+    sl.figure("fit_ring_divider_pct", abs(r["divider_check_pct"]), "{:.3f}")
     sl.figure("fit_icp_ua", p["icp"] * 1e6, "{:.2f}")
     sl.figure("fit_bleed_pct", 100 * p["bleed"] / p["icp"], "{:.2f}")
     fp = p["filter"]
@@ -633,18 +947,20 @@ def main():
         done = list(ex.map(lambda j: logic_run(wd, fit, va, lib, vdd, *j), jobs))
     colds, ws = done[:-1], done[-1]
     for k, w in enumerate(colds):
-        w["edge"] = k >= n_carrier
-    runs = {w["fc"]: w for w in colds if w["th0"] == 0.0 and not w["edge"]}
+        w["kind"] = "edge" if k >= n_carrier else "carrier"
+    runs = {w["fc"]: w for w in colds if w["th0"] == 0.0 and w["kind"] == "carrier"}
+    colds += count_high_runs(wd, fit, va, lib, vdd, colds, split, t_cold)
     print(f"# cpu after the behavioural runs: {sl.cpu_seconds():.0f} s", flush=True)
     print(f"# fit: PRESET alone holds VT at {fit['pump']['vt_preset']:.4f} V (VDD/2 = "
           f"{vdd / 2:.4f} V; the pump's DC sweep with PRESET on and the switches off)", flush=True)
     lock_worst, lock_fail = 0.0, []
     setups = {}                      # (carrier, phase) -> the loop's values at lock
     edge_setups = {}                 # the same for the band edges' cold starts
+    high_setups = {}                 # and for the counts read high
     faults, margins = 0, []
     for w in colds:
         fc, ph = w["fc"], w["th0"]
-        tag = (f"{'band-edge cold start' if w['edge'] else 'cold start'} "
+        tag = (f"{dict(carrier='cold start', edge='band-edge cold start', high='count-high cold start')[w['kind']]} "
                f"{fc / 1e9:.4f} GHz, DIV phase {ph:.2f}")
         so = search_outcome(fit, w)
         if so is None:
@@ -665,7 +981,7 @@ def main():
             continue
         lock_worst = max(lock_worst, tl)
         s = loop_values(fit, w, t_lock, fc)
-        (edge_setups if w["edge"] else setups)[(fc, ph)] = s
+        dict(carrier=setups, edge=edge_setups, high=high_setups)[w["kind"]][(fc, ph)] = s
         t_first = float(w["t"][np.argmax(w["lock"] > 0.5)])
         print(f"# {tag}: lock {tl * 1e6:.2f} us after the CTRL write; "
               f"band {s['band']}, TRIM {s['trim']:04b}, RCODE {s['rcode']:04b}, VT "
@@ -699,25 +1015,19 @@ def main():
         print("# bw_min_mhz, bw_max_mhz, peaking_db not printed: at a carrier no cold start "
               "locked, so the logic's band and trim there are unknown", flush=True)
 
-    # the band edges: both ends of the spread, the ring's gain on transistors
+    # the band edges and the counts read high: both ends of the spread, the ring's gain on
+    # transistors
     if edge_setups:
-        res = edge_loops(wd, hdr, net, c, fit, edge_setups)
-        for fc, ph, end, e, bw, pk, ft in res:
-            print(f"# band edge {fc / 1e9:.4f} GHz, DIV phase {ph:.2f}, spread's {end} "
-                  f"({e['n'] * FREF / 1e9:.4f} GHz): band {e['band']}, TRIM {e['trim']:04b}, VT "
-                  f"{e['vt0']:.3f} V, Kv {e['kv'] / 1e6:.0f} MHz/V on transistors (the fit's "
-                  f"{e['kv_fit'] / 1e6:.0f}), Icp {e['icp'] * 1e6:.1f} uA: bandwidth "
-                  f"{bw / 1e6:.3f} MHz, peaking {pk:.3f} dB; the ring on transistors at this "
-                  f"VT (the two points' mean) {ft / 1e9:.4f} GHz "
-                  f"({100 * (ft / (e['n'] * FREF) - 1):+.2f}% from the fit's)", flush=True)
-        sl.figure("edge_runs", len(edge_setups), "{:d}")
-        sl.figure("edge_bw_min_mhz", min(x[4] for x in res) / 1e6, "{:.3f}")
-        sl.figure("edge_bw_max_mhz", max(x[4] for x in res) / 1e6, "{:.3f}")
-        sl.figure("edge_peaking_db", max(x[5] for x in res), "{:.3f}")
+        loop_rows(wd, hdr, net, c, fit, edge_setups, "edge", "band edge")
     else:
         print("# edge_bw_min_mhz, edge_bw_max_mhz, edge_peaking_db not printed: "
               + ("no band edge on the fit" if not edges else "no band-edge cold start locked"),
               flush=True)
+    if high_setups:
+        loop_rows(wd, hdr, net, c, fit, high_setups, "high", "count-high")
+    else:
+        print("# high_bw_min_mhz, high_bw_max_mhz, high_peaking_db not printed: no count-high "
+              "cold start locked", flush=True)
 
     w = runs[STEP_CARRIER]
     sp = spread_figures(w) if (STEP_CARRIER, 0.0) in setups else None

@@ -118,10 +118,16 @@ class Stalled(BenchError):
 REFVAL = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
 
 
+# a transient that creeps (in bench model's cold start at tt with DIV's start phase 0.915 of a
+# cycle, 10 fs of simulated time each 20 s at 4.45 us, in the band search) is a stall too: the
+# printed time must move by STALL_DT within `stall` s
+STALL_DT = 1e-9
+
+
 def _run_watched(cmd, wd, env, timeout, stall):
     """Run cmd, reading its output as it comes; kill it and raise Stalled when the simulated
-    time it prints (ngspice's "Reference value", every 0.25 s of its CPU) has not changed for
-    `stall` s. Returns (returncode, output)."""
+    time it prints (ngspice's "Reference value", every 0.25 s of its CPU) has not moved by
+    STALL_DT for `stall` s. Returns (returncode, output)."""
     import select
     import time
     p = subprocess.Popen(cmd, cwd=wd, env=env, stdout=subprocess.PIPE,
@@ -138,7 +144,7 @@ def _run_watched(cmd, wd, env, timeout, stall):
             chunks.append(text)
             vals = REFVAL.findall(tail + text)
             tail = text[-80:]
-            if vals and vals[-1] != last:
+            if vals and (last is None or float(vals[-1]) - float(last) >= STALL_DT):
                 last, since = vals[-1], time.time()
         now = time.time()
         if now - t0 > timeout or now - since > stall:
@@ -146,7 +152,8 @@ def _run_watched(cmd, wd, env, timeout, stall):
             p.wait()
             if now - t0 > timeout:
                 raise BenchError(f"ngspice timed out after {timeout} s")
-            raise Stalled(f"ngspice made no progress for {stall} s at t = {last} s")
+            raise Stalled(f"ngspice's time moved by under {STALL_DT:g} s in {stall} s "
+                          f"from t = {last} s")
     return p.wait(), "".join(chunks)
 
 

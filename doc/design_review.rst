@@ -254,6 +254,12 @@ in ``.ci/run`` on a clean clone of commit C; "hand run" is the bench alone at th
      - the search's split by boundary; ring fit on 17 points
      - edge_bw_low, edge_bw_high, edge_peaking
      - met (CI of d863766; notes/search-band-edge.md)
+   * - search_count_high
+     - at ss_cold a search whose two counts read high locked band 3 on the bend: 2.97 MHz
+     - medium
+     - level-loaded ring fit; split and TRIM table over rings shifted one count
+     - count_high_bw_low, count_high_bw_high, count_high_peaking
+     - met (hand runs; notes/search-count-high.md)
 
 The second review's cases
 =========================

@@ -5,15 +5,17 @@ Each function runs plain ngspice decks through the corner's header and the cells
 read from another bench's run. The names of the returned values are the model's parameters,
 and each says the measure it came from.
 
-  ring(...)    the ring as bench osc runs it (the bias cell making IT_RING and VCM, P0/N0 and
-               CKP/CKN loaded as there); f(band, VT): bands 0 and 15 on a 17-point VT grid
+  ring(...)    the ring as the level loads it (the bias cell making IT_RING and VCM, the output
+               buffer with its load on P0/N0 and the level's routes, CKP/CKN loaded by the
+               divider's clock input: _ring_frame); f(band, VT): bands 0 and 15 on a 17-point VT grid
                from 0 to VDD, every other band at VT = VDD/2, band 5 at 0.35 V and band 10
                at 0.85 V as a check of the
                fitted form 1/f = (1 - w_b) T0(VT) + w_b T15(VT) (model/ring.va; T0 and T15
                monotone cubics through the grid's points, model/curve.py); and the
                ring's tuning port as a load: C_VT(VT), the four stages' capacitance at VT
                (the varactors' channels) on the same grid, .ac at the balanced operating
-               point at F_CVT (band-independent: the bank is on the outputs)
+               point at F_CVT (band-independent: the bank is on the outputs); and one point
+               timed with the whole divider in place of CGCK (divider_check_pct)
   pump(...)    I_UP(VT), I_DN(VT), I_bleed(VT) over 0 to VDD at TRIM = 1000 (DC, switches
                held), the current into VT with PRESET on (switches off, UP on, DN on) and the
                VT that PRESET holds, and each TRIM code's current over TRIM = 1000's at
@@ -88,16 +90,45 @@ def _bits(word, vdd):
     return [vdd if (word >> k) & 1 else 0.0 for k in (3, 2, 1, 0)]
 
 
-def _ring_frame(hdr, net, c, band, vt):
-    """The ring as bench osc runs it (osc.frame): the bias cell in the deck making IT_RING and
-    VCM, the live follower's CKP/CKN loaded by the divider's clock input (osc.CGCK) and P0/N0
-    by the output buffer's input (osc.CBUF), the start-up kick into P0."""
-    return osc.frame(hdr, net, c, band, vt)
+# the ring's loads as the level puts them (spice/sculptspread.spice): the output buffer on P0/N0
+# with the serializer's input on CKOUTP/CKOUTN (2 x 60 fF at the end of a 200 um line, a pi
+# model, as bench loop's whole deck), the level's routes on P0, N0 and the bias lines, and the
+# divider's clock input on CKP/CKN as bench osc puts it (osc.CGCK, cell 1's clock gates).
+# Bench osc's frame alone (15 fF on P0/N0 for the buffer, no routes) ran the ring 0.66% faster
+# than this at ss_cold, band 3, VT 0.60 V. The divider itself in place of CGCK moved f by under
+# 0.01% there at 2.5 times the CPU, so the fit keeps CGCK, and each fit times one point both ways
+# as a check (LEVEL_CHECK; notes/search-count-high.md)
+DIVIDER = ROOT / "spice" / "divider.spice"
+P_FIT = 13                     # the divider's word in the check: ratio 29 (carriers' 28.2 to 29.9)
+LEVEL_LOADS = [
+    "Cw_p0 p0 0 10f", "Cw_n0 n0 0 10f", "Cw_vtr vt 0 10f", "Cw_vcm vcm 0 20f",
+    "Cw_itr itr 0 20f", "Cw_itc itc 0 20f", "Cw_itb itb 0 20f",
+    "XOB p0 n0 ckoutp ckoutn itb vcc 0 outbuf",
+    "Cl1p ckoutp 0 20f", "Rlp ckoutp ckp_far 10", "Cl2p ckp_far 0 80f",
+    "Cl1n ckoutn 0 20f", "Rln ckoutn ckn_far 10", "Cl2n ckn_far 0 80f",
+]
+LEVEL_CHECK = (3, 0.6)         # (band, VT as a share of VDD) timed with the divider as well
 
 
-def _ring_deck(hdr, net, points, c):
-    lines = ["* model fit: ring f(band, VT) (model/fit.py), the ring as bench osc runs it"]
-    lines += _ring_frame(hdr, net, c, points[0][0], 0.6)
+def _ring_frame(hdr, net, c, band, vt, divider=False):
+    """The ring as the level loads it: bench osc's frame (osc.frame: the bias cell in the deck
+    making IT_RING, IT_CML, IT_BUF and VCM, the start-up kick into P0) with the output buffer
+    and the routes of LEVEL_LOADS in place of its CBUF. divider: the divider (spice/divider.spice,
+    word P_FIT) in place of CGCK on CKP/CKN, on its own supply rising from 0 in 0.2 ns (its CML
+    latch loop has a balanced DC solution that the operating point does not leave, bench div)."""
+    lines = [ln for ln in osc.frame(hdr, net, c, band, vt)
+             if not ln.startswith("CBUF") and not (divider and ln.startswith("CCK"))]
+    if divider:
+        pin = [c["vdd"] if (P_FIT >> k) & 1 else 0.0 for k in (3, 2, 1, 0)]
+        lines += [f".include {DIVIDER}", f"VDDD vddd 0 pwl(0 0 0.2n {c['vdd']})",
+                  "XD ckp ckn pin3 pin2 pin1 pin0 div itc vddd 0 divider", "Cw_div div 0 20f"]
+        lines += [f"VPIN{k} pin{k} 0 {v}" for k, v in zip((3, 2, 1, 0), pin)]
+    return lines + LEVEL_LOADS
+
+
+def _ring_deck(hdr, net, points, c, divider=False):
+    lines = ["* model fit: ring f(band, VT) (model/fit.py), the ring as the level loads it"]
+    lines += _ring_frame(hdr, net, c, points[0][0], 0.6, divider)
     lines += [
         "* no KLU: ~17% less CPU, but singular-matrix warnings at ss_cold (notes/model-klu.md)",
         ".control", "set num_threads=1",
@@ -210,7 +241,7 @@ def ring_parse(out, points):
     return freqs
 
 
-def ring_points(wd, name, hdr, net, points, c, timeout=1800):
+def ring_points(wd, name, hdr, net, points, c, timeout=1800, divider=False):
     """f (Hz) of each (band, VT) point, in one deck. A transient that stops at its first step
     ("Timestep too small" a few fs after the operating point: band 0 at VT 0.071 V at ss_hot
     when another point ran before it in the deck, though it runs as a deck's first point) is
@@ -220,7 +251,7 @@ def ring_points(wd, name, hdr, net, points, c, timeout=1800):
     while rest:
         deck = name if k == 0 else f"{name}_again{k}"
         try:
-            freqs += ring_parse(sl.run(wd, deck, _ring_deck(hdr, net, rest, c),
+            freqs += ring_parse(sl.run(wd, deck, _ring_deck(hdr, net, rest, c, divider),
                                        timeout=timeout), rest)
             return freqs
         except sl.BenchError:
@@ -272,6 +303,12 @@ def ring(wd, hdr, net, c):
         err.append(100 * (ring_f(fit, b, v) / f[(b, v)] - 1))
     fit["check_err_pct"] = err
     fit["cvt"] = cvt_parse(sl.run(wd, "ring_cvt", _cvt_deck(hdr, net, grid, c)), GRID)
+    # the divider's own load against CGCK's: one point timed in this frame and with the divider
+    # in the deck in place of CGCK (each a deck's first point, timed alike)
+    bc, vc = LEVEL_CHECK[0], round(LEVEL_CHECK[1] * vdd, 6)
+    f_cg, f_div = [ring_points(wd, f"ring_{k}", hdr, net, [(bc, vc)], c, divider=d)[0]
+                   for k, d in (("cgck", False), ("divider", True))]
+    fit["divider_check_pct"] = 100 * (f_cg / f_div - 1)
     return fit
 
 

@@ -78,9 +78,32 @@ def closed(f, icp, kv, n, r1, c1, c2, r3, c3):
     return g / (1 + g)
 
 
+_GRID = np.logspace(4, 8, 2000)             # bw_peak's grid
+_SUB = slice(int(np.searchsorted(_GRID, 2e5)), int(np.searchsorted(_GRID, 4e7)))
+
+
+def bw_peaks(icps, kv, n, r1, c1, c2, r3, c3):
+    """bw_peak for each pump current of `icps` at once: [(bandwidth Hz, peaking dB), ...], on
+    bw_peak's grid from 0.2 to 40 MHz (the whole grid where the crossing or the peak lies at
+    that part's ends), so each equals bw_peak's."""
+    icps = np.asarray(icps, dtype=float)[:, None]
+    f = _GRID[_SUB]
+    h = 20 * np.log10(np.abs(closed(f[None, :], icps, kv, n, r1, c1, c2, r3, c3)))
+    out = []
+    for j, row in enumerate(h):
+        k = np.where(row >= -3.0103)[0]
+        if not len(k) or k[-1] + 1 >= len(f) or int(np.argmax(row)) == 0:
+            out.append(bw_peak(float(icps[j, 0]), kv, n, r1, c1, c2, r3, c3))
+            continue
+        k = k[-1]
+        bw = np.exp(np.interp(-3.0103, [row[k + 1], row[k]], [np.log(f[k + 1]), np.log(f[k])]))
+        out.append((float(bw), float(max(row.max(), 0.0))))
+    return out
+
+
 def bw_peak(icp, kv, n, r1, c1, c2, r3, c3):
     """(bandwidth Hz, peaking dB) of `closed` on a fine grid."""
-    f = np.logspace(4, 8, 2000)
+    f = _GRID
     h = 20 * np.log10(np.abs(closed(f, icp, kv, n, r1, c1, c2, r3, c3)))
     k = np.where(h >= -3.0103)[0]
     if not len(k) or k[-1] + 1 >= len(f):

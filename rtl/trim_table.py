@@ -16,8 +16,9 @@ the corner (at ss_cold the gain falls from ~650 MHz/V at 0.5 V to ~140 at 0.7 V;
 below 0.5 V that it falls), so between the two bands around a target the nearer by count can be
 the one that locks where the gain has gone. For each boundary B/B+1, split_table() takes the
 split (the target's place between the two counts below which B + 1 is taken) whose worst case,
-over the corners, the carriers (0.5 MHz steps) and every count the search can read there
-(readings(): each count one edge up or not), keeps the most of the ring's gain in the band the
+over the corners, the carriers (0.5 MHz steps), the ring shifted by up to one count either way
+(SHIFTS) and every count the search can read there (readings(): each count one edge up or not),
+keeps the most of the ring's gain in the band the
 loop locks in (after RECENTRE), up to GAIN_KEEP of the better band's; then the fewest
 RECENTREs; then the split nearest 8 (the nearer band by count).
 
@@ -25,13 +26,16 @@ The table is indexed by (band, position), and each entry is the code that keeps 
 BW_BAND with peaking at most PK_AIM where the five corners' rings put that band and position on
 a carrier:
 
-  for each corner, each carrier f (2.80 to 2.99 GHz, 0.5 MHz steps) and each count the search
-  can read: the band and position that band_search picks with the split (counts at the VT that
+  for each corner, each carrier f (2.80 to 2.99 GHz, 0.5 MHz steps), the ring shifted by each
+  of SHIFTS (-1 to +1 count in eighths: the counts' fractional parts fall anywhere) and each
+  count the search can read: the band and position that band_search picks with the split (counts at the VT that
   PRESET holds in the search, the target at the spread's centre), moved by seq's RECENTRE when
   that band would lock above CHI or below CLO, the VT at which the band reaches f and f (1 - d)
-  (both ends of the spread), and the closed loop there at each TRIM code;
-  entry (band, pos) = the code whose worst case, over the cases of that entry and of its
-  neighbours in the band (pos - 1, pos + 1), keeping the rows' limits with the ring's gain 8%
+  (both ends of the spread), and the closed loop there at each TRIM code; a case where an end
+  band locks beyond CHI or CLO (beyond(): the ring's range, RECENTRE has no band to go to) is
+  left out;
+  entry (band, pos) = the code whose worst case, over the cases of that entry, keeping the
+  rows' limits with the ring's gain 8%
   either side of the fit's (KV_SPREAD), lies least far outside BW_BAND (4.4 to 4.8 MHz;
   measured as a fraction of the way to the limit on that side, bw_low 3.0, bw_high 5.0 MHz) or
   above PK_AIM (as a fraction of the way to the peaking row's 2.0 dB); among equals, the one
@@ -46,8 +50,9 @@ filter over the DC I_UP at 0.6 V: the loop's Icp = s(TRIM) g I_UP(VT), as bench 
 deck takes it, design review W1), the VT that PRESET holds in the search (vt_pre, from the
 pump's DC sweep with PRESET on) and the filter at its calibrated code (R1, C1, C2 and C3 of the
 cell, R3) are bench model's fits (model/fit.py, the record fit.json that bench/model.py writes;
-the ring as bench osc runs it, with the bias cell and its loads) in hand runs of its fit at the
-five corners on the schematic netlists of 06:12 UTC, 2026-12-23, written here by
+the ring as the level loads it: the bias cell, the output buffer with its load and the level's
+routes, model/fit.py's frame) in hand runs of its fit at the five corners on the schematic
+netlists of 17:10 UTC, 2026-12-23, written here by
 `python3 rtl/trim_table.py --fit-from tt=FIT.json ss_hot=... ` (fit_text). The output prints,
 for each corner, the bandwidth and peaking that this estimate gives over the carrier sweep: an
 estimate from the fits, not a run of the loop.
@@ -81,44 +86,44 @@ CARRIERS = [2.80e9 + 0.5e6 * i for i in range(381)]   # 2.800 to 2.990 GHz, 0.5 
 # the pump's scale by TRIM
 FIT = {
     "tt": dict(
-        vdd=1.20, vt_pre=0.5963, r1=9000, c1=29.999, c2=0.8025, r3=2000, c3=0.2013, g=0.8603,
-        ta=[294.19, 293.75, 292.95, 291.68, 289.45, 285.24, 279.64, 273.77, 268.11, 262.86, 258.44, 255.89, 255.03, 254.77, 254.55, 254.33, 254.10],
-        tb=[478.90, 478.51, 477.64, 476.36, 474.02, 469.57, 463.53, 457.43, 451.39, 445.93, 441.17, 438.57, 437.80, 437.55, 437.32, 437.09, 436.84],
-        w=[0.0000, 0.0603, 0.1220, 0.1855, 0.2496, 0.3146, 0.3806, 0.4473, 0.5147, 0.5827, 0.6511, 0.7201, 0.7897, 0.8594, 0.9294, 1.0000],
+        vdd=1.20, vt_pre=0.5963, r1=9000, c1=29.999, c2=0.8025, r3=2000, c3=0.2013, g=0.8602,
+        ta=[296.08, 295.64, 294.85, 293.57, 291.34, 287.13, 281.52, 275.65, 269.98, 264.72, 260.30, 257.74, 256.88, 256.62, 256.41, 256.18, 255.95],
+        tb=[480.99, 480.63, 479.76, 478.44, 476.14, 471.70, 465.67, 459.57, 453.54, 448.08, 443.33, 440.74, 439.96, 439.71, 439.48, 439.24, 439.00],
+        w=[0.0000, 0.0605, 0.1224, 0.1859, 0.2502, 0.3153, 0.3812, 0.4479, 0.5153, 0.5831, 0.6515, 0.7205, 0.7899, 0.8595, 0.9295, 1.0000],
         iup=[127.28, 127.27, 127.27, 127.26, 127.25, 127.24, 127.23, 127.21, 127.16, 127.07, 126.95, 126.78, 126.52, 125.90, 122.08, 97.17, -0.00],
-        cvt=[1.115, 1.098, 1.078, 1.051, 1.010, 0.934, 0.818, 0.721, 0.607, 0.519, 0.424, 0.383, 0.375, 0.371, 0.367, 0.362, 0.358],
+        cvt=[1.125, 1.108, 1.088, 1.061, 1.020, 0.944, 0.828, 0.731, 0.617, 0.529, 0.434, 0.393, 0.385, 0.381, 0.377, 0.372, 0.368],
         scale=[0.6996, 0.7321, 0.7659, 0.8011, 0.8376, 0.8757, 0.9154, 0.9568, 1.0000, 1.0452, 1.0925, 1.1421, 1.1942, 1.2489, 1.3064, 1.3670]),
     "ss_hot": dict(
-        vdd=1.14, vt_pre=0.5652, r1=13405, c1=19.795, c2=0.8714, r3=2977, c3=0.2193, g=0.8505,
-        ta=[369.55, 368.65, 367.79, 365.99, 363.03, 358.21, 352.04, 345.64, 339.47, 333.93, 329.47, 326.94, 326.03, 325.72, 325.50, 325.30, 325.08],
-        tb=[600.43, 600.00, 598.71, 596.83, 593.72, 588.60, 581.96, 575.17, 568.58, 562.70, 557.89, 555.24, 554.37, 554.03, 553.80, 553.58, 553.35],
-        w=[0.0000, 0.0598, 0.1211, 0.1839, 0.2477, 0.3126, 0.3785, 0.4451, 0.5125, 0.5806, 0.6492, 0.7185, 0.7882, 0.8583, 0.9290, 1.0000],
+        vdd=1.14, vt_pre=0.5652, r1=13405, c1=19.795, c2=0.8714, r3=2977, c3=0.2193, g=0.8506,
+        ta=[371.88, 370.98, 370.12, 368.33, 365.37, 360.55, 354.38, 347.99, 341.83, 336.28, 331.83, 329.31, 328.41, 328.07, 327.86, 327.65, 327.44],
+        tb=[602.65, 602.23, 600.95, 599.08, 595.97, 590.85, 584.24, 577.46, 570.88, 565.01, 560.22, 557.57, 556.71, 556.37, 556.14, 555.92, 555.69],
+        w=[0.0000, 0.0599, 0.1214, 0.1844, 0.2482, 0.3132, 0.3790, 0.4456, 0.5130, 0.5810, 0.6497, 0.7189, 0.7884, 0.8585, 0.9291, 1.0000],
         iup=[82.02, 82.02, 82.01, 82.01, 82.01, 82.00, 81.99, 81.98, 81.95, 81.90, 81.82, 81.71, 81.50, 80.77, 76.89, 58.64, -0.00],
-        cvt=[1.088, 1.067, 1.042, 1.009, 0.961, 0.884, 0.781, 0.683, 0.583, 0.497, 0.421, 0.384, 0.374, 0.369, 0.365, 0.361, 0.357],
+        cvt=[1.098, 1.077, 1.052, 1.019, 0.971, 0.894, 0.791, 0.693, 0.593, 0.507, 0.431, 0.394, 0.384, 0.379, 0.375, 0.371, 0.367],
         scale=[0.7024, 0.7347, 0.7682, 0.8030, 0.8393, 0.8770, 0.9162, 0.9572, 1.0000, 1.0447, 1.0915, 1.1405, 1.1920, 1.2460, 1.3028, 1.3627]),
     "ff_cold": dict(
         vdd=1.26, vt_pre=0.6275, r1=6144, c1=42.127, c2=0.7336, r3=1366, c3=0.1834, g=0.8500,
-        ta=[236.92, 236.49, 235.99, 235.23, 233.93, 231.03, 226.22, 221.05, 215.79, 210.91, 206.29, 203.15, 201.84, 201.52, 201.29, 201.05, 200.81],
-        tb=[382.31, 381.74, 381.21, 380.42, 379.09, 376.04, 370.81, 365.42, 359.77, 354.67, 349.69, 346.33, 345.18, 344.85, 344.62, 344.38, 344.11],
-        w=[0.0000, 0.0597, 0.1213, 0.1847, 0.2487, 0.3137, 0.3795, 0.4463, 0.5137, 0.5817, 0.6503, 0.7194, 0.7889, 0.8589, 0.9293, 1.0000],
+        ta=[238.32, 237.90, 237.39, 236.64, 235.34, 232.43, 227.62, 222.44, 217.17, 212.28, 207.65, 204.49, 203.18, 202.86, 202.63, 202.38, 202.14],
+        tb=[384.05, 383.44, 382.92, 382.12, 380.81, 377.76, 372.53, 367.13, 361.49, 356.39, 351.42, 348.05, 346.90, 346.58, 346.34, 346.08, 345.86],
+        w=[0.0000, 0.0599, 0.1216, 0.1851, 0.2492, 0.3142, 0.3802, 0.4469, 0.5143, 0.5822, 0.6508, 0.7198, 0.7893, 0.8591, 0.9294, 1.0000],
         iup=[193.95, 193.94, 193.93, 193.91, 193.90, 193.88, 193.86, 193.81, 193.71, 193.55, 193.33, 193.04, 192.62, 191.75, 186.76, 152.02, -0.00],
-        cvt=[1.167, 1.152, 1.136, 1.116, 1.086, 1.030, 0.906, 0.803, 0.682, 0.579, 0.473, 0.392, 0.382, 0.377, 0.372, 0.367, 0.362],
+        cvt=[1.177, 1.162, 1.146, 1.126, 1.096, 1.040, 0.916, 0.813, 0.692, 0.589, 0.483, 0.402, 0.392, 0.387, 0.382, 0.377, 0.372],
         scale=[0.6982, 0.7309, 0.7648, 0.8001, 0.8368, 0.8751, 0.9149, 0.9565, 1.0000, 1.0454, 1.0930, 1.1429, 1.1952, 1.2502, 1.3081, 1.3690]),
     "ss_cold": dict(
-        vdd=1.14, vt_pre=0.5668, r1=8142, c1=32.970, c2=0.8710, r3=1808, c3=0.2192, g=0.9238,
-        ta=[339.96, 339.45, 338.04, 335.16, 329.52, 323.12, 316.53, 310.37, 304.54, 300.09, 298.22, 297.82, 297.64, 297.44, 297.23, 297.01, 296.78],
-        tb=[561.31, 560.95, 559.48, 556.52, 550.51, 543.67, 536.80, 530.24, 524.18, 519.35, 517.62, 517.26, 517.06, 516.85, 516.61, 516.38, 516.11],
-        w=[0.0000, 0.0602, 0.1218, 0.1848, 0.2488, 0.3139, 0.3798, 0.4466, 0.5140, 0.5820, 0.6506, 0.7196, 0.7891, 0.8590, 0.9292, 1.0000],
+        vdd=1.14, vt_pre=0.5668, r1=8142, c1=32.970, c2=0.8710, r3=1808, c3=0.2192, g=0.9235,
+        ta=[342.08, 341.57, 340.17, 337.28, 331.64, 325.23, 318.63, 312.46, 306.63, 302.17, 300.29, 299.91, 299.71, 299.52, 299.31, 299.09, 298.85],
+        tb=[563.69, 563.34, 561.87, 558.92, 552.91, 546.07, 539.21, 532.66, 526.60, 521.78, 520.05, 519.69, 519.49, 519.27, 519.03, 518.77, 518.53],
+        w=[0.0000, 0.0603, 0.1220, 0.1852, 0.2493, 0.3144, 0.3803, 0.4472, 0.5145, 0.5825, 0.6510, 0.7200, 0.7894, 0.8592, 0.9293, 1.0000],
         iup=[133.33, 133.31, 133.30, 133.29, 133.27, 133.26, 133.24, 133.22, 133.19, 133.14, 133.00, 132.78, 132.42, 131.73, 128.19, 102.40, 0.00],
-        cvt=[1.061, 1.043, 1.018, 0.976, 0.881, 0.773, 0.677, 0.570, 0.486, 0.396, 0.381, 0.377, 0.373, 0.369, 0.365, 0.361, 0.357],
+        cvt=[1.071, 1.053, 1.028, 0.986, 0.891, 0.783, 0.687, 0.580, 0.496, 0.406, 0.391, 0.387, 0.383, 0.379, 0.375, 0.371, 0.367],
         scale=[0.7021, 0.7344, 0.7680, 0.8028, 0.8391, 0.8769, 0.9162, 0.9572, 1.0000, 1.0447, 1.0915, 1.1406, 1.1920, 1.2459, 1.3027, 1.3624]),
     "ff_hot": dict(
-        vdd=1.26, vt_pre=0.6262, r1=10115, c1=27.033, c2=0.7340, r3=2249, c3=0.1835, g=0.8191,
-        ta=[257.31, 256.88, 256.30, 255.53, 254.46, 252.79, 249.91, 245.46, 240.33, 235.13, 230.28, 225.92, 222.72, 221.09, 220.53, 220.24, 220.01],
-        tb=[408.08, 407.56, 406.95, 406.15, 405.00, 403.25, 400.22, 395.43, 389.91, 384.37, 379.13, 374.48, 370.97, 369.33, 368.78, 368.51, 368.26],
-        w=[0.0000, 0.0591, 0.1204, 0.1835, 0.2472, 0.3120, 0.3777, 0.4443, 0.5117, 0.5798, 0.6485, 0.7180, 0.7877, 0.8580, 0.9288, 1.0000],
+        vdd=1.26, vt_pre=0.6262, r1=10115, c1=27.033, c2=0.7340, r3=2249, c3=0.1835, g=0.8190,
+        ta=[259.13, 258.71, 258.12, 257.36, 256.29, 254.62, 251.74, 247.28, 242.15, 236.94, 232.09, 227.72, 224.51, 222.88, 222.32, 222.03, 221.80],
+        tb=[410.15, 409.63, 409.02, 408.22, 407.07, 405.32, 402.31, 397.51, 392.00, 386.47, 381.24, 376.59, 373.08, 371.44, 370.90, 370.62, 370.38],
+        w=[0.0000, 0.0593, 0.1207, 0.1839, 0.2477, 0.3126, 0.3784, 0.4449, 0.5123, 0.5804, 0.6491, 0.7184, 0.7881, 0.8583, 0.9289, 1.0000],
         iup=[118.93, 118.94, 118.94, 118.94, 118.94, 118.94, 118.92, 118.88, 118.82, 118.74, 118.65, 118.52, 118.29, 117.45, 112.71, 87.93, -0.13],
-        cvt=[1.206, 1.188, 1.169, 1.146, 1.118, 1.078, 1.014, 0.910, 0.795, 0.683, 0.574, 0.481, 0.405, 0.379, 0.371, 0.366, 0.361],
+        cvt=[1.216, 1.198, 1.179, 1.156, 1.128, 1.088, 1.024, 0.920, 0.805, 0.693, 0.584, 0.491, 0.415, 0.389, 0.381, 0.376, 0.371],
         scale=[0.6993, 0.7318, 0.7656, 0.8008, 0.8374, 0.8755, 0.9152, 0.9567, 1.0000, 1.0453, 1.0927, 1.1425, 1.1947, 1.2495, 1.3072, 1.3681]),
 }
 
@@ -203,7 +208,7 @@ def ring_kv(c, band, vt, dv=0.01):
 def clear_caches():
     """Forget the cached loops, VTs, gains and splits: for a caller that changes FIT (the
     fits are constants of this file; the caches key on corner, carrier, band and code)."""
-    for fn in (locked_vt, loop, gain, split_table):
+    for fn in (locked_vt, loops, gain, split_table):
         fn.cache_clear()
 
 
@@ -234,19 +239,40 @@ def pick(cnt, tgt16, split):
     return b, min(3, max(0, (tgt16 - 16 * cnt[b]) // 16 + 2))
 
 
-def counts(c):
-    """The bands' counts at the VT that PRESET holds, each the floor of the ring's expected
-    count (a count can come one edge from it, which table() covers by the neighbouring
-    positions)."""
+# the ring shifted by u counts (a count is ~0.86% of f at 2.9 GHz): the fits' counts hold
+# fractional parts of their own, which a ring a little slower or faster than the fit (its
+# loads, the bias line's drift, the fit's error) moves anywhere. Each case is taken on the ring
+# shifted by every SHIFTS value: the counts floor(s(u) x the fit's) and the loop locking where
+# the shifted band reaches the carrier f, i.e. where the fitted band reaches f / s(u) (with the
+# gain s(u) Kv and N = f / FREF the loop is the fitted ring's at f / s(u) exactly)
+COUNT_NOM = 116                                    # 4 x 2.9 GHz / FREF
+SHIFTS = tuple(k / 8 for k in range(-8, 9))        # -1 to +1 count in eighths
+F_QUANT = 2.5e5                                    # f / s(u) rounded to this (Hz): ~0.5 mV of VT
+
+
+def scale(u):
+    """The ring's frequency scale for a shift of u counts."""
+    return 1.0 + u / COUNT_NOM
+
+
+def f_eff(f, u):
+    """The carrier f on the ring shifted by u counts, as the fitted ring's carrier."""
+    return f if u == 0 else round(f / scale(u) / F_QUANT) * F_QUANT
+
+
+def counts(c, u=0.0):
+    """The bands' counts at the VT that PRESET holds on the ring shifted by u counts, each the
+    floor of the ring's expected count (a count can come one edge from it: readings())."""
     vpre = FIT[c]["vt_pre"]
-    return [math.floor(ring_f(c, b, vpre) * 64 / FREF / 16) for b in range(16)]
+    return [math.floor(scale(u) * ring_f(c, b, vpre) * 64 / FREF / 16) for b in range(16)]
 
 
-def readings(c, f):
-    """(the count vectors the search can read for carrier f, the target): each count is the
-    floor of its expected count or one more, by DIV's phase in the count's window; the band
-    kept at the floor counts (B) and the one after it (B + 1) each either way, four vectors."""
-    cnt, t16 = counts(c), target16(f)
+def readings(c, f, u=0.0):
+    """(the count vectors the search can read for carrier f on the ring shifted by u counts,
+    the target): each count is the floor of its expected count or one more, by DIV's phase in
+    the count's window; the band kept at the floor counts (B) and the one after it (B + 1)
+    each either way, four vectors."""
+    cnt, t16 = counts(c, u), target16(f)
     kept = [b for b in range(16) if 16 * cnt[b] >= t16]
     b = max(kept) if kept else 0
     out = []
@@ -260,10 +286,11 @@ def readings(c, f):
     return out, t16
 
 
-def search(c, f, split=None):
-    """(band, pos) as band_search picks them at corner c for carrier f, with the split table
-    (the product's, split_table(), unless given)."""
-    return pick(counts(c), target16(f), split_table() if split is None else split)
+def search(c, f, split=None, u=0.0):
+    """(band, pos) as band_search picks them at corner c for carrier f on the ring shifted by
+    u counts (the floor counts), with the split table (the product's, split_table(), unless
+    given)."""
+    return pick(counts(c, u), target16(f), split_table() if split is None else split)
 
 
 @functools.lru_cache(maxsize=None)
@@ -276,15 +303,22 @@ def locked_vt(c, band, f):
 
 
 @functools.lru_cache(maxsize=None)
+def loops(c, f, band, ks=1.0):
+    """[(bandwidth Hz, peaking dB)] by TRIM code of the closed loop at carrier f in band, the
+    ring's gain scaled by ks."""
+    fit = FIT[c]
+    vt = locked_vt(c, band, f)
+    i_up = fit["g"] * _grid(c, vt, fit["iup"]) * 1e-6
+    c3 = (fit["c3"] + _grid(c, vt, fit["cvt"])) * 1e-12
+    return tuple(linear.bw_peaks([x * i_up for x in fit["scale"]], ks * ring_kv(c, band, vt),
+                                 f / FREF, fit["r1"], fit["c1"] * 1e-12, fit["c2"] * 1e-12,
+                                 fit["r3"], c3))
+
+
 def loop(c, f, band, trim, ks=1.0):
     """(bandwidth Hz, peaking dB) of the closed loop at carrier f in band at TRIM, the ring's
     gain scaled by ks."""
-    fit = FIT[c]
-    vt = locked_vt(c, band, f)
-    icp = fit["scale"][trim] * fit["g"] * _grid(c, vt, fit["iup"]) * 1e-6
-    c3 = (fit["c3"] + _grid(c, vt, fit["cvt"])) * 1e-12
-    return linear.bw_peak(icp, ks * ring_kv(c, band, vt), f / FREF, fit["r1"], fit["c1"] * 1e-12,
-                          fit["c2"] * 1e-12, fit["r3"], c3)
+    return loops(c, f, band, ks)[trim]
 
 
 def ends(c, f, band, trim, ks=1.0):
@@ -300,7 +334,7 @@ def bw(c, f, band, trim):
 def recentre(c, f, b, p):
     """(band, pos) after seq's RECENTRE: when band b would lock above vtmon's CHI (0.75 V at
     VDD 1.2 V), one band faster at position 0; below CLO (0.45 V), one band slower at
-    position 3."""
+    position 3 (f: the fitted ring's carrier, f_eff)."""
     vt = locked_vt(c, b, f) * 1.2 / FIT[c]["vdd"]
     if vt > 0.75 and b > 0:
         return b - 1, 0
@@ -309,16 +343,27 @@ def recentre(c, f, b, p):
     return b, p
 
 
+def beyond(c, f, b):
+    """Band b is an end band (0, 15) that locks for carrier f (the fitted ring's) beyond
+    vtmon's CHI (band 0) or CLO (band 15), where RECENTRE has no band to go to: the ring's
+    range, not the search's choice (at ss_hot, 2.99 GHz on the ring one count slow: band 0 at
+    0.72 V, where the gain has gone)."""
+    vt = locked_vt(c, b, f) * 1.2 / FIT[c]["vdd"]
+    return (b == 0 and vt > 0.75) or (b == 15 and vt < 0.45)
+
+
 def place(c, f, split=None):
-    """(band, pos) where the loop locks: band_search's, then seq's RECENTRE."""
+    """(band, pos) where the loop locks: band_search's, then seq's RECENTRE (the fit's ring,
+    the floor counts)."""
     return recentre(c, f, *search(c, f, split))
 
 
-def places(c, f, split=None):
-    """The (band, pos) where the loop can lock for carrier f, over readings()."""
+def places(c, f, split=None, u=0.0):
+    """The (band, pos) where the loop can lock for carrier f on the ring shifted by u counts,
+    over readings()."""
     sp = split_table() if split is None else split
-    vs, t16 = readings(c, f)
-    return sorted({recentre(c, f, *pick(v, t16, sp)) for v in vs})
+    vs, t16 = readings(c, f, u)
+    return sorted({recentre(c, f_eff(f, u), *pick(v, t16, sp)) for v in vs})
 
 
 @functools.lru_cache(maxsize=None)
@@ -348,14 +393,16 @@ def split_table():
     (the nearer band by count). Boundaries that no carrier meets: 8."""
     cases = {}
     for c in FIT:
-        for f in SPLIT_CARRIERS:
-            vs, t16 = readings(c, f)
-            for v in vs:
-                kept = [b for b in range(16) if 16 * v[b] >= t16]
-                if kept and max(kept) < 15:
-                    b = max(kept)
-                    best = max(gain(c, b, f), gain(c, b + 1, f))
-                    cases.setdefault(b, []).append((c, f, v, t16, best))
+        for f0 in SPLIT_CARRIERS:
+            for u in SHIFTS:
+                vs, t16 = readings(c, f0, u)
+                f = f_eff(f0, u)
+                for v in vs:
+                    kept = [b for b in range(16) if 16 * v[b] >= t16]
+                    if kept and max(kept) < 15:
+                        b = max(kept)
+                        best = max(gain(c, b, f), gain(c, b + 1, f))
+                        cases.setdefault(b, []).append((c, f, v, t16, best))
     split = [8] * 16
     for b, cs in cases.items():
         def key(sp):
@@ -373,14 +420,17 @@ def split_table():
 
 
 def cases():
-    """{(band, pos): [(corner, f), ...]} over the corners, the carrier sweep and the counts
-    that the search can read there (places())."""
+    """{(band, pos): [(corner, f), ...]} over the corners, the carrier sweep, the ring's
+    SHIFTS and the counts that the search can read there (places(); f: the fitted ring's
+    carrier, f_eff, each once)."""
     out = {}
     for c in FIT:
         for f in CARRIERS:
-            for bp in places(c, f):
-                out.setdefault(bp, []).append((c, f))
-    return out
+            for u in SHIFTS:
+                for bp in places(c, f, u=u):
+                    if not beyond(c, f_eff(f, u), bp[0]):
+                        out.setdefault(bp, set()).add((c, f_eff(f, u)))
+    return {k: sorted(v) for k, v in out.items()}
 
 
 def cost(bw, pk=0.0):
@@ -414,11 +464,14 @@ def over_limits(bw, pk):
 def best_code(cs):
     """The code whose worst case lies least far outside BW_BAND and PK_AIM (cost) at the fitted
     gain, and inside the rows' limits at KV_SPREAD (over_limits); ties: nearest BW_TARGET."""
+    cs = sorted(set(cs))
+    fs = [(c, x, b) for (c, f, b) in cs for x in (f, f * (1 - DEPTH))]
+    xs = [loops(c, x, b) for c, x, b in fs]
+    vs = [loops(c, x, b, ks) for c, x, b in fs for ks in KV_SPREAD]
+
     def key(t):
-        xs = [x for (c, f, b) in cs for x in ends(c, f, b, t)]
-        vs = [x for (c, f, b) in cs for ks in KV_SPREAD for x in ends(c, f, b, t, ks)]
-        return (max(max(cost(bw, pk) for bw, pk in xs), max(over_limits(*v) for v in vs)),
-                max(abs(math.log(bw / BW_TARGET)) for bw, _ in xs))
+        return (max(max(cost(*r[t]) for r in xs), max(over_limits(*r[t]) for r in vs)),
+                max(abs(math.log(r[t][0] / BW_TARGET)) for r in xs))
     return min(range(16), key=key)
 
 
@@ -430,9 +483,9 @@ def table():
         for p in range(4):
             if (b, p) not in cs:
                 continue
-            # the entry's own cases and its in-band neighbours' (position +-1): the search's
-            # count can fall one edge from the estimate's
-            lst = [(c, f, b) for q in (p - 1, p, p + 1) for (c, f) in cs.get((b, q), [])]
+            # the entry's own cases: every count the search can read on the ring shifted by
+            # up to one count either way (cases())
+            lst = [(c, f, b) for (c, f) in cs[(b, p)]]
             tab[b][p] = best_code(lst)
     filled = [[(b, p) not in cs for p in range(4)] for b in range(16)]
     for p in range(4):
@@ -459,6 +512,15 @@ def package_split(text):
     return tuple((v >> (4 * b)) & 0xF for b in range(16))
 
 
+def package_table(text):
+    """TRIM_DEFAULT as [band][pos] codes, from trim_pkg.sv's text (the product's)."""
+    m = re.search(r"TRIM_DEFAULT\s*=\s*256'h([0-9a-fA-F]{64})\s*;", text)
+    if not m:
+        raise ValueError("the package holds no 256-bit TRIM_DEFAULT")
+    v = int(m.group(1), 16)
+    return [[(v >> (4 * (4 * b + q))) & 0xF for q in range(4)] for b in range(16)]
+
+
 def split_word(split):
     """The 64-bit SEARCH_SPLIT: boundary B's split at bits 4 B + 3 .. 4 B."""
     v = 0
@@ -483,7 +545,8 @@ def estimate(tab):
     carriers 2.815/2.960/2.990 GHz as (band, pos, TRIM, bw MHz, peaking dB)}."""
     out = {}
     for c in FIT:
-        sweep = [x for f in CARRIERS for b, p in places(c, f) for x in ends(c, f, b, tab[b][p])]
+        sweep = [x for f in CARRIERS for u in SHIFTS for b, p in places(c, f, u=u)
+                 if not beyond(c, f_eff(f, u), b) for x in ends(c, f_eff(f, u), b, tab[b][p])]
         three = []
         for f in (2.815e9, 2.960e9, 2.990e9):
             b, p = place(c, f)
@@ -516,18 +579,21 @@ def main():
 // GENERATED by rtl/trim_table.py: edit that script, not this file.
 // SEARCH_SPLIT, by boundary B/B+1 (in 1/16 of the way from count(B + 1) up to count(B);
 // 8: the nearer band by count): the split whose worst case over bench model's fits at the
-// five corners, their carriers of 2.80 to 2.99 GHz and the counts the search can read keeps
+// five corners, their carriers of 2.80 to 2.99 GHz, the ring shifted by up to one count either
+// way and the counts the search can read keeps
 // the most of the ring's gain where the loop locks, then needs the fewest RECENTREs:
 //   {splits}
 // Entry (band, pos) = the code that keeps the loop's bandwidth within {BW_BAND[0] / 1e6:.1f} to
 // {BW_BAND[1] / 1e6:.1f} MHz with peaking at most {PK_AIM:.1f} dB (or least far outside) where bench model's fits at tt,
-// ss_hot, ff_cold, ss_cold and ff_hot put that band and position on a carrier of 2.80 to
-// 2.99 GHz (* : reached by none of them, interpolated along the band).
+// ss_hot, ff_cold, ss_cold and ff_hot, each shifted by up to one count either way, put that
+// band and position on a carrier of 2.80 to 2.99 GHz (* : reached by none of them,
+// interpolated along the band).
 //   TRIM by position 0 1 2 3:
 {rows}
-// The estimate by corner over 2.80 to 2.99 GHz (0.5 MHz steps, every count the search can
-// read, both ends of the spread), and at 2.815, 2.960 and 2.990 GHz (the floor counts, the
-// carrier; the linear loop on the fits, not a loop run):
+// The estimate by corner over 2.80 to 2.99 GHz (0.5 MHz steps, the ring shifted by up to one
+// count either way, every count the search can read, both ends of the spread; an end band
+// beyond CHI or CLO left out), and at 2.815, 2.960 and 2.990 GHz (the fit's ring, the floor
+// counts, the carrier; the linear loop on the fits, not a loop run):
 {ests}
 
 `timescale 1ns / 1ps

@@ -3,6 +3,7 @@
 Each measurement gets a signal with a known answer, tight enough to catch a factor of 2, a
 swapped edge or a swapped sign, and a missing or garbled input, which must raise.
 """
+import math
 import sys
 import unittest
 from pathlib import Path
@@ -690,8 +691,101 @@ class BandEdges(unittest.TestCase):
         self.assertAlmostEqual(fitm.ring_vt(fit["ring"], 5, f), 0.7, delta=1e-6)
 
 
+class CountHigh(unittest.TestCase):
+    """bench model's count-high cold starts: the search's windows, their replay through
+    band_search's rule, the start phases that make two counts read high, and the carriers."""
+
+    def run_of(self, counts, trials, th0=0.0):
+        # a made-up run: REF edges every 10 ns, SEARCH entered after edge 9, the first trial
+        # set at edge 10, each later one two REF edges after the one where REF sees the
+        # second snapshot's echo (the third DIV edge after its request, two REF edges later),
+        # on the pins two edges after it is set; DIV's phase rising at each band's own rate
+        # counts[band] / 64 a REF period
+        bm = _bench_model()
+        edges = bm.REF_START + bm.T_REF * np.arange(1000)
+        t = np.linspace(0, edges[-1], 400001)
+        rate_of = {b: counts[b] / 64 / bm.T_REF for b in trials}
+        n_set, seg = [10], []
+        th_t = lambda x: th0 + 100.0 / 64 / bm.T_REF * x     # band 8's rate until the first
+        for j, b in enumerate(trials):
+            n = n_set[-1]
+            seg.append((edges[n + 2], b))
+            if j + 1 < len(trials):
+                t_b = edges[n + bm.SEARCH_A + bm.WIN]
+                # theta at t_b by the segments so far
+                th, t0, r0 = th_t(edges[12]), edges[12], 100.0 / 64 / bm.T_REF
+                for tc, bb in seg:
+                    th += r0 * (tc - t0)
+                    t0, r0 = tc, rate_of[bb]
+                th += r0 * (t_b - t0)
+                d3 = t_b + (math.floor(th) + 3 - th) / r0
+                n_set.append(int(np.searchsorted(edges, d3, side="right")) + 1 + 2)
+        state = np.where(t > edges[9] + 1e-11, bm.S_SEARCH, 2.0)
+        state[t > edges[n_set[-1] + 90]] = 5.0
+        band = np.full(len(t), 8.0)
+        for tc, b in seg:
+            band[t > tc + 1e-11] = b
+        rate = np.array([rate_of.get(int(b), 100.0 / 64 / bm.T_REF) for b in band])
+        th = th0 + np.concatenate([[0.0], np.cumsum(rate[:-1] * np.diff(t))])
+        div, _ = measure.div_edges(t, th)
+        return dict(t=t, state=state, band=band, th=th, edges=edges, div=div), n_set
+
+    def test_windows_take_their_trials_and_counts(self):
+        bm = _bench_model()
+        counts = {8: 100.3, 4: 118.6, 6: 110.2, 5: 114.5}
+        w, n_set = self.run_of(counts, [8, 4, 6, 5])
+        wins = bm.search_windows(w)
+        self.assertEqual([x[0] for x in wins], [8, 4, 6, 5])
+        self.assertEqual([x[1] for x in wins], [n + bm.SEARCH_A for n in n_set])
+        for band, _, c, _, read in wins:
+            self.assertAlmostEqual(c, counts[band], delta=0.01)
+            self.assertIn(read, (math.floor(counts[band]), math.floor(counts[band]) + 1))
+
+    def test_replay_follows_the_successive_approximation(self):
+        bm = _bench_model()
+        even = (8,) * 16
+        t16 = 16 * 112 + 4                  # 112.25: band 5 (114) kept, 6 (110) refused
+        wins = [(8, 0, 0, 0, 100), (4, 0, 0, 0, 118), (6, 0, 0, 0, 110), (5, 0, 0, 0, 114)]
+        self.assertEqual(bm.search_replay(wins, t16, even), (5, 0))
+        # band 6 nearer with a split of 16 at 5/6
+        self.assertEqual(bm.search_replay(wins, t16, (8,) * 5 + (16,) + (8,) * 10)[0], 6)
+        # a trial out of the rule's order: no replay
+        self.assertIsNone(bm.search_replay(wins[:2] + [(7, 0, 0, 0, 105)], t16, even))
+        # the fifth step: every trial refused, band 0 measured
+        low = [(8, 0, 0, 0, 50), (4, 0, 0, 0, 60), (2, 0, 0, 0, 70), (1, 0, 0, 0, 80),
+               (0, 0, 0, 0, 85)]
+        self.assertEqual(bm.search_replay(low, 16 * 90, even)[0], 0)
+
+    def test_phases_give_the_readings_they_are_for(self):
+        bm = _bench_model()
+        counts = {8: 100.3, 4: 118.6, 6: 110.2, 5: 114.5}
+        t16 = 16 * 112 + 4
+        w, _ = self.run_of(counts, [8, 4, 6, 5])
+        w["wins"] = bm.search_windows(w)
+        # at the run's own phase the prediction reads what the run read
+        self.assertEqual(bm.search_at_phase(w, 0.0, t16),
+                         [(b, r) for b, _, _, _, r in w["wins"]])
+        phs = bm.count_phases(w, (5, 6), t16)
+        self.assertEqual(set(phs), {(True, True), (False, False)})
+        for hi, ph in phs.items():
+            w2, _ = self.run_of(counts, [8, 4, 6, 5], th0=ph)
+            got = {b: r for b, _, _, _, r in bm.search_windows(w2)}
+            self.assertEqual((got[5] == 115, got[6] == 111), hi, ph)
+
+    def test_carriers_at_each_bands_highest_target(self):
+        bm = _bench_model()
+        fit = BandEdges().fit_of(kv_ps=60.0)
+        for f, x, how in bm.count_high_carriers(fit, (8,) * 16):
+            self.assertTrue(bm.EDGE_RANGE[0] <= f <= bm.EDGE_RANGE[1])
+            self.assertIn(how, ("split", "own"))
+            # the next carrier step's target is no longer handed to the band that way
+            import trim_table
+            self.assertGreater(trim_table.target16(f + 2e6), trim_table.target16(f))
+
+
 class StallWatch(unittest.TestCase):
-    """bench/spicelib.py's watched run: a transient whose printed time stands still is stopped."""
+    """bench/spicelib.py's watched run: a transient whose printed time stands still or creeps is
+    stopped."""
 
     def cmd(self, script):
         return [sys.executable, "-c", script]
@@ -701,6 +795,16 @@ class StallWatch(unittest.TestCase):
         script = ("import sys, time\n"
                   "for k in range(100):\n"
                   "    sys.stdout.write(' Reference value :  4.47100e-06\\r'); sys.stdout.flush()\n"
+                  "    time.sleep(0.1)\n")
+        with self.assertRaises(sl.Stalled):
+            sl._run_watched(self.cmd(script), ".", dict(os.environ), timeout=30, stall=2)
+
+    def test_creeping_time_is_a_stall(self):
+        import os
+        script = ("import sys, time\n"
+                  "for k in range(100):\n"
+                  "    sys.stdout.write(' Reference value :  %.5e\\r' % (4.45115e-6 + k * 1e-11))\n"
+                  "    sys.stdout.flush()\n"
                   "    time.sleep(0.1)\n")
         with self.assertRaises(sl.Stalled):
             sl._run_watched(self.cmd(script), ".", dict(os.environ), timeout=30, stall=2)

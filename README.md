@@ -79,18 +79,21 @@ run` in `.ci/run` on a clean clone of commit C; "hand run" is the bench alone at
 | band_overlap | osc.overlap_min >= 0.334 | 0.593 | 0.518 | 0.656 | **0.420** | 0.613 | met | bench osc, CI of d863766, schematic |
 | dead_zone | detpump.dead_zone_ps <= 30 ps | 0 | 0 | 0 | 0 | 0 | met on the schematic (the level does not yet simulate the drawn cells: pending `layout`) | bench detpump, CI of d863766, schematic |
 | dead_zone_mismatch | 10 samples at tt, <= 30 ps | 0 in all ten |  |  |  |  | met on the schematic (pending `layout`) | bench detpump, CI of d863766, schematic |
-| bw_low | model.bw_min_mhz >= 3.0 MHz | 4.235 | 4.049 | **4.020** | 4.259 | 4.511 | met | bench model (2.815, 2.960 and 2.990 GHz, four cold starts each; the pump measured on its filter), CI of d863766, model |
-| bw_high | model.bw_max_mhz <= 5.0 MHz | 4.437 | 4.478 | 4.469 | 4.438 | **4.547** | met | bench model, CI of d863766, model |
-| peaking | model.peaking_db <= 2.0 dB | 1.384 | **1.676** | 1.307 | 1.352 | 1.416 | met | bench model, CI of d863766, model |
-| cold_lock | model.lock_us <= 15 us | 7.10 | **9.65** | 6.99 | 7.10 | 7.11 | met (the band edges' cold starts too) | bench model, CI of d863766, model |
-| phase_step | model.step_err_ps <= 20 ps | 28.32 | **33.94** | 18.79 | 28.84 | 26.40 | not met at four corners (pending) | bench model, CI of d863766, model |
-| spread_depth | model.spread_pct 0.45 to 0.55% | 0.5068 | 0.5048 | **0.5103** | 0.5093 | 0.5059 | met | bench model, CI of d863766, model |
-| search_reach (project's) | model.reach_margin >= 1 DIV edge | 1.65 | 2.13 | 1.99 | **1.45** | 2.07 | met | bench model, CI of d863766, model |
-| search_fault (project's) | model.search_faults <= 0 | 0 | 0 | 0 | 0 | 0 | met: no cold start ends in FAULT (the three carriers' twelve and the band edges' 6 to 18 a corner) | bench model, CI of d863766, model |
-| edge_bw_low (project's) | model.edge_bw_min_mhz >= 3.0 MHz | 4.247 | 4.148 | 3.942 | **3.705** | 4.227 | met | bench model (the band edges' carriers, both ends of the spread, the ring's gain on transistors), CI of d863766, model |
-| edge_bw_high (project's) | model.edge_bw_max_mhz <= 5.0 MHz | 4.535 | 4.471 | **4.754** | 4.529 | 4.554 | met | bench model, CI of d863766, model |
-| edge_peaking (project's) | model.edge_peaking_db <= 2.0 dB | 1.417 | **1.801** | 1.323 | 1.439 | 1.518 | met | bench model, CI of d863766, model |
-| random_jitter | model.rj_ps <= 15 ps rms | 10.14 | 9.33 | **11.14** | 10.08 | 9.91 | met (an estimate) | bench model with model/budget.py, CI of d863766, model |
+| bw_low | model.bw_min_mhz >= 3.0 MHz | **3.955** | 4.126 | 4.036 | 4.209 | 4.205 | met | bench model (2.815, 2.960 and 2.990 GHz, four cold starts each; the pump measured on its filter; the ring fitted as the level loads it), hand runs of the present logic (signoff sim, 2026-12-23), model |
+| bw_high | model.bw_max_mhz <= 5.0 MHz | 4.422 | **4.508** | 4.394 | 4.336 | 4.506 | met | bench model, hand runs of the present logic (signoff sim, 2026-12-23), model |
+| peaking | model.peaking_db <= 2.0 dB | 1.417 | **1.672** | 1.309 | 1.349 | 1.519 | met | bench model, hand runs of the present logic (signoff sim, 2026-12-23), model |
+| cold_lock | model.lock_us <= 15 us | 7.10 | **9.66** | 6.99 | 8.60 | 7.11 | met (the band edges' and the counts read high's cold starts too) | bench model, hand runs of the present logic (signoff sim, 2026-12-23), model |
+| phase_step | model.step_err_ps <= 20 ps | 35.33 | 44.17 | 25.83 | 41.00 | **at least 10000** (a slip) | not met at any corner (pending) | bench model, hand runs of the present logic (signoff sim, 2026-12-23), model |
+| spread_depth | model.spread_pct 0.45 to 0.55% | 0.5067 | 0.5053 | **0.5120** | 0.5068 | 0.5080 | met | bench model, hand runs of the present logic (signoff sim, 2026-12-23), model |
+| search_reach (project's) | model.reach_margin >= 1 DIV edge | 1.61 | **1.32** | 1.87 | 1.77 | 1.89 | met | bench model, hand runs of the present logic (signoff sim, 2026-12-23), model |
+| search_fault (project's) | model.search_faults <= 0 | 0 | 0 | 0 | 0 | 0 | met: no cold start ends in FAULT (the three carriers' twelve, the band edges' 6 to 18 and the counts read high's 2 to 4 a corner) | bench model, hand runs of the present logic (signoff sim, 2026-12-23), model |
+| edge_bw_low (project's) | model.edge_bw_min_mhz >= 3.0 MHz | 4.072 | 4.244 | 3.924 | **3.675** | 4.527 | met | bench model (the band edges' carriers, both ends of the spread, the ring's gain on transistors), hand runs of the present logic (signoff sim, 2026-12-23), model |
+| edge_bw_high (project's) | model.edge_bw_max_mhz <= 5.0 MHz | 4.337 | 4.613 | 4.622 | 4.500 | **4.672** | met | bench model, hand runs of the present logic (signoff sim, 2026-12-23), model |
+| edge_peaking (project's) | model.edge_peaking_db <= 2.0 dB | 1.396 | **1.792** | 1.331 | 1.449 | 1.393 | met | bench model, hand runs of the present logic (signoff sim, 2026-12-23), model |
+| count_high_bw_low (project's) | model.high_bw_min_mhz >= 3.0 MHz | 3.997 | 4.018 | 4.159 | **3.116** | 4.367 | met | bench model (each band's highest target, the search's two counts read one edge high and not, both ends of the spread, the ring's gain on transistors), hand runs of the present logic (signoff sim, 2026-12-23), model |
+| count_high_bw_high (project's) | model.high_bw_max_mhz <= 5.0 MHz | 4.720 | 4.848 | **4.853** | 4.478 | 4.609 | met | bench model, hand runs of the present logic (signoff sim, 2026-12-23), model |
+| count_high_peaking (project's) | model.high_peaking_db <= 2.0 dB | 1.396 | **1.773** | 1.300 | 1.613 | 1.473 | met | bench model, hand runs of the present logic (signoff sim, 2026-12-23), model |
+| random_jitter | model.rj_ps <= 15 ps rms | 9.998 | 9.527 | **11.361** | 10.202 | 9.895 | met (an estimate) | bench model with model/budget.py, hand runs of the present logic (signoff sim, 2026-12-23), model |
 | power | loop.power_mw <= 180 mW, tt | 42.55 mW |  |  |  |  | met | bench loop, CI of d863766, schematic |
 | transistor_lock | loop.locked >= 1, tt | 1 |  |  |  |  | met | bench loop, CI of d863766, schematic |
 | corner_lock | loop.locked >= 1 | 1 | 1 | 1 | **0** | 1 | not met at ss_cold (pending): the divider counts 31 for the first period of ratio 29 after one of 30 (p_latch's ratio update races cell 2's modulus) | bench loop, CI of d863766, schematic; the two-run path away from tt |
@@ -98,7 +101,7 @@ run` in `.ci/run` on a clean clone of commit C; "hand run" is the bench alone at
 | divider | div.errors <= 0 | 0 | 0 | 0 | 0 | 0 | met | bench div, CI of d863766, schematic |
 | rtl | rtl.failures <= 0 | 0 of 164 checks | | | | | met | bench rtl (Verilator, Icarus, Yosys, d_cosim), CI of d863766 |
 | flow_setup, flow_hold, flow_drc | slack >= 0 ns, 0 DRC errors | setup missed at the slow corner | | | | | pending: bench flow is outside CI's budget | `make flow`, hand run (notes/flow-*.md) |
-| rj_stretch (stretch) | model.rj_ps <= 13 ps | 10.14 | 9.33 | **11.14** | 10.08 | 9.91 | met | as random_jitter |
+| rj_stretch (stretch) | model.rj_ps <= 13 ps | 9.998 | 9.527 | **11.361** | 10.202 | 9.895 | met | as random_jitter |
 | ref_spur (stretch) | detpump.spur_dbc <= -35 dBc | -31.03 | -35.44 | **-27.84** | -31.47 | -33.12 | met at ss_hot only | bench detpump (at the pump's filter-loaded zero, the ring's tuning-port load on VTR), CI of d863766, schematic |
 
 Bold: the worst corner. The drawn blocks' own rows (their own configurations on the extracted
@@ -122,7 +125,12 @@ flattens at one end of the VT window by an amount that moves with the corner (ab
 ss_cold), where the nearer band by count could lock at 112 MHz/V (notes/search-band-edge.md).
 Bench model's rows edge_bw_low, edge_bw_high and edge_peaking take each carrier where the locked
 band changes, cold starts through the logic either side of it, and the ring's gain there on
-transistors.
+transistors. The ring is fitted as the level loads it (the output buffer with the serializer's
+input behind it and the level's routes; bench osc's stand-ins ran it 0.65% fast at ss_cold),
+and the split and the TRIM table are derived on that ring shifted by up to one count either way: rows
+count_high_bw_low, count_high_bw_high and count_high_peaking run each band's highest target
+with the search's two last counts read one edge high and read low, by the start phase of DIV
+(notes/search-count-high.md).
 On its filter (VT on the lpf cell with the ring's tuning-port load, DIV with the divider's own
 edge) the pump's net charge is zero at 429 (ss_cold) to 624 ps (ff_hot) of DIV - REF, its slope
 there 70 to 165 uA (zero_offset_ps, icp_eff_ua); the model's pump takes both
@@ -183,7 +191,7 @@ ff_wcs_hot but not at ss_bcs_cold, ss_bcs_hot and ff_hot_lowv (causes in the not
 
 `doc/design_review.rst` is the project's review table: every finding of the design reviews
 (R1 to R11, T1 to T8, V1 to V5, the second review's four cases and W1 to W8, and the faults
-found since: search_vt, search_edge) with its failing case, its
+found since: search_vt, search_edge, search_count_high) with its failing case, its
 severity, its fix or the reason for none, the test or run that covers it, and its result now.
 
 ## Using it
@@ -211,7 +219,10 @@ lpf_rrep_double's reruns), detpump 17 (7 of them the fault pfd_own_reset's rerun
 drawn blocks' own benches 10, osc 6, rtl 2. In the CI of 96f63e8, with other runs beside it,
 the same benches took 251: the decks' CPU rises with the machine's load, so the 200 CPU minutes
 CI is to stay within are not yet shown on a loaded or a 2-core machine (pending `ci_budget`,
-W8).
+W8). Bench model now also runs the counts read high and fits the ring with the output buffer in
+its deck: 381 to 475 CPU s a corner, 35 CPU minutes for the five corners, in hand runs of the
+present logic through signoff sim with the five corners run at once (2026-12-23); 31 in the CI
+of d863766.
 
 Other targets: `make unit`, `make rtl` (the RTL bench alone), `make model-lib`, `make
 model-cal-step` (the model's phase step calibrated at one temperature extreme and stepped at

@@ -144,7 +144,10 @@ REF periods of 10 ns; parameters as in the sources.
   step, the nearer). SEARCH_SPLIT (`trim_pkg.sv`, 4 bits a boundary, a constant of the
   design) comes from `trim_table.py`: where the ring's curve flattens at one end of the VT
   window (above 0.6 V at ss_cold), the nearer band by count can lock on the flat part, and the
-  band that reaches a carrier is a measure of the corner (notes/search-band-edge.md). The
+  band that reaches a carrier is a measure of the corner (notes/search-band-edge.md); it is
+  derived on the ring as the level loads it, shifted by up to one count either way, so that a
+  count read one edge high does not hand a band a target on the bend
+  (notes/search-count-high.md). The
   chosen band's leftover count (target - count, floor, + 2, clamped) is the position 0..3 for
   the trim table. If the nearer of the two measured bands misses the target by more than
   target / 32 (3.1%), STATUS.BAND_ERR and FAULT. A count that times out (DIV stopped) counts 0.
@@ -232,13 +235,13 @@ timing's resolution over the whole range) and re-timing while locked; a replica 
 too fast for every band, a stopped ring; MANUAL; RECENTRE both ways (at carriers where the
 rule's band is the only one and the stepped band reaches the carrier).
 
-Hand run (this cut, 2026-12-23): `signoff sim signoff/sculptspread.toml rtl`: checks = 164,
-failures = 0, cpu_s = 62 (Verilator 5.046, Yosys 0.69, Icarus, ngspice 45).
+Hand run (this cut, 2026-12-23, SEARCH_SPLIT and the TRIM table on the level-loaded fit):
+`signoff sim signoff/sculptspread.toml rtl`: checks = 164, failures = 0, cpu_s = 67 (Verilator 5.046, Yosys 0.69, Icarus, ngspice 45).
 The same Verilator bench on a copy of rtl/ with tests/faults/seq_loss_at_once.patch applied:
 6 failures (drift, both phase steps, the 1.5 us loss, held and intermittent losses).
 
 Not done: the flow (timing of the DIV paths at 307 MHz is not met yet; TRIP's falling-edge
 flops add a half-cycle path into rc_cal). The TRIM table's codes and SEARCH_SPLIT rest on bench
-model's fits of the netlists of 06:12 UTC, 2026-12-23 (the ring on 17 VT points:
-notes/search-band-edge.md) and on the linear loop's estimate of the bandwidth, not on loop runs
-at every entry.
+model's fits of the netlists of 17:10 UTC, 2026-12-23 (the ring on 17 VT points as the level
+loads it: notes/search-band-edge.md, notes/search-count-high.md) and on the linear loop's
+estimate of the bandwidth, not on loop runs at every entry.
