@@ -220,9 +220,9 @@ drawn blocks' own benches 10, osc 6, rtl 2. In the CI of 96f63e8, with other run
 the same benches took 251: the decks' CPU rises with the machine's load, so the 200 CPU minutes
 CI is to stay within are not yet shown on a loaded or a 2-core machine (pending `ci_budget`,
 W8). Bench model now also runs the counts read high and fits the ring with the output buffer in
-its deck: 381 to 475 CPU s a corner, 35 CPU minutes for the five corners, in hand runs of the
-present logic through signoff sim with the five corners run at once (2026-12-23); 31 in the CI
-of d863766.
+its deck: in the CI of b4bc990 (about 55 minutes on 8 cores, nothing else running) the benches
+took 197.5 CPU minutes, model 71 of them (36 for the five corners, 35 for the fault's reruns)
+and loop 70; every figure of bench model there is the hand runs' in the table above.
 
 Other targets: `make unit`, `make rtl` (the RTL bench alone), `make model-lib`, `make
 model-cal-step` (the model's phase step calibrated at one temperature extreme and stepped at
